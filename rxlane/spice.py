@@ -1,0 +1,144 @@
+# ============================================================================
+# spice.py : run ngspice decks for the command benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+def signoff_env():
+    """Corner settings of a command bench; every one of them is required."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    for name in ("header", "netlist"):
+        if not Path(env[name]).is_file():
+            raise SimulationError("%s %s is missing" % (name, env[name]))
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["rscale"] = float(env["rscale"])
+    env["cscale"] = float(env["cscale"])
+    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset")
+    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError("device model %s is missing" % path)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, name="run", timeout_steps=None):
+    """Write DECK as FOLDER/NAME.sp, run it in one thread and return its log.
+
+    ngspice can abort a transient and still exit 0, so a run counts only
+    when the deck's own closing echo 'deck_complete' reached the log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nosdi '%s'\n" % osdi_path())
+    deck_path = folder / (name + ".sp")
+    deck_path.write_text(deck)
+    log_path = folder / (name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    text = log_path.read_text(errors="replace")
+    check_log(text, result.returncode, log_path)
+    return text
+
+
+def check_log(text, returncode, where="log"):
+    if returncode != 0:
+        raise SimulationError("ngspice exit %d, see %s" % (returncode, where))
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or "singular matrix" in low \
+                or "doanalyses" in low or "simulation interrupted" in low:
+            raise SimulationError("%s: %s" % (where, line.strip()))
+    if "deck_complete" not in text:
+        raise SimulationError("ngspice stopped before the end of the deck, see %s" % where)
+
+
+def control(lines):
+    """A control block that ends with the completion mark that run() requires."""
+    body = "\n".join(lines)
+    return ".control\nset num_threads=1\n%s\necho deck_complete\n.endc\n" % body
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+def figures(text):
+    """The 'name = number' lines of a log, in order; a name seen twice is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.group(1), float(match.group(2))
+            if name in found:
+                raise SimulationError("figure %s printed twice" % name)
+            found[name] = value
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as arrays, the first one being the scale.
+
+    wrdata writes a (scale, value) pair for every vector; all scales must agree.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("result file %s is missing" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError("result file %s is garbled: %s" % (path, error))
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError("result file %s has %d columns, expected %d"
+                              % (path, data.shape[1], 2 * len(names)))
+    scale = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], scale):
+            raise SimulationError("result file %s has unequal scales" % path)
+    out = {"scale": scale}
+    for index, name in enumerate(names):
+        out[name] = data[:, 2 * index + 1]
+    if not np.all(np.isfinite(data)):
+        raise SimulationError("result file %s holds a non-finite value" % path)
+    return out
+
+
+def deck_head(env, title):
+    """Title line, corner header and the cells under test."""
+    return "%s\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])
