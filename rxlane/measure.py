@@ -1,0 +1,164 @@
+# ============================================================================
+# measure.py : lane measurements from transient waveforms
+# ============================================================================
+
+import numpy as np
+
+UI = 125e-12
+SLICES = 4
+COMPARATORS = 7
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check_waveform(time, values, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape[-1] != time.size:
+        raise MeasureError("%s: waveform is empty or its length disagrees with time" % what)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("%s: time does not increase" % what)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("%s: non-finite sample" % what)
+    return time, values
+
+
+def sample(time, values, instants, what="waveform"):
+    """Values at INSTANTS by linear interpolation; an instant outside the run fails."""
+    time, values = _check_waveform(time, values, what)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("%s: sampling instant outside the simulated time" % what)
+    return np.interp(instants, time, values)
+
+
+# ----------------------------------------------------------------------------
+# Capture of the slice latches
+# ----------------------------------------------------------------------------
+
+def capture_instants(phase, periods, insertion):
+    """Instant at which the logic captures each slice's latch, for each clock period.
+
+    Slice s samples at phase + s*UI + n*4UI. Slices 0 and 3 are captured on the
+    falling edge of clk_2g (phase 0), slices 1 and 2 on its next rising edge,
+    each INSERTION after the edge. Returns an array [period, slice].
+    """
+    period = SLICES * UI
+    base = phase + np.arange(periods)[:, None] * period
+    offset = np.array([period / 2, period, period, 1.5 * period]) + insertion
+    return base + offset[None, :]
+
+
+def thermometer_codes(latches, threshold):
+    """Count of ones of each slice's seven latches: latches[period, slice, comparator] in volts."""
+    latches = np.asarray(latches, dtype=float)
+    if latches.ndim != 3 or latches.shape[1:] != (SLICES, COMPARATORS):
+        raise MeasureError("latch array must be [period, %d, %d]" % (SLICES, COMPARATORS))
+    return (latches > threshold).sum(axis=2)
+
+
+def symbols_from_codes(codes):
+    """Symbol is code[2:1]: codes 0-1, 2-3, 4-5, 6-7 give levels 0..3."""
+    codes = np.asarray(codes)
+    if codes.size and (codes.min() < 0 or codes.max() > COMPARATORS):
+        raise MeasureError("code outside 0..7")
+    return codes // 2
+
+
+def interleave(per_slice):
+    """[period, slice] to one stream in sampling order."""
+    return np.asarray(per_slice).reshape(-1)
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the sent pattern
+# ----------------------------------------------------------------------------
+
+def align(received, sent, first, count, delays):
+    """Latency in symbols that best matches RECEIVED[first:first+count] to SENT.
+
+    received[n] is compared with sent[n - delay]. Returns (delay, errors) of
+    the delay with the fewest errors; a tie between delays is an error,
+    because the pattern could not fix the latency.
+    """
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    if first + count > received.size:
+        raise MeasureError("only %d symbols received, %d needed" % (received.size, first + count))
+    results = []
+    for delay in delays:
+        if first - delay < 0 or first - delay + count > sent.size:
+            raise MeasureError("delay %d leaves the sent pattern" % delay)
+        errors = int(np.count_nonzero(received[first:first + count]
+                                      != sent[first - delay:first - delay + count]))
+        results.append((errors, delay))
+    results.sort()
+    if len(results) > 1 and results[0][0] == results[1][0]:
+        raise MeasureError("latency ambiguous: delays %d and %d both give %d errors"
+                           % (results[0][1], results[1][1], results[0][0]))
+    return results[0][1], results[0][0]
+
+
+# ----------------------------------------------------------------------------
+# Eye height
+# ----------------------------------------------------------------------------
+
+def eye_heights(samples, symbols):
+    """The three PAM4 eye heights: lowest sample of the upper level less highest of the lower."""
+    samples = np.asarray(samples, dtype=float)
+    symbols = np.asarray(symbols)
+    if samples.shape != symbols.shape:
+        raise MeasureError("samples and symbols differ in length")
+    heights = []
+    for lower in range(3):
+        low = samples[symbols == lower]
+        high = samples[symbols == lower + 1]
+        if low.size == 0 or high.size == 0:
+            raise MeasureError("level %d or %d never sent" % (lower, lower + 1))
+        heights.append(high.min() - low.max())
+    return np.array(heights)
+
+
+def best_eye(time, diff, symbols, first_instant, count, steps=125, ui=UI):
+    """Smallest of the three eyes at the phase within one UI that maximises it.
+
+    Symbol k of SYMBOLS is taken at first_instant + theta + k*UI for theta in
+    [0, UI). Returns (eye, theta, heights).
+    """
+    symbols = np.asarray(symbols)
+    if symbols.size != count:
+        raise MeasureError("need %d symbols, got %d" % (count, symbols.size))
+    best = None
+    for theta in np.arange(steps) * ui / steps:
+        instants = first_instant + theta + np.arange(count) * ui
+        heights = eye_heights(sample(time, diff, instants, "eye"), symbols)
+        if best is None or heights.min() > best[0]:
+            best = (heights.min(), theta, heights)
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------------
+
+def mean_power(time, supplies, start, stop):
+    """Mean total power over [start, stop] of (volts, current drawn) pairs."""
+    if not stop > start:
+        raise MeasureError("empty energy window")
+    total = 0.0
+    for volts, current in supplies:
+        time_checked, current = _check_waveform(time, current, "supply current")
+        if start < time_checked[0] or stop > time_checked[-1]:
+            raise MeasureError("energy window outside the simulated time")
+        grid = np.concatenate(([start], time_checked[(time_checked > start) & (time_checked < stop)], [stop]))
+        values = np.interp(grid, time_checked, current)
+        total += volts * np.trapezoid(values, grid) / (stop - start)
+    return total
+
+
+def energy_per_bit(power, bit_rate):
+    if bit_rate <= 0:
+        raise MeasureError("bit rate must be positive")
+    return power / bit_rate

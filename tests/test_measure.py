@@ -1,0 +1,159 @@
+# ============================================================================
+# test_measure.py : latch capture, symbol compare, eye and energy
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from rxlane import measure
+from rxlane.measure import MeasureError
+
+UI = 125e-12
+
+
+# capture instants
+def test_capture_edges_follow_slice_order():
+    instants = measure.capture_instants(phase=30e-12, periods=2, insertion=60e-12)
+    expected = np.array([340, 590, 590, 840]) * 1e-12
+    assert instants[0] == pytest.approx(expected)
+    assert instants[1] == pytest.approx(expected + 500e-12)
+
+
+def test_each_capture_falls_inside_its_latch_window():
+    phase, insertion = 0.0, 60e-12
+    instants = measure.capture_instants(phase, 1, insertion)[0]
+    for slice_index in range(4):
+        sample = phase + slice_index * UI
+        for delay in (65e-12, 200e-12):
+            assert sample + delay < instants[slice_index] < sample + 4 * UI + delay
+
+
+# codes and symbols
+def _latches(codes, high=0.7):
+    latches = np.zeros((len(codes), 4, 7))
+    for period, row in enumerate(codes):
+        for slice_index, code in enumerate(row):
+            latches[period, slice_index, :code] = high
+    return latches
+
+
+def test_thermometer_counts_ones():
+    codes = measure.thermometer_codes(_latches([[0, 3, 5, 7]]), 0.35)
+    assert codes.tolist() == [[0, 3, 5, 7]]
+
+
+def test_thermometer_bubble_costs_one_code():
+    latches = _latches([[4, 0, 0, 0]])
+    latches[0, 0, 1] = 0.0
+    latches[0, 0, 5] = 0.7
+    assert measure.thermometer_codes(latches, 0.35)[0, 0] == 4
+
+
+def test_thermometer_wrong_shape_fails():
+    with pytest.raises(MeasureError):
+        measure.thermometer_codes(np.zeros((2, 4, 6)), 0.35)
+
+
+def test_symbols_from_codes():
+    assert measure.symbols_from_codes([0, 1, 2, 3, 4, 5, 6, 7]).tolist() == [0, 0, 1, 1, 2, 2, 3, 3]
+    with pytest.raises(MeasureError):
+        measure.symbols_from_codes([8])
+
+
+def test_interleave_in_sampling_order():
+    assert measure.interleave([[0, 1, 2, 3], [4, 5, 6, 7]]).tolist() == list(range(8))
+
+
+# alignment
+def test_align_finds_latency_and_counts_errors():
+    rng = np.random.default_rng(3)
+    sent = rng.integers(0, 4, 200)
+    received = np.roll(sent, 3)
+    received[50] = (received[50] + 1) % 4
+    delay, errors = measure.align(received, sent, 40, 128, range(0, 8))
+    assert (delay, errors) == (3, 1)
+
+
+def test_align_ambiguous_fails():
+    sent = np.zeros(200, dtype=int)
+    with pytest.raises(MeasureError):
+        measure.align(sent, sent, 40, 128, range(0, 4))
+
+
+def test_align_short_record_fails():
+    sent = np.arange(100) % 4
+    with pytest.raises(MeasureError):
+        measure.align(sent[:100], sent, 40, 128, range(0, 4))
+
+
+# eye height
+def test_eye_heights_known():
+    symbols = np.array([0, 1, 2, 3, 0, 1, 2, 3])
+    samples = np.array([-0.18, -0.05, 0.06, 0.18, -0.17, -0.07, 0.04, 0.20])
+    heights = measure.eye_heights(samples, symbols)
+    assert heights == pytest.approx([-0.07 + 0.17, 0.04 + 0.05, 0.18 - 0.06])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_worst_picked_either_order(order):
+    symbols = np.array([0, 1, 2, 3])
+    levels = np.array([-0.3, -0.1, 0.1, 0.3])
+    levels[1:3] += order * np.array([0.02, 0.05])
+    heights = measure.eye_heights(levels, symbols)
+    assert heights.min() == pytest.approx(sorted(np.diff(levels))[0])
+
+
+def test_eye_missing_level_fails():
+    with pytest.raises(MeasureError):
+        measure.eye_heights(np.array([0.1, 0.2]), np.array([0, 0]))
+
+
+def test_best_eye_on_ramp_edges():
+    levels = {0: -0.18, 1: -0.06, 2: 0.06, 3: 0.18}
+    symbols = np.tile([0, 3, 1, 2, 3, 0, 2, 1], 4)
+    edge = 25e-12
+    time, value = [0.0], [0.0]
+    for index, symbol in enumerate(symbols):
+        time += [index * UI + edge, (index + 1) * UI]
+        value += [levels[symbol], levels[symbol]]
+    time = np.array(time)
+    value = np.array(value)
+    eye, theta, heights = measure.best_eye(time, value, symbols[1:-1], UI, symbols.size - 2)
+    assert eye == pytest.approx(0.12, rel=1e-3)
+    assert edge <= theta < UI
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.sample([0.0, 1.0], [0.0, 1.0], [2.0])
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        measure.sample([0.0, 0.0, 1.0], [0.0, 1.0, 2.0], [0.5])
+    with pytest.raises(MeasureError):
+        measure.sample([0.0, 1.0], [0.0, np.nan], [0.5])
+
+
+# energy
+def test_mean_power_known():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.where(time < 0.5e-9, 1e-3, 3e-3)
+    power = measure.mean_power(time, [(0.7, current), (0.7, np.full_like(time, 2e-3))], 0.0, 1e-9)
+    assert power == pytest.approx(0.7 * 2e-3 + 0.7 * 2e-3, rel=2e-2)
+    half = measure.mean_power(time, [(0.7, current)], 0.6e-9, 1e-9)
+    assert half == pytest.approx(0.7 * 3e-3)
+
+
+def test_energy_per_bit():
+    assert measure.energy_per_bit(10.7e-3, 16e9) == pytest.approx(0.66875e-12)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(1e-3, 0)
+
+
+def test_power_window_outside_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, [(0.7, np.ones(11))], 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, [(0.7, np.ones(11))], 0.5e-9, 0.5e-9)
