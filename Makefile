@@ -1,0 +1,45 @@
+# ============================================================================
+# Makefile : tests, sign-off and design runs of the receive lane
+# ============================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= .venv/bin/python
+CONFIG  := signoff/lane.toml
+CORNER  ?= tt
+
+.PHONY: test unit signoff pending lane bench plots clean
+
+# ----------------------------------------------------------------------------
+# CI
+# ----------------------------------------------------------------------------
+
+# The pending list is printed whatever the verdict, then a FAIL or ERROR
+# verdict fails the target.
+test: unit
+	@mkdir -p build
+	@signoff run $(CONFIG) 2>&1 | tee build/signoff.log; true
+	@$(MAKE) --no-print-directory pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+unit:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------------
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
