@@ -124,10 +124,9 @@ def main():
 
     # eye at the ADC input over the compared symbols
     diff = wave["adcp"] - wave["adcn"]
-    sent = symbols[SETTLE - delay:SETTLE - delay + COMPARED]
-    first = phase + (SETTLE - 0.5) * pam4.UI
-    eye, theta, heights = measure.best_eye(time, diff, sent, first, COMPARED)
-    theta -= pam4.UI / 2
+    first_sent = SETTLE - delay
+    eye, eye_delay, theta, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED,
+                                                      0.0, DELAYS)
 
     # energy over the compared symbols
     start = phase + SETTLE * pam4.UI
@@ -145,7 +144,7 @@ def main():
     print("eye_mv = %.2f" % (eye * 1e3))
     for index, height in enumerate(heights):
         print("eye%d_mv = %.2f" % (index, height * 1e3))
-    print("eye_phase_ps = %.1f" % (theta * 1e12))
+    print("eye_centre_ps = %.1f" % ((eye_delay * pam4.UI + theta) * 1e12))
     print("power_mw = %.3f" % (power * 1e3))
     print("energy_pj_per_bit = %.4f" % (energy * 1e12))
 

@@ -139,6 +139,22 @@ def best_eye(time, diff, symbols, first_instant, count, steps=125, ui=UI):
     return best
 
 
+def lane_eye(time, diff, sent, first, count, start, delays, steps=125, ui=UI):
+    """Best eye over the analog latency and the phase.
+
+    Sample k is taken at start + (delay + k) * UI + theta and belongs to
+    sent[first + k]; the delay in whole symbols and theta in [0, UI) that
+    give the largest smallest eye are kept. Returns (eye, delay, theta, heights).
+    """
+    best = None
+    for delay in delays:
+        eye, theta, heights = best_eye(time, diff, sent[first:first + count],
+                                       start + (first + delay) * ui, count, steps, ui)
+        if best is None or eye > best[0]:
+            best = (eye, delay, theta, heights)
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------

@@ -50,7 +50,8 @@ def pwl(levels, edge, start=0.0, ui=UI, initial=None):
     for index, value in enumerate(levels):
         begin = start + index * ui
         if value != previous:
-            points.append((begin, previous))
+            if begin > points[-1][0]:
+                points.append((begin, previous))
             points.append((begin + edge, value))
         previous = value
     points.append((start + len(levels) * ui, previous))

@@ -123,6 +123,21 @@ def test_best_eye_on_ramp_edges():
     assert edge <= theta < UI
 
 
+def test_lane_eye_finds_latency_and_phase():
+    levels = {0: -0.18, 1: -0.06, 2: 0.06, 3: 0.18}
+    sent = np.tile([0, 3, 1, 2, 3, 0, 2, 1, 1, 0, 3, 3], 4)
+    edge, lag = 25e-12, 2 * UI + 40e-12
+    time, value = [0.0], [0.0]
+    for index, symbol in enumerate(sent):
+        time += [lag + index * UI + edge, lag + (index + 1) * UI]
+        value += [levels[symbol], levels[symbol]]
+    eye, delay, theta, heights = measure.lane_eye(np.array(time), np.array(value), sent,
+                                                  2, 30, 0.0, range(0, 5))
+    assert delay == 2
+    assert 40e-12 + edge <= theta < UI
+    assert eye == pytest.approx(0.12, rel=1e-3)
+
+
 def test_sample_outside_run_fails():
     with pytest.raises(MeasureError):
         measure.sample([0.0, 1.0], [0.0, 1.0], [2.0])

@@ -47,11 +47,12 @@ def test_levels_outer_at_half_swing():
 def test_pwl_edges():
     points = pam4.pwl([1.0, 1.0, -1.0], 25e-12, initial=0.0)
     assert points[0] == (0.0, 0.0)
-    assert points[1] == (0.0, 0.0)
-    assert points[2] == pytest.approx((25e-12, 1.0))
-    assert points[3] == pytest.approx((250e-12, 1.0))
-    assert points[4] == pytest.approx((275e-12, -1.0))
+    assert points[1] == pytest.approx((25e-12, 1.0))
+    assert points[2] == pytest.approx((250e-12, 1.0))
+    assert points[3] == pytest.approx((275e-12, -1.0))
     assert points[-1] == pytest.approx((375e-12, -1.0))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_pwl_edge_longer_than_ui_fails():
