@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ============================================================================
+# vga_ac.py : VGA gain, steps, bandwidth and group delay per code
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxlane import spice, vga_measure
+
+CODES       = 16
+WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
+CAP_LOAD    = "110f"      # ADC input estimate on each output, used only without spice/adc.sp
+CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
+SOURCE_LEG  = 50          # termination half seen by the CTLE gates
+PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
+SWEEP       = "ac dec 40 10e6 40e9"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def wire_scale():
+    text = os.environ.get("VGA_WIRE_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise spice.SimulationError("VGA_WIRE_SCALE=%r is not a number" % text)
+    if not 0 < scale < 100:
+        raise spice.SimulationError("VGA_WIRE_SCALE=%g is out of range" % scale)
+    return scale
+
+
+def has_subckt(path, name):
+    text = Path(path).read_text(errors="replace")
+    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
+
+
+def load_lines(env):
+    """The real ADC, clocks held low, when its files exist; else 110 fF a side."""
+    parents = [ROOT / name for name in PARENTS]
+    if not all(path.is_file() for path in parents):
+        return False, ["Cloadp outp 0 %s" % CAP_LOAD, "Cloadn outn 0 %s" % CAP_LOAD]
+    if not has_subckt(parents[-1], "adc"):
+        raise spice.SimulationError("spice/adc.sp holds no adc subcircuit")
+    outputs = " ".join("d%d_%d" % (phase, level) for phase in range(4) for level in range(1, 8))
+    lines = [".include %s" % path for path in parents]
+    lines += ["Vadc vdd_adc 0 {vdd}",
+              "Vclk vdd_clk 0 {vdd}",
+              "Vck ck 0 0",
+              "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % outputs]
+    return True, lines
+
+
+def build_deck(env, scale):
+    thermometer = " ".join("t%d" % bit for bit in range(1, 16))
+    adc, load = load_lines(env)
+    lines = [spice.deck_head(env, "* vga_ac at %s" % env["corner"]),
+             "Vfe vdd 0 {vdd}",
+             "Vvga vdd_vga 0 {vdd}",
+             "Xbias vbn_ctle vbn_vga vdd 0 bias",
+             "",
+             "* source: the real CTLE, driven through the termination halves",
+             "Vcm cm 0 %g" % CTLE_CM,
+             "Vsp srcp cm dc 0 ac 0.5",
+             "Vsn srcn cm dc 0 ac -0.5",
+             "Rsp srcp padp %g" % SOURCE_LEG,
+             "Rsn srcn padn %g" % SOURCE_LEG,
+             "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
+             "",
+             "* block under test",
+             "Xvga inp inn outp outn %s vbn_vga vdd_vga 0 vga cw=%g" % (thermometer, WIRE * scale)]
+    lines += ["Vt%d t%d 0 0" % (bit, bit) for bit in range(1, 16)]
+    lines += ["", "* load"] + load
+
+    control = ["op", "print v(inp) v(inn) v(outp) v(outn) i(vvga)"]
+    for code in range(CODES):
+        for bit in range(1, 16):
+            control.append("alter vt%d dc=%g" % (bit, env["vdd"] if bit <= code else 0.0))
+        control += [SWEEP,
+                    "let gain = v(outp,outn)/v(inp,inn)",
+                    "let source = v(xvga.sp,xvga.sn)/v(inp,inn)",
+                    "wrdata vga_%02d.dat real(gain) imag(gain) real(source) imag(source)" % code]
+    lines.append(spice.control(control))
+    lines.append(".end")
+    return adc, "\n".join(lines) + "\n"
+
+
+def op_value(log, name):
+    match = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.M)
+    if not match:
+        raise spice.SimulationError("%s missing from the operating point" % name)
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    env = spice.signoff_env()
+    scale = wire_scale()
+    folder = Path(env["dir"]) / "vga_ac"
+    adc, deck = build_deck(env, scale)
+    log = spice.run(deck, folder, "vga_ac")
+    current = -op_value(log, "i(vvga)")
+    out_cm = (op_value(log, "v(outp)") + op_value(log, "v(outn)")) / 2
+
+    gains, bandwidths, variations, ratios = [], [], [], []
+    for code in range(CODES):
+        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi", "tr", "ti"])
+        freq = data["scale"]
+        response = data["hr"] + 1j * data["hi"]
+        what = "code %d" % code
+        gains.append(vga_measure.gain_db(freq, response, what=what))
+        bandwidths.append(vga_measure.bandwidth_hz(freq, response, what=what))
+        variations.append(vga_measure.delay_variation(freq, response, what=what))
+        ratios.append(data["tr"] + 1j * data["ti"])
+    zeros = vga_measure.degeneration_zeros_hz(freq, ratios)
+    worst = vga_measure.code_figures(gains, bandwidths, variations, zeros)
+
+    print("gain_range_db = %.3f" % worst["gain_range_db"])
+    print("step_min_db = %.3f" % worst["step_min_db"])
+    print("step_max_db = %.3f" % worst["step_max_db"])
+    print("bw_min_ghz = %.3f" % (worst["bw_min_hz"] / 1e9))
+    print("gd_var_max_ps = %.3f" % (worst["gd_var_max_s"] * 1e12))
+    print("gain_code0_db = %.3f" % gains[0])
+    print("gain_code15_db = %.3f" % gains[-1])
+    print("zero_min_ghz = %.3f" % (worst["zero_min_hz"] / 1e9))
+    for code in range(CODES):
+        print("gain_code%02d_db = %.3f" % (code, gains[code]))
+        print("bw_code%02d_ghz = %.3f" % (code, bandwidths[code] / 1e9))
+        print("gdvar_code%02d_ps = %.3f" % (code, variations[code] * 1e12))
+        print("zero_code%02d_ghz = %.3f" % (code, zeros[code] / 1e9))
+    print("vga_current_ma = %.4f" % (current * 1e3))
+    print("vga_out_cm_v = %.4f" % out_cm)
+    print("vga_wire_scale = %g" % scale)
+    print("adc_load = %d" % (1 if adc else 0))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print("vga_ac: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,50 @@
+VGA degeneration zero and group delay
+=====================================
+
+1. Failure
+----------
+
+The group-delay variation from 0.1 to 4 GHz reaches 34.9 ps at code 0 at the
+slow corner, against the specification's 8 ps. Codes 5 to 15 stay below 7.2 ps.
+The zero of the input transconductance sits at 4.6 GHz at code 0 at the slow
+corner, below the 5.7 GHz that the plan asks for.
+
+2. Cause
+--------
+
+Each source node carries about 20 fF. The source junctions of the input pair
+give about half of it, and the off switches of the 15 branches add about 7 fF
+through their branch halves, because a switch sized for an on-resistance below
+a tenth of its branch at the slow corner has a fixed on-resistance times
+capacitance per fin. At code 0 the degeneration is 3.3 kohm a side (the tails'
+output resistance beside Rs0), so the time constant is about 35 ps. The gain
+range fixes that resistance once the code-15 transconductance is chosen, and
+the time constant then depends only on the capacitance per unit gm.
+
+3. Attempts
+-----------
+
+Every run below used the real CTLE as the source and 110 fF on each output.
+The table lists what was changed and the slow-corner result.
+
+=========================================  ==========  ==========  ========
+change                                     gd var, ps  range, dB   bw, GHz
+=========================================  ==========  ==========  ========
+160 input fins, 48-fin tails, Cx 45 fF     36.2        15.2        5.07
+80 input fins, 48-fin tails, Cx 45 fF      28.5        14.5        5.44
+stacked tails, 80 input fins               31.1        13.7        5.39
+120 input fins, 48-fin tails, Cx 40 fF     34.9        15.0        5.70
+=========================================  ==========  ==========  ========
+
+The last row is kept because it holds the gain range 1 dB above its limit and
+the bandwidth 14 % above its limit. A run with every switch cut to 2 fins,
+which breaks the on-resistance rule and was made only to size the effect,
+reduced the low-frequency delay difference between codes 0 and 15 from 50 ps
+to 34 ps.
+
+4. Fix still open
+-----------------
+
+The zero needs either a source node of about half the capacitance or a
+code-dependent pole that follows it, such as capacitance switched onto node x
+by the complement of the thermometer. Neither is built.

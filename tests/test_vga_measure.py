@@ -1,0 +1,190 @@
+# ============================================================================
+# test_vga_measure.py : VGA gain, bandwidth, group delay, steps and zero
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxlane import spice, vga_measure
+from rxlane.vga_measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "vga"
+FREQ = np.logspace(7, np.log10(40e9), 401)
+
+
+def first_order(freq, pole_hz, gain=1.0):
+    return gain / (1 + 1j * freq / pole_hz)
+
+
+def bessel3(freq, bandwidth_hz):
+    # 15 / (s^3 + 6 s^2 + 15 s + 15) has its -3 dB point at 1.7557 rad/s and 1 s of delay
+    omega0 = 2 * np.pi * bandwidth_hz / 1.7557
+    s = 1j * 2 * np.pi * freq / omega0
+    return 15 / (s ** 3 + 6 * s ** 2 + 15 * s + 15)
+
+
+# gain
+def test_gain_of_a_flat_response():
+    assert vga_measure.gain_db(FREQ, np.full(FREQ.size, 2.0 + 0j)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_gain_ignores_sign():
+    assert vga_measure.gain_db(FREQ, np.full(FREQ.size, -0.5 + 0j)) == pytest.approx(-6.0206, abs=1e-3)
+
+
+# bandwidth
+def test_bandwidth_of_first_order():
+    response = first_order(FREQ, 5e9, gain=3.0)
+    assert vga_measure.bandwidth_hz(FREQ, response) == pytest.approx(5e9, rel=0.01)
+
+
+def test_bandwidth_of_bessel():
+    assert vga_measure.bandwidth_hz(FREQ, bessel3(FREQ, 6e9)) == pytest.approx(6e9, rel=0.01)
+
+
+def test_bandwidth_with_peaking_takes_the_falling_edge():
+    s = 1j * FREQ / 4e9
+    response = 1 / (1 + 0.6 * s + s ** 2)
+    edge = vga_measure.bandwidth_hz(FREQ, response)
+    assert edge > 4e9
+    magnitude = np.abs(1 / (1 + 0.6 * (1j * edge / 4e9) + (1j * edge / 4e9) ** 2))
+    assert 20 * np.log10(magnitude) == pytest.approx(-3.0, abs=0.05)
+
+
+def test_bandwidth_fails_when_the_gain_never_falls():
+    with pytest.raises(MeasureError):
+        vga_measure.bandwidth_hz(FREQ, first_order(FREQ, 100e9))
+
+
+# group delay
+def test_delay_of_first_order():
+    pole = 5e9
+    tau = 1 / (2 * np.pi * pole)
+    delay = vga_measure.group_delay(FREQ, first_order(FREQ, pole))
+    expected = tau / (1 + (FREQ / pole) ** 2)
+    assert delay[10:-10] == pytest.approx(expected[10:-10], rel=0.01)
+    assert delay[0] > 0
+
+
+def test_delay_of_pure_delay_and_its_variation():
+    delay = 40e-12
+    response = np.exp(-2j * np.pi * FREQ * delay)
+    assert vga_measure.group_delay(FREQ, response) == pytest.approx(np.full(FREQ.size, delay), rel=1e-3)
+    assert vga_measure.delay_variation(FREQ, response) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_delay_variation_of_first_order():
+    pole = 5e9
+    tau = 1 / (2 * np.pi * pole)
+    expected = tau / (1 + (0.1 / 5) ** 2) - tau / (1 + (4 / 5) ** 2)
+    got = vga_measure.delay_variation(FREQ, first_order(FREQ, pole))
+    assert got == pytest.approx(expected, rel=0.02)
+
+
+def test_delay_variation_of_bessel_at_5ghz():
+    # an ideal third-order Bessel of 5 GHz varies by about 1.2 ps over 0.1..4 GHz
+    got = vga_measure.delay_variation(FREQ, bessel3(FREQ, 5e9))
+    assert 1.0e-12 < got < 1.4e-12
+    delay = vga_measure.group_delay(FREQ, bessel3(FREQ, 5e9))
+    assert delay[0] == pytest.approx(1.7557 / (2 * np.pi * 5e9), rel=0.01)
+
+
+def test_delay_variation_needs_the_band():
+    short = FREQ[FREQ < 2e9]
+    with pytest.raises(MeasureError):
+        vga_measure.delay_variation(short, first_order(short, 5e9))
+
+
+# degeneration zero
+def source_ratio(freq, loop_gain, tau_zero, tau_gate):
+    s = 2j * np.pi * freq
+    loop = loop_gain * (1 + s * tau_gate) / (1 + s * tau_zero)
+    return loop / (1 + loop)
+
+
+def test_zero_of_a_known_source_node():
+    tau = 1 / (2 * np.pi * 6e9)
+    ratio = source_ratio(FREQ, 12.0, tau, 0.6e-12)
+    assert vga_measure.source_time_constant(FREQ, ratio) == pytest.approx(tau, rel=1e-3)
+
+
+def test_zeros_scale_with_the_degeneration():
+    tau = 1 / (2 * np.pi * 6e9)
+    ratios = [source_ratio(FREQ, 12.0, tau, 0.6e-12), source_ratio(FREQ, 3.0, tau / 4, 0.6e-12)]
+    zeros = vga_measure.degeneration_zeros_hz(FREQ, ratios)
+    assert zeros == pytest.approx([6e9, 24e9], rel=1e-3)
+    zeros = vga_measure.degeneration_zeros_hz(FREQ, ratios[::-1])
+    assert zeros == pytest.approx([24e9, 6e9], rel=1e-3)
+
+
+def test_zero_fit_fails_on_a_growing_node():
+    ratio = source_ratio(FREQ, 12.0, -20e-12, 0.0)
+    with pytest.raises(MeasureError):
+        vga_measure.source_time_constant(FREQ, ratio)
+
+
+# worst cases over codes
+def test_steps_pick_the_smallest_and_largest():
+    gains = [-5.6, -4.5, -3.6, -2.3, -1.2]
+    figures = vga_measure.code_figures(gains, [6e9] * 5, [1e-12] * 5, [8e9] * 5)
+    assert figures["gain_range_db"] == pytest.approx(4.4)
+    assert figures["step_min_db"] == pytest.approx(0.9)
+    assert figures["step_max_db"] == pytest.approx(1.3)
+
+
+def test_falling_step_is_negative():
+    figures = vga_measure.code_figures([0.0, 1.0, 0.8, 2.0], [6e9] * 4, [1e-12] * 4, [8e9] * 4)
+    assert figures["step_min_db"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bandwidth_delay_and_zero_in_both_orders(order):
+    bandwidths = [7e9, 5.2e9, 6e9][::order]
+    variations = [2e-12, 7.5e-12, 3e-12][::order]
+    zeros = [6.1e9, 30e9, 9e9][::order]
+    figures = vga_measure.code_figures([0.0, 1.0, 2.0], bandwidths, variations, zeros)
+    assert figures["bw_min_hz"] == 5.2e9
+    assert figures["gd_var_max_s"] == 7.5e-12
+    assert figures["zero_min_hz"] == 6.1e9
+
+
+# missing or garbled input
+@pytest.mark.parametrize("freq, response", [
+    (np.array([]), np.array([])),
+    (FREQ, np.full(FREQ.size - 1, 1.0 + 0j)),
+    (FREQ[::-1], np.full(FREQ.size, 1.0 + 0j)),
+    (FREQ, np.where(FREQ > 1e9, np.nan, 1.0) + 0j),
+    (FREQ, np.zeros(FREQ.size, dtype=complex)),
+])
+def test_bad_sweep_fails(freq, response):
+    with pytest.raises(MeasureError):
+        vga_measure.gain_db(freq, response, at=1e9)
+
+
+def test_reference_outside_the_sweep_fails():
+    high = FREQ[FREQ > 1e9]
+    with pytest.raises(MeasureError):
+        vga_measure.gain_db(high, np.ones(high.size, dtype=complex))
+
+
+def test_unequal_code_lists_fail():
+    with pytest.raises(MeasureError):
+        vga_measure.code_figures([0.0, 1.0], [6e9], [1e-12, 1e-12], [8e9, 8e9])
+
+
+def test_missing_code_value_fails():
+    with pytest.raises(MeasureError):
+        vga_measure.code_figures([0.0, np.nan], [6e9, 6e9], [1e-12, 1e-12], [8e9, 8e9])
+
+
+def test_written_sweep_reads_back():
+    data = spice.read_wrdata(CASES / "first_order.dat", ["hr", "hi"])
+    response = data["hr"] + 1j * data["hi"]
+    assert vga_measure.bandwidth_hz(data["scale"], response) == pytest.approx(5e9, rel=0.01)
+
+
+def test_garbled_sweep_file_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / "garbled.dat", ["hr", "hi"])
