@@ -13,12 +13,12 @@ class MeasureError(ValueError):
     pass
 
 
-def _check_waveform(time, values, what):
+def check_waveform(time, values, what):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.size < 2 or values.shape[-1] != time.size:
         raise MeasureError("%s: waveform is empty or its length disagrees with time" % what)
-    if np.any(np.diff(time) <= 0):
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise MeasureError("%s: time does not increase" % what)
     if not np.all(np.isfinite(values)):
         raise MeasureError("%s: non-finite sample" % what)
@@ -27,7 +27,7 @@ def _check_waveform(time, values, what):
 
 def sample(time, values, instants, what="waveform"):
     """Values at INSTANTS by linear interpolation; an instant outside the run fails."""
-    time, values = _check_waveform(time, values, what)
+    time, values = check_waveform(time, values, what)
     instants = np.asarray(instants, dtype=float)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("%s: sampling instant outside the simulated time" % what)
@@ -165,7 +165,7 @@ def mean_power(time, supplies, start, stop):
         raise MeasureError("empty energy window")
     total = 0.0
     for volts, current in supplies:
-        time_checked, current = _check_waveform(time, current, "supply current")
+        time_checked, current = check_waveform(time, current, "supply current")
         if start < time_checked[0] or stop > time_checked[-1]:
             raise MeasureError("energy window outside the simulated time")
         grid = np.concatenate(([start], time_checked[(time_checked > start) & (time_checked < stop)], [stop]))

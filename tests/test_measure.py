@@ -148,6 +148,8 @@ def test_garbled_waveform_fails():
         measure.sample([0.0, 0.0, 1.0], [0.0, 1.0, 2.0], [0.5])
     with pytest.raises(MeasureError):
         measure.sample([0.0, 1.0], [0.0, np.nan], [0.5])
+    with pytest.raises(MeasureError):
+        measure.sample([0.0, np.nan, 1.0], [0.0, 1.0, 2.0], [0.5])
 
 
 # energy

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ============================================================================
+# afe_offset.py : CTLE and VGA offset at the ADC input
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rxlane import mismatch, spice
+from rxlane.frontend import log_value, nearest_code, offset_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEEDS       = range(1, 21)
+CELLS       = ["rx_term", "bias", "ctle", "vga"]
+SHARES      = ["ctle", "vga", "bias"]
+TARGET_DB   = 7.4         # VGA gain that 200 mVppd needs at the slow corner
+CODES       = range(16)
+ADC_PARTS   = [ROOT / "spice" / "adc_slice.sp", ROOT / "spice" / "adc.sp"]
+STAND_IN    = "110f"      # ADC input a side while no adc subcircuit exists
+THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
+LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def keep_cell(text, draws, cell):
+    """TEXT with the delvtrand of every device outside CELL removed."""
+    for draw in draws:
+        if draw.subckt == cell:
+            continue
+        token = " delvtrand=%.6e" % draw.value
+        if text.count(token) != 1:
+            raise ValueError("draw of %s %s is not unique in the netlist" % (draw.subckt, draw.device))
+        text = text.replace(token, "")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def has_subckt(text, name):
+    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
+
+
+def front_end(env, netlist, adc, inputs):
+    lines = ["* afe_offset at %s" % env["corner"],
+             ".include %s" % env["header"],
+             ".include %s" % netlist]
+    if adc:
+        lines += [".include %s" % part for part in ADC_PARTS]
+    lines += ["Vfe vdd 0 {vdd}",
+              "Xbias vbn_ctle vbn_vga vdd 0 bias",
+              "Xterm %s vcm vdd 0 rx_term" % inputs,
+              "Xctle %s ctlep ctlen vbn_ctle vdd 0 ctle" % inputs,
+              "Xvga ctlep ctlen adcp adcn %s vbn_vga vdd 0 vga" % THERMOMETER]
+    if adc:
+        # clocks held low: the comparators stay in reset and load only by their gates
+        lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
+                  "Xadc adcp adcn 0 0 0 0 %s vdd_adc vdd_clk 0 adc" % LATCHES]
+    else:
+        lines += ["Cadcp adcp 0 %s" % STAND_IN, "Cadcn adcn 0 %s" % STAND_IN]
+    return lines
+
+
+def code_lines(code, vdd):
+    return ["Vt%d t%d 0 %s" % (bit, bit, vdd if bit <= code else 0) for bit in range(1, 16)]
+
+
+def gain_table_deck(env, netlist, adc):
+    """VGA gain at 100 MHz for every code, from the CTLE outputs to the ADC input."""
+    lines = front_end(env, netlist, adc, "padp padn")
+    lines += ["Vsrc srcp srcn dc 0 ac 1", "Rsrcp srcp padp 50", "Rsrcn srcn padn 50"]
+    lines += code_lines(0, env["vdd"])
+    steps = []
+    for code in CODES:
+        for bit in range(1, 16):
+            steps.append("alter vt%d dc = %g" % (bit, env["vdd"] if bit <= code else 0))
+        steps += ["ac lin 1 100e6 100e6",
+                  "let gain_code%d = db(v(adcp,adcn)/v(ctlep,ctlen))" % code,
+                  "print gain_code%d" % code]
+    lines.append(spice.control(steps))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(env, netlist, adc, code):
+    lines = front_end(env, netlist, adc, "pad pad")
+    lines += code_lines(code, env["vdd"])
+    lines.append(spice.control(["op", "let offset = v(adcp,adcn)", "print offset"]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_offset(env, folder, name, text, adc, code):
+    netlist = folder / (name + ".net")
+    netlist.write_text(text)
+    log = spice.run(offset_deck(env, netlist, adc, code), folder, name)
+    return log_value(log, "offset", name)
+
+
+def main():
+    env = spice.signoff_env()
+    folder = Path(env["dir"]) / "afe_offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    for cell in CELLS:
+        if not has_subckt(text, cell):
+            raise spice.SimulationError("no %s subcircuit in %s" % (cell, env["netlist"]))
+    adc = all(part.is_file() for part in ADC_PARTS)
+    if not adc:
+        print("afe_offset: no ADC subcircuit, %s a side stands in for its input" % STAND_IN,
+              file=sys.stderr)
+
+    # code from the gain table
+    nominal = folder / "nominal.net"
+    nominal.write_text(text)
+    log = spice.run(gain_table_deck(env, nominal, adc), folder, "gain_table")
+    gains = [log_value(log, "gain_code%d" % code, "gain_table") for code in CODES]
+    code = nearest_code(gains, TARGET_DB)
+
+    # draws
+    systematic = run_offset(env, folder, "nominal_op", text, adc, code)
+    totals = []
+    shares = {cell: [] for cell in SHARES}
+    for seed in SEEDS:
+        drawn, draws = mismatch.apply(text, seed, cells=CELLS)
+        mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
+        totals.append(run_offset(env, folder, "seed_%02d" % seed, drawn, adc, code))
+        for cell in SHARES:
+            shares[cell].append(run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
+                                           keep_cell(drawn, draws, cell), adc, code))
+
+    sigma, largest = offset_figures(totals)
+    print("vga_code = %d" % code)
+    print("vga_gain_db = %.3f" % gains[code])
+    print("afe_offset_nominal_mv = %.3f" % (systematic * 1e3))
+    print("afe_offset_sigma_mv = %.3f" % (sigma * 1e3))
+    print("afe_offset_max_mv = %.3f" % (largest * 1e3))
+    for cell in SHARES:
+        print("afe_offset_%s_sigma_mv = %.3f" % (cell, offset_figures(shares[cell])[0] * 1e3))
+    print("draws = %d" % len(totals))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, mismatch.MismatchError, ValueError) as error:
+        print("afe_offset: %s" % error, file=sys.stderr)
+        sys.exit(1)
