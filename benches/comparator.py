@@ -1,0 +1,177 @@
+# ============================================================================
+# comparator.py : decisions, delay and current of one ADC slice
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxlane import spice                                  # noqa: E402
+from rxlane import comparator_measure as measure          # noqa: E402
+
+PERIOD       = 500e-12
+CLOCK_DELAY  = 500e-12
+EDGE         = 20e-12
+INPUT_CM     = 0.45
+SOURCE_OHMS  = 300
+CLOCK_OHMS   = 50
+LOAD         = "1f"
+OTHER_SLICES = "55f"
+SMALL        = 5e-3
+LARGE        = 100e-3
+LSB_AT_07    = 0.06
+OUTPUTS      = ["d%d" % j for j in range(1, 8)]
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def sequence(lsb):
+    """(differential input, group, timed output) for every sample, in order."""
+    samples = [(-3.75 * lsb, "warm", None)]
+    for k in range(-3, 4):
+        samples += [(k * lsb + SMALL, "small", k + 3), (k * lsb - SMALL, "small", k + 3)]
+    for sign in (-1, 1, -1, 1):
+        samples.append((sign * LARGE, "large", 3))
+    for code in range(8):
+        samples.append(((code - 3.5) * lsb, "code", None))
+    return samples
+
+
+def edge_time(n):
+    """50 % point of the rising clock edge that takes sample n."""
+    return CLOCK_DELAY + EDGE / 2 + n * PERIOD
+
+
+def input_pwl(values, sign):
+    # each value is held from just after the falling clock edge before its sample
+    points = []
+    for n, value in enumerate(values):
+        level = INPUT_CM + sign * value / 2
+        start = edge_time(n) - PERIOD / 2 + 30e-12
+        points += ["%.4e %.6f" % (max(start, 0.0), level),
+                   "%.4e %.6f" % (start + PERIOD - EDGE, level)]
+    return " ".join(points)
+
+
+def deck(env, values, stop):
+    vdd = env["vdd"]
+    lines = [spice.deck_head(env, "* comparator bench: one slice on the shared ladder"),
+             ".include %s" % (ROOT / "spice" / "adc_slice.sp"),
+             "",
+             "* supplies",
+             "Vadc   vdd_adc 0 %.4f" % vdd,
+             "Vclk   vdd_clk 0 %.4f" % vdd,
+             "Vlad   vdd_lad 0 %.4f" % vdd,
+             "",
+             "* clock phase and input",
+             "Vck    ck_src 0 pulse(0 %.4f %.4e %.4e %.4e %.4e %.4e)"
+             % (vdd, CLOCK_DELAY, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD),
+             "Rck    ck_src ck %d" % CLOCK_OHMS,
+             "Vsp    sp 0 pwl(%s)" % input_pwl(values, 1),
+             "Vsn    sn 0 pwl(%s)" % input_pwl(values, -1),
+             "Rsp    sp inp %d" % SOURCE_OHMS,
+             "Rsn    sn inn %d" % SOURCE_OHMS,
+             "* the other three slices on the same VGA output, 21 inputs of 2.6 fF",
+             "Cop    inp 0 %s" % OTHER_SLICES,
+             "Con    inn 0 %s" % OTHER_SLICES,
+             "",
+             "* ladder and slice",
+             "Xlad   r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+             "Xdut   inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck %s vdd_adc vdd_clk 0 adc_slice"
+             % " ".join(OUTPUTS)]
+    lines += ["Cl%d    d%d 0 %s" % (j, j, LOAD) for j in range(1, 8)]
+    vectors = ["v(ck)", "v(inp,inn)"] + ["v(%s)" % name for name in OUTPUTS] \
+        + ["i(Vadc)", "i(Vclk)", "i(Vlad)"]
+    lines += ["", spice.control(["tran 0.5p %.4e 0 1p" % stop,
+                                 "wrdata slice.txt %s" % " ".join(vectors)]), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def judge(data, samples, vdd, lsb):
+    time = data["scale"]
+    thresholds = lsb * np.arange(-3, 4)
+    decision_errors = 0
+    code_errors = 0
+    small, large = [], []
+    previous = last_bits = None
+    for n, (value, group, target) in enumerate(samples):
+        read = edge_time(n) + 0.9 * PERIOD
+        bits = np.array([measure.levels_at(time, data[name], [read], vdd)[0] for name in OUTPUTS])
+        expected = np.array([1 if value > threshold else 0 for threshold in thresholds])
+        if group in ("small", "large"):
+            decision_errors += int(np.count_nonzero(bits != expected))
+        if group == "code":
+            code = measure.thermometer_code(bits)
+            if code != measure.expected_code(value, thresholds):
+                code_errors += 1
+        if previous is not None and group in ("small", "large"):
+            # an edge is timed only where both decisions around it came out right
+            toggled = (expected != previous) & (bits == expected) & (last_bits == previous)
+            for index in np.nonzero(toggled)[0]:
+                if index != target:
+                    continue
+                lag, edge = measure.delay(time, data["v(ck)"], data[OUTPUTS[index]],
+                                          vdd / 2, vdd / 2, edge_time(n) - 0.2 * PERIOD,
+                                          edge_time(n) + 0.9 * PERIOD)
+                if edge != (1 if expected[index] else -1):
+                    raise measure.MeasureError("output %s moved the wrong way at sample %d"
+                                               % (OUTPUTS[index], n))
+                (small if group == "small" else large).append(lag)
+        previous = expected
+        last_bits = bits
+    return decision_errors, code_errors, small, large
+
+
+def main():
+    env = spice.signoff_env()
+    vdd = env["vdd"]
+    lsb = LSB_AT_07 * vdd / 0.7
+    samples = sequence(lsb)
+    values = [value for value, _, _ in samples]
+    stop = edge_time(len(samples)) + PERIOD / 2
+    folder = Path(env["dir"]) / "comparator"
+    spice.run(deck(env, values, stop), folder, "slice")
+    names = ["v(ck)", "v(inp,inn)"] + ["v(%s)" % name for name in OUTPUTS] \
+        + ["i(Vadc)", "i(Vclk)", "i(Vlad)"]
+    raw = spice.read_wrdata(folder / "slice.txt", names)
+    data = {"scale": raw["scale"], "v(ck)": raw["v(ck)"]}
+    data.update({name: raw["v(%s)" % name] for name in OUTPUTS})
+
+    decision_errors, code_errors, small, large = judge(data, samples, vdd, lsb)
+    if not small or not large:
+        raise measure.MeasureError("no output edge to time (%d small, %d large)"
+                                   % (len(small), len(large)))
+
+    # current over whole periods after the first sample
+    start = edge_time(1) - PERIOD / 2
+    stop_window = edge_time(len(samples) - 1) - PERIOD / 2
+    comparator = -measure.mean_current(raw["scale"], raw["i(Vadc)"], start, stop_window) / 7
+    clock = -measure.mean_current(raw["scale"], raw["i(Vclk)"], start, stop_window)
+    ladder = -measure.mean_current(raw["scale"], raw["i(Vlad)"], start, stop_window)
+
+    print("clk_to_q_small_ps = %.2f" % (measure.worst_delay(small, "slowest") * 1e12))
+    print("clk_to_q_large_ps = %.2f" % (measure.worst_delay(large, "fastest") * 1e12))
+    print("clk_to_q_small_edges = %d" % len(small))
+    print("decision_errors = %d" % decision_errors)
+    print("slice_code_errors = %d" % code_errors)
+    print("comparator_current_ua = %.2f" % (comparator * 1e6))
+    print("clk_buf_current_ua = %.2f" % (clock * 1e6))
+    print("ladder_current_ua = %.2f" % (ladder * 1e6))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print("comparator bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
