@@ -24,8 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # the first symbol, so the coupling capacitors hold no pattern offset.
 
 VPPD        = 0.200
-CODE        = {"tt": 10, "ss": 10, "ff": 10}
-PHASE_PS    = {"tt": 60.0, "ss": 60.0, "ff": 60.0}
+CODE        = {"tt": 14, "ss": 15, "ff": 15}
+PHASE_PS    = {"tt": 35.0, "ss": 35.0, "ff": 35.0}
 SETTLE      = 40          # symbols before the comparison starts
 COMPARED    = 128
 SPARE       = 12          # symbols of latency after the last compared one
@@ -128,6 +128,10 @@ def main():
     eye, eye_delay, theta, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED,
                                                       0.0, DELAYS)
 
+    instants = (first_sent + eye_delay + np.arange(COMPARED)) * pam4.UI + theta
+    levels = measure.level_means(measure.sample(time, diff, instants, "levels"),
+                                 symbols[first_sent:first_sent + COMPARED])
+
     # energy over the compared symbols
     start = phase + SETTLE * pam4.UI
     stop_energy = start + COMPARED * pam4.UI
@@ -145,6 +149,8 @@ def main():
     for index, height in enumerate(heights):
         print("eye%d_mv = %.2f" % (index, height * 1e3))
     print("eye_centre_ps = %.1f" % ((eye_delay * pam4.UI + theta) * 1e12))
+    for index, level in enumerate(levels):
+        print("level%d_mv = %.2f" % (index, level * 1e3))
     print("power_mw = %.3f" % (power * 1e3))
     print("energy_pj_per_bit = %.4f" % (energy * 1e12))
 

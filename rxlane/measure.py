@@ -121,6 +121,21 @@ def eye_heights(samples, symbols):
     return np.array(heights)
 
 
+def level_means(samples, symbols):
+    """Mean sample of each of the four PAM4 levels."""
+    samples = np.asarray(samples, dtype=float)
+    symbols = np.asarray(symbols)
+    if samples.shape != symbols.shape:
+        raise MeasureError("samples and symbols differ in length")
+    means = []
+    for level in range(4):
+        chosen = samples[symbols == level]
+        if chosen.size == 0:
+            raise MeasureError("level %d never sent" % level)
+        means.append(chosen.mean())
+    return np.array(means)
+
+
 def best_eye(time, diff, symbols, first_instant, count, steps=125, ui=UI):
     """Smallest of the three eyes at the phase within one UI that maximises it.
 

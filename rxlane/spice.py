@@ -64,7 +64,7 @@ def run(deck, folder, name="run", timeout_steps=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nosdi '%s'\n" % osdi_path())
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi '%s'\n" % osdi_path())
     deck_path = folder / (name + ".sp")
     deck_path.write_text(deck)
     log_path = folder / (name + ".log")

@@ -103,6 +103,14 @@ def test_eye_worst_picked_either_order(order):
     assert heights.min() == pytest.approx(sorted(np.diff(levels))[0])
 
 
+def test_level_means_known():
+    symbols = np.array([0, 1, 2, 3, 3, 0])
+    samples = np.array([-0.2, -0.05, 0.07, 0.17, 0.19, -0.16])
+    assert measure.level_means(samples, symbols) == pytest.approx([-0.18, -0.05, 0.07, 0.18])
+    with pytest.raises(MeasureError):
+        measure.level_means(samples[:4], symbols[:4] % 3)
+
+
 def test_eye_missing_level_fails():
     with pytest.raises(MeasureError):
         measure.eye_heights(np.array([0.1, 0.2]), np.array([0, 0]))
