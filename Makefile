@@ -7,7 +7,7 @@ PYTHON  ?= .venv/bin/python
 CONFIG  := signoff/lane.toml
 CORNER  ?= tt
 
-.PHONY: test unit signoff pending lane bench plots clean
+.PHONY: setup test unit signoff pending lane bench plots clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -35,11 +35,20 @@ pending:
 # Design runs
 # ----------------------------------------------------------------------------
 
+setup:
+	rm -rf .venv
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/lane_eye.py tt --run build/signoff/lane/spec/lane/tt/lane
 
 clean:
 	rm -rf build

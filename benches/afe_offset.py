@@ -3,7 +3,6 @@
 # afe_offset.py : CTLE and VGA offset at the ADC input
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -20,7 +19,6 @@ SHARES      = ["ctle", "vga", "bias"]
 TARGET_DB   = 7.4         # VGA gain that 200 mVppd needs at the slow corner
 CODES       = range(16)
 ADC_PARTS   = [ROOT / "spice" / "adc_slice.sp", ROOT / "spice" / "adc.sp"]
-STAND_IN    = "110f"      # ADC input a side while no adc subcircuit exists
 THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
 LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
 
@@ -45,27 +43,19 @@ def keep_cell(text, draws, cell):
 # Deck
 # ----------------------------------------------------------------------------
 
-def has_subckt(text, name):
-    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
-
-
 def front_end(env, netlist, adc, inputs):
     lines = ["* afe_offset at %s" % env["corner"],
              ".include %s" % env["header"],
              ".include %s" % netlist]
-    if adc:
-        lines += [".include %s" % part for part in ADC_PARTS]
+    lines += [".include %s" % part for part in ADC_PARTS]
     lines += ["Vfe vdd 0 {vdd}",
               "Xbias vbn_ctle vbn_vga vdd 0 bias",
               "Xterm %s vcm vdd 0 rx_term" % inputs,
               "Xctle %s ctlep ctlen vbn_ctle vdd 0 ctle" % inputs,
               "Xvga ctlep ctlen adcp adcn %s vbn_vga vdd 0 vga" % THERMOMETER]
-    if adc:
-        # clocks held low: the comparators stay in reset and load only by their gates
-        lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
-                  "Xadc adcp adcn 0 0 0 0 %s vdd_adc vdd_clk 0 adc" % LATCHES]
-    else:
-        lines += ["Cadcp adcp 0 %s" % STAND_IN, "Cadcn adcn 0 %s" % STAND_IN]
+    # clocks held low: the comparators stay in reset and load only by their gates
+    lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
+              "Xadc adcp adcn 0 0 0 0 %s vdd_adc vdd_clk 0 adc" % LATCHES]
     return lines
 
 
@@ -111,12 +101,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(env["netlist"]).read_text()
     for cell in CELLS:
-        if not has_subckt(text, cell):
+        if not spice.has_subckt(text, cell):
             raise spice.SimulationError("no %s subcircuit in %s" % (cell, env["netlist"]))
-    adc = all(part.is_file() for part in ADC_PARTS)
-    if not adc:
-        print("afe_offset: no ADC subcircuit, %s a side stands in for its input" % STAND_IN,
-              file=sys.stderr)
+    adc = True
+    for part in ADC_PARTS:
+        if not part.is_file():
+            raise spice.SimulationError("%s is missing: the VGA needs its real load" % part)
 
     # code from the gain table
     nominal = folder / "nominal.net"

@@ -3,7 +3,6 @@
 # ctle_ac.py : CTLE gain, peaking, linearity and current
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -22,14 +21,9 @@ SWEEP       = 1.2         # source sweep limit, open circuit, volts differential
 # Deck
 # ----------------------------------------------------------------------------
 
-def has_subckt(netlist, name):
-    text = Path(netlist).read_text(errors="replace")
-    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
-
-
 def load_lines(env):
     """The real VGA at a mid code, loaded as by the ADC."""
-    if not has_subckt(env["netlist"], "vga"):
+    if not spice.has_subckt(Path(env["netlist"]).read_text(errors="replace"), "vga"):
         raise spice.SimulationError("no vga subcircuit in %s: the CTLE needs its real load"
                                     % env["netlist"])
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import spice, vga_measure
+from rxlane.frontend import log_value
 
 CODES       = 16
 WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
-CAP_LOAD    = "110f"      # ADC input estimate on each output, used only without spice/adc.sp
 CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
 SOURCE_LEG  = 50          # termination half seen by the CTLE gates
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
@@ -37,17 +36,13 @@ def wire_scale():
     return scale
 
 
-def has_subckt(path, name):
-    text = Path(path).read_text(errors="replace")
-    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
-
-
 def load_lines(env):
-    """The real ADC, clocks held low, when its files exist; else 110 fF a side."""
+    """The real ADC, clocks held low."""
     parents = [ROOT / name for name in PARENTS]
-    if not all(path.is_file() for path in parents):
-        return False, ["Cloadp outp 0 %s" % CAP_LOAD, "Cloadn outn 0 %s" % CAP_LOAD]
-    if not has_subckt(parents[-1], "adc"):
+    for path in parents:
+        if not path.is_file():
+            raise spice.SimulationError("%s is missing: the VGA needs its real load" % path)
+    if not spice.has_subckt(parents[-1].read_text(errors="replace"), "adc"):
         raise spice.SimulationError("spice/adc.sp holds no adc subcircuit")
     outputs = " ".join("d%d_%d" % (phase, level) for phase in range(4) for level in range(1, 8))
     lines = [".include %s" % path for path in parents]
@@ -92,13 +87,6 @@ def build_deck(env, scale):
     return adc, "\n".join(lines) + "\n"
 
 
-def op_value(log, name):
-    match = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.M)
-    if not match:
-        raise spice.SimulationError("%s missing from the operating point" % name)
-    return float(match.group(1))
-
-
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -109,8 +97,8 @@ def main():
     folder = Path(env["dir"]) / "vga_ac"
     adc, deck = build_deck(env, scale)
     log = spice.run(deck, folder, "vga_ac")
-    current = -op_value(log, "i(vvga)")
-    out_cm = (op_value(log, "v(outp)") + op_value(log, "v(outn)")) / 2
+    current = -log_value(log, "i(vvga)", "operating point")
+    out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
 
     gains, bandwidths, variations, ratios = [], [], [], []
     for code in range(CODES):

@@ -139,6 +139,11 @@ def read_wrdata(path, names):
     return out
 
 
+def has_subckt(text, name):
+    """True when TEXT defines subcircuit NAME."""
+    return re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), text, re.M | re.I) is not None
+
+
 def deck_head(env, title):
     """Title line, corner header and the cells under test."""
     return "%s\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])

@@ -51,3 +51,11 @@ def test_env_required(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SimulationError):
         spice.signoff_env()
+
+
+def test_has_subckt_by_whole_name():
+    text = "* cells\n.subckt adc_slice a b\n.ends\n  .SUBCKT vga inp inn\n.ends\n"
+    assert spice.has_subckt(text, "vga")
+    assert spice.has_subckt(text, "adc_slice")
+    assert not spice.has_subckt(text, "adc")
+    assert not spice.has_subckt("", "vga")

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane_eye.py : generates lane_eye_CORNER.png from a lane run
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import lane
+from rxlane import measure, pam4, spice
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner")
+    parser.add_argument("--run", help="lane run folder holding lane.dat",
+                        default=None)
+    args = parser.parse_args()
+    run = Path(args.run or ROOT / "build/signoff/lane.sim.lane/spec/lane" / args.corner / "lane")
+    names = ["adcp", "adcn"] + lane.LATCHES + ["ife", "iadc", "iclk"]
+    wave = spice.read_wrdata(run / "lane.dat", names)
+    time, diff = wave["scale"], wave["adcp"] - wave["adcn"]
+
+    total = lane.SETTLE + lane.COMPARED + lane.SPARE
+    symbols = pam4.prbs7_symbols(total)
+    eye, delay, theta, heights = measure.lane_eye(time, diff, symbols, lane.SETTLE,
+                                                  lane.COMPARED, 0.0, lane.DELAYS)
+
+    # two unit intervals around each compared sample
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    offsets = np.linspace(-pam4.UI, pam4.UI, 201)
+    for index in range(lane.COMPARED):
+        centre = (lane.SETTLE + delay + index) * pam4.UI + theta
+        trace = measure.sample(time, diff, centre + offsets, "eye trace")
+        axes.plot(offsets * 1e12, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.axvline(0, color="black", linewidth=0.6)
+    for threshold in (-120, 0, 120):
+        axes.axhline(threshold, color="tab:red", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("time from eye centre (ps)")
+    axes.set_ylabel("ADC input, differential (mV)")
+    axes.set_title("ADC input at %s, %d symbols, eye %.1f mV (schematic, lane bench)"
+                   % (args.corner, lane.COMPARED, eye * 1e3), fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    out = ROOT / "doc" / "plots" / ("lane_eye_%s.png" % args.corner)
+    figure.savefig(out)
+    print("wrote %s" % out)
+
+
+if __name__ == "__main__":
+    main()
