@@ -18,7 +18,7 @@ WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
 CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
 SOURCE_LEG  = 50          # termination half seen by the CTLE gates
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
-SWEEP       = "ac dec 40 10e6 40e9"
+SWEEP       = "ac dec 40 10e6 200e9"
 
 
 # ----------------------------------------------------------------------------

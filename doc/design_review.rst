@@ -133,8 +133,9 @@ Rules for parts not built yet stand in the pending list under their own key.
        preamplifier and an injection pair into node x) divides the offset of
        both blocks by 10 to 20. The front-end offset is now 2.3 mV sigma at
        tt and 3.5 mV at ss, with 110 fF on each VGA output.
-     - ``afe_offset`` bench, 20 fixed seeds at every corner, bound by a
-       goal of 6 mV sigma in ``signoff/lane.toml``
+     - ``afe_offset`` bench, 20 fixed seeds at every corner, held to
+       6 mV sigma by the project's row ``afe_offset`` in
+       ``signoff/lane.toml``
    * - S2
      - At ss a 120 mVppd input at code 15 still counts enough outer symbols
        above TH_LOW through level spread and offset, so the loop holds code 15
@@ -171,8 +172,8 @@ Rules for parts not built yet stand in the pending list under their own key.
        ramp from discharged capacitors: the centre tap settles within 5 mV in
        760 us at tt and 898 us at ss. Training must wait a register-set time
        of at least 1 ms after reset and retry after a failure.
-     - ``rx_term`` bench prints ``vcm_settle_us`` at every corner; the
-       training delay is not yet built
+     - ``rx_term`` bench at every corner, held to 1 ms by the project's row
+       ``vcm_settle``; the training delay is not yet built
 
 3. Changes to the plan
 ======================
