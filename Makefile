@@ -19,7 +19,7 @@ test: unit
 	@mkdir -p build
 	@signoff run $(CONFIG) 2>&1 | tee build/signoff.log; true
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 unit:
 	$(PYTHON) -m pytest tests -q
@@ -48,7 +48,7 @@ bench:
 
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
-	$(PYTHON) doc/plots/lane_eye.py tt --run build/signoff/lane/spec/lane/tt/lane
+	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run build/signoff/lane/spec/lane/$$corner/lane; done
 
 clean:
 	rm -rf build

@@ -105,35 +105,28 @@ def align(received, sent, first, count, delays):
 # Eye height
 # ----------------------------------------------------------------------------
 
-def eye_heights(samples, symbols):
-    """The three PAM4 eye heights: lowest sample of the upper level less highest of the lower."""
+def split_levels(samples, symbols):
+    """Samples of each of the four PAM4 levels; a level never sent fails."""
     samples = np.asarray(samples, dtype=float)
     symbols = np.asarray(symbols)
     if samples.shape != symbols.shape:
         raise MeasureError("samples and symbols differ in length")
-    heights = []
-    for lower in range(3):
-        low = samples[symbols == lower]
-        high = samples[symbols == lower + 1]
-        if low.size == 0 or high.size == 0:
-            raise MeasureError("level %d or %d never sent" % (lower, lower + 1))
-        heights.append(high.min() - low.max())
-    return np.array(heights)
+    groups = [samples[symbols == level] for level in range(4)]
+    for level, group in enumerate(groups):
+        if group.size == 0:
+            raise MeasureError("level %d never sent" % level)
+    return groups
+
+
+def eye_heights(samples, symbols):
+    """The three PAM4 eye heights: lowest sample of the upper level less highest of the lower."""
+    groups = split_levels(samples, symbols)
+    return np.array([groups[lower + 1].min() - groups[lower].max() for lower in range(3)])
 
 
 def level_means(samples, symbols):
     """Mean sample of each of the four PAM4 levels."""
-    samples = np.asarray(samples, dtype=float)
-    symbols = np.asarray(symbols)
-    if samples.shape != symbols.shape:
-        raise MeasureError("samples and symbols differ in length")
-    means = []
-    for level in range(4):
-        chosen = samples[symbols == level]
-        if chosen.size == 0:
-            raise MeasureError("level %d never sent" % level)
-        means.append(chosen.mean())
-    return np.array(means)
+    return np.array([group.mean() for group in split_levels(samples, symbols)])
 
 
 def best_eye(time, diff, symbols, first_instant, count, steps=125, ui=UI):

@@ -38,8 +38,8 @@ def main():
                                                   lane.COMPARED, 0.0, lane.DELAYS)
 
     # two unit intervals around each compared sample
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    offsets = np.linspace(-pam4.UI, pam4.UI, 201)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    offsets = np.linspace(-pam4.UI, pam4.UI, 101)
     for index in range(lane.COMPARED):
         centre = (lane.SETTLE + delay + index) * pam4.UI + theta
         trace = measure.sample(time, diff, centre + offsets, "eye trace")

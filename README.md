@@ -39,7 +39,46 @@ OpenROAD flow are not built yet and stand in `signoff/pending`.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (ngspice on the SPICE netlists,
+no layout is extracted) in the CI run of `signoff run signoff/lane.toml` on
+this revision, unless the row says otherwise. Nothing yet comes from the
+model, which is not built. The lane runs 40 symbols of settling and compares
+128 symbols (256 bits) at 200 mVppd. A run this short proves no low error
+rate, and ngspice's devices are silent in transient, so the lane carries no
+noise. The VGA code and sampling phase are stated by the lane bench, because
+the logic that will find them is not built yet.
+
+| figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| channel loss at 4 GHz | 6.8 to 7.2 dB | 7.01 | 7.01 | 7.01 | channel (printed by `make bench BENCH=channel`; open in sign-off, see below) |
+| symbol errors in 128 compared | 0 | 0 | 0 | 0 | lane |
+| VGA code, sampling phase | stated | 14, 35 ps | 15, 35 ps | 15, 35 ps | lane |
+| worst PAM4 eye at the ADC input | 45 mV at ss (stretch) | 93.1 mV | 94.0 mV | 100.3 mV | lane |
+| outer levels at the ADC input | 180 mV aimed | -186.5, 185.5 mV | -196.5, 197.0 mV | -207.9, 205.8 mV | lane |
+| energy per data bit | 0.8 pJ/bit at tt | 0.395 | 0.295 | 0.547 | lane |
+| VGA gain range, codes 0 to 15 | 14 dB | 15.85 dB | 14.90 dB | 15.92 dB | vga_ac |
+| VGA steps | 0.5 to 1.3 dB | 1.055 to 1.058 | 0.971 to 1.002 | 1.043 to 1.081 | vga_ac |
+| VGA bandwidth, lowest code | 5 GHz at ss | | 5.41 GHz | | vga_ac |
+| VGA group-delay variation, 0.1 to 4 GHz | 8 ps at ss | | 27.3 ps (unmet) | | vga_ac |
+| CTLE and VGA offset at the ADC input, 20 seeds | 6 mV sigma (project row) | 2.29 mV | 3.45 mV | 2.04 mV | afe_offset |
+| centre-tap settling from discharged coupling | 1000 us (project row) | 760 us | 898 us | 619 us | rx_term |
+
+The eye at the ADC input at the typical corner, from the same run
+(`doc/plots/lane_eye_tt.png`, made by `make plots`):
+
+![ADC input eye at tt](doc/plots/lane_eye_tt.png)
+
+Two rows stay open on the pending list. The VGA's group-delay variation is
+27.3 ps at ss, because the degeneration zero sits at 4.9 GHz at code 0. The
+channel row gives 7.01 dB at every corner, but signoff reports an error on it
+because the channel deck draws on no supply, and the locked row has no room
+for the reason. The ladder's loss is held to the row by `tests/test_channel.py`
+meanwhile. Everything else that is not built yet (the logic, the model, the
+ENOB bench, the doubled-wire runs, the flow, the faults and the datasheet) is
+listed in `signoff/pending`, which CI prints.
+
+Design failures met so far and their fixes are kept in `doc/notes/`, and the
+review of the plan with its cover in `doc/design_review.rst`.
 
 ## 3. Tools and commands
 
@@ -69,4 +108,6 @@ bash .ci/run
 The test command itself is `make test`. A single bench at a single corner
 runs with `make bench BENCH=vga_ac CORNER=ss`.
 
-CI_TIME
+CI on this machine (8 cores) took 898 s wall time for `make test`, with
+4099 s of user CPU, in the run behind the results above. The three lane runs
+(typical, slow and fast corners) take about 13 CPU minutes each.
