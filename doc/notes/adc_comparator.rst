@@ -4,7 +4,10 @@ Comparator design failures
 The comparator is a StrongARM latch with a signal pair and a reference pair,
 followed by inverters and a NOR SR latch. The failures below were met while it
 was sized on the typical corner and then run in one slice through 300 ohm
-sources. Each gives the cause and the fix that is now in the netlist.
+sources. Every figure comes from ngspice runs of the schematic: standalone
+design runs and the ``comparator`` bench, with offsets computed from
+per-device delvtrand sensitivities. Each failure gives the cause and the fix
+that is now in the netlist.
 
 1. Hysteresis from the SR latch
 -------------------------------

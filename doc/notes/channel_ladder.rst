@@ -22,4 +22,5 @@ sum integrates with a half-sample offset.
 
 Five skin branches fitted on the resistance by itself, 40 sections of 5 ps,
 and trapezoidal integration of the impulse response. The ladder now agrees
-with the line within 0.19 dB and 0.034 rad up to 12 GHz (``tests/test_channel.py``).
+with the line within 0.19 dB and 0.034 rad up to 12 GHz (ngspice .ac of the
+ladder against the line in ``tests/test_channel.py``).

@@ -21,4 +21,4 @@ input offset.
 
 Each split tail is three devices in series on vbn_ctle, and the input pair
 is slvt so that its sources sit near 0.21 V. The dc gain is -3.01 dB at the
-typical corner and within 0.15 dB over corners (``ctle_ac`` bench).
+typical corner and within 0.15 dB over corners (``ctle_ac`` bench, schematic).

@@ -4,7 +4,7 @@ Lane sampling phase
 1. Failure
 ----------
 
-With the real channel in the lane, the behavioural blocks gave a 58 mV eye at
+With the real channel in the lane, the behavioural stand-ins of the blocks gave a 58 mV eye at
 the ADC input but 64 symbol errors in 128.
 
 2. Cause

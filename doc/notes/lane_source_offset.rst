@@ -4,7 +4,7 @@ Lane source offset through the coupling capacitors
 1. Failure
 ----------
 
-The first lane run on behavioural blocks showed a 166 mV differential offset
+The first lane run (ngspice, behavioural stand-ins for the blocks) showed a 166 mV differential offset
 at the ADC input and 91 symbol errors in 128.
 
 2. Cause

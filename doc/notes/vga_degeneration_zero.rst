@@ -4,8 +4,11 @@ VGA degeneration zero and group delay
 1. Failure
 ----------
 
-The group-delay variation from 0.1 to 4 GHz reaches 34.9 ps at code 0 at the
-slow corner, against the specification's 8 ps. Codes 5 to 15 stay below 7.2 ps.
+The group-delay variation from 0.1 to 4 GHz reached 34.9 ps at code 0 at the
+slow corner in a standalone ngspice run of the schematic with 110 fF on each
+output, against the specification's 8 ps. With the offset loop in and the
+real ADC as the load, the ``vga_ac`` bench of the sign-off run gives 27.3 ps
+(schematic). Codes 5 to 15 stay below 7.2 ps.
 The zero of the input transconductance sits at 4.6 GHz at code 0 at the slow
 corner, below the 5.7 GHz that the plan asks for.
 
@@ -24,7 +27,8 @@ the time constant then depends only on the capacitance per unit gm.
 3. Attempts
 -----------
 
-Every run below used the real CTLE as the source and 110 fF on each output.
+Every run below was a standalone ngspice run of the schematic, with the real
+CTLE as the source and 110 fF on each output.
 The table lists what was changed and the slow-corner result.
 
 =========================================  ==========  ==========  ========

@@ -5,7 +5,8 @@ VGA gain over corners
 ----------
 
 The code-15 gain is 10.90 dB at the typical corner, 11.29 dB at the fast corner
-and 9.27 dB at the slow corner. The plan asks for 10.1 to 11.8 dB at every
+and 9.27 dB at the slow corner (``vga_ac`` bench, schematic, 110 fF on each
+output; 9.29 dB at the slow corner with the real ADC load). The plan asks for 10.1 to 11.8 dB at every
 corner, so the slow corner misses by 0.83 dB. The need table of the
 architecture (7.4 to 11.8 dB at the slow corner) is met.
 
