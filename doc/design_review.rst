@@ -127,12 +127,12 @@ Rules for parts not built yet stand in the pending list under their own key.
      - CTLE and VGA offset was neither budgeted nor simulated. With 20 fixed
        seeds at code 12 the first-cut front end put 57 mV sigma at the ADC
        input at tt (VGA 56 mV, CTLE 7 mV), against 35 mV each side of a
-       decision at ss.
+       decision at ss (schematic, ``afe_offset`` bench with 110 fF loads).
      - closes the eye in most lanes
      - A dc offset-cancelling loop inside the VGA (100 us filter, a
        preamplifier and an injection pair into node x) divides the offset of
        both blocks by 10 to 20. The front-end offset is now 2.3 mV sigma at
-       tt and 3.5 mV at ss, with 110 fF on each VGA output.
+       tt and 3.4 mV at ss with the real ADC load (schematic, sign-off run).
      - ``afe_offset`` bench, 20 fixed seeds at every corner, held to
        6 mV sigma by the project's row ``afe_offset`` in
        ``signoff/lane.toml``
@@ -143,8 +143,8 @@ Rules for parts not built yet stand in the pending list under their own key.
      - agc_fail passes on one favourable draw
      - The code-15 failure test gets its own threshold near half of the
        outer symbols. The gain window is recomputed with spread, noise and
-       offset. Note that code 15 gives 9.3 dB at ss on transistors
-       (``vga_ac``), 2.5 dB below the 120 mVppd need there.
+       offset. Note that code 15 gives 9.3 dB at ss (schematic,
+       ``vga_ac``), 2.5 dB below the 120 mVppd need there.
      - not yet run (rx_logic and the model are on the pending list)
    * - S3
      - The periodic hold probe drops the gain one code for a whole window
@@ -168,8 +168,8 @@ Rules for parts not built yet stand in the pending list under their own key.
        more slowly than training runs, so training from reset sees no signal
        and flags a false failure.
      - false AGC failure at power-up
-     - Measured on the termination with the real channel and a 1 us supply
-       ramp from discharged capacitors: the centre tap settles within 5 mV in
+     - Measured on the termination (schematic, ``rx_term`` bench) with the
+       real channel and a 1 us supply ramp from discharged capacitors: the centre tap settles within 5 mV in
        760 us at tt and 898 us at ss. Training must wait a register-set time
        of at least 1 ms after reset and retry after a failure.
      - ``rx_term`` bench at every corner, held to 1 ms by the project's row
@@ -179,7 +179,8 @@ Rules for parts not built yet stand in the pending list under their own key.
 ======================
 
 The VGA gained a dc offset-cancelling loop (S1). No separate review was held
-on it. Its known consequences are listed here. The loop's high-pass corner is
+on it. Its known consequences are listed here. From ac sweeps of the schematic, the
+loop's high-pass corner is
 16 kHz at ss (code 13) to 112 kHz at ff (code 0), far below the 63 MHz line
 spacing of PAM4 PRBS7 at 8 GBd, so it takes no part in the pattern. Its 100 us
 filter settles within the 1 ms training delay of S5. The VGA has almost no
