@@ -132,7 +132,7 @@ Rules for parts not built yet stand in the pending list under their own key.
      - A dc offset-cancelling loop inside the VGA (100 us filter, a
        preamplifier and an injection pair into node x) divides the offset of
        both blocks by 10 to 20. The front-end offset is now 2.3 mV sigma at
-       tt and 3.4 mV at ss with the real ADC load (schematic, sign-off run).
+       tt and 3.45 mV at ss with the real ADC load (schematic, sign-off run).
      - ``afe_offset`` bench, 20 fixed seeds at every corner, held to
        6 mV sigma by the project's row ``afe_offset`` in
        ``signoff/lane.toml``
