@@ -43,7 +43,7 @@ def keep_cell(text, draws, cell):
 # Deck
 # ----------------------------------------------------------------------------
 
-def front_end(env, netlist, adc, inputs):
+def front_end(env, netlist, inputs):
     lines = ["* afe_offset at %s" % env["corner"],
              ".include %s" % env["header"],
              ".include %s" % netlist]
@@ -63,9 +63,9 @@ def code_lines(code, vdd):
     return ["Vt%d t%d 0 %s" % (bit, bit, vdd if bit <= code else 0) for bit in range(1, 16)]
 
 
-def gain_table_deck(env, netlist, adc):
+def gain_table_deck(env, netlist):
     """VGA gain at 100 MHz for every code, from the CTLE outputs to the ADC input."""
-    lines = front_end(env, netlist, adc, "padp padn")
+    lines = front_end(env, netlist, "padp padn")
     lines += ["Vsrc srcp srcn dc 0 ac 1", "Rsrcp srcp padp 50", "Rsrcn srcn padn 50"]
     lines += code_lines(0, env["vdd"])
     steps = []
@@ -80,18 +80,18 @@ def gain_table_deck(env, netlist, adc):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(env, netlist, adc, code):
-    lines = front_end(env, netlist, adc, "pad pad")
+def offset_deck(env, netlist, code):
+    lines = front_end(env, netlist, "pad pad")
     lines += code_lines(code, env["vdd"])
     lines.append(spice.control(["op", "let offset = v(adcp,adcn)", "print offset"]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_offset(env, folder, name, text, adc, code):
+def run_offset(env, folder, name, text, code):
     netlist = folder / (name + ".net")
     netlist.write_text(text)
-    log = spice.run(offset_deck(env, netlist, adc, code), folder, name)
+    log = spice.run(offset_deck(env, netlist, code), folder, name)
     return log_value(log, "offset", name)
 
 
@@ -103,7 +103,6 @@ def main():
     for cell in CELLS:
         if not spice.has_subckt(text, cell):
             raise spice.SimulationError("no %s subcircuit in %s" % (cell, env["netlist"]))
-    adc = True
     for part in ADC_PARTS:
         if not part.is_file():
             raise spice.SimulationError("%s is missing: the VGA needs its real load" % part)
@@ -111,21 +110,21 @@ def main():
     # code from the gain table
     nominal = folder / "nominal.net"
     nominal.write_text(text)
-    log = spice.run(gain_table_deck(env, nominal, adc), folder, "gain_table")
+    log = spice.run(gain_table_deck(env, nominal), folder, "gain_table")
     gains = [log_value(log, "gain_code%d" % code, "gain_table") for code in CODES]
     code = nearest_code(gains, TARGET_DB)
 
     # draws
-    systematic = run_offset(env, folder, "nominal_op", text, adc, code)
+    systematic = run_offset(env, folder, "nominal_op", text, code)
     totals = []
     shares = {cell: [] for cell in SHARES}
     for seed in SEEDS:
         drawn, draws = mismatch.apply(text, seed, cells=CELLS)
         mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
-        totals.append(run_offset(env, folder, "seed_%02d" % seed, drawn, adc, code))
+        totals.append(run_offset(env, folder, "seed_%02d" % seed, drawn, code))
         for cell in SHARES:
             shares[cell].append(run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
-                                           keep_cell(drawn, draws, cell), adc, code))
+                                           keep_cell(drawn, draws, cell), code))
 
     sigma, largest = offset_figures(totals)
     print("vga_code = %d" % code)

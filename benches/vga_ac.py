@@ -50,12 +50,12 @@ def load_lines(env):
               "Vclk vdd_clk 0 {vdd}",
               "Vck ck 0 0",
               "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % outputs]
-    return True, lines
+    return lines
 
 
 def build_deck(env, scale):
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
-    adc, load = load_lines(env)
+    load = load_lines(env)
     lines = [spice.deck_head(env, "* vga_ac at %s" % env["corner"]),
              "Vfe vdd 0 {vdd}",
              "Vvga vdd_vga 0 {vdd}",
@@ -84,7 +84,7 @@ def build_deck(env, scale):
                     "wrdata vga_%02d.dat real(gain) imag(gain) real(source) imag(source)" % code]
     lines.append(spice.control(control))
     lines.append(".end")
-    return adc, "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -95,7 +95,7 @@ def main():
     env = spice.signoff_env()
     scale = wire_scale()
     folder = Path(env["dir"]) / "vga_ac"
-    adc, deck = build_deck(env, scale)
+    deck = build_deck(env, scale)
     log = spice.run(deck, folder, "vga_ac")
     current = -log_value(log, "i(vvga)", "operating point")
     out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
@@ -129,7 +129,6 @@ def main():
     print("vga_current_ma = %.4f" % (current * 1e3))
     print("vga_out_cm_v = %.4f" % out_cm)
     print("vga_wire_scale = %g" % scale)
-    print("adc_load = %d" % (1 if adc else 0))
     return 0
 
 

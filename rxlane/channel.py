@@ -5,8 +5,6 @@
 import ast
 import operator
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -368,28 +366,13 @@ Rln outn 0 50
 """
 
 
-def run_ngspice(deck, folder, name):
-    """Run DECK in FOLDER in one thread; fail unless it reached its end."""
-    if shutil.which("ngspice") is None:
-        raise ChannelError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / (name + ".sp")).write_text(deck)
-    log_path = folder / (name + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    spice.check_log(log_path.read_text(errors="replace"), result.returncode, log_path)
-
-
 def simulate_ac(folder, sweep, ladder=LADDER):
     """S21dd of the ladder from an ngspice .ac run; SWEEP is the .ac argument list."""
     deck = ("channel ac\n" + TERMINATIONS.format(ladder=Path(ladder).resolve())
             + "Vp srcp 0 dc 0 ac 0.5\nVn srcn 0 dc 0 ac 0.5 180\n.ac %s\n" % sweep
             + spice.control(["run", "let s21 = 2*(v(outp)-v(outn))",
                              "wrdata s21.dat real(s21) imag(s21)"]) + ".end\n")
-    run_ngspice(deck, folder, "ac")
+    spice.run(deck, folder, "ac", osdi=False)
     return read_s21(Path(folder) / "s21.dat")
 
 
@@ -406,6 +389,6 @@ def simulate_pulse(folder, stop, width=UNIT_INTERVAL, edge=EDGE, start=0.0, step
             + ".tran %g %g 0 %g\n" % (step, stop, step)
             + spice.control(["run", "linearize v(outp) v(outn)",
                              "let out = v(outp)-v(outn)", "wrdata pulse.dat out"]) + ".end\n")
-    run_ngspice(deck, folder, "pulse")
+    spice.run(deck, folder, "pulse", osdi=False)
     data = spice.read_wrdata(Path(folder) / "pulse.dat", ["out"])
     return data["scale"], data["out"]

@@ -4,33 +4,8 @@
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Input checks
-# ----------------------------------------------------------------------------
-
-def waveform(time, value, name="waveform"):
-    """Time and value as float arrays, or MeasureError if they can't be measured."""
-    try:
-        time = np.asarray(time, dtype=float)
-        value = np.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError("%s is not numeric: %s" % (name, error))
-    if time.ndim != 1 or value.ndim != 1:
-        raise MeasureError("%s must be one-dimensional" % name)
-    if time.size < 2:
-        raise MeasureError("%s has fewer than two points" % name)
-    if time.size != value.size:
-        raise MeasureError("%s has %d times and %d values" % (name, time.size, value.size))
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("%s holds a non-finite point" % name)
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("%s time does not increase" % name)
-    return time, value
+from rxlane.measure import MeasureError, time_average
+from rxlane.measure import check_waveform as waveform
 
 
 # ----------------------------------------------------------------------------
@@ -153,12 +128,4 @@ def expected_code(differential, thresholds):
 
 def mean_current(time, current, start, stop):
     """Time average of CURRENT over [START, STOP], which must lie inside the record."""
-    time, current = waveform(time, current, "current")
-    if not stop > start:
-        raise MeasureError("current window is empty")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError("current window %g to %g is outside the record" % (start, stop))
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, current)
-    return float(np.trapezoid(samples, grid) / (stop - start))
+    return time_average(time, current, start, stop, "current")

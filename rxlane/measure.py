@@ -13,10 +13,14 @@ class MeasureError(ValueError):
     pass
 
 
-def check_waveform(time, values, what):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.size < 2 or values.shape[-1] != time.size:
+def check_waveform(time, values, what="waveform"):
+    """Time and values as float arrays, or MeasureError if they can't be measured."""
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("%s: not numeric: %s" % (what, error))
+    if time.ndim != 1 or values.ndim != 1 or time.size < 2 or values.size != time.size:
         raise MeasureError("%s: waveform is empty or its length disagrees with time" % what)
     if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise MeasureError("%s: time does not increase" % what)
@@ -167,19 +171,22 @@ def lane_eye(time, diff, sent, first, count, start, delays, steps=125, ui=UI):
 # Energy
 # ----------------------------------------------------------------------------
 
+def time_average(time, values, start, stop, what="waveform"):
+    """Average of VALUES over [START, STOP], which must lie inside the record."""
+    time, values = check_waveform(time, values, what)
+    if not stop > start:
+        raise MeasureError("%s: averaging window is empty" % what)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("%s: window %g to %g is outside the record" % (what, start, stop))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
 def mean_power(time, supplies, start, stop):
     """Mean total power over [start, stop] of (volts, current drawn) pairs."""
-    if not stop > start:
-        raise MeasureError("empty energy window")
-    total = 0.0
-    for volts, current in supplies:
-        time_checked, current = check_waveform(time, current, "supply current")
-        if start < time_checked[0] or stop > time_checked[-1]:
-            raise MeasureError("energy window outside the simulated time")
-        grid = np.concatenate(([start], time_checked[(time_checked > start) & (time_checked < stop)], [stop]))
-        values = np.interp(grid, time_checked, current)
-        total += volts * np.trapezoid(values, grid) / (stop - start)
-    return total
+    return sum(volts * time_average(time, current, start, stop, "supply current")
+               for volts, current in supplies)
 
 
 def energy_per_bit(power, bit_rate):

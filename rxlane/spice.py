@@ -4,6 +4,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,7 +56,7 @@ def osdi_path():
 # Run
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, name="run", timeout_steps=None):
+def run(deck, folder, name="run", osdi=True):
     """Write DECK as FOLDER/NAME.sp, run it in one thread and return its log.
 
     ngspice can abort a transient and still exit 0, so a run counts only
@@ -63,11 +64,15 @@ def run(deck, folder, name="run", timeout_steps=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi '%s'\n" % osdi_path())
+    init = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+    if osdi:
+        init += "osdi '%s'\n" % osdi_path()
+    (folder / ".spiceinit").write_text(init)
     deck_path = folder / (name + ".sp")
     deck_path.write_text(deck)
     log_path = folder / (name + ".log")
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT,
