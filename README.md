@@ -108,6 +108,6 @@ bash .ci/run
 The test command itself is `make test`. A single bench at a single corner
 runs with `make bench BENCH=vga_ac CORNER=ss`.
 
-CI on this machine (8 cores) took 938 s wall time for `make test`, with
-4298 s of user CPU, in the run behind the results above. The three lane runs
+CI on this machine (8 cores) took 872 s wall time for `make test`, with
+3998 s of user CPU, in the run behind the results above. The three lane runs
 (typical, slow and fast corners) take about 13 CPU minutes each.
