@@ -3,7 +3,7 @@ channel insertion loss at 4 GHz
 * channel.sp : differential insertion loss of the channel ladder
 * ============================================================================
 
-.include $ROOT/benches/parts/channel.sp
+.include $ROOT/benches/parts/channel_ladder.sp
 
 * 100 ohm differential at each port
 Vp    srcp  0     dc 0 ac 0.5

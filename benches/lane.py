@@ -11,32 +11,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from rxlane import measure, pam4, spice
+from rxlane import characterise, measure, pam4, rnm, spice
+from rxlane import params as model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Operating point of the run
 # ----------------------------------------------------------------------------
-# The VGA code and sampling phase are stated here until the logic finds them
-# on the model. Phase is the 50 % point of ck0's rising edge after the start
-# of the first symbol at the source. The source idles at its mean level before
-# the first symbol, so the coupling capacitors hold no pattern offset.
+# The VGA code comes from rx_logic's training on the real-number model, and the
+# bench phase from the model's eye, so that the slices' own sampling instants
+# sit at its centre. Phase is the 50 % point of ck0's rising edge after the
+# start of the first symbol at the source, a whole number of model steps. The
+# source idles at its mean level before the first symbol, so the coupling
+# capacitors hold no pattern offset.
 
 VPPD        = 0.200
-CODE        = {"tt": 14, "ss": 15, "ff": 15}
-PHASE_PS    = {"tt": 35.0, "ss": 35.0, "ff": 35.0}
 SETTLE      = 40          # symbols before the comparison starts
 COMPARED    = 128
 SPARE       = 12          # symbols of latency after the last compared one
 EDGE        = 25e-12
 CLOCK_EDGE  = 20e-12
-INSERTION   = 60e-12      # clk_2g insertion delay assumed at the capture flops
+INSERTION   = 40e-12      # clk_2g insertion delay at the capture flops
 LATCH_LOAD  = "1f"
 MAX_STEP    = "1p"
 DELAYS      = range(0, 9)
+STEP        = pam4.UI / 20
 WIRE        = float(os.environ.get("LANE_WIRE_SCALE", "1"))
 WIRE_VGA    = float(os.environ.get("LANE_VGA_WIRE_SCALE", "1"))
+
+# model runs, limited in words
+TRAIN_SEED  = 1
+T_START     = 4           # start delay in units of 256 words, written through the registers
+TRAIN_WORDS = 40000
+HOLD_WORDS  = 2048
+PHASE_ROUNDS = 4
 
 LATCHES = ["d%d_%d" % (slice_index, bit) for slice_index in range(4) for bit in range(1, 8)]
 
@@ -72,7 +81,7 @@ def build_deck(env, symbols, code, phase, stop):
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
     latches = " ".join(LATCHES)
     lines = [spice.deck_head(env, "* lane at %s" % env["corner"]),
-             ".include %s" % (ROOT / "benches/parts/channel.sp"),
+             ".include %s" % (ROOT / "benches/parts/channel_ladder.sp"),
              ".include %s" % (ROOT / "spice/adc_slice.sp"),
              ".include %s" % (ROOT / "spice/adc.sp"),
              ".include %s" % (ROOT / "spice/rx_afe.sp"),
@@ -95,21 +104,133 @@ def build_deck(env, symbols, code, phase, stop):
     return "\n".join(lines) + "\n"
 
 
+# ----------------------------------------------------------------------------
+# Code and phase from the model
+# ----------------------------------------------------------------------------
+
+def model_operating_point(env, folder, symbols):
+    """Characterise, then train on the model and place the sampling instants.
+
+    The code that training holds depends on where the slices sample, and the
+    eye centre moves with the code, so training and the phase search take
+    turns from code 8 until training holds the code whose eye set the
+    phase. Returns the code that rx_logic held, the bench phase in steps,
+    the clock-to-sample delay and the model's ADC input at that code with
+    noise and jitter off, on the lane's own symbols.
+    """
+    params, _ = characterise.characterise(env, folder, out=folder / "model.par")
+    t_sample = float(model_params.read(params)["slice_t_sample_s"][0])
+    executable = rnm.build(folder / "model_build", "tb_agc")
+    symbol_file = folder / "symbols.txt"
+    symbol_file.write_text("".join("%d\n" % symbol for symbol in symbols))
+
+    code, tried = 8, []
+    for attempt in range(PHASE_ROUNDS):
+        time, diff, phase_steps = model_centre(executable, params, symbol_file, symbols, code,
+                                               t_sample, folder / ("model_eye_%d" % attempt))
+
+        # training at 200 mVppd, noise and jitter on
+        trained = rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0,
+                                       "t_start": T_START, "phase_steps": phase_steps,
+                                       "seed": TRAIN_SEED, "noise": 1, "jitter": 1,
+                                       "words": TRAIN_WORDS, "hold_words": HOLD_WORDS},
+                          folder / ("model_train_%d" % attempt), "train")
+        if trained["agc_done"] != 1 or trained["agc_fail"] != 0:
+            raise spice.SimulationError("model training at %g mVppd ended without a held code"
+                                        % (VPPD * 1e3))
+        tried.append((code, phase_steps, int(trained["final_code"])))
+        if trained["final_code"] == code:
+            return code, phase_steps, t_sample, time, diff
+        code = int(trained["final_code"])
+    raise spice.SimulationError("code and phase did not settle in %d rounds (eye code, phase "
+                                "steps, trained code): %s" % (PHASE_ROUNDS, tried))
+
+
+def model_centre(executable, params, symbol_file, symbols, code, t_sample, folder):
+    """Model ADC input at CODE, noise and jitter off, and the phase that centres its eye."""
+    steps = int(round((symbols.size + 4) * pam4.UI / STEP))
+    dump = folder / "adc.txt"
+    rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0, "seed": TRAIN_SEED,
+                         "noise": 0, "jitter": 0, "vga_code": code, "symbols": symbol_file,
+                         "phase_steps": 0, "t_start": T_START, "words": steps // 320 + 8,
+                         "hold_words": 0, "stop_on_fail": 0, "dump": dump, "dump_from": 0,
+                         "dump_count": steps},
+            folder, "eye")
+    time, diff = read_dump(dump)
+
+    first = SETTLE
+    _, delay, theta, _ = measure.lane_eye(time, diff, symbols, first, COMPARED, 0.0, DELAYS)
+    instants = (first + delay + np.arange(COMPARED)) * pam4.UI + theta
+    early, late = measure.timing_margins(time, diff, instants, symbols[first:first + COMPARED])
+    centre = theta + (late - early) / 2
+    return time, diff, int(round((centre - t_sample) / STEP)) % 20
+
+
+def read_dump(path):
+    """Step index and ADC input of a model dump as time and volts."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError("model dump %s unreadable: %s" % (path, error))
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise spice.SimulationError("model dump %s is not step and value columns" % path)
+    return data[:, 0] * STEP, data[:, 1]
+
+
+# ----------------------------------------------------------------------------
+# Eyes
+# ----------------------------------------------------------------------------
+
+def eyes(time, diff, symbols, sampling, first_sent):
+    """Best-phase eye and the eye where the slices sample, with its timing margins."""
+    best, _, _, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED, 0.0, DELAYS)
+    compared = symbols[first_sent:first_sent + COMPARED]
+    at_instants = measure.eye_at_instants(time, diff, sampling, compared)
+    early, late = measure.timing_margins(time, diff, sampling, compared)
+    return {"best": best, "heights": heights, "sampling": at_instants.min(),
+            "early": early, "late": late}
+
+
+def capture_margins(time, wave, phase, vdd, start, stop):
+    """Latch valid window after each phase and the capture flops' margins in it.
+
+    Only changes between START and STOP count, because the latches start
+    from arbitrary states at power-up.
+    """
+    capture = np.array([250e-12, 375e-12, 250e-12, 375e-12]) + INSERTION
+    setup, hold, opens, closes = [], [], [], []
+    for slice_index in range(4):
+        changes = np.concatenate([measure.crossings(time, wave["d%d_%d" % (slice_index, bit)],
+                                                    vdd / 2) for bit in range(1, 8)])
+        changes = changes[(changes >= start) & (changes <= stop)]
+        valid_from, valid_until = measure.valid_window(changes, phase + slice_index * pam4.UI)
+        opens.append(valid_from)
+        closes.append(valid_until)
+        setup.append(capture[slice_index] - valid_from)
+        hold.append(valid_until - capture[slice_index])
+    return max(opens), min(closes), min(setup), min(hold)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
 def main():
     env = spice.signoff_env()
-    corner = env["corner"]
-    if corner not in CODE:
-        raise spice.SimulationError("no code stated for corner %s" % corner)
-    code, phase = CODE[corner], PHASE_PS[corner] * 1e-12
+    folder = Path(env["dir"])
     total = SETTLE + COMPARED + SPARE
     symbols = pam4.prbs7_symbols(total)
     periods = total // 4
+
+    code, phase_steps, t_sample, model_time, model_diff = model_operating_point(env, folder,
+                                                                               symbols)
+    phase = phase_steps * STEP
     stop = phase + periods * 4 * pam4.UI + 2 * 4 * pam4.UI
 
-    folder = Path(env["dir"]) / "lane"
-    spice.run(build_deck(env, symbols, code, phase, stop), folder, "lane")
+    lane_folder = folder / "lane"
+    spice.run(build_deck(env, symbols, code, phase, stop), lane_folder, "lane")
     names = ["adcp", "adcn"] + LATCHES + ["ife", "iadc", "iclk"]
-    wave = spice.read_wrdata(folder / "lane.dat", names)
+    wave = spice.read_wrdata(lane_folder / "lane.dat", names)
     time = wave["scale"]
     if time[-1] < stop * 0.999:
         raise spice.SimulationError("transient ended at %g s of %g s" % (time[-1], stop))
@@ -121,15 +242,24 @@ def main():
     codes = measure.thermometer_codes(latches, env["vdd"] / 2)
     received = measure.symbols_from_codes(measure.interleave(codes))
     delay, errors = measure.align(received, symbols, SETTLE, COMPARED, DELAYS)
+    valid_from, valid_until, setup, hold = capture_margins(
+        time, wave, phase, env["vdd"], phase + SETTLE * pam4.UI,
+        phase + (SETTLE + COMPARED) * pam4.UI)
 
-    # eye at the ADC input over the compared symbols
-    diff = wave["adcp"] - wave["adcn"]
+    # eyes of the transistors and of the model on the same symbols and instants
     first_sent = SETTLE - delay
-    eye, eye_delay, theta, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED,
-                                                      0.0, DELAYS)
+    sampling = phase + t_sample + (SETTLE + np.arange(COMPARED)) * pam4.UI
+    diff = wave["adcp"] - wave["adcn"]
+    lane_eyes = eyes(time, diff, symbols, sampling, first_sent)
+    model_eyes = eyes(model_time, model_diff, symbols, sampling, first_sent)
+    error_pct = 100 * abs(model_eyes["best"] - lane_eyes["best"]) / lane_eyes["best"]
+    sampling_error_pct = 100 * abs(model_eyes["sampling"] - lane_eyes["sampling"]) \
+        / abs(lane_eyes["sampling"])
 
-    instants = (first_sent + eye_delay + np.arange(COMPARED)) * pam4.UI + theta
-    levels = measure.level_means(measure.sample(time, diff, instants, "levels"),
+    _, eye_delay, theta, _ = measure.lane_eye(time, diff, symbols, first_sent, COMPARED, 0.0,
+                                              DELAYS)
+    level_instants = (first_sent + eye_delay + np.arange(COMPARED)) * pam4.UI + theta
+    levels = measure.level_means(measure.sample(time, diff, level_instants, "levels"),
                                  symbols[first_sent:first_sent + COMPARED])
 
     # energy over the compared symbols
@@ -140,17 +270,29 @@ def main():
     energy = measure.energy_per_bit(power, 2 / pam4.UI)
 
     print("vga_code = %d" % code)
-    print("phase_ps = %.1f" % (phase * 1e12))
+    print("code_from_model = 1")
+    print("phase_ps = %.2f" % (phase * 1e12))
+    print("t_sample_ps = %.2f" % (t_sample * 1e12))
     print("vppd_mv = %.0f" % (VPPD * 1e3))
     print("latency_symbols = %d" % delay)
     print("symbols_checked = %d" % COMPARED)
     print("symbol_errors = %d" % errors)
-    print("eye_mv = %.2f" % (eye * 1e3))
-    for index, height in enumerate(heights):
+    print("eye_mv = %.2f" % (lane_eyes["best"] * 1e3))
+    for index, height in enumerate(lane_eyes["heights"]):
         print("eye%d_mv = %.2f" % (index, height * 1e3))
-    print("eye_centre_ps = %.1f" % ((eye_delay * pam4.UI + theta) * 1e12))
+    print("eye_sampling_mv = %.2f" % (lane_eyes["sampling"] * 1e3))
+    print("margin_early_ps = %.2f" % (lane_eyes["early"] * 1e12))
+    print("margin_late_ps = %.2f" % (lane_eyes["late"] * 1e12))
+    print("eye_model_mv = %.2f" % (model_eyes["best"] * 1e3))
+    print("eye_model_sampling_mv = %.2f" % (model_eyes["sampling"] * 1e3))
+    print("eye_model_error_pct = %.2f" % error_pct)
+    print("eye_model_sampling_error_pct = %.2f" % sampling_error_pct)
     for index, level in enumerate(levels):
         print("level%d_mv = %.2f" % (index, level * 1e3))
+    print("latch_valid_from_ps = %.1f" % (valid_from * 1e12))
+    print("latch_valid_until_ps = %.1f" % (valid_until * 1e12))
+    print("capture_setup_ps = %.1f" % (setup * 1e12))
+    print("capture_hold_ps = %.1f" % (hold * 1e12))
     print("power_mw = %.3f" % (power * 1e3))
     print("energy_pj_per_bit = %.4f" % (energy * 1e12))
 
@@ -158,6 +300,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, rnm.ModelError,
+            model_params.ParameterError, characterise.CharacteriseError) as error:
         print("lane: %s" % error, file=sys.stderr)
         sys.exit(1)

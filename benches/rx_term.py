@@ -12,7 +12,7 @@ from rxlane import spice
 from rxlane.frontend import log_value, settle_time
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
+CHANNEL = ROOT / "benches" / "parts" / "channel_ladder.sp"
 
 RAMP        = 1e-6        # supply ramp, 0 to vdd
 STOP        = 4e-3        # about 20 time constants of the coupling at the slow corner

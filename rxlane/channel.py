@@ -11,12 +11,12 @@ import numpy as np
 from scipy.integrate import cumulative_trapezoid
 
 from rxlane import spice
+from rxlane.pam4 import UI
 
 ROOT = Path(__file__).resolve().parents[1]
-LADDER = ROOT / "benches" / "parts" / "channel.sp"
+LADDER = ROOT / "benches" / "parts" / "channel_ladder.sp"
 
 Z_REF = 50.0
-UNIT_INTERVAL = 125e-12
 EDGE = 25e-12
 
 
@@ -116,7 +116,7 @@ def subcircuits(text):
 
 
 class Ladder:
-    """The channel ladder as written in benches/parts/channel.sp."""
+    """The channel ladder as written in benches/parts/channel_ladder.sp."""
 
     def __init__(self, path=LADDER):
         path = Path(path)
@@ -318,7 +318,7 @@ def impulse_samples(freq, s21, spectrum):
     return np.arange(count) * dt, np.fft.irfft(product, n=count) / dt
 
 
-def pulse_response(freq, s21, width=UNIT_INTERVAL, edge=EDGE, start=0.0):
+def pulse_response(freq, s21, width=UI, edge=EDGE, start=0.0):
     """Response to a unit pulse of WIDTH at half height with linear EDGE ramps.
 
     The pulse leaves 0 at START. The time grid is 1 / (2 fmax) over 1 / df, and
@@ -376,7 +376,7 @@ def simulate_ac(folder, sweep, ladder=LADDER):
     return read_s21(Path(folder) / "s21.dat")
 
 
-def simulate_pulse(folder, stop, width=UNIT_INTERVAL, edge=EDGE, start=0.0, step=0.5e-12,
+def simulate_pulse(folder, stop, width=UI, edge=EDGE, start=0.0, step=0.5e-12,
                    ladder=LADDER):
     """Differential output of the ladder for a unit incident pulse, from ngspice .tran.
 

@@ -4,7 +4,8 @@
 
 import numpy as np
 
-UI = 125e-12
+from rxlane.pam4 import UI
+
 SLICES = 4
 COMPARATORS = 7
 
@@ -165,6 +166,82 @@ def lane_eye(time, diff, sent, first, count, start, delays, steps=125, ui=UI):
         if best is None or eye > best[0]:
             best = (eye, delay, theta, heights)
     return best
+
+
+def eye_at_instants(time, diff, instants, symbols):
+    """The three eye heights with symbol k taken at INSTANTS[k]."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != np.shape(symbols):
+        raise MeasureError("instants and symbols differ in length")
+    return eye_heights(sample(time, diff, instants, "eye"), symbols)
+
+
+def timing_margins(time, diff, instants, symbols, resolution=0.25e-12, span=UI):
+    """Time from INSTANTS to the early and the late edge of the eye.
+
+    Every instant is moved together, earlier and then later, until the
+    smallest of the three eyes closes; each edge is placed by linear
+    interpolation of the smallest eye between the last open and the first
+    closed offset. An eye that is closed at the instants has no margin, and
+    an eye that stays open over SPAN either side fails, because its edges
+    are not in the record.
+    """
+    if not resolution > 0 or not span > resolution:
+        raise MeasureError("timing scan: resolution must be positive and below the span")
+    instants = np.asarray(instants, dtype=float)
+
+    def worst(offset):
+        return eye_at_instants(time, diff, instants + offset, symbols).min()
+
+    if worst(0.0) <= 0:
+        return 0.0, 0.0
+    margins = []
+    for direction in (-1.0, 1.0):
+        previous_offset, previous_eye = 0.0, worst(0.0)
+        steps = int(np.floor(span / resolution))
+        for step in range(1, steps + 1):
+            offset = direction * step * resolution
+            eye = worst(offset)
+            if eye <= 0:
+                fraction = previous_eye / (previous_eye - eye)
+                margins.append(abs(previous_offset + fraction * (offset - previous_offset)))
+                break
+            previous_offset, previous_eye = offset, eye
+        else:
+            raise MeasureError("timing scan: eye still open %g s from the instants" % span)
+    return margins[0], margins[1]
+
+
+# ----------------------------------------------------------------------------
+# Latch timing
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    """Instants at which VALUES crosses LEVEL, either way, by linear interpolation."""
+    time, values = check_waveform(time, values, "latch")
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def valid_window(transitions, phase, period=SLICES * UI):
+    """Earliest and latest latch change after the 50 % point of its phase.
+
+    TRANSITIONS holds the change instants of one slice's latches and PHASE
+    the 50 % point of that slice's first phase. An output is valid from the
+    latest change after its phase until the earliest change after the next
+    phase, so the window is (latest, earliest + period).
+    """
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.ndim != 1 or transitions.size == 0:
+        raise MeasureError("no latch change to time")
+    if not np.all(np.isfinite(transitions)):
+        raise MeasureError("a latch change is not finite")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    after = np.mod(transitions - phase, period)
+    return float(after.max()), float(after.min() + period)
 
 
 # ----------------------------------------------------------------------------

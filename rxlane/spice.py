@@ -10,8 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
-
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -4,13 +4,11 @@
 
 import numpy as np
 
+from rxlane.measure import MeasureError
+
 REFERENCE_HZ = 100e6
 BAND_HZ      = (100e6, 4e9)
 ZERO_FIT_HZ  = (100e6, 10e9)
-
-
-class MeasureError(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------

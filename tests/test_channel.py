@@ -150,7 +150,7 @@ def test_pulse_through_delay():
     rise = crossing(time, wave, 0.5)
     fall = crossing(time[time > rise], wave[time > rise], 0.5, rising=False)
     assert rise == pytest.approx(PULSE_START + channel.EDGE / 2 + delay, abs=0.5e-12)
-    assert fall - rise == pytest.approx(channel.UNIT_INTERVAL, abs=0.5e-12)
+    assert fall - rise == pytest.approx(channel.UI, abs=0.5e-12)
 
 
 def test_pulse_through_inverting_attenuator():

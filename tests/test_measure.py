@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rxlane import measure
+from rxlane import measure, pam4
 from rxlane.measure import MeasureError
 
 UI = 125e-12
@@ -144,6 +144,87 @@ def test_lane_eye_finds_latency_and_phase():
     assert delay == 2
     assert 40e-12 + edge <= theta < UI
     assert eye == pytest.approx(0.12, rel=1e-3)
+
+
+# eye at the sampling instants
+def _staircase(symbols, edge=25e-12, start=0.0):
+    """Levels of +-180 and +-60 mV with linear edges of EDGE at each symbol start."""
+    levels = (np.asarray(symbols, dtype=float) - 1.5) * 0.12
+    time, value = [start - UI], [levels[0]]
+    for index, level in enumerate(levels):
+        time += [start + index * UI, start + index * UI + edge]
+        value += [value[-1], level]
+    time.append(start + levels.size * UI)
+    value.append(levels[-1])
+    return np.array(time), np.array(value)
+
+
+def test_eye_at_instants_differs_from_best_phase():
+    # The eye is 120 mV from 25 to 125 ps into a symbol and opens at 18.75 ps
+    # (4 level spacings of ramp against one of eye), so at 20 ps it is 24 mV.
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _staircase(symbols)
+    compared = symbols[8:136]
+    best, theta, _ = measure.best_eye(time, value, compared, 8 * UI, compared.size)
+    assert best == pytest.approx(0.12, rel=1e-6)
+    late = measure.eye_at_instants(time, value, 8 * UI + 20e-12 + np.arange(128) * UI, compared)
+    assert late.min() == pytest.approx(0.024, rel=1e-3)
+
+
+def test_timing_margins_known():
+    # eye open from 18.75 ps to 131.25 ps after each symbol start
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _staircase(symbols)
+    compared = symbols[8:136]
+    instants = 8 * UI + 40e-12 + np.arange(compared.size) * UI
+    early, late = measure.timing_margins(time, value, instants, compared)
+    assert early == pytest.approx(21.25e-12, abs=0.05e-12)
+    assert late == pytest.approx(91.25e-12, abs=0.05e-12)
+
+
+def test_timing_margins_closed_eye_is_zero():
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _staircase(symbols)
+    compared = symbols[8:136]
+    instants = 8 * UI + 5e-12 + np.arange(compared.size) * UI
+    assert measure.timing_margins(time, value, instants, compared) == (0.0, 0.0)
+
+
+def test_timing_margins_open_beyond_record_fails():
+    symbols = pam4.prbs7_symbols(40)
+    time, value = _staircase(symbols)
+    with pytest.raises(MeasureError):
+        measure.timing_margins(time, value, 2 * UI + 70e-12 + np.arange(4) * UI, symbols[2:6],
+                               span=2 * UI)
+
+
+def test_eye_at_instants_length_mismatch_fails():
+    time, value = _staircase([0, 1, 2, 3])
+    with pytest.raises(MeasureError):
+        measure.eye_at_instants(time, value, [1e-11, 2e-11], [0, 1, 2])
+
+
+# latch timing
+def test_crossings_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.7, 0.7, 0.0])
+    assert measure.crossings(time, values, 0.35) == pytest.approx([0.5, 2.5])
+
+
+def test_valid_window_known_in_both_orders():
+    phase = 30e-12
+    changes = phase + np.array([70e-12, 233e-12, 500e-12 + 120e-12, 1000e-12 + 66e-12])
+    for order in (changes, changes[::-1]):
+        start, stop = measure.valid_window(order, phase)
+        assert start == pytest.approx(233e-12)
+        assert stop == pytest.approx(566e-12)
+
+
+def test_valid_window_without_changes_fails():
+    with pytest.raises(MeasureError):
+        measure.valid_window([], 0.0)
+    with pytest.raises(MeasureError):
+        measure.valid_window([np.nan], 0.0)
 
 
 def test_sample_outside_run_fails():

@@ -1,5 +1,5 @@
 * ============================================================================
-* channel.sp : package substrate and flex, 100 ohm RLGC ladder
+* channel_ladder.sp : package substrate and flex, 100 ohm RLGC ladder
 * ============================================================================
 * Values are fixed, with no rscale, cscale or wire load, because the channel
 * models the module and must not spread over the IP's corners.

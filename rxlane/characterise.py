@@ -1,0 +1,1016 @@
+# ============================================================================
+# characterise.py : block measurements on transistors for the model
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import comparator_measure, fit, mismatch, params, spice, vga_measure
+from rxlane.frontend import log_value, offset_figures
+from rxlane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "benches" / "parts" / "channel_ladder.sp"
+SLICE = ROOT / "spice" / "adc_slice.sp"
+ADC = ROOT / "spice" / "adc.sp"
+CELLS = ["rx_term", "bias", "ctle", "vga", "comparator", "clk_buf", "ref_ladder"]
+
+STEP        = fit.STEP
+CODES       = 16
+WORKERS     = 2
+THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
+LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
+
+# channel and CTLE sweep: uniform to 1/step for the channel's taps
+GRID_HZ     = 100e6
+GRID_POINTS = 1600
+LOAD_CODE   = 8           # VGA code behind the CTLE in the channel and CTLE sweep
+VGA_LOAD    = "110f"      # ADC input on each VGA output where the ADC is not placed
+Z_AT_HZ     = 4e9         # VGA output impedance taken here as the slices' source
+
+# VGA per code, with the real ADC
+VGA_SWEEP   = "ac dec 12 30e6 160e9"
+HP_SWEEP    = "ac dec 6 100 300e6"
+HP_CODES    = (0, 8, 15)
+FIT_ERROR   = 0.02        # rms relative error of a rational fit
+TAP_TRIM    = 1e-3
+CHAN_SUM_TRIM = 0.01
+VGA_SUM_TRIM  = 5e-3      # a fit can leave a slow pole of tiny residue at one code
+LIMITS      = {"chan_taps": 512, "ctle_taps": 128, "vga_taps": 64, "curve_points": 128}
+
+# large-signal curves
+CURVE_POINTS = 41
+PAD_SWEEP    = 1.2        # open-circuit source, V differential: +-0.6 V at the pads
+PAD_RAMP     = 1.2        # open-circuit source peak of the VGA's transient ramps
+SEGMENT      = 4.3e-9     # one code: 0.3 ns hold, 1 ns up, 2 ns down, 1 ns back
+CURVE_SLOPE  = 0.05       # tolerated disagreement of the curve's slope with the taps
+CURVE_REACH  = 3.0        # tables end at three times the measured span, see measure_curves
+
+# front-end offset
+OFFSET_SEEDS = range(1, 9)
+OFFSET_CELLS = ["rx_term", "bias", "ctle", "vga"]
+
+# slice
+PERIOD        = 500e-12
+CLOCK_EDGE    = 20e-12
+FIRST_EDGE    = 400e-12
+INPUT_EDGE    = 5e-12
+OTHER_SLICES  = "55f"     # 21 comparator inputs of 2.6 fF on the same VGA output
+SHARED_INPUT  = "71f"     # the same with the other six of the comparator's own slice
+LATCH_LOAD    = "1f"
+LSB_AT_07     = 0.06
+STEP_LEVEL    = 0.030     # +-half an LSB around threshold 0 for the timing trials
+STEP_TRIALS   = (20e-12, 40e-12, 60e-12, 80e-12)
+VERIFY_V      = 0.5e-3
+VERIFY_S      = 1e-12
+ROUNDS        = 6
+LATCH_SPLIT   = 0.1       # latch differential at which a trial pair is compared
+SLICE_SEEDS   = (1, 2)
+DRAW_SPAN     = 0.030
+DRAW_VERIFY   = 1e-3      # an offset to 1 mV moves a sigma of 7 mV by under 1 %
+COMPARATORS   = ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
+
+
+RUNS = threading.Semaphore(WORKERS)
+TIMES = {}
+TIMES_LOCK = threading.Lock()
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def spice_run(deck, folder, name, part):
+    """spice.run with at most WORKERS decks at once; the run's time is added to PART."""
+    with RUNS:
+        start = time.time()
+        log = spice.run(deck, folder, name)
+        elapsed = time.time() - start
+    with TIMES_LOCK:
+        TIMES[part] = TIMES.get(part, 0.0) + elapsed
+    return log
+
+
+def nodesets(deck, folder, part):
+    """.nodeset lines of every node of DECK (which ends before its control block).
+
+    Clocks held low leave every comparator's SR latch with no preferred state,
+    so a plain operating point of the ADC takes hundreds of gmin steps, and
+    each ac analysis repeats it. Starting from a solved point takes a few.
+    """
+    spice_run(deck + spice.control(["op", "set width=1000", "print all > op_nodes.txt"]) + ".end\n",
+              folder, "op", part)
+    found = []
+    for line in (Path(folder) / "op_nodes.txt").read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split("=")
+        if len(fields) != 2:
+            raise CharacteriseError("operating point in %s: garbled line %r" % (folder, line))
+        name, value = fields[0].strip(), fields[1].strip()
+        float(value)
+        if "#" in name or "(" in name:
+            continue
+        found.append("v(%s)=%s" % (name, value))
+    if not found:
+        raise CharacteriseError("operating point in %s printed no node" % folder)
+    return [".nodeset " + " ".join(found[index:index + 8]) for index in range(0, len(found), 8)]
+
+
+# ----------------------------------------------------------------------------
+# Corner environment outside signoff
+# ----------------------------------------------------------------------------
+
+def corner_settings(corner):
+    """Supply, temperature and scales of CORNER from the locked limits file."""
+    limits = ROOT / "signoff" / "lane.limits.toml"
+    with open(limits, "rb") as handle:
+        data = tomllib.load(handle)
+    for entry in data.get("corner", []):
+        if entry["name"] == corner:
+            return entry
+    raise CharacteriseError("no corner %s in %s" % (corner, limits))
+
+
+def standalone_env(corner, folder):
+    """The header and netlist that signoff writes for a command bench, built here.
+
+    The header names the kit's model file of the process corner, the seed, the
+    temperature and the corner parameters; the netlist holds the seven cells.
+    """
+    settings = corner_settings(corner)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is unset")
+    process = settings["process"].upper()
+    models = Path(root) / "asap7" / "models" / "ngspice" / ("7nm_%s.pm" % process)
+    if not models.is_file():
+        raise CharacteriseError("model file %s is missing" % models)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = ["* %s" % corner, ".include %s" % models, ".option seed=1",
+             ".temp %g" % settings["temp"], ".param vdd=%g" % settings["vdd"]]
+    lines += [".param %s=%s" % (name, value) for name, value in settings.get("params", {}).items()]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / ("%s.sp" % cell)).read_text() for cell in CELLS))
+    scales = settings.get("params", {})
+    return {"dir": str(folder), "header": str(header), "netlist": str(netlist), "corner": corner,
+            "vdd": float(settings["vdd"]), "temp": float(settings["temp"]),
+            "rscale": float(scales.get("rscale", 1.0)), "cscale": float(scales.get("cscale", 1.0)),
+            "seed": "1"}
+
+
+# ----------------------------------------------------------------------------
+# Shared deck parts
+# ----------------------------------------------------------------------------
+
+def code_sources(code):
+    return ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
+
+
+def alter_code(code, vdd):
+    return ["alter vt%d dc=%g" % (bit, vdd if bit <= code else 0.0) for bit in range(1, 16)]
+
+
+def host_lines(drive):
+    """Source legs, pad capacitance, module coupling and channel; DRIVE is each leg's source."""
+    lines = []
+    for leg, sign in (("p", 1), ("n", -1)):
+        lines += ["Vsrc%s src%s 0 %s" % (leg, leg, drive(sign)),
+                  "Rsrc%s src%s tx%s 50" % (leg, leg, leg),
+                  "Ctx%s tx%s 0 150f" % (leg, leg),
+                  "Cac%s tx%s ac%s 100n" % (leg, leg, leg)]
+    lines.append("Xchannel acp acn padp padn channel")
+    return lines
+
+
+def adc_load():
+    for path in (SLICE, ADC):
+        if not path.is_file():
+            raise CharacteriseError("%s is missing: the VGA needs its real load" % path)
+    return [".include %s" % SLICE, ".include %s" % ADC,
+            "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vck ck 0 0",
+            "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % LATCHES]
+
+
+def front_end(env, netlist=None):
+    return [spice.deck_head(env, "* characterise at %s" % env["corner"]).rstrip("\n")
+            if netlist is None else
+            "* characterise at %s\n.include %s\n.include %s"
+            % (env["corner"], env["header"], netlist),
+            "Vfe vdd 0 {vdd}",
+            "Xbias vbn_ctle vbn_vga vdd 0 bias"]
+
+
+# ----------------------------------------------------------------------------
+# Channel and CTLE: ac from the source to the CTLE output
+# ----------------------------------------------------------------------------
+
+def chain_deck(env):
+    if not CHANNEL.is_file():
+        raise CharacteriseError("channel model %s is missing" % CHANNEL)
+    lines = front_end(env) + [".include %s" % CHANNEL]
+    lines += host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign))
+    lines += ["Xterm padp padn vcm vdd 0 rx_term",
+              "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle",
+              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
+              "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD,
+              "Iz outp outn dc 0 ac 0"]
+    lines += code_sources(LOAD_CODE)
+    lines.append(spice.control([
+        "op",
+        "let out_cm = (v(outp)+v(outn))/2",
+        "print out_cm",
+        "ac lin %d %g %g" % (GRID_POINTS, GRID_HZ, GRID_HZ * GRID_POINTS),
+        "let chan = v(padp,padn)/v(srcp,srcn)",
+        "let ctle = v(ctlep,ctlen)/v(padp,padn)",
+        "wrdata chain.dat real(chan) imag(chan) real(ctle) imag(ctle)",
+        "alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0", "alter @iz[acmag]=1",
+        "ac lin 3 1e9 %g" % (2 * Z_AT_HZ - 1e9),
+        "let zout = v(outp,outn)",
+        "wrdata zout.dat real(zout) imag(zout)"]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_chain(env, folder):
+    log = spice_run(chain_deck(env), folder, "chain", "channel and ctle")
+    data = spice.read_wrdata(folder / "chain.dat", ["cr", "ci", "tr", "ti"])
+    freq = data["scale"]
+    channel = data["cr"] + 1j * data["ci"]
+    ctle = data["tr"] + 1j * data["ti"]
+
+    # The skin effect leaves a slow tail, so the channel is cut by its sum.
+    chan_taps = fit.trim_taps(fit.sweep_taps(freq, channel, 800, what="channel"), TAP_TRIM,
+                              CHAN_SUM_TRIM, "channel")
+
+    # CTLE: rational fit on a log-spaced subset of the uniform sweep
+    picks = np.unique(np.round(np.logspace(0, np.log10(freq.size), 150)).astype(int) - 1)
+    ctle_fit = fit.fit_until(freq[picks], ctle[picks], FIT_ERROR, what="ctle")
+    ctle_taps = fit.trim_taps(fit.rational_taps(ctle_fit, 400), TAP_TRIM, what="ctle")
+
+    # VGA output impedance with the 110 fF loads taken off; Iz draws its
+    # current out of outp, so the impedance is -v(outp,outn)
+    zdata = spice.read_wrdata(folder / "zout.dat", ["zr", "zi"])
+    total = -(np.interp(Z_AT_HZ, zdata["scale"], zdata["zr"])
+              + 1j * np.interp(Z_AT_HZ, zdata["scale"], zdata["zi"]))
+    admittance = 1 / total - 2j * np.pi * Z_AT_HZ * 110e-15 / 2
+    leg_ohms = float(np.real(1 / admittance)) / 2
+    if not 10 < leg_ohms < 5000:
+        raise CharacteriseError("VGA output resistance %g ohm a leg is not credible" % leg_ohms)
+    return {"chan_taps": chan_taps, "ctle_taps": ctle_taps, "ctle_fit": ctle_fit,
+            "ctle_4ghz_db": float(20 * np.log10(np.abs(np.interp(4e9, freq, np.abs(ctle))))),
+            "vga_leg_ohms": leg_ohms, "vga_out_cm": log_value(log, "out_cm", "chain")}
+
+
+# ----------------------------------------------------------------------------
+# VGA per code: ac with the real ADC, and the offset loop's corner
+# ----------------------------------------------------------------------------
+
+def vga_deck(env):
+    lines = front_end(env)
+    lines += ["Vsrc srcp srcn dc 0 ac 1",
+              "Rsp srcp padp 50", "Rsn srcn padn 50",
+              "Xterm padp padn vcm vdd 0 rx_term",
+              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
+              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
+    lines += code_sources(0) + adc_load()
+    return "\n".join(lines) + "\n"
+
+
+def vga_control(vdd):
+    control = ["op"]
+    for code in range(CODES):
+        control += alter_code(code, vdd)
+        control += [VGA_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
+                    "wrdata vga_%02d.dat real(gain) imag(gain)" % code]
+        if code in HP_CODES:
+            control += [HP_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
+                        "wrdata vga_hp_%02d.dat real(gain) imag(gain)" % code]
+    return spice.control(control) + ".end\n"
+
+
+def measure_vga(env, folder):
+    body = vga_deck(env)
+    start = nodesets(body, folder / "op", "vga")
+    spice_run(body + "\n".join(start) + "\n" + vga_control(env["vdd"]), folder, "vga", "vga")
+    fits, taps, gains = [], [], []
+    for code in range(CODES):
+        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi"])
+        response = data["hr"] + 1j * data["hi"]
+        gains.append(vga_measure.gain_db(data["scale"], response, what="vga code %d" % code))
+        model = fit.fit_until(data["scale"], response, FIT_ERROR, what="vga code %d" % code)
+        fits.append(model)
+        taps.append(fit.trim_taps(fit.rational_taps(model, 400), TAP_TRIM, VGA_SUM_TRIM,
+                                  what="vga code %d" % code))
+    length = max(tap.size for tap in taps)
+    table = np.array([np.pad(tap, (0, length - tap.size)) for tap in taps])
+
+    taus = {}
+    for code in HP_CODES:
+        data = spice.read_wrdata(folder / ("vga_hp_%02d.dat" % code), ["hr", "hi"])
+        taus[code] = fit.highpass_time_constant(data["scale"], data["hr"] + 1j * data["hi"], 100e6,
+                                                what="vga code %d high-pass" % code)
+    return {"vga_taps": table, "vga_fits": fits, "vga_gain_db": np.array(gains), "hp_tau": taus}
+
+
+# ----------------------------------------------------------------------------
+# Large-signal curves: CTLE by dc sweep, VGA by transient ramps at every code
+# ----------------------------------------------------------------------------
+
+def ramp_points(vdd):
+    """Source PWL of one leg (sign +1) and the thermometer PWLs."""
+    points = [(0.0, 0.0)]
+    for code in range(CODES):
+        start = code * SEGMENT + 0.3e-9
+        points += [(start, 0.0), (start + 1e-9, 1.0), (start + 3e-9, -1.0), (start + 4e-9, 0.0)]
+    bits = []
+    for bit in range(1, 16):
+        switch = bit * SEGMENT
+        bits.append([(0.0, 0.0), (switch - 20e-12, 0.0), (switch, vdd)])
+    return points, bits
+
+
+def curve_deck(env):
+    points, bits = ramp_points(env["vdd"])
+    wave = "dc 0 pwl(%s)" % " ".join("%.5e %.6f" % (t, v * PAD_RAMP) for t, v in points)
+    lines = front_end(env)
+    lines += ["* floating source, so that the termination sets the common mode",
+              "Vsrc srcp srcn %s" % wave,
+              "Rsp srcp padp 50", "Rsn srcn padn 50",
+              "Xterm padp padn vcm vdd 0 rx_term",
+              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
+              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
+              "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD]
+    for bit, bit_points in enumerate(bits, 1):
+        wave = " ".join("%.5e %.4f" % point for point in bit_points)
+        lines.append("Vt%d t%d 0 pwl(%s)" % (bit, bit, wave))
+    stop = CODES * SEGMENT
+    lines.append(spice.control([
+        "dc vsrc %g %g 0.02" % (-PAD_SWEEP, PAD_SWEEP),
+        "let vin = v(padp,padn)", "let vout = v(inp,inn)",
+        "wrdata ctle_dc.dat vin vout",
+        "tran 2p %.5e 0 5p" % stop,
+        "let vin = v(inp,inn)", "let vout = v(outp,outn)",
+        "linearize vin vout",
+        "wrdata vga_tran.dat vin vout"]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_curves(env, folder, vga_taps):
+    """CTLE and VGA curves; the VGA's linear output is its taps run over its own input.
+
+    The taps of both blocks overshoot (the CTLE's add up to 1.9 in magnitude
+    against 0.7), so the linear output of the model can pass the largest
+    value that a real input reaches. Each table is therefore carried on to
+    CURVE_REACH times its measured span along the slope of its last segment,
+    where the block is already saturated.
+    """
+    spice_run(curve_deck(env), folder, "curves", "curves")
+    dc = spice.read_wrdata(folder / "ctle_dc.dat", ["vin", "vout"])
+    vin, vout = dc["vin"], dc["vout"] - np.interp(0.0, dc["vin"], dc["vout"])
+    slope = (np.interp(0.01, vin, vout) - np.interp(-0.01, vin, vout)) / 0.02
+    ctle_in, ctle_out = fit.transfer_curve(slope * vin, vout, CURVE_POINTS - 2, what="ctle curve")
+    ctle_in, ctle_out = fit.extend_curve(ctle_in, ctle_out, CURVE_REACH)
+
+    tran = spice.read_wrdata(folder / "vga_tran.dat", ["vin", "vout"])
+    time_axis = tran["scale"]
+    grid = np.arange(0, time_axis[-1], STEP)
+    vin = np.interp(grid, time_axis, tran["vin"])
+    vout = np.interp(grid, time_axis, tran["vout"])
+    curve_in, curve_out, slopes = [], [], []
+    for code in range(CODES):
+        linear = np.convolve(vin, vga_taps[code])[:grid.size]
+        inside = (grid > code * SEGMENT + 0.3e-9) & (grid < (code + 1) * SEGMENT - 0.05e-9)
+        x, y = linear[inside], vout[inside] - np.interp(code * SEGMENT + 0.3e-9, grid, vout)
+        span = min(-x.min(), x.max())
+        centre, value = fit.transfer_curve(x, y, CURVE_POINTS - 2, (-span, span),
+                                           what="vga curve code %d" % code)
+        slope = fit.curve_slope(centre, value, 0.1 * span)
+        if abs(slope - 1) > CURVE_SLOPE:
+            raise CharacteriseError("VGA code %d: transient slope %.3f disagrees with its taps"
+                                    % (code, slope))
+        centre, value = fit.extend_curve(centre, value, CURVE_REACH)
+        curve_in.append(centre)
+        curve_out.append(value)
+        slopes.append(slope)
+    return {"ctle_curve_in": ctle_in, "ctle_curve_out": ctle_out,
+            "vga_curve_in": np.array(curve_in), "vga_curve_out": np.array(curve_out),
+            "vga_curve_slopes": np.array(slopes), "ctle_dc_slope": slope}
+
+
+# ----------------------------------------------------------------------------
+# Front-end offset over fixed-seed draws
+# ----------------------------------------------------------------------------
+
+def offset_deck(env, netlist, loop_node_volts):
+    """Closed-loop offset at codes 0 and 15 from op, and the offset with the loop
+    held open: the filter outputs are held at their nominal voltage through the
+    operating point of a short transient, so the loop injects only the
+    preamplifier's own imbalance."""
+    lines = front_end(env, netlist)
+    lines += ["Xterm pad pad vcm vdd 0 rx_term",
+              "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle",
+              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
+    lines += code_sources(0)
+    if loop_node_volts is not None:
+        lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
+    control = []
+    for code in (0, 15):
+        control += alter_code(code, env["vdd"])
+        control += ["op", "let closed%d = v(outp,outn)" % code, "print closed%d" % code]
+        if loop_node_volts is None and code == 0:
+            control += ["print v(xvga.lpp)"]
+        else:
+            control += ["tran 1p 2p", "let open%d = v(outp,outn)[0]" % code, "print open%d" % code]
+    lines.append(spice.control(control))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_offsets(env, folder, vga_gain_db):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    nominal = folder / "nominal.net"
+    nominal.write_text(text)
+    log = spice_run(offset_deck(env, nominal, None), folder, "nominal", "front-end offset")
+    loop_node = log_value(log, "v(xvga.lpp)", "nominal")
+    closed = {0: [], 15: []}
+    inputs = []
+    gain0, gain15 = 10 ** (vga_gain_db[0] / 20), 10 ** (vga_gain_db[15] / 20)
+    for seed in OFFSET_SEEDS:
+        drawn, draws = mismatch.apply(text, seed, cells=OFFSET_CELLS)
+        name = "seed_%02d" % seed
+        mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
+        (folder / (name + ".net")).write_text(drawn)
+        log = spice_run(offset_deck(env, folder / (name + ".net"), loop_node), folder, name,
+                        "front-end offset")
+        for code in (0, 15):
+            closed[code].append(log_value(log, "closed%d" % code, name))
+        # the code changes the output offset by the gain step times the
+        # input-referred offset; the injection's own part does not change
+        open0, open15 = log_value(log, "open0", name), log_value(log, "open15", name)
+        inputs.append((open15 - open0) / (gain15 - gain0))
+    return {"fe_offset_sigma_v": max(offset_figures(closed[code])[0] for code in (0, 15)),
+            "fe_sigma_by_code": {code: offset_figures(closed[code])[0] for code in (0, 15)},
+            "vga_offset_in_sigma_v": offset_figures(inputs)[0],
+            "loop_node_v": loop_node}
+
+
+# ----------------------------------------------------------------------------
+# Slice: thresholds, sampling instant and output delay
+# ----------------------------------------------------------------------------
+# A trial is one clock period. Its input is applied 30 ps after the falling
+# clock edge before it and held, or for a timing trial stepped from -A to +A
+# at a set time. Each comparator's latch differential is read at a fixed time
+# after the edge, when the larger of two trials' differentials reaches
+# LATCH_SPLIT; before the latch saturates it is proportional to the input
+# less the threshold, so a pair of trials on either side gives the threshold
+# by interpolation. Trials just either side of the estimate then prove it.
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def input_points(trials, common, lsb):
+    """PWL points (time, differential) of a list of trials: ('level', v) or ('step', delay)."""
+    points = [(0.0, -3.75 * lsb)]
+    for cycle, (kind, value) in enumerate(trials):
+        start = edge_time(cycle) - PERIOD / 2 + 30e-12
+        if kind == "level":
+            points += [(start, points[-1][1]), (start + INPUT_EDGE, value)]
+        elif kind == "step":
+            switch = edge_time(cycle) + value - INPUT_EDGE / 2
+            if switch < start + 2 * INPUT_EDGE:
+                raise CharacteriseError("step trial at %g s is too early" % value)
+            points += [(start, points[-1][1]), (start + INPUT_EDGE, -STEP_LEVEL),
+                       (switch, -STEP_LEVEL), (switch + INPUT_EDGE, STEP_LEVEL)]
+        else:
+            raise CharacteriseError("unknown trial %r" % kind)
+    return points
+
+
+def pwl_leg(points, common, sign):
+    return "pwl(%s)" % " ".join("%.5e %.6f" % (t, common + sign * v / 2) for t, v in points)
+
+
+def clock_line(vdd):
+    return ("Vck ck_src 0 pulse(0 %.4f %.4e %.4e %.4e %.4e %.4e)"
+            % (vdd, FIRST_EDGE - CLOCK_EDGE / 2, CLOCK_EDGE, CLOCK_EDGE, PERIOD / 2 - CLOCK_EDGE,
+               PERIOD))
+
+
+def slice_deck(env, trials, common, leg_ohms, lsb):
+    """The nominal slice on the shared ladder, driven through the VGA's output resistance."""
+    points = input_points(trials, common, lsb)
+    lines = [spice.deck_head(env, "* slice trials at %s" % env["corner"]).rstrip("\n"),
+             ".include %s" % SLICE,
+             "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vlad vdd_lad 0 {vdd}",
+             clock_line(env["vdd"]), "Rck ck_src ck 50",
+             "Vsp sp 0 %s" % pwl_leg(points, common, 1),
+             "Vsn sn 0 %s" % pwl_leg(points, common, -1),
+             "Rsp sp inp %.3f" % leg_ohms, "Rsn sn inn %.3f" % leg_ohms,
+             "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+             "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
+             "vdd_adc vdd_clk 0 adc_slice"]
+    lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
+    vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
+    vectors += ["v(xdut.x%s.%s)" % (name, side) for name in COMPARATORS
+                for side in ("latl", "latr")]
+    stop = edge_time(len(trials)) - 0.05 * PERIOD
+    lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
+                                "wrdata slice.dat %s" % " ".join(vectors)]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", vectors
+
+
+def read_trials(folder, vectors, count, vdd, name="slice.dat"):
+    data = spice.read_wrdata(folder / name, vectors)
+    time_axis = data["scale"]
+    if time_axis[-1] < edge_time(count - 1) + 0.9 * PERIOD:
+        raise CharacteriseError("slice transient ended at %g s" % time_axis[-1])
+    return data, time_axis
+
+
+def decisions(time_axis, output, count, vdd):
+    instants = [edge_time(cycle) + 0.9 * PERIOD for cycle in range(count)]
+    return comparator_measure.levels_at(time_axis, output, instants, vdd)
+
+
+def split_differential(time_axis, difference, first, second):
+    """Latch differentials of cycles FIRST and SECOND at the instant after their
+    edges when the larger of them first reaches LATCH_SPLIT."""
+    offsets = np.arange(0, 0.45 * PERIOD, 0.25e-12)
+    one = np.interp(edge_time(first) + offsets, time_axis, difference)
+    two = np.interp(edge_time(second) + offsets, time_axis, difference)
+    reached = np.nonzero(np.maximum(np.abs(one), np.abs(two)) >= LATCH_SPLIT)[0]
+    if reached.size == 0:
+        raise CharacteriseError("latch differential never reaches %g V" % LATCH_SPLIT)
+    index = reached[0]
+    if one[index] * two[index] >= 0:
+        raise CharacteriseError("latch differentials of a bracketing pair share a sign")
+    return one[index], two[index], offsets[index]
+
+
+def latch_at(time_axis, difference, cycle, offset):
+    return float(np.interp(edge_time(cycle) + offset, time_axis, difference))
+
+
+def newton(levels, differentials, slope, bracket_now):
+    """Threshold from two trials near it, kept inside the bracket.
+
+    The slope of the latch differential against the input is taken from the
+    two trials themselves where it has the sign of SLOPE (from the coarse
+    pair), which holds better than the coarse slope this close to threshold.
+    """
+    local = (differentials[1] - differentials[0]) / (levels[1] - levels[0])
+    if local * slope > 0:
+        slope = local
+    guess = float(np.mean([level - value / slope for level, value in zip(levels, differentials)]))
+    low, high = bracket_now
+    return guess if low < guess < high else (low + high) / 2
+
+
+def interpolate_pair(x_one, x_two, d_one, d_two):
+    return x_one + (x_two - x_one) * (0 - d_one) / (d_two - d_one)
+
+
+def bracket(values, states, what):
+    """Highest value decided 0 and lowest decided 1; the decisions must rise once with VALUES."""
+    order = np.argsort(values)
+    values, states = np.asarray(values)[order], np.asarray(states)[order]
+    if np.any(np.diff(states) < 0) or states[0] != 0 or states[-1] != 1:
+        raise CharacteriseError("%s: decisions %s do not rise once over the trials"
+                                % (what, "".join(str(int(s)) for s in states)))
+    first_one = int(np.argmax(states))
+    return order[first_one - 1], order[first_one]
+
+
+def output_delays(time_axis, output, cycles, vdd):
+    """Clock-to-output delays of the cycles in which OUTPUT changes."""
+    instants, _ = comparator_measure.crossings(time_axis, output, vdd / 2)
+    delays = []
+    for cycle in cycles:
+        inside = instants[(instants > edge_time(cycle)) & (instants < edge_time(cycle) + PERIOD)]
+        if inside.size > 1:
+            raise CharacteriseError("output toggles twice in cycle %d" % cycle)
+        if inside.size:
+            delays.append(float(inside[0] - edge_time(cycle)))
+    return delays
+
+
+def measure_slice(env, folder, common, leg_ohms):
+    vdd = env["vdd"]
+    lsb = LSB_AT_07 * vdd / 0.7
+    outputs = ["v(d%d)" % j for j in range(1, 8)]
+
+    # coarse trials: every threshold between two levels half an LSB away, then
+    # input steps at set delays after the edge around threshold 0
+    levels = [(index - 3.5) * lsb for index in range(8)]
+    trials = [("level", -3.75 * lsb)] + [("level", value) for value in levels]
+    trials += [("step", delay) for delay in STEP_TRIALS]
+    deck, vectors = slice_deck(env, trials, common, leg_ohms, lsb)
+    spice_run(deck, folder / "coarse", "slice", "slice")
+    data, time_axis = read_trials(folder / "coarse", vectors, len(trials), vdd)
+    states = np.array([decisions(time_axis, data[name], len(trials), vdd) for name in outputs])
+
+    level_cycles = list(range(1, 9))
+    estimates, brackets, slopes = [], [], []
+    for index, name in enumerate(COMPARATORS):
+        what = "comparator %s" % name
+        low, high = bracket([levels[cycle - 1] for cycle in level_cycles],
+                            states[index, level_cycles], what)
+        difference = data["v(xdut.x%s.latl)" % name] - data["v(xdut.x%s.latr)" % name]
+        d_low, d_high, offset = split_differential(time_axis, difference, level_cycles[low],
+                                                   level_cycles[high])
+        estimates.append(interpolate_pair(levels[low], levels[high], d_low, d_high))
+        brackets.append((levels[low], levels[high]))
+        slopes.append(((d_high - d_low) / (levels[high] - levels[low]), offset))
+
+    # sampling instant: the instant after the edge at which the step crosses
+    # threshold 0 at the ADC input, bracketed by the decisions
+    step_cycles = list(range(9, 9 + len(STEP_TRIALS)))
+    crossing = step_crossings(time_axis, data["v(inp,inn)"], step_cycles)
+    lag = float(np.mean(np.array(crossing) - np.array(STEP_TRIALS)))
+    low, high = bracket(-np.array(crossing), states[3, step_cycles], "sampling instant")
+    timing = (crossing[high], crossing[low])
+
+    # clock-to-output at half an LSB of overdrive
+    half_lsb = []
+    for name in outputs:
+        half_lsb += output_delays(time_axis, data[name], level_cycles + step_cycles, vdd)
+
+    # Proof: trials either side of every threshold estimate, and steps that
+    # split the sampling instant's bracket. The latch differential does not
+    # track a step that lands inside the integration, so the instant is
+    # bisected rather than interpolated.
+    thresholds = list(estimates)
+    settled = [False] * 7
+    small = []
+    for _ in range(ROUNDS):
+        proof = [("level", -3.75 * lsb)]
+        tested = [index for index in range(7) if not settled[index]]
+        for index in tested:
+            proof += [("level", thresholds[index] - VERIFY_V),
+                      ("level", thresholds[index] + VERIFY_V)]
+        first_step = len(proof)
+        delays = []
+        if timing[1] - timing[0] > 2 * VERIFY_S:
+            delays = list(np.linspace(timing[0], timing[1], 6)[1:-1] - lag)
+            proof += [("step", delay) for delay in delays]
+        if len(proof) == 1:
+            break
+        deck, vectors = slice_deck(env, proof, common, leg_ohms, lsb)
+        spice_run(deck, folder / "proof", "slice", "slice")
+        data, time_axis = read_trials(folder / "proof", vectors, len(proof), vdd)
+        states = np.array([decisions(time_axis, data[name], len(proof), vdd) for name in outputs])
+        for position, index in enumerate(tested):
+            below, above = states[index, 1 + 2 * position], states[index, 2 + 2 * position]
+            if (below, above) == (0, 1):
+                settled[index] = True
+                small += output_delays(time_axis, data[outputs[index]],
+                                       [1 + 2 * position, 2 + 2 * position], vdd)
+                continue
+            brackets[index] = narrow_failed(brackets[index], thresholds[index], below, above)
+            slope, offset = slopes[index]
+            difference = data["v(xdut.x%s.latl)" % COMPARATORS[index]] \
+                - data["v(xdut.x%s.latr)" % COMPARATORS[index]]
+            near = [latch_at(time_axis, difference, cycle, offset)
+                    for cycle in (1 + 2 * position, 2 + 2 * position)]
+            thresholds[index] = newton([thresholds[index] - VERIFY_V, thresholds[index] + VERIFY_V],
+                                       near, slope, brackets[index])
+            settled[index] = brackets[index][1] - brackets[index][0] <= 4 * VERIFY_V
+        if delays:
+            cycles = list(range(first_step, first_step + len(delays)))
+            crossing = step_crossings(time_axis, data["v(inp,inn)"], cycles)
+            lag = float(np.mean(np.array(crossing) - np.array(delays)))
+            timing = fit.narrow(timing[0], timing[1], crossing, states[3, cycles], rising=False,
+                                what="sampling instant")
+    if not all(settled) or timing[1] - timing[0] > 2 * VERIFY_S:
+        raise CharacteriseError("slice trials not confirmed after %d rounds: thresholds %s, "
+                                "brackets %s mV, sampling instant %.2f to %.2f ps"
+                                % (ROUNDS, "".join(str(int(s)) for s in settled),
+                                   ["%.2f..%.2f" % (a * 1e3, b * 1e3) for a, b in brackets],
+                                   timing[0] * 1e12, timing[1] * 1e12))
+    return {"thresholds": np.array(thresholds), "t_sample": sum(timing) / 2,
+            "t_output": float(np.max(half_lsb)), "t_output_mean": float(np.mean(half_lsb)),
+            "t_output_small": float(np.max(small)), "lsb": lsb}
+
+
+def narrow_failed(bracket_now, estimate, below, above, step=VERIFY_V):
+    """Bracket of a threshold whose proof failed: both trials above it (1, 1) or
+    both below (0, 0). A proof of (1, 0) contradicts itself and fails.
+
+    The previous trial's kickback on the ladder taps moves a threshold by up
+    to about 1 mV, so a bracket of 2 mV is taken as settled at its middle.
+    """
+    low, high = bracket_now
+    if (below, above) == (1, 1):
+        return (low, min(high, estimate - step))
+    if (below, above) == (0, 0):
+        return (max(low, estimate + step), high)
+    raise CharacteriseError("threshold trials at %.2f mV decide 1 below and 0 above"
+                            % (estimate * 1e3))
+
+
+def step_crossings(time_axis, differential, cycles):
+    """Instant after each cycle's edge at which the step crosses zero upward."""
+    instants, _ = comparator_measure.crossings(time_axis, differential, 0.0, "rise")
+    found = []
+    for cycle in cycles:
+        inside = instants[(instants > edge_time(cycle) - 0.2 * PERIOD)
+                          & (instants < edge_time(cycle) + 0.4 * PERIOD)]
+        if inside.size != 1:
+            raise CharacteriseError("step trial %d crosses zero %d times" % (cycle, inside.size))
+        found.append(float(inside[0] - edge_time(cycle)))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Comparator offset over fixed-seed draws
+# ----------------------------------------------------------------------------
+# A subcircuit instantiated twice shares its draws, so every drawn comparator
+# is a renamed copy of the cell. Each comparator gets its own input through
+# the VGA's output resistance, loaded as if it shared it with its slice, so
+# all of them can be searched at once. Group 0 is undrawn and is the
+# reference of the offsets.
+
+def comparator_copies(netlist_text, seed):
+    match = re.search(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*\n?", netlist_text, re.M | re.S)
+    if not match:
+        raise CharacteriseError("no comparator subcircuit in the netlist")
+    body = match.group(0)
+    names, texts = [], []
+    for name in COMPARATORS:
+        copy = "comparator_s%d_%s" % (seed, name)
+        text = re.sub(r"^(\.subckt\s+)comparator\b", r"\g<1>%s" % copy, body, flags=re.M)
+        text = re.sub(r"^(\.ends)\b.*$", r"\1 %s" % copy, text, flags=re.M)
+        names.append(copy)
+        texts.append(text if text.endswith("\n") else text + "\n")
+    drawn, draws = mismatch.apply("".join(texts), seed, cells=names)
+    return names, drawn, draws
+
+
+def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
+    """PLANS[group][comparator] is a list of input differentials, one a cycle."""
+    refs = {"km3": ("r_m3", "r_p3"), "km2": ("r_m2", "r_p2"), "km1": ("r_m1", "r_p1"),
+            "k0": ("r_0", "r_0"), "kp1": ("r_p1", "r_m1"), "kp2": ("r_p2", "r_m2"),
+            "kp3": ("r_p3", "r_m3")}
+    lines = [spice.deck_head(env, "* comparator draws at %s" % env["corner"]).rstrip("\n"),
+             ".include %s" % copies_path,
+             "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vlad vdd_lad 0 {vdd}",
+             clock_line(env["vdd"]), "Rck ck_src ck 50",
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder"]
+    vectors = []
+    for group, cells in enumerate(groups):
+        lines += ["Xclk%d ck clk%d vdd_clk 0 clk_buf" % (group, group),
+                  "Cwclk%d clk%d 0 0.15f" % (group, group)]
+        for name, cell in zip(COMPARATORS, cells):
+            tag = "%d_%s" % (group, name)
+            points = input_points([("level", value) for value in plans[group][name]], common, lsb)
+            refp, refn = refs[name]
+            lines += ["Vp%s sp%s 0 %s" % (tag, tag, pwl_leg(points, common, 1)),
+                      "Vn%s sn%s 0 %s" % (tag, tag, pwl_leg(points, common, -1)),
+                      "Rp%s sp%s inp%s %.3f" % (tag, tag, tag, leg_ohms),
+                      "Rn%s sn%s inn%s %.3f" % (tag, tag, tag, leg_ohms),
+                      "Cp%s inp%s 0 %s" % (tag, tag, SHARED_INPUT),
+                      "Cn%s inn%s 0 %s" % (tag, tag, SHARED_INPUT),
+                      "Xc%s inp%s inn%s %s %s clk%d out%s outn%s vdd_adc 0 %s"
+                      % (tag, tag, tag, refp, refn, group, tag, tag, cell),
+                      "Cl%s out%s 0 %s" % (tag, tag, LATCH_LOAD),
+                      "Cw%s outn%s 0 0.15f" % (tag, tag)]
+            vectors += ["v(out%s)" % tag, "v(xc%s.latl)" % tag, "v(xc%s.latr)" % tag]
+    count = len(next(iter(plans[0].values())))
+    stop = edge_time(count) - 0.05 * PERIOD
+    lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
+                                "wrdata draws.dat %s" % " ".join(vectors)]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", vectors
+
+
+def measure_draws(env, folder, common, leg_ohms, centres, lsb):
+    vdd = env["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    groups = [["comparator"] * 7]
+    copies = []
+    for seed in SLICE_SEEDS:
+        names, drawn, draws = comparator_copies(text, seed)
+        mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
+        groups.append(names)
+        copies.append(drawn)
+    copies_path = folder / "copies.net"
+    copies_path.write_text("".join(copies))
+
+    def tags():
+        for group in range(len(groups)):
+            for index, name in enumerate(COMPARATORS):
+                yield group, index, name
+
+    # coarse pair around each nominal threshold, then proof either side of the estimate
+    warm = {name: centres[index] - 3.75 * lsb for index, name in enumerate(COMPARATORS)}
+    plans = [{name: [warm[name], centres[index] - DRAW_SPAN, centres[index] + DRAW_SPAN]
+              for index, name in enumerate(COMPARATORS)} for _ in groups]
+    deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb)
+    spice_run(deck, folder / "coarse", "draws", "comparator draws")
+    data, time_axis = read_trials(folder / "coarse", vectors, 3, vdd, "draws.dat")
+    estimate, brackets, slopes = {}, {}, {}
+    for group, index, name in tags():
+        tag = "%d_%s" % (group, name)
+        states = decisions(time_axis, data["v(out%s)" % tag], 3, vdd)
+        low, high = plans[group][name][1], plans[group][name][2]
+        if (states[1], states[2]) != (0, 1):
+            raise CharacteriseError("comparator %s of draw %d lies outside +-%g mV of nominal"
+                                    % (name, group, DRAW_SPAN * 1e3))
+        difference = data["v(xc%s.latl)" % tag] - data["v(xc%s.latr)" % tag]
+        d_low, d_high, offset = split_differential(time_axis, difference, 1, 2)
+        estimate[(group, name)] = interpolate_pair(low, high, d_low, d_high)
+        brackets[(group, name)] = (low, high)
+        slopes[(group, name)] = ((d_high - d_low) / (high - low), offset)
+
+    done = set()
+    for _ in range(ROUNDS):
+        plans = [{name: [warm[name], estimate[(group, name)] - DRAW_VERIFY,
+                         estimate[(group, name)] + DRAW_VERIFY]
+                  for name in COMPARATORS} for group in range(len(groups))]
+        deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb)
+        spice_run(deck, folder / "proof", "draws", "comparator draws")
+        data, time_axis = read_trials(folder / "proof", vectors, 3, vdd, "draws.dat")
+        for group, index, name in tags():
+            key = (group, name)
+            if key in done:
+                continue
+            states = decisions(time_axis, data["v(out%d_%s)" % key], 3, vdd)
+            if (states[1], states[2]) == (0, 1):
+                done.add(key)
+                continue
+            brackets[key] = narrow_failed(brackets[key], estimate[key], states[1], states[2],
+                                          DRAW_VERIFY)
+            slope, offset = slopes[key]
+            difference = data["v(xc%d_%s.latl)" % key] - data["v(xc%d_%s.latr)" % key]
+            near = [latch_at(time_axis, difference, cycle, offset) for cycle in (1, 2)]
+            estimate[key] = newton([estimate[key] - DRAW_VERIFY, estimate[key] + DRAW_VERIFY], near,
+                                   slope, brackets[key])
+            if brackets[key][1] - brackets[key][0] <= 4 * DRAW_VERIFY:
+                done.add(key)
+        if len(done) == 7 * len(groups):
+            break
+    else:
+        missing = sorted(set((group, name) for group, _, name in tags()) - done)
+        raise CharacteriseError("comparator draws not confirmed after %d rounds: %s"
+                                % (ROUNDS, ", ".join("%s of draw %d" % (name, group)
+                                                     for group, name in missing)))
+    offsets = [estimate[(group, name)] - estimate[(0, name)]
+               for group in range(1, len(groups)) for name in COMPARATORS]
+    sigma, largest = offset_figures(offsets)
+    return {"slice_offset_sigma_v": sigma, "slice_offset_max_v": largest, "offsets": offsets}
+
+
+# ----------------------------------------------------------------------------
+# All blocks
+# ----------------------------------------------------------------------------
+
+def characterise(env, folder, out=None):
+    """Measure every block at the corner of ENV under FOLDER and write the
+    parameter file (FOLDER/model.par unless OUT is given); returns its path
+    and the measurements."""
+    folder = Path(folder) / "characterise"
+    folder.mkdir(parents=True, exist_ok=True)
+    with TIMES_LOCK:
+        TIMES.clear()
+    start = time.time()
+
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        chain = pool.submit(measure_chain, env, folder / "chain")
+        vga = pool.submit(measure_vga, env, folder / "vga")
+
+        def slice_part():
+            found = chain.result()
+            common, ohms = found["vga_out_cm"], found["vga_leg_ohms"]
+            measured = measure_slice(env, folder / "slice", common, ohms)
+            measured.update(measure_draws(env, folder / "draws", common, ohms,
+                                          measured["thresholds"], measured["lsb"]))
+            return measured
+
+        slices = pool.submit(slice_part)
+        curves = pool.submit(lambda: measure_curves(env, folder / "curves",
+                                                    vga.result()["vga_taps"]))
+        offsets = pool.submit(lambda: measure_offsets(env, folder / "offset",
+                                                      vga.result()["vga_gain_db"]))
+        results = {}
+        for future in (chain, vga, slices, curves, offsets):
+            results.update(future.result())
+
+    values = {
+        "step_s":                [STEP],
+        "chan_taps":             [results["chan_taps"].size],
+        "chan_tap":              results["chan_taps"],
+        "ctle_taps":             [results["ctle_taps"].size],
+        "ctle_tap":              results["ctle_taps"],
+        "ctle_curve_points":     [CURVE_POINTS],
+        "ctle_curve_in":         results["ctle_curve_in"],
+        "ctle_curve_out":        results["ctle_curve_out"],
+        "vga_taps":              [results["vga_taps"].shape[1]],
+        "vga_tap":               results["vga_taps"].reshape(-1),
+        "vga_curve_points":      [CURVE_POINTS],
+        "vga_curve_in":          results["vga_curve_in"].reshape(-1),
+        "vga_curve_out":         results["vga_curve_out"].reshape(-1),
+        "vga_hp_tau_s":          [max(results["hp_tau"].values())],
+        "vga_offset_in_sigma_v": [results["vga_offset_in_sigma_v"]],
+        "fe_offset_sigma_v":     [results["fe_offset_sigma_v"]],
+        "slice_threshold_v":     results["thresholds"],
+        "slice_offset_sigma_v":  [results["slice_offset_sigma_v"]],
+        "slice_t_sample_s":      [results["t_sample"]],
+        "slice_t_output_s":      [results["t_output"]],
+        "vga_gain_db":           results["vga_gain_db"],
+    }
+    # table sizes the model holds
+    sizes = {"chan_taps": results["chan_taps"].size, "ctle_taps": results["ctle_taps"].size,
+             "vga_taps": results["vga_taps"].shape[1], "curve_points": CURVE_POINTS}
+    for key, size in sizes.items():
+        if size > LIMITS[key]:
+            raise CharacteriseError("%s of %d is more than the model holds (%d)"
+                                    % (key, size, LIMITS[key]))
+    comments = ["Generated by rxlane/characterise.py at corner %s "
+                "(vdd %.3f V, %g C, rscale %g, cscale %g)."
+                % (env["corner"], env["vdd"], env["temp"], env["rscale"], env["cscale"]),
+                "Do not edit by hand: rerun the characteriser.",
+                "Format: key index value, SI units."]
+    path = Path(out) if out else Path(env["dir"]) / "model.par"
+    params.write(path, values, comments)
+    results["times"] = dict(TIMES)
+    results["wall_s"] = time.time() - start
+    return path, results
+
+
+def summary(results):
+    """'name = number' lines of the measurements behind the parameter file."""
+    lines = ["char_chan_taps = %d" % results["chan_taps"].size,
+             "char_chan_gain_db = %.3f" % (20 * np.log10(results["chan_taps"].sum())),
+             "char_ctle_taps = %d" % results["ctle_taps"].size,
+             "char_ctle_dc_db = %.3f" % (20 * np.log10(results["ctle_taps"].sum())),
+             "char_ctle_poles = %d" % results["ctle_fit"].poles.size,
+             "char_ctle_fit_error_pct = %.3f" % (100 * results["ctle_fit"].error),
+             "char_ctle_4ghz_db = %.3f" % results["ctle_4ghz_db"],
+             "char_vga_taps = %d" % results["vga_taps"].shape[1],
+             "char_vga_fit_error_max_pct = %.3f"
+             % (100 * max(model.error for model in results["vga_fits"])),
+             "char_vga_poles_max = %d" % max(m.poles.size for m in results["vga_fits"]),
+             "char_vga_leg_ohms = %.2f" % results["vga_leg_ohms"],
+             "char_vga_out_cm_v = %.4f" % results["vga_out_cm"],
+             "char_vga_curve_slope_min = %.4f" % results["vga_curve_slopes"].min(),
+             "char_vga_curve_slope_max = %.4f" % results["vga_curve_slopes"].max()]
+    for code, tau in sorted(results["hp_tau"].items()):
+        lines.append("char_vga_hp_tau_code%02d_us = %.3f" % (code, tau * 1e6))
+    lines += ["char_vga_offset_in_sigma_mv = %.3f" % (results["vga_offset_in_sigma_v"] * 1e3),
+              "char_fe_offset_sigma_mv = %.3f" % (results["fe_offset_sigma_v"] * 1e3)]
+    for index, value in enumerate(results["thresholds"]):
+        lines.append("char_threshold_k%+d_mv = %.2f" % (index - 3, value * 1e3))
+    lines += ["char_slice_offset_sigma_mv = %.3f" % (results["slice_offset_sigma_v"] * 1e3),
+              "char_slice_offset_max_mv = %.3f" % (results["slice_offset_max_v"] * 1e3),
+              "char_t_sample_ps = %.2f" % (results["t_sample"] * 1e12),
+              "char_t_output_ps = %.2f" % (results["t_output"] * 1e12),
+              "char_t_output_mean_ps = %.2f" % (results["t_output_mean"] * 1e12),
+              "char_t_output_small_ps = %.2f" % (results["t_output_small"] * 1e12)]
+    for part, seconds in sorted(results["times"].items()):
+        lines.append("char_time_%s_s = %.1f" % (re.sub(r"\W+", "_", part), seconds))
+    lines.append("char_wall_s = %.1f" % results["wall_s"])
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the blocks at one corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default=None,
+                        help="run folder (default build/characterise/CORNER)")
+    args = parser.parse_args(argv)
+    work = Path(args.work) if args.work else ROOT / "build" / "characterise" / args.corner
+    env = standalone_env(args.corner, work)
+    path, results = characterise(env, work, args.out)
+    for line in summary(results):
+        print(line)
+    print("parameters written to %s" % path)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacteriseError, spice.SimulationError, fit.FitError, params.ParameterError,
+            MeasureError, mismatch.MismatchError, ValueError, OSError) as error:
+        print("characterise: %s" % error, file=sys.stderr)
+        sys.exit(1)

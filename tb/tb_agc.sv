@@ -1,0 +1,201 @@
+// ============================================================================
+// tb_agc.sv : AGC cases on the lane model
+// ============================================================================
+
+`timescale 1fs / 1fs
+
+module tb_agc;
+
+  // ==========================================================================
+  // Register map
+  // ==========================================================================
+
+  localparam logic [5:0] CTRL          = 6'h00;
+  localparam logic [5:0] MANUAL_CODE   = 6'h01;
+  localparam logic [5:0] T_START       = 6'h02;
+  localparam logic [5:0] STATUS        = 6'h10;
+  localparam logic [5:0] BINARY_STEPS  = 6'h11;
+  localparam logic [5:0] LINEAR_STEPS  = 6'h12;
+  localparam logic [5:0] HOLD_CHANGES  = 6'h13;
+  localparam logic [5:0] LAST_COUNT    = 6'h14;
+  localparam logic [5:0] PRBS_ERRORS   = 6'h15;
+  localparam logic [5:0] FAILURES      = 6'h16;
+  localparam logic [5:0] HOLD_CODE_MIN = 6'h17;
+  localparam logic [5:0] HOLD_CODE_MAX = 6'h18;
+
+  localparam logic [15:0] CTRL_MANUAL  = 16'h0004;
+
+  // ==========================================================================
+  // Lane
+  // ==========================================================================
+
+  logic        rst_n     = 1'b1;
+  logic [5:0]  reg_addr  = 6'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_we    = 1'b0;
+  logic [15:0] reg_rdata;
+  logic        clk_2g, clk_word, word_valid, agc_done, agc_fail, prbs_lock;
+  logic [31:0] word;
+  logic [14:0] vga_therm;
+  longint      step;
+  real         adc_v;
+
+  rx_lane_model u_lane (
+    .rst_ni       (rst_n),
+    .reg_addr_i   (reg_addr),
+    .reg_wdata_i  (reg_wdata),
+    .reg_we_i     (reg_we),
+    .reg_rdata_o  (reg_rdata),
+    .clk_2g_o     (clk_2g),
+    .clk_word_o   (clk_word),
+    .word_o       (word),
+    .word_valid_o (word_valid),
+    .vga_therm_o  (vga_therm),
+    .agc_done_o   (agc_done),
+    .agc_fail_o   (agc_fail),
+    .prbs_lock_o  (prbs_lock),
+    .step_o       (step),
+    .adc_v_o      (adc_v)
+  );
+
+  // ==========================================================================
+  // Run limits
+  // ==========================================================================
+
+  longint words_limit = 0, hold_target = 0, t_start = -1, manual_code = -1;
+  longint error_word = -1;
+  int     stop_on_fail = 1, trace_fd = 0;
+  string  trace_path;
+
+  // ==========================================================================
+  // Word counts
+  // ==========================================================================
+
+  longint word_count = 0, done_word = -1, hold_count = 0, prbs_words = 0;
+  bit     released = 1'b0, was_done = 1'b0, stop = 1'b0;
+
+  always @(posedge clk_word) begin
+    if (released) begin
+      word_count <= word_count + 1;
+      if (agc_done && !was_done) begin
+        was_done  <= 1'b1;
+        done_word <= word_count;
+      end
+      if (was_done && agc_done) hold_count <= hold_count + 1;
+      if (prbs_lock && word_valid) prbs_words <= prbs_words + 1;
+      if (word_count == error_word) u_lane.inject_error();
+
+      // the run ends on a count of words, never on a time
+      if (word_count + 1 >= words_limit) stop <= 1'b1;
+      if (hold_target > 0 && was_done && hold_count + 1 >= hold_target) stop <= 1'b1;
+      if (hold_target == 0 && agc_done) stop <= 1'b1;
+      if (stop_on_fail != 0 && agc_fail) stop <= 1'b1;
+    end
+  end
+
+  // ==========================================================================
+  // Register port
+  // ==========================================================================
+
+  task automatic reg_write(input logic [5:0] addr, input logic [15:0] data);
+    @(negedge clk_word);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge clk_word);
+    reg_we    = 1'b0;
+  endtask
+
+  // read data is registered, so it is taken two word clocks after the address
+  task automatic reg_read(input logic [5:0] addr, output logic [15:0] data);
+    @(negedge clk_word);
+    reg_addr = addr;
+    reg_we   = 1'b0;
+    @(negedge clk_word);
+    @(negedge clk_word);
+    if ($isunknown(reg_rdata)) $fatal(1, "register 0x%02h reads %b", addr, reg_rdata);
+    data = reg_rdata;
+  endtask
+
+  // ==========================================================================
+  // Case
+  // ==========================================================================
+
+  logic [15:0] status, last_count, binary_steps, linear_steps, failures;
+  logic [15:0] hold_code_min, hold_code_max, hold_changes, prbs_errors;
+  logic [15:0] traced_status = 16'hFFFF, traced_count = 16'hFFFF;
+
+  initial begin : run_case
+    if (!$value$plusargs("words=%d", words_limit) || words_limit <= 0)
+      $fatal(1, "tb_agc: +words=N is required");
+    void'($value$plusargs("hold_words=%d", hold_target));
+    void'($value$plusargs("t_start=%d", t_start));
+    void'($value$plusargs("manual_code=%d", manual_code));
+    void'($value$plusargs("error_word=%d", error_word));
+    void'($value$plusargs("stop_on_fail=%d", stop_on_fail));
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_fd = $fopen(trace_path, "w");
+      if (trace_fd == 0) $fatal(1, "tb_agc: cannot write %s", trace_path);
+      $fdisplay(trace_fd, "# word code count");
+    end
+    if (manual_code > 15) $fatal(1, "tb_agc: +manual_code=%0d out of 0..15", manual_code);
+
+    // The reset is driven high first, so that its falling edge reaches every
+    // asynchronous reset in both simulators. It is released on a falling
+    // edge of clk_2g.
+    repeat (2) @(posedge clk_2g);
+    rst_n = 1'b0;
+    repeat (16) @(posedge clk_2g);
+    @(negedge clk_2g);
+    rst_n    = 1'b1;
+    released = 1'b1;
+
+    // registers
+    if (t_start >= 0) reg_write(T_START, 16'(t_start));
+    if (manual_code >= 0) begin
+      reg_write(MANUAL_CODE, 16'(manual_code));
+      reg_write(CTRL, CTRL_MANUAL);
+    end
+
+    // code after every window
+    while (!stop) begin
+      reg_read(STATUS, status);
+      reg_read(LAST_COUNT, last_count);
+      if (trace_fd != 0 && (status[7:0] != traced_status[7:0] || last_count != traced_count))
+        $fdisplay(trace_fd, "%0d %0d %0d", word_count, status[3:0], last_count);
+      traced_status = status;
+      traced_count  = last_count;
+    end
+    if (trace_fd != 0) $fclose(trace_fd);
+
+    // figures
+    reg_read(STATUS,        status);
+    reg_read(BINARY_STEPS,  binary_steps);
+    reg_read(LINEAR_STEPS,  linear_steps);
+    reg_read(FAILURES,      failures);
+    reg_read(HOLD_CODE_MIN, hold_code_min);
+    reg_read(HOLD_CODE_MAX, hold_code_max);
+    reg_read(HOLD_CHANGES,  hold_changes);
+    reg_read(PRBS_ERRORS,   prbs_errors);
+    $display("binary_steps = %0d",  binary_steps);
+    $display("linear_steps = %0d",  linear_steps);
+    $display("final_code = %0d",    status[3:0]);
+    $display("agc_done = %0d",      status[8]);
+    $display("agc_fail = %0d",      status[9]);
+    $display("failures = %0d",      failures);
+    $display("done_word = %0d",     done_word);
+    $display("hold_words = %0d",    hold_count);
+    $display("hold_code_min = %0d", hold_code_min[3:0]);
+    $display("hold_code_max = %0d", hold_code_max[3:0]);
+    $display("hold_changes = %0d",  hold_changes);
+    $display("prbs_lock = %0d",     status[10]);
+    $display("prbs_errors = %0d",   prbs_errors);
+    $display("prbs_bits = %0d",     prbs_words * 32);
+    $display("errors_injected = %0d", u_lane.errors_injected());
+    $display("words = %0d",         word_count);
+    $display("steps = %0d",         step);
+    $display("model_complete = 1");
+    $finish;
+  end
+
+endmodule

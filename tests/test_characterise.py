@@ -1,0 +1,223 @@
+# ============================================================================
+# test_characterise.py : slice searches, parameter file and corner setup
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from rxlane import characterise as char
+from rxlane import params
+from rxlane.characterise import CharacteriseError
+from rxlane.measure import MeasureError
+
+PERIOD = char.PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Synthetic trials
+# ----------------------------------------------------------------------------
+
+def latch_record(overdrives, tau=10e-12, start=30e-12, gain=2.0):
+    """Latch differential of consecutive cycles, growing as overdrive * e^(t/tau)
+    from START after each edge, clipped at 0.6 V."""
+    time_axis = np.arange(0, char.edge_time(len(overdrives)), 0.25e-12)
+    value = np.zeros_like(time_axis)
+    for cycle, overdrive in enumerate(overdrives):
+        after = time_axis - char.edge_time(cycle) - start
+        inside = (after >= 0) & (after < 0.4 * PERIOD)
+        value[inside] = np.clip(gain * overdrive * np.exp(after[inside] / tau), -0.6, 0.6)
+    return time_axis, value
+
+
+# threshold from a pair of trials
+def test_pair_interpolation_finds_a_threshold_in_either_order():
+    threshold = 0.0123
+    levels = (-0.03, 0.03)
+    time_axis, value = latch_record([levels[0] - threshold, levels[1] - threshold])
+    low, high, offset = char.split_differential(time_axis, value, 0, 1)
+    assert char.interpolate_pair(levels[0], levels[1], low, high) == pytest.approx(threshold, abs=1e-6)
+    high_first, low_second, _ = char.split_differential(time_axis, value, 1, 0)
+    assert char.interpolate_pair(levels[1], levels[0], high_first, low_second) \
+        == pytest.approx(threshold, abs=1e-6)
+    assert offset > 30e-12
+
+
+def test_pair_on_one_side_or_without_growth_fails():
+    time_axis, value = latch_record([0.01, 0.02])
+    with pytest.raises(CharacteriseError):
+        char.split_differential(time_axis, value, 0, 1)
+    time_axis, value = latch_record([-1e-9, 1e-9], tau=1)
+    with pytest.raises(CharacteriseError):
+        char.split_differential(time_axis, value, 0, 1)
+
+
+def test_newton_step_and_its_bracket():
+    slope = 40.0
+    threshold = 0.0031
+    levels = [0.0025, 0.0035]
+    values = [slope * (level - threshold) for level in levels]
+    assert char.newton(levels, values, slope, (-0.03, 0.03)) == pytest.approx(threshold)
+    # a guess outside the bracket falls back to its middle
+    assert char.newton(levels, values, slope, (0.01, 0.02)) == pytest.approx(0.015)
+
+
+def test_failed_proof_narrows_the_right_side():
+    assert char.narrow_failed((-0.03, 0.03), 0.010, 1, 1) == pytest.approx((-0.03, 0.0095))
+    assert char.narrow_failed((-0.03, 0.03), 0.010, 0, 0) == pytest.approx((0.0105, 0.03))
+    with pytest.raises(CharacteriseError):
+        char.narrow_failed((-0.03, 0.03), 0.010, 1, 0)
+
+
+def test_bracket_of_unordered_trials():
+    values = [0.09, -0.03, 0.03, -0.09]
+    assert char.bracket(values, [1, 0, 1, 0], "test") == (1, 2)
+    with pytest.raises(CharacteriseError):
+        char.bracket(values, [1, 1, 0, 0], "test")
+    with pytest.raises(CharacteriseError):
+        char.bracket(values, [0, 0, 0, 0], "test")
+
+
+# sampling instant and output delay
+def test_step_crossings_keep_the_sign_of_the_delay():
+    time_axis = np.arange(0, char.edge_time(3), 0.25e-12)
+    value = np.full(time_axis.size, -0.03)
+    delays = [-20e-12, 35e-12, 80e-12]
+    for cycle, delay in enumerate(delays):
+        switch = char.edge_time(cycle) + delay
+        value[(time_axis >= switch) & (time_axis < char.edge_time(cycle) + 0.45 * PERIOD)] = 0.03
+    found = char.step_crossings(time_axis, value, [0, 1, 2])
+    assert found == pytest.approx(delays, abs=0.5e-12)
+
+
+def test_step_crossing_twice_in_a_cycle_fails():
+    time_axis = np.arange(0, char.edge_time(1), 0.25e-12)
+    value = np.where(np.sin(2 * np.pi * time_axis / 40e-12) > 0, 0.03, -0.03)
+    with pytest.raises(CharacteriseError):
+        char.step_crossings(time_axis, value, [0])
+
+
+def test_output_delays_of_rising_and_falling_edges():
+    time_axis = np.arange(0, char.edge_time(4), 0.25e-12)
+    value = np.zeros_like(time_axis)
+    value[time_axis > char.edge_time(1) + 120e-12] = 0.7
+    value[time_axis > char.edge_time(2) + 95e-12] = 0.0
+    delays = char.output_delays(time_axis, value, [1, 2, 3], 0.7)
+    assert delays == pytest.approx([120e-12, 95e-12], abs=0.5e-12)
+
+
+def test_output_toggling_twice_fails():
+    time_axis = np.arange(0, char.edge_time(2), 0.25e-12)
+    value = np.zeros_like(time_axis)
+    value[(time_axis > char.edge_time(1) + 100e-12) & (time_axis < char.edge_time(1) + 200e-12)] = 0.7
+    with pytest.raises(CharacteriseError):
+        char.output_delays(time_axis, value, [1], 0.7)
+    with pytest.raises(MeasureError):
+        char.output_delays(time_axis[:1], value[:1], [1], 0.7)
+
+
+# input waveform
+def test_input_points_rise_in_time_and_refuse_bad_trials():
+    points = char.input_points([("level", 0.0), ("step", 40e-12), ("level", 0.1)], 0.45, 0.06)
+    times = [time for time, _ in points]
+    assert np.all(np.diff(times) > 0)
+    assert points[-1][1] == pytest.approx(0.1)
+    with pytest.raises(CharacteriseError):
+        char.input_points([("step", -300e-12)], 0.45, 0.06)
+    with pytest.raises(CharacteriseError):
+        char.input_points([("ramp", 0.0)], 0.45, 0.06)
+
+
+# ----------------------------------------------------------------------------
+# Netlist and corner
+# ----------------------------------------------------------------------------
+
+def test_comparator_copies_are_renamed_and_drawn_apart():
+    text = (char.ROOT / "spice" / "comparator.sp").read_text()
+    names, drawn, draws = char.comparator_copies(text, 1)
+    assert len(names) == 7 and len(set(names)) == 7
+    for name in names:
+        assert ".subckt %s " % name in drawn and ".ends %s" % name in drawn
+    values = {}
+    for draw in draws:
+        values.setdefault(draw.device, []).append(draw.value)
+    assert all(len(set(found)) == 7 for found in values.values())
+    with pytest.raises(CharacteriseError):
+        char.comparator_copies(".subckt ctle a b\n.ends ctle\n", 1)
+
+
+def test_standalone_env_of_a_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    models = tmp_path / "asap7" / "models" / "ngspice"
+    models.mkdir(parents=True)
+    (models / "7nm_SS.pm").write_text("* models\n")
+    env = char.standalone_env("ss", tmp_path / "run")
+    header = (tmp_path / "run" / "header.spice").read_text()
+    assert "7nm_SS.pm" in header and ".param vdd=0.665" in header and ".temp 105" in header
+    assert ".param rscale=1.2" in header and ".param cscale=1.2" in header
+    netlist = (tmp_path / "run" / "cells.spice").read_text()
+    for cell in char.CELLS:
+        assert ".subckt %s " % cell in netlist
+    assert env["vdd"] == pytest.approx(0.665) and env["rscale"] == pytest.approx(1.2)
+    with pytest.raises(CharacteriseError):
+        char.standalone_env("tt", tmp_path / "run")
+    with pytest.raises(CharacteriseError):
+        char.standalone_env("sf", tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def complete_values():
+    return {"step_s": [6.25e-12], "chan_taps": [3], "chan_tap": [0.1, 0.2, 0.1],
+            "ctle_taps": [2], "ctle_tap": [0.5, 0.2],
+            "ctle_curve_points": [3], "ctle_curve_in": [-1, 0, 1], "ctle_curve_out": [-0.5, 0, 0.5],
+            "vga_taps": [2], "vga_tap": np.ones(32),
+            "vga_curve_points": [3], "vga_curve_in": np.tile([-1, 0, 1], 16),
+            "vga_curve_out": np.tile([-0.5, 0, 0.5], 16),
+            "vga_hp_tau_s": [3e-6], "vga_offset_in_sigma_v": [8e-3], "fe_offset_sigma_v": [2e-3],
+            "slice_threshold_v": np.arange(-3, 4) * 0.06, "slice_offset_sigma_v": [7e-3],
+            "slice_t_sample_s": [50e-12], "slice_t_output_s": [130e-12],
+            "vga_gain_db": np.linspace(-5, 11, 16)}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model.par"
+    params.write(path, complete_values(), ["Generated for a test."])
+    text = path.read_text()
+    assert text.startswith("# Generated for a test.\n")
+    assert "chan_tap 2 1.000000000e-01" in text
+    back = params.read(path)
+    assert back["vga_tap"].size == 32
+    assert back["slice_threshold_v"][6] == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("change", [
+    lambda v: v.pop("vga_hp_tau_s"),
+    lambda v: v.update(chan_tap=[0.1, 0.2]),
+    lambda v: v.update(fe_offset_sigma_v=[np.nan]),
+    lambda v: v.update(chan_taps=[2.5]),
+    lambda v: v.update(extra_key=[1.0]),
+])
+def test_parameter_file_refuses_incomplete_values(tmp_path, change):
+    values = complete_values()
+    change(values)
+    with pytest.raises(params.ParameterError):
+        params.write(tmp_path / "model.par", values, [])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("step_s 0", "step_s zero"),
+    lambda text: text + "chan_tap 1 1.0\n",
+    lambda text: text.replace("chan_tap 1 ", "chan_tap 7 "),
+    lambda text: text.replace("vga_hp_tau_s 0 3.000000000e-06", "vga_hp_tau_s 0 3.0e-06 s"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("slice_t_")),
+])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    path = tmp_path / "model.par"
+    params.write(path, complete_values(), [])
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(params.ParameterError):
+        params.read(path)
+    with pytest.raises(params.ParameterError):
+        params.read(tmp_path / "missing.par")

@@ -1,0 +1,263 @@
+# ============================================================================
+# test_rnm.py : model runner and the model on a known-answer chain
+# ============================================================================
+
+import math
+import os
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxlane import rnm
+
+CASES = Path(__file__).absolute().parent / "cases" / "model"
+UNITY = CASES / "unity.par"
+
+# Unity chain: VGA gain of code c is (c - 5.5) dB, thresholds at k * 60 mV.
+# The source's open-circuit outer levels are +-vppd (vppd into 100 ohm), and
+# the unity channel passes them unchanged to the pads.
+VPPD = 0.2
+PHASE_STEPS = 4
+
+
+def unity_gain(code):
+    return 10 ** ((code - 5.5) / 20)
+
+
+# ----------------------------------------------------------------------------
+# Plusargs
+# ----------------------------------------------------------------------------
+
+def test_plusargs_format():
+    arguments = rnm.plusargs({"params": Path("/runs/tt.par"), "vppd": 0.123456789123,
+                              "noise": False, "jitter": True, "words": 100000, "seed": 7})
+    assert arguments == ["+params=/runs/tt.par", "+vppd=0.123456789", "+noise=0",
+                         "+jitter=1", "+words=100000", "+seed=7"]
+
+
+@pytest.mark.parametrize("settings", [{"vppd": float("nan")}, {"vppd": math.inf},
+                                      {"Bad-Name": 1}, {"params": "two words"},
+                                      {"params": ""}, {"words": None}])
+def test_plusargs_refused(settings):
+    with pytest.raises(rnm.ModelError):
+        rnm.plusargs(settings)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_figures_of_a_complete_log():
+    figures = rnm.parse_figures((CASES / "complete.log").read_text())
+    assert figures == {"binary_steps": 4, "linear_steps": 1, "final_code": 11, "agc_done": 1,
+                       "done_word": -1, "prbs_bits": 140192, "adc_level_v": 0.1333521432}
+    assert isinstance(figures["final_code"], int)
+    assert isinstance(figures["adc_level_v"], float)
+
+
+@pytest.mark.parametrize("name", ["garbled.log", "incomplete.log", "fatal.log",
+                                  "fatal_icarus.log", "repeated.log", "after_complete.log"])
+def test_bad_logs_fail(name):
+    with pytest.raises(rnm.ModelError):
+        rnm.parse_figures((CASES / name).read_text())
+
+
+def test_empty_log_fails():
+    with pytest.raises(rnm.ModelError):
+        rnm.parse_figures("")
+
+
+# ----------------------------------------------------------------------------
+# Runner without a compiler
+# ----------------------------------------------------------------------------
+
+def fake_model(folder, log, code=0):
+    path = folder / "fake_model"
+    path.write_text("#!/bin/sh\ncat '%s'\nexit %d\n" % (log, code))
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+def test_run_returns_figures(tmp_path):
+    figures = rnm.run(fake_model(tmp_path, CASES / "complete.log"), {"words": 10}, tmp_path,
+                      "complete")
+    assert figures["final_code"] == 11
+    assert (tmp_path / "complete.log").is_file()
+
+
+def test_run_fails_on_exit_code(tmp_path):
+    with pytest.raises(rnm.ModelError, match="exited"):
+        rnm.run(fake_model(tmp_path, CASES / "complete.log", 1), {}, tmp_path, "exit")
+
+
+def test_run_fails_on_incomplete_log(tmp_path):
+    with pytest.raises(rnm.ModelError, match="model_complete"):
+        rnm.run(fake_model(tmp_path, CASES / "incomplete.log"), {}, tmp_path, "short")
+
+
+def test_run_fails_without_executable(tmp_path):
+    with pytest.raises(rnm.ModelError, match="missing"):
+        rnm.run(tmp_path / "nothing", {}, tmp_path, "none")
+
+
+def test_build_fails_without_verilator(tmp_path, monkeypatch):
+    monkeypatch.setattr(rnm.shutil, "which", lambda name: None)
+    with pytest.raises(rnm.ModelError, match="verilator"):
+        rnm.build(tmp_path)
+
+
+def test_sources_need_the_logic(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "tb").mkdir()
+    (tmp_path / "model" / "a_model.sv").write_text("")
+    (tmp_path / "model" / "z_pkg.sv").write_text("")
+    (tmp_path / "tb" / "tb_agc.sv").write_text("")
+    with pytest.raises(rnm.ModelError, match="logic"):
+        rnm.sources("tb_agc", tmp_path)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "rx_logic.sv").write_text("")
+    names = [path.name for path in rnm.sources("tb_agc", tmp_path)]
+    assert names == ["z_pkg.sv", "a_model.sv", "rx_logic.sv", "tb_agc.sv"]
+
+
+# ----------------------------------------------------------------------------
+# Model on the known-answer chain (Verilator)
+# ----------------------------------------------------------------------------
+
+QUIET = {"params": UNITY, "noise": 0, "jitter": 0, "mismatch": 0, "phase_steps": PHASE_STEPS}
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return rnm.build(tmp_path_factory.mktemp("model_build"))
+
+
+def read_dump(path):
+    data = np.loadtxt(path)
+    return data[:, 0].astype(np.int64), data[:, 1]
+
+
+def test_levels_and_edges_at_a_manual_code(model, tmp_path):
+    """Ramp of symbols 0, 1, 2, 3 through a unity chain at code 8."""
+    rnm.run(model, dict(QUIET, vppd=VPPD, ramp=1, manual_code=8, words=400, hold_words=1,
+                        stop_on_fail=0, dump="adc.dat", dump_from=8000, dump_count=1600),
+            tmp_path, "levels")
+    steps, volts = read_dump(tmp_path / "adc.dat")
+    assert steps[0] == 8000 and steps.size == 1600
+    gain = unity_gain(8)
+
+    # flat part of every symbol
+    symbol = steps // 20
+    level = (symbol % 4 - 1.5) / 1.5 * VPPD * gain
+    flat = steps % 20 >= 4
+    assert volts[flat] == pytest.approx(level[flat], abs=1e-9)
+
+    # halfway up the 25 ps edge, 12.5 ps into the symbol
+    middle = steps % 20 == 2
+    previous = ((symbol[middle] - 1) % 4 - 1.5) / 1.5 * VPPD * gain
+    assert volts[middle] == pytest.approx((previous + level[middle]) / 2, abs=1e-9)
+
+
+def flat_levels(path, gain):
+    steps, volts = read_dump(path)
+    flat = steps % 20 == 12
+    return steps[flat] // 20, volts[flat] / (VPPD * gain) * 1.5 + 1.5
+
+
+def test_symbol_file_repeats_from_symbol_zero(model, tmp_path):
+    rnm.run(model, dict(QUIET, vppd=VPPD, symbols=CASES / "symbols.txt", manual_code=8,
+                        words=200, hold_words=1, stop_on_fail=0, dump="file.dat",
+                        dump_from=8000, dump_count=400), tmp_path, "file")
+    symbols, found = flat_levels(tmp_path / "file.dat", unity_gain(8))
+    expected = np.array([3, 0, 2, 1, 1, 3, 0])[symbols % 7]
+    assert found == pytest.approx(expected, abs=1e-6)
+
+
+def test_forced_code_from_the_first_symbol(model, tmp_path):
+    """+vga_code sets the gain before reset ends; the manual code would come later."""
+    rnm.run(model, dict(QUIET, vppd=VPPD, ramp=1, vga_code=13, words=20, hold_words=1,
+                        stop_on_fail=0, dump="forced.dat", dump_from=0, dump_count=800),
+            tmp_path, "forced")
+    symbols, found = flat_levels(tmp_path / "forced.dat", unity_gain(13))
+    assert found == pytest.approx(symbols % 4, abs=1e-6)
+
+
+def test_bad_symbol_file_stops_the_model(model, tmp_path):
+    with pytest.raises(rnm.ModelError, match="symbol must be 0..3"):
+        rnm.run(model, dict(QUIET, symbols=CASES / "bad_symbols.txt", words=100), tmp_path,
+                "bad_symbols")
+
+
+def test_drift_peak_a_quarter_period_in(model, tmp_path):
+    """+drift=6 over 100 words: the sine peaks at symbol 400 of 1600."""
+    rnm.run(model, dict(QUIET, vppd=VPPD, ramp=1, drift=6.0, manual_code=8, words=100,
+                        hold_words=1, stop_on_fail=0, dump="drift.dat", dump_from=0,
+                        dump_count=33000), tmp_path, "drift")
+    symbols, found = flat_levels(tmp_path / "drift.dat", unity_gain(8))
+    peak = 10 ** (6.0 / 20)
+    at = {400: peak, 800: 1.0, 1200: 1 / peak, 1600: 1.0}
+    for symbol, factor in at.items():
+        index = int(np.flatnonzero(symbols == symbol)[0])
+        assert (found[index] - 1.5) == pytest.approx((symbol % 4 - 1.5) * factor, abs=1e-6)
+
+
+def test_pad_noise_rms(model, tmp_path):
+    """No signal, so the ADC input is the pad noise times the code's gain."""
+    rnm.run(model, dict(QUIET, vppd=0.0, noise=1, manual_code=5, words=400, hold_words=1,
+                        stop_on_fail=0, dump="noise.dat", dump_from=4000, dump_count=20000),
+            tmp_path, "noise")
+    _, volts = read_dump(tmp_path / "noise.dat")
+    rms = math.sqrt(float(np.mean(volts ** 2)))
+    assert rms == pytest.approx(2e-3 * unity_gain(5), rel=0.05)
+    assert abs(float(np.mean(volts))) < 2e-4
+
+
+def test_edge_jitter_rms(model, tmp_path):
+    """Halfway up each edge the level moves by the slope times the edge's jitter."""
+    rnm.run(model, dict(QUIET, vppd=VPPD, ramp=1, jitter=1, manual_code=8, words=400,
+                        hold_words=1, stop_on_fail=0, dump="jitter.dat", dump_from=4000,
+                        dump_count=16000), tmp_path, "jitter")
+    steps, volts = read_dump(tmp_path / "jitter.dat")
+    middle = steps % 20 == 2
+    symbol = steps[middle] // 20
+    gain = unity_gain(8)
+    level = (symbol % 4 - 1.5) / 1.5 * VPPD * gain
+    previous = ((symbol - 1) % 4 - 1.5) / 1.5 * VPPD * gain
+    slope = (level - previous) / 25e-12
+    delay = ((previous + level) / 2 - volts[middle]) / slope
+    assert float(np.std(delay)) == pytest.approx(1e-12, rel=0.1)
+    assert abs(float(np.mean(delay))) < 0.2e-12
+
+
+def test_prbs_lock_and_one_injected_error(model, tmp_path):
+    """Gray mapping and symbol order must agree with the logic's checker."""
+    figures = rnm.run(model, dict(QUIET, vppd=VPPD, t_start=2, words=40000, hold_words=10000,
+                                  error_word=15000), tmp_path, "prbs")
+    assert figures["prbs_lock"] == 1
+    assert figures["prbs_errors"] == 1
+    assert figures["prbs_bits"] > 32 * 1000
+
+
+@pytest.mark.parametrize("vppd, code", [(0.1, 11), (0.2, 5)])
+def test_agc_holds_the_upper_code_of_the_bracket(model, tmp_path, vppd, code):
+    """The outer level crosses the 180 mV threshold between code-1 and code."""
+    assert vppd * unity_gain(code - 1) < 0.18 < vppd * unity_gain(code)
+    figures = rnm.run(model, dict(QUIET, vppd=vppd, t_start=2, words=40000), tmp_path, "agc")
+    assert figures["agc_done"] == 1
+    assert figures["agc_fail"] == 0
+    assert figures["binary_steps"] == 4
+    assert figures["final_code"] == code
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_key.par", "unknown key vga_gain_step_db"),
+    ("missing_key.par", "key vga_hp_tau_s missing"),
+    ("missing_entry.par", "vga_tap missing an entry"),
+    ("index_range.par", "index 7 of slice_threshold_v out of range"),
+    ("nan_value.par", "value nan of fe_offset_sigma_v is not a finite number"),
+    ("garbled.par", "expected 'key index value'")])
+def test_bad_parameter_files_stop_the_model(model, tmp_path, name, message):
+    with pytest.raises(rnm.ModelError, match=message):
+        rnm.run(model, dict(QUIET, params=CASES / name, words=100), tmp_path, "bad")

@@ -35,7 +35,7 @@ OpenROAD flow are not built yet and stand in `signoff/pending`.
 | `spice/clk_buf.sp` | inverter chain from a bench phase to the seven comparator clocks |
 | `spice/ref_ladder.sp` | one resistor ladder for all four slices, taps decoupled |
 | `spice/adc_slice.sp`, `spice/adc.sp`, `spice/rx_afe.sp` | parents: a slice, the ADC, the front end |
-| `benches/parts/channel.sp` | package and flex, 2 x 40-section RLGC ladder (bench part, fixed) |
+| `benches/parts/channel_ladder.sp` | package and flex, 2 x 40-section RLGC ladder (bench part, fixed) |
 
 ## 2. Results
 
