@@ -6,8 +6,9 @@ SHELL   := /bin/bash
 PYTHON  ?= .venv/bin/python
 CONFIG  := signoff/lane.toml
 CORNER  ?= tt
+VALUES  ?= build/signoff/lane/spec/values.csv
 
-.PHONY: setup test unit signoff pending lane bench plots clean
+.PHONY: setup test unit signoff pending lane bench plots results model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -45,6 +46,17 @@ lane:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+model-powerup:
+	$(PYTHON) benches/model_powerup.py
+
+smoke:
+	@mkdir -p build/smoke
+	iverilog -g2012 -o build/smoke/tb_smoke rtl/*.sv tb/tb_smoke.sv
+	vvp -n build/smoke/tb_smoke
+
+results:
+	$(PYTHON) doc/results.py $(VALUES)
 
 plots:
 	$(PYTHON) doc/plots/channel_loss.py

@@ -36,7 +36,7 @@ INSERTION   = 40e-12      # clk_2g insertion delay at the capture flops
 LATCH_LOAD  = "1f"
 MAX_STEP    = "1p"
 DELAYS      = range(0, 9)
-STEP        = pam4.UI / 20
+STEP        = pam4.STEP
 WIRE        = float(os.environ.get("LANE_WIRE_SCALE", "1"))
 WIRE_VGA    = float(os.environ.get("LANE_VGA_WIRE_SCALE", "1"))
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
-from rxlane.rtl_bench import BenchError, case_results, eye_phase_steps, read_parameters, tally
+from rxlane.rtl_bench import BenchError, run_folder, case_results, eye_phase_steps, read_parameters, tally
 
 try:
     from rxlane import rnm
@@ -47,16 +47,11 @@ def fail(message):
     sys.exit(1)
 
 
-def run_folder(argv):
-    if len(argv) > 1:
-        return Path(argv[1])
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"])
-    fail("no run folder: give one on the command line or set SIGNOFF_DIR")
-
-
 def main(argv):
-    folder = run_folder(argv).absolute()
+    try:
+        folder = run_folder(argv).absolute()
+    except BenchError as error:
+        fail(str(error))
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("verilator") is None:
         fail("verilator is not on PATH")

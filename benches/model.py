@@ -28,9 +28,9 @@ HOLD_WORDS   = 100000
 HOLD_MVPPD   = 200
 HOLD_DRIFT   = 0.5        # dB peak, one period over the run
 CASE_WORDS   = 40000      # hard limit of an acquisition
-# The logic's time-outs (binary 16 and linear 32 units of 256 words) after the
+# The logic's time-outs (binary 32 and linear 64 units of 256 words) after the
 # start delay, with room for the four failing windows.
-FAIL_WORDS   = (T_START + 16 + 32 + 8) * 256
+FAIL_WORDS   = (T_START + 32 + 64 + 8) * 256
 NEED_CODES   = {200: 14, 120: 15, 800: 0}   # first codes; each is run again nearer its need
 NEED_FIRST   = 400        # symbols of settling, after the manual code is written
 NEED_COUNT   = 254

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
-from rxlane.rtl_bench import BenchError, read_figures
+from rxlane.rtl_bench import BenchError, run_folder, read_figures
 
 ROOT = Path(__file__).absolute().parent.parent
 TOP = "tb_reset"
@@ -22,16 +22,11 @@ def fail(message):
     sys.exit(1)
 
 
-def run_folder(argv):
-    if len(argv) > 1:
-        return Path(argv[1])
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"])
-    fail("no run folder: give one on the command line or set SIGNOFF_DIR")
-
-
 def main(argv):
-    folder = run_folder(argv)
+    try:
+        folder = run_folder(argv)
+    except BenchError as error:
+        fail(str(error))
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:

@@ -33,8 +33,10 @@ on the pending list (``signoff/pending``).
        the loop holds the upper code. Hold leaves upward after M windows
        below TH_LOW and probes one code lower every P windows. Thresholds
        near 3 % and 97 % of the outer symbols.
-     - not yet run (model bench sweep in 0.1 dB steps, logic bench case
-       that fails on any code change at constant input)
+     - ``model`` bench: seven inputs from 200 to 800 mVppd and a sweep in
+       0.1 dB steps across one code step, three offset draws each, at every
+       corner (rows agc_linear and agc_hold, and the printed
+       ``hold_code_changes``); ``logic`` bench case ``bracket``
    * - R2
      - Slice 3 captured on a rising edge lands in the next beat, so PRBS lock
        is never reached. Slice 0 captured on the edge that starts its next
@@ -43,10 +45,10 @@ on the pending list (``signoff/pending``).
      - Slices 0 and 3 are captured on the falling edge of clk_2g, slices 1
        and 2 on the rising edge, and one more register puts each beat in
        sampling order.
-     - lane bench reads each latch at its capture instant
-       (``rxlane.measure.capture_instants``, tested in
-       ``tests/test_measure.py``); logic bench ramp case and flow input
-       delays not yet run
+     - lane bench reads each latch at its capture instant and prints the
+       latches' valid window and the capture margins; ``logic`` bench case
+       ``ramp`` (a period-6 pattern, which a beat off by one slice would
+       break); flow input delays not yet run
    * - R3
      - The model adds 2 mV rms at the pads while ngspice is silent, so the
        model's eye reads 10 to 17 % low over 160 symbols even when the model
@@ -54,8 +56,9 @@ on the pending list (``signoff/pending``).
      - blocks model_eye
      - model_eye compares eyes with the model's noise and jitter off, on the
        same symbols, node and sampling instants.
-     - eye measurement unit tests (``tests/test_measure.py``); the model's
-       side not yet run
+     - lane bench prints the transistor and model eyes at the best phase
+       and at the sampling instants (row model_eye); eye measurement unit
+       tests in ``tests/test_measure.py``
    * - R4
      - A channel written with rscale and cscale has 8.6 to 9.1 dB of loss at
        the slow corner and 5.1 to 5.5 dB at the fast corner.
@@ -98,7 +101,8 @@ on the pending list (``signoff/pending``).
      - blocks agc_hold
      - Step on UI/20 = 6.25 ps, every edge counted off one step, and an
        assertion on the data-to-clock phase.
-     - not yet run
+     - the model's assertions, in the ``model`` bench's 100,000-word hold
+       run (row agc_hold_words)
    * - R10
      - With a ground-referenced source the 50 ohm legs hold the pads near
        the source's common mode and the CTLE pair is off.
@@ -145,7 +149,9 @@ Rules for parts not built yet stand in the pending list under their own key.
        outer symbols. The gain window is recomputed with spread, noise and
        offset. Note that code 15 gives 9.3 dB at ss (schematic,
        ``vga_ac``), 2.5 dB below the 120 mVppd need there.
-     - not yet run (rx_logic and the model are on the pending list)
+     - ``model`` bench: 120 mVppd over three offset draws at every corner
+       (row agc_fail), and the through-chain needs with the room of codes 0
+       and 15; ``logic`` bench case ``fail_120``
    * - S3
      - The periodic hold probe drops the gain one code for a whole window
        under live data, and with a slow downward drift the lowest outer
@@ -154,7 +160,9 @@ Rules for parts not built yet stand in the pending list under their own key.
      - The downward probe runs only in training or on a register request.
        The threshold for leaving the held code upward is raised, and the
        model's hold run with drift must show zero symbol errors.
-     - not yet run
+     - ``logic`` bench case ``probe``; ``model`` bench hold run, which still
+       makes bit errors under the seed-1 offset draws (on the pending list
+       as ``hold_symbol_errors``)
    * - S4
      - rx_logic has no word clock output, so a user dividing clk_2g can sit in
        any of four phases and capture mixed words.
@@ -162,7 +170,8 @@ Rules for parts not built yet stand in the pending list under their own key.
      - rx_logic gets a 500 MHz word clock output. word, word_valid and the
        register ports are constrained against it at that pin, and the logic
        bench uses only it.
-     - not yet run
+     - ``logic`` bench (every case reads words and registers on
+       ``clk_word_o``); ``reset`` test
    * - S5
      - The on-chip divider charges the two 100 nF coupling capacitors far
        more slowly than training runs, so training from reset sees no signal
@@ -173,7 +182,9 @@ Rules for parts not built yet stand in the pending list under their own key.
        760 us at tt and 898 us at ss. Training must wait a register-set time
        of at least 1 ms after reset and retry after a failure.
      - ``rx_term`` bench at every corner, held to 1 ms by the project's row
-       ``vcm_settle``; the training delay is not yet built
+       ``vcm_settle``; T_START resets to 1954 units of 256 words (1.0004 ms)
+       and a failure retries after it (``logic`` bench case ``fail_120``);
+       ``make model-powerup`` recorded in ``doc/notes/model_powerup.rst``
 
 3. Changes to the plan
 ======================
@@ -186,3 +197,127 @@ spacing of PAM4 PRBS7 at 8 GBd, so it takes no part in the pattern. Its 100 us
 filter settles within the 1 ms training delay of S5. The VGA has almost no
 gain at dc, so the model's characteriser must take the VGA's large-signal
 curve from a transient or ac-driven run, never from a dc sweep.
+
+4. Review of the first lane
+===========================
+
+The first lane on transistors was read against its netlists, benches and
+waveforms, and each failing case below was shown by a short run of one block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - A slice decides 38 ps (ff), 50 ps (tt) and 66 ps (ss) after the 50 %
+       point of its phase, but the lane reported the eye at its best phase
+       on a stated phase of 35 ps. At ss the eye where the slices sample
+       was about 56 mV against 94 mV reported.
+     - costs margin, misreports the eye
+     - The characteriser measures the clock-to-sample delay at each corner,
+       the model places the sampling instants at the centre of its eye, and
+       the lane uses that phase. The lane prints the eye at the best phase,
+       at the sampling instants and the timing margin to each edge.
+     - lane bench at every corner (rows eye_sampling, margin_early,
+       margin_late); ``tests/test_measure.py`` holds a waveform whose best
+       phase and sampling instant differ
+   * - L2
+     - At ss the VGA's group-delay variation was 9.0 to 10.8 ps at codes 8
+       to 15, because the offset loop's injection gates coupled node x back
+       through their gate-drain capacitance.
+     - blocks vga_group_delay
+     - A 500 kohm and 500 fF low-pass on each injection gate (0.44 MHz at
+       ss). Codes 4 to 15 now give 1.2 to 6.4 ps at ss. Code 0 still gives
+       28.5 ps from its degeneration zero, and the row stays pending.
+     - ``vga_ac`` at every corner; ``doc/notes/vga_injection_doublet.rst``
+   * - L3
+     - The prbs row read met on codes that the bench chose (code 15 at ss).
+     - a row signed off without its condition
+     - The lane takes its code from rx_logic trained on the model and
+       prints where the code came from.
+     - lane bench (``vga_code``, ``code_from_model``)
+   * - L4
+     - At 800 mVppd, ss, the outer level spacing at the ADC input is well
+       below the inner one.
+     - costs margin
+     - The tails were tried in every form that holds the bias, and the
+       CTLE's own load drop (0.18 V at ss) was found to set the limit. The
+       project row rlm_800 (0.95) stays pending with 0.805 at ss.
+     - ``levels`` bench at every corner (row rlm_800);
+       ``doc/notes/tail_headroom.rst``
+   * - L5
+     - At ss a few latch transitions came 232 ps after their phase, leaving
+       about 57 ps of setup at capture.
+     - costs margin
+     - The lane measures the latches' valid window over the compared
+       symbols and prints the setup and hold margins of the capture flops
+       (40 ps insertion).
+     - lane bench (``latch_valid_from_ps``, ``capture_setup_ps``,
+       ``capture_hold_ps``); flow input delays not yet run
+   * - L6
+     - The channel_loss row erred because its deck feeds no cell from vdd.
+     - blocks channel_loss
+     - The locked row carries the reason.
+     - channel deck at every corner
+   * - L7
+     - Comparator thresholds move with kickback and with the ladder
+       following vdd while the VGA output common mode does not.
+     - threatens adc_enob at ff
+     - Not yet repaired. The characteriser measures the thresholds through
+       the VGA's measured output impedance, and the model uses them.
+     - characteriser (``slice_threshold_v`` in each corner's parameters);
+       on the pending list as ``adc_threshold_accuracy``
+
+5. Review of the updated plan
+=============================
+
+The logic, model and verification sections of the plan were read again with
+the measured block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A 1 ms start delay and offset-loop settling after every step make a
+       training about 1.9e8 model steps, too slow for CI.
+     - blocks the CI time
+     - The model benches write a start delay of 2 us, the AGC cases run as
+       parallel workers, and the 1 ms case is a make target. The settling
+       time after a step is 2 units (1 us), shorter than the offset loop's
+       settling (time constant 1.5 to 10 us by the characteriser). A manual
+       step from code 8 to 14 on the typical-corner model moved the count by
+       3 % of the outer symbols over the next four windows (a development
+       run, not kept as a case), and the AGC rows hold with it.
+     - ``model`` bench; ``make model-powerup``; CI time in the README
+   * - P2
+     - Linear holds the upper code, then hold steps down and up again for
+       ever at a fixed input.
+     - breaks "cannot hunt"
+     - No step in hold undoes the last step, and a code reached from below
+       is left downward only after a probe, which runs only in training or
+       on request.
+     - ``model`` bench (``hold_code_changes``); ``logic`` bench cases
+       ``bracket`` and ``probe``
+   * - P3
+     - Code 0 at ss had 0.9 dB of room against a paper need at 800 mVppd.
+     - costs margin
+     - The model bench prints the needs measured through the chain and the
+       room of codes 0 and 15 at every corner.
+     - ``model`` bench (``room_*`` figures)
+   * - P4
+     - A 4-bit address cannot hold the registers, and 1 ms does not fit 16
+       bits of words.
+     - cosmetic
+     - 6-bit address, time fields in units of 256 words.
+     - ``logic`` bench case ``registers``

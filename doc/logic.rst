@@ -152,8 +152,8 @@ ignored. The table gives the map.
    * - 0x08
      - TH_FAIL
      - rw
-     - 2048
-     - count below which code 15 is a failing window (50 %)
+     - 1024
+     - count below which code 15 is a failing window (25 %)
    * - 0x09
      - HOLD_M
      - rw

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-STEP = 6.25e-12
+from rxlane.pam4 import STEP
 
 
 class FitError(ValueError):

@@ -4,7 +4,8 @@
 
 import numpy as np
 
-STEP = 6.25e-12
+from rxlane.pam4 import STEP
+
 STEPS_PER_CLOCK = 80
 
 

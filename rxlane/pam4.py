@@ -5,6 +5,7 @@
 import numpy as np
 
 UI = 125e-12
+STEP = UI / 20            # time step of the real-number model
 GRAY_LEVEL = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 
 

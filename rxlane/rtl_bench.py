@@ -3,7 +3,9 @@
 # ============================================================================
 
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +19,19 @@ EDGE_STEPS = 4          # 25 ps source edges
 
 class BenchError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def run_folder(argv):
+    """The folder given on the command line, else signoff's SIGNOFF_DIR."""
+    if len(argv) > 1:
+        return Path(argv[1])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise BenchError("no run folder: give one on the command line or set SIGNOFF_DIR")
 
 
 # ----------------------------------------------------------------------------

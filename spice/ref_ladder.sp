@@ -7,24 +7,24 @@
 .subckt ref_ladder r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd vss params: cw=0.15f
 
 * divider
-Rtop    vdd   r_p3  {400*rscale}   $ 0.16 V at 0.4 mA, r_p3 at 0.54 V
-Rp32    r_p3  r_p2  {75*rscale}    $ 30 mV a step at 0.4 mA
-Rp21    r_p2  r_p1  {75*rscale}    $ 30 mV a step
-Rp10    r_p1  r_0   {75*rscale}    $ 30 mV a step
-Rm01    r_0   r_m1  {75*rscale}    $ 30 mV a step
-Rm12    r_m1  r_m2  {75*rscale}    $ 30 mV a step
-Rm23    r_m2  r_m3  {75*rscale}    $ 30 mV a step
-Rbot    r_m3  vss   {900*rscale}   $ 0.36 V at 0.4 mA, r_m3 at 0.36 V
+Rtop    vdd   r_p3  {400*rscale}  $ 0.16 V at 0.4 mA, r_p3 at 0.54 V
+Rp32    r_p3  r_p2  {75*rscale}   $ 30 mV a step at 0.4 mA
+Rp21    r_p2  r_p1  {75*rscale}   $ 30 mV a step
+Rp10    r_p1  r_0   {75*rscale}   $ 30 mV a step
+Rm01    r_0   r_m1  {75*rscale}   $ 30 mV a step
+Rm12    r_m1  r_m2  {75*rscale}   $ 30 mV a step
+Rm23    r_m2  r_m3  {75*rscale}   $ 30 mV a step
+Rbot    r_m3  vss   {900*rscale}  $ 0.36 V at 0.4 mA, r_m3 at 0.36 V
 
 * tap decoupling
 * Eight 64-fin reference gates kick every tap as their slices evaluate. With
 * 1 pF a tap the taps dip about 4 mV together and move less than 1 mV apart.
-Cm3     r_m3  vss   {1p*cscale}    $ kickback under 1 mV between taps
-Cm2     r_m2  vss   {1p*cscale}    $ as Cm3
-Cm1     r_m1  vss   {1p*cscale}    $ as Cm3
-C0      r_0   vss   {1p*cscale}    $ as Cm3
-Cp1     r_p1  vss   {1p*cscale}    $ as Cm3
-Cp2     r_p2  vss   {1p*cscale}    $ as Cm3
-Cp3     r_p3  vss   {1p*cscale}    $ as Cm3
+Cm3     r_m3  vss   {1p*cscale}   $ kickback under 1 mV between taps
+Cm2     r_m2  vss   {1p*cscale}   $ as Cm3
+Cm1     r_m1  vss   {1p*cscale}   $ as Cm3
+C0      r_0   vss   {1p*cscale}   $ as Cm3
+Cp1     r_p1  vss   {1p*cscale}   $ as Cm3
+Cp2     r_p2  vss   {1p*cscale}   $ as Cm3
+Cp3     r_p3  vss   {1p*cscale}   $ as Cm3
 
 .ends ref_ladder

@@ -1,19 +1,20 @@
 * ============================================================================
 * vga.sp : 16-code VGA, switched degeneration and nested Cherry-Hooper load
 * ============================================================================
-* Junction areas of every device in the IP: ASEJ = ADEJ = nfin x 27 nm x
-* 50 nm, PSEJ = PDEJ = nfin x 100 nm, written per finger (m multiplies).
 
 .subckt vga inp inn outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + vbn vdd vss params: cw=0.15f
 
+* junction area and perimeter of one fin (27 nm by 50 nm), m multiplies
+.param aj=1.35e-15 pj=100e-9
+
 * input pair
-Nip     xp     inp    sp     vss  nmos_slvt nfin=4 m=30 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 120 fins at 3.75 uA a fin: gm 7.2 mS, gm Rs/2 about 2.3 at code 15
-Nin     xn     inn    sn     vss  nmos_slvt nfin=4 m=30 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 120 fins at 3.75 uA a fin: gm 7.2 mS, gm Rs/2 about 2.3 at code 15
+Nip   xp   inp  sp   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 2.3 at code 15
+Nin   xn   inn  sn   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 2.3 at code 15
 
 * split tails
-Ntip    sp     vbn    vss    vss  nmos_lvt  nfin=4 m=12 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 48 fins: 0.44 mA a side
-Ntin    sn     vbn    vss    vss  nmos_lvt  nfin=4 m=12 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 48 fins: 0.44 mA a side
+Ntip  sp   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.44 mA a side
+Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.44 mA a side
 
 * degeneration
 * A fixed resistor and 15 thermometer branches, the branch conductances rising
@@ -22,97 +23,97 @@ Ntin    sn     vbn    vss    vss  nmos_lvt  nfin=4 m=12 ASEJ=5.4e-15 ADEJ=5.4e-1
 * differential virtual ground, so an on switch carries no signal swing. At code
 * 0 the tails' output resistance (3.3 kohm a side) sets most of the
 * degeneration, so Rs0 is large.
-Rs0     sp     sn     {27.4k*rscale} $ code 0, beside the 3.3 kohm of each tail
-Rb1a    sp     b1a    {18.4k*rscale} $ half of branch 1, 36.8k in all
-Nsw1    b1a    t1     b1b    vss  nmos_slvt nfin=3      ASEJ=4.05e-15 ADEJ=4.05e-15 PSEJ=3e-07 PDEJ=3e-07   $ 3 fins: on-resistance below a tenth of the branch at ss
-Rb1b    b1b    sn     {18.4k*rscale} $ half of branch 1, 36.8k in all
-Rb2a    sp     b2a    {15.9k*rscale} $ half of branch 2, 31.8k in all
-Nsw2    b2a    t2     b2b    vss  nmos_slvt nfin=3      ASEJ=4.05e-15 ADEJ=4.05e-15 PSEJ=3e-07 PDEJ=3e-07   $ 3 fins: on-resistance below a tenth of the branch at ss
-Rb2b    b2b    sn     {15.9k*rscale} $ half of branch 2, 31.8k in all
-Rb3a    sp     b3a    {13.7k*rscale} $ half of branch 3, 27.4k in all
-Nsw3    b3a    t3     b3b    vss  nmos_slvt nfin=3      ASEJ=4.05e-15 ADEJ=4.05e-15 PSEJ=3e-07 PDEJ=3e-07   $ 3 fins: on-resistance below a tenth of the branch at ss
-Rb3b    b3b    sn     {13.7k*rscale} $ half of branch 3, 27.4k in all
-Rb4a    sp     b4a    {12k*rscale}   $ half of branch 4, 24k in all
-Nsw4    b4a    t4     b4b    vss  nmos_slvt nfin=4      ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 4 fins: on-resistance below a tenth of the branch at ss
-Rb4b    b4b    sn     {12k*rscale}   $ half of branch 4, 24k in all
-Rb5a    sp     b5a    {10.3k*rscale} $ half of branch 5, 20.6k in all
-Nsw5    b5a    t5     b5b    vss  nmos_slvt nfin=4      ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 4 fins: on-resistance below a tenth of the branch at ss
-Rb5b    b5b    sn     {10.3k*rscale} $ half of branch 5, 20.6k in all
-Rb6a    sp     b6a    {8.95k*rscale} $ half of branch 6, 17.9k in all
-Nsw6    b6a    t6     b6b    vss  nmos_slvt nfin=5      ASEJ=6.75e-15 ADEJ=6.75e-15 PSEJ=5e-07 PDEJ=5e-07   $ 5 fins: on-resistance below a tenth of the branch at ss
-Rb6b    b6b    sn     {8.95k*rscale} $ half of branch 6, 17.9k in all
-Rb7a    sp     b7a    {7.7k*rscale}  $ half of branch 7, 15.4k in all
-Nsw7    b7a    t7     b7b    vss  nmos_slvt nfin=6      ASEJ=8.1e-15 ADEJ=8.1e-15 PSEJ=6e-07 PDEJ=6e-07   $ 6 fins: on-resistance below a tenth of the branch at ss
-Rb7b    b7b    sn     {7.7k*rscale}  $ half of branch 7, 15.4k in all
-Rb8a    sp     b8a    {6.6k*rscale}  $ half of branch 8, 13.2k in all
-Nsw8    b8a    t8     b8b    vss  nmos_slvt nfin=7      ASEJ=9.45e-15 ADEJ=9.45e-15 PSEJ=7e-07 PDEJ=7e-07   $ 7 fins: on-resistance below a tenth of the branch at ss
-Rb8b    b8b    sn     {6.6k*rscale}  $ half of branch 8, 13.2k in all
-Rb9a    sp     b9a    {5.6k*rscale}  $ half of branch 9, 11.2k in all
-Nsw9    b9a    t9     b9b    vss  nmos_slvt nfin=8      ASEJ=1.08e-14 ADEJ=1.08e-14 PSEJ=8e-07 PDEJ=8e-07   $ 8 fins: on-resistance below a tenth of the branch at ss
-Rb9b    b9b    sn     {5.6k*rscale}  $ half of branch 9, 11.2k in all
-Rb10a   sp     b10a   {4.715k*rscale} $ half of branch 10, 9.43k in all
-Nsw10   b10a   t10    b10b   vss  nmos_slvt nfin=9      ASEJ=1.215e-14 ADEJ=1.215e-14 PSEJ=9e-07 PDEJ=9e-07   $ 9 fins: on-resistance below a tenth of the branch at ss
-Rb10b   b10b   sn     {4.715k*rscale} $ half of branch 10, 9.43k in all
-Rb11a   sp     b11a   {3.97k*rscale} $ half of branch 11, 7.94k in all
-Nsw11   b11a   t11    b11b   vss  nmos_slvt nfin=11      ASEJ=1.485e-14 ADEJ=1.485e-14 PSEJ=1.1e-06 PDEJ=1.1e-06   $ 11 fins: on-resistance below a tenth of the branch at ss
-Rb11b   b11b   sn     {3.97k*rscale} $ half of branch 11, 7.94k in all
-Rb12a   sp     b12a   {3.305k*rscale} $ half of branch 12, 6.61k in all
-Nsw12   b12a   t12    b12b   vss  nmos_slvt nfin=13      ASEJ=1.755e-14 ADEJ=1.755e-14 PSEJ=1.3e-06 PDEJ=1.3e-06   $ 13 fins: on-resistance below a tenth of the branch at ss
-Rb12b   b12b   sn     {3.305k*rscale} $ half of branch 12, 6.61k in all
-Rb13a   sp     b13a   {2.715k*rscale} $ half of branch 13, 5.43k in all
-Nsw13   b13a   t13    b13b   vss  nmos_slvt nfin=15      ASEJ=2.025e-14 ADEJ=2.025e-14 PSEJ=1.5e-06 PDEJ=1.5e-06   $ 15 fins: on-resistance below a tenth of the branch at ss
-Rb13b   b13b   sn     {2.715k*rscale} $ half of branch 13, 5.43k in all
-Rb14a   sp     b14a   {2.215k*rscale} $ half of branch 14, 4.43k in all
-Nsw14   b14a   t14    b14b   vss  nmos_slvt nfin=19      ASEJ=2.565e-14 ADEJ=2.565e-14 PSEJ=1.9e-06 PDEJ=1.9e-06   $ 19 fins: on-resistance below a tenth of the branch at ss
-Rb14b   b14b   sn     {2.215k*rscale} $ half of branch 14, 4.43k in all
-Rb15a   sp     b15a   {1.775k*rscale} $ half of branch 15, 3.55k in all
-Nsw15   b15a   t15    b15b   vss  nmos_slvt nfin=23      ASEJ=3.105e-14 ADEJ=3.105e-14 PSEJ=2.3e-06 PDEJ=2.3e-06   $ 23 fins: on-resistance below a tenth of the branch at ss
-Rb15b   b15b   sn     {1.775k*rscale} $ half of branch 15, 3.55k in all
+Rs0     sp     sn     {27.4k*rscale}                                                                  $ code 0, beside the 3.3 kohm of each tail
+Rb1a    sp     b1a    {18.4k*rscale}                                                                  $ half of branch 1, 36.8k in all
+Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
+Rb1b    b1b    sn     {18.4k*rscale}                                                                  $ half of branch 1, 36.8k in all
+Rb2a    sp     b2a    {15.9k*rscale}                                                                  $ half of branch 2, 31.8k in all
+Nsw2  b2a  t2   b2b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
+Rb2b    b2b    sn     {15.9k*rscale}                                                                  $ half of branch 2, 31.8k in all
+Rb3a    sp     b3a    {13.7k*rscale}                                                                  $ half of branch 3, 27.4k in all
+Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
+Rb3b    b3b    sn     {13.7k*rscale}                                                                  $ half of branch 3, 27.4k in all
+Rb4a    sp     b4a    {12k*rscale}                                                                    $ half of branch 4, 24k in all
+Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
+Rb4b    b4b    sn     {12k*rscale}                                                                    $ half of branch 4, 24k in all
+Rb5a    sp     b5a    {10.3k*rscale}                                                                  $ half of branch 5, 20.6k in all
+Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
+Rb5b    b5b    sn     {10.3k*rscale}                                                                  $ half of branch 5, 20.6k in all
+Rb6a    sp     b6a    {8.95k*rscale}                                                                  $ half of branch 6, 17.9k in all
+Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
+Rb6b    b6b    sn     {8.95k*rscale}                                                                  $ half of branch 6, 17.9k in all
+Rb7a    sp     b7a    {7.7k*rscale}                                                                   $ half of branch 7, 15.4k in all
+Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=6        ASEJ={6*aj} ADEJ={6*aj} PSEJ={6*pj} PDEJ={6*pj}      $ on-resistance under a tenth of the branch
+Rb7b    b7b    sn     {7.7k*rscale}                                                                   $ half of branch 7, 15.4k in all
+Rb8a    sp     b8a    {6.6k*rscale}                                                                   $ half of branch 8, 13.2k in all
+Nsw8  b8a  t8   b8b  vss nmos_slvt nfin=7        ASEJ={7*aj} ADEJ={7*aj} PSEJ={7*pj} PDEJ={7*pj}      $ on-resistance under a tenth of the branch
+Rb8b    b8b    sn     {6.6k*rscale}                                                                   $ half of branch 8, 13.2k in all
+Rb9a    sp     b9a    {5.6k*rscale}                                                                   $ half of branch 9, 11.2k in all
+Nsw9  b9a  t9   b9b  vss nmos_slvt nfin=8        ASEJ={8*aj} ADEJ={8*aj} PSEJ={8*pj} PDEJ={8*pj}      $ on-resistance under a tenth of the branch
+Rb9b    b9b    sn     {5.6k*rscale}                                                                   $ half of branch 9, 11.2k in all
+Rb10a   sp     b10a   {4.715k*rscale}                                                                 $ half of branch 10, 9.43k in all
+Nsw10 b10a t10  b10b vss nmos_slvt nfin=9        ASEJ={9*aj} ADEJ={9*aj} PSEJ={9*pj} PDEJ={9*pj}      $ on-resistance under a tenth of the branch
+Rb10b   b10b   sn     {4.715k*rscale}                                                                 $ half of branch 10, 9.43k in all
+Rb11a   sp     b11a   {3.97k*rscale}                                                                  $ half of branch 11, 7.94k in all
+Nsw11 b11a t11  b11b vss nmos_slvt nfin=11       ASEJ={11*aj} ADEJ={11*aj} PSEJ={11*pj} PDEJ={11*pj}  $ on-resistance under a tenth of the branch
+Rb11b   b11b   sn     {3.97k*rscale}                                                                  $ half of branch 11, 7.94k in all
+Rb12a   sp     b12a   {3.305k*rscale}                                                                 $ half of branch 12, 6.61k in all
+Nsw12 b12a t12  b12b vss nmos_slvt nfin=13       ASEJ={13*aj} ADEJ={13*aj} PSEJ={13*pj} PDEJ={13*pj}  $ on-resistance under a tenth of the branch
+Rb12b   b12b   sn     {3.305k*rscale}                                                                 $ half of branch 12, 6.61k in all
+Rb13a   sp     b13a   {2.715k*rscale}                                                                 $ half of branch 13, 5.43k in all
+Nsw13 b13a t13  b13b vss nmos_slvt nfin=15       ASEJ={15*aj} ADEJ={15*aj} PSEJ={15*pj} PDEJ={15*pj}  $ on-resistance under a tenth of the branch
+Rb13b   b13b   sn     {2.715k*rscale}                                                                 $ half of branch 13, 5.43k in all
+Rb14a   sp     b14a   {2.215k*rscale}                                                                 $ half of branch 14, 4.43k in all
+Nsw14 b14a t14  b14b vss nmos_slvt nfin=19       ASEJ={19*aj} ADEJ={19*aj} PSEJ={19*pj} PDEJ={19*pj}  $ on-resistance under a tenth of the branch
+Rb14b   b14b   sn     {2.215k*rscale}                                                                 $ half of branch 14, 4.43k in all
+Rb15a   sp     b15a   {1.775k*rscale}                                                                 $ half of branch 15, 3.55k in all
+Nsw15 b15a t15  b15b vss nmos_slvt nfin=23       ASEJ={23*aj} ADEJ={23*aj} PSEJ={23*pj} PDEJ={23*pj}  $ on-resistance under a tenth of the branch
+Rb15b   b15b   sn     {1.775k*rscale}                                                                 $ half of branch 15, 3.55k in all
 
 * pmos bias
-Nbr     pb     vbn    vss    vss  nmos_lvt  nfin=4      ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 40 uA into the pmos reference
-Npb     pb     pb     vdd    vdd  pmos_lvt  nfin=4      ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ diode for the bleeders, 10 uA a fin
+Nbr   pb   vbn  vss  vss nmos_lvt  nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 40 uA into the pmos reference
+Npb   pb   pb   vdd  vdd pmos_lvt  nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ bleeder reference, 10 uA a fin
 
 * transimpedance node x
 * Node x is the summing node of the nested active feedback (same thesis,
 * section 3.1.2): the input pair, the feedback pair and the offset loop all
 * drive it.
-Rxp     vdd    xp     {2.1k*rscale}   $ with the bleeders' output conductance, 1.2 mS at node x as before the offset loop
-Rxn     vdd    xn     {2.1k*rscale}   $ with the bleeders' output conductance, 1.2 mS at node x as before the offset loop
-Npxp    xp     pb     vdd    vdd  pmos_lvt  nfin=4 m=15 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 60 fins: 0.49 mA of the 0.6 mA into node x
-Npxn    xn     pb     vdd    vdd  pmos_lvt  nfin=4 m=15 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 60 fins: 0.49 mA of the 0.6 mA into node x
-Cxp     xp     vss    {37f*cscale}   $ dominant pole of the outer loop, 3 fF less for the drains of Ncp and Ncn
-Cxn     xn     vss    {37f*cscale}   $ dominant pole of the outer loop, 3 fF less for the drains of Ncp and Ncn
+Rxp     vdd    xp     {2.1k*rscale}                                                                   $ 1.2 mS at node x with the bleeders
+Rxn     vdd    xn     {2.1k*rscale}                                                                   $ 1.2 mS at node x with the bleeders
+Npxp  xp   pb   vdd  vdd pmos_lvt  nfin=4  m=15  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.49 of the 0.6 mA into node x
+Npxn  xn   pb   vdd  vdd pmos_lvt  nfin=4  m=15  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.49 of the 0.6 mA into node x
+Cxp     xp     vss    {37f*cscale}                                                                    $ outer-loop pole, less 3 fF of Ncp, Ncn
+Cxn     xn     vss    {37f*cscale}                                                                    $ outer-loop pole, less 3 fF of Ncp, Ncn
 
 * outer active feedback
-Nfp     xp     outn   fp     vss  nmos_slvt nfin=4 m=5  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 20 fins at 3.6 uA a fin, degenerated by Rsf
-Nfn     xn     outp   fn     vss  nmos_slvt nfin=4 m=5  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 20 fins at 3.6 uA a fin, degenerated by Rsf
-Ntfp    fp     vbn    vss    vss  nmos_lvt  nfin=4 m=2  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 8 fins: 72 uA a side
-Ntfn    fn     vbn    vss    vss  nmos_lvt  nfin=4 m=2  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 8 fins: 72 uA a side
-Rsf     fp     fn     {5.27k*rscale} $ feedback transconductance about 0.3 mS
+Nfp   xp   outn fp   vss nmos_slvt nfin=4  m=5   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 3.6 uA a fin, degenerated by Rsf
+Nfn   xn   outp fn   vss nmos_slvt nfin=4  m=5   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 3.6 uA a fin, degenerated by Rsf
+Ntfp  fp   vbn  vss  vss nmos_lvt  nfin=4  m=2   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 72 uA a side
+Ntfn  fn   vbn  vss  vss nmos_lvt  nfin=4  m=2   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 72 uA a side
+Rsf     fp     fn     {5.27k*rscale}                                                                  $ feedback transconductance about 0.3 mS
 
 * cherry-hooper first stage
 * The core is a Cherry-Hooper pair with active feedback (Gm1, Gm2 and the
 * inner pair Gm3), inside the outer loop closed by the feedback pair.
-N1p     yp     xp     c1     vss  nmos_slvt nfin=4 m=25 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 100 fins: gm 6.3 mS into R1
-N1n     yn     xn     c1     vss  nmos_slvt nfin=4 m=25 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 100 fins: gm 6.3 mS into R1
-Nt1     c1     vbn    vss    vss  nmos_lvt  nfin=4 m=22 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 88 fins: 0.81 mA for both sides
-R1p     vdd    yp     {560*rscale}   $ 0.22 V drop puts node y at 0.48 V
-R1n     vdd    yn     {560*rscale}   $ 0.22 V drop puts node y at 0.48 V
-Npyp    yp     pb     vdd    vdd  pmos_lvt  nfin=4 m=2  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 8 fins: 64 uA of the 0.46 mA into node y
-Npyn    yn     pb     vdd    vdd  pmos_lvt  nfin=4 m=2  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 8 fins: 64 uA of the 0.46 mA into node y
+N1p   yp   xp   c1   vss nmos_slvt nfin=4  m=25  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 6.3 mS into R1
+N1n   yn   xn   c1   vss nmos_slvt nfin=4  m=25  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 6.3 mS into R1
+Nt1   c1   vbn  vss  vss nmos_lvt  nfin=4  m=22  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.81 mA for both sides
+R1p     vdd    yp     {560*rscale}                                                                    $ 0.22 V drop puts node y at 0.48 V
+R1n     vdd    yn     {560*rscale}                                                                    $ 0.22 V drop puts node y at 0.48 V
+Npyp  yp   pb   vdd  vdd pmos_lvt  nfin=4  m=2   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 64 uA of the 0.46 mA into node y
+Npyn  yn   pb   vdd  vdd pmos_lvt  nfin=4  m=2   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 64 uA of the 0.46 mA into node y
 
 * inner active feedback
-N3p     yp     outp   c3     vss  nmos_slvt nfin=4 m=3  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 12 fins: gm 0.8 mS, damps the core
-N3n     yn     outn   c3     vss  nmos_slvt nfin=4 m=3  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 12 fins: gm 0.8 mS, damps the core
-Nt3     c3     vbn    vss    vss  nmos_lvt  nfin=4 m=3  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 12 fins: 0.11 mA for both sides
+N3p   yp   outp c3   vss nmos_slvt nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 0.8 mS, damps the core
+N3n   yn   outn c3   vss nmos_slvt nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 0.8 mS, damps the core
+Nt3   c3   vbn  vss  vss nmos_lvt  nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.11 mA for both sides
 
 * output stage
-N2p     outn   yp     c2     vss  nmos_slvt nfin=4 m=60 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 240 fins: gm 16.5 mS into the ADC load
-N2n     outp   yn     c2     vss  nmos_slvt nfin=4 m=60 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 240 fins: gm 16.5 mS into the ADC load
-Nt2     c2     vbn    vss    vss  nmos_lvt  nfin=4 m=65 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 260 fins: 2.37 mA for both sides
-R2p     vdd    outp   {208*rscale}   $ 0.25 V drop for the 0.45 V output common mode
-R2n     vdd    outn   {208*rscale}   $ 0.25 V drop for the 0.45 V output common mode
+N2p   outn yp   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
+N2n   outp yn   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
+Nt2   c2   vbn  vss  vss nmos_lvt  nfin=4  m=65  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 2.37 mA for both sides
+R2p     vdd    outp   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
+R2n     vdd    outn   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
 
 * offset loop
 * The loop senses the output through a 100 us low-pass filter, amplifies it
@@ -120,21 +121,36 @@ R2n     vdd    outn   {208*rscale}   $ 0.25 V drop for the 0.45 V output common 
 * the VGA is divided by a loop gain of about 10 to 20. The high-pass corner
 * lands between 16 and 110 kHz and adds under 2 ps of group delay at 100 MHz.
 * Note that the VGA has almost no gain at dc, so a dc transfer sweep through
-* it reads the loop and not the amplifier. Only the preamplifier pair's own
-* mismatch reaches the output undivided, so it is made large. It sits behind
-* the filter and loads no signal node.
-Rlpp    outp   lpp    {20e6*rscale}  $ 100 us with Clpp, far below the 63 MHz PRBS7 line
-Rlpn    outn   lpn    {20e6*rscale}  $ 100 us with Clpn, far below the 63 MHz PRBS7 line
-Clpp    lpp    vss    {5p*cscale}    $ 100 us with Rlpp
-Clpn    lpn    vss    {5p*cscale}    $ 100 us with Rlpn
-Ndp     dp     lpp    cd     vss  nmos_lvt  nfin=4 m=256 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 1024 fins: 1.3 mV sigma, the residual offset of the loop
-Ndn     dn     lpn    cd     vss  nmos_lvt  nfin=4 m=256 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 1024 fins: 1.3 mV sigma, the residual offset of the loop
-Ntd     cd     vbn    vss    vss  nmos_lvt  nfin=4 m=2  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 8 fins: 40 uA a side, weak inversion in the pair
-Rdp     vdd    dp     {7k*rscale}    $ 0.27 V drop, gain 8 at tt and 4.7 at ss
-Rdn     vdd    dn     {7k*rscale}    $ 0.27 V drop, gain 8 at tt and 4.7 at ss
-Ncp     xn     dn     cc     vss  nmos_slvt nfin=4 m=24 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 96 fins near 1 uA a fin: gm 2.5 mS, 3 fF on node x
-Ncn     xp     dp     cc     vss  nmos_slvt nfin=4 m=24 ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 96 fins near 1 uA a fin: gm 2.5 mS, 3 fF on node x
-Ntc     cc     vbn    vss    vss  nmos_lvt  nfin=4 m=5  ASEJ=5.4e-15 ADEJ=5.4e-15 PSEJ=4e-07 PDEJ=4e-07   $ 20 fins: 0.1 mA a side
+* it reads the loop and not the amplifier.
+Rlpp    outp   lpp    {20e6*rscale}                                                                   $ 100 us with Clpp, far below the 63 MHz PRBS7 line
+Rlpn    outn   lpn    {20e6*rscale}                                                                   $ 100 us with Clpn, far below the 63 MHz PRBS7 line
+Clpp    lpp    vss    {5p*cscale}                                                                     $ 100 us with Rlpp
+Clpn    lpn    vss    {5p*cscale}                                                                     $ 100 us with Rlpn
+
+* preamplifier
+* Only this pair's own mismatch reaches the output undivided, so it is made
+* large. It sits behind the filter and loads no signal node.
+Ndp   dp   lpp  cd   vss nmos_lvt  nfin=4  m=256 ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 1.3 mV sigma, the loop's residual
+Ndn   dn   lpn  cd   vss nmos_lvt  nfin=4  m=256 ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 1.3 mV sigma, the loop's residual
+Ntd   cd   vbn  vss  vss nmos_lvt  nfin=4  m=2   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 40 uA a side, pair in weak inversion
+Rdp     vdd    dp     {7k*rscale}                                                                     $ 0.27 V drop, gain 8 at tt and 4.7 at ss
+Rdn     vdd    dn     {7k*rscale}                                                                     $ 0.27 V drop, gain 8 at tt and 4.7 at ss
+
+* injection low-pass
+* Node x reaches the injection gates through their Cgd. Unfiltered, the
+* preamplifier's 7 kohm loads let that path close a local loop, which put a
+* doublet between 0.2 and 2 GHz, so the gates sit behind a 1 MHz low-pass.
+* Note that this pole, only 10 to 30 times above the loop's corner, lifts the
+* response by up to 0.65 dB near 0.5 MHz at ff.
+Rgp     dp     gp     {500k*rscale}                                                                   $ 0.64 MHz with Cgp, 1 MHz at ff
+Rgn     dn     gn     {500k*rscale}                                                                   $ 0.64 MHz with Cgn
+Cgp     gp     vss    {500f*cscale}                                                                   $ shunts the Cgd of Ncn
+Cgn     gn     vss    {500f*cscale}                                                                   $ shunts the Cgd of Ncp
+
+* injection pair
+Ncp   xn   gn   cc   vss nmos_slvt nfin=4  m=24  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 2.5 mS near 1 uA a fin
+Ncn   xp   gp   cc   vss nmos_slvt nfin=4  m=24  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 2.5 mS near 1 uA a fin
+Ntc   cc   vbn  vss  vss nmos_lvt  nfin=4  m=5   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.1 mA a side
 
 * wire loads
 Cw_sp     sp    vss {cw}
@@ -185,5 +201,7 @@ Cw_dp     dp    vss {cw}
 Cw_dn     dn    vss {cw}
 Cw_cd     cd    vss {cw}
 Cw_cc     cc    vss {cw}
+Cw_gp     gp    vss {cw}
+Cw_gn     gn    vss {cw}
 
 .ends vga

@@ -1,3 +1,7 @@
+.. ============================================================================
+.. adc_comparator.rst : comparator design failures and their fixes
+.. ============================================================================
+
 Comparator design failures
 ==========================
 

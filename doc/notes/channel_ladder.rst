@@ -1,3 +1,7 @@
+.. ============================================================================
+.. channel_ladder.rst : channel ladder accuracy against the RLGC line
+.. ============================================================================
+
 Channel ladder accuracy
 =======================
 

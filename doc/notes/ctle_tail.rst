@@ -1,3 +1,7 @@
+.. ============================================================================
+.. ctle_tail.rst : CTLE tail output resistance and dc gain
+.. ============================================================================
+
 CTLE tail output resistance
 ===========================
 

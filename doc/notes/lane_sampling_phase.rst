@@ -1,3 +1,7 @@
+.. ============================================================================
+.. lane_sampling_phase.rst : lane sampling phase set from the eye centre
+.. ============================================================================
+
 Lane sampling phase
 ===================
 

@@ -1,3 +1,7 @@
+.. ============================================================================
+.. lane_source_offset.rst : bench source offset through the coupling capacitors
+.. ============================================================================
+
 Lane source offset through the coupling capacitors
 ==================================================
 

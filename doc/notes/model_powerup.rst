@@ -1,3 +1,7 @@
+.. ============================================================================
+.. model_powerup.rst : training after the power-up delay on the model
+.. ============================================================================
+
 Training after the power-up delay on the model
 ==============================================
 

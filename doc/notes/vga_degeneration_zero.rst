@@ -1,3 +1,7 @@
+.. ============================================================================
+.. vga_degeneration_zero.rst : VGA degeneration zero and group delay
+.. ============================================================================
+
 VGA degeneration zero and group delay
 =====================================
 
@@ -7,10 +11,14 @@ VGA degeneration zero and group delay
 The group-delay variation from 0.1 to 4 GHz reached 34.9 ps at code 0 at the
 slow corner in a standalone ngspice run of the schematic with 110 fF on each
 output, against the specification's 8 ps. With the offset loop in and the
-real ADC as the load, the ``vga_ac`` bench of the sign-off run gives 27.3 ps
-(schematic). Codes 5 to 15 stay below 7.2 ps.
-The zero of the input transconductance sits at 4.6 GHz at code 0 at the slow
-corner, below the 5.7 GHz that the plan asks for.
+real ADC as the load, the ``vga_ac`` bench gives 28.5 ps at code 0
+(schematic, ``signoff sim signoff/lane.toml vga_ac --corner ss``, with the
+offset loop's injection gates low-passed), and 27.3 ps before that low-pass.
+Codes 4 to 15 give 1.2 to 6.4 ps at the slow corner. Before the low-pass,
+codes 5 to 15 stayed below 7.4 ps at the typical corner only, and codes 8 to
+15 gave 9.0 to 10.8 ps at the slow corner (see the note on the offset-loop
+doublet). The zero of the input transconductance sits at 4.9 GHz at code 0
+at the slow corner, below the 5.7 GHz that the plan asks for.
 
 2. Cause
 --------

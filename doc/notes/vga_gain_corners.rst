@@ -1,3 +1,7 @@
+.. ============================================================================
+.. vga_gain_corners.rst : VGA code-15 gain over corners
+.. ============================================================================
+
 VGA gain over corners
 =====================
 
@@ -26,3 +30,15 @@ Bessel shape, so the closed loop passes on most of that drop.
 A larger outer loop gain makes the gain a ratio of Gmi to Gmf, but with the
 dominant pole at node x it also makes the bandwidth scale with the loop gain,
 and the slow-corner bandwidth then falls below 5 GHz.
+
+4. Window over corners
+----------------------
+
+With the offset loop's injection gates low-passed, code 15 gives 10.98 dB at
+tt, 9.28 dB at ss and 11.31 dB at ff (``signoff sim signoff/lane.toml vga_ac``
+at each corner). The window of 10.1 to 11.8 dB is 1.7 dB wide, and code 15
+spreads over 2.03 dB, so no change that moves every corner alike can meet
+it. The spread must shrink, for example with a bias whose current holds gm
+times R over corners (a constant-gm reference) in place of the
+resistor-referenced one. Such a bias moves every tail of the VGA at once and
+would reopen its group delay, offset and level spacing, so it was not tried.

@@ -1,3 +1,7 @@
+.. ============================================================================
+.. vga_offset.rst : VGA offset loop and front-end offset
+.. ============================================================================
+
 VGA offset at the ADC input
 ===========================
 

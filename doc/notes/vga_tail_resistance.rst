@@ -1,3 +1,7 @@
+.. ============================================================================
+.. vga_tail_resistance.rst : VGA tail output resistance at code 0
+.. ============================================================================
+
 VGA tail output resistance at code 0
 ====================================
 

@@ -32,6 +32,12 @@ def main():
     wave = spice.read_wrdata(run / "lane.dat", names)
     time, diff = wave["scale"], wave["adcp"] - wave["adcn"]
 
+    printed = spice.figures((run.parent / "command.log").read_text(errors="replace"))
+    for name in ("phase_ps", "t_sample_ps", "eye_sampling_mv"):
+        if name not in printed:
+            raise spice.SimulationError("%s is not in the lane's log" % name)
+    sampling = (printed["phase_ps"] + printed["t_sample_ps"]) * 1e-12
+
     total = lane.SETTLE + lane.COMPARED + lane.SPARE
     symbols = pam4.prbs7_symbols(total)
     eye, delay, theta, heights = measure.lane_eye(time, diff, symbols, lane.SETTLE,
@@ -45,12 +51,18 @@ def main():
         trace = measure.sample(time, diff, centre + offsets, "eye trace")
         axes.plot(offsets * 1e12, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
     axes.axvline(0, color="black", linewidth=0.6)
+
+    # where the slices sample, folded into the same unit interval
+    offset = (sampling - theta + pam4.UI / 2) % pam4.UI - pam4.UI / 2
+    axes.axvline(offset * 1e12, color="tab:green", linewidth=1.0)
     for threshold in (-120, 0, 120):
         axes.axhline(threshold, color="tab:red", linewidth=0.6, linestyle="--")
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("ADC input, differential (mV)")
-    axes.set_title("ADC input at %s, %d symbols, eye %.1f mV (schematic, lane bench)"
-                   % (args.corner, lane.COMPARED, eye * 1e3), fontsize=9)
+    axes.set_title("ADC input at %s, %d symbols, schematic (lane bench)\neye %.1f mV at the "
+                   "best phase (black), %.1f mV where the slices sample (green)"
+                   % (args.corner, lane.COMPARED, eye * 1e3, printed["eye_sampling_mv"]),
+                   fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / ("lane_eye_%s.png" % args.corner)
