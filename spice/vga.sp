@@ -9,8 +9,8 @@
 .param aj=1.35e-15 pj=100e-9
 
 * input pair
-Nip   xp   inp  sp   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 2.3 at code 15
-Nin   xn   inn  sn   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 2.3 at code 15
+Nip   xp   inp  sp   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
+Nin   xn   inn  sn   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
 
 * split tails
 Ntip  sp   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.44 mA a side
@@ -18,57 +18,59 @@ Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 
 * degeneration
 * A fixed resistor and 15 thermometer branches, the branch conductances rising
-* so that each code adds about 1.1 dB (10Gbps Automatic Gain Control Circuit,
-* section 3.1.3). Each switch sits between the two halves of its branch, at the
-* differential virtual ground, so an on switch carries no signal swing. At code
-* 0 the tails' output resistance (3.3 kohm a side) sets most of the
-* degeneration, so Rs0 is large.
+* so that each code adds about 1.2 dB up to code 6 and 1.12 dB above it at tt
+* (10Gbps Automatic Gain Control Circuit, section 3.1.3). Each switch sits
+* between the two halves of its branch, at the differential virtual ground, so
+* an on switch carries no signal swing. At code 0 the tails' output resistance
+* (3.3 kohm a side) sets most of the degeneration, so Rs0 is large.
+* The larger low steps hold up the degeneration zero of codes 4 and 5, which
+* the off switches' capacitance pulls down.
 Rs0     sp     sn     {27.4k*rscale}                                                                  $ code 0, beside the 3.3 kohm of each tail
-Rb1a    sp     b1a    {18.4k*rscale}                                                                  $ half of branch 1, 36.8k in all
+Rb1a    sp     b1a    {15.58k*rscale}                                                                 $ half of branch 1, 31.16k in all
 Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
-Rb1b    b1b    sn     {18.4k*rscale}                                                                  $ half of branch 1, 36.8k in all
-Rb2a    sp     b2a    {15.9k*rscale}                                                                  $ half of branch 2, 31.8k in all
+Rb1b    b1b    sn     {15.58k*rscale}                                                                 $ half of branch 1, 31.16k in all
+Rb2a    sp     b2a    {13.29k*rscale}                                                                 $ half of branch 2, 26.58k in all
 Nsw2  b2a  t2   b2b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
-Rb2b    b2b    sn     {15.9k*rscale}                                                                  $ half of branch 2, 31.8k in all
-Rb3a    sp     b3a    {13.7k*rscale}                                                                  $ half of branch 3, 27.4k in all
-Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
-Rb3b    b3b    sn     {13.7k*rscale}                                                                  $ half of branch 3, 27.4k in all
-Rb4a    sp     b4a    {12k*rscale}                                                                    $ half of branch 4, 24k in all
-Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
-Rb4b    b4b    sn     {12k*rscale}                                                                    $ half of branch 4, 24k in all
-Rb5a    sp     b5a    {10.3k*rscale}                                                                  $ half of branch 5, 20.6k in all
-Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
-Rb5b    b5b    sn     {10.3k*rscale}                                                                  $ half of branch 5, 20.6k in all
-Rb6a    sp     b6a    {8.95k*rscale}                                                                  $ half of branch 6, 17.9k in all
-Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
-Rb6b    b6b    sn     {8.95k*rscale}                                                                  $ half of branch 6, 17.9k in all
-Rb7a    sp     b7a    {7.7k*rscale}                                                                   $ half of branch 7, 15.4k in all
-Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=6        ASEJ={6*aj} ADEJ={6*aj} PSEJ={6*pj} PDEJ={6*pj}      $ on-resistance under a tenth of the branch
-Rb7b    b7b    sn     {7.7k*rscale}                                                                   $ half of branch 7, 15.4k in all
-Rb8a    sp     b8a    {6.6k*rscale}                                                                   $ half of branch 8, 13.2k in all
-Nsw8  b8a  t8   b8b  vss nmos_slvt nfin=7        ASEJ={7*aj} ADEJ={7*aj} PSEJ={7*pj} PDEJ={7*pj}      $ on-resistance under a tenth of the branch
-Rb8b    b8b    sn     {6.6k*rscale}                                                                   $ half of branch 8, 13.2k in all
-Rb9a    sp     b9a    {5.6k*rscale}                                                                   $ half of branch 9, 11.2k in all
-Nsw9  b9a  t9   b9b  vss nmos_slvt nfin=8        ASEJ={8*aj} ADEJ={8*aj} PSEJ={8*pj} PDEJ={8*pj}      $ on-resistance under a tenth of the branch
-Rb9b    b9b    sn     {5.6k*rscale}                                                                   $ half of branch 9, 11.2k in all
-Rb10a   sp     b10a   {4.715k*rscale}                                                                 $ half of branch 10, 9.43k in all
-Nsw10 b10a t10  b10b vss nmos_slvt nfin=9        ASEJ={9*aj} ADEJ={9*aj} PSEJ={9*pj} PDEJ={9*pj}      $ on-resistance under a tenth of the branch
-Rb10b   b10b   sn     {4.715k*rscale}                                                                 $ half of branch 10, 9.43k in all
-Rb11a   sp     b11a   {3.97k*rscale}                                                                  $ half of branch 11, 7.94k in all
-Nsw11 b11a t11  b11b vss nmos_slvt nfin=11       ASEJ={11*aj} ADEJ={11*aj} PSEJ={11*pj} PDEJ={11*pj}  $ on-resistance under a tenth of the branch
-Rb11b   b11b   sn     {3.97k*rscale}                                                                  $ half of branch 11, 7.94k in all
-Rb12a   sp     b12a   {3.305k*rscale}                                                                 $ half of branch 12, 6.61k in all
-Nsw12 b12a t12  b12b vss nmos_slvt nfin=13       ASEJ={13*aj} ADEJ={13*aj} PSEJ={13*pj} PDEJ={13*pj}  $ on-resistance under a tenth of the branch
-Rb12b   b12b   sn     {3.305k*rscale}                                                                 $ half of branch 12, 6.61k in all
-Rb13a   sp     b13a   {2.715k*rscale}                                                                 $ half of branch 13, 5.43k in all
-Nsw13 b13a t13  b13b vss nmos_slvt nfin=15       ASEJ={15*aj} ADEJ={15*aj} PSEJ={15*pj} PDEJ={15*pj}  $ on-resistance under a tenth of the branch
-Rb13b   b13b   sn     {2.715k*rscale}                                                                 $ half of branch 13, 5.43k in all
-Rb14a   sp     b14a   {2.215k*rscale}                                                                 $ half of branch 14, 4.43k in all
-Nsw14 b14a t14  b14b vss nmos_slvt nfin=19       ASEJ={19*aj} ADEJ={19*aj} PSEJ={19*pj} PDEJ={19*pj}  $ on-resistance under a tenth of the branch
-Rb14b   b14b   sn     {2.215k*rscale}                                                                 $ half of branch 14, 4.43k in all
-Rb15a   sp     b15a   {1.775k*rscale}                                                                 $ half of branch 15, 3.55k in all
-Nsw15 b15a t15  b15b vss nmos_slvt nfin=23       ASEJ={23*aj} ADEJ={23*aj} PSEJ={23*pj} PDEJ={23*pj}  $ on-resistance under a tenth of the branch
-Rb15b   b15b   sn     {1.775k*rscale}                                                                 $ half of branch 15, 3.55k in all
+Rb2b    b2b    sn     {13.29k*rscale}                                                                 $ half of branch 2, 26.58k in all
+Rb3a    sp     b3a    {11.31k*rscale}                                                                 $ half of branch 3, 22.62k in all
+Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
+Rb3b    b3b    sn     {11.31k*rscale}                                                                 $ half of branch 3, 22.62k in all
+Rb4a    sp     b4a    {9.587k*rscale}                                                                 $ half of branch 4, 19.17k in all
+Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
+Rb4b    b4b    sn     {9.587k*rscale}                                                                 $ half of branch 4, 19.17k in all
+Rb5a    sp     b5a    {8.093k*rscale}                                                                 $ half of branch 5, 16.19k in all
+Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
+Rb5b    b5b    sn     {8.093k*rscale}                                                                 $ half of branch 5, 16.19k in all
+Rb6a    sp     b6a    {6.799k*rscale}                                                                 $ half of branch 6, 13.6k in all
+Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=6        ASEJ={6*aj} ADEJ={6*aj} PSEJ={6*pj} PDEJ={6*pj}      $ on-resistance under a tenth of the branch
+Rb6b    b6b    sn     {6.799k*rscale}                                                                 $ half of branch 6, 13.6k in all
+Rb7a    sp     b7a    {6.214k*rscale}                                                                 $ half of branch 7, 12.43k in all
+Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=7        ASEJ={7*aj} ADEJ={7*aj} PSEJ={7*pj} PDEJ={7*pj}      $ on-resistance under a tenth of the branch
+Rb7b    b7b    sn     {6.214k*rscale}                                                                 $ half of branch 7, 12.43k in all
+Rb8a    sp     b8a    {5.234k*rscale}                                                                 $ half of branch 8, 10.47k in all
+Nsw8  b8a  t8   b8b  vss nmos_slvt nfin=8        ASEJ={8*aj} ADEJ={8*aj} PSEJ={8*pj} PDEJ={8*pj}      $ on-resistance under a tenth of the branch
+Rb8b    b8b    sn     {5.234k*rscale}                                                                 $ half of branch 8, 10.47k in all
+Rb9a    sp     b9a    {4.377k*rscale}                                                                 $ half of branch 9, 8.754k in all
+Nsw9  b9a  t9   b9b  vss nmos_slvt nfin=9        ASEJ={9*aj} ADEJ={9*aj} PSEJ={9*pj} PDEJ={9*pj}      $ on-resistance under a tenth of the branch
+Rb9b    b9b    sn     {4.377k*rscale}                                                                 $ half of branch 9, 8.754k in all
+Rb10a   sp     b10a   {3.631k*rscale}                                                                 $ half of branch 10, 7.262k in all
+Nsw10 b10a t10  b10b vss nmos_slvt nfin=11       ASEJ={11*aj} ADEJ={11*aj} PSEJ={11*pj} PDEJ={11*pj}  $ on-resistance under a tenth of the branch
+Rb10b   b10b   sn     {3.631k*rscale}                                                                 $ half of branch 10, 7.262k in all
+Rb11a   sp     b11a   {2.982k*rscale}                                                                 $ half of branch 11, 5.964k in all
+Nsw11 b11a t11  b11b vss nmos_slvt nfin=14       ASEJ={14*aj} ADEJ={14*aj} PSEJ={14*pj} PDEJ={14*pj}  $ on-resistance under a tenth of the branch
+Rb11b   b11b   sn     {2.982k*rscale}                                                                 $ half of branch 11, 5.964k in all
+Rb12a   sp     b12a   {2.419k*rscale}                                                                 $ half of branch 12, 4.838k in all
+Nsw12 b12a t12  b12b vss nmos_slvt nfin=17       ASEJ={17*aj} ADEJ={17*aj} PSEJ={17*pj} PDEJ={17*pj}  $ on-resistance under a tenth of the branch
+Rb12b   b12b   sn     {2.419k*rscale}                                                                 $ half of branch 12, 4.838k in all
+Rb13a   sp     b13a   {1.932k*rscale}                                                                 $ half of branch 13, 3.864k in all
+Nsw13 b13a t13  b13b vss nmos_slvt nfin=21       ASEJ={21*aj} ADEJ={21*aj} PSEJ={21*pj} PDEJ={21*pj}  $ on-resistance under a tenth of the branch
+Rb13b   b13b   sn     {1.932k*rscale}                                                                 $ half of branch 13, 3.864k in all
+Rb14a   sp     b14a   {1.515k*rscale}                                                                 $ half of branch 14, 3.03k in all
+Nsw14 b14a t14  b14b vss nmos_slvt nfin=26       ASEJ={26*aj} ADEJ={26*aj} PSEJ={26*pj} PDEJ={26*pj}  $ on-resistance under a tenth of the branch
+Rb14b   b14b   sn     {1.515k*rscale}                                                                 $ half of branch 14, 3.03k in all
+Rb15a   sp     b15a   {1.159k*rscale}                                                                 $ half of branch 15, 2.318k in all
+Nsw15 b15a t15  b15b vss nmos_slvt nfin=34       ASEJ={34*aj} ADEJ={34*aj} PSEJ={34*pj} PDEJ={34*pj}  $ on-resistance under a tenth of the branch
+Rb15b   b15b   sn     {1.159k*rscale}                                                                 $ half of branch 15, 2.318k in all
 
 * pmos bias
 Nbr   pb   vbn  vss  vss nmos_lvt  nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 40 uA into the pmos reference

@@ -60,3 +60,11 @@ to 34 ps.
 The zero needs either a source node of about half the capacitance or a
 code-dependent pole that follows it, such as capacitance switched onto node x
 by the complement of the thermometer. Neither is built.
+
+5. Later change
+---------------
+
+The top-code gain was raised for the fast corner (``vga_gain_corners.rst``,
+section 5). Its larger switches load the source nodes, so the zero at code 0
+fell to 4.40 GHz at ss and the variation rose to 36.3 ps there (``vga_ac`` at
+ss, schematic). The row stays pending with that figure.
