@@ -35,6 +35,12 @@ RUNS = {
     "registers": (0.20, ["registers", "manual"]),
 }
 
+# At 800 mVppd the eye at the slices is narrow and its centre is not where
+# the chain's small-signal pulse response peaks. A phase scan of the model on
+# model/params/tt.par decodes 800 mVppd at code 2 without error from 6 to 10
+# steps, so that run samples in the middle.
+PHASE_STEPS = {"lock_800": 8}
+
 # figures of the runs repeated in the bench's output
 SHOWN = ["lock_200_code", "lock_200_linear_steps", "lock_800_code", "lock_800_linear_steps",
          "fail_120_failures", "bracket_half_upper_uvppd", "bracket_half_lower_uvppd",
@@ -73,7 +79,8 @@ def main(argv):
     def run_one(name):
         vppd, _ = RUNS[name]
         settings = {"params": str(PARAMS), "run": name, "seed": SEED, "vppd": vppd,
-                    "noise": 1, "jitter": 1, "mismatch": 1, "phase_steps": phase}
+                    "noise": 1, "jitter": 1, "mismatch": 1,
+                    "phase_steps": PHASE_STEPS.get(name, phase)}
         try:
             figures = rnm.run(executable, settings, folder / name, name)
             return name, figures, None

@@ -84,7 +84,7 @@ The ports follow the lowRISC naming rules. Every output is registered.
    * - ``agc_fail_o``
      - out
      - 1
-     - a training failed, held until a retry reaches hold
+     - a training failed, held until a retry has held its code for 2M windows
    * - ``prbs_lock_o``
      - out
      - 1
@@ -152,8 +152,8 @@ ignored. The table gives the map.
    * - 0x08
      - TH_FAIL
      - rw
-     - 1024
-     - count below which code 15 is a failing window (25 %)
+     - 2048
+     - count below which code 15 is a failing window (50 %)
    * - 0x09
      - HOLD_M
      - rw
@@ -312,7 +312,8 @@ rule below is built so that the loop settles on that step and stays there.
    TH_HIGH, for four windows in a row fails the training, as does the
    time-out of the phase. agc_fail is set, FAILURES counts up, and training is
    retried from the binary phase after T_START. agc_fail stays set until a
-   retry reaches hold.
+   retry has held its code for 2M windows, because a retry at code 15 can
+   reach hold before its fourth failing window.
 
 A retrain request restarts training at the start delay. While the manual code
 is enabled, the code follows MANUAL_CODE, windows are still counted into
@@ -350,8 +351,8 @@ and its time-out.
      - TO_HOLD
    * - 4
      - PRBS
-     - checker locked, to live
-     - TO_PRBS
+     - checker locked, or TO_PRBS elapsed, to live
+     - none
    * - 5
      - live
      - none, hold continues without probes
@@ -365,7 +366,9 @@ and its time-out.
      - CTRL bit 2 cleared, to start
      - none
 
-A failure, from any of states 1 to 5, leads to state 6. A retrain request
+A failure, from any of states 1 to 5, leads to state 6. Live data need not
+be PRBS, so a PRBS lock that times out is no failure: the lane goes live on
+its held code with ``prbs_lock_o`` low. A retrain request
 leads to state 0 and the manual enable to state 7 from any state.
 
 The PRBS7 checker runs in states 4, 5 and 7. It follows x^7 + x^6 + 1 with two

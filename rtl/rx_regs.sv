@@ -92,7 +92,7 @@ module rx_regs (
   localparam logic [15:0] ResetThLow      = 16'd123;
   localparam logic [15:0] ResetThHigh     = 16'd3973;
   localparam logic [15:0] ResetThLowHold  = 16'd410;
-  localparam logic [15:0] ResetThFail     = 16'd1024;
+  localparam logic [15:0] ResetThFail     = 16'd2048;
   localparam logic [15:0] ResetHoldM      = 16'd4;
   localparam logic [15:0] ResetToBinary   = 16'd32;
   localparam logic [15:0] ResetToLinear   = 16'd64;

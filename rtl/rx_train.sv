@@ -92,7 +92,7 @@ module rx_train (
       StBinary: if (binary_done_i) state_d = StLinear;
       StLinear: if (linear_done_i) state_d = StHold;
       StHold:   if (hold_settled_i) state_d = StPrbs;
-      StPrbs:   if (prbs_lock_i) state_d = StLive;
+      StPrbs:   if (prbs_lock_i || timed_out) state_d = StLive;
       StLive:   ;
       StFailed: if (start_elapsed) state_d = StBinary;
       StManual: if (!manual_enable_i) state_d = StStart;
@@ -100,8 +100,10 @@ module rx_train (
     endcase
 
     // Failure and time-out
+    // Live data need not be PRBS, so a PRBS lock that times out leaves the
+    // held code in place and only prbs_lock stays low.
     if (training) begin
-      if (agc_failure_i || timed_out) begin
+      if (agc_failure_i || (timed_out && state_q != StPrbs)) begin
         state_d = StFailed;
       end
     end
@@ -118,8 +120,9 @@ module rx_train (
   // --------------------------------------------------------------------------
   // State, timer and flags
   // --------------------------------------------------------------------------
-  // agc_fail stays set through the retries and clears once a retry reaches
-  // hold.
+  // agc_fail stays set through the retries and clears once a retry has
+  // held its code for 2M windows. A retry at code 15 can reach hold before
+  // its fourth failing window, so hold alone is no success.
 
   always_ff @(posedge clk_word_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -146,7 +149,7 @@ module rx_train (
         if (failures_q != 16'hffff) begin
           failures_q <= failures_q + 16'd1;
         end
-      end else if (state_d == StHold) begin
+      end else if (state_d == StPrbs) begin
         agc_fail_q <= 1'b0;
       end
     end

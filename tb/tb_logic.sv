@@ -42,7 +42,7 @@ module tb_logic;
   logic [5:0]  rw_addr  [RW_COUNT] = '{6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06,
                                        6'h07, 6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C, 6'h0D};
   logic [15:0] rw_reset [RW_COUNT] = '{16'd0, 16'd8, 16'd1954, 16'd2, 16'd512, 16'd123,
-                                       16'd3973, 16'd410, 16'd1024, 16'd4, 16'd32,
+                                       16'd3973, 16'd410, 16'd2048, 16'd4, 16'd32,
                                        16'd64, 16'd16, 16'd64};
   logic [15:0] rw_mask  [RW_COUNT] = '{16'h0004, 16'h000F, 16'hFFFF, 16'hFFFF, 16'hFFFF,
                                        16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
