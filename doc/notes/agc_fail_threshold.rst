@@ -31,9 +31,21 @@ same runs, where the count is near zero.
 3. Fix
 ------
 
-TH_FAIL resets to 1024, a quarter of the outer symbols. That still flags
-every 120 mVppd draw at every corner, and leaves the 200 mVppd input at the
-fast corner holding code 15 with its eye open. The shortfall of code 15 at
-the fast corner (0.3 dB) is a design target not met and stands on the pending
-list as ``vga_code15_gain``. The register remains writable, so a host can
-restore the stricter threshold.
+Lowering TH_FAIL to a quarter of the outer symbols was tried first. It let
+the 200 mVppd input at ff hold code 15, but once code 15 had been raised
+(below) a 120 mVppd input at tt held code 15 too, and the logic bench's
+``fail_120`` case failed. TH_FAIL is back at half of the outer symbols.
+
+The fix is in the VGA. Code 15 was raised by 1.4 to 1.6 dB at every corner
+with code 0 held (``vga_gain_corners.rst``, section 5). The ``model`` bench at
+ff then gives code 15 at 12.94 dB against a need of 11.69 dB for 200 mVppd
+(1.25 dB of room) and 16.60 dB for 120 mVppd (3.65 dB of room), and every
+AGC row holds there (``model`` bench at ff, model).
+
+While this was traced, a PRBS lock that timed out was found to end the
+training as an AGC failure, so 800 mVppd at a poor sampling phase flagged one.
+Live data need not be PRBS, so that time-out now leaves the held code live
+with ``prbs_lock_o`` low. A retry at code 15 could also reach hold before its
+fourth failing window and clear agc_fail for a moment, so agc_fail now clears
+only once a retry has held its code for 2M windows (logic bench case
+``fail_120``).
