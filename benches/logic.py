@@ -11,7 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
-from rxlane.rtl_bench import BenchError, run_folder, case_results, eye_phase_steps, read_parameters, tally
+from rxlane.params import ParameterError, read as read_parameters
+from rxlane.rtl_bench import BenchError, case_results, eye_phase_steps, run_folder, tally
 
 try:
     from rxlane import rnm
@@ -66,7 +67,7 @@ def main(argv):
 
     try:
         phase = eye_phase_steps(read_parameters(PARAMS))
-    except (BenchError, OSError) as error:
+    except (BenchError, ParameterError, OSError) as error:
         fail("no sampling phase: %s" % error)
     print("sampling phase %d steps after the symbol start, from the pulse response in %s"
           % (phase, PARAMS.relative_to(ROOT)))

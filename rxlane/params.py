@@ -86,8 +86,12 @@ def write(path, values, comments):
     path.write_text("\n".join(lines) + "\n")
 
 
-def read(path):
-    """Values of a parameter file; a garbled line, a repeated or missing index fails."""
+def read(path, partial=False):
+    """Values of a parameter file; a garbled line, a repeated or missing index fails.
+
+    A PARTIAL file, such as a test's chain of a few keys, is not held to the
+    layout, but each of its values must still be finite.
+    """
     path = Path(path)
     if not path.is_file():
         raise ParameterError("parameter file %s is missing" % path)
@@ -112,4 +116,9 @@ def read(path):
         if sorted(entry) != list(range(len(entry))):
             raise ParameterError("%s: %s has a gap in its indices" % (path, key))
         values[key] = np.array([entry[index] for index in range(len(entry))])
+    if partial:
+        for key, array in values.items():
+            if not np.all(np.isfinite(array)):
+                raise ParameterError("%s: %s holds a non-finite value" % (path, key))
+        return values
     return check(values)

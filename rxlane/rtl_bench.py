@@ -2,7 +2,6 @@
 # rtl_bench.py : figure lines and case tally of the logic benches
 # ============================================================================
 
-import math
 import os
 import re
 from pathlib import Path
@@ -11,7 +10,6 @@ import numpy as np
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+)$")
 CASE = re.compile(r"^case_([a-z][a-z0-9_]*)$")
-PARAMETER = re.compile(r"^([a-z][a-z0-9_]*)\s+([0-9]+)\s+(\S+)$")
 
 STEPS_PER_UI = 20
 EDGE_STEPS = 4          # 25 ps source edges
@@ -111,28 +109,6 @@ def tally(runs, expected):
 # ----------------------------------------------------------------------------
 # Sampling phase from the model's parameters
 # ----------------------------------------------------------------------------
-
-def read_parameters(path):
-    """{key: {index: value}} of a 'key index value' parameter file."""
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            match = PARAMETER.match(text)
-            if not match:
-                raise BenchError("%s:%d: garbled parameter line %r" % (path, number, text))
-            key, index, value = match.group(1), int(match.group(2)), match.group(3)
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise BenchError("%s:%d: %r is not a number" % (path, number, value)) from None
-            if not math.isfinite(number_value):
-                raise BenchError("%s:%d: %s is not finite" % (path, number, key))
-            values.setdefault(key, {})[index] = number_value
-    return values
-
 
 def _taps(values, key, count_key, start=0):
     try:

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from rxlane.rtl_bench import (BenchError, case_results, eye_phase_steps, read_figures,
-                               read_parameters, tally)
+from rxlane.params import ParameterError, read
+from rxlane.rtl_bench import BenchError, case_results, eye_phase_steps, read_figures, tally
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -84,7 +84,7 @@ def test_tally_unexpected_case_or_run_is_an_error():
 
 # sampling phase from the parameters
 def phase(name, code=8):
-    return eye_phase_steps(read_parameters(CASES / name), code)
+    return eye_phase_steps(read(CASES / name, partial=True), code)
 
 
 def test_phase_of_a_delayed_delta_chain():
@@ -106,7 +106,7 @@ def test_phase_subtracts_the_sampling_delay():
 
 
 def test_garbled_parameter_file_fails():
-    with pytest.raises(BenchError, match="garbled"):
+    with pytest.raises(ParameterError, match="garbled"):
         phase("chain_garbled.par")
 
 
@@ -116,5 +116,5 @@ def test_missing_parameter_fails():
 
 
 def test_non_finite_parameter_fails():
-    with pytest.raises(BenchError, match="not finite"):
+    with pytest.raises(ParameterError, match="non-finite"):
         phase("chain_nan.par")
