@@ -148,7 +148,7 @@ def main():
                                 hold_words=HOLD_WORDS, words=HOLD_WORDS + CASE_WORDS))
         fails = [pool.submit(run_case, executable, runs, "fail_s%d" % seed,
                              dict(base_settings(par, phase, FAIL_MVPPD / 1e3, seed),
-                                  words=FAIL_WORDS, stop_on_fail=1))
+                                  words=FAIL_WORDS, hold_words=FAIL_WORDS, stop_on_fail=1))
                  for seed in SEEDS]
         acquisitions = [pool.submit(run_case, executable, runs, name,
                                     dict(base_settings(par, phase, vppd, seed),

@@ -296,8 +296,9 @@ rule below is built so that the loop settles on that step and stays there.
 3. Linear phase. A count below TH_LOW steps one code up and a count above
    TH_HIGH one code down, but a step that would undo the previous linear step
    ends the phase on the upper code of the pair. A count within the
-   thresholds ends the phase at the code. At code 15 a count below TH_LOW but
-   at least TH_FAIL ends the phase at 15.
+   thresholds ends the phase at the code. At code 15 only a count of at least
+   TH_FAIL ends the phase, so an input below range reaches its failure
+   without raising agc_done.
 4. Hold. The held code steps up after M windows in a row below TH_LOW_HOLD
    and down after M windows in a row above TH_HIGH, unless that step would
    undo the last step. Such a reversing step is taken only after a probe of

@@ -259,10 +259,12 @@ module rx_agc (
             linear_step_d  = StepDown;
             restart        = 1'b1;
           end
-        end else begin
+        end else if (code_q != 4'd15 || count >= th_fail_i) begin
           linear_done_o = 1'b1;
           last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;
         end
+        // Code 15 counting below TH_FAIL is left to the failure windows, so
+        // an input below range never raises agc_done on its way to failing.
       end
 
       // Hold, never undoing the last step without a probe

@@ -49,3 +49,10 @@ with ``prbs_lock_o`` low. A retry at code 15 could also reach hold before its
 fourth failing window and clear agc_fail for a moment, so agc_fail now clears
 only once a retry has held its code for 2M windows (logic bench case
 ``fail_120``).
+
+The first sign-off run after these changes still missed agc_fail at tt. Two
+of three 120 mVppd draws counted between TH_LOW and TH_FAIL at code 15, the
+linear phase ended there and raised agc_done, and the ``model`` bench's
+failure case stopped at agc_done, before hold counted its four failing
+windows. The linear phase now ends at code 15 only on a count of at least
+TH_FAIL, and the failure case runs on through hold to its word limit.
