@@ -232,8 +232,9 @@ waveforms, and each failing case below was shown by a short run of one block.
        through their gate-drain capacitance.
      - blocks vga_group_delay
      - A 500 kohm and 500 fF low-pass on each injection gate (0.44 MHz at
-       ss). Codes 4 to 15 now give 1.2 to 6.4 ps at ss. Code 0 still gives
-       28.5 ps from its degeneration zero, and the row stays pending.
+       ss). Codes 4 to 15 then gave 1.2 to 6.4 ps at ss (``vga_ac`` at ss,
+       schematic). Code 0 still misses from its degeneration zero, now
+       36.3 ps since the top codes were raised, and the row stays pending.
      - ``vga_ac`` at every corner; ``doc/notes/vga_injection_doublet.rst``
    * - L3
      - The prbs row read met on codes that the bench chose (code 15 at ss).
@@ -247,7 +248,8 @@ waveforms, and each failing case below was shown by a short run of one block.
      - costs margin
      - The tails were tried in every form that holds the bias, and the
        CTLE's own load drop (0.18 V at ss) was found to set the limit. The
-       project row rlm_800 (0.95) stays pending with 0.805 at ss.
+       project row rlm_800 (0.95) stays pending with 0.799 at ss
+       (``levels``, closing CI run).
      - ``levels`` bench at every corner (row rlm_800);
        ``doc/notes/tail_headroom.rst``
    * - L5
