@@ -52,7 +52,7 @@ model-powerup:
 
 smoke:
 	@mkdir -p build/smoke
-	iverilog -g2012 -o build/smoke/tb_smoke rtl/*.sv tb/tb_smoke.sv
+	iverilog -g2012 -I tb -o build/smoke/tb_smoke rtl/*.sv tb/tb_smoke.sv
 	vvp -n build/smoke/tb_smoke
 
 results:

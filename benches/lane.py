@@ -183,12 +183,14 @@ def read_dump(path):
 
 def eyes(time, diff, symbols, sampling, first_sent):
     """Best-phase eye and the eye where the slices sample, with its timing margins."""
-    best, _, _, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED, 0.0, DELAYS)
+    best, delay, theta, heights = measure.lane_eye(time, diff, symbols, first_sent, COMPARED,
+                                                   0.0, DELAYS)
     compared = symbols[first_sent:first_sent + COMPARED]
     at_instants = measure.eye_at_instants(time, diff, sampling, compared)
     early, late = measure.timing_margins(time, diff, sampling, compared)
     return {"best": best, "heights": heights, "sampling": at_instants.min(),
-            "early": early, "late": late}
+            "early": early, "late": late,
+            "centre": (first_sent + delay + np.arange(COMPARED)) * pam4.UI + theta}
 
 
 def capture_margins(time, wave, phase, vdd, start, stop):
@@ -256,10 +258,7 @@ def main():
     sampling_error_pct = 100 * abs(model_eyes["sampling"] - lane_eyes["sampling"]) \
         / abs(lane_eyes["sampling"])
 
-    _, eye_delay, theta, _ = measure.lane_eye(time, diff, symbols, first_sent, COMPARED, 0.0,
-                                              DELAYS)
-    level_instants = (first_sent + eye_delay + np.arange(COMPARED)) * pam4.UI + theta
-    levels = measure.level_means(measure.sample(time, diff, level_instants, "levels"),
+    levels = measure.level_means(measure.sample(time, diff, lane_eyes["centre"], "levels"),
                                  symbols[first_sent:first_sent + COMPARED])
 
     # energy over the compared symbols

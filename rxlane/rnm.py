@@ -50,7 +50,8 @@ def verilator_command(files, folder, top):
             "--top-module", top, "--timescale", "1fs/1fs",
             "-Wno-fatal", "-j", "1", "--build-jobs", "1",
             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2",
-            "--Mdir", str(Path(folder) / "obj"), "-o", top] + [str(path) for path in files]
+            "-I%s" % Path(files[-1]).parent, "--Mdir", str(Path(folder) / "obj"), "-o", top] \
+        + [str(path) for path in files]
 
 
 def build(folder, top="tb_agc", root=ROOT, rtl=None):

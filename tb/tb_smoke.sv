@@ -123,24 +123,7 @@ module tb_smoke;
   // Register access on the word clock
   // --------------------------------------------------------------------------
 
-  task automatic write_reg(input logic [5:0] addr, input logic [15:0] data);
-    @(negedge clk_word);
-    reg_addr  = addr;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(negedge clk_word);
-    reg_we    = 1'b0;
-  endtask
-
-  task automatic read_reg(input logic [5:0] addr, output logic [15:0] data);
-    @(negedge clk_word);
-    reg_addr = addr;
-    reg_we   = 1'b0;
-    @(posedge clk_word);
-    @(posedge clk_word);
-    #1;
-    data = reg_rdata;
-  endtask
+  `include "rx_reg_port.svh"
 
   task automatic wait_words(input int count);
     repeat (count) @(posedge clk_word);
@@ -156,18 +139,18 @@ module tb_smoke;
   endtask
 
   task automatic fast_settings;
-    write_reg(6'h02, 16'd1);      // T_START
-    write_reg(6'h03, 16'd1);      // T_SETTLE
-    write_reg(6'h04, 16'd64);     // WINDOW
-    write_reg(6'h05, 16'd15);     // TH_LOW
-    write_reg(6'h06, 16'd497);    // TH_HIGH
-    write_reg(6'h07, 16'd51);     // TH_LOW_HOLD
-    write_reg(6'h08, 16'd256);    // TH_FAIL
-    write_reg(6'h0A, 16'd16);     // TO_BINARY
-    write_reg(6'h0B, 16'd32);     // TO_LINEAR
-    write_reg(6'h0D, 16'd32);     // TO_HOLD
-    write_reg(6'h0C, 16'd8);      // TO_PRBS
-    write_reg(6'h00, 16'h0001);   // retrain with the new settings
+    reg_write(6'h02, 16'd1);      // T_START
+    reg_write(6'h03, 16'd1);      // T_SETTLE
+    reg_write(6'h04, 16'd64);     // WINDOW
+    reg_write(6'h05, 16'd15);     // TH_LOW
+    reg_write(6'h06, 16'd497);    // TH_HIGH
+    reg_write(6'h07, 16'd51);     // TH_LOW_HOLD
+    reg_write(6'h08, 16'd256);    // TH_FAIL
+    reg_write(6'h0A, 16'd16);     // TO_BINARY
+    reg_write(6'h0B, 16'd32);     // TO_LINEAR
+    reg_write(6'h0D, 16'd32);     // TO_HOLD
+    reg_write(6'h0C, 16'd8);      // TO_PRBS
+    reg_write(6'h00, 16'h0001);   // retrain with the new settings
   endtask
 
   task automatic reset_dut;
@@ -216,44 +199,44 @@ module tb_smoke;
     // lock and count
     wait (agc_done === 1'b1);
     wait (prbs_lock === 1'b1);
-    read_reg(6'h11, value);
+    reg_read(6'h11, value);
     $display("binary_steps = %0d", value);
     check("binary", value == 4);
-    read_reg(6'h12, value);
+    reg_read(6'h12, value);
     $display("linear_steps = %0d", value);
     check("linear", value <= 3);
-    read_reg(6'h10, value);
+    reg_read(6'h10, value);
     $display("status = %h code = %0d", value, value[3:0]);
 
     // one injected error
-    write_reg(6'h00, 16'h0008);
+    reg_write(6'h00, 16'h0008);
     inject_at = symbol_index + 1000;
     wait_words(200);
-    read_reg(6'h15, value);
+    reg_read(6'h15, value);
     $display("prbs_errors = %0d", value);
     check("prbs_error", value == 1);
 
     // low input fails and retries
     outer_at_code8 = 0.060;
-    write_reg(6'h00, 16'h0001);
+    reg_write(6'h00, 16'h0001);
     wait (agc_fail === 1'b1);
     wait_words(3000);
-    read_reg(6'h16, value);
+    reg_read(6'h16, value);
     $display("failures register %0d", value);
     check("fail", agc_fail === 1'b1 && value >= 2);
 
     // ramp order under a manual code
     outer_at_code8 = 0.180;
     pattern = 1;
-    write_reg(6'h01, 16'd8);
-    write_reg(6'h00, 16'h0004);
+    reg_write(6'h01, 16'd8);
+    reg_write(6'h00, 16'h0004);
     order_words = 0;
     wait_words(100);
     $display("order_words = %0d order_bad = %0d", order_words, order_bad);
     check("ramp", order_words > 50 && order_bad == 0 && order_offset >= 0);
     code = code_of(vga_therm);
     check("manual", code == 8);
-    write_reg(6'h00, 16'h0000);
+    reg_write(6'h00, 16'h0000);
     pattern = 0;
 
     $display("failures = %0d", failures);

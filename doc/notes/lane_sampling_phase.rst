@@ -8,8 +8,9 @@ Lane sampling phase
 1. Failure
 ----------
 
-With the real channel in the lane, the behavioural stand-ins of the blocks gave a 58 mV eye at
-the ADC input but 64 symbol errors in 128.
+With the real channel in the lane, the behavioural stand-ins of the blocks
+gave a 58 mV eye at the ADC input at its best phase but 64 symbol errors in
+128. The eye where the slices sample was not measured then.
 
 2. Cause
 --------
@@ -22,6 +23,7 @@ threshold at the stated code.
 3. Fix
 ------
 
-The lane bench prints the eye centre (``eye_centre_ps``) from the source's
-first symbol, and the stated phase is set from it less the clock buffer's
-delay. The stated code puts the outer level near 180 mV.
+The lane bench then printed the eye centre from the source's first symbol,
+and the stated phase was set from it less the clock buffer's delay. The
+stated code put the outer level near 180 mV. Both are now found on the model
+(``lane_code_and_phase.rst``).

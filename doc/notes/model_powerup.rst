@@ -15,7 +15,8 @@ is 200 mVppd PRBS7 with 2 mV rms noise, 1 ps rms jitter and the mismatch draws
 of seed 1, on the typical-corner parameters in ``model/params/tt.par``. The
 bench phase is the one that puts the slices' sampling instant at the eye
 centre, found as the ``model`` bench finds it (42 steps at the typical
-corner). The run then holds for 2560 words.
+corner). The run then holds for 2560 words, too few for the hold to settle
+and enable the PRBS checker, so no PRBS figure is taken from it.
 
 The model has no common mode and starts at its operating point, so the
 coupling capacitors are not modelled as discharged. The rx_term bench gives
@@ -29,19 +30,21 @@ words).
 2. Result
 ---------
 
-The run ends with a clean acquisition. The table gives its figures.
+The run ends with a clean acquisition. The table gives its figures, from
+``make model-powerup`` on the current ``rx_logic`` and ``model/params/tt.par``
+(model).
 
 ===================  ============
 figure               value
 ===================  ============
 binary steps         4
 linear steps         0
-final code           14
+final code           12
 agc_done word        505,346
 failures             0
 hold code changes    0
 words simulated      507,936
-CPU time             300 s (36 s of it the Verilator build)
+wall time            242 s, one thread after the Verilator build
 ===================  ============
 
 Training starts when T_START runs out at word 500,224, 102 us after the

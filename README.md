@@ -168,8 +168,9 @@ bash .ci/run
 
 The test command itself is `make test`. The closing CI run on this machine
 (8 cores) took 999 s wall time for `make test`, with 6382 s of user CPU, and
-its last signoff line was `SIGNOFF OPEN`. A lane run (characterisation, model
-training and the transistor lane at one corner) takes about 16 CPU minutes. A single bench at a single corner
+its last signoff line was `SIGNOFF OPEN`. `make setup lane` on a fresh clone
+(characterisation, model training and the transistor lane at tt) took about
+15 minutes of wall time on the same machine and ended with exit 0. A single bench at a single corner
 runs with `make bench BENCH=vga_ac CORNER=ss`. `make model-powerup` trains
 the model once with the real 1 ms start delay (recorded in
 `doc/notes/model_powerup.rst`), `make smoke` runs `rx_logic` on ideal slices
