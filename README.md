@@ -167,7 +167,7 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run on this machine
-(8 cores) took 999 s wall time for `make test`, with 6382 s of user CPU, and
+(8 cores) took 1097 s wall time for `make test`, with 6799 s of user CPU, and
 its last signoff line was `SIGNOFF OPEN`. `make setup lane` on a fresh clone
 (characterisation, model training and the transistor lane at tt) took about
 15 minutes of wall time on the same machine and ended with exit 0. A single bench at a single corner
