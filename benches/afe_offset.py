@@ -52,10 +52,10 @@ def front_end(env, netlist, inputs):
               "Xbias vbn_ctle vbn_vga vdd 0 bias",
               "Xterm %s vcm vdd 0 rx_term" % inputs,
               "Xctle %s ctlep ctlen vbn_ctle vdd 0 ctle" % inputs,
-              "Xvga ctlep ctlen adcp adcn %s vbn_vga vdd 0 vga" % THERMOMETER]
+              "Xvga ctlep ctlen adcp adcn %s vbn_vga vref vdd 0 vga" % THERMOMETER]
     # clocks held low: the comparators stay in reset and load only by their gates
     lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
-              "Xadc adcp adcn 0 0 0 0 %s vdd_adc vdd_clk 0 adc" % LATCHES]
+              "Xadc adcp adcn 0 0 0 0 %s vref vdd_adc vdd_clk 0 adc" % LATCHES]
     return lines
 
 

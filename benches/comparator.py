@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane import spice                                  # noqa: E402
 from rxlane import comparator_measure as measure          # noqa: E402
+from rxlane import thresholds                             # noqa: E402
 
 PERIOD       = 500e-12
 CLOCK_DELAY  = 500e-12
@@ -25,6 +27,7 @@ SMALL        = 5e-3
 LARGE        = 100e-3
 LSB_AT_07    = 0.06
 OUTPUTS      = ["d%d" % j for j in range(1, 8)]
+VGA_CODES    = (0, 15)
 
 
 # ----------------------------------------------------------------------------
@@ -82,7 +85,7 @@ def deck(env, values, stop):
              "Con    inn 0 %s" % OTHER_SLICES,
              "",
              "* ladder and slice",
-             "Xlad   r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+             "Xlad   r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
              "Xdut   inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck %s vdd_adc vdd_clk 0 adc_slice"
              % " ".join(OUTPUTS)]
     lines += ["Cl%d    d%d 0 %s" % (j, j, LOAD) for j in range(1, 8)]
@@ -167,6 +170,19 @@ def main():
     print("comparator_current_ua = %.2f" % (comparator * 1e6))
     print("clk_buf_current_ua = %.2f" % (clock * 1e6))
     print("ladder_current_ua = %.2f" % (ladder * 1e6))
+
+    # thresholds behind the real VGA at its lowest and highest gain
+    with ThreadPoolExecutor(len(VGA_CODES)) as pool:
+        runs = {code: pool.submit(thresholds.measure, env, folder / ("vga_code%d" % code), code,
+                                  thresholds.gain_guess(code)) for code in VGA_CODES}
+        found = {code: run.result() for code, run in runs.items()}
+    worst = 0.0
+    for code in VGA_CODES:
+        errors = (found[code]["thresholds"] - thresholds.ideal(vdd)) * 1e3
+        for name, error in zip(thresholds.COMPARATORS, errors):
+            print("threshold_error_%s_code%d_mv = %.2f" % (name, code, error))
+        worst = max(worst, float(np.max(np.abs(errors))))
+    print("threshold_error_max_mv = %.2f" % worst)
 
 
 if __name__ == "__main__":

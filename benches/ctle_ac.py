@@ -27,10 +27,11 @@ def load_lines(env):
         raise spice.SimulationError("no vga subcircuit in %s: the CTLE needs its real load"
                                     % env["netlist"])
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
-    lines = ["Xvga outp outn vgap vgan %s vbn_vga vdd_vga 0 vga" % thermometer,
+    lines = ["Xvga outp outn vgap vgan %s vbn_vga vref vdd_vga 0 vga" % thermometer,
              "Vvga vdd_vga 0 {vdd}",
              "Cvgap vgap 0 %s" % VGA_OUT_CAP,
-             "Cvgan vgan 0 %s" % VGA_OUT_CAP]
+             "Cvgan vgan 0 %s" % VGA_OUT_CAP,
+             "Xref ref_m3 ref_m2 ref_m1 ref_0 ref_p1 ref_p2 ref_p3 vref vdd_vga 0 ref_ladder"]
     for bit in range(1, 16):
         lines.append("Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= LOAD_CODE else "0"))
     return lines

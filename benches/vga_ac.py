@@ -49,7 +49,7 @@ def load_lines(env):
     lines += ["Vadc vdd_adc 0 {vdd}",
               "Vclk vdd_clk 0 {vdd}",
               "Vck ck 0 0",
-              "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % outputs]
+              "Xadc outp outn ck ck ck ck %s vref vdd_adc vdd_clk 0 adc" % outputs]
     return lines
 
 
@@ -70,7 +70,7 @@ def build_deck(env, scale):
              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
              "",
              "* block under test",
-             "Xvga inp inn outp outn %s vbn_vga vdd_vga 0 vga cw=%g" % (thermometer, WIRE * scale)]
+             "Xvga inp inn outp outn %s vbn_vga vref vdd_vga 0 vga cw=%g" % (thermometer, WIRE * scale)]
     lines += ["Vt%d t%d 0 0" % (bit, bit) for bit in range(1, 16)]
     lines += ["", "* load"] + load
 

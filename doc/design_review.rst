@@ -270,10 +270,12 @@ waveforms, and each failing case below was shown by a short run of one block.
      - Comparator thresholds move with kickback and with the ladder
        following vdd while the VGA output common mode does not.
      - threatens adc_enob at ff
-     - Not yet repaired. The characteriser measures the thresholds through
-       the VGA's measured output impedance, and the model uses them.
-     - characteriser (``slice_threshold_v`` in each corner's parameters);
-       on the pending list as ``adc_threshold_accuracy``
+     - The VGA holds its output common mode to a ladder tap half a step
+       above the centre, so both follow one divider and the input groups'
+       unequal currents balance the kickback's widening of the outer
+       thresholds. The kickback itself is not smaller.
+     - comparator bench at every corner (project row adc_thresholds, VGA at
+       codes 0 and 15 as source); ``doc/notes/adc_thresholds.rst``
 
 5. Review of the updated plan
 =============================

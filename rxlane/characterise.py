@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import comparator_measure, fit, mismatch, params, spice, vga_measure
+from rxlane import comparator_measure, fit, mismatch, params, spice, thresholds, vga_measure
 from rxlane.frontend import log_value, offset_figures
 from rxlane.measure import MeasureError
 
@@ -201,7 +201,12 @@ def adc_load():
             raise CharacteriseError("%s is missing: the VGA needs its real load" % path)
     return [".include %s" % SLICE, ".include %s" % ADC,
             "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vck ck 0 0",
-            "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % LATCHES]
+            "Xadc outp outn ck ck ck ck %s vref vdd_adc vdd_clk 0 adc" % LATCHES]
+
+
+def reference():
+    """The ladder, for the VGA's output common-mode reference where no ADC is placed."""
+    return ["Xref ref_m3 ref_m2 ref_m1 ref_0 ref_p1 ref_p2 ref_p3 vref vdd 0 ref_ladder"]
 
 
 def front_end(env, netlist=None):
@@ -224,9 +229,9 @@ def chain_deck(env):
     lines += host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign))
     lines += ["Xterm padp padn vcm vdd 0 rx_term",
               "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle",
-              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
+              "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga" % THERMOMETER,
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD,
-              "Iz outp outn dc 0 ac 0"]
+              "Iz outp outn dc 0 ac 0"] + reference()
     lines += code_sources(LOAD_CODE)
     lines.append(spice.control([
         "op",
@@ -284,7 +289,7 @@ def vga_deck(env):
               "Rsp srcp padp 50", "Rsn srcn padn 50",
               "Xterm padp padn vcm vdd 0 rx_term",
               "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
-              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
+              "Xvga inp inn outp outn %s vbn_vga vref vdd 0 vga" % THERMOMETER]
     lines += code_sources(0) + adc_load()
     return "\n".join(lines) + "\n"
 
@@ -351,8 +356,8 @@ def curve_deck(env):
               "Rsp srcp padp 50", "Rsn srcn padn 50",
               "Xterm padp padn vcm vdd 0 rx_term",
               "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
-              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
-              "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD]
+              "Xvga inp inn outp outn %s vbn_vga vref vdd 0 vga" % THERMOMETER,
+              "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD] + reference()
     for bit, bit_points in enumerate(bits, 1):
         wave = " ".join("%.5e %.4f" % point for point in bit_points)
         lines.append("Vt%d t%d 0 pwl(%s)" % (bit, bit, wave))
@@ -423,8 +428,8 @@ def offset_deck(env, netlist, loop_node_volts):
     lines = front_end(env, netlist)
     lines += ["Xterm pad pad vcm vdd 0 rx_term",
               "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle",
-              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
-    lines += code_sources(0)
+              "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga" % THERMOMETER]
+    lines += reference() + code_sources(0)
     if loop_node_volts is not None:
         lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
     control = []
@@ -523,7 +528,7 @@ def slice_deck(env, trials, common, leg_ohms, lsb):
              "Vsn sn 0 %s" % pwl_leg(points, common, -1),
              "Rsp sp inp %.3f" % leg_ohms, "Rsn sn inn %.3f" % leg_ohms,
              "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
-             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
              "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
              "vdd_adc vdd_clk 0 adc_slice"]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
@@ -773,7 +778,7 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
              ".include %s" % copies_path,
              "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vlad vdd_lad 0 {vdd}",
              clock_line(env["vdd"]), "Rck ck_src ck 50",
-             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder"]
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder"]
     vectors = []
     for group, cells in enumerate(groups):
         lines += ["Xclk%d ck clk%d vdd_clk 0 clk_buf" % (group, group),
@@ -906,6 +911,11 @@ def characterise(env, folder, out=None):
             return measured
 
         slices = pool.submit(slice_part)
+        # The kickback's effect on the thresholds depends on the VGA's output
+        # impedance well above 4 GHz, so the model takes its thresholds from
+        # the real VGA rather than from the resistor of the slice trials.
+        behind_vga = pool.submit(thresholds.measure, env, folder / "thresholds", LOAD_CODE,
+                                 thresholds.gain_guess(LOAD_CODE))
         curves = pool.submit(lambda: measure_curves(env, folder / "curves",
                                                     vga.result()["vga_taps"]))
         offsets = pool.submit(lambda: measure_offsets(env, folder / "offset",
@@ -913,6 +923,7 @@ def characterise(env, folder, out=None):
         results = {}
         for future in (chain, vga, slices, curves, offsets):
             results.update(future.result())
+        results["thresholds"] = behind_vga.result()["thresholds"]
 
     values = {
         "step_s":                [STEP],

@@ -17,13 +17,13 @@ Xbias  vbn_ctle vbn_vga vdd_fe vss bias cw={cw}
 * equaliser and gain
 Xctle  padp padn ctlep ctlen vbn_ctle vdd_fe vss ctle cw={cw}
 Xvga   ctlep ctlen adcp adcn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+      vbn_vga vdd_fe vss vga cw={cwvga}
++      vbn_vga vref vdd_fe vss vga cw={cwvga}
 
 * converter
 Xadc   adcp adcn ck0 ck1 ck2 ck3
 +      d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 +      d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7
-+      vdd_adc vdd_clk vss adc cw={cw}
++      vref vdd_adc vdd_clk vss adc cw={cw}
 
 * wire loads
 Cw_vcm      vcm      vss {cw}
@@ -33,5 +33,6 @@ Cw_ctlep    ctlep    vss {cw}
 Cw_ctlen    ctlen    vss {cw}
 Cw_adcp     adcp     vss {cw}
 Cw_adcn     adcn     vss {cw}
+Cw_vref     vref     vss {cw}
 
 .ends rx_afe

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt vga inp inn outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ vbn vdd vss params: cw=0.15f
++ vbn vref vdd vss params: cw=0.15f
 
 * junction area and perimeter of one fin (27 nm by 50 nm), m multiplies
 .param aj=1.35e-15 pj=100e-9
@@ -113,7 +113,7 @@ Nt3   c3   vbn  vss  vss nmos_lvt  nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 * output stage
 N2p   outn yp   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
 N2n   outp yn   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
-Nt2   c2   vbn  vss  vss nmos_lvt  nfin=4  m=65  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 2.37 mA for both sides
+Nt2   c2   cmo  vss  vss nmos_lvt  nfin=4  m=65  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 2.37 mA for both sides, set by the common-mode loop
 R2p     vdd    outp   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
 R2n     vdd    outn   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
 
@@ -128,6 +128,23 @@ Rlpp    outp   lpp    {20e6*rscale}                                             
 Rlpn    outn   lpn    {20e6*rscale}                                                                   $ 100 us with Clpn, far below the 63 MHz PRBS7 line
 Clpp    lpp    vss    {5p*cscale}                                                                     $ 100 us with Rlpp
 Clpn    lpn    vss    {5p*cscale}                                                                     $ 100 us with Rlpn
+
+* output common-mode loop
+* The slices compare the output with the ladder's taps, so the output common
+* mode is held to the ladder's vref rather than to vdd less a drop. vref sits
+* half a ladder step above the centre. Kickback through the output resistance
+* widens the outer thresholds by 7 to 11 mV, and the comparators' input groups
+* then run at unequal currents that pull them back by as much.
+* The loop senses through its own resistors, because the offset loop's 20 Mohm
+* low-pass drops tens of millivolts of gate leakage when cold.
+Rcsp    outp   cms    {40k*rscale}                                                                    $ 0.5 % of the output load
+Rcsn    outn   cms    {40k*rscale}                                                                    $ 0.5 % of the output load
+Ncs   cmd  cms  cm   vss nmos_lvt  nfin=4  m=16  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 64 fins: 5.3 mV sigma of common mode
+Ncr   cmo  vref cm   vss nmos_lvt  nfin=4  m=16  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ matches Ncs
+Ntcm  cm   vbn  vss  vss nmos_lvt  nfin=4  m=1   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 40 uA, pair in weak inversion
+Npcd  cmd  cmd  vdd  vdd pmos_lvt  nfin=4  m=4   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ mirror diode
+Npco  cmo  cmd  vdd  vdd pmos_lvt  nfin=4  m=4   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ mirror output, cmo near vbn
+Ccmo    cmo    vss    {1p*cscale}                                                                     $ dominant pole, holds the tail gate against c2
 
 * preamplifier
 * Only this pair's own mismatch reaches the output undivided, so it is made
@@ -205,5 +222,9 @@ Cw_cd     cd    vss {cw}
 Cw_cc     cc    vss {cw}
 Cw_gp     gp    vss {cw}
 Cw_gn     gn    vss {cw}
+Cw_cms    cms   vss {cw}
+Cw_cm     cm    vss {cw}
+Cw_cmd    cmd   vss {cw}
+Cw_cmo    cmo   vss {cw}
 
 .ends vga

@@ -1,0 +1,221 @@
+# ============================================================================
+# thresholds.py : slice thresholds with the real VGA as source
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import comparator_measure, spice
+from rxlane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SLICE = ROOT / "spice" / "adc_slice.sp"
+CELLS = ["bias", "ctle", "vga", "comparator", "clk_buf", "ref_ladder", "rx_term"]
+
+PERIOD       = 500e-12
+CLOCK_EDGE   = 20e-12
+FIRST_EDGE   = 900e-12
+INPUT_EDGE   = 10e-12
+INPUT_LEAD   = 220e-12     # a trial's input steps this long before its clock edge
+LEVEL_LEAD   = 10e-12      # the level is read this long before the edge, ahead of any kickback
+OTHER_SLICES = "55f"       # 21 comparator inputs of 2.6 fF on the same VGA output
+LATCH_LOAD   = "1f"
+CTLE_OHMS    = 200         # the CTLE's load resistor, the VGA's source a leg
+LSB_AT_07    = 0.06
+ROUNDS       = 7
+COMPARATORS  = ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
+THERMOMETER  = " ".join("t%d" % bit for bit in range(1, 16))
+
+
+def ideal(vdd):
+    """Ideal thresholds k x LSB, the ladder's taps being fixed fractions of vdd."""
+    return LSB_AT_07 * vdd / 0.7 * np.arange(-3, 4)
+
+
+def gain_guess(code):
+    """The VGA's gain at CODE within about 2 dB, enough to place the first sweep."""
+    return 10 ** ((-4.9 + 1.16 * code) / 20)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def code_sources(code):
+    return ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
+
+
+def common_deck(env, code):
+    """Operating point of the termination and CTLE, for the VGA's input common mode."""
+    lines = [spice.deck_head(env, "* ctle output common mode").rstrip("\n"),
+             "Vfe vdd 0 {vdd}",
+             "Xterm padp padn vcm vdd 0 rx_term",
+             "Xbias vbn_ctle vbn_vga vdd 0 bias",
+             "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle",
+             "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga" % THERMOMETER,
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd 0 ref_ladder"]
+    lines += code_sources(code)
+    lines += ["Cop outp 0 110f", "Con outn 0 110f"]
+    lines.append(spice.control(["op", "let input_cm = (v(ctlep) + v(ctlen)) / 2", "print input_cm"]))
+    return "\n".join(lines) + ".end\n"
+
+
+def pwl(times, values, common, sign):
+    return "pwl(%s)" % " ".join("%.5e %.6f" % (t, common + sign * v / 2)
+                                for t, v in zip(times, values))
+
+
+def trial_deck(env, code, common, inputs):
+    """The VGA at CODE driving one slice on the shared ladder, one trial a clock period.
+
+    INPUTS are the VGA's differential input levels. The deck starts from zero
+    input, because the offset loop cancels any level held at the operating
+    point. The other three slices load each VGA output as capacitance.
+    """
+    times, values = [0.0], [0.0]
+    for index, value in enumerate(inputs):
+        start = edge_time(index) - INPUT_LEAD
+        times += [start, start + INPUT_EDGE]
+        values += [values[-1], value]
+    if not SLICE.is_file():
+        raise MeasureError("%s is missing" % SLICE)
+    lines = [spice.deck_head(env, "* slice thresholds behind the VGA at code %d" % code).rstrip("\n"),
+             ".include %s" % SLICE,
+             "Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
+             "Vlad vdd_lad 0 {vdd}",
+             "Vck ck_src 0 pulse(0 %.4f %.4e %.4e %.4e %.4e %.4e)"
+             % (env["vdd"], FIRST_EDGE - CLOCK_EDGE / 2, CLOCK_EDGE, CLOCK_EDGE,
+                PERIOD / 2 - CLOCK_EDGE, PERIOD),
+             "Rck ck_src ck 50",
+             "Vsp sp 0 %s" % pwl(times, values, common, 1),
+             "Vsn sn 0 %s" % pwl(times, values, common, -1),
+             "Rsp sp vinp {%d*rscale}" % CTLE_OHMS, "Rsn sn vinn {%d*rscale}" % CTLE_OHMS,
+             "Xbias vbn_ctle vbn_vga vdd_fe 0 bias",
+             "Xvga vinp vinn inp inn %s vbn_vga vref vdd_fe 0 vga" % THERMOMETER]
+    lines += code_sources(code)
+    lines += ["Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
+              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
+              "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
+              "vdd_adc vdd_clk 0 adc_slice"]
+    lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
+    vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
+    stop = edge_time(len(inputs) - 1) + 0.95 * PERIOD
+    lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
+                                "wrdata trials.dat %s" % " ".join(vectors)]))
+    return "\n".join(lines) + ".end\n", vectors
+
+
+def edge_time(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_trials(path, vectors, count, vdd):
+    """ADC input level before each edge, and each comparator's decision (d1 first)."""
+    data = spice.read_wrdata(path, vectors)
+    time = data["scale"]
+    if time[-1] < edge_time(count - 1) + 0.9 * PERIOD:
+        raise MeasureError("trial transient ended at %g s" % time[-1])
+    edges = np.array([edge_time(index) for index in range(count)])
+    levels = np.interp(edges - LEVEL_LEAD, time, data["v(inp,inn)"])
+    states = np.array([comparator_measure.levels_at(time, data["v(d%d)" % j], edges + 0.9 * PERIOD,
+                                                    vdd) for j in range(1, 8)])
+    return levels, states
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+# Each comparator's threshold is bracketed by a trial it decides 0 and one it
+# decides 1, both as levels at the ADC input read just before the clock edge.
+# Every round runs one trial a comparator at the VGA input level interpolated
+# between its bracket's ends, and keeps the half that holds the threshold.
+
+class Bracket:
+    def __init__(self, low_input, low_level, high_input, high_level):
+        self.low_input, self.low_level = low_input, low_level
+        self.high_input, self.high_level = high_input, high_level
+
+    def next_input(self):
+        return (self.low_input + self.high_input) / 2
+
+    def update(self, value, level, state):
+        if state:
+            self.high_input, self.high_level = value, level
+        else:
+            self.low_input, self.low_level = value, level
+
+    def threshold(self):
+        return (self.low_level + self.high_level) / 2
+
+    def width(self):
+        return self.high_level - self.low_level
+
+
+def first_brackets(inputs, levels, states):
+    """Brackets from a sweep of rising levels; each comparator's decisions must rise once."""
+    order = np.argsort(levels)
+    brackets = []
+    for index, name in enumerate(COMPARATORS):
+        row = states[index][order]
+        if row[0] != 0 or row[-1] != 1 or np.any(np.diff(row) < 0):
+            raise MeasureError("comparator %s: decisions %s do not rise once over the sweep"
+                               % (name, "".join(str(int(s)) for s in row)))
+        first_one = int(np.argmax(row))
+        low, high = order[first_one - 1], order[first_one]
+        brackets.append(Bracket(inputs[low], levels[low], inputs[high], levels[high]))
+    return brackets
+
+
+def run_trials(env, folder, code, common, inputs, name):
+    deck, vectors = trial_deck(env, code, common, inputs)
+    spice.run(deck, folder / name, "trials")
+    return read_trials(folder / name / "trials.dat", vectors, len(inputs), env["vdd"])
+
+
+def measure(env, folder, code, gain_guess):
+    """Thresholds at the ADC input (volts, k = -3 first) with the VGA at CODE as source.
+
+    GAIN_GUESS is the VGA's gain, used only to place the first sweep.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    lsb = LSB_AT_07 * vdd / 0.7
+    log = spice.run(common_deck(env, code), folder / "common", "common")
+    found = spice.figures(log)
+    if "input_cm" not in found:
+        raise MeasureError("the CTLE's output common mode is missing from %s" % (folder / "common"))
+    common = found["input_cm"]
+
+    # sweep: a warm-up trial, then levels half an LSB either side of each threshold
+    # The VGA's gain is known only roughly, so a second sweep scaled by the
+    # gain that the first one measured brackets any comparator it missed.
+    sweep = [-3.75 * lsb] + [(index - 3.5) * lsb for index in range(8)]
+    inputs = [value / gain_guess for value in sweep]
+    levels, states = run_trials(env, folder, code, common, inputs, "sweep")
+    try:
+        brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
+    except MeasureError:
+        gain = np.polyfit(inputs[1:], levels[1:], 1)[0]
+        if not gain > 0:
+            raise MeasureError("the VGA at code %d does not pass the sweep (gain %g)" % (code, gain))
+        inputs = [value / gain for value in sweep]
+        levels, states = run_trials(env, folder, code, common, inputs, "sweep2")
+        brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
+
+    for round_index in range(ROUNDS):
+        trial_inputs = [inputs[0]] + [bracket.next_input() for bracket in brackets]
+        levels, states = run_trials(env, folder, code, common, trial_inputs,
+                                    "round%d" % round_index)
+        for index, bracket in enumerate(brackets):
+            bracket.update(trial_inputs[1 + index], levels[1 + index], states[index, 1 + index])
+            if bracket.width() <= 0:
+                raise MeasureError("comparator %s decides 1 below a level it decides 0"
+                                   % COMPARATORS[index])
+    return {"thresholds": np.array([bracket.threshold() for bracket in brackets]),
+            "widths": np.array([bracket.width() for bracket in brackets]),
+            "common": common, "lsb": lsb}

@@ -1,0 +1,137 @@
+# ============================================================================
+# test_thresholds.py : known answers for the slice threshold search
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxlane import thresholds
+from rxlane.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "comparator"
+VDD = 0.7
+VECTORS = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
+
+
+def write_trials(path, levels, states, vdd=VDD, stop_early=False):
+    """A wrdata file of held input levels and latch outputs, one trial a period,
+    each level moved by 20 mV just after its edge."""
+    count = len(levels)
+    stop = thresholds.edge_time(count - 1) + 0.95 * thresholds.PERIOD
+    if stop_early:
+        stop = thresholds.edge_time(count - 1) + 0.5 * thresholds.PERIOD
+    time = np.arange(0, stop, 1e-12)
+    level = np.zeros_like(time)
+    outputs = np.zeros((7, time.size))
+    for index in range(count):
+        edge = thresholds.edge_time(index)
+        level[time >= edge - thresholds.INPUT_LEAD] = levels[index]
+        # a kick after the edge that the level must not include
+        level[time >= edge + 5e-12] = levels[index] - 0.02
+        for comparator in range(7):
+            outputs[comparator, time >= edge + 100e-12] = vdd * states[comparator][index]
+    columns = []
+    for values in [level] + list(outputs):
+        columns += [time, values]
+    np.savetxt(path, np.column_stack(columns))
+
+
+# ----------------------------------------------------------------------------
+# Ideal thresholds and gain
+# ----------------------------------------------------------------------------
+
+def test_ideal_thresholds_follow_the_ladder():
+    assert thresholds.ideal(0.7) == pytest.approx([-0.18, -0.12, -0.06, 0, 0.06, 0.12, 0.18])
+    assert thresholds.ideal(0.665)[-1] == pytest.approx(0.171)
+
+
+def test_gain_guess_spans_the_codes():
+    assert 20 * np.log10(thresholds.gain_guess(0)) == pytest.approx(-4.9)
+    assert 20 * np.log10(thresholds.gain_guess(15)) == pytest.approx(12.5)
+
+
+# ----------------------------------------------------------------------------
+# Reading a trial record
+# ----------------------------------------------------------------------------
+
+def test_read_trials_gives_level_before_each_edge_and_decisions(tmp_path):
+    levels = [-0.2, 0.05, 0.13]
+    states = [[0, 1, 1]] * 3 + [[0, 1, 1], [0, 0, 1], [0, 0, 1], [0, 0, 0]]
+    path = tmp_path / "trials.dat"
+    write_trials(path, levels, states)
+    read_levels, read_states = thresholds.read_trials(path, VECTORS, 3, VDD)
+    assert read_levels == pytest.approx(levels, abs=1e-9)
+    assert read_states.tolist() == states
+
+
+def test_read_trials_fails_on_a_short_record(tmp_path):
+    path = tmp_path / "trials.dat"
+    write_trials(path, [0.0, 0.1], [[0, 1]] * 7, stop_early=True)
+    with pytest.raises(MeasureError):
+        thresholds.read_trials(path, VECTORS, 2, VDD)
+
+
+def test_read_trials_fails_on_missing_and_garbled_files(tmp_path):
+    with pytest.raises(Exception, match="missing"):
+        thresholds.read_trials(tmp_path / "none.dat", VECTORS, 2, VDD)
+    with pytest.raises(Exception, match="garbled|columns"):
+        thresholds.read_trials(CASES / "garbled.txt", VECTORS, 2, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Brackets
+# ----------------------------------------------------------------------------
+
+def sweep_states(levels, true_thresholds):
+    return np.array([[1 if level > threshold else 0 for level in levels]
+                     for threshold in true_thresholds])
+
+
+def test_first_brackets_hold_each_threshold():
+    levels = np.array([(index - 3.5) * 0.06 for index in range(8)])
+    inputs = levels / 4
+    true = thresholds.ideal(VDD) + np.array([-5, 2, 0, 1, -1, 3, 7]) * 1e-3
+    brackets = thresholds.first_brackets(inputs, levels, sweep_states(levels, true))
+    for bracket, threshold in zip(brackets, true):
+        assert bracket.low_level < threshold < bracket.high_level
+        assert bracket.low_input == pytest.approx(bracket.low_level / 4)
+        assert bracket.width() == pytest.approx(0.06)
+
+
+def test_first_brackets_take_the_levels_in_any_order():
+    levels = np.array([(index - 3.5) * 0.06 for index in range(8)])[::-1]
+    brackets = thresholds.first_brackets(levels, levels, sweep_states(levels, thresholds.ideal(VDD)))
+    assert brackets[6].low_level == pytest.approx(0.15)
+    assert brackets[6].high_level == pytest.approx(0.21)
+
+
+def test_first_brackets_fail_when_decisions_do_not_rise_once():
+    levels = np.array([(index - 3.5) * 0.06 for index in range(8)])
+    states = sweep_states(levels, thresholds.ideal(VDD))
+    states[2, 6] = 0
+    with pytest.raises(MeasureError, match="km1"):
+        thresholds.first_brackets(levels, levels, states)
+    states = sweep_states(levels, thresholds.ideal(VDD))
+    states[0, :] = 1
+    with pytest.raises(MeasureError, match="km3"):
+        thresholds.first_brackets(levels, levels, states)
+
+
+def test_bisection_closes_on_a_known_threshold():
+    true = 0.1234
+    bracket = thresholds.Bracket(0.09 / 3, 0.09, 0.15 / 3, 0.15)
+    for _ in range(thresholds.ROUNDS):
+        value = bracket.next_input()
+        bracket.update(value, 3 * value, int(3 * value > true))
+    assert bracket.width() == pytest.approx(0.06 / 2 ** thresholds.ROUNDS)
+    assert abs(bracket.threshold() - true) < bracket.width()
+
+
+def test_bracket_keeps_the_side_each_decision_names():
+    bracket = thresholds.Bracket(0.0, 0.0, 1.0, 0.3)
+    bracket.update(0.5, 0.16, 1)
+    assert (bracket.low_level, bracket.high_level) == (0.0, 0.16)
+    bracket.update(0.25, 0.07, 0)
+    assert (bracket.low_level, bracket.high_level) == (0.07, 0.16)
