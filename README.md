@@ -40,10 +40,10 @@ The analog blocks are listed in the table below.
 | `spice/rx_term.sp` | 50 ohm a leg to a centre tap held at 0.45 V by a divider, 150 fF pad load |
 | `spice/bias.sp` | resistor-referenced tail bias for the CTLE and VGA |
 | `spice/ctle.sp` | source-degenerated NMOS pair with split tails, fixed peaking |
-| `spice/vga.sp` | switched degeneration, nested active-feedback Cherry-Hooper load, dc offset loop |
+| `spice/vga.sp` | switched degeneration, nested active-feedback Cherry-Hooper load, dc offset loop, output common mode held to the ladder's vref |
 | `spice/comparator.sp` | StrongARM with signal and reference pairs and an SR latch |
 | `spice/clk_buf.sp` | inverter chain from a bench phase to the seven comparator clocks |
-| `spice/ref_ladder.sp` | one resistor ladder for all four slices, taps decoupled |
+| `spice/ref_ladder.sp` | one resistor ladder for all four slices, taps decoupled, vref half a step above the centre |
 | `spice/adc_slice.sp`, `spice/adc.sp`, `spice/rx_afe.sp` | parents: a slice, the ADC, the front end |
 | `benches/parts/channel_ladder.sp` | package and flex, 2 x 40-section RLGC ladder (bench part, fixed) |
 
