@@ -101,7 +101,7 @@ def deck(env, parts, seed, drive, stop, vectors, title):
     lines += drive
     lines += ["Rsp sp inp %.3f" % env["leg_ohms"], "Rsn sn inn %.3f" % env["leg_ohms"],
               "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
-              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
               "vdd_adc vdd_clk 0 adc_slice_s%d" % seed]
     lines += ["Cl%d d%d 0 %s" % (bit, bit, LATCH_LOAD) for bit in range(1, 8)]
