@@ -69,11 +69,23 @@ The comparator bench prints every threshold's error at codes 0 and 15 and
 the largest of them as the project row adc_thresholds, at most 5 mV at every
 corner.
 
+At the fast corner the ENOB bench's worst draw (seed 6) rose from 2.586 to
+2.738 bits and the rms threshold error over its ten draws fell from 9.21 to
+8.00 mV (``signoff sim signoff/lane.toml adc_enob --corner ff``, before and
+after the change).
+
 4. What remains
 ---------------
 
 The kickback is not smaller, only balanced in the thresholds. Its residue on
 the VGA outputs, about 5 mV differential 130 ps after an edge near an outer
-threshold, reaches the next slice's sample 125 ps later. The lane's eyes
-and the model's thresholds carry it, since both are measured with the real
-VGA driving the ADC.
+threshold, reaches the next slice's sample 125 ps later. The lane carries it,
+since the real VGA drives the whole ADC there, and the model takes its
+thresholds from the same search as the comparator bench.
+
+The ENOB bench and the characteriser's timing trials drive the slice through
+a resistor equal to the VGA's output resistance at 4 GHz (54 ohm a leg at
+tt), which passes less of the kickback than the VGA does. With the output
+common mode half a step up, the thresholds seen through that resistor are
+about 3.6 mV narrower than ideal at k = +-3 (tt), where the real VGA gives
+1.6 to 2.2 mV wider.
