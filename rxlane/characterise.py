@@ -46,6 +46,7 @@ TAP_TRIM    = 1e-3
 CHAN_SUM_TRIM = 0.01
 VGA_SUM_TRIM  = 5e-3      # a fit can leave a slow pole of tiny residue at one code
 LIMITS      = {"chan_taps": 512, "ctle_taps": 128, "vga_taps": 64, "curve_points": 128}
+WIRE_FF     = 0.15        # the cells' own wire load of a local net, before the env's scales
 
 # large-signal curves
 CURVE_POINTS = 41
@@ -175,6 +176,35 @@ def standalone_env(corner, folder):
 # Shared deck parts
 # ----------------------------------------------------------------------------
 
+def wire_scales(env):
+    """Scale of every wire load and the VGA's own on top of it (env keys
+    wire_scale and vga_wire_scale, both 1 when absent)."""
+    scales = []
+    for key in ("wire_scale", "vga_wire_scale"):
+        value = env.get(key, 1.0)
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise CharacteriseError("%s %r is not a number" % (key, value))
+        if not 0 < value < 100:
+            raise CharacteriseError("%s %g is out of range" % (key, value))
+        scales.append(value)
+    return scales
+
+
+def wire_load(env, vga=False):
+    """Wire load of a local net as a SPICE value (the VGA's own with VGA)."""
+    wire, wire_vga = wire_scales(env)
+    return "%gf" % (WIRE_FF * wire * (wire_vga if vga else 1.0))
+
+
+def wire(env, vga=False):
+    """cw of a cell instance; nothing where the load is the cells' own default,
+    so that decks at the default scales stay as they always were."""
+    load = wire_load(env, vga)
+    return "" if load == "%gf" % WIRE_FF else " cw=%s" % load
+
+
 def code_sources(code):
     return ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
 
@@ -195,13 +225,13 @@ def host_lines(drive):
     return lines
 
 
-def adc_load():
+def adc_load(env):
     for path in (SLICE, ADC):
         if not path.is_file():
             raise CharacteriseError("%s is missing: the VGA needs its real load" % path)
     return [".include %s" % SLICE, ".include %s" % ADC,
             "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vck ck 0 0",
-            "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc" % LATCHES]
+            "Xadc outp outn ck ck ck ck %s vdd_adc vdd_clk 0 adc%s" % (LATCHES, wire(env))]
 
 
 def front_end(env, netlist=None):
@@ -210,7 +240,7 @@ def front_end(env, netlist=None):
             "* characterise at %s\n.include %s\n.include %s"
             % (env["corner"], env["header"], netlist),
             "Vfe vdd 0 {vdd}",
-            "Xbias vbn_ctle vbn_vga vdd 0 bias"]
+            "Xbias vbn_ctle vbn_vga vdd 0 bias" + wire(env)]
 
 
 # ----------------------------------------------------------------------------
@@ -222,9 +252,9 @@ def chain_deck(env):
         raise CharacteriseError("channel model %s is missing" % CHANNEL)
     lines = front_end(env) + [".include %s" % CHANNEL]
     lines += host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign))
-    lines += ["Xterm padp padn vcm vdd 0 rx_term",
-              "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle",
-              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
+    lines += ["Xterm padp padn vcm vdd 0 rx_term" + wire(env),
+              "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle" + wire(env),
+              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga%s" % (THERMOMETER, wire(env, True)),
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD,
               "Iz outp outn dc 0 ac 0"]
     lines += code_sources(LOAD_CODE)
@@ -282,10 +312,10 @@ def vga_deck(env):
     lines = front_end(env)
     lines += ["Vsrc srcp srcn dc 0 ac 1",
               "Rsp srcp padp 50", "Rsn srcn padn 50",
-              "Xterm padp padn vcm vdd 0 rx_term",
-              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
-              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
-    lines += code_sources(0) + adc_load()
+              "Xterm padp padn vcm vdd 0 rx_term" + wire(env),
+              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle" + wire(env),
+              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga%s" % (THERMOMETER, wire(env, True))]
+    lines += code_sources(0) + adc_load(env)
     return "\n".join(lines) + "\n"
 
 
@@ -349,9 +379,9 @@ def curve_deck(env):
     lines += ["* floating source, so that the termination sets the common mode",
               "Vsrc srcp srcn %s" % wave,
               "Rsp srcp padp 50", "Rsn srcn padn 50",
-              "Xterm padp padn vcm vdd 0 rx_term",
-              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
-              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga" % THERMOMETER,
+              "Xterm padp padn vcm vdd 0 rx_term" + wire(env),
+              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle" + wire(env),
+              "Xvga inp inn outp outn %s vbn_vga vdd 0 vga%s" % (THERMOMETER, wire(env, True)),
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD]
     for bit, bit_points in enumerate(bits, 1):
         wave = " ".join("%.5e %.4f" % point for point in bit_points)
@@ -421,9 +451,9 @@ def offset_deck(env, netlist, loop_node_volts):
     operating point of a short transient, so the loop injects only the
     preamplifier's own imbalance."""
     lines = front_end(env, netlist)
-    lines += ["Xterm pad pad vcm vdd 0 rx_term",
-              "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle",
-              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga" % THERMOMETER]
+    lines += ["Xterm pad pad vcm vdd 0 rx_term" + wire(env),
+              "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle" + wire(env),
+              "Xvga ctlep ctlen outp outn %s vbn_vga vdd 0 vga%s" % (THERMOMETER, wire(env, True))]
     lines += code_sources(0)
     if loop_node_volts is not None:
         lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
@@ -523,9 +553,9 @@ def slice_deck(env, trials, common, leg_ohms, lsb):
              "Vsn sn 0 %s" % pwl_leg(points, common, -1),
              "Rsp sp inp %.3f" % leg_ohms, "Rsn sn inn %.3f" % leg_ohms,
              "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
-             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder",
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder" + wire(env),
              "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
-             "vdd_adc vdd_clk 0 adc_slice"]
+             "vdd_adc vdd_clk 0 adc_slice" + wire(env)]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
     vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
     vectors += ["v(xdut.x%s.%s)" % (name, side) for name in COMPARATORS
@@ -773,11 +803,11 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
              ".include %s" % copies_path,
              "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}", "Vlad vdd_lad 0 {vdd}",
              clock_line(env["vdd"]), "Rck ck_src ck 50",
-             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder"]
+             "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vdd_lad 0 ref_ladder" + wire(env)]
     vectors = []
     for group, cells in enumerate(groups):
-        lines += ["Xclk%d ck clk%d vdd_clk 0 clk_buf" % (group, group),
-                  "Cwclk%d clk%d 0 0.15f" % (group, group)]
+        lines += ["Xclk%d ck clk%d vdd_clk 0 clk_buf%s" % (group, group, wire(env)),
+                  "Cwclk%d clk%d 0 %s" % (group, group, wire_load(env))]
         for name, cell in zip(COMPARATORS, cells):
             tag = "%d_%s" % (group, name)
             points = input_points([("level", value) for value in plans[group][name]], common, lsb)
@@ -788,10 +818,10 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
                       "Rn%s sn%s inn%s %.3f" % (tag, tag, tag, leg_ohms),
                       "Cp%s inp%s 0 %s" % (tag, tag, SHARED_INPUT),
                       "Cn%s inn%s 0 %s" % (tag, tag, SHARED_INPUT),
-                      "Xc%s inp%s inn%s %s %s clk%d out%s outn%s vdd_adc 0 %s"
-                      % (tag, tag, tag, refp, refn, group, tag, tag, cell),
+                      "Xc%s inp%s inn%s %s %s clk%d out%s outn%s vdd_adc 0 %s%s"
+                      % (tag, tag, tag, refp, refn, group, tag, tag, cell, wire(env)),
                       "Cl%s out%s 0 %s" % (tag, tag, LATCH_LOAD),
-                      "Cw%s outn%s 0 0.15f" % (tag, tag)]
+                      "Cw%s outn%s 0 %s" % (tag, tag, wire_load(env))]
             vectors += ["v(out%s)" % tag, "v(xc%s.latl)" % tag, "v(xc%s.latr)" % tag]
     count = len(next(iter(plans[0].values())))
     stop = edge_time(count) - 0.05 * PERIOD
@@ -949,6 +979,9 @@ def characterise(env, folder, out=None):
                 % (env["corner"], env["vdd"], env["temp"], env["rscale"], env["cscale"]),
                 "Do not edit by hand: rerun the characteriser.",
                 "Format: key index value, SI units."]
+    if wire_scales(env) != [1.0, 1.0]:
+        comments.insert(1, "Wire loads %s a local net, the VGA's own %s."
+                        % (wire_load(env), wire_load(env, vga=True)))
     path = Path(out) if out else Path(env["dir"]) / "model.par"
     params.write(path, values, comments)
     results["times"] = dict(TIMES)
@@ -997,9 +1030,14 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default=None,
                         help="run folder (default build/characterise/CORNER)")
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="scale of every wire load")
+    parser.add_argument("--vga-wire-scale", type=float, default=1.0,
+                        help="scale of the VGA's own wire loads, on top of --wire-scale")
     args = parser.parse_args(argv)
     work = Path(args.work) if args.work else ROOT / "build" / "characterise" / args.corner
     env = standalone_env(args.corner, work)
+    env.update(wire_scale=args.wire_scale, vga_wire_scale=args.vga_wire_scale)
     path, results = characterise(env, work, args.out)
     for line in summary(results):
         print(line)

@@ -221,3 +221,57 @@ def test_garbled_parameter_file_fails(tmp_path, garble):
         params.read(path)
     with pytest.raises(params.ParameterError):
         params.read(tmp_path / "missing.par")
+
+
+# ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+
+def wire_env(wire=None, wire_vga=None):
+    env = {"dir": "/run", "header": "/run/header.spice", "netlist": "/run/cells.spice",
+           "corner": "ss", "vdd": 0.665, "temp": 105.0, "rscale": 1.2, "cscale": 1.2}
+    if wire is not None:
+        env["wire_scale"] = wire
+    if wire_vga is not None:
+        env["vga_wire_scale"] = wire_vga
+    return env
+
+
+def test_wire_loads_of_each_scale():
+    assert char.wire_load(wire_env()) == "0.15f"
+    assert char.wire(wire_env()) == "" and char.wire(wire_env(1, 1), vga=True) == ""
+    assert char.wire(wire_env(1, 2)) == "" and char.wire(wire_env(1, 2), vga=True) == " cw=0.3f"
+    assert char.wire(wire_env(2, 1)) == " cw=0.3f"
+    assert char.wire(wire_env(2, 1), vga=True) == " cw=0.3f"
+    assert char.wire(wire_env(2, 2), vga=True) == " cw=0.6f"
+
+
+@pytest.mark.parametrize("scales", [(0, 1), (1, -2), ("two", 1), (1, float("nan")), (1e3, 1)])
+def test_bad_wire_scales_fail(scales):
+    with pytest.raises(CharacteriseError):
+        char.wire_scales(wire_env(*scales))
+
+
+def test_chain_deck_doubles_only_the_loads_asked_for():
+    plain = char.chain_deck(wire_env())
+    assert " cw=" not in plain
+    assert char.chain_deck(wire_env(1, 1)) == plain
+    vga = char.chain_deck(wire_env(1, 2)).splitlines()
+    changed = [new for old, new in zip(plain.splitlines(), vga) if old != new]
+    assert len(vga) == len(plain.splitlines()) and len(changed) == 1
+    assert changed[0].startswith("Xvga ") and changed[0].endswith(" vga cw=0.3f")
+    every = char.chain_deck(wire_env(2, 1))
+    for name in ("Xbias", "Xterm", "Xctle", "Xvga"):
+        line = [line for line in every.splitlines() if line.startswith(name + " ")]
+        assert len(line) == 1 and line[0].endswith(" cw=0.3f")
+
+
+def test_draw_deck_scales_its_own_wire_capacitors():
+    groups = [["comparator"] * 7]
+    plans = [{name: [0.0, -0.03, 0.03] for name in char.COMPARATORS}]
+    plain, _ = char.draw_deck(wire_env(), "/run/copies.net", groups, plans, 0.4, 300.0, 0.057)
+    doubled, _ = char.draw_deck(wire_env(2, 1), "/run/copies.net", groups, plans, 0.4, 300.0,
+                                0.057)
+    assert "Cwclk0 clk0 0 0.15f" in plain and "Cwclk0 clk0 0 0.3f" in doubled
+    assert plain.count(" 0.15f") == 8 and doubled.count(" 0.3f") == 8
+    assert " cw=" not in plain and doubled.count(" cw=0.3f") == 9
