@@ -8,7 +8,7 @@ CONFIG  := signoff/lane.toml
 CORNER  ?= tt
 VALUES  ?= build/signoff/lane/spec/values.csv
 
-.PHONY: setup test unit signoff pending lane bench plots results model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench wire2 plots results model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -46,6 +46,11 @@ lane:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# signoff runs the doubled-wire lanes at ss alone; this records one of them
+# (lane_vga2 unless BENCH is given) at CORNER, about 15 minutes a run
+wire2:
+	signoff sim $(CONFIG) $(or $(BENCH),lane_vga2) --corner $(CORNER) -D wire2_corners=$(CORNER)
 
 model-powerup:
 	$(PYTHON) benches/model_powerup.py

@@ -118,6 +118,8 @@ def model_operating_point(env, folder, symbols):
     the clock-to-sample delay and the model's ADC input at that code with
     noise and jitter off, on the lane's own symbols.
     """
+    # the model is characterised on the same wire loads as the lane
+    env = dict(env, wire_scale=WIRE, vga_wire_scale=WIRE_VGA)
     params, _ = characterise.characterise(env, folder, out=folder / "model.par")
     t_sample = float(model_params.read(params)["slice_t_sample_s"][0])
     executable = rnm.build(folder / "model_build", "tb_agc")
@@ -217,8 +219,35 @@ def capture_margins(time, wave, phase, vdd, start, stop):
 # Main
 # ----------------------------------------------------------------------------
 
+def corner_listed(env):
+    """True unless LANE_CORNERS is set and leaves out the run's corner.
+
+    A corner left out still reads the netlist and fails on a missing cell,
+    so that a broken netlist fails at every corner, not only where the lane
+    runs.
+    """
+    text = os.environ.get("LANE_CORNERS")
+    if text is None:
+        return True
+    corners = [name.strip() for name in text.split(",") if name.strip()]
+    if not corners:
+        raise spice.SimulationError("LANE_CORNERS=%r names no corner" % text)
+    if env["corner"] in corners:
+        return True
+    netlist = Path(env["netlist"]).read_text(errors="replace")
+    missing = [cell for cell in characterise.CELLS if not spice.has_subckt(netlist, cell)]
+    if missing:
+        raise spice.SimulationError("netlist lacks %s" % ", ".join(missing))
+    return False
+
+
 def main():
     env = spice.signoff_env()
+    if not corner_listed(env):
+        print("lane: not run at %s, since LANE_CORNERS=%s holds the corners of this bench's rows"
+              % (env["corner"], os.environ["LANE_CORNERS"]), file=sys.stderr)
+        print("not_run_at_corner = 1")
+        return
     folder = Path(env["dir"])
     total = SETTLE + COMPARED + SPARE
     symbols = pam4.prbs7_symbols(total)
@@ -294,6 +323,8 @@ def main():
     print("capture_hold_ps = %.1f" % (hold * 1e12))
     print("power_mw = %.3f" % (power * 1e3))
     print("energy_pj_per_bit = %.4f" % (energy * 1e12))
+    print("wire_scale = %g" % WIRE)
+    print("vga_wire_scale = %g" % WIRE_VGA)
 
 
 if __name__ == "__main__":
