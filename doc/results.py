@@ -3,12 +3,14 @@
 # results.py : results tables from signoff's values.csv
 # ============================================================================
 # Writes the table between the results markers of README.md and of
-# doc/datasheet.rst from a values.csv left by `signoff run` (spec/values.csv
-# of the run's folder). Limits and descriptions come from the sign-off
-# configuration, so no figure or limit is typed twice.
+# doc/datasheet.rst, and the wire-load table between the wire-loads markers
+# of README.md and doc/wire_loads.rst, from a values.csv left by `signoff run`
+# (spec/values.csv of the run's folder). Limits and descriptions come from
+# the sign-off configuration, so no figure or limit is typed twice.
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -16,8 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "lane.toml"
 CORNERS = ["tt", "ss", "ff"]
-BEGIN = "results-begin"
-END = "results-end"
+WIRE_MARK = "wire-loads"
 
 # where each bench's figures come from
 SOURCE = {
@@ -39,6 +40,24 @@ SOURCE = {
 }
 # model_eye compares the model with the transistors
 ROW_SOURCE = {"model_eye": "model and schematic"}
+
+# wire-load table: quantity, then the rows of single wire, VGA wires doubled
+# and every wire doubled (None where no bench measures it)
+WIRE_ROWS = [
+    ("gain range",                   "vga_gain_range",  "vga2_gain_range",   None),
+    ("smallest step",                "vga_step_min",    "vga2_step_min",     None),
+    ("largest step",                 "vga_step_max",    "vga2_step_max",     None),
+    ("bandwidth",                    "vga_bandwidth",   "vga2_bandwidth",    None),
+    ("group-delay variation",        "vga_group_delay", "vga2_group_delay",  None),
+    ("eye at the best phase",        "eye_ss",          "eye_vga2_ss",       "eye_wire2_ss"),
+    ("eye at the sampling instants", "eye_sampling",    "eye_sampling_vga2", "eye_sampling_wire2"),
+    ("early timing margin",          "margin_early",    "margin_early_vga2", "margin_early_wire2"),
+    ("late timing margin",           "margin_late",     "margin_late_vga2",  "margin_late_wire2"),
+    ("symbol errors",                "prbs",            "prbs_vga2",         "prbs_wire2"),
+    ("symbols checked",              "prbs_count",      "prbs_vga2_count",   "prbs_wire2_count"),
+]
+NOT_RUN = "not run"
+NO_BENCH = "n/a"
 
 
 class ResultsError(ValueError):
@@ -87,7 +106,13 @@ def load_values(path):
             except ValueError:
                 raise ResultsError("%s line %d: value '%s' is not a number"
                                    % (path, number, line["value"]))
-            values[(line["row"], line["where"])] = (value, line["unit"])
+            if not math.isfinite(value):
+                raise ResultsError("%s line %d: value '%s' is not finite"
+                                   % (path, number, line["value"]))
+            key = (line["row"], line["where"])
+            if key in values:
+                raise ResultsError("%s line %d: %s at %s is given twice" % ((path, number) + key))
+            values[key] = (value, line["unit"])
     if not values:
         raise ResultsError("%s holds no figure" % path)
     return values
@@ -140,6 +165,55 @@ def table_lines(rows, values):
     return lines
 
 
+def wire_lines(rows, values):
+    """Markdown lines of each margin with single and doubled wire loads.
+
+    The corners of a quantity are those of its VGA-doubled row. The change
+    is each doubled figure less the single-wire one, VGA wires doubled
+    first and every wire doubled after it where a bench measures it.
+    """
+    lines = ["| quantity | corner | single wire | VGA wires doubled | every wire doubled | change |",
+             "|---|---|---|---|---|---|"]
+    for quantity, single, vga, every in WIRE_ROWS:
+        names = [name for name in (single, vga, every) if name]
+        for name in names:
+            if name not in rows:
+                raise ResultsError("wire-load table: no row %s in the configuration" % name)
+        units = {rows[name].get("unit", "") for name in names}
+        if len(units) != 1:
+            raise ResultsError("wire-load table: %s mixes units %s" % (quantity, sorted(units)))
+        unit = units.pop()
+        for corner in rows[vga].get("corners", CORNERS):
+            base = values.get((single, corner))
+            cells, changes = [], []
+            for name in (single, vga, every):
+                if name is None:
+                    cells.append(NO_BENCH)
+                    continue
+                found = values.get((name, corner))
+                if found is None:
+                    cells.append(NOT_RUN)
+                else:
+                    cells.append(figure_text(found[0])
+                                 + ("" if held(rows[name], found[0]) else " (unmet)"))
+                if name == single:
+                    continue
+                if found is None or base is None:
+                    changes.append(NOT_RUN)
+                else:
+                    changes.append(change_text(found[0] - base[0]))
+            label = "%s, %s" % (quantity, unit) if unit else quantity
+            lines.append("| %s | %s | %s | %s |" % (label, corner, " | ".join(cells),
+                                                    " / ".join(changes)))
+    return lines
+
+
+def change_text(difference):
+    if difference == 0:
+        return "0"
+    return "%+.3g" % difference
+
+
 def rst_lines(markdown):
     """The same table as a reStructuredText list-table."""
     head = [cell.strip() for cell in markdown[0].strip("|").split("|")]
@@ -153,11 +227,11 @@ def rst_lines(markdown):
     return out
 
 
-def replace_between(text, lines, comment):
-    begin = comment % BEGIN
-    end = comment % END
+def replace_between(text, lines, comment, mark="results"):
+    begin = comment % ("%s-begin" % mark)
+    end = comment % ("%s-end" % mark)
     if text.count(begin) != 1 or text.count(end) != 1:
-        raise ResultsError("the results markers must each appear once")
+        raise ResultsError("the %s markers must each appear once" % mark)
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
@@ -168,6 +242,7 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--wire-doc", default=str(ROOT / "doc" / "wire_loads.rst"))
     args = parser.parse_args(argv)
 
     rows = load_rows()
@@ -176,12 +251,24 @@ def main(argv=None):
     if unknown:
         raise ResultsError("values.csv has rows the configuration lacks: %s" % ", ".join(unknown))
     markdown = table_lines(rows, values)
+    wires = wire_lines(rows, values)
 
+    # every file is checked before any is written
     readme = Path(args.readme)
-    readme.write_text(replace_between(readme.read_text(), markdown, "<!-- %s -->"))
+    text = replace_between(readme.read_text(), markdown, "<!-- %s -->")
+    text = replace_between(text, wires, "<!-- %s -->", WIRE_MARK)
+    wire_doc = Path(args.wire_doc)
+    if not wire_doc.is_file():
+        raise ResultsError("%s is missing" % wire_doc)
+    wire_text = replace_between(wire_doc.read_text(), rst_lines(wires), ".. %s", WIRE_MARK)
     datasheet = Path(args.datasheet)
+    sheet_text = None
     if datasheet.is_file():
-        datasheet.write_text(replace_between(datasheet.read_text(), rst_lines(markdown), ".. %s"))
+        sheet_text = replace_between(datasheet.read_text(), rst_lines(markdown), ".. %s")
+    readme.write_text(text)
+    wire_doc.write_text(wire_text)
+    if sheet_text is not None:
+        datasheet.write_text(sheet_text)
     return 0
 
 

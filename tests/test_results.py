@@ -52,15 +52,105 @@ def test_unknown_row_fails(tmp_path):
                       "--datasheet", str(tmp_path / "none.rst")])
 
 
-def test_markers_replaced_once(tmp_path):
+README = ("a\n<!-- results-begin -->\nstale table\n<!-- results-end -->\nb\n"
+          "<!-- wire-loads-begin -->\nstale wires\n<!-- wire-loads-end -->\nc\n")
+WIRE_DOC = "1. Wire loads\n\n.. wire-loads-begin\nstale\n.. wire-loads-end\n\nend\n"
+
+
+def _run(tmp_path, values, readme_text=README, wire_text=WIRE_DOC):
     readme = tmp_path / "README.md"
-    readme.write_text("a\n<!-- results-begin -->\nstale table\n<!-- results-end -->\nb\n")
-    results.main([str(CASES / "values.csv"), "--readme", str(readme),
-                  "--datasheet", str(tmp_path / "none.rst")])
-    text = readme.read_text()
-    assert "stale table" not in text and text.startswith("a\n") and text.endswith("b\n")
-    assert "| channel_loss |" in text
-    readme.write_text("no markers\n")
+    readme.write_text(readme_text)
+    wire_doc = tmp_path / "wire_loads.rst"
+    wire_doc.write_text(wire_text)
+    results.main([str(values), "--readme", str(readme), "--datasheet", str(tmp_path / "none.rst"),
+                  "--wire-doc", str(wire_doc)])
+    return readme.read_text(), wire_doc.read_text()
+
+
+def test_markers_replaced_once(tmp_path):
+    text, wire_text = _run(tmp_path, CASES / "values.csv")
+    assert "stale" not in text and text.startswith("a\n") and text.endswith("c\n")
+    assert "| channel_loss |" in text and "| gain range, dB | tt |" in text
+    assert "stale" not in wire_text and wire_text.endswith("end\n")
+    assert "   * - gain range, dB" in wire_text
     with pytest.raises(results.ResultsError):
-        results.main([str(CASES / "values.csv"), "--readme", str(readme),
-                      "--datasheet", str(tmp_path / "none.rst")])
+        _run(tmp_path, CASES / "values.csv", readme_text="no markers\n")
+
+
+def test_missing_wire_markers_write_nothing(tmp_path):
+    readme_text = "a\n<!-- results-begin -->\nstale table\n<!-- results-end -->\nb\n"
+    with pytest.raises(results.ResultsError):
+        _run(tmp_path, CASES / "values.csv", readme_text=readme_text)
+    assert (tmp_path / "README.md").read_text() == readme_text
+    with pytest.raises(results.ResultsError):
+        _run(tmp_path, CASES / "values.csv", wire_text="no markers\n")
+    assert "stale table" in (tmp_path / "README.md").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Wire-load table
+# ----------------------------------------------------------------------------
+
+def _wire(name="wire_values.csv"):
+    return results.wire_lines(results.load_rows(), results.load_values(CASES / name))
+
+
+def _wire_line(lines, quantity, corner):
+    found = [line for line in lines if line.startswith("| %s | %s |" % (quantity, corner))]
+    assert len(found) == 1
+    return [cell.strip() for cell in found[0].strip("|").split("|")][2:]
+
+
+def test_wire_table_rows():
+    lines = _wire()
+    assert lines[0] == ("| quantity | corner | single wire | VGA wires doubled "
+                        "| every wire doubled | change |")
+    assert _wire_line(lines, "gain range, dB", "tt") == ["17.43", "17.4", "n/a", "-0.026"]
+    assert _wire_line(lines, "gain range, dB", "ff") == ["17.54", "17.6", "n/a", "+0.057"]
+    assert _wire_line(lines, "smallest step, dB", "ss") == ["1.026", "0.4 (unmet)", "n/a",
+                                                           "-0.626"]
+    assert _wire_line(lines, "bandwidth, GHz", "ss") == ["5.513", "5.478", "n/a", "-0.035"]
+    assert _wire_line(lines, "group-delay variation, ps", "ss") == ["36.27 (unmet)",
+                                                                   "44.93 (unmet)", "n/a", "+8.66"]
+    assert _wire_line(lines, "eye at the best phase, mV", "ss") == ["89.31", "80", "70",
+                                                                   "-9.31 / -19.3"]
+    assert _wire_line(lines, "early timing margin, ps", "ss") == ["28.57", "30", "20 (unmet)",
+                                                                 "+1.43 / -8.57"]
+    assert _wire_line(lines, "symbol errors, symbols", "ss") == ["0", "0", "3 (unmet)", "0 / +3"]
+    assert _wire_line(lines, "symbols checked, symbols", "ss") == ["128", "128", "128", "0 / 0"]
+
+
+def test_wire_table_corners_follow_the_doubled_rows():
+    lines = _wire()
+    corners = [line.split("|")[2].strip() for line in lines[2:]]
+    assert corners == ["tt", "ss", "ff"] * 3 + ["ss"] * 8
+    assert not any(line.startswith("| bandwidth, GHz | tt |") for line in lines)
+
+
+def test_wire_figures_missing_say_not_run():
+    lines = _wire()
+    # single-wire figure only: the doubled columns read not run, never 0
+    assert _wire_line(lines, "late timing margin, ps", "ss") == ["33.16", "not run", "not run",
+                                                                "not run / not run"]
+    assert _wire_line(lines, "eye at the sampling instants, mV", "ss") == ["89.01", "79.5",
+                                                                          "not run",
+                                                                          "-9.51 / not run"]
+    assert _wire_line(lines, "smallest step, dB", "ff") == ["1.129", "not run", "n/a", "not run"]
+    assert _wire_line(lines, "largest step, dB", "tt") == ["not run", "not run", "n/a", "not run"]
+
+
+@pytest.mark.parametrize("name", ["wire_garbled.csv", "wire_nan.csv", "wire_twice.csv"])
+def test_wire_values_garbled_fail(name):
+    with pytest.raises(results.ResultsError):
+        _wire(name)
+
+
+def test_wire_rows_must_exist_and_agree(monkeypatch):
+    rows = results.load_rows()
+    values = results.load_values(CASES / "wire_values.csv")
+    monkeypatch.setattr(results, "WIRE_ROWS", [("eye", "eye_ss", "eye_vga2_ss", "no_such_row")])
+    with pytest.raises(results.ResultsError):
+        results.wire_lines(rows, values)
+    monkeypatch.setattr(results, "WIRE_ROWS", [("eye", "eye_ss", "margin_early_vga2", None)])
+    with pytest.raises(results.ResultsError):
+        results.wire_lines(rows, values)

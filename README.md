@@ -124,6 +124,17 @@ is an estimate under those assumptions.
 | eye_sampling | at least 45 mV (stretch) | 72.75 | 89.01 | 103.3 | schematic | lane |
 | margin_early | at least 25 ps (stretch) | 45.77 | 28.57 | 46.24 | schematic | lane |
 | margin_late | at least 25 ps (stretch) | 42.2 | 33.16 | 51.99 | schematic | lane |
+| prbs_vga2_count | at least 127 symbols (stretch) | not run |  |  | schematic | lane_vga2 |
+| eye_sampling_vga2 | at least 45 mV (stretch) | not run |  |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) | not run |  |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) | not run |  |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_wire2 |
+| vga2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | vga_ac_wire2 |
+| lane_vga2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | lane_vga2 |
+| lane_wire2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | lane_wire2 |
 <!-- results-end -->
 
 The eye rows of the specification are taken at the best phase. The rows
@@ -135,6 +146,38 @@ The eye at the typical corner is shown below (`doc/plots/lane_eye_tt.png`,
 made by `make plots` from the lane run).
 
 ![ADC input eye at tt](doc/plots/lane_eye_tt.png)
+
+No analog layout is drawn on ASAP7, so every local net carries an estimated
+wire load of 0.15 fF. The VGA, the block most sensitive to parasitics, is
+rerun with its own wire loads at 0.30 fF (bench `vga_ac_wire2`) and returned
+to the lane (`lane_vga2`), and the lane is also run with every wire load at
+0.30 fF (`lane_wire2`), both lanes at ss alone. The table below gives each
+margin with single and doubled wire loads, from the same run as the results
+table. The change is the doubled figure less the single-wire one, first with
+the VGA's wires doubled, then with every wire doubled. `doc/wire_loads.rst`
+names the bench behind each column.
+
+<!-- wire-loads-begin -->
+| quantity | corner | single wire | VGA wires doubled | every wire doubled | change |
+|---|---|---|---|---|---|
+| gain range, dB | tt | 17.43 | not run | n/a | not run |
+| gain range, dB | ss | 16.33 | not run | n/a | not run |
+| gain range, dB | ff | 17.54 | not run | n/a | not run |
+| smallest step, dB | tt | 1.119 | not run | n/a | not run |
+| smallest step, dB | ss | 1.026 | not run | n/a | not run |
+| smallest step, dB | ff | 1.129 | not run | n/a | not run |
+| largest step, dB | tt | 1.226 | not run | n/a | not run |
+| largest step, dB | ss | 1.161 | not run | n/a | not run |
+| largest step, dB | ff | 1.221 | not run | n/a | not run |
+| bandwidth, GHz | ss | 5.513 | not run | n/a | not run |
+| group-delay variation, ps | ss | 36.27 (unmet) | not run | n/a | not run |
+| eye at the best phase, mV | ss | 89.31 | not run | not run | not run / not run |
+| eye at the sampling instants, mV | ss | 89.01 | not run | not run | not run / not run |
+| early timing margin, ps | ss | 28.57 | not run | not run | not run / not run |
+| late timing margin, ps | ss | 33.16 | not run | not run | not run / not run |
+| symbol errors, symbols | ss | 0 | not run | not run | not run / not run |
+| symbols checked, symbols | ss | 128 | not run | not run | not run / not run |
+<!-- wire-loads-end -->
 
 Rows and parts not met or not built are listed in `signoff/pending`, which CI
 prints. Design failures met so far and their fixes are kept in `doc/notes/`,
