@@ -68,3 +68,25 @@ The top-code gain was raised for the fast corner (``vga_gain_corners.rst``,
 section 5). Its larger switches load the source nodes, so the zero at code 0
 fell to 4.40 GHz at ss and the variation rose to 36.3 ps there (``vga_ac`` at
 ss, schematic). The row stays pending with that figure.
+
+6. Doubled wire loads
+---------------------
+
+With each of the VGA's own wire loads doubled to 0.30 fF (``vga_ac_wire2``,
+schematic, ``signoff sim signoff/lane.toml vga_ac_wire2`` at each corner),
+the zero at code 0 falls further and the variation grows at every corner,
+while the gain range and steps move by 0.002 dB at most. The table below gives
+each figure with single wire loads (``vga_ac``, run the same way) and then
+with doubled ones.
+
+======  ==================  ==================  ==================
+corner  zero, GHz           gd var, ps          bw, GHz
+======  ==================  ==================  ==================
+tt      4.60 to 4.09        33.4 to 40.9        8.94 to 8.86
+ss      4.40 to 3.90        36.3 to 44.9        5.51 to 5.48
+ff      5.79 to 5.15        22.4 to 28.1        14.06 to 13.91
+======  ==================  ==================  ==================
+
+The wiring of the source nodes and of the branches behind the switches
+therefore counts directly against the zero, so the fix of section 4 must hold
+with the routed loads.
