@@ -66,9 +66,11 @@ def pwl(times, values, common, sign):
                                 for t, v in zip(times, values))
 
 
-def trial_deck(env, code, common, inputs):
+def trial_deck(env, code, common, inputs, wires=("", "")):
     """The VGA at CODE driving one slice on the shared ladder, one trial a clock period.
 
+    WIRES are the instance parameters (such as " cw=0.3f") of the other cells
+    and of the VGA, empty for the cells' own wire loads.
     INPUTS are the VGA's differential input levels. The deck starts from zero
     input, because the offset loop cancels any level held at the operating
     point. The other three slices load each VGA output as capacitance.
@@ -91,13 +93,13 @@ def trial_deck(env, code, common, inputs):
              "Vsp sp 0 %s" % pwl(times, values, common, 1),
              "Vsn sn 0 %s" % pwl(times, values, common, -1),
              "Rsp sp vinp {%d*rscale}" % CTLE_OHMS, "Rsn sn vinn {%d*rscale}" % CTLE_OHMS,
-             "Xbias vbn_ctle vbn_vga vdd_fe 0 bias",
-             "Xvga vinp vinn inp inn %s vbn_vga vref vdd_fe 0 vga" % THERMOMETER]
+             "Xbias vbn_ctle vbn_vga vdd_fe 0 bias" + wires[0],
+             "Xvga vinp vinn inp inn %s vbn_vga vref vdd_fe 0 vga%s" % (THERMOMETER, wires[1])]
     lines += code_sources(code)
     lines += ["Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
-              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
+              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder" + wires[0],
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
-              "vdd_adc vdd_clk 0 adc_slice"]
+              "vdd_adc vdd_clk 0 adc_slice" + wires[0]]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
     vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
     stop = edge_time(len(inputs) - 1) + 0.95 * PERIOD
@@ -171,16 +173,17 @@ def first_brackets(inputs, levels, states):
     return brackets
 
 
-def run_trials(env, folder, code, common, inputs, name):
-    deck, vectors = trial_deck(env, code, common, inputs)
+def run_trials(env, folder, code, common, inputs, name, wires):
+    deck, vectors = trial_deck(env, code, common, inputs, wires)
     spice.run(deck, folder / name, "trials")
     return read_trials(folder / name / "trials.dat", vectors, len(inputs), env["vdd"])
 
 
-def measure(env, folder, code, gain_guess):
+def measure(env, folder, code, gain_guess, wires=("", "")):
     """Thresholds at the ADC input (volts, k = -3 first) with the VGA at CODE as source.
 
-    GAIN_GUESS is the VGA's gain, used only to place the first sweep.
+    GAIN_GUESS is the VGA's gain, used only to place the first sweep. WIRES
+    are as for trial_deck.
     """
     folder = Path(folder)
     vdd = env["vdd"]
@@ -196,7 +199,7 @@ def measure(env, folder, code, gain_guess):
     # gain that the first one measured brackets any comparator it missed.
     sweep = [-3.75 * lsb] + [(index - 3.5) * lsb for index in range(8)]
     inputs = [value / gain_guess for value in sweep]
-    levels, states = run_trials(env, folder, code, common, inputs, "sweep")
+    levels, states = run_trials(env, folder, code, common, inputs, "sweep", wires)
     try:
         brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
     except MeasureError:
@@ -204,13 +207,13 @@ def measure(env, folder, code, gain_guess):
         if not gain > 0:
             raise MeasureError("the VGA at code %d does not pass the sweep (gain %g)" % (code, gain))
         inputs = [value / gain for value in sweep]
-        levels, states = run_trials(env, folder, code, common, inputs, "sweep2")
+        levels, states = run_trials(env, folder, code, common, inputs, "sweep2", wires)
         brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
 
     for round_index in range(ROUNDS):
         trial_inputs = [inputs[0]] + [bracket.next_input() for bracket in brackets]
         levels, states = run_trials(env, folder, code, common, trial_inputs,
-                                    "round%d" % round_index)
+                                    "round%d" % round_index, wires)
         for index, bracket in enumerate(brackets):
             bracket.update(trial_inputs[1 + index], levels[1 + index], states[index, 1 + index])
             if bracket.width() <= 0:
