@@ -56,6 +56,10 @@ def front_end(env, netlist, inputs):
     # clocks held low: the comparators stay in reset and load only by their gates
     lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
               "Xadc adcp adcn 0 0 0 0 %s vref vdd_adc vdd_clk 0 adc" % LATCHES]
+    for phase in range(4):
+        lines += spice.slice_reset_nodesets("xadc.xs%d" % phase,
+                                            ["d%d_%d" % (phase, level) for level in range(1, 8)],
+                                            env["vdd"])
     return lines
 
 
@@ -75,7 +79,7 @@ def gain_table_deck(env, netlist):
         steps += ["ac lin 1 100e6 100e6",
                   "let gain_code%d = db(v(adcp,adcn)/v(ctlep,ctlen))" % code,
                   "print gain_code%d" % code]
-    lines.append(spice.control(steps))
+    lines.append(spice.control([spice.OP_SHUNT] + steps))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -83,7 +87,8 @@ def gain_table_deck(env, netlist):
 def offset_deck(env, netlist, code):
     lines = front_end(env, netlist, "pad pad")
     lines += code_lines(code, env["vdd"])
-    lines.append(spice.control(["op", "let offset = v(adcp,adcn)", "print offset"]))
+    lines.append(spice.control([spice.OP_SHUNT, "op", "let offset = v(adcp,adcn)",
+                                "print offset"]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

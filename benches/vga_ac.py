@@ -50,6 +50,10 @@ def load_lines(env):
               "Vclk vdd_clk 0 {vdd}",
               "Vck ck 0 0",
               "Xadc outp outn ck ck ck ck %s vref vdd_adc vdd_clk 0 adc" % outputs]
+    for phase in range(4):
+        lines += spice.slice_reset_nodesets("xadc.xs%d" % phase,
+                                            ["d%d_%d" % (phase, level) for level in range(1, 8)],
+                                            env["vdd"])
     return lines
 
 
@@ -82,7 +86,7 @@ def build_deck(env, scale):
                     "let gain = v(outp,outn)/v(inp,inn)",
                     "let source = v(xvga.sp,xvga.sn)/v(inp,inn)",
                     "wrdata vga_%02d.dat real(gain) imag(gain) real(source) imag(source)" % code]
-    lines.append(spice.control(control))
+    lines.append(spice.control([spice.OP_SHUNT] + control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

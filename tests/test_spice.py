@@ -38,6 +38,9 @@ def test_log_needs_completion_mark():
         spice.check_log("deck_complete\n", 1)
     with pytest.raises(SimulationError):
         spice.check_log("Error: timestep too small\ndeck_complete\n", 0)
+    with pytest.raises(SimulationError):
+        spice.check_log("Warning: source stepping failed\nNote: Transient op started\n"
+                        "Note: Transient op finished successfully\ndeck_complete\n", 0)
 
 
 def test_figures_parsed_once():
@@ -59,3 +62,20 @@ def test_has_subckt_by_whole_name():
     assert spice.has_subckt(text, "adc_slice")
     assert not spice.has_subckt(text, "adc")
     assert not spice.has_subckt("", "vga")
+
+
+def test_slice_reset_nodesets_hold_every_latch_in_reset():
+    outputs = ["d2_%d" % level for level in range(1, 8)]
+    lines = spice.slice_reset_nodesets("xadc.xs2", outputs, 0.665)
+    text = " ".join(lines)
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert text.count("=") == 2 + 7 * 10
+    assert "v(d2_1)=0.0000" in text and "v(d2_7)=0.0000" in text
+    assert "v(xadc.xs2.outn7)=0.6650" in text
+    assert "v(xadc.xs2.xkp3.latl)=0.6650" in text and "v(xadc.xs2.xkm3.setb)=0.0000" in text
+    assert "v(xadc.xs2.clk)=0.0000" in text and "v(xadc.xs2.xclk.mid)=0.6650" in text
+
+
+def test_slice_reset_nodesets_need_seven_outputs():
+    with pytest.raises(spice.SimulationError):
+        spice.slice_reset_nodesets("xadc.xs0", ["d0_1"], 0.7)
