@@ -8,7 +8,7 @@ CONFIG  := signoff/lane.toml
 CORNER  ?= tt
 VALUES  ?= build/signoff/lane/spec/values.csv
 
-.PHONY: setup test unit signoff pending lane bench plots results model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench crossed plots results model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -46,6 +46,12 @@ lane:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Block benches at the crossed corners of crossed/crossed.toml, two at a
+# time, outside CI. Writes crossed/results.md and fails on a run that could
+# not be judged.
+crossed:
+	$(PYTHON) crossed/run.py
 
 model-powerup:
 	$(PYTHON) benches/model_powerup.py

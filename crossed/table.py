@@ -31,6 +31,10 @@ LOG = "sim.log"
 EXIT = "exit"
 SIM = "sim"
 
+# ngspice's last resort for an operating point: a 10 us transient from zero,
+# far too short for the 100 nF coupling and the VGA's 100 us loop filter
+FALLBACK = "Transient op started"
+
 
 class TableError(ValueError):
     pass
@@ -104,6 +108,17 @@ def read_figures(path):
         found[name] = value
     if not found:
         raise TableError("%s holds no figure" % path.name)
+    return found
+
+
+def op_fallbacks(folder):
+    """ngspice logs under FOLDER whose operating point came from the transient fallback."""
+    found = []
+    for path in sorted(Path(folder).rglob("*.log")):
+        if path.name == "command.log":
+            continue
+        if FALLBACK in path.read_text(errors="replace"):
+            found.append(path)
     return found
 
 
@@ -185,6 +200,10 @@ def judge_run(rows, bench, crossing, folder):
         spec_folder = folder / SIM / "spec"
         result["figures"] = read_figures(spec_folder / bench / crossing / "command.log")
         values = read_values(spec_folder / "values.csv", crossing) if owed else {}
+        fallbacks = op_fallbacks(spec_folder / bench / crossing)
+        if fallbacks:
+            raise TableError("%d of its ngspice runs took the transient operating point (%s)"
+                             % (len(fallbacks), fallbacks[0].name))
     except TableError as error:
         return failed(str(error))
 
@@ -236,6 +255,10 @@ def row_lines(results):
             lines.append("%s - | - | - | %s | %s |" % (head, state, where))
         for spec, value, state in result["rows"]:
             shown = "" if value is None else figure_text(value)
+            printed = result["figures"].get(spec["figure"].split(".", 1)[1])
+            if value is None and printed is not None:
+                # printed by a run that is not judged, shown only for reference
+                shown = "(%s)" % figure_text(printed)
             lines.append("%s %s | %s | %s | %s | %s |"
                          % (head, spec["name"], limit_text(spec).strip(), shown, state, where))
     return lines

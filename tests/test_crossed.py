@@ -70,6 +70,15 @@ def test_bad_run_fails(case):
     assert "| failed to run |" in line and "met" not in line
 
 
+def test_transient_operating_point_fails():
+    result = table.judge_run(ROWS, "rx_term", "ss_cold", CASES / "fallback")
+    assert not result["ran"] and "transient operating point" in result["reason"]
+    assert result["figures"]["vcm_settle_us"] == pytest.approx(898.11)
+    assert states(result) == {"vcm_settle": (None, "failed to run")}
+    line = table.row_lines([result])[2]
+    assert "| (898.1) | failed to run |" in line
+
+
 def test_missing_folder_fails(tmp_path):
     result = table.judge_run(ROWS, "rx_term", "ss_cold", tmp_path / "absent")
     assert not result["ran"]
@@ -121,7 +130,7 @@ def test_report_counts_and_columns():
 
 def test_configuration_crossings():
     rows, crossings = table.read_config()
-    assert crossings == ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc"]
+    assert crossings == ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc", "ss_cold_low_rc"]
     assert [spec["name"] for spec in table.bench_rows(rows, "vga_ac")] == [
         "vga_gain_range", "vga_step_min", "vga_step_max", "vga_bandwidth", "vga_group_delay"]
     assert [spec["name"] for spec in table.bench_rows(rows, "rx_term")] == ["vcm_settle"]
