@@ -35,10 +35,14 @@ def run_one(bench, crossing, out):
     with open(folder / table.LOG, "w") as log:
         log.write("$ %s\n" % " ".join(command))
         log.flush()
-        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
+        try:
+            status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
+        except OSError as error:
+            log.write("crossed: %s\n" % error)
+            status = 127
     (folder / table.EXIT).write_text("%d\n" % status)
-    print("%-10s %-12s exit %d" % (crossing, bench, status), flush=True)
+    print("%-14s %-12s exit %d" % (crossing, bench, status), flush=True)
     return folder
 
 

@@ -290,6 +290,9 @@ def report(results, title="Crossed corners"):
     misses = sum(1 for result in results for _, _, state in result["rows"]
                  if state.startswith("missed"))
     lines = ["# %s" % title, "",
+             "Written by crossed/run.py from `signoff sim crossed/crossed.toml BENCH --corner C`,",
+             "one run folder for each bench and crossing. Every figure comes from the schematic.",
+             "A figure in parentheses was printed by a run that failed and is not judged.", "",
              "%d runs, %d failed to run, %d rows missed." % (len(results), failures, misses),
              "", "## Rows", ""]
     lines += row_lines(results)

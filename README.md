@@ -171,7 +171,10 @@ The test command itself is `make test`. The closing CI run on this machine
 its last signoff line was `SIGNOFF OPEN`. `make setup lane` on a fresh clone
 (characterisation, model training and the transistor lane at tt) took about
 15 minutes of wall time on the same machine and ended with exit 0. A single bench at a single corner
-runs with `make bench BENCH=vga_ac CORNER=ss`. `make model-powerup` trains
+runs with `make bench BENCH=vga_ac CORNER=ss`. `make crossed` runs each
+block's shortest bench at the crossed corners of `crossed/crossed.toml`,
+outside CI, and writes `crossed/results.md` (about 26 minutes on two cores).
+`make model-powerup` trains
 the model once with the real 1 ms start delay (recorded in
 `doc/notes/model_powerup.rst`), `make smoke` runs `rx_logic` on ideal slices
 in Icarus, and `make results VALUES=path/to/values.csv` regenerates the
