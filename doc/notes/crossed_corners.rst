@@ -147,14 +147,14 @@ misses and their causes follow.
 
 At ss_cold and ss_cold_low_rc, Newton, gmin stepping and source stepping all
 fail in the levels and vga_ac decks (and in the afe_offset decks at
-ss_cold), and ngspice falls back on its transient operating point, which runs
-10 us by default. Nodes behind longer time constants are left where that
-short run ends. In the levels deck at ss_cold the centre tap, behind the
-2 x 100 nF coupling, starts at 0.306 V in place of 0.4275 V, so the CTLE
-runs about 120 mV low in common mode, its tail node falls to 0.040 V at the outer
-level, and rlm_800 reads 0.548. In vga_ac at ss_cold the offset loop's filter
-node starts at 0.379 V against an output of 0.448 V. ngspice prints no error
-for this, so the benches accept the run.
+ss_cold), and ngspice falls back on its transient operating point, which
+runs 10 us by default. Nodes behind longer time constants are left where
+that short run ends. In the levels deck at ss_cold the centre tap, behind
+the 2 x 100 nF coupling, starts at 0.306 V in place of 0.4275 V, so the CTLE
+runs about 120 mV low in common mode, its tail node falls to 0.040 V at the
+outer level, and rlm_800 reads 0.548. In vga_ac at ss_cold the offset loop's
+filter node starts at 0.379 V against an output of 0.448 V. ngspice prints
+no error for this, so the benches accept the run.
 
 The same decks rerun standalone with ``optran 1 1 1 2u 4m 0`` at the head of
 their control block, a 4 ms transient operating point, start with the centre
