@@ -8,7 +8,7 @@ CONFIG  := signoff/lane.toml
 CORNER  ?= tt
 VALUES  ?= build/signoff/lane/spec/values.csv
 
-.PHONY: setup test unit signoff pending lane bench wire2 plots results model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench wire2 crossed plots results model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -51,6 +51,12 @@ bench:
 # (lane_vga2 unless BENCH is given) at CORNER, about 15 minutes a run
 wire2:
 	signoff sim $(CONFIG) $(or $(BENCH),lane_vga2) --corner $(CORNER) -D wire2_corners=$(CORNER)
+
+# Block benches at the crossed corners of crossed/crossed.toml, two at a
+# time, outside CI. Writes crossed/results.md and fails on a run that could
+# not be judged.
+crossed:
+	$(PYTHON) crossed/run.py
 
 model-powerup:
 	$(PYTHON) benches/model_powerup.py
