@@ -15,6 +15,9 @@ from rxlane import spice                                  # noqa: E402
 from rxlane import comparator_measure as measure          # noqa: E402
 from rxlane import thresholds                             # noqa: E402
 
+# The held-level trials drive the slice from 300 ohm at the ladder centre,
+# a harsher source than the VGA, so decision_errors at +-5 mV is no threshold
+# figure. The thresholds come from the search behind the real VGA below.
 PERIOD       = 500e-12
 CLOCK_DELAY  = 500e-12
 EDGE         = 20e-12

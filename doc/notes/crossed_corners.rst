@@ -61,35 +61,35 @@ Splitting R from C is allowed by the ranges and was not run.
 
 ``make crossed`` runs ``crossed/run.py``, which calls ``signoff sim
 crossed/crossed.toml BENCH --corner C -j 1`` for each bench and crossing, two
-at a time. Each run has its own folder ``build/crossed/C/BENCH``, with the
-signoff output in ``sim/``, the printed log in ``sim.log`` and the exit status
-in ``exit``. The script writes ``crossed/results.md``, which holds every
-figure that each run printed and every row of the bench against its limit.
-A run whose log, figures or values are missing or garbled, whose exit status
-disagrees with its rows, or whose ngspice operating point came from the
-transient fallback (section 3.1) is marked as failed to run, and its figures
-are shown in parentheses and not judged. The configuration lies outside
+at a time unless ``--jobs`` says more. Each run has its own folder
+``build/crossed/C/BENCH``, with the signoff output in ``sim/``, the printed
+log in ``sim.log`` and the exit status in ``exit``. The script writes
+``crossed/results.md``, which holds every figure that each run printed and
+every row of the bench against its limit. A run whose log, figures or values
+are missing or garbled, whose exit status disagrees with its rows, or whose
+ngspice operating point came from the transient fallback is marked as failed
+to run, and its figures are not judged. The configuration lies outside
 signoff/, so CI never runs it.
 
 The benches run are ``rx_term`` (rx_term), ``ctle_ac`` (bias, ctle),
-``vga_ac`` (vga), ``comparator`` (comparator, clk_buf, ref_ladder) and
-``levels`` (CTLE and VGA at 800 mVppd, row rlm_800). The levels bench took
-7.5 minutes at ss_cold. ``afe_offset`` was left out: at ss_cold its gain
-table took 6 minutes and each of its 20 draws about 1.9 minutes, so about
-45 minutes a crossing, and the run was stopped after five draws.
+``vga_ac`` (vga), ``comparator`` (comparator, clk_buf, ref_ladder, with the
+VGA as the source of its threshold search) and ``levels`` (CTLE and VGA at
+800 mVppd, row rlm_800). ``afe_offset`` was left out: at ss_cold its gain
+table took 6 minutes and each of its 20 draws about 1.9 minutes, so about 45
+minutes a crossing.
 
-The figures of the locked corners quoted below come from ``signoff sim
-signoff/lane.toml comparator ctle_ac rx_term --corner tt,ss,ff`` (run folder
-``build/crossed/locked``), from the note on VGA gain over corners (section 5)
-for vga_ac, and from the closing CI run for rlm_800 (1.037 at tt, 0.799 at
-ss and 1.101 at ff). Every figure in this note comes from the schematic.
+The figures below come from ``make crossed`` (``--jobs 4``, 19 minutes) on
+the design of this revision, with the VGA's output common mode held to the
+ladder's vref. Every figure in this note comes from the schematic. A first
+pass on the design before that change is summarised in section 3.1.
 
 3. Results
 ----------
 
-The table lists every run of ``make crossed`` on the design of this
-revision. The rows that apply are vcm_settle (rx_term), the five VGA rows
-(vga_ac) and rlm_800 (levels); ctle_ac and comparator have none.
+The table lists every run. All 25 ran to their end from a converged
+operating point. The rows that apply are vcm_settle (rx_term), the five VGA
+rows (vga_ac), adc_thresholds (comparator) and rlm_800 (levels). ctle_ac has
+no row.
 
 ==============  ==========  ======================================================  ==============================
 crossing        bench       figures                                                 rows
@@ -97,97 +97,90 @@ crossing        bench       figures                                             
 ss_cold         rx_term     settling 898.1 us, termination 120 ohm                  met
 ss_cold         ctle_ac     dc -2.85 dB, 3.47 dB at 4 GHz, peaking 6.31 dB at       no row
                             4.00 GHz, 1.44 mA, 9.3 % compression at 420 mV
-ss_cold         vga_ac      failed to run (transient operating point); printed      failed to run; from a settled
-                            range 17.92 dB, steps 1.129 to 1.323 dB, bandwidth      operating point step_max
-                            6.23 GHz, group delay 46.76 ps                          misses by 0.007 dB and
-                                                                                    group delay by 38.7 ps
-ss_cold         comparator  0 decision and 0 code errors, small-input delay         no row
-                            206.4 ps
-ss_cold         levels      failed to run (transient operating point); printed      failed to run; from a settled
-                            rlm_800 0.548                                           operating point 1.004, met
+ss_cold         vga_ac      range 17.92 dB, steps 1.131 to 1.306 dB, bandwidth      vga_step_max by 0.006 dB,
+                            6.27 GHz, group delay 46.83 ps                          vga_group_delay by 38.8 ps
+ss_cold         comparator  thresholds within 1.06 mV, 0 decision errors            met
+ss_cold         levels      rlm_800 1.003                                           met
 ff_hot_low      rx_term     settling 605.2 us, termination 80 ohm                   met
 ff_hot_low      ctle_ac     dc -3.30 dB, 1.08 dB at 4 GHz, peaking 5.62 dB at       no row
                             7.62 GHz, 2.35 mA, 12.2 % compression
-ff_hot_low      vga_ac      range 15.95 dB, steps 1.019 to 1.122 dB, bandwidth      vga_group_delay by 11.11 ps
-                            10.79 GHz, group delay 19.11 ps
-ff_hot_low      comparator  0 decision and 0 code errors, 128.5 ps                  no row
-ff_hot_low      levels      rlm_800 0.878 (codes 0 to 3: 0.916 to 0.878)            rlm_800 by 0.072
+ff_hot_low      vga_ac      range 15.94 dB, steps 1.018 to 1.122 dB, bandwidth      vga_group_delay by 11.1 ps
+                            10.71 GHz, group delay 19.06 ps
+ff_hot_low      comparator  thresholds within 4.33 mV, 0 decision errors            met
+ff_hot_low      levels      rlm_800 0.878                                           rlm_800 by 0.072
 ss_low_rc       rx_term     settling 605.2 us                                       met
 ss_low_rc       ctle_ac     dc -3.10 dB, 0.41 dB at 4 GHz, peaking 4.31 dB at       no row
                             6.95 GHz, 1.96 mA, 16.4 % compression
-ss_low_rc       vga_ac      range 15.10 dB, steps 0.898 to 1.101 dB, bandwidth      vga_group_delay by 10.9 ps
-                            8.11 GHz, group delay 18.90 ps, code 15 at 7.98 dB
-ss_low_rc       comparator  0 decision and 0 code errors, 185.1 ps                  no row
-ss_low_rc       levels      rlm_800 0.827 (codes 0 to 3: 0.880 to 0.827)            rlm_800 by 0.123
+ss_low_rc       vga_ac      range 15.13 dB, steps 0.901 to 1.103 dB, bandwidth      vga_group_delay by 11.3 ps
+                            8.31 GHz, group delay 19.27 ps, code 15 at 7.94 dB
+ss_low_rc       comparator  thresholds within 1.80 mV, 0 decision errors            met
+ss_low_rc       levels      rlm_800 0.828                                           rlm_800 by 0.122
 ff_high_rc      rx_term     settling 918.6 us, termination 120 ohm                  met
-ff_high_rc      ctle_ac     dc -2.95 dB, 4.62 dB at 4 GHz, peaking 7.64 dB at       no row
+ff_high_rc      ctle_ac     dc -2.95 dB, 4.62 dB at 4 GHz, peaking 7.63 dB at       no row
                             4.59 GHz, 1.97 mA, 6.7 % compression
-ff_high_rc      vga_ac      range 18.45 dB, steps 1.176 to 1.268 dB, bandwidth      vga_group_delay by 35.55 ps
-                            8.44 GHz, group delay 43.55 ps
-ff_high_rc      comparator  6 decision errors, 0 code errors, 108.1 ps              no row
-ff_high_rc      levels      rlm_800 1.058                                           met
+ff_high_rc      vga_ac      range 18.44 dB, steps 1.175 to 1.267 dB, bandwidth      vga_group_delay by 34.9 ps
+                            7.88 GHz, group delay 42.85 ps
+ff_high_rc      comparator  thresholds within 8.12 mV (k = +3, code 0),             adc_thresholds by 3.1 mV
+                            6 decision errors at the 300 ohm source
+ff_high_rc      levels      rlm_800 1.085                                           met
 ss_cold_low_rc  rx_term     settling 605.2 us                                       met
 ss_cold_low_rc  ctle_ac     dc -2.62 dB, 1.13 dB at 4 GHz, peaking 4.80 dB at       no row
                             7.62 GHz, 1.91 mA, 17.3 % compression
-ss_cold_low_rc  vga_ac      failed to run (transient operating point); printed      failed to run; from a settled
-                            range 16.77 dB, steps 1.022 to 1.242 dB, bandwidth      operating point group delay
-                            9.28 GHz, group delay 24.95 ps                          misses by 17.0 ps
-ss_cold_low_rc  comparator  0 decision and 0 code errors, 184.9 ps                  no row
-ss_cold_low_rc  levels      failed to run (transient operating point); printed      failed to run; from a settled
-                            rlm_800 0.698                                           operating point 0.913, misses
-                                                                                    by 0.037
+ss_cold_low_rc  vga_ac      range 16.80 dB, steps 1.017 to 1.240 dB, bandwidth      vga_group_delay by 17.4 ps
+                            9.67 GHz, group delay 25.36 ps
+ss_cold_low_rc  comparator  thresholds within 3.80 mV, 0 decision errors            met
+ss_cold_low_rc  levels      rlm_800 0.918                                           rlm_800 by 0.032
 ==============  ==========  ======================================================  ==============================
 
-Every block works at every crossing in the sense that each bench ran to its
-end and the comparator gave the right code for every mid-code input. The
-misses and their causes follow.
+Every block works at every crossing: each bench ran to its end, and the
+slice gave the right code for every mid-code input. What failed is listed
+below, with its cause.
+
+- vga_group_delay at every crossing (section 3.3), as at the locked slow
+  corner.
+- rlm_800 at ff_hot_low, ss_low_rc and ss_cold_low_rc (section 3.2), with
+  the locked slow corner still the worst.
+- vga_step_max at ss_cold, by 0.006 dB (section 3.4).
+- adc_thresholds at ff_high_rc, by 3.1 mV (section 3.7).
+- In the first pass, the operating point of every deck with the ADC in reset
+  at ss_cold and ss_cold_low_rc (section 3.1).
+
+All of them stand on the pending list.
 
 3.1 Transient operating point at 0 C with slow devices
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-At ss_cold and ss_cold_low_rc, Newton, gmin stepping and source stepping all
-fail in the levels and vga_ac decks (and in the afe_offset decks at
-ss_cold), and ngspice falls back on its transient operating point, which
-runs 10 us by default. Nodes behind longer time constants are left where
-that short run ends. In the levels deck at ss_cold the centre tap, behind
-the 2 x 100 nF coupling, starts at 0.306 V in place of 0.4275 V, so the CTLE
-runs about 120 mV low in common mode, its tail node falls to 0.040 V at the
-outer level, and rlm_800 reads 0.548. In vga_ac at ss_cold the offset loop's
-filter node starts at 0.379 V against an output of 0.448 V. ngspice prints
-no error for this, so the benches accept the run.
+In the first pass, at ss_cold and ss_cold_low_rc, Newton, gmin stepping and
+source stepping all failed in the levels, vga_ac and afe_offset decks, and
+ngspice fell back on its transient operating point, which runs 10 us by
+default and prints no error. Nodes behind longer time constants were left
+where that short run ended. In the levels deck at ss_cold the centre tap,
+behind the 2 x 100 nF coupling, started at 0.306 V in place of 0.4275 V, the
+CTLE ran about 120 mV low in common mode, and rlm_800 read 0.548.
 
-The same decks rerun standalone with ``optran 1 1 1 2u 4m 0`` at the head of
-their control block, a 4 ms transient operating point, start with the centre
-tap at 0.4275 V. The table gives their level spacing.
-
-==============  ======  ======  ======  ======  ==========
-crossing        code 0  code 1  code 2  code 3  rlm_800
-==============  ======  ======  ======  ======  ==========
-ss_cold         1.033   1.024   1.016   1.004   1.004
-ss_cold_low_rc  0.951   0.935   0.922   0.913   0.913
-==============  ======  ======  ======  ======  ==========
-
-The settled vga_ac at ss_cold gives a range of 17.92 dB, steps of 1.131 to
-1.307 dB, 6.23 GHz and 46.69 ps, within 0.02 dB and 0.1 ps of the printed
-figures. At ss_cold_low_rc it gives 16.78 dB, 1.015 to 1.241 dB, 9.28 GHz
-and 25.01 ps, within 0.01 dB and 0.1 ps.
-
-The benches must reject the transient fallback or give it a settling time
-longer than the coupling, which is a change to the benches and was not made.
-Until then the table counts these runs as failed.
+The failure needs two slices or more with their clocks low. A single slice
+converges, and two do not. Latch nodesets and more gmin or source steps did
+not help, and a shunt of 10 Gohm on every node did, so the floating nodes
+are the comparators' tails, held only by subthreshold leakage at 0 C. The
+benches with the ADC in reset (vga_ac, levels, afe_offset) now set the
+slices' reset state as nodesets and the 10 Gohm shunt (at most 74 pA a
+node), and ``rxlane.spice`` fails every run whose log shows the transient
+fallback. With them every run of the table converged. The figures at the
+locked corners did not move (vga_ac at tt and ss).
 
 3.2 Level spacing at 800 mVppd
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-rlm_800 misses at ff_hot_low (0.878), ss_low_rc (0.827) and ss_cold_low_rc
-(0.913 from a settled operating point). The locked slow corner, at 0.799,
+rlm_800 misses at ff_hot_low (0.878), ss_low_rc (0.828) and ss_cold_low_rc
+(0.918). The locked slow corner, at 0.799,
 stays the worst. Every crossing with R at 0.8 has an 80 ohm termination, so
 the outer pad levels are +-293 mV in place of +-373 mV and the CTLE is
 driven less hard. It compresses less than at ss, and the VGA's share grows at
 the hot crossings. Design runs of the levels deck at one code each, probing
-the chain, give the ratios below (standalone ngspice, schematic, the ss_cold
-and ss_cold_low_rc runs from a settled operating point). The VGA column is
-the ADC input's ratio over the CTLE output's.
+the chain, give the ratios below (standalone ngspice, schematic, on the
+design of the first pass, the ss_cold and ss_cold_low_rc runs with a 4 ms
+transient operating point). The VGA column is the ADC input's ratio over
+the CTLE output's.
 
 ==============  ====  =====  ===========  ==========  =====
 corner          code  pads   CTLE output  ADC input   VGA
@@ -224,18 +217,19 @@ node's capacitance is mostly junctions, which do not scale, so the zero
 follows the degeneration resistance: Rs0 and the branches scale with R, and
 the tails' output resistance changes with temperature.
 
-The table gives the zero and the group-delay variation of code 0, the worst
-code everywhere (ss_cold and ss_cold_low_rc from a settled operating point).
+The table gives the lowest zero and the largest group-delay variation, both
+at code 0, the worst code everywhere (vga_ac, ss from ``signoff sim
+signoff/lane.toml vga_ac --corner ss``).
 
 ==============  ========  ================  ===================
 corner          R and C   zero, code 0      group delay, code 0
 ==============  ========  ================  ===================
 ss              x 1.2     4.40 GHz          36.27 ps
-ss_cold         x 1.2     3.49 GHz          46.69 ps
-ff_high_rc      x 1.2     4.00 GHz          43.55 ps
-ss_cold_low_rc  x 0.8     5.09 GHz          25.01 ps
-ss_low_rc       x 0.8     6.62 GHz          18.90 ps
-ff_hot_low      x 0.8     6.77 GHz          19.11 ps
+ss_cold         x 1.2     3.49 GHz          46.83 ps
+ff_high_rc      x 1.2     4.03 GHz          42.85 ps
+ss_cold_low_rc  x 0.8     5.05 GHz          25.36 ps
+ss_low_rc       x 0.8     6.54 GHz          19.27 ps
+ff_hot_low      x 0.8     6.79 GHz          19.06 ps
 ==============  ========  ================  ===================
 
 At the same R the zero is lower at 0 C than at 105 C, which points to a
@@ -245,11 +239,10 @@ the degeneration.
 3.4 VGA largest step at ss_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The first step (code 0 to 1) is 1.323 dB at ss_cold as printed and 1.307 dB
-from a settled operating point, against 1.3 dB. The largest step grows as
-the junction cools at both processes: 1.161 dB at ss, 1.101 dB at ss_low_rc
-and 1.122 dB at ff_hot_low (all 105 C), against 1.221 dB at ff, 1.268 dB at
-ff_high_rc and 1.307 dB at ss_cold (all 0 C). With a larger tail output
+The first step (code 0 to 1) is 1.306 dB at ss_cold, against 1.3 dB. The
+largest step grows as the junction cools at both processes: 1.161 dB at ss,
+1.103 dB at ss_low_rc and 1.122 dB at ff_hot_low (all 105 C), against
+1.221 dB at ff, 1.267 dB at ff_high_rc and 1.306 dB at ss_cold (all 0 C). With a larger tail output
 resistance at 0 C (section 3.3), the first branches are a larger share of the
 degeneration conductance, so each adds more gain. The tail output resistance
 was not measured on its own.
@@ -257,7 +250,7 @@ was not measured on its own.
 3.5 Gain at low R
 ^^^^^^^^^^^^^^^^^
 
-All VGA range rows are met, but the gain falls with R. Code 15 gives 7.98 dB
+All VGA range rows are met, but the gain falls with R. Code 15 gives 7.94 dB
 at ss_low_rc against 10.72 dB at ss, and 10.46 dB at ff_hot_low against
 12.93 dB at ff, while the CTLE gives 0.41 dB and 1.08 dB at 4 GHz against
 2.52 dB at ss and 1.90 dB at ff. The resistor-set currents rise by about
@@ -279,15 +272,20 @@ model's CTLE parameters are characterised only at the locked corners.
 3.7 Comparator
 ^^^^^^^^^^^^^^
 
-The slice makes no decision error at ss_cold, ff_hot_low, ss_low_rc and
-ss_cold_low_rc, and 6 at ff_high_rc, as many as at the locked ff. The locked
-tt makes 4. Design runs of the comparator bench's deck with the input
-stepped by 4 mV through each threshold (standalone ngspice, schematic) put
-the thresholds 10, 18 and 30 mV (+-2 mV) outside ideal at k = +-1, +-2 and
-+-3 (LSB 63 mV) at both ff and ff_high_rc. R and C therefore do not enter,
-and the ladder taps at ff_high_rc were within 0.5 mV of ideal at each
-sampling edge. This is the threshold-accuracy item on the pending list. The
-small-input delay is longest at ss_cold, 206.4 ps against 193.8 ps at ss.
+The threshold search behind the VGA (codes 0 and 15) keeps every threshold
+within 5 mV of its tap at four crossings, and misses at ff_high_rc, where
+k = +3 at code 0 sits 8.12 mV and k = -3 at code 15 5.19 mV outside. The
+locked ff gives 4.15 mV. With R at 1.2 the VGA's output resistance is 50 %
+higher than at ff, so the kickback widens the outer thresholds more, while
+the output common mode that balances it is fixed at half a ladder step. At
+ss_cold_low_rc the balance goes the other way, 3.8 mV inside. A single offset
+of the common mode cannot hold both within 5 mV, since they lie 11 mV apart,
+so the miss stays listed until the kickback itself is cut.
+
+The held-level part of the bench, driven from 300 ohm at the ladder centre,
+makes 6 decision errors at +-5 mV at ff_high_rc, as it does at the locked ff.
+That source is harsher than the VGA and carries no row. The small-input delay
+is longest at ss_cold, 206.3 ps against 193.8 ps at ss.
 
 3.8 Termination and bias currents
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -306,12 +304,9 @@ outweighs the low R: the CTLE draws 2.35 mA and the VGA 5.43 mA, against
 
 The following were not run at the crossed corners:
 
-- ``afe_offset``, for its time (section 2), and its decks at ss_cold also
-  took the transient operating point;
+- ``afe_offset``, for its time (section 2);
 - ``lane`` and ``model`` (40 and 20 minutes, with the model characterised at
   each corner), so PRBS, eye and the AGC's codes at the crossings are
   unknown;
 - ``channel``, which has no corner;
-- ``vga_ac`` and ``levels`` at the locked corners, whose figures are quoted
-  from earlier runs (section 2);
 - corners with R and C apart.

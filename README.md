@@ -179,6 +179,13 @@ names the bench behind each column.
 | symbols checked, symbols | ss | 128 | not run | not run | not run / not run |
 <!-- wire-loads-end -->
 
+The corners above are the locked ones. Each block's shortest bench was also
+run once, outside CI, at five crossings of process, supply, temperature and
+R and C (`make crossed`). Every block works there, and the misses (VGA group
+delay at every crossing, rlm_800 at three, the largest VGA step at ss and
+0 C, one threshold at ff with high R) are in `crossed/results.md` and
+`doc/notes/crossed_corners.rst`.
+
 Rows and parts not met or not built are listed in `signoff/pending`, which CI
 prints. Design failures met so far and their fixes are kept in `doc/notes/`,
 and the review of the plan with its cover in `doc/design_review.rst`.
@@ -216,7 +223,8 @@ its last signoff line was `SIGNOFF OPEN`. `make setup lane` on a fresh clone
 15 minutes of wall time on the same machine and ended with exit 0. A single bench at a single corner
 runs with `make bench BENCH=vga_ac CORNER=ss`. `make crossed` runs each
 block's shortest bench at the crossed corners of `crossed/crossed.toml`,
-outside CI, and writes `crossed/results.md` (about 26 minutes on two cores).
+outside CI, and writes `crossed/results.md` (19 minutes with `--jobs 4` on
+this machine).
 `make model-powerup` trains
 the model once with the real 1 ms start delay (recorded in
 `doc/notes/model_powerup.rst`), `make smoke` runs `rx_logic` on ideal slices
