@@ -56,10 +56,6 @@ def front_end(env, netlist, inputs):
     # clocks held low: the comparators stay in reset and load only by their gates
     lines += ["Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}",
               "Xadc adcp adcn 0 0 0 0 %s vref vdd_adc vdd_clk 0 adc" % LATCHES]
-    for phase in range(4):
-        lines += spice.slice_reset_nodesets("xadc.xs%d" % phase,
-                                            ["d%d_%d" % (phase, level) for level in range(1, 8)],
-                                            env["vdd"])
     return lines
 
 

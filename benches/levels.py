@@ -77,10 +77,6 @@ def build_deck(env, stop, code):
     lines += ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
     lines.append("Xafe padp padn ck ck ck ck %s %s vdd_fe vdd_adc vdd_clk 0 rx_afe"
                  % (THERMOMETER, LATCHES))
-    for phase in range(4):
-        lines += spice.slice_reset_nodesets("xafe.xadc.xs%d" % phase,
-                                            ["d%d_%d" % (phase, level) for level in range(1, 8)],
-                                            env["vdd"])
 
     # Each code runs in a deck of its own with steps of at most 5 ps. With
     # 10 ps, and after an alter, the transient stopped near 0.1 ns at tt and

@@ -50,10 +50,6 @@ def load_lines(env):
               "Vclk vdd_clk 0 {vdd}",
               "Vck ck 0 0",
               "Xadc outp outn ck ck ck ck %s vref vdd_adc vdd_clk 0 adc" % outputs]
-    for phase in range(4):
-        lines += spice.slice_reset_nodesets("xadc.xs%d" % phase,
-                                            ["d%d_%d" % (phase, level) for level in range(1, 8)],
-                                            env["vdd"])
     return lines
 
 

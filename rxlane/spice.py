@@ -10,12 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-SLICE_COMPARATORS = ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
-
 # With the clocks low at ss and 0 C the comparators' tail nodes float on
 # subthreshold leakage, and with two slices or more every gmin and source step
 # fails. A 10 Gohm shunt on every node (at most 74 pA) lets the operating point
-# converge and moves no figure measurably.
+# converge and moves no figure measurably. Latch nodesets did not help, and
+# together with the shunt they gave a singular matrix at ff.
 OP_SHUNT = "option rshunt=1e10"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -148,26 +147,6 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise SimulationError("result file %s holds a non-finite value" % path)
     return out
-
-
-def slice_reset_nodesets(prefix, outputs, vdd):
-    """.nodeset lines that start one ADC slice in reset with its latch outputs low.
-
-    With the clock low no SR latch prefers a state, so without them the
-    operating point can fail every gmin and source step and fall back to a
-    transient operating point (seen at ss and 0 C).
-    """
-    if len(outputs) != 7:
-        raise SimulationError("a slice has 7 latch outputs, not %d" % len(outputs))
-    nodes = {"%s.clk" % prefix: 0.0, "%s.xclk.mid" % prefix: vdd}
-    for bit, (name, output) in enumerate(zip(SLICE_COMPARATORS, outputs), 1):
-        inner = "%s.x%s." % (prefix, name)
-        nodes.update({output: 0.0, "%s.outn%d" % (prefix, bit): vdd,
-                      inner + "latl": vdd, inner + "latr": vdd, inner + "dl": vdd,
-                      inner + "dr": vdd, inner + "setb": 0.0, inner + "rstb": 0.0,
-                      inner + "spx": vdd, inner + "snx": vdd})
-    pairs = ["v(%s)=%.4f" % item for item in nodes.items()]
-    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
 def has_subckt(text, name):

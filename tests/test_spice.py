@@ -63,19 +63,3 @@ def test_has_subckt_by_whole_name():
     assert not spice.has_subckt(text, "adc")
     assert not spice.has_subckt("", "vga")
 
-
-def test_slice_reset_nodesets_hold_every_latch_in_reset():
-    outputs = ["d2_%d" % level for level in range(1, 8)]
-    lines = spice.slice_reset_nodesets("xadc.xs2", outputs, 0.665)
-    text = " ".join(lines)
-    assert all(line.startswith(".nodeset ") for line in lines)
-    assert text.count("=") == 2 + 7 * 10
-    assert "v(d2_1)=0.0000" in text and "v(d2_7)=0.0000" in text
-    assert "v(xadc.xs2.outn7)=0.6650" in text
-    assert "v(xadc.xs2.xkp3.latl)=0.6650" in text and "v(xadc.xs2.xkm3.setb)=0.0000" in text
-    assert "v(xadc.xs2.clk)=0.0000" in text and "v(xadc.xs2.xclk.mid)=0.6650" in text
-
-
-def test_slice_reset_nodesets_need_seven_outputs():
-    with pytest.raises(spice.SimulationError):
-        spice.slice_reset_nodesets("xadc.xs0", ["d0_1"], 0.7)

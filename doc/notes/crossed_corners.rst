@@ -162,11 +162,17 @@ The failure needs two slices or more with their clocks low. A single slice
 converges, and two do not. Latch nodesets and more gmin or source steps did
 not help, and a shunt of 10 Gohm on every node did, so the floating nodes
 are the comparators' tails, held only by subthreshold leakage at 0 C. The
-benches with the ADC in reset (vga_ac, levels, afe_offset) now set the
-slices' reset state as nodesets and the 10 Gohm shunt (at most 74 pA a
-node), and ``rxlane.spice`` fails every run whose log shows the transient
-fallback. With them every run of the table converged. The figures at the
+benches with the ADC in reset (vga_ac, levels, afe_offset) now put the
+10 Gohm shunt (at most 74 pA a node) on every node, and ``rxlane.spice``
+fails every run whose log shows the transient fallback. The figures at the
 locked corners did not move (vga_ac at tt and ss).
+
+The table above was made with latch nodesets beside the shunt. In the next
+CI run the two together gave a singular-matrix warning in one afe_offset
+draw at ff, which the bench rejects, so the nodesets were taken out. After
+that, vga_ac at ss_cold and levels at ss_cold_low_rc were run again and
+converged with the same figures (17.92 dB, steps to 1.306 dB, 6.27 GHz and
+46.83 ps, and rlm_800 0.918), and afe_offset at ff ran clean.
 
 3.2 Level spacing at 800 mVppd
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
