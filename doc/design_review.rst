@@ -73,7 +73,9 @@ on the pending list (``signoff/pending``).
      - blocks adc_enob
      - 8 mV sigma in all, input devices of about 64 fins, at most 3 mV from
        the latch, VGA designed for about 110 fF a side.
-     - comparator sized to the rule; adc_enob not yet run
+     - adc_enob bench at every corner, ten fixed-seed draws, untrimmed
+       (closing CI run: worst draw 2.73, 2.63 and 2.74 bits at tt, ss and
+       ff, rms threshold error 8.0 mV)
    * - R6
      - The gain plan ignored the termination's spread and the ladder
        following VDD, so at ss a 120 mVppd input locks and is never flagged.

@@ -43,104 +43,104 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - change
    * - gain range, dB
      - tt
-     - 17.43
-     - not run
+     - 17.42
+     - 17.42
      - n/a
-     - not run
+     - -0.001
    * - gain range, dB
      - ss
      - 16.33
-     - not run
+     - 16.33
      - n/a
-     - not run
+     - -0.002
    * - gain range, dB
      - ff
-     - 17.54
-     - not run
+     - 17.53
+     - 17.53
      - n/a
-     - not run
+     - -0.001
    * - smallest step, dB
      - tt
      - 1.119
-     - not run
+     - 1.118
      - n/a
-     - not run
+     - -0.001
    * - smallest step, dB
      - ss
      - 1.026
-     - not run
+     - 1.026
      - n/a
-     - not run
+     - 0
    * - smallest step, dB
      - ff
-     - 1.129
-     - not run
+     - 1.128
+     - 1.128
      - n/a
-     - not run
+     - 0
    * - largest step, dB
      - tt
      - 1.226
-     - not run
+     - 1.225
      - n/a
-     - not run
+     - -0.001
    * - largest step, dB
      - ss
      - 1.161
-     - not run
+     - 1.161
      - n/a
-     - not run
+     - 0
    * - largest step, dB
      - ff
-     - 1.221
-     - not run
+     - 1.22
+     - 1.22
      - n/a
-     - not run
+     - 0
    * - bandwidth, GHz
      - ss
-     - 5.513
-     - not run
+     - 5.517
+     - 5.481
      - n/a
-     - not run
+     - -0.036
    * - group-delay variation, ps
      - ss
      - 36.27 (unmet)
-     - not run
+     - 44.94 (unmet)
      - n/a
-     - not run
+     - +8.66
    * - eye at the best phase, mV
      - ss
-     - 89.31
-     - not run
-     - not run
-     - not run / not run
+     - 89.04
+     - 88.93
+     - 88.86
+     - -0.11 / -0.18
    * - eye at the sampling instants, mV
      - ss
-     - 89.01
-     - not run
-     - not run
-     - not run / not run
+     - 88.75
+     - 88.59
+     - 88.75
+     - -0.16 / 0
    * - early timing margin, ps
      - ss
-     - 28.57
-     - not run
-     - not run
-     - not run / not run
+     - 28.64
+     - 28.53
+     - 29.34
+     - -0.11 / +0.7
    * - late timing margin, ps
      - ss
-     - 33.16
-     - not run
-     - not run
-     - not run / not run
+     - 33.11
+     - 33.15
+     - 32.38
+     - +0.04 / -0.73
    * - symbol errors, symbols
      - ss
      - 0
-     - not run
-     - not run
-     - not run / not run
+     - 0
+     - 0
+     - 0 / 0
    * - symbols checked, symbols
      - ss
      - 128
-     - not run
-     - not run
-     - not run / not run
+     - 128
+     - 128
+     - 0 / 0
 .. wire-loads-end

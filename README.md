@@ -83,32 +83,32 @@ is an estimate under those assumptions.
 | prbs_tt_count | at least 127 symbols | 128 |  |  | schematic | lane |
 | prbs | at most 0 symbols | 0 | 0 | 0 | schematic | lane |
 | prbs_count | at least 127 symbols | 128 | 128 | 128 | schematic | lane |
-| vga_gain_range | at least 14 dB | 17.43 | 16.33 | 17.54 | schematic | vga_ac |
-| vga_step_min | at least 0.5 dB | 1.119 | 1.026 | 1.129 | schematic | vga_ac |
-| vga_step_max | at most 1.3 dB | 1.226 | 1.161 | 1.221 | schematic | vga_ac |
-| vga_bandwidth | at least 5 GHz |  | 5.513 |  | schematic | vga_ac |
+| vga_gain_range | at least 14 dB | 17.42 | 16.33 | 17.53 | schematic | vga_ac |
+| vga_step_min | at least 0.5 dB | 1.119 | 1.026 | 1.128 | schematic | vga_ac |
+| vga_step_max | at most 1.3 dB | 1.226 | 1.161 | 1.22 | schematic | vga_ac |
+| vga_bandwidth | at least 5 GHz |  | 5.517 |  | schematic | vga_ac |
 | vga_group_delay | at most 8 ps |  | 36.27 (unmet) |  | schematic | vga_ac |
-| adc_enob | at least 2.5 bits | not run |  |  | schematic | adc_enob |
-| adc_enob_draws | at least 10 draws | not run |  |  | schematic | adc_enob |
+| adc_enob | at least 2.5 bits | 2.732 | 2.634 | 2.738 | schematic | adc_enob |
+| adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
-| agc_linear | at most 3 steps | 0 | 0 | 1 | model | model |
+| agc_linear | at most 3 steps | 0 | 1 | 1 | model | model |
 | agc_hold | at most 1 codes | 0 | 0 | 0 | model | model |
 | agc_hold_words | at least 100000 words | 100025 | 100027 | 100025 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | 0.38 | 2.66 | 0.81 | model and schematic | lane |
-| energy | at most 0.8 pJ/bit | 0.3953 |  |  | schematic | lane |
-| eye_ss | at least 45 mV (stretch) |  | 89.31 |  | schematic | lane |
-| prbs_wire2 | at most 0 symbols (stretch) | not run |  |  | schematic | lane_wire2 |
-| prbs_wire2_count | at least 127 symbols (stretch) | not run |  |  | schematic | lane_wire2 |
-| vga2_gain_range | at least 14 dB (stretch) | not run |  |  | schematic | vga_ac_wire2 |
-| vga2_step_min | at least 0.5 dB (stretch) | not run |  |  | schematic | vga_ac_wire2 |
-| vga2_step_max | at most 1.3 dB (stretch) | not run |  |  | schematic | vga_ac_wire2 |
-| vga2_bandwidth | at least 5 GHz (stretch) | not run |  |  | schematic | vga_ac_wire2 |
-| vga2_group_delay | at most 8 ps (stretch) | not run |  |  | schematic | vga_ac_wire2 |
-| prbs_vga2 | at most 0 symbols (stretch) | not run |  |  | schematic | lane_vga2 |
-| eye_vga2_ss | at least 45 mV (stretch) | not run |  |  | schematic | lane_vga2 |
+| model_eye | at most 20 % | 0.24 | 2.57 | 2.11 | model and schematic | lane |
+| energy | at most 0.8 pJ/bit | 0.3931 |  |  | schematic | lane |
+| eye_ss | at least 45 mV (stretch) |  | 89.04 |  | schematic | lane |
+| prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
+| prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
+| vga2_gain_range | at least 14 dB (stretch) | 17.42 | 16.33 | 17.53 | schematic | vga_ac_wire2 |
+| vga2_step_min | at least 0.5 dB (stretch) | 1.118 | 1.026 | 1.128 | schematic | vga_ac_wire2 |
+| vga2_step_max | at most 1.3 dB (stretch) | 1.225 | 1.161 | 1.22 | schematic | vga_ac_wire2 |
+| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.481 |  | schematic | vga_ac_wire2 |
+| vga2_group_delay | at most 8 ps (stretch) |  | 44.94 (unmet) |  | schematic | vga_ac_wire2 |
+| prbs_vga2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_vga2 |
+| eye_vga2_ss | at least 45 mV (stretch) |  | 88.93 |  | schematic | lane_vga2 |
 | logic_bench | at most 0 checks | 0 |  |  | RTL on the model | logic |
 | logic_cases | at least 6 cases | 11 |  |  | RTL on the model | logic |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL | reset |
@@ -118,23 +118,24 @@ is an estimate under those assumptions.
 | flow_setup_fast | at least 0 ns | not run |  |  | layout | flow |
 | flow_hold_fast | at least 0 ns | not run |  |  | layout | flow |
 | flow_derate | at least 5 % | not run |  |  | layout | flow |
-| afe_offset | at most 6 mV | 2.287 | 3.457 | 2.035 | schematic | afe_offset |
+| afe_offset | at most 6 mV | 2.672 | 4.234 | 2.424 | schematic | afe_offset |
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
-| rlm_800 | at least 0.95 ratio | 1.037 | 0.7993 (unmet) | 1.101 | schematic | levels |
-| eye_sampling | at least 45 mV (stretch) | 72.75 | 89.01 | 103.3 | schematic | lane |
-| margin_early | at least 25 ps (stretch) | 45.77 | 28.57 | 46.24 | schematic | lane |
-| margin_late | at least 25 ps (stretch) | 42.2 | 33.16 | 51.99 | schematic | lane |
-| prbs_vga2_count | at least 127 symbols (stretch) | not run |  |  | schematic | lane_vga2 |
-| eye_sampling_vga2 | at least 45 mV (stretch) | not run |  |  | schematic | lane_vga2 |
-| margin_early_vga2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_vga2 |
-| margin_late_vga2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_vga2 |
-| eye_wire2_ss | at least 45 mV (stretch) | not run |  |  | schematic | lane_wire2 |
-| eye_sampling_wire2 | at least 45 mV (stretch) | not run |  |  | schematic | lane_wire2 |
-| margin_early_wire2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_wire2 |
-| margin_late_wire2 | at least 25 ps (stretch) | not run |  |  | schematic | lane_wire2 |
-| vga2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | vga_ac_wire2 |
-| lane_vga2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | lane_vga2 |
-| lane_wire2_wire_scale | at least 2 and at most 2 times | not run |  |  | schematic | lane_wire2 |
+| adc_thresholds | at most 5 mV | 2.45 | 1.94 | 4.15 | schematic | comparator |
+| rlm_800 | at least 0.95 ratio | 1.038 | 0.7986 (unmet) | 1.104 | schematic | levels |
+| eye_sampling | at least 45 mV (stretch) | 73.46 | 88.75 | 103.7 | schematic | lane |
+| margin_early | at least 25 ps (stretch) | 44.47 | 28.64 | 45.61 | schematic | lane |
+| margin_late | at least 25 ps (stretch) | 43.11 | 33.11 | 52.31 | schematic | lane |
+| prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
+| eye_sampling_vga2 | at least 45 mV (stretch) |  | 88.59 |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) |  | 28.53 |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) |  | 33.15 |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) |  | 88.86 |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) |  | 88.75 |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) |  | 29.34 |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) |  | 32.38 |  | schematic | lane_wire2 |
+| vga2_wire_scale | at least 2 and at most 2 times | 2 | 2 | 2 | schematic | vga_ac_wire2 |
+| lane_vga2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_vga2 |
+| lane_wire2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_wire2 |
 <!-- results-end -->
 
 The eye rows of the specification are taken at the best phase. The rows
@@ -160,23 +161,23 @@ names the bench behind each column.
 <!-- wire-loads-begin -->
 | quantity | corner | single wire | VGA wires doubled | every wire doubled | change |
 |---|---|---|---|---|---|
-| gain range, dB | tt | 17.43 | not run | n/a | not run |
-| gain range, dB | ss | 16.33 | not run | n/a | not run |
-| gain range, dB | ff | 17.54 | not run | n/a | not run |
-| smallest step, dB | tt | 1.119 | not run | n/a | not run |
-| smallest step, dB | ss | 1.026 | not run | n/a | not run |
-| smallest step, dB | ff | 1.129 | not run | n/a | not run |
-| largest step, dB | tt | 1.226 | not run | n/a | not run |
-| largest step, dB | ss | 1.161 | not run | n/a | not run |
-| largest step, dB | ff | 1.221 | not run | n/a | not run |
-| bandwidth, GHz | ss | 5.513 | not run | n/a | not run |
-| group-delay variation, ps | ss | 36.27 (unmet) | not run | n/a | not run |
-| eye at the best phase, mV | ss | 89.31 | not run | not run | not run / not run |
-| eye at the sampling instants, mV | ss | 89.01 | not run | not run | not run / not run |
-| early timing margin, ps | ss | 28.57 | not run | not run | not run / not run |
-| late timing margin, ps | ss | 33.16 | not run | not run | not run / not run |
-| symbol errors, symbols | ss | 0 | not run | not run | not run / not run |
-| symbols checked, symbols | ss | 128 | not run | not run | not run / not run |
+| gain range, dB | tt | 17.42 | 17.42 | n/a | -0.001 |
+| gain range, dB | ss | 16.33 | 16.33 | n/a | -0.002 |
+| gain range, dB | ff | 17.53 | 17.53 | n/a | -0.001 |
+| smallest step, dB | tt | 1.119 | 1.118 | n/a | -0.001 |
+| smallest step, dB | ss | 1.026 | 1.026 | n/a | 0 |
+| smallest step, dB | ff | 1.128 | 1.128 | n/a | 0 |
+| largest step, dB | tt | 1.226 | 1.225 | n/a | -0.001 |
+| largest step, dB | ss | 1.161 | 1.161 | n/a | 0 |
+| largest step, dB | ff | 1.22 | 1.22 | n/a | 0 |
+| bandwidth, GHz | ss | 5.517 | 5.481 | n/a | -0.036 |
+| group-delay variation, ps | ss | 36.27 (unmet) | 44.94 (unmet) | n/a | +8.66 |
+| eye at the best phase, mV | ss | 89.04 | 88.93 | 88.86 | -0.11 / -0.18 |
+| eye at the sampling instants, mV | ss | 88.75 | 88.59 | 88.75 | -0.16 / 0 |
+| early timing margin, ps | ss | 28.64 | 28.53 | 29.34 | -0.11 / +0.7 |
+| late timing margin, ps | ss | 33.11 | 33.15 | 32.38 | +0.04 / -0.73 |
+| symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
+| symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
 
 The corners above are the locked ones. Each block's shortest bench was also
@@ -217,8 +218,10 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run on this machine
-(8 cores) took 1097 s wall time for `make test`, with 6799 s of user CPU, and
-its last signoff line was `SIGNOFF OPEN`. `make setup lane` on a fresh clone
+(8 cores) took 1378 s wall time for `make test`, with 9603 s of user CPU, and
+its last signoff line was `SIGNOFF OPEN`. It runs five lanes (three corners,
+and the two doubled-wire lanes at ss), thirty ADC draws and the threshold
+searches behind the VGA. `make setup lane` on a fresh clone
 (characterisation, model training and the transistor lane at tt) took about
 15 minutes of wall time on the same machine and ended with exit 0. A single bench at a single corner
 runs with `make bench BENCH=vga_ac CORNER=ss`. `make crossed` runs each
