@@ -51,30 +51,15 @@ class BenchError(RuntimeError):
 # A subcircuit placed twice shares its draws, so each comparator and the clock
 # buffer get a renamed copy of their cell, and a copy of the slice places them.
 
-def cell_body(text, name):
-    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*\n?" % name, text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError("no %s subcircuit in the netlist" % name)
-    return match.group(0)
-
-
-def renamed(body, old, new):
-    text = re.sub(r"^(\.subckt\s+)%s\b" % old, r"\g<1>%s" % new, body, flags=re.M | re.I)
-    text = re.sub(r"^(\.ends)\b.*$", r"\1 %s" % new, text, flags=re.M | re.I)
-    return text if text.endswith("\n") else text + "\n"
-
-
 def drawn_slice(netlist_text, slice_text, seed):
     """Drawn cell copies, the slice that places them, and the draws."""
-    comparator = cell_body(netlist_text, "comparator")
-    clock = cell_body(netlist_text, "clk_buf")
     names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
     clock_name = "clk_buf_s%d" % seed
-    copies = "".join(renamed(comparator, "comparator", name) for name in names)
-    copies += renamed(clock, "clk_buf", clock_name)
+    copies = "".join(characterise.cell_copy(netlist_text, "comparator", name) for name in names)
+    copies += characterise.cell_copy(netlist_text, "clk_buf", clock_name)
     drawn, draws = mismatch.apply(copies, seed, cells=names + [clock_name])
 
-    placed = renamed(cell_body(slice_text, "adc_slice"), "adc_slice", "adc_slice_s%d" % seed)
+    placed = characterise.cell_copy(slice_text, "adc_slice", "adc_slice_s%d" % seed)
     for name, copy in zip(COMPARATORS, names):
         placed, count = re.subn(r"^(X%s\s.*\s)comparator(\s)" % name, r"\g<1>%s\2" % copy,
                                 placed, flags=re.M | re.I)

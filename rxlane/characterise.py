@@ -783,18 +783,22 @@ def step_crossings(time_axis, differential, cycles):
 # all of them can be searched at once. Group 0 is undrawn and is the
 # reference of the offsets.
 
-def comparator_copies(netlist_text, seed):
-    match = re.search(r"^\.subckt\s+comparator\s.*?^\.ends\b[^\n]*\n?", netlist_text, re.M | re.S)
+def cell_copy(netlist_text, cell, copy):
+    """The subcircuit CELL of NETLIST_TEXT renamed COPY, so that a copy can take
+    draws of its own (a subcircuit placed twice shares its draws)."""
+    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*\n?" % re.escape(cell), netlist_text,
+                      re.M | re.S | re.I)
     if not match:
-        raise CharacteriseError("no comparator subcircuit in the netlist")
-    body = match.group(0)
-    names, texts = [], []
-    for name in COMPARATORS:
-        copy = "comparator_s%d_%s" % (seed, name)
-        text = re.sub(r"^(\.subckt\s+)comparator\b", r"\g<1>%s" % copy, body, flags=re.M)
-        text = re.sub(r"^(\.ends)\b.*$", r"\1 %s" % copy, text, flags=re.M)
-        names.append(copy)
-        texts.append(text if text.endswith("\n") else text + "\n")
+        raise CharacteriseError("no %s subcircuit in the netlist" % cell)
+    text = re.sub(r"^(\.subckt\s+)%s\b" % re.escape(cell), r"\g<1>%s" % copy, match.group(0),
+                  flags=re.M | re.I)
+    text = re.sub(r"^(\.ends)\b.*$", r"\1 %s" % copy, text, flags=re.M | re.I)
+    return text if text.endswith("\n") else text + "\n"
+
+
+def comparator_copies(netlist_text, seed):
+    names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
+    texts = [cell_copy(netlist_text, "comparator", name) for name in names]
     drawn, draws = mismatch.apply("".join(texts), seed, cells=names)
     return names, drawn, draws
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rxlane.measure import MeasureError, lowest
+
 BITS        = 3
 MIN_SAMPLES = 32
 COHERENCE   = 1e-9        # relative distance of tone x samples / rate from a whole number
@@ -213,13 +215,10 @@ def static_enob(thresholds, amplitude, samples=4096, cycles=1843, phase=0.3):
 
 def worst(figures):
     """(key, value) of the lowest of a {key: figure} set."""
-    if not figures:
-        raise EnobError("no figure to judge")
-    values = np.array(list(figures.values()), dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise EnobError("a figure is not finite")
-    key = min(figures, key=lambda name: figures[name])
-    return key, float(figures[key])
+    try:
+        return lowest(figures, "figure")
+    except MeasureError as error:
+        raise EnobError(str(error))
 
 
 def threshold_rms(thresholds, lsb):

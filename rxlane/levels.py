@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from rxlane.measure import MeasureError, check_waveform
+from rxlane.measure import MeasureError, check_waveform, lowest
 
 LEVELS = 4
 
@@ -54,10 +54,4 @@ def spacing_ratio(levels):
 
 def worst(ratios):
     """Key and value of the smallest ratio in a {key: ratio} table."""
-    if not ratios:
-        raise MeasureError("worst: no ratios")
-    values = np.array(list(ratios.values()), dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("worst: non-finite ratio")
-    key = min(ratios, key=lambda name: ratios[name])
-    return key, float(ratios[key])
+    return lowest(ratios, "ratio")

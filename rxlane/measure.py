@@ -14,6 +14,17 @@ class MeasureError(ValueError):
     pass
 
 
+def lowest(table, what):
+    """Key and value of the smallest entry of a {key: value} table of WHAT."""
+    if not table:
+        raise MeasureError("no %s to judge" % what)
+    values = np.array(list(table.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a %s is not finite" % what)
+    key = min(table, key=lambda name: table[name])
+    return key, float(table[key])
+
+
 def check_waveform(time, values, what="waveform"):
     """Time and values as float arrays, or MeasureError if they can't be measured."""
     try:

@@ -275,3 +275,14 @@ def test_draw_deck_scales_its_own_wire_capacitors():
     assert "Cwclk0 clk0 0 0.15f" in plain and "Cwclk0 clk0 0 0.3f" in doubled
     assert plain.count(" 0.15f") == 8 and doubled.count(" 0.3f") == 8
     assert " cw=" not in plain and doubled.count(" cw=0.3f") == 9
+
+
+def test_cell_copy_renames_one_subcircuit():
+    text = "* cells\n.subckt clk_buf in out vdd vss\nN1 a b c d nmos\n.ends clk_buf\n" \
+           ".subckt other a\n.ends\n"
+    copy = char.cell_copy(text, "clk_buf", "clk_buf_s3")
+    assert copy.startswith(".subckt clk_buf_s3 in out vdd vss\n")
+    assert copy.rstrip().endswith(".ends clk_buf_s3")
+    assert "other" not in copy
+    with pytest.raises(CharacteriseError):
+        char.cell_copy(text, "comparator", "comparator_s1_k0")

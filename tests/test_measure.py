@@ -263,3 +263,12 @@ def test_power_window_outside_fails():
         measure.mean_power(time, [(0.7, np.ones(11))], 0.5e-9, 2e-9)
     with pytest.raises(MeasureError):
         measure.mean_power(time, [(0.7, np.ones(11))], 0.5e-9, 0.5e-9)
+
+
+def test_lowest_in_both_orders_and_refusals():
+    assert measure.lowest({"a": 2.0, "b": 1.5}, "ratio") == ("b", 1.5)
+    assert measure.lowest({"a": 1.5, "b": 2.0}, "ratio") == ("a", 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest({}, "ratio")
+    with pytest.raises(measure.MeasureError):
+        measure.lowest({"a": float("nan"), "b": 1.0}, "ratio")
