@@ -218,7 +218,7 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run on this machine
-(8 cores) took 1378 s wall time for `make test`, with 9603 s of user CPU, and
+(8 cores) took 1314 s wall time for `make test`, with 9300 s of user CPU, and
 its last signoff line was `SIGNOFF OPEN`. It runs five lanes (three corners,
 and the two doubled-wire lanes at ss), thirty ADC draws and the threshold
 searches behind the VGA. `make setup lane` on a fresh clone
