@@ -2,11 +2,11 @@
 # ============================================================================
 # results.py : results tables from signoff's values.csv
 # ============================================================================
-# Writes the table between the results markers of README.md and of
-# doc/datasheet.rst, and the wire-load table between the wire-loads markers
-# of README.md and doc/wire_loads.rst, from a values.csv left by `signoff run`
-# (spec/values.csv of the run's folder). Limits and descriptions come from
-# the sign-off configuration, so no figure or limit is typed twice.
+# Writes the results and wire-load tables into README.md, doc/wire_loads.rst
+# and doc/datasheet.rst from a values.csv left by `signoff run` (spec/values.csv
+# of the run's folder). The datasheet also takes its corner, crossed-corner and
+# open-item tables from the configuration, crossed/ and signoff/pending, so no
+# figure or limit is typed twice.
 
 import argparse
 import csv
@@ -17,6 +17,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "lane.toml"
+CROSSED = ROOT / "crossed" / "crossed.toml"
+CROSSED_RESULTS = ROOT / "crossed" / "results.md"
+PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss", "ff"]
 WIRE_MARK = "wire-loads"
 
@@ -70,7 +73,26 @@ class ResultsError(ValueError):
 
 def load_rows(config=CONFIG):
     """Rows of the configuration and its includes, in order, by name."""
+    return load_config(config)[0]
+
+
+def load_corners(config=CONFIG):
+    """Corners of the configuration and its includes, in order."""
+    return load_config(config)[1]
+
+
+def own_corners(config):
+    """Corners that a configuration names itself, not those of its includes."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError("cannot read %s: %s" % (config, error))
+    return data.get("corner", [])
+
+
+def load_config(config):
     rows = {}
+    corners = []
 
     def read(path):
         try:
@@ -82,9 +104,10 @@ def load_rows(config=CONFIG):
             read(ROOT / name)
         for spec in data.get("spec", []):
             rows[spec["name"]] = spec
+        corners.extend(data.get("corner", []))
 
     read(config)
-    return rows
+    return rows, corners
 
 
 def load_values(path):
@@ -214,6 +237,80 @@ def change_text(difference):
     return "%+.3g" % difference
 
 
+def corner_lines(corners):
+    """Markdown lines of each corner's process, supply, temperature and R, C scale."""
+    lines = ["| corner | process | supply, V | temperature, C | R scale | C scale |",
+             "|---|---|---|---|---|---|"]
+    if not corners:
+        raise ResultsError("the configuration lists no corner")
+    for corner in corners:
+        try:
+            scales = corner["params"]
+            cells = [corner["name"], corner["process"], "%.3f" % corner["vdd"],
+                     "%g" % corner["temp"], "%g" % scales["rscale"], "%g" % scales["cscale"]]
+        except (KeyError, TypeError) as error:
+            raise ResultsError("corner %s lacks %s" % (corner.get("name", "?"), error))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def markdown_table(text, heading, source):
+    """The first markdown table after a '## heading' line, as its lines."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("## " + heading)
+    except ValueError:
+        raise ResultsError("%s has no section '%s'" % (source, heading))
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("|"):
+            table.append(line)
+        elif table or line.startswith("## "):
+            break
+    if len(table) < 3 or not set(table[1].replace("|", "")) <= set("-: "):
+        raise ResultsError("%s: section '%s' holds no table" % (source, heading))
+    width = table[0].count("|")
+    for line in table:
+        if line.count("|") != width:
+            raise ResultsError("%s: a line of '%s' has the wrong cell count" % (source, heading))
+    return table
+
+
+def crossed_lines(path=CROSSED_RESULTS, drop=("run folder",)):
+    """Rows table of crossed/results.md, without its run-folder column."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError("%s is missing" % path)
+    table = markdown_table(path.read_text(), "Rows", path)
+    head = [cell.strip() for cell in table[0].strip("|").split("|")]
+    keep = [index for index, name in enumerate(head) if name not in drop]
+    out = []
+    for line in table:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        out.append("| " + " | ".join(cells[index] for index in keep) + " |")
+    return out
+
+
+def pending_lines(path=PENDING):
+    """Markdown lines of each open item of the pending list and its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError("%s is missing" % path)
+    lines = ["| item | state |", "|---|---|"]
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise ResultsError("%s line %d gives no reason" % (path, number))
+        key, reason = parts
+        lines.append("| %s | %s |" % (key.replace("|", "/"), reason.strip().replace("|", "/")))
+    if len(lines) == 2:
+        raise ResultsError("%s lists nothing" % path)
+    return lines
+
+
+
 def rst_lines(markdown):
     """The same table as a reStructuredText list-table."""
     head = [cell.strip() for cell in markdown[0].strip("|").split("|")]
@@ -243,6 +340,9 @@ def main(argv=None):
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     parser.add_argument("--wire-doc", default=str(ROOT / "doc" / "wire_loads.rst"))
+    parser.add_argument("--crossed", default=str(CROSSED))
+    parser.add_argument("--crossed-results", default=str(CROSSED_RESULTS))
+    parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
 
     rows = load_rows()
@@ -265,6 +365,16 @@ def main(argv=None):
     sheet_text = None
     if datasheet.is_file():
         sheet_text = replace_between(datasheet.read_text(), rst_lines(markdown), ".. %s")
+        sheet_text = replace_between(sheet_text, rst_lines(wires), ".. %s", WIRE_MARK)
+        sheet_text = replace_between(sheet_text, rst_lines(corner_lines(load_corners())),
+                                     ".. %s", "corners")
+        sheet_text = replace_between(sheet_text,
+                                     rst_lines(corner_lines(own_corners(args.crossed))),
+                                     ".. %s", "crossings")
+        sheet_text = replace_between(sheet_text, rst_lines(crossed_lines(args.crossed_results)),
+                                     ".. %s", "crossed")
+        sheet_text = replace_between(sheet_text, rst_lines(pending_lines(args.pending)),
+                                     ".. %s", "pending")
     readme.write_text(text)
     wire_doc.write_text(wire_text)
     if sheet_text is not None:

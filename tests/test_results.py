@@ -154,3 +154,101 @@ def test_wire_rows_must_exist_and_agree(monkeypatch):
     monkeypatch.setattr(results, "WIRE_ROWS", [("eye", "eye_ss", "margin_early_vga2", None)])
     with pytest.raises(results.ResultsError):
         results.wire_lines(rows, values)
+
+
+# ----------------------------------------------------------------------------
+# Datasheet tables
+# ----------------------------------------------------------------------------
+
+def test_corner_table_keeps_order_and_scales():
+    lines = results.corner_lines(results.load_corners())
+    assert lines[0] == "| corner | process | supply, V | temperature, C | R scale | C scale |"
+    assert lines[2:] == ["| tt | tt | 0.700 | 25 | 1 | 1 |",
+                         "| ss | ss | 0.665 | 105 | 1.2 | 1.2 |",
+                         "| ff | ff | 0.735 | 0 | 0.8 | 0.8 |"]
+
+
+def test_own_corners_leave_out_the_included_ones():
+    corners = results.own_corners(CASES / "crossings.toml")
+    assert [corner["name"] for corner in corners] == ["cold", "hot"]
+    assert results.corner_lines(corners[:1])[2] == "| cold | ss | 0.665 | 0 | 1.2 | 0.8 |"
+    # a corner without its C scale fails rather than printing a blank
+    with pytest.raises(results.ResultsError):
+        results.corner_lines(corners)
+    with pytest.raises(results.ResultsError):
+        results.corner_lines([])
+    with pytest.raises(results.ResultsError):
+        results.own_corners(CASES / "no_such.toml")
+
+
+def test_crossed_rows_without_run_folder():
+    lines = results.crossed_lines(CASES / "crossed.md")
+    assert lines[0] == "| crossing | bench | row | figure | status |"
+    assert lines[2:] == ["| cold | vga_ac | vga_step_max | 1.306 | missed by 0.006 |",
+                         "| hot | levels | rlm_800 | 1.003 | met |"]
+
+
+@pytest.mark.parametrize("name", ["crossed_ragged.md", "pending", "no_such.md"])
+def test_crossed_rows_bad_input_fails(name):
+    with pytest.raises(results.ResultsError):
+        results.crossed_lines(CASES / name)
+
+
+def test_pending_items_and_reasons():
+    lines = results.pending_lines(CASES / "pending")
+    assert lines[2:] == ["| lane:spec:vga_group_delay | 36.3 ps at ss against 8 ps |",
+                         "| hold_symbol_errors | 4 bit errors at tt / 62 at ss |"]
+
+
+@pytest.mark.parametrize("name", ["pending_no_reason", "no_such_pending", "crossings.toml"])
+def test_pending_bad_input_fails(name):
+    with pytest.raises(results.ResultsError):
+        results.pending_lines(CASES / name)
+
+
+SHEET = "".join("x\n.. %s-begin\nstale\n.. %s-end\n" % (mark, mark)
+                for mark in ["corners", "results", "wire-loads", "crossings", "crossed", "pending"])
+
+
+def _sheet(tmp_path, sheet_text):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(sheet_text)
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    wire_doc = tmp_path / "wire_loads.rst"
+    wire_doc.write_text(WIRE_DOC)
+    results.main([str(CASES / "values.csv"), "--readme", str(readme), "--datasheet", str(sheet),
+                  "--wire-doc", str(wire_doc), "--crossed", str(CASES / "crossings.toml"),
+                  "--crossed-results", str(CASES / "crossed.md"),
+                  "--pending", str(CASES / "pending")])
+    return sheet.read_text(), readme.read_text()
+
+
+def test_datasheet_sections_filled(tmp_path):
+    # the second crossing lacks its C scale, so a full file fails; drop it
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text((CASES / "crossings.toml").read_text().split("\n\n")[0] + "\n")
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SHEET)
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    wire_doc = tmp_path / "wire_loads.rst"
+    wire_doc.write_text(WIRE_DOC)
+    results.main([str(CASES / "values.csv"), "--readme", str(readme), "--datasheet", str(sheet),
+                  "--wire-doc", str(wire_doc), "--crossed", str(crossings),
+                  "--crossed-results", str(CASES / "crossed.md"),
+                  "--pending", str(CASES / "pending")])
+    text = sheet.read_text()
+    assert "stale" not in text
+    for cell in ["   * - cold", "   * - channel_loss", "   * - gain range, dB",
+                 "   * - lane:spec:vga_group_delay", "     - missed by 0.006"]:
+        assert cell in text
+
+
+def test_datasheet_with_a_bad_section_writes_nothing(tmp_path):
+    with pytest.raises(results.ResultsError):
+        _sheet(tmp_path, SHEET)
+    assert (tmp_path / "datasheet.rst").read_text() == SHEET
+    assert "stale table" in (tmp_path / "README.md").read_text()
+    with pytest.raises(results.ResultsError):
+        _sheet(tmp_path, SHEET.replace(".. pending-end\n", ""))
