@@ -500,7 +500,7 @@ def budget_rst(folder, run_name, corners=CORNERS):
         "- The largest threshold error moves every threshold toward its nearer edge.",
         "- The front-end and comparator offsets are random, so they are added to the",
         "  noise as Gaussian terms, and the estimate is an average over mismatch draws.",
-        "  The last two lines leave them out.",
+        "  The last two rows of the table leave them out.",
         "- Tails are Gaussian and every level has a probability of 1/4. With Gray coding a",
         "  symbol error to an adjacent level costs one bit of two, so BER is about SER/2.",
         "- A lane run compares 128 symbols, so no rate is measured. Every rate here is an",
