@@ -6,9 +6,11 @@ SHELL   := /bin/bash
 PYTHON  ?= .venv/bin/python
 CONFIG  := signoff/lane.toml
 CORNER  ?= tt
-VALUES  ?= build/signoff/lane/spec/values.csv
+RUN     ?= build/signoff/lane
+VALUES  ?= $(RUN)/spec/values.csv
+RUN_NAME ?= the closing CI run of this revision
 
-.PHONY: setup test unit signoff pending lane bench wire2 crossed plots results model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench wire2 crossed plots results budget model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -66,12 +68,19 @@ smoke:
 	iverilog -g2012 -I tb -o build/smoke/tb_smoke rtl/*.sv tb/tb_smoke.sv
 	vvp -n build/smoke/tb_smoke
 
+# tables of README.md and the datasheet, with the link budget, from the run
+# in RUN (a whole `signoff run`, such as CI's)
 results:
-	$(PYTHON) doc/results.py $(VALUES)
+	$(PYTHON) doc/results.py $(VALUES) --run $(RUN) --run-name "$(RUN_NAME)"
+
+budget:
+	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
 
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
-	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run build/signoff/lane/spec/lane/$$corner/lane; done
+	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run $(RUN)/spec/lane/$$corner/lane; done
+	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) doc/plots/training_trace.py
 
 clean:
 	rm -rf build

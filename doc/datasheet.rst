@@ -218,7 +218,119 @@ noise and jitter (``doc/plots/training_trace.py``).
 ==============
 
 .. budget-begin
+The channel's S21 is taken from the RLGC ladder by its ABCD matrices, as a
+scikit-rf network. Its loss is 7.01 dB at 4 GHz. The ladder's pulse response to
+one 125 ps symbol, simulated in ngspice, and the inverse FFT of S21 differ by
+at most 0.19 % of the peak, and their peaks lie 0.0 ps apart. The main cursor
+is 0.636 of the incident pulse.
+
+The table gives the BER estimate of each corner at 200 mVppd. The eyes, margins,
+levels and offsets are transistor figures (schematic) of the closing CI run of this revision, and the noise
+and jitter are those that the model assumes. Three figures separated by a slash
+belong to the lower, middle and upper eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - eye at the sampling instants (mV)
+     - 73.5
+     - 88.8
+     - 103.7
+   * - three eyes at the sampling instants (mV)
+     - 79.9 / 73.5 / 77.1
+     - 92.2 / 89.8 / 88.8
+     - 104.8 / 103.7 / 107.9
+   * - eye centre less threshold (mV)
+     - +7.6 / +0.5 / -7.4
+     - -11.5 / -0.2 / +11.5
+     - -22.6 / +1.2 / +22.7
+   * - largest threshold error (mV)
+     - 2.45
+     - 1.94
+     - 4.15
+   * - front-end offset sigma (mV)
+     - 2.67
+     - 4.23
+     - 2.42
+   * - comparator offset sigma (mV)
+     - 8.04
+     - 8.00
+     - 8.00
+   * - gain, pads to ADC input
+     - 2.67
+     - 2.94
+     - 3.58
+   * - noise at the slice (mV rms)
+     - 5.33
+     - 5.89
+     - 7.16
+   * - jitter term (mV rms)
+     - 0.93
+     - 1.61
+     - 1.18
+   * - total sigma (mV)
+     - 10.05
+     - 10.92
+     - 11.07
+   * - Q, nearer edge of the worst eye
+     - 2.86
+     - 2.83
+     - 2.32
+   * - log10 BER estimate
+     - -3.3
+     - -3.3
+     - -2.7
+   * - Q, noise and jitter alone
+     - 5.31
+     - 5.08
+     - 3.53
+   * - log10 BER estimate, noise and jitter alone
+     - -8.0
+     - -7.5
+     - -4.4
+
+The highest estimate is -2.7 (log10 BER) at ff, where the largest term of the
+total sigma is the comparator offset.
+
+The estimate rests on these assumptions:
+
+- Noise of 2 mV rms at the pads (white to 8 GHz) and 1 ps rms source jitter,
+  as in the model. ngspice's transient is silent, so neither is in the lane's eye.
+- The noise reaches the slice through the gain of the main cursor from the pads to
+  the ADC input. The pads' main cursor is 0.636 of the incident pulse, from the
+  ladder's pulse response (7.01 dB loss at 4 GHz), so CTLE peaking above the
+  symbol rate is not weighted.
+- The jitter acts through the slope at the sampling instant of a triangular eye
+  that closes at the lane's early and late margins and peaks at the best-phase eye.
+- Each eye is scaled from its best-phase height by the ratio of the smallest
+  eyes at the sampling instants and at the best phase. Its centre is the mean
+  of the two level means around it, and its threshold lies at -2, 0 or +2 LSB.
+- The largest threshold error moves every threshold toward its nearer edge.
+- The front-end and comparator offsets are random, so they are added to the
+  noise as Gaussian terms, and the estimate is an average over mismatch draws.
+  The last two rows of the table leave them out.
+- Tails are Gaussian and every level has a probability of 1/4. With Gray coding a
+  symbol error to an adjacent level costs one bit of two, so BER is about SER/2.
+- A lane run compares 128 symbols, so no rate is measured. Every rate here is an
+  estimate.
 .. budget-end
+
+The channel's loss is plotted below against the RLGC line that the ladder
+approximates (``doc/plots/channel_loss.py``).
+
+.. image:: plots/channel_loss.png
+   :width: 500
+
+The BER estimate against the sampling instant and against an offset added to
+every threshold is plotted below (``doc/link_budget.py``), with the offsets
+and without them.
+
+.. image:: plots/bathtub.png
+   :width: 600
 
 6. Results at every corner
 ==========================

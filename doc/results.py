@@ -5,8 +5,9 @@
 # Writes the results and wire-load tables into README.md, doc/wire_loads.rst
 # and doc/datasheet.rst from a values.csv left by `signoff run` (spec/values.csv
 # of the run's folder). The datasheet also takes its corner, crossed-corner and
-# open-item tables from the configuration, crossed/ and signoff/pending, so no
-# figure or limit is typed twice.
+# open-item tables from the configuration, crossed/ and signoff/pending, and
+# with --run the link budget from that run's folder, so no figure or limit is
+# typed twice.
 
 import argparse
 import csv
@@ -16,6 +17,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxlane import link_budget, spice                               # noqa: E402
+
 CONFIG = ROOT / "signoff" / "lane.toml"
 CROSSED = ROOT / "crossed" / "crossed.toml"
 CROSSED_RESULTS = ROOT / "crossed" / "results.md"
@@ -311,6 +316,21 @@ def pending_lines(path=PENDING):
 
 
 
+def channel_lines(folder):
+    """Sentences on the channel's S21 and its pulse check, from a fresh ngspice run."""
+    network = link_budget.channel_network()
+    check = link_budget.pulse_check(folder, network)
+    return [
+        "The channel's S21 is taken from the RLGC ladder by its ABCD matrices, as a",
+        "scikit-rf network. Its loss is %.2f dB at 4 GHz. The ladder's pulse response to"
+        % link_budget.loss_db(network),
+        "one 125 ps symbol, simulated in ngspice, and the inverse FFT of S21 differ by",
+        "at most %.2f %% of the peak, and their peaks lie %.1f ps apart. The main cursor"
+        % (100 * check["difference"], check["peak_shift_ps"]),
+        "is %.3f of the incident pulse." % check["peak"],
+    ]
+
+
 def rst_lines(markdown):
     """The same table as a reStructuredText list-table."""
     head = [cell.strip() for cell in markdown[0].strip("|").split("|")]
@@ -343,6 +363,9 @@ def main(argv=None):
     parser.add_argument("--crossed", default=str(CROSSED))
     parser.add_argument("--crossed-results", default=str(CROSSED_RESULTS))
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--run", help="signoff run folder for the link budget (build/signoff/lane)")
+    parser.add_argument("--run-name", default="the closing CI run of this revision",
+                        help="how the datasheet names that run")
     args = parser.parse_args(argv)
 
     rows = load_rows()
@@ -375,6 +398,15 @@ def main(argv=None):
                                      ".. %s", "crossed")
         sheet_text = replace_between(sheet_text, rst_lines(pending_lines(args.pending)),
                                      ".. %s", "pending")
+        if args.run:
+            try:
+                budget = channel_lines(ROOT / "build" / "link_budget" / "pulse")
+                budget += [""] + link_budget.budget_rst(args.run, args.run_name)
+            except (link_budget.BudgetError, spice.SimulationError) as error:
+                raise ResultsError("link budget: %s" % error)
+            sheet_text = replace_between(sheet_text, budget, ".. %s", "budget")
+        else:
+            print("results: no --run given, the link budget is left as it was", file=sys.stderr)
     readme.write_text(text)
     wire_doc.write_text(wire_text)
     if sheet_text is not None:

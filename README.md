@@ -234,5 +234,5 @@ this machine).
 `make model-powerup` trains
 the model once with the real 1 ms start delay (recorded in
 `doc/notes/model_powerup.rst`), `make smoke` runs `rx_logic` on ideal slices
-in Icarus, and `make results VALUES=path/to/values.csv` regenerates the
+in Icarus, and `make results RUN=path/to/run` regenerates the
 results table.
