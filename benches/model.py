@@ -180,16 +180,29 @@ def main():
                   and result["words"] < FAIL_WORDS for result in failed.values())
 
     # hold with drift
-    if held["agc_done"] != 1 or held["prbs_lock"] != 1 or held["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
-        raise rnm.ModelError("hold run: done %d, PRBS lock %d, %d bits checked"
-                             % (held["agc_done"], held["prbs_lock"], held["prbs_bits"]))
-    span = needs.hold_span(held["final_code"], held["hold_code_min"], held["hold_code_max"])
+    # A hold run that never trains or locks is an in-range input that failed,
+    # so it counts with the false fails and holds nothing, and its span is
+    # the whole code range.
+    trained = held["agc_done"] == 1 and held["agc_fail"] == 0 and held["prbs_lock"] == 1
+    if trained:
+        if held["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
+            raise rnm.ModelError("hold run: %d bits checked in %d words held"
+                                 % (held["prbs_bits"], held["hold_words"]))
+        span = needs.hold_span(held["final_code"], held["hold_code_min"], held["hold_code_max"])
+        hold_words = held["hold_words"]
+    else:
+        false_fails += 1
+        span = 15
+        hold_words = 0
+        print("model: hold run ends without training (done %d, fail %d, PRBS lock %d, code %d)"
+              % (held["agc_done"], held["agc_fail"], held["prbs_lock"], held["final_code"]),
+              file=sys.stderr)
 
     print("agc_binary_steps_min = %d" % min(binary))
     print("agc_binary_steps_max = %d" % max(binary))
     print("agc_linear_steps_max = %d" % max(linear))
     print("agc_hold_span_codes = %d" % span)
-    print("agc_hold_words = %d" % held["hold_words"])
+    print("agc_hold_words = %d" % hold_words)
     print("agc_false_fails = %d" % false_fails)
     print("agc_fail_flagged = %d" % int(flagged))
     print("hold_code_changes = %d" % changes)
