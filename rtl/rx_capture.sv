@@ -84,10 +84,17 @@ module rx_capture (
     assign beat_symbols[2*s +: 2] = {slice_code[s][2], slice_code[s][2] ^ slice_code[s][1]};
   end
 
-  assign beat_full = {2'b00, slice_code[0] == 3'd0 || slice_code[0] == 3'd7} +
-                     {2'b00, slice_code[1] == 3'd0 || slice_code[1] == 3'd7} +
-                     {2'b00, slice_code[2] == 3'd0 || slice_code[2] == 3'd7} +
-                     {2'b00, slice_code[3] == 3'd0 || slice_code[3] == 3'd7};
+  // Codes 0 and 7 are the all-zero and all-one patterns, which are found
+  // without the count, because the count does not fit one clk_2g cycle
+  // ahead of the sum at the slow corner.
+  logic [3:0] slice_full;
+
+  for (genvar s = 0; s < 4; s++) begin : g_full
+    assign slice_full[s] = (beat_q[7*s +: 7] == 7'h00) || (beat_q[7*s +: 7] == 7'h7f);
+  end
+
+  assign beat_full = {2'b00, slice_full[0]} + {2'b00, slice_full[1]} +
+                     {2'b00, slice_full[2]} + {2'b00, slice_full[3]};
 
   logic [7:0] symbols_q;
   logic [2:0] full_q;
