@@ -14,8 +14,8 @@ set_clock_uncertainty -setup 10 [get_clocks clk_2g]
 # clk_word is bit 1 of the clk_2g count. Right after synthesis the flow puts
 # a buffer, clk_word_root (its name takes a suffix), in front of the
 # registers' clock pins alone, and the generated clock sits on it. Until then
-# it sits on the gate after the divider register, because one on the
-# register's own output stops the tree builder.
+# it sits on the gate after the divider register that drives the clock
+# pins, because one on the register's own output stops the tree builder.
 set word_root [get_cells -quiet clk_word_root*]
 if {[llength $word_root] > 1} {
   error "rx_logic.sdc: [llength $word_root] cells named clk_word_root*"
@@ -24,11 +24,19 @@ if {[llength $word_root] > 1} {
 } else {
   set divider [get_cells {beat_phase_q\[1\]$_DFF_PN0_}]
   set divider_out [get_nets -of_objects [get_pins -of_objects $divider -filter "direction==output"]]
-  set word_gate [get_cells -of_objects [get_pins -of_objects $divider_out -filter "direction==input"]]
-  if {[llength $word_gate] != 1} {
-    error "rx_logic.sdc: the divider drives [llength $word_gate] cells, expected one gate"
+  set word_pin {}
+  foreach gate [get_cells -of_objects [get_pins -of_objects $divider_out -filter "direction==input"]] {
+    set gate_out [get_pins -of_objects $gate -filter "direction==output"]
+    foreach load [get_pins -quiet -of_objects [get_nets -of_objects $gate_out] -filter "direction==input"] {
+      if {[get_property $load is_register_clock]} {
+        lappend word_pin $gate_out
+        break
+      }
+    }
   }
-  set word_pin [get_pins -of_objects $word_gate -filter "direction==output"]
+  if {[llength $word_pin] != 1} {
+    error "rx_logic.sdc: [llength $word_pin] gates after the divider drive clock pins, expected one"
+  }
 }
 create_generated_clock -name clk_word -source [get_ports clk_2g_i] -divide_by 4 $word_pin
 
