@@ -4,6 +4,7 @@
 
 # Port budgets count from the propagated clocks
 set ::clock_tree_built 1
+set ::corners_mixed 1
 read_sdc $::env(RX_SDC_FILE)
 estimate_parasitics -placement
 

@@ -18,6 +18,15 @@ foreach pin [get_pins -of_objects $word_net -filter "direction==input"] {
 puts "Moving [llength $clock_pins] clk_word clock pins behind clk_word_root"
 insert_buffer -buffer_cell BUFx4_ASAP7_75t_R -net $word_net -load_pins $clock_pins \
   -buffer_name clk_word_root -net_name clk_word_tree
-set_dont_touch [get_cells clk_word_root*]
+set word_root [get_cells clk_word_root*]
+set_dont_touch $word_root
+
+# The clk_word_o port moves onto the same net, so that the forwarded clock
+# comes off the registers' tree.
+set block [ord::get_db_block]
+set word_tree [[[$block findInst [get_full_name $word_root]] getFirstOutput] getNet]
+set port [$block findBTerm clk_word_o]
+$port disconnect
+$port connect $word_tree
 
 read_sdc $::env(RX_SDC_FILE)

@@ -1,21 +1,22 @@
 # ============================================================================
-# pre_cts.tcl : put the clk_word_o port buffer on the word clock tree
+# pre_cts.tcl : ready the word clock tree for the tree builder
 # ============================================================================
 
-# The port buffer joins the registers behind clk_word_root, so that the
-# forwarded clock comes off the same tree as the registers' clock.
 set block [ord::get_db_block]
 set word_root [$block findInst [get_full_name [get_cells clk_word_root*]]]
 set word_tree [[$word_root getFirstOutput] getNet]
-set port_buffer [[[$block findBTerm clk_word_o] getNet] getFirstOutput]
-set port_buffer_input [[$port_buffer getInst] getFirstInput]
-puts "Moving [[$port_buffer getInst] getName] onto [$word_tree getName]"
-$port_buffer_input disconnect
-$port_buffer_input connect $word_tree
 
-# The tree builder skips a net that holds a buffer inserted for timing
+# The tree builder skips a net that holds a buffer inserted for timing, such
+# as clk_word_root and the port buffer that placement put on clk_word_o.
 $word_root setSourceType NETLIST
-[$port_buffer getInst] setSourceType NETLIST
+set port_net [[$block findBTerm clk_word_o] getNet]
+if {$port_net != $word_tree} {
+  set port_buffer [[$port_net getFirstOutput] getInst]
+  if {[[$port_buffer getFirstInput] getNet] != $word_tree} {
+    error "pre_cts.tcl: clk_word_o is driven by [$port_buffer getName], off the word clock tree"
+  }
+  $port_buffer setSourceType NETLIST
+}
 
 # Left to itself, the tree builder starts from the gate before clk_word_root
 set ::env(CTS_ARGS) "$::env(CTS_ARGS) -clk_nets {clk_2g_i [$word_tree getName]}"

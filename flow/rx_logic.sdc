@@ -42,8 +42,8 @@ create_generated_clock -name clk_word -source [get_ports clk_2g_i] -divide_by 4 
 
 # The same clock at the clk_word_o pin, which the word clock's ports are
 # timed against
-create_generated_clock -name clk_word_out -source [get_ports clk_2g_i] -divide_by 4 \
-  [get_ports clk_word_o]
+create_generated_clock -name clk_word_out -source $word_pin -master_clock clk_word \
+  -divide_by 1 [get_ports clk_word_o]
 
 # clk_word is also data: the divider's next state and the beat decode read
 # it. The clock is stopped at those pins, so that it does not spread through
@@ -145,7 +145,16 @@ set_false_path -hold -from [get_ports rst_ni] -to [get_clocks clk_word]
 set word_outputs [get_ports {word_o* word_valid_o vga_therm_o* agc_done_o agc_fail_o prbs_lock_o reg_rdata_o*}]
 set register_inputs [get_ports {reg_addr_i* reg_wdata_i* reg_we_i}]
 
-set_output_delay -clock clk_word_out -max 700 $word_outputs
-set_output_delay -clock clk_word_out -min -50 $word_outputs
-set_input_delay -clock clk_word_out -max 700 $register_inputs
-set_input_delay -clock clk_word_out -min 100 $register_inputs
+# With both Liberty corners in one session, as in the flow's repair, a
+# generated clock on a port takes the slow corner's latency at the fast one
+# too. There the ports are timed against clk_word as it leaves clk_word_root,
+# a little ahead of the pin. With one corner loaded they are timed at the pin.
+set port_clock clk_word_out
+if {[info exists ::corners_mixed] && $::corners_mixed} {
+  set port_clock clk_word
+}
+
+set_output_delay -clock $port_clock -max 700 $word_outputs
+set_output_delay -clock $port_clock -min -50 $word_outputs
+set_input_delay -clock $port_clock -max 700 $register_inputs
+set_input_delay -clock $port_clock -min 100 $register_inputs

@@ -1,0 +1,79 @@
+.. ============================================================================
+.. openroad_flow.rst : word clock tree and slice decode in the rx_logic flow
+.. ============================================================================
+
+OpenROAD Flow of rx_logic
+=========================
+
+The logic runs through the stock OpenROAD-flow-scripts on ASAP7 with
+``flow/config.mk``, ``flow/rx_logic.sdc`` and three hooks in ``flow/``. The
+``flow`` bench runs it and times the routed design in OpenSTA at the slow and
+the fast Liberty corner, one corner at a time. Five failures were met on the
+way to a first routed run with positive slack.
+
+1. Word clock inverter cloned
+-----------------------------
+
+The divider register has only an inverted output on ASAP7, so synthesis puts
+an inverter between it and every clk_word clock pin, and ``clk_word`` was
+defined on that inverter. Before building the tree, ``repair_clock_inverters``
+cloned the inverter once for each of the 565 registers. The clock then reached
+one register, and the timer stopped in the SDC with the divider driving 567
+cells.
+
+2. Word clock spread into logic and the tree skipped
+----------------------------------------------------
+
+The same inverter also drives the divider's next state and the beat decode
+in ``rx_capture``, and the ``clk_word_o`` port buffer. The clock spread
+through the decode as a clock, so the flow marked 66 decode nets as clock
+nets, never buffered them (one half adder drove 65 loads in 594 ps), and the
+tree builder built a tree on a decode net. The tree builder also skipped the
+``clk_word`` net with CTS-0105 because the port buffer sits on it.
+
+The fix is a buffer, ``clk_word_root``, put in front of the registers' clock
+pins right after synthesis (``post_synth.tcl``). The SDC takes it as the
+source of ``clk_word``, so the decode stays data. Before the tree is built
+(``pre_cts.tcl``), the port buffer moves onto the tree net, both buffers are
+marked as netlist cells so that CTS-0105 does not skip the net, and the tree
+builder is given both roots by name. The forwarded clock at ``clk_word_o`` is
+a second generated clock on the port, and the word clock's ports are timed
+against it.
+
+3. Hold buffers on the clock crossing
+-------------------------------------
+
+The clk_word tree starts after the divider, so at the slow corner it lags the
+clk_2g registers by about 450 ps. Timed as a one-cycle crossing, the word
+handover from clk_2g to clk_word needed 360 ps of hold delay on each bit, and
+repair stopped at its buffer limit (RSZ-0060) after 1,180 buffers. The RTL
+hands the word over on the clk_2g edge that lowers clk_word, so the SDC gives
+the crossing a multicycle of two clk_2g cycles for setup (1 ns, exact) and
+a hold check 500 ps wide (the design has 1 ns). OpenSTA's ``write_sdc`` drops
+``-start`` from the hold multicycle in the flow's own stage SDCs, so the
+stages after the tree time that hold more loosely. The bench reads the
+committed SDC, which keeps it.
+
+4. Slice decode over one clk_2g cycle
+-------------------------------------
+
+At the slow corner the beat decode in ``rx_capture`` took 760 ps from
+``beat_q`` to ``full_q`` against 450 ps available. The kit's full-adder cells
+that Yosys maps the ones counts to were the larger part, so ABC now maps the
+adders itself (``ADDER_MAP_FILE`` empty), which brought the worst path to
+110 ps over. The full-scale flags were then taken from the all-zero and
+all-one patterns instead of the ones count, which is the same function
+because a count of 0 or 7 of seven bits has one pattern each.
+
+5. Forwarded clock in the flow's repair
+---------------------------------------
+
+The flow holds both Liberty corners in one session, and there the latency of
+``clk_word_out``, the generated clock on the ``clk_word_o`` port, took the
+slow corner's value at the fast one too (409 ps against 154 ps for
+``clk_word`` itself). Hold repair then chased 285 false misses on the word
+clock's ports and stopped at its buffer limit after 1,247 buffers. In the
+flow's session after the tree (``post_cts.tcl`` sets ``::corners_mixed``) the
+SDC times those ports against ``clk_word`` as it leaves ``clk_word_root``,
+a little ahead of the pin. The bench loads one corner at a time and times
+them against ``clk_word_out`` at the pin.
