@@ -10,7 +10,7 @@ RUN     ?= build/signoff/lane
 VALUES  ?= $(RUN)/spec/values.csv
 RUN_NAME ?= the closing CI run of this revision
 
-.PHONY: setup test unit signoff pending lane bench wire2 crossed plots results budget model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench flow wire2 crossed plots results budget model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -49,6 +49,10 @@ lane:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# OpenROAD flow of rx_logic and its routed timing, about 11 minutes
+flow:
+	signoff sim $(CONFIG) flow
+
 # signoff runs the doubled-wire lanes at ss alone; this records one of them
 # (lane_vga2 unless BENCH is given) at CORNER, about 15 minutes a run
 wire2:
@@ -81,6 +85,7 @@ plots:
 	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run $(RUN)/spec/lane/$$corner/lane; done
 	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
 	$(PYTHON) doc/plots/training_trace.py
+	$(PYTHON_EXE) doc/plots/layout.py $(RUN)/spec/flow/tt --label "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -605,42 +605,42 @@ estimates under the noise and jitter of section 3.
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - flow_setup_slow
      - at least 0 ns
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - flow_hold_slow
      - at least 0 ns
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - flow_setup_fast
      - at least 0 ns
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - flow_hold_fast
      - at least 0 ns
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - flow_derate
      - at least 5 %
      - not run
      -  
      -  
-     - layout
+     - routed layout
      - flow
    * - afe_offset
      - at most 6 mV
@@ -793,10 +793,15 @@ eye and the timing margins where the slices sample.
 ----------------
 
 The logic is placed and routed by the kit's stock OpenROAD flow
-(``flow/``, bench ``flow``) at the slow and fast Liberty corners with a 5 %
-derate. Its constraints give the slice inputs the latch valid window measured
-on the transistor lanes. The routed block is shown below
-(``doc/plots/layout.py``, drawn from the flow's GDS, which is not kept).
+(``flow/``, bench ``flow``) at the slow and fast Liberty corners, and its
+routed timing is taken one Liberty corner at a time with a 5 % derate early
+and late. The constraints give each slice's latch outputs the valid window
+measured on the transistor lanes, from 206.7 ps (ss) to 566.1 ps (ff) after
+the slice's own sampling edge, and time every word-clock port against
+``clk_word_o`` at its pin. The flow's rows are in section 6.1, and the
+OpenROAD flow note (``doc/notes/openroad_flow.rst``) records what failed on
+the way. The routed block is shown below (``doc/plots/layout.py``, drawn from
+the flow's GDS, which is not kept).
 
 .. image:: plots/layout.png
    :width: 500
@@ -1325,18 +1330,6 @@ after three recorded attempts is listed with its best figure.
      - state
    * - lane:spec:vga_group_delay
      - 36.3 ps at ss against 8 ps, codes 0 to 3 miss (vga_ac); the degeneration zero, 4.4 GHz at code 0 since the top-code switches grew (27.3 ps before), three attempts in doc/notes/vga_degeneration_zero.rst
-   * - lane:spec:flow_route
-     - not built yet: the OpenROAD flow of rx_logic
-   * - lane:spec:flow_setup_slow
-     - not built yet: the OpenROAD flow of rx_logic
-   * - lane:spec:flow_hold_slow
-     - not built yet: the OpenROAD flow of rx_logic
-   * - lane:spec:flow_setup_fast
-     - not built yet: the OpenROAD flow of rx_logic
-   * - lane:spec:flow_hold_fast
-     - not built yet: the OpenROAD flow of rx_logic
-   * - lane:spec:flow_derate
-     - not built yet: the OpenROAD flow of rx_logic
    * - lane:spec:rlm_800
      - 0.799 at ss against 0.95 (levels, worst of codes 0 to 3); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
    * - vga_code15_gain
@@ -1349,14 +1342,8 @@ after three recorded attempts is listed with its best figure.
      - make crossed (outside CI): vga_group_delay misses at every crossing (19.1 to 46.8 ps), rlm_800 at ff_hot_low 0.878, ss_low_rc 0.828 and ss_cold_low_rc 0.918, vga_step_max 1.306 dB at ss_cold, adc_thresholds 8.12 mV at ff_high_rc, where the kickback outgrows the half-step common-mode offset (doc/notes/crossed_corners.rst)
    * - vga2_group_delay
      - stretch row vga2_group_delay: 44.9 ps at ss with the VGA's wire loads doubled (vga_ac_wire2), 36.3 ps with single loads; the same degeneration zero as vga_group_delay, lower with the added wiring
+   * - ber_estimate
+     - the link budget's BER estimate at 200 mVppd is 10^-3.3 at tt and ss and 10^-2.7 at ff (model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8 mV rms) is the largest term, and at ff the held code leaves the outer levels 20 % above the outer threshold, 22.7 mV off the outer eyes' centres; noise and jitter alone give 10^-8.0, 10^-7.5 and 10^-4.4
    * - phase_800
      - at 800 mVppd on the tt model, the lane's eye-centre method gives 3 steps, where free-running PRBS decodes with errors; 6 to 10 steps decode clean (logic bench uses 8)
-   * - openroad_flow
-     - not built yet: the stock OpenROAD flow of rx_logic with slow and fast corners and a 5 % derate
-   * - faults
-     - not built yet: the four planted faults (two in circuits, one moving a model row, one in the logic, one in the layout)
-   * - link_budget
-     - not built yet: the BER estimate from the eye, offsets, noise and jitter (the channel's S21 and pulse checks exist)
-   * - datasheet
-     - not built yet: the datasheet from the link budget to every row, with its plots
 .. pending-end

@@ -48,7 +48,8 @@ on the pending list (``signoff/pending``).
      - lane bench reads each latch at its capture instant and prints the
        latches' valid window and the capture margins; ``logic`` bench case
        ``ramp`` (a period-6 pattern, which a beat off by one slice would
-       break); flow input delays not yet run
+       break); ``flow`` bench, whose constraints give each slice's inputs
+       the lane's valid window against its capture edge
    * - R3
      - The model adds 2 mV rms at the pads while ngspice is silent, so the
        model's eye reads 10 to 17 % low over 160 symbols even when the model
@@ -262,7 +263,8 @@ waveforms, and each failing case below was shown by a short run of one block.
        symbols and prints the setup and hold margins of the capture flops
        (40 ps insertion).
      - lane bench (``latch_valid_from_ps``, ``capture_setup_ps``,
-       ``capture_hold_ps``); flow input delays not yet run
+       ``capture_hold_ps``); ``flow`` bench (rows flow_setup_slow to
+       flow_hold_fast) with that window as the slice input delays
    * - L6
      - The channel_loss row erred because its deck feeds no cell from vdd.
      - blocks channel_loss

@@ -44,7 +44,7 @@ SOURCE = {
     "model":        "model",
     "logic":        "RTL on the model",
     "reset":        "RTL",
-    "flow":         "layout",
+    "flow":         "routed layout",
 }
 # model_eye compares the model with the transistors
 ROW_SOURCE = {"model_eye": "model and schematic"}
