@@ -10,8 +10,6 @@
 # typed twice.
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane import link_budget, spice                               # noqa: E402
+from rxlane.values import ValuesError, read as read_table           # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lane.toml"
 CROSSED = ROOT / "crossed" / "crossed.toml"
@@ -117,33 +116,10 @@ def load_config(config):
 
 def load_values(path):
     """{(row, corner): (value, unit)} from values.csv; a short or garbled line fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResultsError("%s is missing" % path)
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        needed = {"row", "where", "value", "unit"}
-        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
-            raise ResultsError("%s has no row, where, value and unit columns" % path)
-        for number, line in enumerate(reader, start=2):
-            if None in line.values() or None in line:
-                raise ResultsError("%s line %d is short or long" % (path, number))
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise ResultsError("%s line %d: value '%s' is not a number"
-                                   % (path, number, line["value"]))
-            if not math.isfinite(value):
-                raise ResultsError("%s line %d: value '%s' is not finite"
-                                   % (path, number, line["value"]))
-            key = (line["row"], line["where"])
-            if key in values:
-                raise ResultsError("%s line %d: %s at %s is given twice" % ((path, number) + key))
-            values[key] = (value, line["unit"])
-    if not values:
-        raise ResultsError("%s holds no figure" % path)
-    return values
+    try:
+        return read_table(path)
+    except ValuesError as error:
+        raise ResultsError(str(error))
 
 
 # ----------------------------------------------------------------------------

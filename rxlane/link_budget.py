@@ -2,7 +2,6 @@
 # link_budget.py : channel S21, pulse check and BER estimate
 # ============================================================================
 
-import csv
 import functools
 import math
 import re
@@ -14,6 +13,7 @@ import skrf
 from scipy.special import log_ndtr, logsumexp
 
 from rxlane import channel, spice
+from rxlane.values import ValuesError, read as read_table
 
 CORNERS = ("tt", "ss", "ff")
 NOISE_MV = 2.0            # rms at the pads, white to 8 GHz
@@ -146,32 +146,17 @@ class CornerInputs:
 
 def read_values(path):
     """(row, corner) -> value in mV of the rows that the budget reads."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError("values file %s is missing" % path)
+    try:
+        table = read_table(path)
+    except ValuesError as error:
+        raise BudgetError(str(error))
     found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(
-                reader.fieldnames):
-            raise BudgetError("%s has no row, where, value and unit columns" % path)
-        for line in reader:
-            if line["row"] not in ROWS:
-                continue
-            key = (line["row"], line["where"])
-            if key in found:
-                raise BudgetError("%s holds row %s at %s twice" % (path, *key))
-            if line["unit"] != "mV":
-                raise BudgetError("%s: row %s at %s is in %r, not mV"
-                                  % (path, key[0], key[1], line["unit"]))
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise BudgetError("%s: row %s at %s has the value %r"
-                                  % (path, key[0], key[1], line["value"]))
-            if not math.isfinite(value):
-                raise BudgetError("%s: row %s at %s is %r" % (path, key[0], key[1], value))
-            found[key] = value
+    for key, (value, unit) in table.items():
+        if key[0] not in ROWS:
+            continue
+        if unit != "mV":
+            raise BudgetError("%s: row %s at %s is in %r, not mV" % (path, key[0], key[1], unit))
+        found[key] = value
     return found
 
 

@@ -38,10 +38,10 @@ def test_rows_never_run_say_so():
     assert _line(lines, "agc_hold")[5] == "model"
 
 
-@pytest.mark.parametrize("name", ["garbled.csv", "short.csv", "missing.csv"])
-def test_bad_values_fail(name):
+def test_bad_values_fail_as_results_errors():
+    # the reader's own cases are in test_values.py
     with pytest.raises(results.ResultsError):
-        results.load_values(CASES / name)
+        results.load_values(CASES / "garbled.csv")
 
 
 def test_unknown_row_fails(tmp_path):
