@@ -238,7 +238,7 @@ Other targets are listed in the table below.
 | command | what it runs |
 |---|---|
 | `make bench BENCH=vga_ac CORNER=ss` | one bench at one corner |
-| `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, about 11 minutes |
+| `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, about 8 minutes on 4 threads |
 | `make wire2 CORNER=tt` | a doubled-wire lane at another corner than ss |
 | `make crossed` | each block's shortest bench at the crossed corners of `crossed/crossed.toml`, outside CI, into `crossed/results.md` (19 minutes with `--jobs 4`) |
 | `make model-powerup` | the model trained once with the real 1 ms start delay (`doc/notes/model_powerup.rst`) |
