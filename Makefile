@@ -49,7 +49,7 @@ lane:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# OpenROAD flow of rx_logic and its routed timing, about 8 minutes on 4 threads
+# OpenROAD flow of rx_logic and its routed timing, about 7 minutes on 8 threads
 flow:
 	signoff sim $(CONFIG) flow
 

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -14,6 +15,7 @@ from rxlane.frontend import log_value, nearest_code, offset_figures
 ROOT = Path(__file__).resolve().parent.parent
 
 SEEDS       = range(1, 21)
+WORKERS     = 4
 CELLS       = ["rx_term", "bias", "ctle", "vga"]
 SHARES      = ["ctle", "vga", "bias"]
 TARGET_DB   = 7.4         # VGA gain that 200 mVppd needs at the slow corner
@@ -96,6 +98,18 @@ def run_offset(env, folder, name, text, code):
     return log_value(log, "offset", name)
 
 
+def run_seed(env, folder, text, seed, code):
+    """Offset of one draw, and of each share with the other cells' draws removed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn, draws = mismatch.apply(text, seed, cells=CELLS)
+    mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
+    total = run_offset(env, folder, "seed_%02d" % seed, drawn, code)
+    shares = {cell: run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
+                               keep_cell(drawn, draws, cell), code)
+              for cell in SHARES}
+    return total, shares
+
+
 def main():
     env = spice.signoff_env()
     folder = Path(env["dir"]) / "afe_offset"
@@ -117,15 +131,12 @@ def main():
 
     # draws
     systematic = run_offset(env, folder, "nominal_op", text, code)
-    totals = []
-    shares = {cell: [] for cell in SHARES}
-    for seed in SEEDS:
-        drawn, draws = mismatch.apply(text, seed, cells=CELLS)
-        mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
-        totals.append(run_offset(env, folder, "seed_%02d" % seed, drawn, code))
-        for cell in SHARES:
-            shares[cell].append(run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
-                                           keep_cell(drawn, draws, cell), code))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_seed, env, folder / ("seed_%02d" % seed), text, seed, code)
+                   for seed in SEEDS]
+        results = [future.result() for future in futures]
+    totals = [total for total, _ in results]
+    shares = {cell: [share[cell] for _, share in results] for cell in SHARES}
 
     sigma, largest = offset_figures(totals)
     print("vga_code = %d" % code)

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -33,6 +34,7 @@ WINDOW      = 4 * pam4.UI
 IDLE        = 1e-9
 EDGE        = 25e-12
 CODES       = range(0, 4)
+WORKERS     = 2
 MAX_STEP    = "5p"
 ADC_PARTS   = ["spice/adc_slice.sp", "spice/adc.sp", "spice/rx_afe.sp"]
 LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
@@ -91,22 +93,25 @@ def build_deck(env, stop, code):
 # Main
 # ----------------------------------------------------------------------------
 
+def run_code(env, folder, stop, code):
+    run = folder / ("code_%d" % code)
+    spice.run(build_deck(env, stop, code), run, "levels")
+    wave = spice.read_wrdata(run / "levels.dat", ["diff"])
+    if wave["scale"][-1] < stop * 0.999:
+        raise spice.SimulationError("code %d: transient ended at %g s of %g s"
+                                    % (code, wave["scale"][-1], stop))
+    start = IDLE + len(LEAD) * HOLD
+    return levels.settled_levels(wave["scale"], wave["diff"], SYMBOLS, start, HOLD, WINDOW)
+
+
 def main():
     env = spice.signoff_env()
     folder = Path(env["dir"]) / "levels"
     stop = IDLE + len(LEAD + SYMBOLS) * HOLD + 2 * pam4.UI
-    ratios, found = {}, {}
-    for code in CODES:
-        run = folder / ("code_%d" % code)
-        spice.run(build_deck(env, stop, code), run, "levels")
-        wave = spice.read_wrdata(run / "levels.dat", ["diff"])
-        if wave["scale"][-1] < stop * 0.999:
-            raise spice.SimulationError("code %d: transient ended at %g s of %g s"
-                                        % (code, wave["scale"][-1], stop))
-        start = IDLE + len(LEAD) * HOLD
-        found[code] = levels.settled_levels(wave["scale"], wave["diff"], SYMBOLS, start, HOLD,
-                                            WINDOW)
-        ratios[code] = levels.spacing_ratio(found[code])
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {code: pool.submit(run_code, env, folder, stop, code) for code in CODES}
+        found = {code: futures[code].result() for code in CODES}
+    ratios = {code: levels.spacing_ratio(found[code]) for code in CODES}
     code, ratio = levels.worst(ratios)
 
     print("vppd_mv = %.0f" % (VPPD * 1e3))

@@ -218,6 +218,7 @@ noise and jitter (``doc/plots/training_trace.py``).
 ==============
 
 .. budget-begin
+
 The channel's S21 is taken from the RLGC ladder by its ABCD matrices, as a
 scikit-rf network. Its loss is 7.01 dB at 4 GHz. The ladder's pulse response to
 one 125 ps symbol, simulated in ngspice, and the inverse FFT of S21 differ by
@@ -317,6 +318,7 @@ The estimate rests on these assumptions:
   symbol error to an adjacent level costs one bit of two, so BER is about SER/2.
 - A lane run compares 128 symbols, so no rate is measured. Every rate here is an
   estimate.
+
 .. budget-end
 
 The channel's loss is plotted below against the RLGC line that the ladder
@@ -348,8 +350,10 @@ schematic (ngspice on the SPICE netlists, no layout extracted), the model,
 the RTL or the routed layout of the logic. The column "bench" names the
 bench of that run that printed it, at the corner of its column. A row with
 one corner is run only there, "not run" marks a row with no figure in the
-run, and "(unmet)" marks a figure outside its limit. The model's rows are
-estimates under the noise and jitter of section 3.
+run, and "(unmet)" marks a figure outside its limit. The rows of the logic
+(``logic``, ``reset`` and ``flow``) take no transistor corner and stand in the
+tt column, and each flow row names the Liberty corner that it was timed at.
+The model's rows are estimates under the noise and jitter of section 3.
 
 .. results-begin
 .. list-table::
@@ -602,42 +606,42 @@ estimates under the noise and jitter of section 3.
      - reset
    * - flow_route
      - at most 0 violations
-     - not run
+     - 0
      -  
      -  
      - routed layout
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - not run
+     - 0.0095
      -  
      -  
      - routed layout
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - not run
+     - 0.0346
      -  
      -  
      - routed layout
      - flow
    * - flow_setup_fast
      - at least 0 ns
-     - not run
+     - 0.0634
      -  
      -  
      - routed layout
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - not run
+     - 0.0232
      -  
      -  
      - routed layout
      - flow
    * - flow_derate
      - at least 5 %
-     - not run
+     - 5
      -  
      -  
      - routed layout

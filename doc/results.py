@@ -380,7 +380,8 @@ def main(argv=None):
                 budget += [""] + link_budget.budget_rst(args.run, args.run_name)
             except (link_budget.BudgetError, spice.SimulationError) as error:
                 raise ResultsError("link budget: %s" % error)
-            sheet_text = replace_between(sheet_text, budget, ".. %s", "budget")
+            # text, not a directive, so blank lines keep it apart from the markers
+            sheet_text = replace_between(sheet_text, [""] + budget + [""], ".. %s", "budget")
         else:
             print("results: no --run given, the link budget is left as it was", file=sys.stderr)
     readme.write_text(text)

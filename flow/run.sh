@@ -13,7 +13,7 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
-: "${NUM_CORES:=4}"
+: "${NUM_CORES:=8}"
 
 # ABC hangs with TERM unset or a long TMPDIR
 export TMPDIR=/tmp
