@@ -229,10 +229,12 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run on this machine
-(8 cores) took 1314 s wall time for `make test`, with 9300 s of user CPU, and
-its last signoff line was `SIGNOFF OPEN`. It runs five lanes (three corners,
-and the two doubled-wire lanes at ss), thirty ADC draws and the threshold
-searches behind the VGA. `make setup lane` on a fresh clone
+(8 cores) took 1989 s wall time for `make test` (33 minutes), with 13,671 s
+of user CPU, and its last signoff line was `SIGNOFF OPEN`. It runs five lanes
+(three corners, and the two doubled-wire lanes at ss), thirty ADC draws, the
+threshold searches behind the VGA, the OpenROAD flow and the four planted
+faults (486 s of the wall time, every fault caught). The run is CPU-bound, so
+it is about 3 minutes longer than the 30 minutes aimed at. `make setup lane` on a fresh clone
 (characterisation, model training and the transistor lane at tt) took about
 15 minutes of wall time on the same machine and ended with exit 0.
 
