@@ -235,8 +235,9 @@ of user CPU, and its last signoff line was `SIGNOFF OPEN`. It runs five lanes
 threshold searches behind the VGA, the OpenROAD flow and the four planted
 faults (486 s of the wall time, every fault caught). The run is CPU-bound, so
 it is about 3 minutes longer than the 30 minutes aimed at. `make setup lane` on a fresh clone
-(characterisation, model training and the transistor lane at tt) took about
-15 minutes of wall time on the same machine and ended with exit 0.
+(characterisation, model training and the transistor lane at tt) took 9 min
+56 s of wall time on the same machine, with an empty HOME, and ended with
+exit 0.
 
 Other targets are listed in the table below.
 
