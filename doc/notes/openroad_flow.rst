@@ -9,7 +9,10 @@ The logic runs through the stock OpenROAD-flow-scripts on ASAP7 with
 ``flow/config.mk``, ``flow/rx_logic.sdc`` and three hooks in ``flow/``. The
 ``flow`` bench runs it and times the routed design in OpenSTA at the slow and
 the fast Liberty corner, one corner at a time. Five failures were met on the
-way to a first routed run with positive slack.
+way to a first routed run with positive slack. The figures below come from
+the flow runs made while each failure was found, timed in OpenROAD on the
+flow's own placed or routed databases, not from the closing run, whose rows
+are in the datasheet, section 6.1.
 
 1. Word clock inverter cloned
 -----------------------------
