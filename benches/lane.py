@@ -293,8 +293,9 @@ def main():
     # energy over the compared symbols
     start = phase + SETTLE * pam4.UI
     stop_energy = start + COMPARED * pam4.UI
-    power = measure.mean_power(time, [(env["vdd"], -wave["ife"]), (env["vdd"], -wave["iadc"]),
-                                      (env["vdd"], -wave["iclk"])], start, stop_energy)
+    supplies = {net: measure.mean_power(time, [(env["vdd"], -wave["i" + net])], start, stop_energy)
+                for net in ("fe", "adc", "clk")}
+    power = sum(supplies.values())
     energy = measure.energy_per_bit(power, 2 / pam4.UI)
 
     print("vga_code = %d" % code)
@@ -321,6 +322,8 @@ def main():
     print("latch_valid_until_ps = %.1f" % (valid_until * 1e12))
     print("capture_setup_ps = %.1f" % (setup * 1e12))
     print("capture_hold_ps = %.1f" % (hold * 1e12))
+    for net, value in supplies.items():
+        print("power_vdd_%s_mw = %.3f" % (net, value * 1e3))
     print("power_mw = %.3f" % (power * 1e3))
     print("energy_pj_per_bit = %.4f" % (energy * 1e12))
     print("wire_scale = %g" % WIRE)
