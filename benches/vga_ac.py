@@ -5,6 +5,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,10 +20,12 @@ CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
 SOURCE_LEG  = 50          # termination half seen by the CTLE gates
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
 SWEEP       = "ac dec 40 10e6 200e9"
+STATES      = {"reset": 0, "eval": 1}    # comparator clocks low, or high at vdd
+ADC_LOADS   = (1, 2, 3, 4)
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Bench parameters
 # ----------------------------------------------------------------------------
 
 def wire_scale():
@@ -36,26 +39,44 @@ def wire_scale():
     return scale
 
 
-def load_lines(env):
-    """The real ADC, clocks held low."""
+def adc_load():
+    text = os.environ.get("VGA_ADC_LOAD", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise spice.SimulationError("VGA_ADC_LOAD=%r is not a whole number" % text)
+    if count not in ADC_LOADS:
+        raise spice.SimulationError("VGA_ADC_LOAD=%d is out of range" % count)
+    return count
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def load_lines(env, count, clock):
+    """COUNT copies of the real ADC on the VGA output, every clock at CLOCK."""
     parents = [ROOT / name for name in PARENTS]
     for path in parents:
         if not path.is_file():
             raise spice.SimulationError("%s is missing: the VGA needs its real load" % path)
     if not spice.has_subckt(parents[-1].read_text(errors="replace"), "adc"):
         raise spice.SimulationError("spice/adc.sp holds no adc subcircuit")
-    outputs = " ".join("d%d_%d" % (phase, level) for phase in range(4) for level in range(1, 8))
     lines = [".include %s" % path for path in parents]
     lines += ["Vadc vdd_adc 0 {vdd}",
               "Vclk vdd_clk 0 {vdd}",
-              "Vck ck 0 0",
-              "Xadc outp outn ck ck ck ck %s vref vdd_adc vdd_clk 0 adc" % outputs]
+              "Vck ck 0 %s" % ("{vdd}" if clock else "0")]
+
+    # The first ADC's ladder gives the VGA its vref; the others drive their own.
+    for copy in range(count):
+        suffix = "" if copy == 0 else "_%d" % (copy + 1)
+        outputs = " ".join("d%d_%d%s" % (phase, level, suffix) for phase in range(4) for level in range(1, 8))
+        lines.append("Xadc%s outp outn ck ck ck ck %s vref%s vdd_adc vdd_clk 0 adc" % (suffix, outputs, suffix))
     return lines
 
 
-def build_deck(env, scale):
+def build_deck(env, scale, count, clock):
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
-    load = load_lines(env)
     lines = [spice.deck_head(env, "* vga_ac at %s" % env["corner"]),
              "Vfe vdd 0 {vdd}",
              "Vvga vdd_vga 0 {vdd}",
@@ -72,7 +93,7 @@ def build_deck(env, scale):
              "* block under test",
              "Xvga inp inn outp outn %s vbn_vga vref vdd_vga 0 vga cw=%g" % (thermometer, WIRE * scale)]
     lines += ["Vt%d t%d 0 0" % (bit, bit) for bit in range(1, 16)]
-    lines += ["", "* load"] + load
+    lines += ["", "* load"] + load_lines(env, count, clock)
 
     control = ["op", "print v(inp) v(inn) v(outp) v(outn) i(vvga)"]
     for code in range(CODES):
@@ -80,55 +101,85 @@ def build_deck(env, scale):
             control.append("alter vt%d dc=%g" % (bit, env["vdd"] if bit <= code else 0.0))
         control += [SWEEP,
                     "let gain = v(outp,outn)/v(inp,inn)",
-                    "let source = v(xvga.sp,xvga.sn)/v(inp,inn)",
-                    "wrdata vga_%02d.dat real(gain) imag(gain) real(source) imag(source)" % code]
+                    "wrdata vga_%02d.dat real(gain) imag(gain)" % code]
     lines.append(spice.control([spice.OP_SHUNT] + control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
+# One ADC state
+# ----------------------------------------------------------------------------
+
+def measure_state(env, scale, count, state):
+    folder = Path(env["dir"]) / "vga_ac" / state
+    log = spice.run(build_deck(env, scale, count, STATES[state]), folder, "vga_ac")
+    current = -log_value(log, "i(vvga)", "operating point")
+    out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
+
+    gains, bandwidths, variations, responses = [], [], [], []
+    for code in range(CODES):
+        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi"])
+        freq = data["scale"]
+        response = data["hr"] + 1j * data["hi"]
+        what = "%s, code %d" % (state, code)
+        gains.append(vga_measure.gain_db(freq, response, what=what))
+        bandwidths.append(vga_measure.bandwidth_hz(freq, response, what=what))
+        variations.append(vga_measure.delay_variation(freq, response, what=what))
+        responses.append(response)
+    zeros, rms = vga_measure.degeneration_zeros_hz(freq, responses, what="%s, zero" % state)
+    return {"gains": gains, "bandwidths": bandwidths, "variations": variations, "zeros": zeros,
+            "rms": rms, "current": current, "out_cm": out_cm,
+            "figures": vga_measure.code_figures(gains, bandwidths, variations, zeros)}
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+
+def print_state(state, result):
+    figures = result["figures"]
+    print("%s_gain_range_db = %.3f" % (state, figures["gain_range_db"]))
+    print("%s_step_min_db = %.3f" % (state, figures["step_min_db"]))
+    print("%s_step_max_db = %.3f" % (state, figures["step_max_db"]))
+    print("%s_bw_min_ghz = %.3f" % (state, figures["bw_min_hz"] / 1e9))
+    print("%s_gd_var_max_ps = %.3f" % (state, figures["gd_var_max_s"] * 1e12))
+    print("%s_zero_min_ghz = %.3f" % (state, figures["zero_min_hz"] / 1e9))
+    print("%s_zero_fit_rms = %.5f" % (state, result["rms"]))
+    for code in range(CODES):
+        print("%s_gain_code%02d_db = %.3f" % (state, code, result["gains"][code]))
+        print("%s_bw_code%02d_ghz = %.3f" % (state, code, result["bandwidths"][code] / 1e9))
+        print("%s_gdvar_code%02d_ps = %.3f" % (state, code, result["variations"][code] * 1e12))
+        print("%s_zero_code%02d_ghz = %.3f" % (state, code, result["zeros"][code] / 1e9))
+    print("%s_vga_current_ma = %.4f" % (state, result["current"] * 1e3))
+    print("%s_vga_out_cm_v = %.4f" % (state, result["out_cm"]))
+
 
 def main():
     env = spice.signoff_env()
     scale = wire_scale()
-    folder = Path(env["dir"]) / "vga_ac"
-    deck = build_deck(env, scale)
-    log = spice.run(deck, folder, "vga_ac")
-    current = -log_value(log, "i(vvga)", "operating point")
-    out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
+    count = adc_load()
 
-    gains, bandwidths, variations, ratios = [], [], [], []
-    for code in range(CODES):
-        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi", "tr", "ti"])
-        freq = data["scale"]
-        response = data["hr"] + 1j * data["hi"]
-        what = "code %d" % code
-        gains.append(vga_measure.gain_db(freq, response, what=what))
-        bandwidths.append(vga_measure.bandwidth_hz(freq, response, what=what))
-        variations.append(vga_measure.delay_variation(freq, response, what=what))
-        ratios.append(data["tr"] + 1j * data["ti"])
-    zeros = vga_measure.degeneration_zeros_hz(freq, ratios)
-    worst = vga_measure.code_figures(gains, bandwidths, variations, zeros)
+    # The two states run side by side, each in its own folder.
+    with ThreadPoolExecutor(max_workers=len(STATES)) as pool:
+        jobs = {state: pool.submit(measure_state, env, scale, count, state) for state in STATES}
+        results = {state: job.result() for state, job in jobs.items()}
+    worst = vga_measure.worse_of_states({state: result["figures"] for state, result in results.items()})
 
     print("gain_range_db = %.3f" % worst["gain_range_db"])
     print("step_min_db = %.3f" % worst["step_min_db"])
     print("step_max_db = %.3f" % worst["step_max_db"])
     print("bw_min_ghz = %.3f" % (worst["bw_min_hz"] / 1e9))
     print("gd_var_max_ps = %.3f" % (worst["gd_var_max_s"] * 1e12))
-    print("gain_code0_db = %.3f" % gains[0])
-    print("gain_code15_db = %.3f" % gains[-1])
     print("zero_min_ghz = %.3f" % (worst["zero_min_hz"] / 1e9))
-    for code in range(CODES):
-        print("gain_code%02d_db = %.3f" % (code, gains[code]))
-        print("bw_code%02d_ghz = %.3f" % (code, bandwidths[code] / 1e9))
-        print("gdvar_code%02d_ps = %.3f" % (code, variations[code] * 1e12))
-        print("zero_code%02d_ghz = %.3f" % (code, zeros[code] / 1e9))
-    print("vga_current_ma = %.4f" % (current * 1e3))
-    print("vga_out_cm_v = %.4f" % out_cm)
+    print("gain_code0_db = %.3f" % max(result["gains"][0] for result in results.values()))
+    print("gain_code15_db = %.3f" % min(result["gains"][-1] for result in results.values()))
+    for state, result in results.items():
+        print_state(state, result)
+    print("vga_current_ma = %.4f" % (results["reset"]["current"] * 1e3))
+    print("vga_out_cm_v = %.4f" % results["reset"]["out_cm"])
     print("vga_wire_scale = %g" % scale)
+    print("vga_adc_load = %d" % count)
     return 0
 
 

@@ -3,12 +3,17 @@
 # ============================================================================
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from rxlane.measure import MeasureError
 
-REFERENCE_HZ = 100e6
-BAND_HZ      = (100e6, 4e9)
-ZERO_FIT_HZ  = (100e6, 10e9)
+REFERENCE_HZ    = 100e6
+BAND_HZ         = (100e6, 4e9)
+ZERO_FIT_HZ     = (100e6, 40e9)
+FIT_STARTS_HZ   = (3e9, 6e9, 12e9, 25e9, 50e9)
+LOG_TAU_RANGE   = (np.log(1e-14), np.log(1e-9))
+FIT_EVALUATIONS = 4000
+FIT_RMS_MAX     = 0.02
 
 
 # ----------------------------------------------------------------------------
@@ -82,65 +87,103 @@ def delay_variation(freq, response, band=BAND_HZ, what="group delay"):
     return float(delay.max() - delay.min())
 
 
-def _source_loop(freq, source_ratio, what):
-    freq, ratio = _sweep(freq, source_ratio, what)
-    if np.any(ratio == 1):
-        raise MeasureError("%s: source follows the gate exactly" % what)
-    return freq, ratio / (1 - ratio)
+def _ratio_fit(s, ratios, start):
+    """Least-squares fit of the ratio model on log(ratio), from log time constants START."""
+    count = len(ratios)
+    targets = np.concatenate([np.log(ratio) for ratio in ratios])
+
+    def terms(log_tau):
+        value = s * np.exp(np.clip(log_tau, *LOG_TAU_RANGE))
+        return np.log(1 + value), value / (1 + value)
+
+    def model(params):
+        reference_zero, reference_zero_slope = terms(params[0])
+        reference_pole, reference_pole_slope = terms(params[1])
+        logs, slopes = [], []
+        for index in range(count):
+            zero, zero_slope = terms(params[2 + 3 * index])
+            pole, pole_slope = terms(params[3 + 3 * index])
+            logs.append(params[4 + 3 * index] + zero - pole + reference_pole - reference_zero)
+            slopes.append((zero_slope, pole_slope))
+        return np.concatenate(logs), slopes, reference_zero_slope, reference_pole_slope
+
+    def split(values):
+        return np.concatenate([values.real, values.imag])
+
+    def residual(params):
+        return split(model(params)[0] - targets)
+
+    def jacobian(params):
+        _, slopes, reference_zero_slope, reference_pole_slope = model(params)
+        points = s.size
+        matrix = np.zeros((count * points, 2 + 3 * count), dtype=complex)
+        for index, (zero_slope, pole_slope) in enumerate(slopes):
+            rows = slice(index * points, (index + 1) * points)
+            matrix[rows, 0] = -reference_zero_slope
+            matrix[rows, 1] = reference_pole_slope
+            matrix[rows, 2 + 3 * index] = zero_slope
+            matrix[rows, 3 + 3 * index] = -pole_slope
+            matrix[rows, 4 + 3 * index] = 1
+        return np.vstack([matrix.real, matrix.imag])
+
+    return least_squares(residual, start, jac=jacobian, method="lm",
+                         xtol=1e-12, ftol=1e-12, max_nfev=FIT_EVALUATIONS)
 
 
-def source_time_constant(freq, source_ratio, band=ZERO_FIT_HZ, what="zero"):
-    """Time constant of the degeneration R and source-node C, from T = v(sp,sn)/v(inp,inn).
+def degeneration_zeros_hz(freq, responses, reference=-1, band=ZERO_FIT_HZ, what="zero"):
+    """Zero of the input transconductance of each code, from gain ratios.
 
-    T/(1-T) is the loop gain of the source node, K (1 + s ta) / (1 + s tz): the
-    device gm with its gate-source capacitance over the degeneration R with the
-    source-node C. tz is found by a linear least-squares fit across BAND.
+    Every code shares the load and the input devices, so H_code/H_ref is the
+    ratio of the two degenerated transconductances g/(1 + g Z_s). With
+    Z_s = R || 1/(sC) (R taking in the output resistance of the tails and
+    the pair) each one is (1 + s tau)/(1 + s p), tau = R C its zero and
+    p = tau/(1 + g R) its own pole, so
+
+        H_code/H_ref = K (1 + s tau_code)(1 + s p_ref) / ((1 + s p_code)(1 + s tau_ref)).
+
+    tau_ref and p_ref are shared by every ratio, which fixes them even where a
+    code's zero coincides with the reference's, as long as one code's zero
+    differs from it. Where every zero is the same, no gain ratio shows it. All codes are fitted at once on
+    the logarithm of each ratio over BAND. Returns the zeros in code order, the reference's among
+    them, and the rms of the fit's residual in nepers and radians.
     """
-    freq, loop = _source_loop(freq, source_ratio, what)
+    freq = np.asarray(freq, dtype=float)
+    responses = [_sweep(freq, response, "%s, code %d" % (what, code))[1]
+                 for code, response in enumerate(responses)]
+    if len(responses) < 3:
+        raise MeasureError("%s: need three or more codes" % what)
     _covers(freq, band[0], band[1], what)
+    reference = range(len(responses))[reference]
     inside = (freq >= band[0]) & (freq <= band[1])
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError("%s: fewer than 5 points inside the fit band" % what)
-    loop = loop[inside]
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("%s: fewer than 10 points inside the fit band" % what)
     s = 2j * np.pi * freq[inside]
+    codes = [code for code in range(len(responses)) if code != reference]
+    ratios = [responses[code][inside] / responses[reference][inside] for code in codes]
 
-    # loop (1 + s tz) = K + K ta s, unknowns K, K ta, tz
-    matrix = np.column_stack([np.ones_like(s), s, -s * loop])
-    matrix = np.vstack([matrix.real, matrix.imag])
-    target = np.concatenate([loop.real, loop.imag])
-    scale = np.abs(matrix).max(axis=0)
-    solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
-    tau = solution[2]
-    if not np.isfinite(tau) or tau <= 0:
-        raise MeasureError("%s: fitted source-node time constant %g s is not positive" % (what, tau))
-    return float(tau)
+    # starts
+    # The reference's zero is swept over five starts, because a start far
+    # from it lets the fit settle with the reference's pair on the wrong roots.
+    best = None
+    for start_hz in FIT_STARTS_HZ:
+        tau = 1 / (2 * np.pi * start_hz)
+        start = [np.log(tau), np.log(tau / 2.7)]
+        for ratio in ratios:
+            gain = abs(ratio[0])
+            start += [np.log(tau * 1.25), np.log(tau * 1.25 * gain / 2.7), np.log(gain)]
+        solution = _ratio_fit(s, ratios, np.array(start))
+        if best is None or solution.cost < best.cost:
+            best = solution
 
-
-def source_loop_gain(freq, source_ratio, at=REFERENCE_HZ, what="zero"):
-    """Low-frequency T/(1-T), gm times the degeneration resistance of one side."""
-    freq, loop = _source_loop(freq, source_ratio, what)
-    _covers(freq, at, at, what)
-    value = float(np.interp(np.log10(at), np.log10(freq), loop.real))
-    if value <= 0:
-        raise MeasureError("%s: source loop gain %g is not positive" % (what, value))
-    return value
-
-
-def degeneration_zeros_hz(freq, source_ratios, what="zero"):
-    """Zero of the input transconductance for each code.
-
-    The time constant is fitted at the code with the most degeneration, where
-    it is largest and best resolved. At the other codes the source-node C is
-    taken as equal and the resistance is scaled by the loop gain gm R, since gm
-    does not change with the code. Switches that are on add a little C, so the
-    higher zeros are slightly optimistic; the lowest is measured directly.
-    """
-    loops = [source_loop_gain(freq, ratio, what=what) for ratio in source_ratios]
-    if not loops:
-        raise MeasureError("%s: no codes" % what)
-    worst = int(np.argmax(loops))
-    tau = source_time_constant(freq, source_ratios[worst], what=what)
-    return [float(loops[worst] / (2 * np.pi * tau * loop)) for loop in loops]
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if not np.isfinite(rms) or rms > FIT_RMS_MAX:
+        raise MeasureError("%s: gain ratios do not fit one zero and pole a code (rms %.3g)" % (what, rms))
+    zeros = [0.0] * len(responses)
+    taus = np.exp(np.clip(best.x, *LOG_TAU_RANGE))
+    zeros[reference] = float(1 / (2 * np.pi * taus[0]))
+    for index, code in enumerate(codes):
+        zeros[code] = float(1 / (2 * np.pi * taus[2 + 3 * index]))
+    return zeros, rms
 
 
 # ----------------------------------------------------------------------------
@@ -171,3 +214,31 @@ def code_figures(gains, bandwidths, variations, zeros):
             "bw_min_hz": float(bandwidths.min()),
             "gd_var_max_s": float(variations.max()),
             "zero_min_hz": float(zeros.min())}
+
+
+# ----------------------------------------------------------------------------
+# Over ADC states
+# ----------------------------------------------------------------------------
+
+WORSE = {"gain_range_db": min,
+         "step_min_db":   min,
+         "step_max_db":   max,
+         "bw_min_hz":     min,
+         "gd_var_max_s":  max,
+         "zero_min_hz":   min}
+
+
+def worse_of_states(states):
+    """The worse of each figure over the ADC states, from {state: code_figures(...)}."""
+    if not states:
+        raise MeasureError("states: no ADC state measured")
+    worst = {}
+    for name, pick in WORSE.items():
+        values = []
+        for state, figures in states.items():
+            value = figures.get(name)
+            if value is None or not np.isfinite(value):
+                raise MeasureError("states: %s missing or non-finite in state %s" % (name, state))
+            values.append(float(value))
+        worst[name] = pick(values)
+    return worst

@@ -98,31 +98,65 @@ def test_delay_variation_needs_the_band():
 
 
 # degeneration zero
-def source_ratio(freq, loop_gain, tau_zero, tau_gate):
+def degenerated(freq, gm, resistor, output_conductance, capacitance, gate_capacitance=36e-15):
+    # gm/(1 + gm Z_s), Z_s = R_s || 1/(s C_s) || r_out, behind a common third-order load
     s = 2j * np.pi * freq
-    loop = loop_gain * (1 + s * tau_gate) / (1 + s * tau_zero)
-    return loop / (1 + loop)
+    source = 1 / (1 / resistor + output_conductance + s * capacitance)
+    gate = gm + s * gate_capacitance
+    load = 1 / (1 + s / (2 * np.pi * 6e9)) ** 3
+    return gate / (1 + gate * source) * load
 
 
-def test_zero_of_a_known_source_node():
-    tau = 1 / (2 * np.pi * 6e9)
-    ratio = source_ratio(FREQ, 12.0, tau, 0.6e-12)
-    assert vga_measure.source_time_constant(FREQ, ratio) == pytest.approx(tau, rel=1e-3)
+def code_ladder(freq, capacitances):
+    # four codes: 80 % of code 0's source conductance from the output resistance
+    output_conductance = 0.8 / 1000
+    conductances = [1 / 1000, 1 / 600, 1 / 350, 1 / 200]
+    responses = [degenerated(freq, 7.2e-3, 1 / (conductance - output_conductance), output_conductance, capacitance)
+                 for conductance, capacitance in zip(conductances, capacitances)]
+    zeros = [conductance / (2 * np.pi * capacitance) for conductance, capacitance in zip(conductances, capacitances)]
+    return responses, zeros
 
 
-def test_zeros_scale_with_the_degeneration():
-    tau = 1 / (2 * np.pi * 6e9)
-    ratios = [source_ratio(FREQ, 12.0, tau, 0.6e-12), source_ratio(FREQ, 3.0, tau / 4, 0.6e-12)]
-    zeros = vga_measure.degeneration_zeros_hz(FREQ, ratios)
-    assert zeros == pytest.approx([6e9, 24e9], rel=1e-3)
-    zeros = vga_measure.degeneration_zeros_hz(FREQ, ratios[::-1])
-    assert zeros == pytest.approx([24e9, 6e9], rel=1e-3)
+def test_zero_takes_in_the_output_conductance():
+    responses, zeros = code_ladder(FREQ, [20e-15] * 4)
+    fitted, rms = vga_measure.degeneration_zeros_hz(FREQ, responses)
+    assert fitted[0] == pytest.approx(zeros[0], rel=0.01)
+    assert fitted[0] == pytest.approx(7.96e9, rel=0.01)
+    assert fitted[:3] == pytest.approx(zeros[:3], rel=0.01)
+    assert rms < 1e-3
 
 
-def test_zero_fit_fails_on_a_growing_node():
-    ratio = source_ratio(FREQ, 12.0, -20e-12, 0.0)
+def test_zero_shared_with_the_reference():
+    # codes 1 to 3 at 27 ps, as with a capacitor beside each branch, code 0 apart
+    tau = 27e-12
+    responses, zeros = code_ladder(FREQ, [20e-15] + [conductance * tau for conductance in (1 / 600, 1 / 350, 1 / 200)])
+    fitted, _ = vga_measure.degeneration_zeros_hz(FREQ, responses)
+    assert fitted == pytest.approx([zeros[0]] + [1 / (2 * np.pi * tau)] * 3, rel=0.01)
+    assert zeros[0] == pytest.approx(7.96e9, rel=0.01)
+
+
+def test_zero_with_another_reference():
+    responses, zeros = code_ladder(FREQ, [20e-15, 24e-15, 30e-15, 40e-15])
+    fitted, _ = vga_measure.degeneration_zeros_hz(FREQ, responses, reference=2)
+    assert fitted == pytest.approx(zeros, rel=0.01)
+
+
+def test_zero_fit_fails_when_the_ratios_are_not_degeneration():
+    responses, _ = code_ladder(FREQ, [20e-15] * 4)
+    responses[1] = responses[1] * np.exp(-2j * np.pi * FREQ * 30e-12)
     with pytest.raises(MeasureError):
-        vga_measure.source_time_constant(FREQ, ratio)
+        vga_measure.degeneration_zeros_hz(FREQ, responses)
+
+
+def test_zero_fit_needs_its_band_and_codes():
+    responses, _ = code_ladder(FREQ, [20e-15] * 4)
+    short = FREQ < 10e9
+    with pytest.raises(MeasureError):
+        vga_measure.degeneration_zeros_hz(FREQ[short], [response[short] for response in responses])
+    with pytest.raises(MeasureError):
+        vga_measure.degeneration_zeros_hz(FREQ, responses[:2])
+    with pytest.raises(MeasureError):
+        vga_measure.degeneration_zeros_hz(FREQ, responses[:3] + [responses[3][:-1]])
 
 
 # worst cases over codes
@@ -188,3 +222,29 @@ def test_written_sweep_reads_back():
 def test_garbled_sweep_file_fails():
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(CASES / "garbled.dat", ["hr", "hi"])
+
+
+# worse of the ADC states
+def state_figures(gain_range, step_min, step_max, bandwidth, variation, zero):
+    return {"gain_range_db": gain_range, "step_min_db": step_min, "step_max_db": step_max,
+            "bw_min_hz": bandwidth, "gd_var_max_s": variation, "zero_min_hz": zero}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_state_in_both_orders(order):
+    states = [("reset", state_figures(16.3, 1.03, 1.16, 5.5e9, 36.3e-12, 2.7e9)),
+              ("eval", state_figures(16.1, 0.98, 1.21, 5.2e9, 40.4e-12, 2.9e9))][::order]
+    worst = vga_measure.worse_of_states(dict(states))
+    assert worst == state_figures(16.1, 0.98, 1.21, 5.2e9, 40.4e-12, 2.7e9)
+
+
+def test_worse_state_fails_on_a_missing_figure():
+    partial = state_figures(16.3, 1.03, 1.16, 5.5e9, 36.3e-12, 2.7e9)
+    del partial["gd_var_max_s"]
+    with pytest.raises(MeasureError):
+        vga_measure.worse_of_states({"reset": state_figures(16.3, 1.03, 1.16, 5.5e9, 36.3e-12, 2.7e9),
+                                     "eval": partial})
+    with pytest.raises(MeasureError):
+        vga_measure.worse_of_states({})
+    with pytest.raises(MeasureError):
+        vga_measure.worse_of_states({"eval": state_figures(16.3, 1.03, np.nan, 5.5e9, 36.3e-12, 2.7e9)})
