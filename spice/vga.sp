@@ -9,8 +9,8 @@
 .param aj=1.35e-15 pj=100e-9
 
 * input pair
-Nip   xp   inp  sp   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
-Nin   xn   inn  sn   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
+Nip   xp   gtp  sp   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
+Nin   xn   gtn  sn   vss nmos_slvt nfin=4  m=30  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 7.2 mS, gm Rs/2 near 1.7 at code 15
 
 * split tails
 Ntip  sp   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.44 mA a side
@@ -23,54 +23,104 @@ Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 * between the two halves of its branch, at the differential virtual ground, so
 * an on switch carries no signal swing. At code 0 the tails' output resistance
 * (3.3 kohm a side) sets most of the degeneration, so Rs0 is large.
-* The larger low steps hold up the degeneration zero of codes 4 and 5, which
-* the off switches' capacitance pulls down.
+* An off switch hangs its capacitance on the source node through its branch
+* half, and at code 0 all 15 are off. The switches are therefore sized for an
+* on-resistance of up to a third of the branch, and each branch resistor is
+* shortened by the switch's on-resistance at tt (6.5 kohm for one fin). The
+* ratio of on-resistance to resistor moves by under 15 % over tt, ss and ff.
 Rs0     sp     sn     {27.4k*rscale}                                                                  $ code 0, beside the 3.3 kohm of each tail
-Rb1a    sp     b1a    {15.58k*rscale}                                                                 $ half of branch 1, 31.16k in all
-Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
-Rb1b    b1b    sn     {15.58k*rscale}                                                                 $ half of branch 1, 31.16k in all
-Rb2a    sp     b2a    {13.29k*rscale}                                                                 $ half of branch 2, 26.58k in all
-Nsw2  b2a  t2   b2b  vss nmos_slvt nfin=3        ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}      $ on-resistance under a tenth of the branch
-Rb2b    b2b    sn     {13.29k*rscale}                                                                 $ half of branch 2, 26.58k in all
-Rb3a    sp     b3a    {11.31k*rscale}                                                                 $ half of branch 3, 22.62k in all
-Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ on-resistance under a tenth of the branch
-Rb3b    b3b    sn     {11.31k*rscale}                                                                 $ half of branch 3, 22.62k in all
-Rb4a    sp     b4a    {9.587k*rscale}                                                                 $ half of branch 4, 19.17k in all
-Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
-Rb4b    b4b    sn     {9.587k*rscale}                                                                 $ half of branch 4, 19.17k in all
-Rb5a    sp     b5a    {8.093k*rscale}                                                                 $ half of branch 5, 16.19k in all
-Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=5        ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}      $ on-resistance under a tenth of the branch
-Rb5b    b5b    sn     {8.093k*rscale}                                                                 $ half of branch 5, 16.19k in all
-Rb6a    sp     b6a    {6.799k*rscale}                                                                 $ half of branch 6, 13.6k in all
-Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=6        ASEJ={6*aj} ADEJ={6*aj} PSEJ={6*pj} PDEJ={6*pj}      $ on-resistance under a tenth of the branch
-Rb6b    b6b    sn     {6.799k*rscale}                                                                 $ half of branch 6, 13.6k in all
-Rb7a    sp     b7a    {6.214k*rscale}                                                                 $ half of branch 7, 12.43k in all
-Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=7        ASEJ={7*aj} ADEJ={7*aj} PSEJ={7*pj} PDEJ={7*pj}      $ on-resistance under a tenth of the branch
-Rb7b    b7b    sn     {6.214k*rscale}                                                                 $ half of branch 7, 12.43k in all
-Rb8a    sp     b8a    {5.234k*rscale}                                                                 $ half of branch 8, 10.47k in all
-Nsw8  b8a  t8   b8b  vss nmos_slvt nfin=8        ASEJ={8*aj} ADEJ={8*aj} PSEJ={8*pj} PDEJ={8*pj}      $ on-resistance under a tenth of the branch
-Rb8b    b8b    sn     {5.234k*rscale}                                                                 $ half of branch 8, 10.47k in all
-Rb9a    sp     b9a    {4.377k*rscale}                                                                 $ half of branch 9, 8.754k in all
-Nsw9  b9a  t9   b9b  vss nmos_slvt nfin=9        ASEJ={9*aj} ADEJ={9*aj} PSEJ={9*pj} PDEJ={9*pj}      $ on-resistance under a tenth of the branch
-Rb9b    b9b    sn     {4.377k*rscale}                                                                 $ half of branch 9, 8.754k in all
-Rb10a   sp     b10a   {3.631k*rscale}                                                                 $ half of branch 10, 7.262k in all
-Nsw10 b10a t10  b10b vss nmos_slvt nfin=11       ASEJ={11*aj} ADEJ={11*aj} PSEJ={11*pj} PDEJ={11*pj}  $ on-resistance under a tenth of the branch
-Rb10b   b10b   sn     {3.631k*rscale}                                                                 $ half of branch 10, 7.262k in all
-Rb11a   sp     b11a   {2.982k*rscale}                                                                 $ half of branch 11, 5.964k in all
-Nsw11 b11a t11  b11b vss nmos_slvt nfin=14       ASEJ={14*aj} ADEJ={14*aj} PSEJ={14*pj} PDEJ={14*pj}  $ on-resistance under a tenth of the branch
-Rb11b   b11b   sn     {2.982k*rscale}                                                                 $ half of branch 11, 5.964k in all
-Rb12a   sp     b12a   {2.419k*rscale}                                                                 $ half of branch 12, 4.838k in all
-Nsw12 b12a t12  b12b vss nmos_slvt nfin=17       ASEJ={17*aj} ADEJ={17*aj} PSEJ={17*pj} PDEJ={17*pj}  $ on-resistance under a tenth of the branch
-Rb12b   b12b   sn     {2.419k*rscale}                                                                 $ half of branch 12, 4.838k in all
-Rb13a   sp     b13a   {1.932k*rscale}                                                                 $ half of branch 13, 3.864k in all
-Nsw13 b13a t13  b13b vss nmos_slvt nfin=21       ASEJ={21*aj} ADEJ={21*aj} PSEJ={21*pj} PDEJ={21*pj}  $ on-resistance under a tenth of the branch
-Rb13b   b13b   sn     {1.932k*rscale}                                                                 $ half of branch 13, 3.864k in all
-Rb14a   sp     b14a   {1.515k*rscale}                                                                 $ half of branch 14, 3.03k in all
-Nsw14 b14a t14  b14b vss nmos_slvt nfin=26       ASEJ={26*aj} ADEJ={26*aj} PSEJ={26*pj} PDEJ={26*pj}  $ on-resistance under a tenth of the branch
-Rb14b   b14b   sn     {1.515k*rscale}                                                                 $ half of branch 14, 3.03k in all
-Rb15a   sp     b15a   {1.159k*rscale}                                                                 $ half of branch 15, 2.318k in all
-Nsw15 b15a t15  b15b vss nmos_slvt nfin=34       ASEJ={34*aj} ADEJ={34*aj} PSEJ={34*pj} PDEJ={34*pj}  $ on-resistance under a tenth of the branch
-Rb15b   b15b   sn     {1.159k*rscale}                                                                 $ half of branch 15, 2.318k in all
+Rb1a    sp     b1a    {13.41k*rscale}                                                                 $ half of branch 1, 26.82k in all
+Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
+Rb1b    b1b    sn     {13.41k*rscale}                                                                 $ half of branch 1, 26.82k in all
+Rb2a    sp     b2a    {11.12k*rscale}                                                                 $ half of branch 2, 22.24k in all
+Nsw2  b2a  t2   b2b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
+Rb2b    b2b    sn     {11.12k*rscale}                                                                 $ half of branch 2, 22.24k in all
+Rb3a    sp     b3a    {8.873k*rscale}                                                                 $ half of branch 3, 17.75k in all
+Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
+Rb3b    b3b    sn     {8.873k*rscale}                                                                 $ half of branch 3, 17.75k in all
+Rb4a    sp     b4a    {6.987k*rscale}                                                                 $ half of branch 4, 13.97k in all
+Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
+Rb4b    b4b    sn     {6.987k*rscale}                                                                 $ half of branch 4, 13.97k in all
+Rb5a    sp     b5a    {7.118k*rscale}                                                                 $ half of branch 5, 14.24k in all
+Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
+Rb5b    b5b    sn     {7.118k*rscale}                                                                 $ half of branch 5, 14.24k in all
+Rb6a    sp     b6a    {5.716k*rscale}                                                                 $ half of branch 6, 11.43k in all
+Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
+Rb6b    b6b    sn     {5.716k*rscale}                                                                 $ half of branch 6, 11.43k in all
+Rb7a    sp     b7a    {5.053k*rscale}                                                                 $ half of branch 7, 10.11k in all
+Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
+Rb7b    b7b    sn     {5.053k*rscale}                                                                 $ half of branch 7, 10.11k in all
+Rb8a    sp     b8a    {4.015k*rscale}                                                                 $ half of branch 8, 8.03k in all
+Nsw8  b8a  t8   b8b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
+Rb8b    b8b    sn     {4.015k*rscale}                                                                 $ half of branch 8, 8.03k in all
+Rb9a    sp     b9a    {3.655k*rscale}                                                                 $ half of branch 9, 7.31k in all
+Nsw9  b9a  t9   b9b  vss nmos_slvt nfin=3         ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}     $ on-resistance up to a third of the branch
+Rb9b    b9b    sn     {3.655k*rscale}                                                                 $ half of branch 9, 7.31k in all
+Rb10a   sp     b10a   {2.843k*rscale}                                                                 $ half of branch 10, 5.686k in all
+Nsw10 b10a t10  b10b vss nmos_slvt nfin=3         ASEJ={3*aj} ADEJ={3*aj} PSEJ={3*pj} PDEJ={3*pj}     $ on-resistance up to a third of the branch
+Rb10b   b10b   sn     {2.843k*rscale}                                                                 $ half of branch 10, 5.686k in all
+Rb11a   sp     b11a   {2.402k*rscale}                                                                 $ half of branch 11, 4.804k in all
+Nsw11 b11a t11  b11b vss nmos_slvt nfin=4         ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}     $ on-resistance up to a third of the branch
+Rb11b   b11b   sn     {2.402k*rscale}                                                                 $ half of branch 11, 4.804k in all
+Rb12a   sp     b12a   {1.798k*rscale}                                                                 $ half of branch 12, 3.596k in all
+Nsw12 b12a t12  b12b vss nmos_slvt nfin=4         ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}     $ on-resistance up to a third of the branch
+Rb12b   b12b   sn     {1.798k*rscale}                                                                 $ half of branch 12, 3.596k in all
+Rb13a   sp     b13a   {1.437k*rscale}                                                                 $ half of branch 13, 2.874k in all
+Nsw13 b13a t13  b13b vss nmos_slvt nfin=5         ASEJ={5*aj} ADEJ={5*aj} PSEJ={5*pj} PDEJ={5*pj}     $ on-resistance up to a third of the branch
+Rb13b   b13b   sn     {1.437k*rscale}                                                                 $ half of branch 13, 2.874k in all
+Rb14a   sp     b14a   {1.176k*rscale}                                                                 $ half of branch 14, 2.352k in all
+Nsw14 b14a t14  b14b vss nmos_slvt nfin=7         ASEJ={7*aj} ADEJ={7*aj} PSEJ={7*pj} PDEJ={7*pj}     $ on-resistance up to a third of the branch
+Rb14b   b14b   sn     {1.176k*rscale}                                                                 $ half of branch 14, 2.352k in all
+Rb15a   sp     b15a   {0.8935k*rscale}                                                                $ half of branch 15, 1.787k in all
+Nsw15 b15a t15  b15b vss nmos_slvt nfin=9         ASEJ={9*aj} ADEJ={9*aj} PSEJ={9*pj} PDEJ={9*pj}     $ on-resistance up to a third of the branch
+Rb15b   b15b   sn     {0.8935k*rscale}                                                                $ half of branch 15, 1.787k in all
+
+* gate poles
+* The zero of the lowest codes sits where the off branches leave it, below
+* 5 GHz at ss, so each gate lead carries a resistor and a capacitor to ground
+* for every code below 6. Capacitor k is switched in while branch k is off,
+* by a switch driven from an inverter on t_k, so code 0 sees all six and code
+* 6 none. The pole sits above the zero of each code, and the group delay that
+* is left is centred between the comparators' reset and evaluation and the
+* single and doubled ADC loads.
+Rgtp    inp    gtp    {250*rscale}                                                                    $ pole resistor, small beside Cgs at code 15
+Rgtn    inn    gtn    {250*rscale}                                                                    $ pole resistor, small beside Cgs at code 15
+Nib1  tb1  t1   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t1
+Nia1  tb1  t1   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t1
+Cg1p    gtp    m1p    {15f*cscale}                                                                    $ code 0 less code 1 of the pole
+Nms1p m1p  tb1  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg1n    gtn    m1n    {15f*cscale}                                                                    $ code 0 less code 1 of the pole
+Nms1n m1n  tb1  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Nib2  tb2  t2   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t2
+Nia2  tb2  t2   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t2
+Cg2p    gtp    m2p    {16f*cscale}                                                                    $ code 1 less code 2 of the pole
+Nms2p m2p  tb2  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg2n    gtn    m2n    {16f*cscale}                                                                    $ code 1 less code 2 of the pole
+Nms2n m2n  tb2  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Nib3  tb3  t3   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t3
+Nia3  tb3  t3   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t3
+Cg3p    gtp    m3p    {15f*cscale}                                                                    $ code 2 less code 3 of the pole
+Nms3p m3p  tb3  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg3n    gtn    m3n    {15f*cscale}                                                                    $ code 2 less code 3 of the pole
+Nms3n m3n  tb3  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Nib4  tb4  t4   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t4
+Nia4  tb4  t4   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t4
+Cg4p    gtp    m4p    {14f*cscale}                                                                    $ code 3 less code 4 of the pole
+Nms4p m4p  tb4  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg4n    gtn    m4n    {14f*cscale}                                                                    $ code 3 less code 4 of the pole
+Nms4n m4n  tb4  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Nib5  tb5  t5   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t5
+Nia5  tb5  t5   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t5
+Cg5p    gtp    m5p    {11f*cscale}                                                                    $ code 4 less code 5 of the pole
+Nms5p m5p  tb5  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg5n    gtn    m5n    {11f*cscale}                                                                    $ code 4 less code 5 of the pole
+Nms5n m5n  tb5  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Nib6  tb6  t6   vdd  vdd pmos_slvt nfin=2        ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}      $ complement of t6
+Nia6  tb6  t6   vss  vss nmos_slvt nfin=1        ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}      $ complement of t6
+Cg6p    gtp    m6p    {8f*cscale}                                                                     $ code 5 less code 6 of the pole
+Nms6p m6p  tb6  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
+Cg6n    gtn    m6n    {8f*cscale}                                                                     $ code 5 less code 6 of the pole
+Nms6n m6n  tb6  vss  vss nmos_slvt nfin=16       ASEJ={16*aj} ADEJ={16*aj} PSEJ={16*pj} PDEJ={16*pj}  $ 0.2 kohm on, far below the pole resistor
 
 * pmos bias
 Nbr   pb   vbn  vss  vss nmos_lvt  nfin=4        ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 40 uA into the pmos reference
@@ -111,11 +161,11 @@ N3n   yn   outn c3   vss nmos_slvt nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 Nt3   c3   vbn  vss  vss nmos_lvt  nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.11 mA for both sides
 
 * output stage
-N2p   outn yp   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
-N2n   outp yn   c2   vss nmos_slvt nfin=4  m=60  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 16.5 mS into the ADC load
-Nt2   c2   cmo  vss  vss nmos_lvt  nfin=4  m=65  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 2.37 mA for both sides, set by the common-mode loop
-R2p     vdd    outp   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
-R2n     vdd    outn   {208*rscale}                                                                    $ 0.25 V drop for the 0.45 V output common mode
+N2p   outn yp   c2   vss nmos_slvt nfin=4  m=84  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 23 mS, gm times R2 as before
+N2n   outp yn   c2   vss nmos_slvt nfin=4  m=84  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 23 mS, gm times R2 as before
+Nt2   c2   cmo  vss  vss nmos_lvt  nfin=4  m=90  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 3.3 mA for both sides, set by the common-mode loop
+R2p     vdd    outp   {150*rscale}                                                                    $ low enough to drive two ADCs, 0.25 V drop
+R2n     vdd    outn   {150*rscale}                                                                    $ low enough to drive two ADCs, 0.25 V drop
 
 * offset loop
 * The loop senses the output through a 100 us low-pass filter, amplifies it
@@ -172,6 +222,26 @@ Ncn   xp   gp   cc   vss nmos_slvt nfin=4  m=24  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 Ntc   cc   vbn  vss  vss nmos_lvt  nfin=4  m=5   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 0.1 mA a side
 
 * wire loads
+Cw_gtp    gtp   vss {cw}
+Cw_gtn    gtn   vss {cw}
+Cw_tb1    tb1   vss {cw}
+Cw_m1p    m1p   vss {cw}
+Cw_m1n    m1n   vss {cw}
+Cw_tb2    tb2   vss {cw}
+Cw_m2p    m2p   vss {cw}
+Cw_m2n    m2n   vss {cw}
+Cw_tb3    tb3   vss {cw}
+Cw_m3p    m3p   vss {cw}
+Cw_m3n    m3n   vss {cw}
+Cw_tb4    tb4   vss {cw}
+Cw_m4p    m4p   vss {cw}
+Cw_m4n    m4n   vss {cw}
+Cw_tb5    tb5   vss {cw}
+Cw_m5p    m5p   vss {cw}
+Cw_m5n    m5n   vss {cw}
+Cw_tb6    tb6   vss {cw}
+Cw_m6p    m6p   vss {cw}
+Cw_m6n    m6n   vss {cw}
 Cw_sp     sp    vss {cw}
 Cw_sn     sn    vss {cw}
 Cw_b1a    b1a   vss {cw}
