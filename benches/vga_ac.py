@@ -95,13 +95,14 @@ def build_deck(env, scale, count, clock):
     lines += ["Vt%d t%d 0 0" % (bit, bit) for bit in range(1, 16)]
     lines += ["", "* load"] + load_lines(env, count, clock)
 
-    control = ["op", "print v(inp) v(inn) v(outp) v(outn) i(vvga)"]
+    control = ["op", "print v(inp) v(inn) v(outp) v(outn) v(xvga.sp) v(xvga.sn) i(vvga)"]
     for code in range(CODES):
         for bit in range(1, 16):
             control.append("alter vt%d dc=%g" % (bit, env["vdd"] if bit <= code else 0.0))
         control += [SWEEP,
                     "let gain = v(outp,outn)/v(inp,inn)",
-                    "wrdata vga_%02d.dat real(gain) imag(gain)" % code]
+                    "let core = v(outp,outn)/v(xvga.gtp,xvga.gtn)",
+                    "wrdata vga_%02d.dat real(gain) imag(gain) real(core) imag(core)" % code]
     lines.append(spice.control([spice.OP_SHUNT] + control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -116,20 +117,23 @@ def measure_state(env, scale, count, state):
     log = spice.run(build_deck(env, scale, count, STATES[state]), folder, "vga_ac")
     current = -log_value(log, "i(vvga)", "operating point")
     out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
+    source = (log_value(log, "v(xvga.sp)", "operating point") + log_value(log, "v(xvga.sn)", "operating point")) / 2
 
-    gains, bandwidths, variations, responses = [], [], [], []
+    # The zero is fitted from the input pair's gates, behind the switched gate
+    # poles of the low codes, so that it is the transconductance's alone.
+    gains, bandwidths, variations, cores = [], [], [], []
     for code in range(CODES):
-        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi"])
+        data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi", "cr", "ci"])
         freq = data["scale"]
         response = data["hr"] + 1j * data["hi"]
         what = "%s, code %d" % (state, code)
         gains.append(vga_measure.gain_db(freq, response, what=what))
         bandwidths.append(vga_measure.bandwidth_hz(freq, response, what=what))
         variations.append(vga_measure.delay_variation(freq, response, what=what))
-        responses.append(response)
-    zeros, rms = vga_measure.degeneration_zeros_hz(freq, responses, what="%s, zero" % state)
+        cores.append(data["cr"] + 1j * data["ci"])
+    zeros, rms = vga_measure.degeneration_zeros_hz(freq, cores, what="%s, zero" % state)
     return {"gains": gains, "bandwidths": bandwidths, "variations": variations, "zeros": zeros,
-            "rms": rms, "current": current, "out_cm": out_cm,
+            "rms": rms, "current": current, "out_cm": out_cm, "source": source,
             "figures": vga_measure.code_figures(gains, bandwidths, variations, zeros)}
 
 
@@ -153,6 +157,7 @@ def print_state(state, result):
         print("%s_zero_code%02d_ghz = %.3f" % (state, code, result["zeros"][code] / 1e9))
     print("%s_vga_current_ma = %.4f" % (state, result["current"] * 1e3))
     print("%s_vga_out_cm_v = %.4f" % (state, result["out_cm"]))
+    print("%s_vga_source_v = %.4f" % (state, result["source"]))
 
 
 def main():
@@ -178,6 +183,7 @@ def main():
         print_state(state, result)
     print("vga_current_ma = %.4f" % (results["reset"]["current"] * 1e3))
     print("vga_out_cm_v = %.4f" % results["reset"]["out_cm"])
+    print("vga_source_v = %.4f" % results["reset"]["source"])
     print("vga_wire_scale = %g" % scale)
     print("vga_adc_load = %d" % count)
     return 0

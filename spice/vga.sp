@@ -163,7 +163,10 @@ Nt3   c3   vbn  vss  vss nmos_lvt  nfin=4  m=3   ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 * output stage
 N2p   outn yp   c2   vss nmos_slvt nfin=4  m=84  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 23 mS, gm times R2 as before
 N2n   outp yn   c2   vss nmos_slvt nfin=4  m=84  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ gm 23 mS, gm times R2 as before
-Nt2   c2   cmo  vss  vss nmos_lvt  nfin=4  m=90  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 3.3 mA for both sides, set by the common-mode loop
+* A larger tail stalls the operating point at ff with the comparators in
+* reset (gmin and source stepping at every code), so the loop runs near the
+* top of its range and leaves the output 2 mV above vref at ss and ff.
+Nt2   c2   cmo  vss  vss nmos_lvt  nfin=4  m=72  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4*pj} PDEJ={4*pj}      $ 3.3 mA for both sides, set by the common-mode loop
 R2p     vdd    outp   {150*rscale}                                                                    $ low enough to drive two ADCs, 0.25 V drop
 R2n     vdd    outn   {150*rscale}                                                                    $ low enough to drive two ADCs, 0.25 V drop
 
@@ -298,3 +301,4 @@ Cw_cmd    cmd   vss {cw}
 Cw_cmo    cmo   vss {cw}
 
 .ends vga
+

@@ -2,6 +2,7 @@
 # test_vga_measure.py : VGA gain, bandwidth, group delay, steps and zero
 # ============================================================================
 
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,11 @@ import pytest
 from rxlane import spice, vga_measure
 from rxlane.vga_measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases" / "vga"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "vga"
+_spec = importlib.util.spec_from_file_location("vga_ac_bench", ROOT / "benches" / "vga_ac.py")
+vga_ac = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(vga_ac)
 FREQ = np.logspace(7, np.log10(40e9), 401)
 
 
@@ -248,3 +253,46 @@ def test_worse_state_fails_on_a_missing_figure():
         vga_measure.worse_of_states({})
     with pytest.raises(MeasureError):
         vga_measure.worse_of_states({"eval": state_figures(16.3, 1.03, np.nan, 5.5e9, 36.3e-12, 2.7e9)})
+
+
+# bench parameters and ADC load
+BENCH_ENV = {"corner": "ss", "header": "header.spice", "netlist": "cells.spice", "vdd": 0.665}
+
+
+@pytest.mark.parametrize("text, count", [(None, 1), ("1", 1), ("2", 2)])
+def test_adc_load_count(monkeypatch, text, count):
+    if text is None:
+        monkeypatch.delenv("VGA_ADC_LOAD", raising=False)
+    else:
+        monkeypatch.setenv("VGA_ADC_LOAD", text)
+    assert vga_ac.adc_load() == count
+
+
+@pytest.mark.parametrize("text", ["two", "2.5", "0", "9", ""])
+def test_adc_load_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("VGA_ADC_LOAD", text)
+    with pytest.raises(spice.SimulationError):
+        vga_ac.adc_load()
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_each_adc_hangs_on_the_output(count):
+    lines = vga_ac.load_lines(BENCH_ENV, count, clock=0)
+    adcs = [line for line in lines if line.startswith("Xadc")]
+    assert len(adcs) == count
+    assert all(line.split()[1:3] == ["outp", "outn"] for line in adcs)
+    assert adcs[0].split()[-5] == "vref"
+    assert len({line.split()[-5] for line in adcs}) == count
+
+
+def test_clocks_follow_the_state():
+    reset = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=0) if line.startswith("Vck")]
+    held = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=1) if line.startswith("Vck")]
+    assert reset == ["Vck ck 0 0"]
+    assert held == ["Vck ck 0 {vdd}"]
+
+
+def test_decks_of_the_two_states_differ_only_in_the_clock():
+    reset = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["reset"]).splitlines()
+    held = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["eval"]).splitlines()
+    assert [pair for pair in zip(reset, held) if pair[0] != pair[1]] == [("Vck ck 0 0", "Vck ck 0 {vdd}")]

@@ -54,12 +54,13 @@ which breaks the on-resistance rule and was made only to size the effect,
 reduced the low-frequency delay difference between codes 0 and 15 from 50 ps
 to 34 ps.
 
-4. Fix still open
------------------
+4. Fix
+------
 
 The zero needs either a source node of about half the capacitance or a
-code-dependent pole that follows it, such as capacitance switched onto node x
-by the complement of the thermometer. Neither is built.
+code-dependent pole that follows it. Both are now built, and the note on the
+VGA's group delay over codes, ADC states and loads gives the attempts and the
+figures.
 
 5. Later change
 ---------------
@@ -105,6 +106,8 @@ pair, so the figure was wrong by a factor of 1.6 and the attempts of section
 3 were sized on it.
 
 The bench now fits every code's gain against that of code 15 at once. The
+gain is taken from the input pair's gates, behind the switched gate poles of
+the low codes, so the fitted zero is the transconductance's alone. The
 load and the input devices are common to all codes, so each ratio is the
 ratio of two degenerated transconductances, and each of those has one zero
 at R C and one pole at R C over 1 + gm R, R holding the output resistances.
@@ -115,9 +118,10 @@ exceeds 0.02. A unit test builds gm/(1 + gm Z_s) with
 Z_s = R_s || 1/(s C_s) || r_out in numpy, and the fit returns the zero of
 R_s || r_out within 1 %.
 
-With the comparators in reset, code 0's zero at ss is 2.69 GHz, against the
-4.40 GHz printed before, and code 4's is 5.08 GHz (``signoff sim
-signoff/lane.toml vga_ac --corner ss``, schematic). Code 15 has no zero in
+Before those poles were built, and with the comparators in reset, code 0's
+zero at ss was 2.69 GHz, against the 4.40 GHz printed before, and code 4's
+was 5.08 GHz (``signoff sim
+signoff/lane.toml vga_ac --corner ss``, schematic). Code 15 had no zero in
 the band. The bench also runs with every comparator clock held high, where
 the comparators are in evaluation and load the output differently, and the
 worse state counts. The table gives the slow-corner figures of the same run.
