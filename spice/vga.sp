@@ -29,24 +29,24 @@ Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 * shortened by the switch's on-resistance at tt (6.5 kohm for one fin). The
 * ratio of on-resistance to resistor moves by under 15 % over tt, ss and ff.
 Rs0     sp     sn     {27.4k*rscale}                                                                  $ code 0, beside the 3.3 kohm of each tail
-Rb1a    sp     b1a    {13.41k*rscale}                                                                 $ half of branch 1, 26.82k in all
+Rb1a    sp     b1a    {13.75k*rscale}                                                                 $ half of branch 1, 27.5k in all
 Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
-Rb1b    b1b    sn     {13.41k*rscale}                                                                 $ half of branch 1, 26.82k in all
-Rb2a    sp     b2a    {11.12k*rscale}                                                                 $ half of branch 2, 22.24k in all
+Rb1b    b1b    sn     {13.75k*rscale}                                                                 $ half of branch 1, 27.5k in all
+Rb2a    sp     b2a    {11.45k*rscale}                                                                 $ half of branch 2, 22.9k in all
 Nsw2  b2a  t2   b2b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
-Rb2b    b2b    sn     {11.12k*rscale}                                                                 $ half of branch 2, 22.24k in all
-Rb3a    sp     b3a    {8.873k*rscale}                                                                 $ half of branch 3, 17.75k in all
+Rb2b    b2b    sn     {11.45k*rscale}                                                                 $ half of branch 2, 22.9k in all
+Rb3a    sp     b3a    {9.184k*rscale}                                                                 $ half of branch 3, 18.37k in all
 Nsw3  b3a  t3   b3b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
-Rb3b    b3b    sn     {8.873k*rscale}                                                                 $ half of branch 3, 17.75k in all
-Rb4a    sp     b4a    {6.987k*rscale}                                                                 $ half of branch 4, 13.97k in all
+Rb3b    b3b    sn     {9.184k*rscale}                                                                 $ half of branch 3, 18.37k in all
+Rb4a    sp     b4a    {7.277k*rscale}                                                                 $ half of branch 4, 14.55k in all
 Nsw4  b4a  t4   b4b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch
-Rb4b    b4b    sn     {6.987k*rscale}                                                                 $ half of branch 4, 13.97k in all
-Rb5a    sp     b5a    {7.118k*rscale}                                                                 $ half of branch 5, 14.24k in all
+Rb4b    b4b    sn     {7.277k*rscale}                                                                 $ half of branch 4, 14.55k in all
+Rb5a    sp     b5a    {7.389k*rscale}                                                                 $ half of branch 5, 14.78k in all
 Nsw5  b5a  t5   b5b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
-Rb5b    b5b    sn     {7.118k*rscale}                                                                 $ half of branch 5, 14.24k in all
-Rb6a    sp     b6a    {5.716k*rscale}                                                                 $ half of branch 6, 11.43k in all
+Rb5b    b5b    sn     {7.389k*rscale}                                                                 $ half of branch 5, 14.78k in all
+Rb6a    sp     b6a    {5.964k*rscale}                                                                 $ half of branch 6, 11.93k in all
 Nsw6  b6a  t6   b6b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
-Rb6b    b6b    sn     {5.716k*rscale}                                                                 $ half of branch 6, 11.43k in all
+Rb6b    b6b    sn     {5.964k*rscale}                                                                 $ half of branch 6, 11.93k in all
 Rb7a    sp     b7a    {5.053k*rscale}                                                                 $ half of branch 7, 10.11k in all
 Nsw7  b7a  t7   b7b  vss nmos_slvt nfin=2         ASEJ={2*aj} ADEJ={2*aj} PSEJ={2*pj} PDEJ={2*pj}     $ on-resistance up to a third of the branch
 Rb7b    b7b    sn     {5.053k*rscale}                                                                 $ half of branch 7, 10.11k in all
