@@ -18,7 +18,7 @@ Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 
 * degeneration
 * A fixed resistor and 15 thermometer branches, the branch conductances rising
-* so that each code adds about 1.2 dB up to code 6 and 1.12 dB above it at tt
+* so that each code adds about 1.2 dB up to code 6 and 1.13 dB above it at tt
 * (10Gbps Automatic Gain Control Circuit, section 3.1.3). Each switch sits
 * between the two halves of its branch, at the differential virtual ground, so
 * an on switch carries no signal swing. At code 0 the tails' output resistance
@@ -27,7 +27,9 @@ Ntin  sn   vbn  vss  vss nmos_lvt  nfin=4  m=12  ASEJ={4*aj} ADEJ={4*aj} PSEJ={4
 * half, and at code 0 all 15 are off. The switches are therefore sized for an
 * on-resistance of up to a third of the branch, and each branch resistor is
 * shortened by the switch's on-resistance at tt (6.5 kohm for one fin). The
-* ratio of on-resistance to resistor moves by under 15 % over tt, ss and ff.
+* ratio of on-resistance to resistor moves by under 15 % over tt, ss and ff,
+* but falls by a third at ff with 0 C, 0.735 V and R at 1.2, where the low
+* steps grow to 1.33 dB.
 Rs0     sp     sn     {27.4k*rscale}                                                                  $ code 0, beside the 3.3 kohm of each tail
 Rb1a    sp     b1a    {13.75k*rscale}                                                                 $ half of branch 1, 27.5k in all
 Nsw1  b1a  t1   b1b  vss nmos_slvt nfin=1         ASEJ={1*aj} ADEJ={1*aj} PSEJ={1*pj} PDEJ={1*pj}     $ on-resistance up to a third of the branch

@@ -19,11 +19,43 @@ schematic, before any change below).
 --------
 
 The gain ratio against code 15 puts the zero of code 0 at 2.69 GHz at ss.
-Runs of code 0 at ss with parts of the degeneration removed show where the
-source-node capacitance comes from. The table gives the variation at code 0
+Runs of code 0 at ss with parts of the degeneration removed, on the bench's
+deck outside signoff as in section 3, show where the source-node capacitance
+comes from. The table gives the variation at code 0
 with the comparators in reset.
 
-=============================================  ========================================================  ============  ============  ==========
+=============================================  ==========
+change at code 0                               gd var, ps
+=============================================  ==========
+none                                           36.3
+every branch removed                           2.1
+every switch removed, resistors kept           3.0
+every switch cut to one fin                    5.4
+wire loads of the branch midpoints removed     28.0
+=============================================  ==========
+
+The off switches are therefore nearly all of it. Each one hangs its drain
+capacitance on the source node through its branch half, and with the
+on-resistance held under a tenth of the branch, 173 fins hang there at code 0.
+The input pair and the tails add little.
+
+A second, smaller spread comes from the load. In run 8 of section 3, the
+group delay at code 15 at ss falls by 5.4 ps over the band in reset with one
+ADC, and rises by 4.0 ps in evaluation with two ADCs. That 9 ps spread is
+common to every code, so no code's shaping can bring all four cases below
+about 4.5 ps.
+
+3. Attempts
+-----------
+
+Runs 1 to 8 used the bench's own deck (``benches/vga_ac.py``) with an edited
+copy of the VGA in the netlist that ``signoff sim`` writes at ss, both ADC
+states, outside signoff. Runs 9 to 11 are ``signoff sim signoff/lane.toml
+vga_ac --corner ss`` and ``vga_ac_load2``. The figure is the largest
+variation over the codes that were run, all 16 unless stated, and the
+bandwidth is the lowest, with one ADC and then two.
+
+====  ========================================================  ============  ============  ==========
 run   change                                                    one ADC, ps   two ADCs, ps  bw, GHz
 ====  ========================================================  ============  ============  ==========
 1     switch fins times 0.35, resistors shortened by Ron        17.2                        5.42
@@ -40,9 +72,9 @@ run   change                                                    one ADC, ps   tw
 8     run 7 with switches at a third of their branch or less,   6.8           6.8           5.37, 5.10
       79 fF at code 0
 9     run 8, output tail 260 fins, 200 kohm from each switched  6.6           8.4           5.33, 5.07
-      plate to ground (``signoff sim``)
+      plate to ground
 10    run 9 without the 200 kohm, output tail 288 fins          6.8           6.7           5.36, 5.09
-      (``signoff sim``)
+11    run 10 with branches 1 to 6 lengthened by 2 to 3.3 %      6.8           6.8           5.36, 5.09
 ====  ========================================================  ============  ============  ==========
 
 In run 3 the MOS capacitors, driven from the thermometer lines themselves,
@@ -61,10 +93,14 @@ the comparators in reset. Each code needed gmin and source stepping, and one
 ff run took over 5 minutes. The stall grows with the tail's size. With 288
 fins two steppings failed over three codes, with 320 fins 28, and with 360
 fins 32 over a single code. A 260-fin tail leaves the output 2.6 mV above
-vref at ss. The 200 kohm resistors of run 9,
-added to give the switched plates a dc path, formed a doublet near 50 MHz with
-the 79 fF and added 1.7 ps at codes 3 to 6 with two ADCs in evaluation. The
+vref at ss. The 200 kohm resistors of run 9, added to give the switched
+plates a dc path, formed a doublet near 50 MHz with the 79 fF and added
+1.7 ps at codes 3 to 6 with two ADCs in evaluation. The
 plates need no dc path, since the off switch's leakage holds them at ground.
+
+Run 10 left the step from code 0 to code 1 at 1.306 dB at ss_cold, as the
+first cut did. Run 11 lengthens branches 1 to 6 so that each of the six low
+steps falls by about 0.02 dB, which takes it to 1.28 dB there.
 
 4. Fix
 ------
@@ -78,4 +114,52 @@ the four cases of section 2. The output stage runs at 150 ohm with 336 fins
 and a 288-fin tail, which raises the VGA's current from 3.52 to 4.20 mA at ss
 and leaves the output 1.7 mV above vref there.
 
-RESULTS_TABLES
+The pole is set by a resistor and a capacitor, while the zero is set by the
+tails' output resistance and the devices' capacitance, so the two move apart
+away from ss. Between ss and tt the pole rises 1.44 times and code 0's zero
+1.12 times. The rows are set at ss and hold there, but at tt and ff the low
+codes are left under-compensated with two ADCs or doubled wires.
+
+The first table gives the rows' figures at the locked corners, each the
+worse of the two ADC states, from ``signoff sim signoff/lane.toml BENCH
+--corner C`` for the benches ``vga_ac``, ``vga_ac_load2`` and
+``vga_ac_wire2`` (schematic). The rows on group delay and bandwidth are set at
+ss, and the other corners are shown for the tracking.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ============
+corner  gd var, ps  gd var, ps  gd var, ps  bw, GHz     bw, GHz     range, dB   steps, dB
+        one ADC     two ADCs    wires x2    one ADC     two ADCs
+======  ==========  ==========  ==========  ==========  ==========  ==========  ============
+tt      7.51        13.31       13.85       8.41        7.89        17.40       1.13..1.21
+ss      6.84        6.82        7.03        5.36        5.09        16.12       1.04..1.12
+ff      6.66        9.71        10.81       12.78       11.09       17.56       1.14..1.21
+======  ==========  ==========  ==========  ==========  ==========  ==========  ============
+
+The second table gives ``vga_ac`` at the crossings, from ``signoff sim
+crossed/crossed.toml vga_ac --corner C`` (schematic). The source column is the
+input pair's source node with the comparators in reset, the input tail's drain
+voltage under today's resistor-referenced bias. The doubled ADC load and
+doubled wires were not run at the crossings.
+
+==============  ==========  ==========  ==========  ============  ==========  ===========  ==========
+crossing        gd var, ps  bw, GHz     range, dB   steps, dB     code 0, dB  code 15, dB  source, V
+==============  ==========  ==========  ==========  ============  ==========  ===========  ==========
+ss_cold         5.93        6.06        17.89       1.14..1.28    -5.10       12.79        0.222
+ff_hot_low      5.13        9.97        15.71       1.03..1.09    -5.46       10.25        0.239
+ss_low_rc       3.66        7.89        14.54       0.94..1.05    -7.17       7.37         0.237
+ff_high_rc      5.33        7.47        18.84       1.20..1.33    -4.17       14.67        0.252
+ss_cold_low_rc  7.62        9.32        16.35       1.04..1.17    -5.99       10.36        0.224
+==============  ==========  ==========  ==========  ============  ==========  ===========  ==========
+
+At ff_high_rc the steps from code 2 to 4 reach 1.31 and 1.33 dB, against
+1.267 dB at most in the first cut, so vga_step_max misses there. Fast devices
+at 0 C and 0.735 V with R at 1.2 give the one-fin switches of branches 1 to 4
+a third less on-resistance against their resistors than at tt, and those
+branches gain conductance. Two fins for each of them would halve the effect,
+at some cost in capacitance at code 0, and was not run.
+
+Code 0 stays within 0.02 dB of its first-cut gain at tt, ss and ff, and code
+15 within 0.04 dB at tt and ff. Code 15 loses 0.20 dB at ss, where the larger
+on-resistance of the smaller switches counts most. The 5 ps aim is not met at
+ss. The load's spread between states and loads of section 2 sets about 4.5 ps
+alone, and the low codes are centred on it at ss.
