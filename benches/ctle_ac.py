@@ -87,6 +87,7 @@ def main():
     print("ctle_peak_ghz = %.3f" % (response["peak_freq"] / 1e9))
     print("ctle_peaking_db = %.3f" % (response["peak"] - response["dc"]))
     print("ctle_gain_4ghz_db = %.3f" % response["at_mark"])
+    print("ctle_gain_4ghz_rel_db = %.3f" % response["mark_over_dc"])
     print("ctle_out_cm_v = %.4f" % out_cm)
     print("ctle_current_ma = %.4f" % (current * 1e3))
     print("ctle_thd_420mv_pct = %.3f" % (100 * linear["thd"]))

@@ -77,7 +77,7 @@ def settle_time(time, values, final, band):
 # ----------------------------------------------------------------------------
 
 def response_figures(freq, gain_db, dc_freq=1e7, mark=4e9):
-    """dc gain, peak gain, its frequency and the gain at MARK, from an ac sweep in dB."""
+    """dc gain, peak gain, its frequency, the gain at MARK and that gain over dc, in dB."""
     freq = np.asarray(freq, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
     if gain_db.shape != freq.shape:
@@ -96,7 +96,7 @@ def response_figures(freq, gain_db, dc_freq=1e7, mark=4e9):
     if peak_index == 0:
         raise MeasureError("ac sweep: gain falls from the start of the sweep, no peak")
     return {"dc": dc, "peak": float(gain_db[peak_index]), "peak_freq": float(freq[peak_index]),
-            "at_mark": at_mark}
+            "at_mark": at_mark, "mark_over_dc": at_mark - dc}
 
 
 def transfer_linearity(vin, vout, level, harmonics=HARMONICS, points=1024):

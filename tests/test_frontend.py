@@ -153,12 +153,24 @@ def test_response_of_a_peaking_stage():
     assert figures["peak"] - figures["dc"] == pytest.approx(6.301, abs=0.01)
     assert figures["at_mark"] == pytest.approx(peaking_db(4e9), abs=0.01)
     assert figures["at_mark"] == pytest.approx(2.897, abs=0.01)
+    assert figures["mark_over_dc"] == pytest.approx(5.897, abs=0.01)
 
 
 def test_response_with_a_dc_gain_above_unity():
     figures = frontend.response_figures(FREQ, peaking_db(FREQ) + 9.0)
     assert figures["dc"] == pytest.approx(DC_DB + 9.0, abs=1e-3)
     assert figures["peak"] - figures["dc"] == pytest.approx(6.301, abs=0.01)
+    assert figures["mark_over_dc"] == pytest.approx(5.897, abs=0.01)
+
+
+@pytest.mark.parametrize("zero_hz, pole_hz, expected", [(3e9, 6e9, 1.243), (1.5e9, 3e9, 0.217)])
+def test_response_relative_gain_of_other_stages(zero_hz, pole_hz, expected):
+    # a later zero lifts 4 GHz less over dc, and an earlier pair of poles cuts it
+    s = 1j * FREQ
+    gain = -3.0 + 20 * np.log10(np.abs((1 + s / zero_hz) / (1 + s / pole_hz) ** 2))
+    figures = frontend.response_figures(FREQ, gain)
+    assert figures["mark_over_dc"] == pytest.approx(expected, abs=0.01)
+    assert figures["dc"] == pytest.approx(-3.0, abs=1e-3)
 
 
 def test_response_fails_while_still_rising():
