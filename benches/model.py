@@ -3,6 +3,7 @@
 # model.py : AGC cases on the real-number lane model
 # ============================================================================
 
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,17 +36,29 @@ NEED_CODES   = {200: 14, 120: 15, 800: 0}   # first codes; each is run again nea
 NEED_FIRST   = 400        # symbols of settling, after the manual code is written
 NEED_COUNT   = 254
 
+# MODEL_CASES=training runs only the acquisitions at the ends of the range and
+# the failures at 120 mVppd, with no sweep and no hold run, for the crossed
+# corners. The hold rows are then left unprinted rather than shown as met.
+CASE_SETS    = {"all": LEVELS_MVPPD, "training": [200, 800]}
+
 
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
-def acquisition_cases():
+def case_set():
+    name = os.environ.get("MODEL_CASES", "all")
+    if name not in CASE_SETS:
+        raise ValueError("MODEL_CASES=%r is none of %s" % (name, ", ".join(sorted(CASE_SETS))))
+    return name
+
+
+def acquisition_cases(levels=LEVELS_MVPPD, sweep=True):
     cases = []
-    for mvppd in LEVELS_MVPPD:
+    for mvppd in levels:
         for seed in SEEDS:
             cases.append(("level_%d_s%d" % (mvppd, seed), mvppd / 1e3, seed))
-    for step in range(SWEEP_STEPS + 1):
+    for step in range(SWEEP_STEPS + 1 if sweep else 0):
         vppd = SWEEP_MVPPD / 1e3 * 10 ** (0.1 * step / 20)
         for seed in SEEDS:
             cases.append(("sweep_%02d_s%d" % (step, seed), vppd, seed))
@@ -102,6 +115,8 @@ def need_run(executable, folder, par, vppd, code, symbols_path):
 
 def main():
     env = spice.signoff_env()
+    cases_run = case_set()
+    training = cases_run == "training"
     folder = Path(env["dir"])
     start = time.time()
     par, found = characterise.characterise(env, folder)
@@ -141,11 +156,12 @@ def main():
     phase = needs.sampling_phase(found_needs[200][1], t_sample)
 
     # acquisitions, failures and the hold run
-    cases = acquisition_cases()
+    cases = acquisition_cases(CASE_SETS[cases_run], sweep=not training)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        hold = pool.submit(run_case, executable, runs, "hold",
-                           dict(base_settings(par, phase, HOLD_MVPPD / 1e3, 1), drift=HOLD_DRIFT,
-                                hold_words=HOLD_WORDS, words=HOLD_WORDS + CASE_WORDS))
+        hold = None if training else pool.submit(
+            run_case, executable, runs, "hold",
+            dict(base_settings(par, phase, HOLD_MVPPD / 1e3, 1), drift=HOLD_DRIFT,
+                 hold_words=HOLD_WORDS, words=HOLD_WORDS + CASE_WORDS))
         fails = [pool.submit(run_case, executable, runs, "fail_s%d" % seed,
                              dict(base_settings(par, phase, FAIL_MVPPD / 1e3, seed),
                                   words=FAIL_WORDS, hold_words=FAIL_WORDS, stop_on_fail=1))
@@ -156,7 +172,7 @@ def main():
                         for name, vppd, seed in cases]
         acquired = dict(future.result() for future in acquisitions)
         failed = dict(future.result() for future in fails)
-        held = hold.result()[1]
+        held = None if training else hold.result()[1]
 
     # acquisitions from 200 to 800 mVppd
     false_fails = 0
@@ -183,8 +199,9 @@ def main():
     # A hold run that never trains or locks is an in-range input that failed,
     # so it counts with the false fails and holds nothing, and its span is
     # the whole code range.
-    trained = held["agc_done"] == 1 and held["agc_fail"] == 0 and held["prbs_lock"] == 1
-    if trained:
+    if training:
+        span = hold_words = None
+    elif held["agc_done"] == 1 and held["agc_fail"] == 0 and held["prbs_lock"] == 1:
         if held["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
             raise rnm.ModelError("hold run: %d bits checked in %d words held"
                                  % (held["prbs_bits"], held["hold_words"]))
@@ -201,14 +218,17 @@ def main():
     print("agc_binary_steps_min = %d" % min(binary))
     print("agc_binary_steps_max = %d" % max(binary))
     print("agc_linear_steps_max = %d" % max(linear))
-    print("agc_hold_span_codes = %d" % span)
-    print("agc_hold_words = %d" % hold_words)
+    if not training:
+        print("agc_hold_span_codes = %d" % span)
+        print("agc_hold_words = %d" % hold_words)
     print("agc_false_fails = %d" % false_fails)
     print("agc_fail_flagged = %d" % int(flagged))
     print("hold_code_changes = %d" % changes)
-    print("hold_symbol_errors = %d" % held["prbs_errors"])
-    print("hold_final_code = %d" % held["final_code"])
-    print("cases = %d" % (len(acquired) + len(failed) + 1))
+    if not training:
+        print("hold_symbol_errors = %d" % held["prbs_errors"])
+        print("hold_final_code = %d" % held["final_code"])
+    print("cases = %d" % (len(acquired) + len(failed) + (0 if training else 1)))
+    print("training_cases_only = %d" % int(training))
     print("phase_steps = %d" % phase)
     print("gain_code0_db = %.3f" % gains[0])
     print("gain_code15_db = %.3f" % gains[15])
