@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import os
 import shutil
 import subprocess
 import sys
@@ -20,8 +21,12 @@ RESULTS = Path("crossed/results.md")
 
 # Longest first, so that the two workers finish together. afe_offset is
 # left out by default because its 20 draws take about 45 minutes a crossing.
-BENCHES = ["levels", "vga_ac", "comparator", "ctle_ac", "rx_term"]
+BENCHES = ["model", "levels", "vga_ac", "gain_room", "comparator", "ctle_ac", "rx_term"]
 JOBS = 2
+
+# The model bench runs its training cases alone: the acquisitions at 200 and
+# 800 mVppd and the failures at 120 mVppd.
+BENCH_ENV = {"model": {"MODEL_CASES": "training"}}
 
 
 def run_one(bench, crossing, out):
@@ -32,12 +37,15 @@ def run_one(bench, crossing, out):
     folder.mkdir(parents=True)
     command = ["signoff", "sim", str(table.CONFIG.relative_to(ROOT)), bench,
                "--corner", crossing, "-j", "1", "--out", table.shown_path(folder / table.SIM)]
+    settings = BENCH_ENV.get(bench, {})
+    shown = ["%s=%s" % pair for pair in sorted(settings.items())] + command
     with open(folder / table.LOG, "w") as log:
-        log.write("$ %s\n" % " ".join(command))
+        log.write("$ %s\n" % " ".join(shown))
         log.flush()
         try:
             status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL).returncode
+                                    stdin=subprocess.DEVNULL,
+                                    env=dict(os.environ, **settings)).returncode
         except OSError as error:
             log.write("crossed: %s\n" % error)
             status = 127

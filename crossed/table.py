@@ -24,7 +24,12 @@ BLOCKS = {
     "comparator": "comparator, clk_buf, ref_ladder",
     "levels":     "ctle, vga (800 mVppd)",
     "afe_offset": "ctle, vga, bias (mismatch)",
+    "gain_room":  "chain to the ADC, codes 0 and 15",
+    "model":      "AGC on the model (training cases)",
 }
+
+# Figures of the model's hold run, which MODEL_CASES=training leaves out
+TRAINING_LEAVES = {"agc_hold_span_codes", "agc_hold_words"}
 
 # what the run folder holds
 LOG = "sim.log"
@@ -171,11 +176,24 @@ def row_status(spec, value):
     return "met"
 
 
+def row_excuse(spec, crossing, figures):
+    """Why a row is not judged at CROSSING, or None when it is owed there."""
+    if "corners" in spec and crossing not in spec["corners"]:
+        return "not at the crossings"
+    figure = spec["figure"].split(".", 1)[1]
+    if figures.get("training_cases_only") == 1 and figure in TRAINING_LEAVES \
+            and figure not in figures:
+        return "not run by the training cases"
+    return None
+
+
 def judge_run(rows, bench, crossing, folder):
     """One run's verdict, the rows that apply with their status, and its figures.
 
     Anything missing, garbled or out of step with signoff's own exit status
-    makes the run, and every row it owes, a failure to run.
+    makes the run, and every row it owes, a failure to run. signoff sim
+    judges every row of the bench, so a row left out here still counts
+    towards the exit status that it must have given.
     """
     folder = Path(folder)
     owed = bench_rows(rows, bench)
@@ -209,11 +227,20 @@ def judge_run(rows, bench, crossing, folder):
 
     judged = []
     for spec in owed:
-        if spec["name"] not in values:
+        excuse = row_excuse(spec, crossing, result["figures"])
+        if excuse:
+            judged.append((spec, None, excuse))
+        elif spec["name"] not in values:
             return failed("row %s has no value" % spec["name"])
-        value = values[spec["name"]]
-        judged.append((spec, value, row_status(spec, value)))
-    gating_miss = any(state != "met" and not spec.get("stretch") for spec, _, state in judged)
+        else:
+            value = values[spec["name"]]
+            judged.append((spec, value, row_status(spec, value)))
+    def gates(spec):
+        name = spec["name"]
+        return not spec.get("stretch") and (name not in values
+                                            or row_status(spec, values[name]) != "met")
+
+    gating_miss = any(gates(spec) for spec in owed)
     if gating_miss != (status == 1):
         return failed("signoff sim exit %d with %s" % (status, "a missed row" if gating_miss
                                                         else "every row met"))
@@ -257,7 +284,7 @@ def row_lines(results):
             shown = "" if value is None else figure_text(value)
             printed = result["figures"].get(spec["figure"].split(".", 1)[1])
             if value is None and printed is not None:
-                # printed by a run that is not judged, shown only for reference
+                # printed but not judged, shown only for reference
                 shown = "(%s)" % figure_text(printed)
             lines.append("%s %s | %s | %s | %s | %s |"
                          % (head, spec["name"], limit_text(spec).strip(), shown, state, where))
@@ -291,8 +318,11 @@ def report(results, title="Crossed corners"):
                  if state.startswith("missed"))
     lines = ["# %s" % title, "",
              "Written by crossed/run.py from `signoff sim crossed/crossed.toml BENCH --corner C`,",
-             "one run folder for each bench and crossing. Every figure comes from the schematic.",
-             "A figure in parentheses was printed by a run that failed and is not judged.", "",
+             "one run folder for each bench and crossing. Every figure comes from the schematic,",
+             "except the model bench's, which come from the real-number model characterised on",
+             "the schematic at that crossing (its training cases alone, MODEL_CASES=training).",
+             "A figure in parentheses was printed but is not judged, by a run that failed or",
+             "for a row that does not apply at that crossing.", "",
              "%d runs, %d failed to run, %d rows missed." % (len(results), failures, misses),
              "", "## Rows", ""]
     lines += row_lines(results)

@@ -24,6 +24,28 @@ ROWS = {
 }
 
 
+ROOM_ROWS = {
+    "gain_room_200":         {"name": "gain_room_200", "figure": "gain_room.room_200_min_db",
+                              "min": 1, "unit": "dB"},
+    "gain_room_800":         {"name": "gain_room_800", "figure": "gain_room.room_800_min_db",
+                              "min": 1, "unit": "dB"},
+    "gain_room_120":         {"name": "gain_room_120", "figure": "gain_room.room_120_db",
+                              "min": 0.5, "corners": ["tt", "ss", "ff"], "unit": "dB"},
+    "gain_room_120_crossed": {"name": "gain_room_120_crossed", "stretch": True, "min": 0.5,
+                              "figure": "gain_room.room_120_crossed_min_db", "unit": "dB"},
+}
+
+MODEL_ROWS = {name: {"name": name, "figure": "model." + figure, limit: value, "unit": unit}
+              for name, figure, limit, value, unit in [
+                  ("agc_binary_min", "agc_binary_steps_min", "min", 4, "steps"),
+                  ("agc_binary_max", "agc_binary_steps_max", "max", 4, "steps"),
+                  ("agc_linear", "agc_linear_steps_max", "max", 3, "steps"),
+                  ("agc_hold", "agc_hold_span_codes", "max", 1, "codes"),
+                  ("agc_hold_words", "agc_hold_words", "min", 100000, "words"),
+                  ("agc_in_range", "agc_false_fails", "max", 0, "runs"),
+                  ("agc_fail", "agc_fail_flagged", "min", 1, "flag")]}
+
+
 def states(result):
     return {spec["name"]: (value, state) for spec, value, state in result["rows"]}
 
@@ -134,3 +156,65 @@ def test_configuration_crossings():
     assert [spec["name"] for spec in table.bench_rows(rows, "vga_ac")] == [
         "vga_gain_range", "vga_step_min", "vga_step_max", "vga_bandwidth", "vga_group_delay"]
     assert [spec["name"] for spec in table.bench_rows(rows, "rx_term")] == ["vcm_settle"]
+
+
+# gain rooms and the model's training cases
+def test_room_at_a_crossing_owes_no_locked_row():
+    result = table.judge_run(ROOM_ROWS, "gain_room", "ss_low_rc", CASES / "room_crossing")
+    assert result["ran"]
+    assert states(result) == {"gain_room_200": (-2.9, "missed by 3.9"),
+                              "gain_room_800": (6.1, "met"),
+                              "gain_room_120": (None, "not at the crossings"),
+                              "gain_room_120_crossed": (7.3, "met")}
+    text = table.report([result])
+    assert "1 runs, 0 failed to run, 1 rows missed." in text
+
+
+def test_room_exit_must_count_the_row_left_out(tmp_path):
+    # signoff sim fails on gain_room_120 unprinted, so exit 0 is out of step
+    shutil.copytree(CASES / "room_crossing", tmp_path / "run")
+    (tmp_path / "run" / "exit").write_text("0\n")
+    assert not table.judge_run(ROOM_ROWS, "gain_room", "ss_low_rc", tmp_path / "run")["ran"]
+
+
+def test_room_row_of_a_locked_corner_is_owed_there(tmp_path):
+    shutil.copytree(CASES / "room_crossing", tmp_path / "run")
+    rows = dict(ROOM_ROWS, gain_room_120=dict(ROOM_ROWS["gain_room_120"],
+                                              corners=["tt", "ss", "ff", "ss_low_rc"]))
+    result = table.judge_run(rows, "gain_room", "ss_low_rc", tmp_path / "run")
+    assert not result["ran"] and "gain_room_120" in result["reason"]
+
+
+def test_training_cases_leave_the_hold_rows_unjudged():
+    result = table.judge_run(MODEL_ROWS, "model", "ff_hot_low", CASES / "model_training")
+    assert result["ran"]
+    found = states(result)
+    assert found["agc_hold"] == (None, "not run by the training cases")
+    assert found["agc_hold_words"] == (None, "not run by the training cases")
+    assert found["agc_in_range"] == (0, "met") and found["agc_fail"] == (1, "met")
+    lines = [line for line in table.row_lines([result]) if "| agc_hold" in line]
+    assert len(lines) == 2 and all("| met |" not in line for line in lines)
+
+
+def test_hold_rows_unprinted_by_a_full_run_fail():
+    result = table.judge_run(MODEL_ROWS, "model", "ff_hot_low", CASES / "model_all")
+    assert not result["ran"] and "agc_hold" in result["reason"]
+
+
+def test_training_cases_still_owe_their_own_rows(tmp_path):
+    shutil.copytree(CASES / "model_training", tmp_path / "run")
+    log = tmp_path / "run" / "sim" / "spec" / "model" / "ff_hot_low" / "command.log"
+    log.write_text(log.read_text().replace("agc_false_fails = 0\n", ""))
+    values = tmp_path / "run" / "sim" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("agc_in_range,ff_hot_low,0,runs,model\n", ""))
+    result = table.judge_run(MODEL_ROWS, "model", "ff_hot_low", tmp_path / "run")
+    assert not result["ran"] and "agc_in_range" in result["reason"]
+
+
+def test_new_benches_have_blocks_and_rows():
+    rows, _ = table.read_config()
+    assert {"gain_room", "model"} <= set(table.BLOCKS)
+    assert [spec["name"] for spec in table.bench_rows(rows, "gain_room")] == [
+        "gain_room_200", "gain_room_800", "gain_room_120", "gain_room_120_crossed"]
+    assert [spec["name"] for spec in table.bench_rows(rows, "ctle_ac")] == [
+        "ctle_dc_gain", "ctle_peaking_4ghz"]
