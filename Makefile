@@ -58,11 +58,13 @@ flow:
 wire2:
 	signoff sim $(CONFIG) $(or $(BENCH),lane_vga2) --corner $(CORNER) -D wire2_corners=$(CORNER)
 
-# Block benches at the crossed corners of crossed/crossed.toml, two at a
-# time, outside CI. Writes crossed/results.md and fails on a run that could
-# not be judged.
+# Block benches, gain_room and the model's training cases at the crossed
+# corners of crossed/crossed.toml, two at a time, outside CI. Writes
+# crossed/results.md and fails on a run that could not be judged.
+# CROSSED_ARGS passes options, e.g. --benches gain_room --crossings ss_cold
+# with --out and --results outside the tree for a partial run.
 crossed:
-	$(PYTHON) crossed/run.py
+	$(PYTHON) crossed/run.py $(CROSSED_ARGS)
 
 model-powerup:
 	$(PYTHON) benches/model_powerup.py
