@@ -129,11 +129,12 @@ def main():
     env = spice.signoff_env()
     process = os.environ.get("SIGNOFF_PROCESS", "")
     folder = Path(env["dir"]) / "gain_room"
-    kept = room.corner_header(Path(env["header"]).read_text(errors="replace"), process)
+    own = {name: env[name] for name in ("vdd", "temp", "rscale", "cscale")}
+    kept = room.corner_header(Path(env["header"]).read_text(errors="replace"), process, own)
     netlist = Path(env["netlist"]).read_text(errors="replace")
     tails = {"ctle": room.pair_sources(netlist, "ctle"), "vga": room.pair_sources(netlist, "vga")}
-    own = {name: env[name] for name in ("vdd", "temp", "rscale", "cscale")}
-    runs = room.conditions(env["corner"], process, own, room.crossings(CROSSED))
+    crossed = room.crossings(CROSSED)
+    runs = room.conditions(env["corner"], process, own, crossed)
 
     total = SETTLE + PERIOD + max(DELAYS) + 2
     symbols = pam4.prbs7_symbols(total)
@@ -175,13 +176,13 @@ def main():
                                    for condition in runs})
         print("%s_min_db = %.3f" % (case, value))
         print("worst %s at %s" % (case, where))
-    if runs[0]["name"] in room.crossings(CROSSED):
-        crossed = {own_name: found[(own_name, "room_120")]["room"]}
+    if own_name in crossed:
+        spread = {own_name: found[(own_name, "room_120")]["room"]}
     else:
         print("room_120_db = %.3f" % found[(own_name, "room_120")]["room"])
-        crossed = {name: found[(name, "room_120")]["room"] for name in others}
-    if crossed:
-        where, value = room.worst(crossed)
+        spread = {name: found[(name, "room_120")]["room"] for name in others}
+    if spread:
+        where, value = room.worst(spread)
         print("room_120_crossed_min_db = %.3f" % value)
         print("worst room_120 of the other conditions at %s" % where)
     print("conditions = %d" % len(runs))

@@ -69,16 +69,16 @@ def conditions(corner, process, own, crossed):
 # Header
 # ----------------------------------------------------------------------------
 
-def corner_header(text, process):
+def corner_header(text, process, own):
     """Lines of a corner header that a condition keeps, and its device models.
 
     The header must include exactly one device-model file, the one of
-    PROCESS, and set the temperature, supply and R and C scales, which a
-    condition then writes afresh.
+    PROCESS, and set the temperature, supply and R and C scales of OWN,
+    which a condition then writes afresh.
     """
     if process not in MODEL_FILES:
         raise MeasureError("header: unknown process '%s'" % process)
-    kept, models, replaced = [], [], set()
+    kept, models, replaced = [], [], {}
     for line in text.splitlines():
         words = line.split()
         low = [word.lower() for word in words]
@@ -86,21 +86,28 @@ def corner_header(text, process):
             name = Path(words[1].strip("'\"")).name
             if name in MODEL_FILES.values():
                 models.append(name)
-        if low[:1] == [".temp"]:
-            replaced.add("temp")
+        if low[:1] == [".temp"] and len(words) == 2:
+            replaced["temp"] = words[1]
             continue
         if low[:1] == [".param"]:
-            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*\S+", line.strip(), re.I)
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.I)
             if match and match.group(1).lower() in SET_BY_CONDITION:
-                replaced.add(match.group(1).lower())
+                replaced[match.group(1).lower()] = match.group(2)
                 continue
         kept.append(line)
     if models != [MODEL_FILES[process]]:
         raise MeasureError("header: device models %s, expected %s alone"
                            % (models or "none", MODEL_FILES[process]))
-    missing = sorted(set(SET_BY_CONDITION + ("temp",)) - replaced)
+    missing = sorted(set(SET_BY_CONDITION + ("temp",)) - set(replaced))
     if missing:
         raise MeasureError("header: %s not set" % ", ".join(missing))
+    for name, text in replaced.items():
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError("header: %s is garbled: '%s'" % (name, text))
+        if not np.isclose(value, own[name], rtol=1e-9, atol=1e-12):
+            raise MeasureError("header: %s is %s, the corner's is %g" % (name, text, own[name]))
     return kept
 
 
@@ -160,20 +167,21 @@ def subcircuit(text, name):
 def pair_sources(text, name):
     """Source nodes of the devices driven by the first two ports of subcircuit NAME.
 
-    A gate may take its port directly or through a coupling capacitor, and
-    each side must lead to exactly one source node.
+    Gates on the port itself are taken first. Failing those, a gate may
+    take the port through one series element, a coupling capacitor or a
+    gate resistor. Each side must lead to exactly one source node.
     """
     ports, body = subcircuit(text, name)
     if len(ports) < 2:
         raise MeasureError("netlist: %s has fewer than two ports" % name)
+    devices = [words for words in body if words[0][0].lower() in "mn" and len(words) >= 5]
     found = []
     for port in ports[:2]:
-        gates = {port}
-        for words in body:
-            if words[0][0].lower() == "c" and len(words) >= 3 and port in words[1:3]:
-                gates.add(words[2] if words[1] == port else words[1])
-        sources = {words[3] for words in body
-                   if words[0][0].lower() in "mn" and len(words) >= 5 and words[2] in gates}
+        sources = {words[3] for words in devices if words[2] == port}
+        if not sources:
+            gates = {words[2] if words[1] == port else words[1] for words in body
+                     if words[0][0].lower() in "rc" and len(words) >= 3 and port in words[1:3]}
+            sources = {words[3] for words in devices if words[2] in gates}
         if len(sources) != 1:
             raise MeasureError("netlist: input %s of %s drives %d source nodes"
                                % (port, name, len(sources)))

@@ -75,7 +75,7 @@ def test_conditions_fail_on_an_unknown_process():
 # ----------------------------------------------------------------------------
 
 def test_header_keeps_the_models_and_drops_the_conditions():
-    kept = room.corner_header((CASES / "header_ss.spice").read_text(), "ss")
+    kept = room.corner_header((CASES / "header_ss.spice").read_text(), "ss", SS_OWN)
     assert ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm" in kept
     assert not any(line.startswith((".temp", ".param")) for line in kept)
     text = room.condition_header(kept, {"name": "ss_cold", "vdd": 0.735, "temp": 0.0,
@@ -89,15 +89,24 @@ def test_header_keeps_the_models_and_drops_the_conditions():
                                            ("header_two_models.spice", "ss"),
                                            ("header_no_temp.spice", "ss"),
                                            ("header_no_rscale.spice", "ss"),
+                                           ("header_garbled.spice", "ss"),
                                            ("header_ss.spice", "")])
 def test_header_fails_when_not_the_corners(case, process):
     with pytest.raises(MeasureError):
-        room.corner_header((CASES / case).read_text(), process)
+        room.corner_header((CASES / case).read_text(), process, SS_OWN)
+
+
+@pytest.mark.parametrize("name, value", [("temp", 0.0), ("vdd", 0.735), ("rscale", 0.8),
+                                         ("cscale", 1.0)])
+def test_header_fails_when_its_values_are_not_the_corners(name, value):
+    with pytest.raises(MeasureError):
+        room.corner_header((CASES / "header_ss.spice").read_text(), "ss",
+                           dict(SS_OWN, **{name: value}))
 
 
 def test_header_fails_when_empty():
     with pytest.raises(MeasureError):
-        room.corner_header("", "ss")
+        room.corner_header("", "ss", SS_OWN)
 
 
 @pytest.mark.parametrize("name, value", [("vdd", 0.0), ("rscale", -1.0), ("temp", np.nan)])
@@ -118,6 +127,15 @@ def test_sources_of_a_direct_pair():
 
 def test_sources_of_a_coupled_pair_over_a_continuation():
     assert room.pair_sources((CASES / "cells.spice").read_text(), "vga") == ["srcp", "srcn"]
+
+
+def test_sources_through_gate_resistors():
+    assert room.pair_sources((CASES / "cells.spice").read_text(), "gated") == ["tp", "tn"]
+
+
+def test_sources_prefer_gates_on_the_port():
+    # the termination reaches vcm, whose device must not count
+    assert room.pair_sources((CASES / "cells.spice").read_text(), "termed") == ["sp", "sn"]
 
 
 @pytest.mark.parametrize("name", ["split", "open", "absent"])

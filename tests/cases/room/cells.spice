@@ -30,3 +30,18 @@ Nc outp inn sc vss nmos_slvt nfin=4
 Rp inp outp 1k
 Rn inn outn 1k
 .ends open
+
+.subckt gated inp inn outp outn vss
+Rgp inp gp 300
+Rgn inn gn 300
+Np outn gp tp vss nmos_slvt nfin=8
+Nn outp gn tn vss nmos_slvt nfin=8
+.ends gated
+
+.subckt termed inp inn outp outn vcm vss
+Rtp inp vcm 50
+Rtn inn vcm 50
+Np outn inp sp vss nmos_slvt nfin=8
+Nn outp inn sn vss nmos_slvt nfin=8
+Nb vcm vcm 0 vss nmos_slvt nfin=2
+.ends termed
