@@ -291,17 +291,28 @@ def row_lines(results):
     return lines
 
 
+def crossing_figures(result):
+    """Figures of a run with the crossing's name taken off those that carry it.
+
+    gain_room names each figure by its condition, which at a crossing is the
+    crossing itself, so its figures line up across the columns.
+    """
+    prefix = result["crossing"] + "_"
+    return {name[len(prefix):] if name.startswith(prefix) else name: value
+            for name, value in result["figures"].items()}
+
+
 def figure_lines(results, bench):
     """The figures one bench printed, a column a crossing."""
     runs = [result for result in results if result["bench"] == bench]
+    tables = [crossing_figures(result) for result in runs]
     names = []
-    for result in runs:
-        names += [name for name in result["figures"] if name not in names]
+    for figures in tables:
+        names += [name for name in figures if name not in names]
     lines = ["| figure | %s |" % " | ".join(result["crossing"] for result in runs),
              "|---|%s" % ("---|" * len(runs))]
     for name in names:
-        cells = [figure_text(result["figures"][name]) if name in result["figures"] else ""
-                 for result in runs]
+        cells = [figure_text(figures[name]) if name in figures else "" for figures in tables]
         lines.append("| %s | %s |" % (name, " | ".join(cells)))
     if not names:
         lines.append("| (none) | %s |" % " | ".join("failed to run" for _ in runs))

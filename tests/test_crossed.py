@@ -218,3 +218,14 @@ def test_new_benches_have_blocks_and_rows():
         "gain_room_200", "gain_room_800", "gain_room_120", "gain_room_120_crossed"]
     assert [spec["name"] for spec in table.bench_rows(rows, "ctle_ac")] == [
         "ctle_dc_gain", "ctle_peaking_4ghz"]
+
+
+def test_room_figures_line_up_across_crossings():
+    first = table.judge_run(ROOM_ROWS, "gain_room", "ss_low_rc", CASES / "room_crossing")
+    second = dict(first, crossing="ss_cold",
+                  figures={"ss_cold_room_200_db": 1.5, "room_200_min_db": 1.5})
+    lines = table.figure_lines([first, second], "gain_room")
+    assert "| room_200_db | -2.9 | 1.5 |" in lines
+    assert "| room_200_min_db | -2.9 | 1.5 |" in lines
+    assert "| vdd_v | 0.665 |  |" in lines
+    assert not any(line.startswith("| ss_") for line in lines)
