@@ -40,8 +40,8 @@ CHANNEL     = "benches/parts/channel_ladder.sp"
 LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
 THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
 TAPS        = ["v(xafe.xadc.r_p3)", "v(xafe.xadc.r_m3)"]
-OUTPUTS     = {"ctle_out": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
-               "vga_out": ["v(xafe.adcp)", "v(xafe.adcn)"]}
+OUTPUTS     = {"ctle": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
+               "vga": ["v(xafe.adcp)", "v(xafe.adcn)"]}
 
 
 # ----------------------------------------------------------------------------
@@ -63,10 +63,13 @@ def source_lines(symbols, vppd):
     return lines
 
 
+def tail_probes(tails, block):
+    return ["v(xafe.x%s.%s)" % (block, node) for node in tails[block]]
+
+
 def probes(tails):
-    return TAPS + OUTPUTS["ctle_out"] + OUTPUTS["vga_out"] \
-        + ["v(xafe.xctle.%s)" % node for node in tails["ctle"]] \
-        + ["v(xafe.xvga.%s)" % node for node in tails["vga"]]
+    return TAPS + OUTPUTS["ctle"] + OUTPUTS["vga"] + tail_probes(tails, "ctle") \
+        + tail_probes(tails, "vga")
 
 
 def build_deck(env, header, condition, case, symbols, stop, tails):
@@ -158,15 +161,14 @@ def main():
             print("%s_%s_outer_mv = %.2f" % (name, case, result["level"] * 1e3))
             print("%s_%s_eye_mv = %.2f" % (name, case, result["eye"] * 1e3))
         print("%s_threshold_mv = %.2f" % (name, found[(name, "room_200")]["threshold"] * 1e3))
+        point = found[(name, "room_200")]["point"]
+        print("%s_ctle_out_cm_v = %.4f" % (name, mean_of(point, OUTPUTS["ctle"])))
+        print("%s_ctle_tail_v = %.4f" % (name, mean_of(point, tail_probes(tails, "ctle"))))
         for code, case in ((15, "room_200"), (0, "room_800")):
             point = found[(name, case)]["point"]
-            for block in ("ctle", "vga"):
-                print("%s_code%d_%s_out_cm_v = %.4f"
-                      % (name, code, block, mean_of(point, OUTPUTS[block + "_out"])))
-                print("%s_code%d_%s_tail_v = %.4f"
-                      % (name, code, block,
-                         mean_of(point, ["v(xafe.x%s.%s)" % (block, node)
-                                         for node in tails[block]])))
+            print("%s_code%d_vga_out_cm_v = %.4f" % (name, code, mean_of(point, OUTPUTS["vga"])))
+            print("%s_code%d_vga_tail_v = %.4f" % (name, code,
+                                                   mean_of(point, tail_probes(tails, "vga"))))
 
     # rows
     own_name = runs[0]["name"]
@@ -176,6 +178,8 @@ def main():
                                    for condition in runs})
         print("%s_min_db = %.3f" % (case, value))
         print("worst %s at %s" % (case, where))
+    # The 120 mVppd room binds at a locked corner's own conditions alone, so a
+    # crossing run gives its own as the stretch figure.
     if own_name in crossed:
         spread = {own_name: found[(own_name, "room_120")]["room"]}
     else:
