@@ -229,3 +229,32 @@ def test_room_figures_line_up_across_crossings():
     assert "| room_200_min_db | -2.9 | 1.5 |" in lines
     assert "| vdd_v | 0.665 |  |" in lines
     assert not any(line.startswith("| ss_") for line in lines)
+
+
+# runner
+def load_runner():
+    loaded = importlib.util.spec_from_file_location("crossed_run", ROOT / "crossed" / "run.py")
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("bench, cases", [("model", "training"), ("gain_room", None)])
+def test_runner_sets_the_training_cases_for_the_model_alone(tmp_path, monkeypatch, bench, cases):
+    runner = load_runner()
+    seen = {}
+
+    def fake_run(command, **options):
+        seen["command"] = command
+        seen["cases"] = options["env"].get("MODEL_CASES")
+        return type("Done", (), {"returncode": 1})()
+
+    monkeypatch.delenv("MODEL_CASES", raising=False)
+    monkeypatch.setattr(runner.subprocess, "run", fake_run)
+    folder = runner.run_one(bench, "ss_cold", tmp_path)
+    assert seen["cases"] == cases
+    assert seen["command"][3:6] == [bench, "--corner", "ss_cold"]
+    first = (folder / table.LOG).read_text().splitlines()[0]
+    assert first.startswith("$ MODEL_CASES=training signoff" if cases else "$ signoff")
+    assert (folder / table.EXIT).read_text() == "1\n"
+    assert {"model", "gain_room"} <= set(runner.BENCHES)
