@@ -55,7 +55,7 @@ def conditions(corner, process, own, crossed):
     if corner in crossed:
         return [first]
     found = [first]
-    for name, condition in crossed.items():
+    for condition in crossed.values():
         if condition["process"] == process:
             found.append(dict(condition, own=False))
     if process == "tt":
