@@ -18,14 +18,15 @@ CONFIG = ROOT / "crossed" / "crossed.toml"
 
 # blocks that each bench stands for
 BLOCKS = {
-    "rx_term":    "rx_term",
-    "ctle_ac":    "bias, ctle",
-    "vga_ac":     "vga",
-    "comparator": "comparator, clk_buf, ref_ladder",
-    "levels":     "ctle, vga (800 mVppd)",
-    "afe_offset": "ctle, vga, bias (mismatch)",
-    "gain_room":  "chain to the ADC, codes 0 and 15",
-    "model":      "AGC on the model (training cases)",
+    "rx_term":      "rx_term",
+    "ctle_ac":      "bias, ctle",
+    "vga_ac":       "vga",
+    "vga_ac_load2": "vga (two ADC loads)",
+    "comparator":   "comparator, clk_buf, ref_ladder",
+    "levels":       "ctle, vga (800 mVppd)",
+    "afe_offset":   "ctle, vga, bias (mismatch)",
+    "gain_room":    "chain to the ADC, codes 0 and 15",
+    "model":        "AGC on the model (training cases)",
 }
 
 # Figures of the model's hold run, which MODEL_CASES=training leaves out
