@@ -20,11 +20,6 @@ CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
 SOURCE_LEG  = 50          # termination half seen by the CTLE gates
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
 SWEEP       = "ac dec 40 10e6 200e9"
-
-# With the clocks high every latch of the ADC is balanced at the operating
-# point, and at ss and 0 C the ac analysis of code 4 fell back to a transient
-# operating point after 100 iterations. 1000 converge without it.
-OP_ITERATIONS = "option itl1=1000"
 STATES      = {"reset": 0, "eval": 1}    # comparator clocks low, or high at vdd
 ADC_LOADS   = (1, 2, 3, 4)
 
@@ -108,7 +103,7 @@ def build_deck(env, scale, count, clock):
                     "let gain = v(outp,outn)/v(inp,inn)",
                     "let core = v(outp,outn)/v(xvga.gtp,xvga.gtn)",
                     "wrdata vga_%02d.dat real(gain) imag(gain) real(core) imag(core)" % code]
-    lines.append(spice.control([spice.OP_SHUNT, OP_ITERATIONS] + control))
+    lines.append(spice.control([spice.OP_SHUNT, spice.OP_ITERATIONS] + control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

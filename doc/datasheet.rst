@@ -20,7 +20,12 @@ divider holds at 0.45 V. One source-degenerated CTLE stage with fixed peaking
 drives the VGA. The VGA has a thermometer-switched source-degeneration
 resistor (16 codes) and a nested active-feedback Cherry-Hooper load shaped
 toward a Bessel response, with a dc offset loop and an output common-mode
-loop that holds its output to the reference ladder. A four-way
+loop that holds its output to the reference ladder. Its degeneration switches
+are sized for an on-resistance of up to a third of their branch, and gate
+poles switched by the complement of the thermometer sit above the
+degeneration zeros of codes 0 to 5, so that the group delay stays flat at
+every code with the comparators in reset or in evaluation and with one or
+two ADCs as load. A four-way
 time-interleaved 3-bit flash ADC samples at 2 GS/s a slice on four bench
 phases 125 ps apart. Each slice has seven StrongARM comparators with SR
 latches, and one resistor ladder serves all four slices. No offset trim is

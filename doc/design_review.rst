@@ -329,3 +329,107 @@ the measured block figures.
      - cosmetic
      - 6-bit address, time fields in units of 256 words.
      - ``logic`` bench case ``registers``
+
+6. Review of the complete lane
+==============================
+
+The lane that met every built row was read again with the waveforms and logs
+of a clean sign-off run, and the failing cases below were shown by short runs
+of single blocks at ss. The rows here are those of the front end over the
+resistor spread and of the VGA's group delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - With ss devices at 105 C and 0.665 V and R and C at 0.8, code 15
+       gives 7.94 dB against 10.70 dB at ss, and a 200 mVppd input is
+       flagged as a failure although it lies inside the range.
+     - blocks the input range at a crossing
+     - A constant-gm reference was tried in five attempts and held no locked
+       VGA row (``doc/notes/constant_gm_bias.rst``). The VGA's devices run
+       near velocity saturation, so their gm does not follow the bias
+       current, and the fix needs a VGA whose gains are ratios. Not fixed.
+     - ``gain_room`` bench at every corner with its crossings (rows
+       gain_room_200, gain_room_800 and gain_room_120, the first two
+       pending); ``make crossed`` runs the model's 200, 800 and 120 mVppd
+       training cases at every crossing
+   * - A2
+     - vga_ac printed the pole of the source-node ratio as the zero of
+       code 0 (4.40 GHz at ss). The gain ratio against code 15 puts it at
+       2.69 GHz.
+     - misdirected the group-delay fix
+     - Each code's zero is fitted from its gain over code 15's, taken from
+       the input pair's gates. The note on the degeneration zero is
+       corrected.
+     - ``vga_ac`` at every corner (``zero_codeNN_ghz``); unit tests in
+       ``tests/test_vga_measure.py`` on a degenerated transconductance of
+       known zero and output conductance
+   * - A3
+     - vga_ac held the comparators in reset, and in evaluation the group
+       delay of code 0 rose from 36.3 to 40.4 ps at ss.
+     - a 4 ps swing against an 8 ps row
+     - vga_ac runs both ADC states, and the worse counts for every row it
+       serves. The VGA was redesigned for both states and for two ADCs
+       (``doc/notes/vga_group_delay.rst``).
+     - ``vga_ac``, ``vga_ac_load2`` and ``vga_ac_wire2`` (rows
+       vga_group_delay, vga_bandwidth, vga_group_delay_load2,
+       vga_bandwidth_load2 and vga2_group_delay)
+   * - A6
+     - ctle_ac served no row, so signoff never ran it, and the CTLE's
+       peaking ranged from 4.3 to 7.6 dB at the crossings.
+     - the equalisation is unguarded
+     - Project rows on the CTLE's dc gain (-4 to -2 dB) and on its gain at
+       4 GHz over dc (4.5 to 7.5 dB) at every corner.
+     - ``ctle_ac`` (rows ctle_dc_gain and ctle_peaking_4ghz); ``make
+       crossed``
+
+7. Review of the margin plan
+============================
+
+The plan's gain windows and group-delay measures were worked through by hand
+before the margin work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A rule holding each gain within +-0.75 dB leaves the needs free to
+       move with the termination and the ladder, so 120 mVppd could train
+       at ss.
+     - blocks agc_fail
+     - The rooms are judged through the whole chain at each condition. The
+       ladder's span keeps following vdd, because no reference on the lane
+       holds a voltage better than the supply's 5 %.
+     - ``gain_room`` rows at every corner
+   * - M2
+     - With gm times R fixed, every load drop grows at least 1.27 times from
+       25 to 105 C, and the CTLE output and the VGA's input tail lose
+       headroom.
+     - costs headroom
+     - Budgeted only in the constant-gm attempts, with bleeders and
+       common-mode loops on the CTLE output and node x. The bias stays
+       resistor-referenced, so the drops of the built lane do not grow.
+     - ``gain_room`` prints the common modes and tail nodes at every
+       condition; ``doc/notes/constant_gm_bias.rst``
+   * - M3
+     - A resistor-set code 0 does not move its zero, and a fixed gate RC
+       that fits ss misses at tt and ff.
+     - blocks vga_group_delay if relied on
+     - The off switches were found to hang most of code 0's source-node
+       capacitance, so they were cut to an on-resistance of up to a third
+       of their branch, and gate poles switched by the complement of the
+       thermometer sit above the zeros of codes 0 to 5.
+     - ``vga_ac`` at every corner and ``make crossed``

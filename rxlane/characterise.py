@@ -108,7 +108,8 @@ def nodesets(deck, folder, part):
     so a plain operating point of the ADC takes hundreds of gmin steps, and
     each ac analysis repeats it. Starting from a solved point takes a few.
     """
-    spice_run(deck + spice.control(["op", "set width=1000", "print all > op_nodes.txt"]) + ".end\n",
+    spice_run(deck + spice.control([spice.OP_SHUNT, spice.OP_ITERATIONS, "op", "set width=1000",
+                                    "print all > op_nodes.txt"]) + ".end\n",
               folder, "op", part)
     found = []
     for line in (Path(folder) / "op_nodes.txt").read_text().splitlines():
@@ -325,7 +326,7 @@ def vga_deck(env):
 
 
 def vga_control(vdd):
-    control = ["op"]
+    control = [spice.OP_ITERATIONS, "op"]
     for code in range(CODES):
         control += alter_code(code, vdd)
         control += [VGA_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",

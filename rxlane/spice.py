@@ -16,6 +16,12 @@ import numpy as np
 # converge and moves no figure measurably. Latch nodesets did not help, and
 # together with the shunt they gave a singular matrix at ff.
 OP_SHUNT = "option rshunt=1e10"
+
+# With the clocks high every latch of the ADC is balanced at the operating
+# point, and the redesigned VGA's operating point needs more than ngspice's
+# 100 iterations at ss and 0 C (vga_ac in evaluation, the characteriser in
+# reset), where it fell back to a transient operating point. 1000 converge.
+OP_ITERATIONS = "option itl1=1000"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -155,8 +155,36 @@ At ff_high_rc the steps from code 2 to 4 reach 1.31 and 1.33 dB, against
 1.267 dB at most in the first cut, so vga_step_max misses there. Fast devices
 at 0 C and 0.735 V with R at 1.2 give the one-fin switches of branches 1 to 4
 a third less on-resistance against their resistors than at tt, and those
-branches gain conductance. Two fins for each of them would halve the effect,
-at some cost in capacitance at code 0, and was not run.
+branches gain conductance.
+
+5. Later change
+---------------
+
+Branches 3 and 4, whose steps were the two largest at ff_high_rc, now take
+two-fin switches, each branch half lengthened by half the on-resistance that
+the second fin removes. Two fins on branches 1 to 4 brought ff_high_rc to
+1.29 dB but raised ss_cold_low_rc to 8.12 ps, so branches 1 and 2 keep one
+fin. The table gives ``vga_ac`` after the change (``signoff sim
+signoff/lane.toml vga_ac`` at tt, ss and ff and ``signoff sim
+crossed/crossed.toml vga_ac`` at the crossings, schematic, worse of the two
+ADC states), and ``vga_ac_load2`` and ``vga_ac_wire2`` at ss.
+
+==============  ==========  ==========  ==========  ============
+condition       gd var, ps  bw, GHz     range, dB   steps, dB
+==============  ==========  ==========  ==========  ============
+tt              7.83        8.41        17.40       1.13..1.20
+ss              6.84        5.36        16.13       1.04..1.13
+ff              6.87        12.78       17.56       1.15..1.20
+ss_cold         6.40        6.06        17.89       1.14..1.28
+ff_hot_low      5.32        9.97        15.71       1.03..1.09
+ss_low_rc       3.85        7.90        14.56       0.93..1.05
+ff_high_rc      5.76        7.48        18.83       1.21..1.30
+ss_cold_low_rc  7.86        9.32        16.36       1.03..1.19
+ss, two ADCs    6.73        5.09        16.13       1.04..1.13
+ss, wires x2    7.03        5.32        16.12       1.04..1.13
+==============  ==========  ==========  ==========  ============
+
+The largest step at ff_high_rc is 1.295 dB, 5 mdB inside its limit.
 
 Code 0 stays within 0.02 dB of its first-cut gain at tt, ss and ff, and code
 15 within 0.04 dB at tt and ff. Code 15 loses 0.20 dB at ss, where the larger

@@ -40,7 +40,7 @@ The analog blocks are listed in the table below.
 | `spice/rx_term.sp` | 50 ohm a leg to a centre tap held at 0.45 V by a divider, 150 fF pad load |
 | `spice/bias.sp` | resistor-referenced tail bias for the CTLE and VGA |
 | `spice/ctle.sp` | source-degenerated NMOS pair with split tails, fixed peaking |
-| `spice/vga.sp` | switched degeneration, nested active-feedback Cherry-Hooper load, dc offset loop, output common mode held to the ladder's vref |
+| `spice/vga.sp` | switched degeneration with gate poles switched for codes 0 to 5, nested active-feedback Cherry-Hooper load, dc offset loop, output common mode held to the ladder's vref |
 | `spice/comparator.sp` | StrongARM with signal and reference pairs and an SR latch |
 | `spice/clk_buf.sp` | inverter chain from a bench phase to the seven comparator clocks |
 | `spice/ref_ladder.sp` | one resistor ladder for all four slices, taps decoupled, vref half a step above the centre |
@@ -191,6 +191,18 @@ R and C (`make crossed`). Every block works there, and the misses (VGA group
 delay at every crossing, rlm_800 at three, the largest VGA step at ss and
 0 C, one threshold at ff with high R) are in `crossed/results.md` and
 `doc/notes/crossed_corners.rst`.
+
+The gain rooms are measured through the whole chain on transistors by the
+`gain_room` bench. It drives PAM4 PRBS7 through the channel, termination,
+CTLE and VGA into the ADC at codes 15 and 0 and compares the outer level at
+the best-phase eye centre with the outer threshold, at each corner's own
+conditions, at the crossings that share its device models, and at tt with R
+and C at 0.8 and 1.2. Its figures for every condition are in the bench's
+`command.log`. Code 15 does not reach the 200 mVppd need with 1 dB of room
+where R is low and the devices are hot, and code 0 lets 800 mVppd past the
+outer threshold where R is high and the devices are cold, so the rows
+`gain_room_200` and `gain_room_800` are unmet. A constant-gm bias was tried
+and held none of the VGA's locked rows (`doc/notes/constant_gm_bias.rst`).
 
 The datasheet's link budget (section 5) estimates the bit error rate at each
 corner from the eyes and offsets of the same run and the noise and jitter that
