@@ -86,6 +86,9 @@ pass on the design before that change is summarised in section 3.1.
 3. Results
 ----------
 
+This section records the first pass, on the first cut of the VGA. Section 5
+gives the rerun on the redesigned VGA.
+
 The table lists every run. All 25 ran to their end from a converged
 operating point. The rows that apply are vcm_settle (rx_term), the five VGA
 rows (vga_ac), adc_thresholds (comparator) and rlm_800 (levels). ctle_ac has
@@ -311,8 +314,74 @@ outweighs the low R: the CTLE draws 2.35 mA and the VGA 5.43 mA, against
 The following were not run at the crossed corners:
 
 - ``afe_offset``, for its time (section 2);
-- ``lane`` and ``model`` (40 and 20 minutes, with the model characterised at
-  each corner), so PRBS, eye and the AGC's codes at the crossings are
-  unknown;
+- ``lane`` (40 minutes), so PRBS and eye at the crossings are unknown;
+- ``model`` in the first pass (section 5 runs its training cases);
 - ``channel``, which has no corner;
 - corners with R and C apart.
+
+5. Rerun on the redesigned VGA
+------------------------------
+
+Sections 3 and 4 describe the first pass, on the first cut of the VGA. The
+VGA has since been redesigned for its group delay (the note on the VGA's
+group delay over codes, ADC states and loads), and ``make crossed`` now also
+runs ``gain_room`` and the model's training cases (``MODEL_CASES=training``:
+200 and 800 mVppd on three offset draws each, and 120 mVppd, which must end
+in a flagged failure). ``crossed/results.md`` holds the runs of this pass.
+
+5.1 VGA
+^^^^^^^
+
+``vga_ac`` was run at every crossing on the redesigned VGA with ``signoff
+sim crossed/crossed.toml vga_ac --corner C`` (schematic, both ADC states).
+Every VGA row is met at every crossing: the group-delay variation is 3.85 to
+7.86 ps, the bandwidth 6.06 GHz or more, the range 14.56 dB or more and the
+steps 0.93 to 1.295 dB. The note on the VGA's group delay (section 5) gives
+the table. These runs were made outside ``make crossed``, so they are not in
+``crossed/results.md``.
+
+5.2 Gain rooms
+^^^^^^^^^^^^^^
+
+``gain_room`` runs every crossing inside CI, beside the locked corner that
+shares its device models, so its crossed figures are those of the sign-off
+run (``gain_room`` ``command.log`` at tt, ss and ff). The input range fails
+at the crossings with low R and hot devices for 200 mVppd, and at those with
+high R and cold devices for 800 mVppd (rows gain_room_200 and
+gain_room_800, on the pending list).
+
+5.3 Training at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model's training cases show the same failure end to end. At
+``ss_low_rc`` all three 200 mVppd acquisitions end in a flagged failure at
+code 15 (agc_in_range 3), because the model's need for 200 mVppd is
+11.79 dB and code 15 gives 7.28 dB there, and the same happens at
+``ff_hot_low``. The 120 mVppd input is flagged at both.
+
+The other three crossings gave no training figures in this pass. At
+``ss_cold`` the characteriser's operating point of the VGA with the ADC in
+reset fell back to a transient operating point, which the characteriser now
+avoids with 1000 iterations, and the run was not repeated. At
+``ff_high_rc`` the characteriser stopped on its own check, because the VGA's
+transient slope at code 11 was 0.906 of what its ac taps predict, against
+0.96 to 1.03 at every locked corner; the cause was not found. At
+``ss_cold_low_rc`` the run did not finish within its 30 minutes while other
+runs loaded the machine, and it was not repeated.
+
+5.4 Level spacing
+^^^^^^^^^^^^^^^^^
+
+``levels`` gives rlm_800 of 1.001 at ss_cold, 0.879 at ff_hot_low and 0.830
+at ss_low_rc on the redesigned VGA, within 0.002 of the first pass. The runs
+at ff_high_rc and ss_cold_low_rc were stopped before their end to free the
+machine for the sign-off run, and were not repeated.
+
+5.5 Runs not made in this pass
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``comparator``, ``ctle_ac`` and ``rx_term`` were not rerun at the crossings
+on the redesigned VGA, for time. The termination and the CTLE did not
+change. The comparator's thresholds behind the new VGA output stage (150 ohm
+loads) are checked at the locked corners only, by the ``comparator`` bench
+in CI.

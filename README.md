@@ -185,12 +185,13 @@ names the bench behind each column.
 | symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
 
-The corners above are the locked ones. Each block's shortest bench was also
-run once, outside CI, at five crossings of process, supply, temperature and
-R and C (`make crossed`). Every block works there, and the misses (VGA group
-delay at every crossing, rlm_800 at three, the largest VGA step at ss and
-0 C, one threshold at ff with high R) are in `crossed/results.md` and
-`doc/notes/crossed_corners.rst`.
+The corners above are the locked ones. Each block's shortest bench is also
+run outside CI at five crossings of process, supply, temperature and R and C
+(`make crossed`). On the redesigned VGA every VGA row holds at every
+crossing. The model's training cases fail to train 200 mVppd at the hot
+crossings with low R, and rlm_800 misses at three crossings, as at ss.
+`crossed/results.md` and `doc/notes/crossed_corners.rst` give the runs made
+on this revision and those not made.
 
 The gain rooms are measured through the whole chain on transistors by the
 `gain_room` bench. It drives PAM4 PRBS7 through the channel, termination,
@@ -258,7 +259,7 @@ Other targets are listed in the table below.
 | `make bench BENCH=vga_ac CORNER=ss` | one bench at one corner |
 | `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, about 7 minutes on 8 threads |
 | `make wire2 CORNER=tt` | a doubled-wire lane at another corner than ss |
-| `make crossed` | each block's shortest bench at the crossed corners of `crossed/crossed.toml`, outside CI, into `crossed/results.md` (19 minutes with `--jobs 4`) |
+| `make crossed` | each block's shortest bench and the model's training cases at the crossed corners of `crossed/crossed.toml`, outside CI, into `crossed/results.md` (`CROSSED_ARGS="--benches model --crossings ss_cold"` runs a part) |
 | `make model-powerup` | the model trained once with the real 1 ms start delay (`doc/notes/model_powerup.rst`) |
 | `make smoke` | `rx_logic` on ideal slices in Icarus |
 | `make results RUN=path/to/run` | the tables of this file and of the datasheet, with the link budget, from a whole `signoff run` |
