@@ -381,72 +381,72 @@ The model's rows are estimates under the noise and jitter of section 3.
      - channel
    * - prbs_tt
      - at most 0 symbols
-     - 0
+     - not run
      -  
      -  
      - schematic
      - lane
    * - prbs_tt_count
      - at least 127 symbols
-     - 128
+     - not run
      -  
      -  
      - schematic
      - lane
    * - prbs
      - at most 0 symbols
-     - 0
-     - 0
-     - 0
+     - not run
+     -  
+     -  
      - schematic
      - lane
    * - prbs_count
      - at least 127 symbols
-     - 128
-     - 128
-     - 128
+     - not run
+     -  
+     -  
      - schematic
      - lane
    * - vga_gain_range
      - at least 14 dB
-     - 17.42
-     - 16.33
-     - 17.53
+     - 17.4
+     - 16.12
+     - 17.56
      - schematic
      - vga_ac
    * - vga_step_min
      - at least 0.5 dB
-     - 1.119
-     - 1.026
-     - 1.128
+     - 1.132
+     - 1.038
+     - 1.145
      - schematic
      - vga_ac
    * - vga_step_max
      - at most 1.3 dB
-     - 1.226
-     - 1.161
-     - 1.22
+     - 1.204
+     - 1.126
+     - 1.201
      - schematic
      - vga_ac
    * - vga_bandwidth
      - at least 5 GHz
      -  
-     - 5.517
+     - 5.36
      -  
      - schematic
      - vga_ac
    * - vga_group_delay
      - at most 8 ps
      -  
-     - 36.27 (unmet)
+     - 6.838
      -  
      - schematic
      - vga_ac
    * - adc_enob
      - at least 2.5 bits
-     - 2.732
-     - 2.634
-     - 2.738
+     - 2.733
+     - 2.659
+     - 2.733
      - schematic
      - adc_enob
    * - adc_enob_draws
@@ -474,7 +474,7 @@ The model's rows are estimates under the noise and jitter of section 3.
      - at most 3 steps
      - 0
      - 1
-     - 1
+     - 0
      - model
      - model
    * - agc_hold
@@ -507,14 +507,14 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - model_eye
      - at most 20 %
-     - 0.24
-     - 2.57
-     - 2.11
+     - not run
+     -  
+     -  
      - model and schematic
      - lane
    * - energy
      - at most 0.8 pJ/bit
-     - 0.3931
+     - not run
      -  
      -  
      - schematic
@@ -522,7 +522,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_ss
      - at least 45 mV (stretch)
      -  
-     - 89.04
+     - 85.52
      -  
      - schematic
      - lane
@@ -542,36 +542,36 @@ The model's rows are estimates under the noise and jitter of section 3.
      - lane_wire2
    * - vga2_gain_range
      - at least 14 dB (stretch)
-     - 17.42
-     - 16.33
-     - 17.53
+     - 17.4
+     - 16.12
+     - 17.56
      - schematic
      - vga_ac_wire2
    * - vga2_step_min
      - at least 0.5 dB (stretch)
-     - 1.118
-     - 1.026
-     - 1.128
+     - 1.132
+     - 1.038
+     - 1.145
      - schematic
      - vga_ac_wire2
    * - vga2_step_max
      - at most 1.3 dB (stretch)
-     - 1.225
-     - 1.161
-     - 1.22
+     - 1.204
+     - 1.126
+     - 1.201
      - schematic
      - vga_ac_wire2
    * - vga2_bandwidth
      - at least 5 GHz (stretch)
      -  
-     - 5.481
+     - 5.322
      -  
      - schematic
      - vga_ac_wire2
    * - vga2_group_delay
      - at most 8 ps (stretch)
      -  
-     - 44.94 (unmet)
+     - 7.025
      -  
      - schematic
      - vga_ac_wire2
@@ -585,7 +585,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_vga2_ss
      - at least 45 mV (stretch)
      -  
-     - 88.93
+     - 85.19
      -  
      - schematic
      - lane_vga2
@@ -654,9 +654,9 @@ The model's rows are estimates under the noise and jitter of section 3.
      - flow
    * - afe_offset
      - at most 6 mV
-     - 2.672
-     - 4.234
-     - 2.424
+     - 1.733
+     - 2.498
+     - 1.573
      - schematic
      - afe_offset
    * - vcm_settle
@@ -668,37 +668,37 @@ The model's rows are estimates under the noise and jitter of section 3.
      - rx_term
    * - adc_thresholds
      - at most 5 mV
-     - 2.45
-     - 1.94
-     - 4.15
+     - 0.9
+     - 2.63
+     - 1.99
      - schematic
      - comparator
    * - rlm_800
      - at least 0.95 ratio
-     - 1.038
-     - 0.7986 (unmet)
-     - 1.104
+     - 1.035
+     - 0.7971 (unmet)
+     - 1.103
      - schematic
      - levels
    * - eye_sampling
      - at least 45 mV (stretch)
-     - 73.46
-     - 88.75
-     - 103.7
+     - not run
+     -  
+     -  
      - schematic
      - lane
    * - margin_early
      - at least 25 ps (stretch)
-     - 44.47
-     - 28.64
-     - 45.61
+     - not run
+     -  
+     -  
      - schematic
      - lane
    * - margin_late
      - at least 25 ps (stretch)
-     - 43.11
-     - 33.11
-     - 52.31
+     - not run
+     -  
+     -  
      - schematic
      - lane
    * - prbs_vga2_count
@@ -711,49 +711,49 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_sampling_vga2
      - at least 45 mV (stretch)
      -  
-     - 88.59
+     - 85.16
      -  
      - schematic
      - lane_vga2
    * - margin_early_vga2
      - at least 25 ps (stretch)
      -  
-     - 28.53
+     - 30.63
      -  
      - schematic
      - lane_vga2
    * - margin_late_vga2
      - at least 25 ps (stretch)
      -  
-     - 33.15
+     - 30.3
      -  
      - schematic
      - lane_vga2
    * - eye_wire2_ss
      - at least 45 mV (stretch)
      -  
-     - 88.86
+     - 85.12
      -  
      - schematic
      - lane_wire2
    * - eye_sampling_wire2
      - at least 45 mV (stretch)
      -  
-     - 88.75
+     - 85.12
      -  
      - schematic
      - lane_wire2
    * - margin_early_wire2
      - at least 25 ps (stretch)
      -  
-     - 29.34
+     - 31.43
      -  
      - schematic
      - lane_wire2
    * - margin_late_wire2
      - at least 25 ps (stretch)
      -  
-     - 32.38
+     - 29.53
      -  
      - schematic
      - lane_wire2
@@ -778,6 +778,69 @@ The model's rows are estimates under the noise and jitter of section 3.
      -  
      - schematic
      - lane_wire2
+   * - vga_bandwidth_load2
+     - at least 5 GHz
+     -  
+     - 5.091
+     -  
+     - schematic
+     - vga_ac_load2
+   * - vga_group_delay_load2
+     - at most 8 ps
+     -  
+     - 6.732
+     -  
+     - schematic
+     - vga_ac_load2
+   * - vga_load2_adc_load
+     - at least 2 and at most 2 ADCs
+     -  
+     - 2
+     -  
+     - schematic
+     - vga_ac_load2
+   * - gain_room_200
+     - at least 1 dB
+     - 0.038 (unmet)
+     - -4.735 (unmet)
+     - -1.405 (unmet)
+     - schematic
+     - gain_room
+   * - gain_room_800
+     - at least 1 dB
+     - 0.736 (unmet)
+     - 1.272
+     - -0.124 (unmet)
+     - schematic
+     - gain_room
+   * - gain_room_120
+     - at least 0.5 dB
+     - 1.414
+     - 2.196
+     - 3.146
+     - schematic
+     - gain_room
+   * - gain_room_120_crossed
+     - at least 0.5 dB (stretch)
+     - -1.397 (unmet)
+     - -1.186 (unmet)
+     - -2.746 (unmet)
+     - schematic
+     - gain_room
+   * - ctle_dc_gain
+     - at least -4 and at most -2 dB
+     - -3.01
+     - -3.154
+     - -3.016
+     - schematic
+     - ctle_ac
+   * - ctle_peaking_4ghz
+     - at least 4.5 and at most 7.5 dB
+     - 5.94
+     - 5.489
+     - 4.808
+     - schematic
+     - ctle_ac
 .. results-end
 
 6.2 Eyes
@@ -840,106 +903,106 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - change
    * - gain range, dB
      - tt
-     - 17.42
-     - 17.42
+     - 17.4
+     - 17.4
+     - n/a
+     - 0
+   * - gain range, dB
+     - ss
+     - 16.12
+     - 16.12
      - n/a
      - -0.001
    * - gain range, dB
-     - ss
-     - 16.33
-     - 16.33
-     - n/a
-     - -0.002
-   * - gain range, dB
      - ff
-     - 17.53
-     - 17.53
+     - 17.56
+     - 17.56
      - n/a
-     - -0.001
+     - 0
    * - smallest step, dB
      - tt
-     - 1.119
-     - 1.118
+     - 1.132
+     - 1.132
      - n/a
-     - -0.001
+     - 0
    * - smallest step, dB
      - ss
-     - 1.026
-     - 1.026
+     - 1.038
+     - 1.038
      - n/a
      - 0
    * - smallest step, dB
      - ff
-     - 1.128
-     - 1.128
+     - 1.145
+     - 1.145
      - n/a
      - 0
    * - largest step, dB
      - tt
-     - 1.226
-     - 1.225
+     - 1.204
+     - 1.204
      - n/a
-     - -0.001
+     - 0
    * - largest step, dB
      - ss
-     - 1.161
-     - 1.161
+     - 1.126
+     - 1.126
      - n/a
      - 0
    * - largest step, dB
      - ff
-     - 1.22
-     - 1.22
+     - 1.201
+     - 1.201
      - n/a
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.517
-     - 5.481
+     - 5.36
+     - 5.322
      - n/a
-     - -0.036
+     - -0.038
    * - group-delay variation, ps
      - ss
-     - 36.27 (unmet)
-     - 44.94 (unmet)
+     - 6.838
+     - 7.025
      - n/a
-     - +8.66
+     - +0.187
    * - eye at the best phase, mV
      - ss
-     - 89.04
-     - 88.93
-     - 88.86
-     - -0.11 / -0.18
+     - 85.52
+     - 85.19
+     - 85.12
+     - -0.33 / -0.4
    * - eye at the sampling instants, mV
      - ss
-     - 88.75
-     - 88.59
-     - 88.75
-     - -0.16 / 0
+     - not run
+     - 85.16
+     - 85.12
+     - not run / not run
    * - early timing margin, ps
      - ss
-     - 28.64
-     - 28.53
-     - 29.34
-     - -0.11 / +0.7
+     - not run
+     - 30.63
+     - 31.43
+     - not run / not run
    * - late timing margin, ps
      - ss
-     - 33.11
-     - 33.15
-     - 32.38
-     - +0.04 / -0.73
+     - not run
+     - 30.3
+     - 29.53
+     - not run / not run
    * - symbol errors, symbols
      - ss
+     - not run
      - 0
      - 0
-     - 0
-     - 0 / 0
+     - not run / not run
    * - symbols checked, symbols
      - ss
+     - not run
      - 128
      - 128
-     - 128
-     - 0 / 0
+     - not run / not run
 .. wire-loads-end
 
 8. Crossed corners
@@ -1009,320 +1072,285 @@ were not run at the crossings. The crossed-corner note
      - figure
      - status
    * - ss_cold
-     - rx_term
-     - rx_term
-     - vcm_settle
-     - max 1000 us
-     - 898.1
-     - met
-   * - ss_cold
-     - ctle_ac
-     - bias, ctle
-     - -
-     - -
-     - -
-     - ran, no row
-   * - ss_cold
-     - vga_ac
-     - vga
-     - vga_gain_range
-     - min 14 dB
-     - 17.92
-     - met
-   * - ss_cold
-     - vga_ac
-     - vga
-     - vga_step_min
-     - min 0.5 dB
-     - 1.131
-     - met
-   * - ss_cold
-     - vga_ac
-     - vga
-     - vga_step_max
-     - max 1.3 dB
-     - 1.306
-     - missed by 0.006
-   * - ss_cold
-     - vga_ac
-     - vga
-     - vga_bandwidth
-     - min 5 GHz
-     - 6.274
-     - met
-   * - ss_cold
-     - vga_ac
-     - vga
-     - vga_group_delay
-     - max 8 ps
-     - 46.83
-     - missed by 38.83
-   * - ss_cold
-     - comparator
-     - comparator, clk_buf, ref_ladder
-     - adc_thresholds
-     - max 5 mV
-     - 1.06
-     - met
-   * - ss_cold
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
-     - 1.003
+     - 1.001
      - met
-   * - ff_hot_low
-     - rx_term
-     - rx_term
-     - vcm_settle
-     - max 1000 us
-     - 605.2
-     - met
-   * - ff_hot_low
-     - ctle_ac
-     - bias, ctle
-     - -
-     - -
-     - -
-     - ran, no row
-   * - ff_hot_low
-     - vga_ac
-     - vga
-     - vga_gain_range
-     - min 14 dB
-     - 15.94
-     - met
-   * - ff_hot_low
-     - vga_ac
-     - vga
-     - vga_step_min
-     - min 0.5 dB
-     - 1.018
-     - met
-   * - ff_hot_low
-     - vga_ac
-     - vga
-     - vga_step_max
-     - max 1.3 dB
-     - 1.122
-     - met
-   * - ff_hot_low
-     - vga_ac
-     - vga
-     - vga_bandwidth
-     - min 5 GHz
-     - 10.71
-     - met
-   * - ff_hot_low
-     - vga_ac
-     - vga
-     - vga_group_delay
-     - max 8 ps
-     - 19.06
-     - missed by 11.06
-   * - ff_hot_low
-     - comparator
-     - comparator, clk_buf, ref_ladder
-     - adc_thresholds
-     - max 5 mV
-     - 4.33
-     - met
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_min
+     - min 4 steps
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_max
+     - max 4 steps
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_linear
+     - max 3 steps
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_hold
+     - max 1 codes
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_hold_words
+     - min 100000 words
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_in_range
+     - max 0 runs
+     -  
+     - failed to run
+   * - ss_cold
+     - model
+     - AGC on the model (training cases)
+     - agc_fail
+     - min 1 flag
+     -  
+     - failed to run
    * - ff_hot_low
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
-     - 0.8783
-     - missed by 0.0717
-   * - ss_low_rc
-     - rx_term
-     - rx_term
-     - vcm_settle
-     - max 1000 us
-     - 605.2
+     - 0.879
+     - missed by 0.071
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_min
+     - min 4 steps
+     - 4
      - met
-   * - ss_low_rc
-     - ctle_ac
-     - bias, ctle
-     - -
-     - -
-     - -
-     - ran, no row
-   * - ss_low_rc
-     - vga_ac
-     - vga
-     - vga_gain_range
-     - min 14 dB
-     - 15.13
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_max
+     - max 4 steps
+     - 4
      - met
-   * - ss_low_rc
-     - vga_ac
-     - vga
-     - vga_step_min
-     - min 0.5 dB
-     - 0.901
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_linear
+     - max 3 steps
+     - 0
      - met
-   * - ss_low_rc
-     - vga_ac
-     - vga
-     - vga_step_max
-     - max 1.3 dB
-     - 1.103
-     - met
-   * - ss_low_rc
-     - vga_ac
-     - vga
-     - vga_bandwidth
-     - min 5 GHz
-     - 8.311
-     - met
-   * - ss_low_rc
-     - vga_ac
-     - vga
-     - vga_group_delay
-     - max 8 ps
-     - 19.27
-     - missed by 11.27
-   * - ss_low_rc
-     - comparator
-     - comparator, clk_buf, ref_ladder
-     - adc_thresholds
-     - max 5 mV
-     - 1.8
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_hold
+     - max 1 codes
+     -  
+     - not run by the training cases
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_hold_words
+     - min 100000 words
+     -  
+     - not run by the training cases
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_in_range
+     - max 0 runs
+     - 3
+     - missed by 3
+   * - ff_hot_low
+     - model
+     - AGC on the model (training cases)
+     - agc_fail
+     - min 1 flag
+     - 1
      - met
    * - ss_low_rc
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
-     - 0.828
-     - missed by 0.122
-   * - ff_high_rc
-     - rx_term
-     - rx_term
-     - vcm_settle
-     - max 1000 us
-     - 918.6
+     - 0.8303
+     - missed by 0.1197
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_min
+     - min 4 steps
+     - 4
      - met
-   * - ff_high_rc
-     - ctle_ac
-     - bias, ctle
-     - -
-     - -
-     - -
-     - ran, no row
-   * - ff_high_rc
-     - vga_ac
-     - vga
-     - vga_gain_range
-     - min 14 dB
-     - 18.44
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_max
+     - max 4 steps
+     - 4
      - met
-   * - ff_high_rc
-     - vga_ac
-     - vga
-     - vga_step_min
-     - min 0.5 dB
-     - 1.175
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_linear
+     - max 3 steps
+     - 0
      - met
-   * - ff_high_rc
-     - vga_ac
-     - vga
-     - vga_step_max
-     - max 1.3 dB
-     - 1.267
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold
+     - max 1 codes
+     -  
+     - not run by the training cases
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold_words
+     - min 100000 words
+     -  
+     - not run by the training cases
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_in_range
+     - max 0 runs
+     - 3
+     - missed by 3
+   * - ss_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_fail
+     - min 1 flag
+     - 1
      - met
-   * - ff_high_rc
-     - vga_ac
-     - vga
-     - vga_bandwidth
-     - min 5 GHz
-     - 7.882
-     - met
-   * - ff_high_rc
-     - vga_ac
-     - vga
-     - vga_group_delay
-     - max 8 ps
-     - 42.85
-     - missed by 34.85
-   * - ff_high_rc
-     - comparator
-     - comparator, clk_buf, ref_ladder
-     - adc_thresholds
-     - max 5 mV
-     - 8.12
-     - missed by 3.12
    * - ff_high_rc
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
-     - 1.085
-     - met
-   * - ss_cold_low_rc
-     - rx_term
-     - rx_term
-     - vcm_settle
-     - max 1000 us
-     - 605.2
-     - met
-   * - ss_cold_low_rc
-     - ctle_ac
-     - bias, ctle
-     - -
-     - -
-     - -
-     - ran, no row
-   * - ss_cold_low_rc
-     - vga_ac
-     - vga
-     - vga_gain_range
-     - min 14 dB
-     - 16.8
-     - met
-   * - ss_cold_low_rc
-     - vga_ac
-     - vga
-     - vga_step_min
-     - min 0.5 dB
-     - 1.017
-     - met
-   * - ss_cold_low_rc
-     - vga_ac
-     - vga
-     - vga_step_max
-     - max 1.3 dB
-     - 1.24
-     - met
-   * - ss_cold_low_rc
-     - vga_ac
-     - vga
-     - vga_bandwidth
-     - min 5 GHz
-     - 9.668
-     - met
-   * - ss_cold_low_rc
-     - vga_ac
-     - vga
-     - vga_group_delay
-     - max 8 ps
-     - 25.36
-     - missed by 17.36
-   * - ss_cold_low_rc
-     - comparator
-     - comparator, clk_buf, ref_ladder
-     - adc_thresholds
-     - max 5 mV
-     - 3.8
-     - met
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_min
+     - min 4 steps
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_max
+     - max 4 steps
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_linear
+     - max 3 steps
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold
+     - max 1 codes
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold_words
+     - min 100000 words
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_in_range
+     - max 0 runs
+     -  
+     - failed to run
+   * - ff_high_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_fail
+     - min 1 flag
+     -  
+     - failed to run
    * - ss_cold_low_rc
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
-     - 0.9176
-     - missed by 0.0324
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_min
+     - min 4 steps
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_binary_max
+     - max 4 steps
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_linear
+     - max 3 steps
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold
+     - max 1 codes
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_hold_words
+     - min 100000 words
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_in_range
+     - max 0 runs
+     -  
+     - failed to run
+   * - ss_cold_low_rc
+     - model
+     - AGC on the model (training cases)
+     - agc_fail
+     - min 1 flag
+     -  
+     - failed to run
 .. crossed-end
 
 9. Open items
@@ -1338,20 +1366,22 @@ after three recorded attempts is listed with its best figure.
 
    * - item
      - state
-   * - lane:spec:vga_group_delay
-     - 36.3 ps at ss against 8 ps, codes 0 to 3 miss (vga_ac); the degeneration zero, 4.4 GHz at code 0 since the top-code switches grew (27.3 ps before), three attempts in doc/notes/vga_degeneration_zero.rst
    * - lane:spec:rlm_800
      - 0.799 at ss against 0.95 (levels, worst of codes 0 to 3); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
+   * - lane:spec:gain_room_200
+     - -4.15 dB at ss_low_rc against 1 dB (gain_room at ss; 0.22 dB at tt with R and C at 0.8, -1.15 dB at ff_hot_low): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
+   * - lane:spec:gain_room_800
+     - -0.99 dB at ss_cold against 1 dB (gain_room at ss; -1.16 dB at tt with R and C at 1.2, -1.66 dB at ff_high_rc): code 0 lets 800 mVppd past the outer threshold where R and gm are high; same cause and attempts as gain_room_200
+   * - constant_gm_bias
+     - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run near velocity saturation and its code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst); the plan's gain rooms need a VGA whose gains are ratios
    * - vga_code15_gain
-     - code 15 gives 12.56 dB at tt and 12.93 dB at ff, above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
+     - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
    * - hold_symbol_errors
      - the model's 100,000-word hold with drift makes 4 (tt), 62 (ss) and 2 (ff) bit errors in 3.2 M bits under seed-1 offset draws; zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
-     - make crossed (outside CI): vga_group_delay misses at every crossing (19.1 to 46.8 ps), rlm_800 at ff_hot_low 0.878, ss_low_rc 0.828 and ss_cold_low_rc 0.918, vga_step_max 1.306 dB at ss_cold, adc_thresholds 8.12 mV at ff_high_rc, where the kickback outgrows the half-step common-mode offset (doc/notes/crossed_corners.rst)
-   * - vga2_group_delay
-     - stretch row vga2_group_delay: 44.9 ps at ss with the VGA's wire loads doubled (vga_ac_wire2), 36.3 ps with single loads; the same degeneration zero as vga_group_delay, lower with the added wiring
+     - make crossed (outside CI) on the redesigned VGA: every VGA row holds at the five crossings; the model's training cases fail 200 mVppd at ss_low_rc and ff_hot_low (gain_room_200); ss_cold, ff_high_rc (VGA code 11's transient slope 0.906 against its taps) and ss_cold_low_rc gave no training figures; rlm_800 misses at ff_hot_low (0.879) and ss_low_rc (0.830); levels at ff_high_rc and ss_cold_low_rc, comparator, ctle_ac and rx_term not rerun (doc/notes/crossed_corners.rst, section 5)
    * - ber_estimate
      - the link budget's BER estimate at 200 mVppd is 10^-3.3 at tt and ss and 10^-2.7 at ff (model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8 mV rms) is the largest term, and at ff the held code leaves the outer levels 20 % above the outer threshold, 22.7 mV off the outer eyes' centres; noise and jitter alone give 10^-8.0, 10^-7.5 and 10^-4.4
    * - phase_800

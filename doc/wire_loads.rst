@@ -43,104 +43,104 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - change
    * - gain range, dB
      - tt
-     - 17.42
-     - 17.42
+     - 17.4
+     - 17.4
+     - n/a
+     - 0
+   * - gain range, dB
+     - ss
+     - 16.12
+     - 16.12
      - n/a
      - -0.001
    * - gain range, dB
-     - ss
-     - 16.33
-     - 16.33
-     - n/a
-     - -0.002
-   * - gain range, dB
      - ff
-     - 17.53
-     - 17.53
+     - 17.56
+     - 17.56
      - n/a
-     - -0.001
+     - 0
    * - smallest step, dB
      - tt
-     - 1.119
-     - 1.118
+     - 1.132
+     - 1.132
      - n/a
-     - -0.001
+     - 0
    * - smallest step, dB
      - ss
-     - 1.026
-     - 1.026
+     - 1.038
+     - 1.038
      - n/a
      - 0
    * - smallest step, dB
      - ff
-     - 1.128
-     - 1.128
+     - 1.145
+     - 1.145
      - n/a
      - 0
    * - largest step, dB
      - tt
-     - 1.226
-     - 1.225
+     - 1.204
+     - 1.204
      - n/a
-     - -0.001
+     - 0
    * - largest step, dB
      - ss
-     - 1.161
-     - 1.161
+     - 1.126
+     - 1.126
      - n/a
      - 0
    * - largest step, dB
      - ff
-     - 1.22
-     - 1.22
+     - 1.201
+     - 1.201
      - n/a
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.517
-     - 5.481
+     - 5.36
+     - 5.322
      - n/a
-     - -0.036
+     - -0.038
    * - group-delay variation, ps
      - ss
-     - 36.27 (unmet)
-     - 44.94 (unmet)
+     - 6.838
+     - 7.025
      - n/a
-     - +8.66
+     - +0.187
    * - eye at the best phase, mV
      - ss
-     - 89.04
-     - 88.93
-     - 88.86
-     - -0.11 / -0.18
+     - 85.52
+     - 85.19
+     - 85.12
+     - -0.33 / -0.4
    * - eye at the sampling instants, mV
      - ss
-     - 88.75
-     - 88.59
-     - 88.75
-     - -0.16 / 0
+     - not run
+     - 85.16
+     - 85.12
+     - not run / not run
    * - early timing margin, ps
      - ss
-     - 28.64
-     - 28.53
-     - 29.34
-     - -0.11 / +0.7
+     - not run
+     - 30.63
+     - 31.43
+     - not run / not run
    * - late timing margin, ps
      - ss
-     - 33.11
-     - 33.15
-     - 32.38
-     - +0.04 / -0.73
+     - not run
+     - 30.3
+     - 29.53
+     - not run / not run
    * - symbol errors, symbols
      - ss
+     - not run
      - 0
      - 0
-     - 0
-     - 0 / 0
+     - not run / not run
    * - symbols checked, symbols
      - ss
+     - not run
      - 128
      - 128
-     - 128
-     - 0 / 0
+     - not run / not run
 .. wire-loads-end

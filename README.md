@@ -84,36 +84,36 @@ is an estimate under those assumptions.
 | row | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
 | channel_loss | at least 6.8 and at most 7.2 dB | 7.011 | 7.011 | 7.011 | schematic | channel |
-| prbs_tt | at most 0 symbols | 0 |  |  | schematic | lane |
-| prbs_tt_count | at least 127 symbols | 128 |  |  | schematic | lane |
-| prbs | at most 0 symbols | 0 | 0 | 0 | schematic | lane |
-| prbs_count | at least 127 symbols | 128 | 128 | 128 | schematic | lane |
-| vga_gain_range | at least 14 dB | 17.42 | 16.33 | 17.53 | schematic | vga_ac |
-| vga_step_min | at least 0.5 dB | 1.119 | 1.026 | 1.128 | schematic | vga_ac |
-| vga_step_max | at most 1.3 dB | 1.226 | 1.161 | 1.22 | schematic | vga_ac |
-| vga_bandwidth | at least 5 GHz |  | 5.517 |  | schematic | vga_ac |
-| vga_group_delay | at most 8 ps |  | 36.27 (unmet) |  | schematic | vga_ac |
-| adc_enob | at least 2.5 bits | 2.732 | 2.634 | 2.738 | schematic | adc_enob |
+| prbs_tt | at most 0 symbols | not run |  |  | schematic | lane |
+| prbs_tt_count | at least 127 symbols | not run |  |  | schematic | lane |
+| prbs | at most 0 symbols | not run |  |  | schematic | lane |
+| prbs_count | at least 127 symbols | not run |  |  | schematic | lane |
+| vga_gain_range | at least 14 dB | 17.4 | 16.12 | 17.56 | schematic | vga_ac |
+| vga_step_min | at least 0.5 dB | 1.132 | 1.038 | 1.145 | schematic | vga_ac |
+| vga_step_max | at most 1.3 dB | 1.204 | 1.126 | 1.201 | schematic | vga_ac |
+| vga_bandwidth | at least 5 GHz |  | 5.36 |  | schematic | vga_ac |
+| vga_group_delay | at most 8 ps |  | 6.838 |  | schematic | vga_ac |
+| adc_enob | at least 2.5 bits | 2.733 | 2.659 | 2.733 | schematic | adc_enob |
 | adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
-| agc_linear | at most 3 steps | 0 | 1 | 1 | model | model |
+| agc_linear | at most 3 steps | 0 | 1 | 0 | model | model |
 | agc_hold | at most 1 codes | 0 | 0 | 0 | model | model |
 | agc_hold_words | at least 100000 words | 100025 | 100027 | 100025 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | 0.24 | 2.57 | 2.11 | model and schematic | lane |
-| energy | at most 0.8 pJ/bit | 0.3931 |  |  | schematic | lane |
-| eye_ss | at least 45 mV (stretch) |  | 89.04 |  | schematic | lane |
+| model_eye | at most 20 % | not run |  |  | model and schematic | lane |
+| energy | at most 0.8 pJ/bit | not run |  |  | schematic | lane |
+| eye_ss | at least 45 mV (stretch) |  | 85.52 |  | schematic | lane |
 | prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
 | prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
-| vga2_gain_range | at least 14 dB (stretch) | 17.42 | 16.33 | 17.53 | schematic | vga_ac_wire2 |
-| vga2_step_min | at least 0.5 dB (stretch) | 1.118 | 1.026 | 1.128 | schematic | vga_ac_wire2 |
-| vga2_step_max | at most 1.3 dB (stretch) | 1.225 | 1.161 | 1.22 | schematic | vga_ac_wire2 |
-| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.481 |  | schematic | vga_ac_wire2 |
-| vga2_group_delay | at most 8 ps (stretch) |  | 44.94 (unmet) |  | schematic | vga_ac_wire2 |
+| vga2_gain_range | at least 14 dB (stretch) | 17.4 | 16.12 | 17.56 | schematic | vga_ac_wire2 |
+| vga2_step_min | at least 0.5 dB (stretch) | 1.132 | 1.038 | 1.145 | schematic | vga_ac_wire2 |
+| vga2_step_max | at most 1.3 dB (stretch) | 1.204 | 1.126 | 1.201 | schematic | vga_ac_wire2 |
+| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.322 |  | schematic | vga_ac_wire2 |
+| vga2_group_delay | at most 8 ps (stretch) |  | 7.025 |  | schematic | vga_ac_wire2 |
 | prbs_vga2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_vga2 |
-| eye_vga2_ss | at least 45 mV (stretch) |  | 88.93 |  | schematic | lane_vga2 |
+| eye_vga2_ss | at least 45 mV (stretch) |  | 85.19 |  | schematic | lane_vga2 |
 | logic_bench | at most 0 checks | 0 |  |  | RTL on the model | logic |
 | logic_cases | at least 6 cases | 11 |  |  | RTL on the model | logic |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL | reset |
@@ -123,24 +123,33 @@ is an estimate under those assumptions.
 | flow_setup_fast | at least 0 ns | 0.0634 |  |  | routed layout | flow |
 | flow_hold_fast | at least 0 ns | 0.0232 |  |  | routed layout | flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout | flow |
-| afe_offset | at most 6 mV | 2.672 | 4.234 | 2.424 | schematic | afe_offset |
+| afe_offset | at most 6 mV | 1.733 | 2.498 | 1.573 | schematic | afe_offset |
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
-| adc_thresholds | at most 5 mV | 2.45 | 1.94 | 4.15 | schematic | comparator |
-| rlm_800 | at least 0.95 ratio | 1.038 | 0.7986 (unmet) | 1.104 | schematic | levels |
-| eye_sampling | at least 45 mV (stretch) | 73.46 | 88.75 | 103.7 | schematic | lane |
-| margin_early | at least 25 ps (stretch) | 44.47 | 28.64 | 45.61 | schematic | lane |
-| margin_late | at least 25 ps (stretch) | 43.11 | 33.11 | 52.31 | schematic | lane |
+| adc_thresholds | at most 5 mV | 0.9 | 2.63 | 1.99 | schematic | comparator |
+| rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | levels |
+| eye_sampling | at least 45 mV (stretch) | not run |  |  | schematic | lane |
+| margin_early | at least 25 ps (stretch) | not run |  |  | schematic | lane |
+| margin_late | at least 25 ps (stretch) | not run |  |  | schematic | lane |
 | prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
-| eye_sampling_vga2 | at least 45 mV (stretch) |  | 88.59 |  | schematic | lane_vga2 |
-| margin_early_vga2 | at least 25 ps (stretch) |  | 28.53 |  | schematic | lane_vga2 |
-| margin_late_vga2 | at least 25 ps (stretch) |  | 33.15 |  | schematic | lane_vga2 |
-| eye_wire2_ss | at least 45 mV (stretch) |  | 88.86 |  | schematic | lane_wire2 |
-| eye_sampling_wire2 | at least 45 mV (stretch) |  | 88.75 |  | schematic | lane_wire2 |
-| margin_early_wire2 | at least 25 ps (stretch) |  | 29.34 |  | schematic | lane_wire2 |
-| margin_late_wire2 | at least 25 ps (stretch) |  | 32.38 |  | schematic | lane_wire2 |
+| eye_sampling_vga2 | at least 45 mV (stretch) |  | 85.16 |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) |  | 30.63 |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) |  | 30.3 |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) |  | 85.12 |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) |  | 85.12 |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) |  | 31.43 |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) |  | 29.53 |  | schematic | lane_wire2 |
 | vga2_wire_scale | at least 2 and at most 2 times | 2 | 2 | 2 | schematic | vga_ac_wire2 |
 | lane_vga2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_vga2 |
 | lane_wire2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_wire2 |
+| vga_bandwidth_load2 | at least 5 GHz |  | 5.091 |  | schematic | vga_ac_load2 |
+| vga_group_delay_load2 | at most 8 ps |  | 6.732 |  | schematic | vga_ac_load2 |
+| vga_load2_adc_load | at least 2 and at most 2 ADCs |  | 2 |  | schematic | vga_ac_load2 |
+| gain_room_200 | at least 1 dB | 0.038 (unmet) | -4.735 (unmet) | -1.405 (unmet) | schematic | gain_room |
+| gain_room_800 | at least 1 dB | 0.736 (unmet) | 1.272 | -0.124 (unmet) | schematic | gain_room |
+| gain_room_120 | at least 0.5 dB | 1.414 | 2.196 | 3.146 | schematic | gain_room |
+| gain_room_120_crossed | at least 0.5 dB (stretch) | -1.397 (unmet) | -1.186 (unmet) | -2.746 (unmet) | schematic | gain_room |
+| ctle_dc_gain | at least -4 and at most -2 dB | -3.01 | -3.154 | -3.016 | schematic | ctle_ac |
+| ctle_peaking_4ghz | at least 4.5 and at most 7.5 dB | 5.94 | 5.489 | 4.808 | schematic | ctle_ac |
 <!-- results-end -->
 
 The eye rows of the specification are taken at the best phase. The rows
@@ -166,23 +175,23 @@ names the bench behind each column.
 <!-- wire-loads-begin -->
 | quantity | corner | single wire | VGA wires doubled | every wire doubled | change |
 |---|---|---|---|---|---|
-| gain range, dB | tt | 17.42 | 17.42 | n/a | -0.001 |
-| gain range, dB | ss | 16.33 | 16.33 | n/a | -0.002 |
-| gain range, dB | ff | 17.53 | 17.53 | n/a | -0.001 |
-| smallest step, dB | tt | 1.119 | 1.118 | n/a | -0.001 |
-| smallest step, dB | ss | 1.026 | 1.026 | n/a | 0 |
-| smallest step, dB | ff | 1.128 | 1.128 | n/a | 0 |
-| largest step, dB | tt | 1.226 | 1.225 | n/a | -0.001 |
-| largest step, dB | ss | 1.161 | 1.161 | n/a | 0 |
-| largest step, dB | ff | 1.22 | 1.22 | n/a | 0 |
-| bandwidth, GHz | ss | 5.517 | 5.481 | n/a | -0.036 |
-| group-delay variation, ps | ss | 36.27 (unmet) | 44.94 (unmet) | n/a | +8.66 |
-| eye at the best phase, mV | ss | 89.04 | 88.93 | 88.86 | -0.11 / -0.18 |
-| eye at the sampling instants, mV | ss | 88.75 | 88.59 | 88.75 | -0.16 / 0 |
-| early timing margin, ps | ss | 28.64 | 28.53 | 29.34 | -0.11 / +0.7 |
-| late timing margin, ps | ss | 33.11 | 33.15 | 32.38 | +0.04 / -0.73 |
-| symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
-| symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
+| gain range, dB | tt | 17.4 | 17.4 | n/a | 0 |
+| gain range, dB | ss | 16.12 | 16.12 | n/a | -0.001 |
+| gain range, dB | ff | 17.56 | 17.56 | n/a | 0 |
+| smallest step, dB | tt | 1.132 | 1.132 | n/a | 0 |
+| smallest step, dB | ss | 1.038 | 1.038 | n/a | 0 |
+| smallest step, dB | ff | 1.145 | 1.145 | n/a | 0 |
+| largest step, dB | tt | 1.204 | 1.204 | n/a | 0 |
+| largest step, dB | ss | 1.126 | 1.126 | n/a | 0 |
+| largest step, dB | ff | 1.201 | 1.201 | n/a | 0 |
+| bandwidth, GHz | ss | 5.36 | 5.322 | n/a | -0.038 |
+| group-delay variation, ps | ss | 6.838 | 7.025 | n/a | +0.187 |
+| eye at the best phase, mV | ss | 85.52 | 85.19 | 85.12 | -0.33 / -0.4 |
+| eye at the sampling instants, mV | ss | not run | 85.16 | 85.12 | not run / not run |
+| early timing margin, ps | ss | not run | 30.63 | 31.43 | not run / not run |
+| late timing margin, ps | ss | not run | 30.3 | 29.53 | not run / not run |
+| symbol errors, symbols | ss | not run | 0 | 0 | not run / not run |
+| symbols checked, symbols | ss | not run | 128 | 128 | not run / not run |
 <!-- wire-loads-end -->
 
 The corners above are the locked ones. Each block's shortest bench is also
@@ -241,16 +250,17 @@ list):
 bash .ci/run
 ```
 
-The test command itself is `make test`. The closing CI run on this machine
-(8 cores) took 1989 s wall time for `make test` (33 minutes), with 13,671 s
-of user CPU, and its last signoff line was `SIGNOFF OPEN`. It runs five lanes
-(three corners, and the two doubled-wire lanes at ss), thirty ADC draws, the
-threshold searches behind the VGA, the OpenROAD flow and the four planted
-faults (486 s of the wall time, every fault caught). The run is CPU-bound, so
-it is about 3 minutes longer than the 30 minutes aimed at. `make setup lane` on a fresh clone
-(characterisation, model training and the transistor lane at tt) took 9 min
-56 s of wall time on the same machine, with an empty HOME, and ended with
-exit 0.
+The test command itself is `make test`. The closing CI run of this revision
+(`.ci/run` in a fresh clone with an empty HOME, on 8 cores, at the commit
+before the lanes' time-out was raised) did not pass. Its spec check ran for
+4066 s and ended in an error, because the lanes at tt and ff passed their
+40-minute time-out. That run shared the machine with part of `make crossed`
+for its first 18 minutes, and the lane at ss took 38 minutes. Every other
+row was met or stands on the pending list. The lanes now get 60 minutes,
+and CI was not run again after that change. The tables above come from that
+run, so the rows of the lanes at tt and ff are empty, and the link budget and
+the tt and ff eye plots are still those of the previous revision's run.
+`make setup lane` was not timed again on this revision.
 
 Other targets are listed in the table below.
 
