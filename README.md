@@ -253,8 +253,10 @@ bash .ci/run
 The test command itself is `make test`. The closing CI run of this revision
 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, at the commit
 before the lanes' time-out was raised) did not pass. Its spec check ran for
-4066 s and ended in an error, because the lanes at tt and ff passed their
-40-minute time-out. That run shared the machine with part of `make crossed`
+4066 s and ended as `ERROR spec`, because the lanes at tt and ff passed their
+40-minute time-out. Its faults check was still running when this revision
+was committed, so its last signoff line was not seen; with that error it
+cannot be `SIGNOFF PASS` or `SIGNOFF OPEN`. That run shared the machine with part of `make crossed`
 for its first 18 minutes, and the lane at ss took 38 minutes. Every other
 row was met or stands on the pending list. The lanes now get 60 minutes,
 and CI was not run again after that change. The tables above come from that
