@@ -48,21 +48,6 @@ OUTPUTS     = {"ctle": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
 # Deck
 # ----------------------------------------------------------------------------
 
-def source_lines(symbols, vppd):
-    levels = pam4.level_volts(symbols, 2 * vppd)
-    lines = []
-    for leg, sign in (("p", 1.0), ("n", -1.0)):
-        text = pam4.pwl_text(pam4.pwl(sign * levels / 2, EDGE, initial=0.0)).split()
-        lines.append("Vsrc%s src%s 0 PWL(" % (leg, leg))
-        lines += ["+ " + " ".join(text[index:index + 8]) for index in range(0, len(text), 8)]
-        lines.append("+ )")
-        lines.append("Rsrc%s src%s tx%s 50" % (leg, leg, leg))
-        lines.append("Ctx%s tx%s 0 150f" % (leg, leg))
-        lines.append("Cac%s tx%s ac%s 100n" % (leg, leg, leg))
-    lines.append("Xchannel acp acn padp padn channel")
-    return lines
-
-
 def tail_probes(tails, block):
     return ["v(xafe.x%s.%s)" % (block, node) for node in tails[block]]
 
@@ -83,7 +68,7 @@ def build_deck(env, header, condition, case, symbols, stop, tails):
              ".include %s" % (ROOT / CHANNEL)]
     lines += [".include %s" % (ROOT / name) for name in ADC_PARTS]
     lines += ["Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}"]
-    lines += source_lines(symbols, vppd)
+    lines += pam4.prbs_host_lines(symbols, vppd, EDGE)
 
     # clocks held low: the comparators stay in reset and load by their gates
     lines.append("Vck ck 0 0")

@@ -50,23 +50,6 @@ PHASE_ROUNDS = 4
 LATCHES = ["d%d_%d" % (slice_index, bit) for slice_index in range(4) for bit in range(1, 8)]
 
 
-def source_lines(symbols, vdd):
-    levels = pam4.level_volts(symbols, 2 * VPPD)
-    lines = []
-    for leg, sign in (("p", 1.0), ("n", -1.0)):
-        points = pam4.pwl(sign * levels / 2, EDGE, initial=0.0)
-        text = pam4.pwl_text(points).split()
-        pairs = [" ".join(text[index:index + 8]) for index in range(0, len(text), 8)]
-        lines.append("Vsrc%s src%s 0 PWL(" % (leg, leg))
-        lines.extend("+ " + pair for pair in pairs)
-        lines.append("+ )")
-        lines.append("Rsrc%s src%s tx%s 50" % (leg, leg, leg))
-        lines.append("Ctx%s tx%s 0 150f" % (leg, leg))
-        lines.append("Cac%s tx%s ac%s 100n" % (leg, leg, leg))
-    lines.append("Xchannel acp acn padp padn channel")
-    return lines
-
-
 def clock_lines(phase):
     lines = []
     for index in range(4):
@@ -86,7 +69,7 @@ def build_deck(env, symbols, code, phase, stop):
              ".include %s" % (ROOT / "spice/adc.sp"),
              ".include %s" % (ROOT / "spice/rx_afe.sp"),
              "Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}"]
-    lines += source_lines(symbols, env["vdd"])
+    lines += pam4.prbs_host_lines(symbols, VPPD, EDGE)
     lines += clock_lines(phase)
     for bit in range(1, 16):
         lines.append("Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0"))

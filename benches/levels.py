@@ -45,23 +45,17 @@ THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
 # Deck
 # ----------------------------------------------------------------------------
 
-def source_lines():
-    volts = pam4.level_volts(LEAD + SYMBOLS, 2 * VPPD)
-    lines = []
-    for leg, sign in (("p", 1.0), ("n", -1.0)):
-        points = [(0.0, 0.0)]
-        previous = 0.0
-        for index, value in enumerate(sign * volts / 2):
-            begin = IDLE + index * HOLD
-            points += [(begin, previous), (begin + EDGE, value)]
-            previous = value
-        points.append((IDLE + len(LEAD + SYMBOLS) * HOLD, previous))
-        lines.append("Vsrc%s src%s 0 PWL(%s)" % (leg, leg, pam4.pwl_text(points)))
-        lines.append("Rsrc%s src%s tx%s 50" % (leg, leg, leg))
-        lines.append("Ctx%s tx%s 0 150f" % (leg, leg))
-        lines.append("Cac%s tx%s ac%s 100n" % (leg, leg, leg))
-    lines.append("Xchannel acp acn padp padn channel")
-    return lines
+def leg_points(sign):
+    """One leg's steps: IDLE at 0 V, then each symbol held HOLD with EDGE ramps."""
+    volts = sign * pam4.level_volts(LEAD + SYMBOLS, 2 * VPPD) / 2
+    points = [(0.0, 0.0)]
+    previous = 0.0
+    for index, value in enumerate(volts):
+        begin = IDLE + index * HOLD
+        points += [(begin, previous), (begin + EDGE, value)]
+        previous = value
+    points.append((IDLE + len(LEAD + SYMBOLS) * HOLD, previous))
+    return points
 
 
 def build_deck(env, stop, code):
@@ -72,7 +66,7 @@ def build_deck(env, stop, code):
              ".include %s" % (ROOT / "benches/parts/channel_ladder.sp")]
     lines += [".include %s" % (ROOT / name) for name in ADC_PARTS]
     lines += ["Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}"]
-    lines += source_lines()
+    lines += pam4.host_lines(lambda sign: pam4.pwl_source(leg_points(sign)))
 
     # clocks held low: the comparators stay in reset and load by their gates
     lines.append("Vck ck 0 0")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxlane import spice
+from rxlane import pam4, spice
 from rxlane.frontend import log_value, settle_time
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,18 +25,6 @@ END_MARGIN  = 0.5e-3      # the run must end this close to the final value
 # Deck
 # ----------------------------------------------------------------------------
 
-def host_lines():
-    """Source legs, module coupling and channel, with the source idle at 0 V."""
-    lines = []
-    for leg in ("p", "n"):
-        lines += ["Vsrc%s src%s 0 0" % (leg, leg),
-                  "Rsrc%s src%s tx%s 50" % (leg, leg, leg),
-                  "Ctx%s tx%s 0 150f" % (leg, leg),
-                  "Cac%s tx%s ac%s 100n" % (leg, leg, leg)]
-    lines.append("Xchannel acp acn rpadp rpadn channel")
-    return lines
-
-
 def build_deck(env):
     lines = [spice.deck_head(env, "* rx_term at %s" % env["corner"]),
              ".include %s" % CHANNEL,
@@ -49,7 +37,7 @@ def build_deck(env):
              "* power-up through the host network",
              "Vramp vddr 0 PWL(0 0 %g {vdd})" % RAMP,
              "Xramp rpadp rpadn rvcm vddr 0 rx_term"]
-    lines += host_lines()
+    lines += pam4.host_lines(lambda sign: "0", pads="rpadp rpadn")
     lines.append(spice.control([
         "op",
         "print v(vcm)",

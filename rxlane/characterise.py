@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import comparator_measure, fit, mismatch, params, spice, thresholds, vga_measure
+from rxlane import (comparator_measure, fit, mismatch, pam4, params, spice, thresholds,
+                    vga_measure)
 from rxlane.frontend import log_value, offset_figures
 from rxlane.measure import MeasureError
 
@@ -52,6 +53,7 @@ WIRE_FF     = 0.15        # the cells' own wire load of a local net, before the 
 CURVE_POINTS = 41
 PAD_SWEEP    = 1.2        # open-circuit source, V differential: +-0.6 V at the pads
 PAD_RAMP     = 1.2        # open-circuit source peak of the VGA's transient ramps
+RAMP_GAIN_DB = 8.0        # codes of more gain get a ramp cut by their excess, see ramp_scales
 SEGMENT      = 4.3e-9     # one code: 0.3 ns hold, 1 ns up, 2 ns down, 1 ns back
 CURVE_SLOPE  = 0.05       # tolerated disagreement of the curve's slope with the taps
 CURVE_REACH  = 3.0        # tables end at three times the measured span, see measure_curves
@@ -214,18 +216,6 @@ def alter_code(code, vdd):
     return ["alter vt%d dc=%g" % (bit, vdd if bit <= code else 0.0) for bit in range(1, 16)]
 
 
-def host_lines(drive):
-    """Source legs, pad capacitance, module coupling and channel; DRIVE is each leg's source."""
-    lines = []
-    for leg, sign in (("p", 1), ("n", -1)):
-        lines += ["Vsrc%s src%s 0 %s" % (leg, leg, drive(sign)),
-                  "Rsrc%s src%s tx%s 50" % (leg, leg, leg),
-                  "Ctx%s tx%s 0 150f" % (leg, leg),
-                  "Cac%s tx%s ac%s 100n" % (leg, leg, leg)]
-    lines.append("Xchannel acp acn padp padn channel")
-    return lines
-
-
 def adc_load(env):
     for path in (SLICE, ADC):
         if not path.is_file():
@@ -257,7 +247,7 @@ def chain_deck(env):
     if not CHANNEL.is_file():
         raise CharacteriseError("channel model %s is missing" % CHANNEL)
     lines = front_end(env) + [".include %s" % CHANNEL]
-    lines += host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign))
+    lines += pam4.host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign))
     lines += ["Xterm padp padn vcm vdd 0 rx_term" + wire(env),
               "Xctle padp padn ctlep ctlen vbn_ctle vdd 0 ctle" + wire(env),
               "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True)),
@@ -365,12 +355,32 @@ def measure_vga(env, folder):
 # Large-signal curves: CTLE by dc sweep, VGA by transient ramps at every code
 # ----------------------------------------------------------------------------
 
-def ramp_points(vdd):
-    """Source PWL of one leg (sign +1) and the thermometer PWLs."""
+def ramp_scales(gain_db):
+    """Each code's ramp as a fraction of PAD_RAMP: whole up to RAMP_GAIN_DB of
+    gain, cut by the excess above it.
+
+    The full ramp drives code 15 to about four times the VGA's output limit
+    within 1 ns. A static curve cannot hold what the output then does: it
+    slews and recovers from overload behind its taps, which at 1.2 times R
+    and C (ff_high_rc) read as slopes of 0.68 to 0.90 near zero against 1.03
+    with a small ramp at the same code. Cut this way, every code's linear
+    output peaks near the same value, still twice the output limit, and the
+    table's bins near zero are as narrow at code 15 as at code 8.
+    """
+    gain_db = np.asarray(gain_db, dtype=float)
+    if gain_db.shape != (CODES,) or not np.all(np.isfinite(gain_db)):
+        raise CharacteriseError("ramp scales need %d finite VGA gains" % CODES)
+    return np.minimum(1.0, 10 ** ((RAMP_GAIN_DB - gain_db) / 20))
+
+
+def ramp_points(vdd, scales):
+    """Source PWL of one leg (sign +1), each code's ramp SCALES of its peak,
+    and the thermometer PWLs."""
     points = [(0.0, 0.0)]
     for code in range(CODES):
         start = code * SEGMENT + 0.3e-9
-        points += [(start, 0.0), (start + 1e-9, 1.0), (start + 3e-9, -1.0), (start + 4e-9, 0.0)]
+        peak = scales[code]
+        points += [(start, 0.0), (start + 1e-9, peak), (start + 3e-9, -peak), (start + 4e-9, 0.0)]
     bits = []
     for bit in range(1, 16):
         switch = bit * SEGMENT
@@ -378,8 +388,8 @@ def ramp_points(vdd):
     return points, bits
 
 
-def curve_deck(env):
-    points, bits = ramp_points(env["vdd"])
+def curve_deck(env, scales):
+    points, bits = ramp_points(env["vdd"], scales)
     wave = "dc 0 pwl(%s)" % " ".join("%.5e %.6f" % (t, v * PAD_RAMP) for t, v in points)
     lines = front_end(env)
     lines += ["* floating source, so that the termination sets the common mode",
@@ -405,16 +415,18 @@ def curve_deck(env):
     return "\n".join(lines) + "\n"
 
 
-def measure_curves(env, folder, vga_taps):
+def measure_curves(env, folder, vga_taps, vga_gain_db):
     """CTLE and VGA curves; the VGA's linear output is its taps run over its own input.
 
     The taps of both blocks overshoot (the CTLE's add up to 1.9 in magnitude
     against 0.7), so the linear output of the model can pass the largest
     value that a real input reaches. Each table is therefore carried on to
     CURVE_REACH times its measured span along the slope of its last segment,
-    where the block is already saturated.
+    where the block is already saturated. A VGA code whose ramp was cut
+    (ramp_scales) is carried as far as its full ramp would have reached.
     """
-    spice_run(curve_deck(env), folder, "curves", "curves")
+    scales = ramp_scales(vga_gain_db)
+    spice_run(curve_deck(env, scales), folder, "curves", "curves")
     dc = spice.read_wrdata(folder / "ctle_dc.dat", ["vin", "vout"])
     vin, vout = dc["vin"], dc["vout"] - np.interp(0.0, dc["vin"], dc["vout"])
     slope = (np.interp(0.01, vin, vout) - np.interp(-0.01, vin, vout)) / 0.02
@@ -438,7 +450,7 @@ def measure_curves(env, folder, vga_taps):
         if abs(slope - 1) > CURVE_SLOPE:
             raise CharacteriseError("VGA code %d: transient slope %.3f disagrees with its taps"
                                     % (code, slope))
-        centre, value = fit.extend_curve(centre, value, CURVE_REACH)
+        centre, value = fit.extend_curve(centre, value, CURVE_REACH / scales[code])
         curve_in.append(centre)
         curve_out.append(value)
         slopes.append(slope)
@@ -952,7 +964,8 @@ def characterise(env, folder, out=None):
         behind_vga = pool.submit(thresholds.measure, env, folder / "thresholds", LOAD_CODE,
                                  thresholds.gain_guess(LOAD_CODE), (wire(env), wire(env, True)))
         curves = pool.submit(lambda: measure_curves(env, folder / "curves",
-                                                    vga.result()["vga_taps"]))
+                                                    vga.result()["vga_taps"],
+                                                    vga.result()["vga_gain_db"]))
         offsets = pool.submit(lambda: measure_offsets(env, folder / "offset",
                                                       vga.result()["vga_gain_db"]))
         results = {}

@@ -61,3 +61,39 @@ def pwl(levels, edge, start=0.0, ui=UI, initial=None):
 
 def pwl_text(points):
     return " ".join("%.4e %.6f" % (time, value) for time, value in points)
+
+
+def pwl_source(points, per_line=8):
+    """A PWL source's value, its time-value pairs folded PER_LINE numbers a line."""
+    text = pwl_text(points).split()
+    folded = ["+ " + " ".join(text[index:index + per_line])
+              for index in range(0, len(text), per_line)]
+    return "\n".join(["PWL("] + folded + ["+ )"])
+
+
+# ----------------------------------------------------------------------------
+# Host
+# ----------------------------------------------------------------------------
+# The specification's bench source: each leg 50 ohm with 150 fF at its pin,
+# coupled by the module's 100 nF capacitor into the channel.
+
+HOST_LEGS = (("p", 1), ("n", -1))
+
+
+def host_lines(drive, pads="padp padn"):
+    """Source legs, pin capacitance, module coupling and channel into PADS;
+    DRIVE(sign) gives each leg's source value (sign +1 for p, -1 for n)."""
+    lines = []
+    for leg, sign in HOST_LEGS:
+        lines += ["Vsrc%s src%s 0 %s" % (leg, leg, drive(sign)),
+                  "Rsrc%s src%s tx%s 50" % (leg, leg, leg),
+                  "Ctx%s tx%s 0 150f" % (leg, leg),
+                  "Cac%s tx%s ac%s 100n" % (leg, leg, leg)]
+    lines.append("Xchannel acp acn %s channel" % pads)
+    return lines
+
+
+def prbs_host_lines(symbols, vppd, edge):
+    """The host sending SYMBOLS at VPPD from 0 V, with linear edges of EDGE seconds."""
+    levels = level_volts(symbols, 2 * vppd)
+    return host_lines(lambda sign: pwl_source(pwl(sign * levels / 2, edge, initial=0.0)))

@@ -286,3 +286,45 @@ def test_cell_copy_renames_one_subcircuit():
     assert "other" not in copy
     with pytest.raises(CharacteriseError):
         char.cell_copy(text, "comparator", "comparator_s1_k0")
+
+
+# ----------------------------------------------------------------------------
+# VGA ramps
+# ----------------------------------------------------------------------------
+
+def test_ramp_scales_cut_only_the_gain_above_the_limit():
+    gains = np.linspace(-5.0, 14.0, char.CODES)
+    scales = char.ramp_scales(gains)
+    assert np.all(scales[gains <= char.RAMP_GAIN_DB] == 1.0)
+    top = 10 ** ((char.RAMP_GAIN_DB - 14.0) / 20)
+    assert scales[-1] == pytest.approx(top, rel=1e-9)
+    assert scales[-1] == pytest.approx(0.501, abs=0.001)       # 6 dB above 8 dB
+    # every cut code's ramp times its gain lands on the same product
+    cut = gains > char.RAMP_GAIN_DB
+    products = scales[cut] * 10 ** (gains[cut] / 20)
+    assert np.allclose(products, 10 ** (char.RAMP_GAIN_DB / 20))
+    # the order of the codes does not matter
+    assert np.allclose(char.ramp_scales(gains[::-1]), scales[::-1])
+
+
+@pytest.mark.parametrize("gains", [np.zeros(15), np.full(char.CODES, np.nan), "abc"])
+def test_ramp_scales_refuse_a_wrong_gain_list(gains):
+    with pytest.raises((CharacteriseError, ValueError)):
+        char.ramp_scales(gains)
+
+
+def test_ramp_points_carry_each_codes_peak_with_its_sign():
+    scales = np.linspace(1.0, 0.25, char.CODES)
+    points, bits = char.ramp_points(0.7, scales)
+    times = np.array([point[0] for point in points])
+    values = np.array([point[1] for point in points])
+    assert np.all(np.diff(times) >= 0)
+    for code in range(char.CODES):
+        inside = (times > code * char.SEGMENT) & (times < (code + 1) * char.SEGMENT)
+        assert values[inside].max() == pytest.approx(scales[code])
+        assert values[inside].min() == pytest.approx(-scales[code])
+        # up first, then down
+        assert times[inside][np.argmax(values[inside])] < times[inside][np.argmin(values[inside])]
+    assert len(bits) == char.CODES - 1
+    for bit, wave in enumerate(bits, 1):
+        assert wave[-1] == (pytest.approx(bit * char.SEGMENT), 0.7)

@@ -58,3 +58,58 @@ def test_pwl_edges():
 def test_pwl_edge_longer_than_ui_fails():
     with pytest.raises(ValueError):
         pam4.pwl([0.0, 1.0], 200e-12)
+
+
+# ----------------------------------------------------------------------------
+# Host lines
+# ----------------------------------------------------------------------------
+
+def leg_values(lines, leg):
+    """Time-value pairs of the PWL source of LEG in deck LINES."""
+    start = lines.index("Vsrc%s src%s 0 PWL(" % (leg, leg))
+    numbers = []
+    for line in lines[start + 1:]:
+        if line == "+ )":
+            break
+        numbers += [float(word) for word in line[2:].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_prbs_host_lines_levels_edges_and_signs():
+    text = "\n".join(pam4.prbs_host_lines([3, 0], 0.2, 25e-12))
+    lines = text.split("\n")
+    expected = [(0.0, 0.0), (25e-12, 0.1), (125e-12, 0.1), (150e-12, -0.1), (250e-12, -0.1)]
+    for leg, sign in (("p", 1), ("n", -1)):
+        got = leg_values(lines, leg)
+        assert len(got) == len(expected)
+        for (time, value), (want_time, want_value) in zip(got, expected):
+            assert time == pytest.approx(want_time, abs=1e-15)
+            assert value == pytest.approx(sign * want_value, abs=1e-9)
+    for leg in "pn":
+        assert "Rsrc%s src%s tx%s 50" % (leg, leg, leg) in lines
+        assert "Ctx%s tx%s 0 150f" % (leg, leg) in lines
+        assert "Cac%s tx%s ac%s 100n" % (leg, leg, leg) in lines
+    assert lines[-1] == "Xchannel acp acn padp padn channel"
+
+
+def test_pwl_source_folds_without_losing_pairs():
+    points = [(index * 1e-12, 0.001 * index) for index in range(11)]
+    value = pam4.pwl_source(points)
+    lines = value.split("\n")
+    assert lines[0] == "PWL(" and lines[-1] == "+ )"
+    assert all(len(line[2:].split()) <= 8 for line in lines[1:-1])
+    words = " ".join(line[2:] for line in lines[1:-1]).split()
+    assert len(words) == 22
+    assert float(words[-1]) == pytest.approx(0.010)
+
+
+def test_host_lines_takes_its_pads_and_drive():
+    lines = pam4.host_lines(lambda sign: "dc 0 ac %g" % (0.5 * sign), pads="rpadp rpadn")
+    assert "Vsrcp srcp 0 dc 0 ac 0.5" in lines
+    assert "Vsrcn srcn 0 dc 0 ac -0.5" in lines
+    assert lines[-1] == "Xchannel acp acn rpadp rpadn channel"
+
+
+def test_prbs_host_lines_rejects_an_edge_longer_than_a_symbol():
+    with pytest.raises(ValueError):
+        pam4.prbs_host_lines([0, 3], 0.2, 200e-12)

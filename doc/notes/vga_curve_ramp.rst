@@ -1,0 +1,68 @@
+.. ============================================================================
+.. vga_curve_ramp.rst : characteriser stopped on the VGA's large-signal ramp
+.. ============================================================================
+
+VGA large-signal ramp of the characteriser
+==========================================
+
+1. Failure
+----------
+
+The characteriser measures the VGA's large-signal curve at every code from a
+transient: a ramp of 1.2 V open-circuit at the source, 1 ns up, 2 ns down
+and 1 ns back, through the termination and the CTLE, while the thermometer
+code steps once every 4.3 ns. Each code's curve maps the VGA's linear output
+(its input convolved with the code's taps from the ac sweep) to its real
+output, and the characteriser stops when the curve's slope over +-10 % of
+its span differs from 1 by more than 0.05. At the crossing ``ff_high_rc``
+(ff devices at 0 C and 0.735 V, R and C at 1.2) it stopped at code 11 with
+0.906 (``make crossed``, model bench, schematic), against 0.96 to 1.03 at
+every locked corner. Codes 11 to 15 read 0.906, 0.886, 0.969, 1.173 and
+1.358 from the same run.
+
+2. Cause
+--------
+
+The full ramp drives the VGA's linear output at code 15 to 1.9 V, about four
+times its output limit of 0.5 V, within 1 ns. Standalone ngspice decks at
+``ff_high_rc`` held code 15 fixed from the start and changed only the ramp
+(schematic, the characteriser's own deck otherwise). The table gives the
+slope of the real output against the linear one where the linear output is
+within +-0.1 V, for each part of the ramp, and the slope that the
+characteriser's curve gives.
+
+====================  ==========  ==========  ==========  ===============
+ramp                  rising      falling     returning   curve, +-10 %
+====================  ==========  ==========  ==========  ===============
+0.1 of full, 1 ns     1.033       1.017       1.015       not made
+full, 1 ns            0.900       0.680       0.681       1.357
+half, 1 ns            0.964       0.973       0.960       0.983
+full, 4 ns            1.013       1.005       0.993       1.122
+====================  ==========  ==========  ==========  ===============
+
+With a small ramp the output follows its taps. With the full ramp the
+output slews behind them on the way up, and after the overload it recovers
+late, so the falling parts read 0.68. Slowed four times, every part follows
+its taps again, but the curve's slope reads 1.12, because the curve's
++-10 % of a 1.9 V span is +-0.19 V, where the static curve of code 15 is
+expansive (0.224 V out at 0.199 V in and 0.344 V at 0.296 V) before it
+limits. So the fixed ramp measured the highest codes in a regime that a
+static curve after linear taps cannot hold, and with bins 0.1 V wide near
+zero. The same ramp passed at the locked corners only because their gains
+and their R and C keep code 15 further from it.
+
+3. Fix
+------
+
+Each code's ramp is cut by the code's gain above 8 dB (``ramp_scales`` in
+``rxlane/characterise.py``, with unit tests), so that every code's linear
+output peaks near the same value, still about twice the output limit, and
+the curve's bins near zero are as narrow at code 15 as at code 8. A cut
+code's table is carried on as far as its full ramp would have reached, so
+the model's range of linear output does not shrink. The slope check and its
+0.05 are unchanged.
+
+With the fix, the model bench at ``ff_high_rc`` characterised every code,
+with curve slopes of 0.966 to 1.006 (``make crossed``, model bench,
+schematic), and its training cases ran (the note on the crossed corners,
+section 5).
