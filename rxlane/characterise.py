@@ -316,7 +316,10 @@ def vga_deck(env):
 
 
 def vga_control(vdd):
-    control = [spice.OP_ITERATIONS, "op"]
+    # Without the shunt, the operating points after each code's alter fell
+    # back to a transient operating point at ss_cold and ss_cold_low_rc,
+    # nodesets and 1000 iterations notwithstanding; vga_ac runs with both.
+    control = [spice.OP_SHUNT, spice.OP_ITERATIONS, "op"]
     for code in range(CODES):
         control += alter_code(code, vdd)
         control += [VGA_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",

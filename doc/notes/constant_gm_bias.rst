@@ -137,3 +137,25 @@ current, and the output stage on the reference, with the branch ladder
 retuned for the new code 0, and the gain-setting stages reworked as ratios.
 That is a new VGA, and the group-delay work on the degeneration has to be
 done again on it.
+
+5. The window a fixed bias leaves
+---------------------------------
+
+The rooms bound the chain's gain at code 15 from both sides, and the bounds
+fall at different conditions. At one condition the needs of 120 and
+200 mVppd lie 20 log10(200/120) = 4.44 dB apart, so gain_room_200 of 1 dB at
+``ss_low_rc`` and gain_room_120 of 0.5 dB at ss (same devices, temperature
+and supply, R and C at 0.8 against 1.2) can both hold only if code 15's gain
+over the 200 mVppd need falls by no more than 4.44 - 1 - 0.5 = 2.94 dB from
+ss to ``ss_low_rc``. In the sign-off run of the previous revision (``gain_room``
+at ss, CI run of commit c953416, schematic) it fell by 6.98 dB: from
+4.44 - 2.20 = 2.24 dB at ss (gain_room_120 2.196 dB) to -4.74 dB at
+``ss_low_rc``. The termination accounts for about 1.8 dB of that (50 ohm
+legs become 40 ohm), and each stage whose gain is a transconductance times a
+load resistor for up to 20 log10(1.5) = 3.5 dB, less what its
+transconductance gains from the larger current. No code ladder can share
+out the excess, because it is a spread of the whole curve, not of a step:
+keeping the rooms at every condition needs the chain's gain to follow R to
+within 2.94 dB over the spread, that is a termination trimmed against an
+outside reference or gains set by ratios of like elements, and no bias
+current that the slvt devices accept gives the second (section 4).
