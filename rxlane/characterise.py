@@ -54,7 +54,9 @@ CURVE_POINTS = 41
 PAD_SWEEP    = 1.2        # open-circuit source, V differential: +-0.6 V at the pads
 PAD_RAMP     = 1.2        # open-circuit source peak of the VGA's transient ramps
 RAMP_GAIN_DB = 8.0        # codes of more gain get a ramp cut by their excess, see ramp_scales
-SEGMENT      = 4.3e-9     # one code: 0.3 ns hold, 1 ns up, 2 ns down, 1 ns back
+RAMP_START   = 0.3e-9     # rest before the ramp
+RAMP_RISE    = 4e-9       # ramp up; then twice that down, and once back to rest
+SEGMENT      = RAMP_START + 4 * RAMP_RISE
 CURVE_SLOPE  = 0.05       # tolerated disagreement of the curve's slope with the taps
 CURVE_REACH  = 3.0        # tables end at three times the measured span, see measure_curves
 
@@ -362,12 +364,11 @@ def ramp_scales(gain_db):
     """Each code's ramp as a fraction of PAD_RAMP: whole up to RAMP_GAIN_DB of
     gain, cut by the excess above it.
 
-    The full ramp drives code 15 to about four times the VGA's output limit
-    within 1 ns. A static curve cannot hold what the output then does: it
-    slews and recovers from overload behind its taps, which at 1.2 times R
-    and C (ff_high_rc) read as slopes of 0.68 to 0.90 near zero against 1.03
-    with a small ramp at the same code. Cut this way, every code's linear
-    output peaks near the same value, still twice the output limit, and the
+    The full ramp drives code 15 to about four times the VGA's output limit,
+    and the curve's +-10 % around zero then reaches where the static curve
+    of code 15 is expansive, with bins 0.1 V wide near zero (the note on the
+    VGA's large-signal ramp). Cut this way, every code's linear output
+    peaks near the same value, still about twice the output limit, and the
     table's bins near zero are as narrow at code 15 as at code 8.
     """
     gain_db = np.asarray(gain_db, dtype=float)
@@ -376,24 +377,24 @@ def ramp_scales(gain_db):
     return np.minimum(1.0, 10 ** ((RAMP_GAIN_DB - gain_db) / 20))
 
 
-def ramp_points(vdd, scales):
-    """Source PWL of one leg (sign +1), each code's ramp SCALES of its peak,
-    and the thermometer PWLs."""
-    points = [(0.0, 0.0)]
-    for code in range(CODES):
-        start = code * SEGMENT + 0.3e-9
-        peak = scales[code]
-        points += [(start, 0.0), (start + 1e-9, peak), (start + 3e-9, -peak), (start + 4e-9, 0.0)]
-    bits = []
-    for bit in range(1, 16):
-        switch = bit * SEGMENT
-        bits.append([(0.0, 0.0), (switch - 20e-12, 0.0), (switch, vdd)])
-    return points, bits
+def ramp_points(peak):
+    """Source PWL of one leg (sign +1): RAMP_START at rest, RAMP_RISE up to
+    PEAK of PAD_RAMP, twice that down to -PEAK, and RAMP_RISE back."""
+    return [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_START + RAMP_RISE, peak),
+            (RAMP_START + 3 * RAMP_RISE, -peak), (RAMP_START + 4 * RAMP_RISE, 0.0)]
 
 
-def curve_deck(env, scales):
-    points, bits = ramp_points(env["vdd"], scales)
-    wave = "dc 0 pwl(%s)" % " ".join("%.5e %.6f" % (t, v * PAD_RAMP) for t, v in points)
+def curve_deck(env, code, peak, ctle_sweep=False):
+    """One VGA code held from the operating point on, under one ramp.
+
+    Each code runs in a deck of its own, from its own operating point, and
+    the ramp rises over 4 ns: with 1 ns ramps the CTLE's peaking turned
+    each corner of the ramp into a fast edge at the VGA's input, and the
+    output then lagged its taps through zero at the highest codes (the note
+    on the VGA's large-signal ramp).
+    """
+    wave = "dc 0 pwl(%s)" % " ".join("%.5e %.6f" % (t, v * PAD_RAMP)
+                                     for t, v in ramp_points(peak))
     lines = front_end(env)
     lines += ["* floating source, so that the termination sets the common mode",
               "Vsrc srcp srcn %s" % wave,
@@ -402,18 +403,17 @@ def curve_deck(env, scales):
               "Xctle padp padn inp inn vbn_ctle vdd 0 ctle" + wire(env),
               "Xvga inp inn outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True)),
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD] + reference(env)
-    for bit, bit_points in enumerate(bits, 1):
-        wave = " ".join("%.5e %.4f" % point for point in bit_points)
-        lines.append("Vt%d t%d 0 pwl(%s)" % (bit, bit, wave))
-    stop = CODES * SEGMENT
-    lines.append(spice.control([
-        "dc vsrc %g %g 0.02" % (-PAD_SWEEP, PAD_SWEEP),
-        "let vin = v(padp,padn)", "let vout = v(inp,inn)",
-        "wrdata ctle_dc.dat vin vout",
-        "tran 2p %.5e 0 5p" % stop,
-        "let vin = v(inp,inn)", "let vout = v(outp,outn)",
-        "linearize vin vout",
-        "wrdata vga_tran.dat vin vout"]))
+    lines += code_sources(code)
+    control = []
+    if ctle_sweep:
+        control += ["dc vsrc %g %g 0.02" % (-PAD_SWEEP, PAD_SWEEP),
+                    "let vin = v(padp,padn)", "let vout = v(inp,inn)",
+                    "wrdata ctle_dc.dat vin vout"]
+    control += ["tran 2p %.5e 0 5p" % SEGMENT,
+                "let vin = v(inp,inn)", "let vout = v(outp,outn)",
+                "linearize vin vout",
+                "wrdata vga_tran_%02d.dat vin vout" % code]
+    lines.append(spice.control(control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -429,23 +429,27 @@ def measure_curves(env, folder, vga_taps, vga_gain_db):
     (ramp_scales) is carried as far as its full ramp would have reached.
     """
     scales = ramp_scales(vga_gain_db)
-    spice_run(curve_deck(env, scales), folder, "curves", "curves")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda code: spice_run(curve_deck(env, code, scales[code],
+                                                        ctle_sweep=code == 0),
+                                             folder, "curves_%02d" % code, "curves"),
+                      range(CODES)))
     dc = spice.read_wrdata(folder / "ctle_dc.dat", ["vin", "vout"])
     vin, vout = dc["vin"], dc["vout"] - np.interp(0.0, dc["vin"], dc["vout"])
     slope = (np.interp(0.01, vin, vout) - np.interp(-0.01, vin, vout)) / 0.02
     ctle_in, ctle_out = fit.transfer_curve(slope * vin, vout, CURVE_POINTS - 2, what="ctle curve")
     ctle_in, ctle_out = fit.extend_curve(ctle_in, ctle_out, CURVE_REACH)
 
-    tran = spice.read_wrdata(folder / "vga_tran.dat", ["vin", "vout"])
-    time_axis = tran["scale"]
-    grid = np.arange(0, time_axis[-1], STEP)
-    vin = np.interp(grid, time_axis, tran["vin"])
-    vout = np.interp(grid, time_axis, tran["vout"])
     curve_in, curve_out, slopes = [], [], []
     for code in range(CODES):
+        tran = spice.read_wrdata(folder / ("vga_tran_%02d.dat" % code), ["vin", "vout"])
+        time_axis = tran["scale"]
+        grid = np.arange(0, time_axis[-1], STEP)
+        vin = np.interp(grid, time_axis, tran["vin"])
+        vout = np.interp(grid, time_axis, tran["vout"])
         linear = np.convolve(vin, vga_taps[code])[:grid.size]
-        inside = (grid > code * SEGMENT + 0.3e-9) & (grid < (code + 1) * SEGMENT - 0.05e-9)
-        x, y = linear[inside], vout[inside] - np.interp(code * SEGMENT + 0.3e-9, grid, vout)
+        inside = (grid > RAMP_START) & (grid < SEGMENT - 0.05e-9)
+        x, y = linear[inside], vout[inside] - np.interp(RAMP_START, grid, vout)
         span = min(-x.min(), x.max())
         centre, value = fit.transfer_curve(x, y, CURVE_POINTS - 2, (-span, span),
                                            what="vga curve code %d" % code)

@@ -313,18 +313,36 @@ def test_ramp_scales_refuse_a_wrong_gain_list(gains):
         char.ramp_scales(gains)
 
 
-def test_ramp_points_carry_each_codes_peak_with_its_sign():
-    scales = np.linspace(1.0, 0.25, char.CODES)
-    points, bits = char.ramp_points(0.7, scales)
-    times = np.array([point[0] for point in points])
-    values = np.array([point[1] for point in points])
-    assert np.all(np.diff(times) >= 0)
-    for code in range(char.CODES):
-        inside = (times > code * char.SEGMENT) & (times < (code + 1) * char.SEGMENT)
-        assert values[inside].max() == pytest.approx(scales[code])
-        assert values[inside].min() == pytest.approx(-scales[code])
-        # up first, then down
-        assert times[inside][np.argmax(values[inside])] < times[inside][np.argmin(values[inside])]
-    assert len(bits) == char.CODES - 1
-    for bit, wave in enumerate(bits, 1):
-        assert wave[-1] == (pytest.approx(bit * char.SEGMENT), 0.7)
+def test_ramp_points_rise_then_fall_to_the_peak():
+    points = char.ramp_points(0.25)
+    times = [point[0] for point in points]
+    values = [point[1] for point in points]
+    assert times == sorted(times) and times[-1] <= char.SEGMENT * (1 + 1e-9)
+    assert values[0] == 0.0 and values[-1] == 0.0
+    assert max(values) == pytest.approx(0.25) and min(values) == pytest.approx(-0.25)
+    assert values.index(max(values)) < values.index(min(values))
+
+
+def curve_env(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* test\n")
+    netlist.write_text("* cells\n")
+    return {"dir": str(tmp_path), "header": str(header), "netlist": str(netlist),
+            "corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0,
+            "seed": "1"}
+
+
+@pytest.mark.parametrize("code", [0, 5, 15])
+def test_curve_deck_holds_its_code_and_scales_its_ramp(tmp_path, code):
+    deck = char.curve_deck(curve_env(tmp_path), code, 0.5)
+    lines = deck.splitlines()
+    for bit in range(1, 16):
+        assert ("Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0")) in lines
+    source = next(line for line in lines if line.startswith("Vsrc srcp srcn"))
+    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    assert max(numbers[1::2]) == pytest.approx(0.5 * char.PAD_RAMP)
+    assert min(numbers[1::2]) == pytest.approx(-0.5 * char.PAD_RAMP)
+    assert "wrdata vga_tran_%02d.dat vin vout" % code in deck
+    assert "ctle_dc.dat" not in deck
+    assert "ctle_dc.dat" in char.curve_deck(curve_env(tmp_path), code, 0.5, ctle_sweep=True)

@@ -51,6 +51,17 @@ static curve after linear taps cannot hold, and with bins 0.1 V wide near
 zero. The same ramp passed at the locked corners only because their gains
 and their R and C keep code 15 further from it.
 
+A second cause showed once the ramps were cut. At ``ss_cold`` (ss devices at
+0 C and 0.665 V, R and C at 1.2) the characteriser stopped at code 10 with
+0.936, both in the stepped transient and in decks that held one code from
+its own operating point (``make crossed``, model bench, schematic), so the
+codes before it were not the cause. In one deck of code 12 at ``ss_cold``,
+a ramp of 0.4 of full scale read 0.999, 1.002 and 0.995 on its three parts,
+and the cut ramp (0.858 of full scale) read 0.935, 0.938 and 0.896. The
+CTLE peaks, so it turns each corner of a 1 ns ramp into a fast edge at the
+VGA's input: with the cut ramp, the VGA's input rose by 0.1 V within
+0.15 ns of the ramp's start, and the output lagged its taps through zero.
+
 3. Fix
 ------
 
@@ -59,10 +70,14 @@ Each code's ramp is cut by the code's gain above 8 dB (``ramp_scales`` in
 output peaks near the same value, still about twice the output limit, and
 the curve's bins near zero are as narrow at code 15 as at code 8. A cut
 code's table is carried on as far as its full ramp would have reached, so
-the model's range of linear output does not shrink. The slope check and its
-0.05 are unchanged.
+the model's range of linear output does not shrink. Each code now runs in
+a deck of its own, from its own operating point, and its ramp rises over
+4 ns, falls over 8 ns and returns over 4 ns. The slope check and its 0.05
+are unchanged. The sixteen decks take about 96 CPU seconds at tt, against
+38 s for the one stepped transient before (at ``ff_hot_low``).
 
-With the fix, the model bench at ``ff_high_rc`` characterised every code,
-with curve slopes of 0.966 to 1.006 (``make crossed``, model bench,
-schematic), and its training cases ran (the note on the crossed corners,
-section 5).
+With the fix, the curve slopes are 0.996 to 1.018 at tt (``python -m
+rxlane.characterise --corner tt``, which wrote ``model/params/tt.par``),
+0.998 to 1.026 at ``ss_cold`` and FFHR at ``ff_high_rc`` (``make crossed``,
+model bench), all on the schematic, and the training cases ran at every
+crossing (the note on the crossed corners, section 6).
