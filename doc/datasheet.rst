@@ -1009,8 +1009,9 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
 ==================
 
 The locked corners tie temperature, supply and the R and C spread to the
-process. Each block's shortest bench was also run once, outside CI, at the
-five crossings below (``make crossed``, ``crossed/crossed.toml``).
+process. Each block's shortest bench and the model's training cases were
+also run once, outside CI, at the five crossings below (``make crossed``,
+``crossed/crossed.toml``).
 
 .. crossings-begin
 .. list-table::
@@ -1056,9 +1057,11 @@ five crossings below (``make crossed``, ``crossed/crossed.toml``).
 
 The table below gives every row judged at a crossing, taken from
 ``crossed/results.md``, which ``crossed/run.py`` wrote from those runs.
-Every figure comes from the schematic. The lane, the model and ``afe_offset``
-were not run at the crossings. The crossed-corner note
-(``doc/notes/crossed_corners.rst``) gives the cause of each miss.
+Every figure comes from the schematic, the model's from the model
+characterised on the schematic at that crossing (its training cases alone).
+The lane and ``afe_offset`` were not run at the crossings. The crossed-corner
+note (``doc/notes/crossed_corners.rst``, section 6) gives the cause of each
+miss.
 
 .. crossed-begin
 .. list-table::

@@ -359,7 +359,9 @@ resistor spread and of the VGA's group delay.
      - ``gain_room`` bench at every corner with its crossings (rows
        gain_room_200, gain_room_800 and gain_room_120, the first two
        pending); ``make crossed`` runs the model's 200, 800 and 120 mVppd
-       training cases at every crossing
+       training cases at every crossing, where 200 mVppd still fails to
+       train at the three crossings with low R (the crossed-corner note,
+       section 6)
    * - A2
      - vga_ac printed the pole of the source-node ratio as the zero of
        code 0 (4.40 GHz at ss). The gain ratio against code 15 puts it at

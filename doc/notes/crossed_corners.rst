@@ -327,7 +327,9 @@ VGA has since been redesigned for its group delay (the note on the VGA's
 group delay over codes, ADC states and loads), and ``make crossed`` now also
 runs ``gain_room`` and the model's training cases (``MODEL_CASES=training``:
 200 and 800 mVppd on three offset draws each, and 120 mVppd, which must end
-in a flagged failure). ``crossed/results.md`` holds the runs of this pass.
+in a flagged failure). This section records the partial pass of the
+previous revision; section 6 gives the whole rerun of this revision, whose
+runs ``crossed/results.md`` now holds.
 
 5.1 VGA
 ^^^^^^^
@@ -385,3 +387,94 @@ on the redesigned VGA, for time. The termination and the CTLE did not
 change. The comparator's thresholds behind the new VGA output stage (150 ohm
 loads) are checked at the locked corners only, by the ``comparator`` bench
 in CI.
+
+6. Whole rerun on this revision
+-------------------------------
+
+``make crossed CROSSED_ARGS="--jobs 3"`` ran every bench of ``crossed/run.py``
+(rx_term, ctle_ac, vga_ac, comparator, levels, gain_room and the model's
+training cases) at all five crossings on this revision, 35 runs, all on the
+schematic. The model's runs stopped in the characteriser at ``ss_cold``
+(operating points of the VGA's ac deck) and ``ff_high_rc`` (the VGA's
+large-signal ramp), and both were mended in the characteriser (the note on
+the VGA's large-signal ramp); the model bench was then run again at all
+five crossings with ``crossed/run.py --benches model``, and
+``crossed/run.py --table-only`` wrote ``crossed/results.md`` from the run
+folders, which hold the first run of every other bench and the second of
+the model. Every run ran to its end from a converged operating point.
+
+6.1 Rows missed at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+==============  ==========  ======================  ===================  ==========================
+crossing        bench       row                     figure               limit
+==============  ==========  ======================  ===================  ==========================
+ss_cold         gain_room   gain_room_120_crossed   -1.19 dB             at least 0.5 dB (stretch)
+ss_cold         model       agc_fail                0 flags              at least 1
+ff_hot_low      ctle_ac     ctle_peaking_4ghz       4.24 dB              4.5 to 7.5 dB
+ff_hot_low      levels      rlm_800                 0.879                at least 0.95
+ff_hot_low      gain_room   gain_room_200           -1.41 dB             at least 1 dB
+ff_hot_low      model       agc_in_range            3 runs               0
+ss_low_rc       ctle_ac     ctle_peaking_4ghz       3.41 dB              4.5 to 7.5 dB
+ss_low_rc       levels      rlm_800                 0.830                at least 0.95
+ss_low_rc       gain_room   gain_room_200           -4.74 dB             at least 1 dB
+ss_low_rc       model       agc_in_range            3 runs               0
+ff_high_rc      comparator  adc_thresholds          9.17 mV              at most 5 mV
+ff_high_rc      gain_room   gain_room_800           -0.12 dB             at least 1 dB
+ff_high_rc      gain_room   gain_room_120_crossed   -2.75 dB             at least 0.5 dB (stretch)
+ff_high_rc      model       agc_fail                0 flags              at least 1
+ss_cold_low_rc  ctle_ac     ctle_peaking_4ghz       3.65 dB              4.5 to 7.5 dB
+ss_cold_low_rc  comparator  adc_thresholds          5.42 mV              at most 5 mV
+ss_cold_low_rc  levels      rlm_800                 0.916                at least 0.95
+ss_cold_low_rc  gain_room   gain_room_200           -0.69 dB             at least 1 dB
+ss_cold_low_rc  model       agc_in_range            3 runs               0
+==============  ==========  ======================  ===================  ==========================
+
+Every VGA row is met at every crossing: range 14.56 dB (``ss_low_rc``) to
+18.83 dB (``ff_high_rc``), steps 0.926 to 1.295 dB, and the bandwidth and
+group delay that the locked slow corner judges read 6.06 to 9.97 GHz and
+3.85 to 7.86 ps. The termination settles within 918.6 us and the CTLE's dc
+gain lies within -3.30 to -2.62 dB everywhere.
+
+6.2 Training at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model's training cases (200 and 800 mVppd on three offset draws each,
+and 120 mVppd, which must end in a flagged failure) give one failure, two
+ways round, and both follow the gain rooms (figures of the model
+characterised at each crossing, schematic):
+
+- Where R is low (``ss_low_rc``, ``ff_hot_low``, ``ss_cold_low_rc``) code 15
+  falls short of the 200 mVppd need, by 4.55 dB, 1.44 dB and 0.41 dB on the
+  model (needs 11.83 dB, 11.66 dB and 10.74 dB), and every 200 mVppd
+  acquisition ends in a flagged failure at code 15. This is A1 of the
+  design review, closed neither through the rooms nor end to end
+  (gain_room_200 on the pending list). At ``ss_cold_low_rc`` the
+  chain falls short even at 0 C.
+- Where R is high and the devices cold (``ss_cold``, ``ff_high_rc``) code 15
+  brings even 120 mVppd to the outer threshold, 1.40 dB and 2.81 dB past its
+  need on the model, so 120 mVppd trains and no failure is flagged. The
+  specification asks for the flag only below its input range, and
+  gain_room_120 is judged at the locked corners' own R and C, where it is
+  met; at the crossings it is printed as a stretch row.
+
+Binary acquisition took 4 steps and linear tracking 0 steps in every run
+that acquired, at every crossing.
+
+6.3 Other misses
+^^^^^^^^^^^^^^^^
+
+- ctle_peaking_4ghz misses at the three crossings with R and C at 0.8. The
+  CTLE's zero and its output pole scale with R times C, so at 0.64 times the
+  locked ss product the peak moves up to 7 to 8 GHz and the gain at 4 GHz
+  over dc falls to 3.41 to 4.24 dB. The locked fast corner has the same R
+  and C and reads 4.81 dB (closing sign-off run of the previous revision),
+  its cold devices at 0.735 V keeping more gain at 4 GHz than the hot or
+  slow devices of the crossings (section 3.6).
+- adc_thresholds misses at ``ff_high_rc`` (9.17 mV, k = -3 at code 0) and
+  ``ss_cold_low_rc`` (5.42 mV, k = -3 at code 0, with k = +3 at -5.11 mV),
+  for the cause of section 3.7: the comparators' kickback through the VGA's
+  output resistance widens the outer thresholds at high R and narrows them
+  at low R, against a fixed common-mode offset. The redesigned output stage
+  moved ``ff_high_rc`` from 8.12 to 9.17 mV.
+- rlm_800 misses as in the first pass (section 3.2), within 0.002 of it.

@@ -78,6 +78,11 @@ are unchanged. The sixteen decks take about 96 CPU seconds at tt, against
 
 With the fix, the curve slopes are 0.996 to 1.018 at tt (``python -m
 rxlane.characterise --corner tt``, which wrote ``model/params/tt.par``),
-0.998 to 1.026 at ``ss_cold`` and FFHR at ``ff_high_rc`` (``make crossed``,
+0.998 to 1.026 at ``ss_cold`` and 1.003 to 1.046 at ``ff_high_rc`` (``make crossed``,
 model bench), all on the schematic, and the training cases ran at every
 crossing (the note on the crossed corners, section 6).
+
+The largest slope, 1.046 at ``ff_high_rc``, lies 0.004 inside the check. It
+is the expansion of section 2 showing at the highest codes, where the
++-10 % of the cut span still reaches 0.11 V (code 15), while the slopes
+near zero of the three parts of its ramp read 1.013 to 1.034.

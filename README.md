@@ -196,11 +196,14 @@ names the bench behind each column.
 
 The corners above are the locked ones. Each block's shortest bench is also
 run outside CI at five crossings of process, supply, temperature and R and C
-(`make crossed`). On the redesigned VGA every VGA row holds at every
-crossing. The model's training cases fail to train 200 mVppd at the hot
-crossings with low R, and rlm_800 misses at three crossings, as at ss.
-`crossed/results.md` and `doc/notes/crossed_corners.rst` give the runs made
-on this revision and those not made.
+(`make crossed`, all 35 runs of it on this revision, schematic). Every VGA
+row holds at every crossing. The model's training cases fail to train
+200 mVppd at the three crossings with low R, and train 120 mVppd without a
+flag at the two with high R and cold devices. The CTLE's gain at 4 GHz
+falls below its window where R and C are at 0.8, the outer ADC thresholds
+miss at two crossings, and rlm_800 misses at three, as at ss.
+`crossed/results.md` and `doc/notes/crossed_corners.rst` (section 6) give
+every run and the cause of each miss.
 
 The gain rooms are measured through the whole chain on transistors by the
 `gain_room` bench. It drives PAM4 PRBS7 through the channel, termination,
