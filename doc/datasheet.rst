@@ -243,63 +243,63 @@ belong to the lower, middle and upper eye.
      - ss
      - ff
    * - eye at the sampling instants (mV)
-     - 73.5
-     - 88.8
-     - 103.7
+     - 77.0
+     - 85.5
+     - 107.8
    * - three eyes at the sampling instants (mV)
-     - 79.9 / 73.5 / 77.1
-     - 92.2 / 89.8 / 88.8
-     - 104.8 / 103.7 / 107.9
+     - 85.5 / 77.0 / 82.4
+     - 88.9 / 86.1 / 85.5
+     - 108.4 / 107.8 / 111.5
    * - eye centre less threshold (mV)
-     - +7.6 / +0.5 / -7.4
-     - -11.5 / -0.2 / +11.5
-     - -22.6 / +1.2 / +22.7
+     - +5.5 / +0.5 / -5.3
+     - -6.3 / -0.2 / +6.3
+     - -20.3 / +1.2 / +20.4
    * - largest threshold error (mV)
-     - 2.45
-     - 1.94
-     - 4.15
+     - 0.90
+     - 2.63
+     - 1.99
    * - front-end offset sigma (mV)
-     - 2.67
-     - 4.23
-     - 2.42
+     - 1.73
+     - 2.50
+     - 1.57
    * - comparator offset sigma (mV)
-     - 8.04
-     - 8.00
-     - 8.00
+     - 8.20
+     - 8.14
+     - 8.18
    * - gain, pads to ADC input
-     - 2.67
-     - 2.94
-     - 3.58
+     - 2.72
+     - 2.82
+     - 3.52
    * - noise at the slice (mV rms)
-     - 5.33
-     - 5.89
-     - 7.16
+     - 5.45
+     - 5.65
+     - 7.04
    * - jitter term (mV rms)
-     - 0.93
-     - 1.61
-     - 1.18
+     - 1.06
+     - 1.48
+     - 1.17
    * - total sigma (mV)
      - 10.05
-     - 10.92
-     - 11.07
+     - 10.33
+     - 10.97
    * - Q, nearer edge of the worst eye
-     - 2.86
-     - 2.83
-     - 2.32
+     - 3.48
+     - 3.28
+     - 2.91
    * - log10 BER estimate
-     - -3.3
-     - -3.3
-     - -2.7
+     - -4.2
+     - -4.0
+     - -3.4
    * - Q, noise and jitter alone
-     - 5.31
-     - 5.08
-     - 3.53
+     - 6.31
+     - 5.81
+     - 4.47
    * - log10 BER estimate, noise and jitter alone
-     - -8.0
-     - -7.5
-     - -4.4
+     - -10.6
+     - -9.3
+     - -6.2
 
-The highest estimate is -2.7 (log10 BER) at ff, where the largest term of the
+The highest estimate is -3.4 (log10 BER) at ff, where the largest term of the
 total sigma is the comparator offset.
 
 The estimate rests on these assumptions:
@@ -381,30 +381,30 @@ The model's rows are estimates under the noise and jitter of section 3.
      - channel
    * - prbs_tt
      - at most 0 symbols
-     - not run
+     - 0
      -  
      -  
      - schematic
      - lane
    * - prbs_tt_count
      - at least 127 symbols
-     - not run
+     - 128
      -  
      -  
      - schematic
      - lane
    * - prbs
      - at most 0 symbols
-     - not run
-     -  
-     -  
+     - 0
+     - 0
+     - 0
      - schematic
      - lane
    * - prbs_count
      - at least 127 symbols
-     - not run
-     -  
-     -  
+     - 128
+     - 128
+     - 128
      - schematic
      - lane
    * - vga_gain_range
@@ -474,14 +474,14 @@ The model's rows are estimates under the noise and jitter of section 3.
      - at most 3 steps
      - 0
      - 1
-     - 0
+     - 1
      - model
      - model
    * - agc_hold
      - at most 1 codes
      - 0
      - 0
-     - 0
+     - 1
      - model
      - model
    * - agc_hold_words
@@ -507,14 +507,14 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - model_eye
      - at most 20 %
-     - not run
-     -  
-     -  
+     - 2.85
+     - 0.13
+     - 0.66
      - model and schematic
      - lane
    * - energy
      - at most 0.8 pJ/bit
-     - not run
+     - 0.4309
      -  
      -  
      - schematic
@@ -682,23 +682,23 @@ The model's rows are estimates under the noise and jitter of section 3.
      - levels
    * - eye_sampling
      - at least 45 mV (stretch)
-     - not run
-     -  
-     -  
+     - 76.95
+     - 85.5
+     - 107.8
      - schematic
      - lane
    * - margin_early
      - at least 25 ps (stretch)
-     - not run
-     -  
-     -  
+     - 40.26
+     - 31.16
+     - 49.45
      - schematic
      - lane
    * - margin_late
      - at least 25 ps (stretch)
-     - not run
-     -  
-     -  
+     - 46.18
+     - 29.96
+     - 47.78
      - schematic
      - lane
    * - prbs_vga2_count
@@ -868,9 +868,11 @@ eye and the timing margins where the slices sample.
 The logic is placed and routed by the kit's stock OpenROAD flow
 (``flow/``, bench ``flow``) at the slow and fast Liberty corners, and its
 routed timing is taken one Liberty corner at a time with a 5 % derate early
-and late. The constraints give each slice's latch outputs the valid window
-measured on the transistor lanes of the closing CI run (schematic), from
-206.7 ps (ss) to 566.1 ps (ff) after the slice's own sampling edge, and time every word-clock port against
+and late. The constraints give each slice's latch outputs a valid window
+from 206.7 ps to 566.1 ps after the slice's own sampling edge, set from the
+transistor lanes of an earlier revision (schematic). The lanes of this
+revision's closing CI run hold their outputs valid from 202.8 ps (ss) to
+566.2 ps (tt), which contains that window. The constraints time every word-clock port against
 ``clk_word_o`` at its pin. The flow's rows are in section 6.1, and the
 OpenROAD flow note (``doc/notes/openroad_flow.rst``) records what failed on
 the way. The routed block is shown below (``doc/plots/layout.py``, drawn from
@@ -975,34 +977,34 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - -0.33 / -0.4
    * - eye at the sampling instants, mV
      - ss
-     - not run
+     - 85.5
      - 85.16
      - 85.12
-     - not run / not run
+     - -0.34 / -0.38
    * - early timing margin, ps
      - ss
-     - not run
+     - 31.16
      - 30.63
      - 31.43
-     - not run / not run
+     - -0.53 / +0.27
    * - late timing margin, ps
      - ss
-     - not run
+     - 29.96
      - 30.3
      - 29.53
-     - not run / not run
+     - +0.34 / -0.43
    * - symbol errors, symbols
      - ss
-     - not run
      - 0
      - 0
-     - not run / not run
+     - 0
+     - 0 / 0
    * - symbols checked, symbols
      - ss
-     - not run
      - 128
      - 128
-     - not run / not run
+     - 128
+     - 0 / 0
 .. wire-loads-end
 
 8. Crossed corners
@@ -1075,6 +1077,69 @@ miss.
      - figure
      - status
    * - ss_cold
+     - rx_term
+     - rx_term
+     - vcm_settle
+     - max 1000 us
+     - 898.1
+     - met
+   * - ss_cold
+     - ctle_ac
+     - bias, ctle
+     - ctle_dc_gain
+     - min -4 max -2 dB
+     - -2.847
+     - met
+   * - ss_cold
+     - ctle_ac
+     - bias, ctle
+     - ctle_peaking_4ghz
+     - min 4.5 max 7.5 dB
+     - 6.143
+     - met
+   * - ss_cold
+     - vga_ac
+     - vga
+     - vga_gain_range
+     - min 14 dB
+     - 17.89
+     - met
+   * - ss_cold
+     - vga_ac
+     - vga
+     - vga_step_min
+     - min 0.5 dB
+     - 1.138
+     - met
+   * - ss_cold
+     - vga_ac
+     - vga
+     - vga_step_max
+     - max 1.3 dB
+     - 1.282
+     - met
+   * - ss_cold
+     - vga_ac
+     - vga
+     - vga_bandwidth
+     - min 5 GHz
+     - (6.063)
+     - not at the crossings
+   * - ss_cold
+     - vga_ac
+     - vga
+     - vga_group_delay
+     - max 8 ps
+     - (6.404)
+     - not at the crossings
+   * - ss_cold
+     - comparator
+     - comparator, clk_buf, ref_ladder
+     - adc_thresholds
+     - max 5 mV
+     - 3.53
+     - met
+   * - ss_cold
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
@@ -1082,54 +1147,145 @@ miss.
      - 1.001
      - met
    * - ss_cold
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_200
+     - min 1 dB
+     - 5.378
+     - met
+   * - ss_cold
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_800
+     - min 1 dB
+     - 1.272
+     - met
+   * - ss_cold
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120
+     - min 0.5 dB
+     -  
+     - not at the crossings
+   * - ss_cold
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120_crossed
+     - min 0.5 dB
+     - -1.186
+     - missed by 1.686
+   * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_binary_min
      - min 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_binary_max
      - max 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_linear
      - max 3 steps
-     -  
-     - failed to run
+     - 0
+     - met
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_hold
      - max 1 codes
      -  
-     - failed to run
+     - not run by the training cases
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_hold_words
      - min 100000 words
      -  
-     - failed to run
+     - not run by the training cases
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_in_range
      - max 0 runs
-     -  
-     - failed to run
+     - 0
+     - met
    * - ss_cold
      - model
      - AGC on the model (training cases)
      - agc_fail
      - min 1 flag
-     -  
-     - failed to run
+     - 0
+     - missed by 1
+   * - ff_hot_low
+     - rx_term
+     - rx_term
+     - vcm_settle
+     - max 1000 us
+     - 605.2
+     - met
+   * - ff_hot_low
+     - ctle_ac
+     - bias, ctle
+     - ctle_dc_gain
+     - min -4 max -2 dB
+     - -3.296
+     - met
+   * - ff_hot_low
+     - ctle_ac
+     - bias, ctle
+     - ctle_peaking_4ghz
+     - min 4.5 max 7.5 dB
+     - 4.243
+     - missed by 0.257
+   * - ff_hot_low
+     - vga_ac
+     - vga
+     - vga_gain_range
+     - min 14 dB
+     - 15.71
+     - met
+   * - ff_hot_low
+     - vga_ac
+     - vga
+     - vga_step_min
+     - min 0.5 dB
+     - 1.03
+     - met
+   * - ff_hot_low
+     - vga_ac
+     - vga
+     - vga_step_max
+     - max 1.3 dB
+     - 1.086
+     - met
+   * - ff_hot_low
+     - vga_ac
+     - vga
+     - vga_bandwidth
+     - min 5 GHz
+     - (9.97)
+     - not at the crossings
+   * - ff_hot_low
+     - vga_ac
+     - vga
+     - vga_group_delay
+     - max 8 ps
+     - (5.315)
+     - not at the crossings
+   * - ff_hot_low
+     - comparator
+     - comparator, clk_buf, ref_ladder
+     - adc_thresholds
+     - max 5 mV
+     - 1.76
+     - met
    * - ff_hot_low
      - levels
      - ctle, vga (800 mVppd)
@@ -1137,6 +1293,34 @@ miss.
      - min 0.95 ratio
      - 0.879
      - missed by 0.071
+   * - ff_hot_low
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_200
+     - min 1 dB
+     - -1.405
+     - missed by 2.405
+   * - ff_hot_low
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_800
+     - min 1 dB
+     - 5.504
+     - met
+   * - ff_hot_low
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120
+     - min 0.5 dB
+     -  
+     - not at the crossings
+   * - ff_hot_low
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120_crossed
+     - min 0.5 dB
+     - 5.835
+     - met
    * - ff_hot_low
      - model
      - AGC on the model (training cases)
@@ -1185,6 +1369,69 @@ miss.
      - agc_fail
      - min 1 flag
      - 1
+     - met
+   * - ss_low_rc
+     - rx_term
+     - rx_term
+     - vcm_settle
+     - max 1000 us
+     - 605.2
+     - met
+   * - ss_low_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_dc_gain
+     - min -4 max -2 dB
+     - -3.103
+     - met
+   * - ss_low_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_peaking_4ghz
+     - min 4.5 max 7.5 dB
+     - 3.405
+     - missed by 1.095
+   * - ss_low_rc
+     - vga_ac
+     - vga
+     - vga_gain_range
+     - min 14 dB
+     - 14.56
+     - met
+   * - ss_low_rc
+     - vga_ac
+     - vga
+     - vga_step_min
+     - min 0.5 dB
+     - 0.926
+     - met
+   * - ss_low_rc
+     - vga_ac
+     - vga
+     - vga_step_max
+     - max 1.3 dB
+     - 1.051
+     - met
+   * - ss_low_rc
+     - vga_ac
+     - vga
+     - vga_bandwidth
+     - min 5 GHz
+     - (7.895)
+     - not at the crossings
+   * - ss_low_rc
+     - vga_ac
+     - vga
+     - vga_group_delay
+     - max 8 ps
+     - (3.854)
+     - not at the crossings
+   * - ss_low_rc
+     - comparator
+     - comparator, clk_buf, ref_ladder
+     - adc_thresholds
+     - max 5 mV
+     - 3.64
      - met
    * - ss_low_rc
      - levels
@@ -1194,6 +1441,34 @@ miss.
      - 0.8303
      - missed by 0.1197
    * - ss_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_200
+     - min 1 dB
+     - -4.735
+     - missed by 5.735
+   * - ss_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_800
+     - min 1 dB
+     - 7.81
+     - met
+   * - ss_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120
+     - min 0.5 dB
+     -  
+     - not at the crossings
+   * - ss_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120_crossed
+     - min 0.5 dB
+     - 9.026
+     - met
+   * - ss_low_rc
      - model
      - AGC on the model (training cases)
      - agc_binary_min
@@ -1243,117 +1518,299 @@ miss.
      - 1
      - met
    * - ff_high_rc
+     - rx_term
+     - rx_term
+     - vcm_settle
+     - max 1000 us
+     - 918.6
+     - met
+   * - ff_high_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_dc_gain
+     - min -4 max -2 dB
+     - -2.951
+     - met
+   * - ff_high_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_peaking_4ghz
+     - min 4.5 max 7.5 dB
+     - 7.395
+     - met
+   * - ff_high_rc
+     - vga_ac
+     - vga
+     - vga_gain_range
+     - min 14 dB
+     - 18.83
+     - met
+   * - ff_high_rc
+     - vga_ac
+     - vga
+     - vga_step_min
+     - min 0.5 dB
+     - 1.213
+     - met
+   * - ff_high_rc
+     - vga_ac
+     - vga
+     - vga_step_max
+     - max 1.3 dB
+     - 1.295
+     - met
+   * - ff_high_rc
+     - vga_ac
+     - vga
+     - vga_bandwidth
+     - min 5 GHz
+     - (7.475)
+     - not at the crossings
+   * - ff_high_rc
+     - vga_ac
+     - vga
+     - vga_group_delay
+     - max 8 ps
+     - (5.764)
+     - not at the crossings
+   * - ff_high_rc
+     - comparator
+     - comparator, clk_buf, ref_ladder
+     - adc_thresholds
+     - max 5 mV
+     - 9.17
+     - missed by 4.17
+   * - ff_high_rc
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
+     - 1.085
+     - met
+   * - ff_high_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_200
+     - min 1 dB
+     - 7.434
+     - met
+   * - ff_high_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_800
+     - min 1 dB
+     - -0.124
+     - missed by 1.124
+   * - ff_high_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120
+     - min 0.5 dB
      -  
-     - failed to run
+     - not at the crossings
+   * - ff_high_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120_crossed
+     - min 0.5 dB
+     - -2.746
+     - missed by 3.246
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_binary_min
      - min 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_binary_max
      - max 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_linear
      - max 3 steps
-     -  
-     - failed to run
+     - 0
+     - met
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_hold
      - max 1 codes
      -  
-     - failed to run
+     - not run by the training cases
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_hold_words
      - min 100000 words
      -  
-     - failed to run
+     - not run by the training cases
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_in_range
      - max 0 runs
-     -  
-     - failed to run
+     - 0
+     - met
    * - ff_high_rc
      - model
      - AGC on the model (training cases)
      - agc_fail
      - min 1 flag
-     -  
-     - failed to run
+     - 0
+     - missed by 1
+   * - ss_cold_low_rc
+     - rx_term
+     - rx_term
+     - vcm_settle
+     - max 1000 us
+     - 605.2
+     - met
+   * - ss_cold_low_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_dc_gain
+     - min -4 max -2 dB
+     - -2.623
+     - met
+   * - ss_cold_low_rc
+     - ctle_ac
+     - bias, ctle
+     - ctle_peaking_4ghz
+     - min 4.5 max 7.5 dB
+     - 3.651
+     - missed by 0.849
+   * - ss_cold_low_rc
+     - vga_ac
+     - vga
+     - vga_gain_range
+     - min 14 dB
+     - 16.36
+     - met
+   * - ss_cold_low_rc
+     - vga_ac
+     - vga
+     - vga_step_min
+     - min 0.5 dB
+     - 1.034
+     - met
+   * - ss_cold_low_rc
+     - vga_ac
+     - vga
+     - vga_step_max
+     - max 1.3 dB
+     - 1.186
+     - met
+   * - ss_cold_low_rc
+     - vga_ac
+     - vga
+     - vga_bandwidth
+     - min 5 GHz
+     - (9.322)
+     - not at the crossings
+   * - ss_cold_low_rc
+     - vga_ac
+     - vga
+     - vga_group_delay
+     - max 8 ps
+     - (7.859)
+     - not at the crossings
+   * - ss_cold_low_rc
+     - comparator
+     - comparator, clk_buf, ref_ladder
+     - adc_thresholds
+     - max 5 mV
+     - 5.42
+     - missed by 0.42
    * - ss_cold_low_rc
      - levels
      - ctle, vga (800 mVppd)
      - rlm_800
      - min 0.95 ratio
+     - 0.9157
+     - missed by 0.0343
+   * - ss_cold_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_200
+     - min 1 dB
+     - -0.69
+     - missed by 1.69
+   * - ss_cold_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_800
+     - min 1 dB
+     - 5.446
+     - met
+   * - ss_cold_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120
+     - min 0.5 dB
      -  
-     - failed to run
+     - not at the crossings
+   * - ss_cold_low_rc
+     - gain_room
+     - chain to the ADC, codes 0 and 15
+     - gain_room_120_crossed
+     - min 0.5 dB
+     - 5.219
+     - met
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_binary_min
      - min 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_binary_max
      - max 4 steps
-     -  
-     - failed to run
+     - 4
+     - met
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_linear
      - max 3 steps
-     -  
-     - failed to run
+     - 0
+     - met
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_hold
      - max 1 codes
      -  
-     - failed to run
+     - not run by the training cases
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_hold_words
      - min 100000 words
      -  
-     - failed to run
+     - not run by the training cases
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_in_range
      - max 0 runs
-     -  
-     - failed to run
+     - 3
+     - missed by 3
    * - ss_cold_low_rc
      - model
      - AGC on the model (training cases)
      - agc_fail
      - min 1 flag
-     -  
-     - failed to run
+     - 1
+     - met
 .. crossed-end
 
 9. Open items
@@ -1370,23 +1827,23 @@ after three recorded attempts is listed with its best figure.
    * - item
      - state
    * - lane:spec:rlm_800
-     - 0.799 at ss against 0.95 (levels, worst of codes 0 to 3); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
+     - 0.797 at ss against 0.95 (levels, worst of codes 0 to 3, closing CI run); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
    * - lane:spec:gain_room_200
-     - -4.15 dB at ss_low_rc against 1 dB (gain_room at ss; 0.22 dB at tt with R and C at 0.8, -1.15 dB at ff_hot_low): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
+     - -4.74 dB at ss (worst condition ss_low_rc), 0.04 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
    * - lane:spec:gain_room_800
-     - -0.99 dB at ss_cold against 1 dB (gain_room at ss; -1.16 dB at tt with R and C at 1.2, -1.66 dB at ff_high_rc): code 0 lets 800 mVppd past the outer threshold where R and gm are high; same cause and attempts as gain_room_200
+     - 0.74 dB at tt, -0.12 dB at ff, against 1 dB (1.27 dB at ss; gain_room, closing CI run): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
    * - constant_gm_bias
      - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run near velocity saturation and its code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst); the plan's gain rooms need a VGA whose gains are ratios
    * - vga_code15_gain
      - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
    * - hold_symbol_errors
-     - the model's 100,000-word hold with drift makes 4 (tt), 62 (ss) and 2 (ff) bit errors in 3.2 M bits under seed-1 offset draws; zero is wanted
+     - the model's 100,000-word hold with drift makes 0 (tt), 0 (ss) and 69 (ff) bit errors in 3.2 M bits under seed-1 offset draws (model bench, closing CI run); zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
-     - make crossed (outside CI) on the redesigned VGA: every VGA row holds at the five crossings; the model's training cases fail 200 mVppd at ss_low_rc and ff_hot_low (gain_room_200); ss_cold, ff_high_rc (VGA code 11's transient slope 0.906 against its taps) and ss_cold_low_rc gave no training figures; rlm_800 misses at ff_hot_low (0.879) and ss_low_rc (0.830); levels at ff_high_rc and ss_cold_low_rc, comparator, ctle_ac and rx_term not rerun (doc/notes/crossed_corners.rst, section 5)
+     - make crossed (outside CI), whole rerun on this revision, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings
    * - ber_estimate
-     - the link budget's BER estimate at 200 mVppd is 10^-3.3 at tt and ss and 10^-2.7 at ff (model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8 mV rms) is the largest term, and at ff the held code leaves the outer levels 20 % above the outer threshold, 22.7 mV off the outer eyes' centres; noise and jitter alone give 10^-8.0, 10^-7.5 and 10^-4.4
+     - the link budget's BER estimate at 200 mVppd is 10^-4.2 at tt, 10^-4.0 at ss and 10^-3.4 at ff (closing CI run; model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8.1 to 8.2 mV rms) is the largest term, and at ff the outer eyes' centres lie 20.3 and 20.4 mV off their thresholds; noise and jitter alone give 10^-10.6, 10^-9.3 and 10^-6.2
    * - phase_800
      - at 800 mVppd on the tt model, the lane's eye-centre method gives 3 steps, where free-running PRBS decodes with errors; 6 to 10 steps decode clean (logic bench uses 8)
 .. pending-end

@@ -115,32 +115,32 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - -0.33 / -0.4
    * - eye at the sampling instants, mV
      - ss
-     - not run
+     - 85.5
      - 85.16
      - 85.12
-     - not run / not run
+     - -0.34 / -0.38
    * - early timing margin, ps
      - ss
-     - not run
+     - 31.16
      - 30.63
      - 31.43
-     - not run / not run
+     - -0.53 / +0.27
    * - late timing margin, ps
      - ss
-     - not run
+     - 29.96
      - 30.3
      - 29.53
-     - not run / not run
+     - +0.34 / -0.43
    * - symbol errors, symbols
      - ss
-     - not run
      - 0
      - 0
-     - not run / not run
+     - 0
+     - 0 / 0
    * - symbols checked, symbols
      - ss
-     - not run
      - 128
      - 128
-     - not run / not run
+     - 128
+     - 0 / 0
 .. wire-loads-end

@@ -147,8 +147,8 @@ fall at different conditions. At one condition the needs of 120 and
 ``ss_low_rc`` and gain_room_120 of 0.5 dB at ss (same devices, temperature
 and supply, R and C at 0.8 against 1.2) can both hold only if code 15's gain
 over the 200 mVppd need falls by no more than 4.44 - 1 - 0.5 = 2.94 dB from
-ss to ``ss_low_rc``. In the sign-off run of the previous revision (``gain_room``
-at ss, CI run of commit c953416, schematic) it fell by 6.98 dB: from
+ss to ``ss_low_rc``. In the closing CI run of this revision (``gain_room``
+at ss, commit cb81303, schematic) it fell by 6.98 dB: from
 4.44 - 2.20 = 2.24 dB at ss (gain_room_120 2.196 dB) to -4.74 dB at
 ``ss_low_rc``. The termination accounts for about 1.8 dB of that (50 ohm
 legs become 40 ohm), and each stage whose gain is a transconductance times a

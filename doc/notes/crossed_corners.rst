@@ -468,7 +468,7 @@ that acquired, at every crossing.
   CTLE's zero and its output pole scale with R times C, so at 0.64 times the
   locked ss product the peak moves up to 7 to 8 GHz and the gain at 4 GHz
   over dc falls to 3.41 to 4.24 dB. The locked fast corner has the same R
-  and C and reads 4.81 dB (closing sign-off run of the previous revision),
+  and C and reads 4.81 dB (closing CI run of this revision),
   its cold devices at 0.735 V keeping more gain at 4 GHz than the hot or
   slow devices of the crossings (section 3.6).
 - adc_thresholds misses at ``ff_high_rc`` (9.17 mV, k = -3 at code 0) and

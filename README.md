@@ -84,10 +84,10 @@ is an estimate under those assumptions.
 | row | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
 | channel_loss | at least 6.8 and at most 7.2 dB | 7.011 | 7.011 | 7.011 | schematic | channel |
-| prbs_tt | at most 0 symbols | not run |  |  | schematic | lane |
-| prbs_tt_count | at least 127 symbols | not run |  |  | schematic | lane |
-| prbs | at most 0 symbols | not run |  |  | schematic | lane |
-| prbs_count | at least 127 symbols | not run |  |  | schematic | lane |
+| prbs_tt | at most 0 symbols | 0 |  |  | schematic | lane |
+| prbs_tt_count | at least 127 symbols | 128 |  |  | schematic | lane |
+| prbs | at most 0 symbols | 0 | 0 | 0 | schematic | lane |
+| prbs_count | at least 127 symbols | 128 | 128 | 128 | schematic | lane |
 | vga_gain_range | at least 14 dB | 17.4 | 16.12 | 17.56 | schematic | vga_ac |
 | vga_step_min | at least 0.5 dB | 1.132 | 1.038 | 1.145 | schematic | vga_ac |
 | vga_step_max | at most 1.3 dB | 1.204 | 1.126 | 1.201 | schematic | vga_ac |
@@ -97,13 +97,13 @@ is an estimate under those assumptions.
 | adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
-| agc_linear | at most 3 steps | 0 | 1 | 0 | model | model |
-| agc_hold | at most 1 codes | 0 | 0 | 0 | model | model |
+| agc_linear | at most 3 steps | 0 | 1 | 1 | model | model |
+| agc_hold | at most 1 codes | 0 | 0 | 1 | model | model |
 | agc_hold_words | at least 100000 words | 100025 | 100027 | 100025 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | not run |  |  | model and schematic | lane |
-| energy | at most 0.8 pJ/bit | not run |  |  | schematic | lane |
+| model_eye | at most 20 % | 2.85 | 0.13 | 0.66 | model and schematic | lane |
+| energy | at most 0.8 pJ/bit | 0.4309 |  |  | schematic | lane |
 | eye_ss | at least 45 mV (stretch) |  | 85.52 |  | schematic | lane |
 | prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
 | prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
@@ -127,9 +127,9 @@ is an estimate under those assumptions.
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
 | adc_thresholds | at most 5 mV | 0.9 | 2.63 | 1.99 | schematic | comparator |
 | rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | levels |
-| eye_sampling | at least 45 mV (stretch) | not run |  |  | schematic | lane |
-| margin_early | at least 25 ps (stretch) | not run |  |  | schematic | lane |
-| margin_late | at least 25 ps (stretch) | not run |  |  | schematic | lane |
+| eye_sampling | at least 45 mV (stretch) | 76.95 | 85.5 | 107.8 | schematic | lane |
+| margin_early | at least 25 ps (stretch) | 40.26 | 31.16 | 49.45 | schematic | lane |
+| margin_late | at least 25 ps (stretch) | 46.18 | 29.96 | 47.78 | schematic | lane |
 | prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
 | eye_sampling_vga2 | at least 45 mV (stretch) |  | 85.16 |  | schematic | lane_vga2 |
 | margin_early_vga2 | at least 25 ps (stretch) |  | 30.63 |  | schematic | lane_vga2 |
@@ -187,11 +187,11 @@ names the bench behind each column.
 | bandwidth, GHz | ss | 5.36 | 5.322 | n/a | -0.038 |
 | group-delay variation, ps | ss | 6.838 | 7.025 | n/a | +0.187 |
 | eye at the best phase, mV | ss | 85.52 | 85.19 | 85.12 | -0.33 / -0.4 |
-| eye at the sampling instants, mV | ss | not run | 85.16 | 85.12 | not run / not run |
-| early timing margin, ps | ss | not run | 30.63 | 31.43 | not run / not run |
-| late timing margin, ps | ss | not run | 30.3 | 29.53 | not run / not run |
-| symbol errors, symbols | ss | not run | 0 | 0 | not run / not run |
-| symbols checked, symbols | ss | not run | 128 | 128 | not run / not run |
+| eye at the sampling instants, mV | ss | 85.5 | 85.16 | 85.12 | -0.34 / -0.38 |
+| early timing margin, ps | ss | 31.16 | 30.63 | 31.43 | -0.53 / +0.27 |
+| late timing margin, ps | ss | 29.96 | 30.3 | 29.53 | +0.34 / -0.43 |
+| symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
+| symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
 
 The corners above are the locked ones. Each block's shortest bench is also
@@ -216,6 +216,10 @@ where R is low and the devices are hot, and code 0 lets 800 mVppd past the
 outer threshold where R is high and the devices are cold, so the rows
 `gain_room_200` and `gain_room_800` are unmet. A constant-gm bias was tried
 and held none of the VGA's locked rows (`doc/notes/constant_gm_bias.rst`).
+The same note (section 5) works out why no fixed bias can hold both
+gain_room_200 at `ss_low_rc` and gain_room_120 at ss: the two allow the
+chain's gain to fall by 2.94 dB from R at 1.2 to R at 0.8, and it falls by
+6.98 dB.
 
 The datasheet's link budget (section 5) estimates the bit error rate at each
 corner from the eyes and offsets of the same run and the noise and jitter that
@@ -254,17 +258,14 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run of this revision
-(`.ci/run` in a fresh clone with an empty HOME, on 8 cores, at the commit
-before the lanes' time-out was raised) did not pass. Its spec check ran for
-4066 s and ended as `ERROR spec`, because the lanes at tt and ff passed their
-40-minute time-out. Its faults check was still running when this revision
-was committed, so its last signoff line was not seen; with that error it
-cannot be `SIGNOFF PASS` or `SIGNOFF OPEN`. That run shared the machine with part of `make crossed`
-for its first 18 minutes, and the lane at ss took 38 minutes. Every other
-row was met or stands on the pending list. The lanes now get 60 minutes,
-and CI was not run again after that change. The tables above come from that
-run, so the rows of the lanes at tt and ff are empty, and the link budget and
-the tt and ff eye plots are still those of the previous revision's run.
+(`.ci/run` in a fresh clone of commit cb81303 with an empty HOME, on 8 cores,
+alone on the machine) passed: `make test` took 5697 s of wall time and
+38,888 s of user CPU. Its spec check met 42 of 45 items in 4165 s, with every
+failing item on the pending list, and its faults check caught 4 of 4 planted
+bugs in 1457 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
+the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
+link budget and the eye plots come from that run. The commit after it
+changed only the documents, the plots and the reasons on the pending list.
 `make setup lane` was not timed again on this revision.
 
 Other targets are listed in the table below.
