@@ -17,8 +17,8 @@ output, and the characteriser stops when the curve's slope over +-10 % of
 its span differs from 1 by more than 0.05. At the crossing ``ff_high_rc``
 (ff devices at 0 C and 0.735 V, R and C at 1.2) it stopped at code 11 with
 0.906 (``make crossed``, model bench, schematic), against 0.96 to 1.03 at
-every locked corner. Codes 11 to 15 read 0.906, 0.886, 0.969, 1.173 and
-1.358 from the same run.
+every locked corner. Recomputed from the same run's waveforms (a standalone
+script, not kept), codes 11 to 15 read 0.906, 0.886, 0.969, 1.173 and 1.358.
 
 2. Cause
 --------
