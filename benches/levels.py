@@ -48,14 +48,7 @@ THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
 def leg_points(sign):
     """One leg's steps: IDLE at 0 V, then each symbol held HOLD with EDGE ramps."""
     volts = sign * pam4.level_volts(LEAD + SYMBOLS, 2 * VPPD) / 2
-    points = [(0.0, 0.0)]
-    previous = 0.0
-    for index, value in enumerate(volts):
-        begin = IDLE + index * HOLD
-        points += [(begin, previous), (begin + EDGE, value)]
-        previous = value
-    points.append((IDLE + len(LEAD + SYMBOLS) * HOLD, previous))
-    return points
+    return pam4.pwl(volts, EDGE, start=IDLE, ui=HOLD, initial=0.0)
 
 
 def build_deck(env, stop, code):
