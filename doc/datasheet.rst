@@ -1846,4 +1846,6 @@ after three recorded attempts is listed with its best figure.
      - the link budget's BER estimate at 200 mVppd is 10^-4.2 at tt, 10^-4.0 at ss and 10^-3.4 at ff (closing CI run; model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8.1 to 8.2 mV rms) is the largest term, and at ff the outer eyes' centres lie 20.3 and 20.4 mV off their thresholds; noise and jitter alone give 10^-10.6, 10^-9.3 and 10^-6.2
    * - phase_800
      - at 800 mVppd on the tt model, the lane's eye-centre method gives 3 steps, where free-running PRBS decodes with errors; 6 to 10 steps decode clean (logic bench uses 8)
+   * - second_lane
+     - the specification's later work, a second lane sharing the reference ladder to measure supply coupling between lanes, is not built: the ladder still sits inside adc, and there is no package model of the shared supplies, no ladder_share bench and no two-lane run
 .. pending-end

@@ -219,7 +219,7 @@ and held none of the VGA's locked rows (`doc/notes/constant_gm_bias.rst`).
 The same note (section 5) works out why no fixed bias can hold both
 gain_room_200 at `ss_low_rc` and gain_room_120 at ss: the two allow the
 chain's gain to fall by 2.94 dB from R at 1.2 to R at 0.8, and it falls by
-6.98 dB.
+6.98 dB (`gain_room` at ss in the closing CI run, schematic).
 
 The datasheet's link budget (section 5) estimates the bit error rate at each
 corner from the eyes and offsets of the same run and the noise and jitter that
@@ -264,8 +264,12 @@ alone on the machine) passed: `make test` took 5697 s of wall time and
 failing item on the pending list, and its faults check caught 4 of 4 planted
 bugs in 1457 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
 the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
-link budget and the eye plots come from that run. The commit after it
-changed only the documents, the plots and the reasons on the pending list.
+link budget and the eye plots come from that run. The commits after it
+changed the documents, the plots and the pending list (reasons, and a row
+for the second lane, which is not built), and one bench: `benches/levels.py`
+now takes each source leg from `rxlane/pam4.py`. That gives the same
+waveform, and `signoff sim signoff/lane.toml levels --corner tt` on it gave
+rlm_800 1.0354, as in the closing run, but CI was not run again after it.
 `make setup lane` was not timed again on this revision.
 
 Other targets are listed in the table below.
