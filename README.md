@@ -270,7 +270,12 @@ for the second lane, which is not built), and one bench: `benches/levels.py`
 now takes each source leg from `rxlane/pam4.py`. That gives the same
 waveform, and `signoff sim signoff/lane.toml levels --corner tt` on it gave
 rlm_800 1.0354, as in the closing run, but CI was not run again after it.
-`make setup lane` was not timed again on this revision.
+`make setup lane` was run on a fresh clone of commit 90f9942 with an empty
+HOME, alone on the machine: it ended with exit 0 after 1435 s, with 0 symbol
+errors in 128, an eye of 87.35 mV at the best phase and 76.95 mV at the
+sampling instants, and 0.4309 pJ/bit (schematic). It printed nothing between
+the package installation and the end, because `signoff sim` shows a bench's
+output only when the bench ends.
 
 Other targets are listed in the table below.
 
