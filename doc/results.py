@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane import link_budget, spice                               # noqa: E402
+from rxlane import cpu, link_budget, spice                          # noqa: E402
 from rxlane.values import ValuesError, read as read_table           # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lane.toml"
@@ -26,6 +26,9 @@ CROSSED_RESULTS = ROOT / "crossed" / "results.md"
 PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss", "ff"]
 WIRE_MARK = "wire-loads"
+CPU_MARK = "cpu"
+CPU_TOTAL = 14000          # CPU s of every spec bench in one run
+CPU_BENCH = 1500           # CPU s of the costliest bench run
 
 # where each bench's figures come from
 SOURCE = {
@@ -323,6 +326,23 @@ def rst_lines(markdown):
     return out
 
 
+def cpu_lines(run, total=CPU_TOTAL, bench=CPU_BENCH):
+    """CPU table of a run's benches and faults, with its ceilings."""
+    try:
+        spec, faults = cpu.read_run(run)
+        name, corner, seconds = cpu.longest(spec)
+    except cpu.CpuError as error:
+        raise ResultsError("CPU table: %s" % error)
+    spent = cpu.total(spec)
+    lines = cpu.table_lines(spec, faults)
+    lines += ["",
+              "The spec benches took %.0f CPU s against a ceiling of %d (%s). The costliest run, "
+              "%s at %s, took %.0f CPU s against a ceiling of %d (%s)."
+              % (spent, total, "met" if spent < total else "unmet", name, corner, seconds, bench,
+                 "met" if seconds < bench else "unmet")]
+    return lines
+
+
 def replace_between(text, lines, comment, mark="results"):
     begin = comment % ("%s-begin" % mark)
     end = comment % ("%s-end" % mark)
@@ -359,6 +379,8 @@ def main(argv=None):
     readme = Path(args.readme)
     text = replace_between(readme.read_text(), markdown, "<!-- %s -->")
     text = replace_between(text, wires, "<!-- %s -->", WIRE_MARK)
+    if args.run:
+        text = replace_between(text, cpu_lines(args.run), "<!-- %s -->", CPU_MARK)
     wire_doc = Path(args.wire_doc)
     if not wire_doc.is_file():
         raise ResultsError("%s is missing" % wire_doc)

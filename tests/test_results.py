@@ -252,3 +252,18 @@ def test_datasheet_with_a_bad_section_writes_nothing(tmp_path):
     assert "stale table" in (tmp_path / "README.md").read_text()
     with pytest.raises(results.ResultsError):
         _sheet(tmp_path, SHEET.replace(".. pending-end\n", ""))
+
+
+def test_cpu_lines_judge_both_ceilings():
+    lines = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run")
+    assert "took 2182 CPU s against a ceiling of 14000 (met)" in lines[-1]
+    assert "lane at ss, took 1480 CPU s against a ceiling of 1500 (met)" in lines[-1]
+    tight = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run", total=2000, bench=1000)
+    assert "ceiling of 2000 (unmet)" in tight[-1]
+    assert "ceiling of 1000 (unmet)" in tight[-1]
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_cpu_lines_bad_run_fails(case):
+    with pytest.raises(results.ResultsError):
+        results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / case)

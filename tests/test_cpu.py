@@ -1,0 +1,71 @@
+# ============================================================================
+# test_cpu.py : bench CPU figure and the run's CPU table
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rxlane import cpu
+
+CASES = Path(__file__).parent / "cases" / "cpu"
+ROOT = Path(__file__).resolve().parents[1]
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass\n"
+
+
+def test_children_counted():
+    before = cpu.used_seconds()
+    subprocess.run([sys.executable, "-c", BURN], check=True)
+    spent = cpu.used_seconds() - before
+    assert 0.35 < spent < 0.6
+
+
+def test_printed_at_exit_on_failure():
+    script = ("import sys\nsys.path.insert(0, %r)\nfrom rxlane import cpu\ncpu.report_at_exit()\n%s"
+              "sys.exit(3)\n" % (str(ROOT), BURN))
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert done.returncode == 3
+    last = done.stdout.strip().splitlines()[-1]
+    name, value = last.split(" = ")
+    assert name == "bench_cpu_s"
+    assert 0.35 < float(value) < 0.8
+
+
+def test_run_read():
+    spec, faults = cpu.read_run(CASES / "run")
+    assert spec[("lane", "tt")] == 612.5
+    assert spec[("lane", "ss")] == 1480.0
+    assert spec[("channel", "tt")] is None
+    assert faults["prbs_seed_tap"][("logic", "tt")] == 88.5
+    assert cpu.total(spec) == pytest.approx(612.5 + 1480.0 + 90.0)
+
+
+def test_longest_either_order():
+    assert cpu.longest({("a", "tt"): 5.0, ("b", "ss"): 9.0}) == ("b", "ss", 9.0)
+    assert cpu.longest({("b", "ss"): 9.0, ("a", "tt"): 5.0}) == ("b", "ss", 9.0)
+    with pytest.raises(cpu.CpuError):
+        cpu.longest({("channel", "tt"): None})
+
+
+def test_table():
+    spec, faults = cpu.read_run(CASES / "run")
+    lines = cpu.table_lines(spec, faults)
+    text = "\n".join(lines)
+    assert "| lane | 612 | 1480 |  | 2092 |" in text
+    assert "| channel | deck |  |  | 0 |" in text
+    assert "**2182**" in text
+    assert "fault prbs_seed_tap (logic at tt)" in text
+    assert "**2271**" in text
+
+
+@pytest.mark.parametrize("case", ["garbled", "repeated", "missing", "nolog"])
+def test_bad_logs_fail(case):
+    with pytest.raises(cpu.CpuError):
+        cpu.read_run(CASES / case)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(cpu.CpuError):
+        cpu.read_run(tmp_path / "absent")
