@@ -2,12 +2,16 @@
 # measure.py : lane measurements from transient waveforms
 # ============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from rxlane.pam4 import UI
 
-SLICES = 4
+SLICES      = 4
 COMPARATORS = 7
+EYE_TIE     = 1e-6      # V, eyes this close count as equally tall
+MARGIN_TIE  = 1e-15     # s, rounding of an interpolated edge
 
 
 class MeasureError(ValueError):
@@ -221,6 +225,88 @@ def timing_margins(time, diff, instants, symbols, resolution=0.25e-12, span=UI):
         else:
             raise MeasureError("timing scan: eye still open %g s from the instants" % span)
     return margins[0], margins[1]
+
+
+@dataclass(frozen=True)
+class SamplingInstant:
+    offset: float         # from the reference instants, s
+    eye: float            # worst of the three eyes there, V
+    early: float          # margin to the early edge, s
+    late: float           # margin to the late edge, s
+    margin_met: bool      # both margins at least the minimum
+
+
+def sampling_instant(time, wave, symbols, instants, min_margin_s=25e-12, step_s=None,
+                     origin_s=0.0, resolution=0.25e-12, span=UI):
+    """Offset of INSTANTS where the worst eye is tallest with both margins kept.
+
+    Every instant moves together, as in timing_margins. The open eye around
+    the reference INSTANTS is scanned over SPAN either side at RESOLUTION,
+    its edges placed by linear interpolation. Candidates are the scan's
+    offsets inside the eye, or, with STEP_S, the offsets that put
+    instants[0] on origin_s + m * step_s. Among candidates whose early and
+    late margins are both at least MIN_MARGIN_S the tallest worst eye wins,
+    ties to the larger smaller margin. If none keeps both margins, the
+    candidate with the largest smaller margin is returned with margin_met
+    False, for the caller to flag. A closed eye at the reference fails.
+    """
+    if not resolution > 0 or not span > resolution:
+        raise MeasureError("instant scan: resolution must be positive and below the span")
+    if not min_margin_s >= 0:
+        raise MeasureError("instant scan: minimum margin must not be negative")
+    if step_s is not None and not step_s > 0:
+        raise MeasureError("instant scan: step must be positive")
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0:
+        raise MeasureError("instant scan: no reference instants")
+
+    def worst(offset):
+        return eye_at_instants(time, wave, instants + offset, symbols).min()
+
+    count = int(np.floor(span / resolution))
+    offsets = np.arange(-count, count + 1) * resolution
+    eyes = np.array([worst(offset) for offset in offsets])
+    if eyes[count] <= 0:
+        raise MeasureError("instant scan: eye closed at the reference instants")
+
+    # edges of the open eye around the reference
+    closed = np.nonzero(eyes <= 0)[0]
+    before, after = closed[closed < count], closed[closed > count]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError("instant scan: eye still open %g s from the instants" % span)
+    edges = []
+    for shut in (before[-1], after[0]):
+        opened = shut + 1 if shut < count else shut - 1
+        fraction = eyes[opened] / (eyes[opened] - eyes[shut])
+        edges.append(offsets[opened] + fraction * (offsets[shut] - offsets[opened]))
+    early_edge, late_edge = edges
+
+    # candidates inside the eye
+    if step_s is None:
+        inside = (offsets > early_edge) & (offsets < late_edge)
+        candidates, heights = offsets[inside], eyes[inside]
+    else:
+        first = np.ceil((instants[0] + early_edge - origin_s) / step_s)
+        last = np.floor((instants[0] + late_edge - origin_s) / step_s)
+        candidates = origin_s + np.arange(first, last + 1) * step_s - instants[0]
+        candidates = candidates[(candidates > early_edge) & (candidates < late_edge)]
+        heights = np.array([worst(offset) for offset in candidates])
+    if candidates.size == 0:
+        raise MeasureError("instant scan: no candidate instant inside the eye")
+    early = candidates - early_edge
+    late = late_edge - candidates
+    smaller = np.minimum(early, late)
+
+    # tallest eye within the margins, else the widest margin
+    kept = smaller >= min_margin_s - MARGIN_TIE
+    if kept.any():
+        tallest = heights[kept].max()
+        chosen = np.nonzero(kept & (heights >= tallest - EYE_TIE))[0]
+    else:
+        chosen = np.arange(candidates.size)
+    pick = chosen[np.argmax(smaller[chosen])]
+    return SamplingInstant(float(candidates[pick]), float(heights[pick]), float(early[pick]),
+                           float(late[pick]), bool(kept.any()))
 
 
 # ----------------------------------------------------------------------------

@@ -272,3 +272,122 @@ def test_lowest_in_both_orders_and_refusals():
         measure.lowest({}, "ratio")
     with pytest.raises(measure.MeasureError):
         measure.lowest({"a": float("nan"), "b": 1.0}, "ratio")
+
+
+# sampling instant
+def _shaped(symbols, levels_at):
+    """Linear ramps over the first 25 ps of each symbol, then LEVELS_AT(symbol) points.
+
+    LEVELS_AT gives (tau, volts) pairs from 25 ps to 125 ps into the symbol.
+    """
+    time, value = [-UI], [levels_at(symbols[0])[-1][1]]
+    for index, symbol in enumerate(symbols):
+        for tau, volts in levels_at(symbol):
+            time.append(index * UI + tau)
+            value.append(volts)
+    return np.array(time), np.array(value)
+
+
+def _peaked(peak, gain=0.2):
+    """Levels of +-180 and +-60 mV whose spacing rises by GAIN at PEAK into the symbol."""
+    def levels_at(symbol):
+        level = (symbol - 1.5) * 0.12
+        return [(25e-12, level), (peak, level * (1 + gain)), (125e-12, level)]
+    return levels_at
+
+
+def _reference(symbols):
+    compared = symbols[8:136]
+    return compared, 8 * UI + 75e-12 + np.arange(compared.size) * UI
+
+
+def test_sampling_instant_tallest_off_centre():
+    # eye open from 18.75 ps to 131.25 ps, centre 75 ps, tallest at 50 ps
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(50e-12))
+    compared, instants = _reference(symbols)
+    chosen = measure.sampling_instant(time, value, compared, instants)
+    assert chosen.offset == pytest.approx(-25e-12, abs=0.01e-12)
+    assert chosen.eye == pytest.approx(0.144, rel=1e-6)
+    assert chosen.early == pytest.approx(31.25e-12, abs=0.05e-12)
+    assert chosen.late == pytest.approx(81.25e-12, abs=0.05e-12)
+    assert chosen.margin_met
+    early, late = measure.timing_margins(time, value, instants + chosen.offset, compared)
+    assert (early, late) == pytest.approx((chosen.early, chosen.late), abs=0.05e-12)
+
+
+def test_sampling_instant_margin_rule_binds():
+    # tallest at 30 ps, 11.25 ps after the early edge, so the rule holds it at 43.75 ps
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(30e-12))
+    compared, instants = _reference(symbols)
+    chosen = measure.sampling_instant(time, value, compared, instants)
+    assert chosen.offset == pytest.approx(-31.25e-12, abs=0.01e-12)
+    assert chosen.early == pytest.approx(25e-12, abs=0.05e-12)
+    assert chosen.eye == pytest.approx(0.12 * (1.2 - 0.2 * 13.75 / 95), rel=1e-4)
+    assert chosen.margin_met
+    unbound = measure.sampling_instant(time, value, compared, instants, min_margin_s=5e-12)
+    assert unbound.offset == pytest.approx(-45e-12, abs=0.01e-12)
+
+
+def test_sampling_instant_no_instant_keeps_margins_is_flagged():
+    # 112.5 ps of eye cannot give 60 ps either side: the widest margin, at the centre
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(50e-12))
+    compared, instants = _reference(symbols)
+    chosen = measure.sampling_instant(time, value, compared, instants, min_margin_s=60e-12)
+    assert not chosen.margin_met
+    assert chosen.offset == pytest.approx(0.0, abs=0.2e-12)
+    assert min(chosen.early, chosen.late) == pytest.approx(56.25e-12, abs=0.2e-12)
+
+
+def test_sampling_instant_on_the_model_steps():
+    # instants[0] on 3 ps + m * 6.25 ps: 53 ps into the symbol beats 46.75 ps
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(50e-12))
+    compared, instants = _reference(symbols)
+    chosen = measure.sampling_instant(time, value, compared, instants, step_s=6.25e-12,
+                                      origin_s=3e-12)
+    assert instants[0] + chosen.offset == pytest.approx(8 * UI + 53e-12, abs=1e-16)
+    assert chosen.eye == pytest.approx(0.12 * (1.2 - 0.2 * 3 / 75), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling_instant_follows_the_worst_eye(order):
+    # the worse outer eye peaks at 50 ps, the better one at 90 ps
+    def bump(tau, peak):
+        return max(0.0, 1 - abs(tau - peak) / 40e-12)
+
+    def levels_at(symbol):
+        points = []
+        for tau in (25e-12, 50e-12, 90e-12, 125e-12):
+            worse = 0.09 + 0.02 * bump(tau, 50e-12)
+            better = 0.115 + 0.02 * bump(tau, 90e-12)
+            low, high = (worse, better) if order == 1 else (better, worse)
+            points.append((tau, [-0.07 - low, -0.07, 0.07, 0.07 + high][symbol]))
+        return points
+
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, levels_at)
+    compared, instants = _reference(symbols)
+    chosen = measure.sampling_instant(time, value, compared, instants)
+    assert instants[0] + chosen.offset == pytest.approx(8 * UI + 50e-12, abs=0.01e-12)
+    assert chosen.eye == pytest.approx(0.11, rel=1e-6)
+
+
+def test_sampling_instant_garbled_input_fails():
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(50e-12))
+    compared, instants = _reference(symbols)
+    broken = value.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasureError):
+        measure.sampling_instant(time, broken, compared, instants)
+    with pytest.raises(MeasureError):
+        measure.sampling_instant(time, value, compared[:-1], instants)
+    with pytest.raises(MeasureError):
+        measure.sampling_instant(time, value, compared, instants - 70e-12)
+    with pytest.raises(MeasureError):
+        measure.sampling_instant(time, value, compared, instants, min_margin_s=-1e-12)
+    with pytest.raises(MeasureError):
+        measure.sampling_instant(time, value, compared, [])
