@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # source idles at its mean level before the first symbol, so the coupling
 # capacitors hold no pattern offset.
 
-VPPD        = 0.200
+VPPD        = float(os.environ.get("LANE_VPPD", "0.200"))
 SETTLE      = 40          # symbols before the comparison starts
 COMPARED    = 128
 SPARE       = 12          # symbols of latency after the last compared one
@@ -46,6 +46,7 @@ T_START     = 4           # start delay in units of 256 words, written through t
 TRAIN_WORDS = 40000
 HOLD_WORDS  = 2048
 PHASE_ROUNDS = 4
+MIN_MARGIN  = 25e-12      # timing margin kept either side of the sampling instant
 
 LATCHES = ["d%d_%d" % (slice_index, bit) for slice_index in range(4) for bit in range(1, 8)]
 
@@ -98,8 +99,9 @@ def model_operating_point(env, folder, symbols):
     eye centre moves with the code, so training and the phase search take
     turns from code 8 until training holds the code whose eye set the
     phase. Returns the code that rx_logic held, the bench phase in steps,
-    the clock-to-sample delay and the model's ADC input at that code with
-    noise and jitter off, on the lane's own symbols.
+    the clock-to-sample delay, the model's ADC input at that code with
+    noise and jitter off on the lane's own symbols, and the sampling
+    instant chosen on it.
     """
     # the model is characterised on the same wire loads as the lane
     env = dict(env, wire_scale=WIRE, vga_wire_scale=WIRE_VGA)
@@ -111,10 +113,11 @@ def model_operating_point(env, folder, symbols):
 
     code, tried = 8, []
     for attempt in range(PHASE_ROUNDS):
-        time, diff, phase_steps = model_centre(executable, params, symbol_file, symbols, code,
-                                               t_sample, folder / ("model_eye_%d" % attempt))
+        time, diff, phase_steps, chosen = model_centre(executable, params, symbol_file, symbols,
+                                                       code, t_sample,
+                                                       folder / ("model_eye_%d" % attempt))
 
-        # training at 200 mVppd, noise and jitter on
+        # training at the lane's level, noise and jitter on
         trained = rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0,
                                        "t_start": T_START, "phase_steps": phase_steps,
                                        "seed": TRAIN_SEED, "noise": 1, "jitter": 1,
@@ -125,14 +128,19 @@ def model_operating_point(env, folder, symbols):
                                         % (VPPD * 1e3))
         tried.append((code, phase_steps, int(trained["final_code"])))
         if trained["final_code"] == code:
-            return code, phase_steps, t_sample, time, diff
+            return code, phase_steps, t_sample, time, diff, chosen
         code = int(trained["final_code"])
     raise spice.SimulationError("code and phase did not settle in %d rounds (eye code, phase "
                                 "steps, trained code): %s" % (PHASE_ROUNDS, tried))
 
 
 def model_centre(executable, params, symbol_file, symbols, code, t_sample, folder):
-    """Model ADC input at CODE, noise and jitter off, and the phase that centres its eye."""
+    """Model ADC input at CODE, noise and jitter off, and the phase of its sampling instant.
+
+    The instant is where the model's worst eye is tallest with both timing
+    margins at least MIN_MARGIN (measure.sampling_instant). Returns the
+    dump, the bench phase in steps and the chosen instant.
+    """
     steps = int(round((symbols.size + 4) * pam4.UI / STEP))
     dump = folder / "adc.txt"
     rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0, "seed": TRAIN_SEED,
@@ -143,12 +151,14 @@ def model_centre(executable, params, symbol_file, symbols, code, t_sample, folde
             folder, "eye")
     time, diff = read_dump(dump)
 
+    # tallest worst eye on the model's steps, both margins kept
     first = SETTLE
     _, delay, theta, _ = measure.lane_eye(time, diff, symbols, first, COMPARED, 0.0, DELAYS)
     instants = (first + delay + np.arange(COMPARED)) * pam4.UI + theta
-    early, late = measure.timing_margins(time, diff, instants, symbols[first:first + COMPARED])
-    centre = theta + (late - early) / 2
-    return time, diff, int(round((centre - t_sample) / STEP)) % 20
+    chosen = measure.sampling_instant(time, diff, symbols[first:first + COMPARED], instants,
+                                      MIN_MARGIN, step_s=STEP, origin_s=t_sample)
+    phase_steps = int(round((instants[0] + chosen.offset - t_sample) / STEP)) % 20
+    return time, diff, phase_steps, chosen
 
 
 def read_dump(path):
@@ -236,8 +246,12 @@ def main():
     symbols = pam4.prbs7_symbols(total)
     periods = total // 4
 
-    code, phase_steps, t_sample, model_time, model_diff = model_operating_point(env, folder,
-                                                                               symbols)
+    code, phase_steps, t_sample, model_time, model_diff, chosen = model_operating_point(
+        env, folder, symbols)
+    if not chosen.margin_met:
+        print("lane: FLAG no instant keeps %.0f ps of margin either side on the model's eye; "
+              "the widest, %.2f ps early and %.2f ps late, is used"
+              % (MIN_MARGIN * 1e12, chosen.early * 1e12, chosen.late * 1e12), file=sys.stderr)
     phase = phase_steps * STEP
     stop = phase + periods * 4 * pam4.UI + 2 * 4 * pam4.UI
 
@@ -297,6 +311,11 @@ def main():
     print("margin_late_ps = %.2f" % (lane_eyes["late"] * 1e12))
     print("eye_model_mv = %.2f" % (model_eyes["best"] * 1e3))
     print("eye_model_sampling_mv = %.2f" % (model_eyes["sampling"] * 1e3))
+    print("model_instant_eye_mv = %.2f" % (chosen.eye * 1e3))
+    print("model_instant_offset_ps = %.2f" % (chosen.offset * 1e12))
+    print("model_margin_early_ps = %.2f" % (chosen.early * 1e12))
+    print("model_margin_late_ps = %.2f" % (chosen.late * 1e12))
+    print("model_margin_met = %d" % chosen.margin_met)
     print("eye_model_error_pct = %.2f" % error_pct)
     print("eye_model_sampling_error_pct = %.2f" % sampling_error_pct)
     for index, level in enumerate(levels):
