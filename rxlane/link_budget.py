@@ -36,6 +36,12 @@ LANE_FIGURES = ("vppd_mv", "eye_mv", "eye0_mv", "eye1_mv", "eye2_mv", "eye_sampl
                 "level0_mv", "level1_mv", "level2_mv", "level3_mv")
 ENOB_FIGURES = ("lsb_mv", "offset_sigma_mv")
 
+# threshold errors of each mismatch draw, printed by the ENOB bench
+THRESHOLDS = ("km3", "km2", "km1", "k0", "kp1", "kp2", "kp3")
+DECISIONS  = ("km2", "k0", "kp2")     # the symbol decisions at -2, 0 and +2 LSB
+SEEDS      = tuple(range(1, 11))
+DRAW_FIGURE = re.compile(r"^\s*threshold_error_draw_(\w*?)_(\w+?)_mv\s*=", re.M)
+
 # the row and the lane's log are printed to 0.01 mV
 AGREE_MV = 0.011
 
@@ -213,6 +219,41 @@ def corner_inputs(folder, corner, values=None):
         comparator_sigma_mv=enob["offset_sigma_mv"])
 
 
+def read_draws(path, seeds=SEEDS):
+    """Errors in mV of the decision thresholds (km2, k0, kp2) of each draw.
+
+    The ENOB bench prints threshold_error_draw_<seed>_<name>_mv for the
+    seven thresholds of every seed. Each threshold's error is its place
+    less its ideal place at k LSB, positive upward. Every seed of SEEDS
+    must give all seven, and a draw line of another seed or name fails.
+    Returns {seed: (km2, k0, kp2)}.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError("log %s is missing" % path)
+    text = path.read_text(errors="replace")
+    expected = {"threshold_error_draw_%d_%s_mv" % (seed, name)
+                for seed in seeds for name in THRESHOLDS}
+    for match in DRAW_FIGURE.finditer(text):
+        name = match.group(0).split("=")[0].strip()
+        if name not in expected:
+            raise BudgetError("%s: unexpected draw figure %s" % (path, name))
+    found = read_log(path, sorted(expected) + ["draws"])
+    if found["draws"] != len(seeds):
+        raise BudgetError("%s: %g draws printed, %d seeds read" % (path, found["draws"], len(seeds)))
+    return {seed: tuple(found["threshold_error_draw_%d_%s_mv" % (seed, name)]
+                        for name in DECISIONS) for seed in seeds}
+
+
+def run_draws(folder, corners=CORNERS, seeds=SEEDS):
+    """{corner: {seed: (km2, k0, kp2)}} from a signoff run folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BudgetError("run folder %s is missing" % folder)
+    return {corner: read_draws(folder / "spec" / "adc_enob" / corner / "command.log", seeds)
+            for corner in corners}
+
+
 def run_inputs(folder, corners=CORNERS):
     folder = Path(folder)
     if not folder.is_dir():
@@ -242,6 +283,7 @@ class Estimate:
     q: float                  # nearer edge of the worst eye
     log10_ser: float
     log10_ber: float
+    threshold_errors_mv: tuple = ()   # of one draw, or empty for the average
 
 
 def gain(inputs, cursor):
@@ -290,7 +332,7 @@ def triangle(inputs, apex, phase_ps):
 
 
 def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
-             phase_ps=0.0, threshold_mv=0.0, random_offsets=True):
+             phase_ps=0.0, threshold_mv=0.0, random_offsets=True, threshold_errors_mv=None):
     """BER estimate of one corner at 200 mVppd.
 
     The estimate starts from the eye that the transistor lane
@@ -330,9 +372,24 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
     the BER is about SER/2 at these rates.
 
     PHASE_PS moves the sampling instant and THRESHOLD_MV every threshold.
+
+    THRESHOLD_ERRORS_MV, the errors of the km2, k0 and kp2 thresholds of one
+    mismatch draw (read_draws), gives the estimate of that draw. Each
+    decision threshold then sits at its own place, and neither the largest
+    threshold error nor the comparator offset enters. The front-end offset
+    stays a Gaussian term.
     """
     if noise_mv < 0 or jitter_ps < 0:
         raise BudgetError("noise and jitter must not be negative")
+    if threshold_errors_mv is not None:
+        errors = np.asarray(threshold_errors_mv, dtype=float)
+        if errors.shape != (EYES,) or not np.all(np.isfinite(errors)):
+            raise BudgetError("%s: a draw needs three finite threshold errors, got %r"
+                              % (inputs.corner, threshold_errors_mv))
+        largest, comparator = 0.0, 0.0
+    else:
+        errors = np.zeros(EYES)
+        largest, comparator = inputs.threshold_error_mv, inputs.comparator_sigma_mv
 
     # half openings along the triangle eye
     apex = eye_apex(inputs)
@@ -347,12 +404,12 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
     centres = (levels[:-1] + levels[1:]) / 2
     thresholds = np.array([-2.0, 0.0, 2.0]) * inputs.lsb_mv
     miscentring = centres - thresholds
-    shift = np.abs(thresholds + threshold_mv - centres) + inputs.threshold_error_mv
+    shift = np.abs(thresholds + errors + threshold_mv - centres) + largest
     near = half - shift
     far = half + shift
 
     noise = noise_mv * gain(inputs, cursor)
-    offsets = inputs.afe_sigma_mv ** 2 + inputs.comparator_sigma_mv ** 2 if random_offsets else 0
+    offsets = inputs.afe_sigma_mv ** 2 + comparator ** 2 if random_offsets else 0
     sigma = np.sqrt(noise ** 2 + jitter ** 2 + offsets)
     if not np.all(sigma > 0):
         raise BudgetError("%s: the total sigma is zero" % inputs.corner)
@@ -364,13 +421,15 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
         corner=inputs.corner, eye_sampling_mv=inputs.eye_sampling_mv,
         eyes_mv=tuple(float(value) for value in 2 * half),
         miscentring_mv=tuple(float(value) for value in miscentring),
-        threshold_error_mv=inputs.threshold_error_mv, afe_sigma_mv=inputs.afe_sigma_mv,
-        comparator_sigma_mv=inputs.comparator_sigma_mv, random_offsets=bool(random_offsets),
+        threshold_error_mv=largest, afe_sigma_mv=inputs.afe_sigma_mv,
+        comparator_sigma_mv=comparator, random_offsets=bool(random_offsets),
         gain=float(gain(inputs, cursor)),
         noise_mv=float(noise), jitter_mv=float(jitter.max()), sigma_mv=float(sigma.max()),
         q=float((near / sigma).min()),
         log10_ser=float(log_ser / math.log(10)),
-        log10_ber=float((log_ser - math.log(2)) / math.log(10)))
+        log10_ber=float((log_ser - math.log(2)) / math.log(10)),
+        threshold_errors_mv=() if threshold_errors_mv is None
+        else tuple(float(value) for value in errors))
 
 
 def worst(estimates):
@@ -379,6 +438,51 @@ def worst(estimates):
     if not estimates:
         raise BudgetError("no corner to pick the worst of")
     return max(estimates, key=lambda item: item.log10_ber)
+
+
+@dataclass(frozen=True)
+class DrawSummary:
+    corner: str
+    draws: dict               # seed -> Estimate
+    mean_log10_ber: float     # log10 of the BER averaged over the draws
+    worst_seed: int
+    worst: Estimate
+
+
+def mean_log10(values):
+    """log10 of the mean of 10**VALUES, without underflow."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise BudgetError("no draw to average")
+    return float((logsumexp(values * math.log(10)) - math.log(values.size)) / math.log(10))
+
+
+def draw_estimates(inputs, cursor, draws, **options):
+    """Estimate of each draw of {seed: (km2, k0, kp2)}, their mean and the worst.
+
+    The worst draw is the one of highest BER, the lowest seed of equals.
+    """
+    if not draws:
+        raise BudgetError("%s: no draw to estimate" % inputs.corner)
+    estimates = {seed: estimate(inputs, cursor, threshold_errors_mv=draws[seed], **options)
+                 for seed in sorted(draws)}
+    worst_seed = max(estimates, key=lambda seed: (estimates[seed].log10_ber, -seed))
+    return DrawSummary(corner=inputs.corner, draws=estimates,
+                       mean_log10_ber=mean_log10([item.log10_ber for item in estimates.values()]),
+                       worst_seed=worst_seed, worst=estimates[worst_seed])
+
+
+def draw_curves(inputs, cursor, draws, scan, points, **options):
+    """(log10 BER averaged over the draws, the worst draw's) along a scan.
+
+    SCAN is bathtub or threshold_scan over POINTS. The worst draw is the
+    one of highest BER at the slices' own instant and thresholds.
+    """
+    worst_seed = draw_estimates(inputs, cursor, draws, **options).worst_seed
+    curves = {seed: scan(inputs, cursor, points, threshold_errors_mv=draws[seed], **options)
+              for seed in draws}
+    mean = np.array([mean_log10(column) for column in np.array(list(curves.values())).T])
+    return mean, curves[worst_seed]
 
 
 def bathtub(inputs, cursor, phases_ps, **options):
@@ -436,15 +540,58 @@ def corner_estimates(inputs, cursor):
             for item in inputs]
 
 
+def draw_rows(summaries):
+    """Quantity and one cell a corner, from the per-draw summaries."""
+    seeds = sorted(summaries[0].draws)
+    if any(sorted(summary.draws) != seeds for summary in summaries):
+        raise BudgetError("the corners hold different draws")
+    rows = [("log10 BER estimate, draw %d" % seed,
+             ["%.1f" % summary.draws[seed].log10_ber for summary in summaries])
+            for seed in seeds]
+    rows += [
+        ("log10 BER estimate, mean over the draws",
+         ["%.1f" % summary.mean_log10_ber for summary in summaries]),
+        ("worst draw", ["%d" % summary.worst_seed for summary in summaries]),
+        ("threshold errors of the worst draw (mV)",
+         [" / ".join("%+.2f" % value for value in summary.worst.threshold_errors_mv)
+          for summary in summaries]),
+        ("Q, nearer edge, worst draw", ["%.2f" % summary.worst.q for summary in summaries]),
+        ("log10 BER estimate, worst draw",
+         ["%.1f" % summary.worst.log10_ber for summary in summaries]),
+    ]
+    return rows
+
+
+def corner_draws(inputs, cursor, draws):
+    """Per-draw summary of every corner, from {corner: {seed: errors}}."""
+    missing = [item.corner for item in inputs if item.corner not in draws]
+    if missing:
+        raise BudgetError("no draws at %s" % ", ".join(missing))
+    return [draw_estimates(item, cursor, draws[item.corner]) for item in inputs]
+
+
+def list_table(header, corners, rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - %s" % header]
+    lines += ["     - %s" % corner for corner in corners]
+    for name, cells in rows:
+        lines.append("   * - %s" % name)
+        lines += ["     - %s" % cell for cell in cells]
+    return lines
+
+
 def budget_rst(folder, run_name, corners=CORNERS):
     """The link-budget table as reStructuredText lines, from the signoff run
     folder FOLDER (build/signoff/lane), whose name in the text is RUN_NAME."""
     if not str(run_name).strip():
         raise BudgetError("the run needs a name")
     inputs = run_inputs(folder, corners)
+    draws = run_draws(folder, corners)
     cursor = main_cursor()
     pairs = corner_estimates(inputs, cursor)
     bad = worst(pair[0] for pair in pairs)
+    summaries = corner_draws(inputs, cursor, draws)
+    worst_draw = max(summaries, key=lambda summary: summary.worst.log10_ber)
+    seeds = sorted(summaries[0].draws)
 
     lines = [
         "The table gives the BER estimate of each corner at 200 mVppd. The eyes, margins,",
@@ -452,20 +599,33 @@ def budget_rst(folder, run_name, corners=CORNERS):
         "and jitter are those that the model assumes. Three figures separated by a slash",
         "belong to the lower, middle and upper eye.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - quantity",
     ]
-    lines += ["     - %s" % pair[0].corner for pair in pairs]
-    for name, cells in table_rows(pairs):
-        lines.append("   * - %s" % name)
-        lines += ["     - %s" % cell for cell in cells]
+    lines += list_table("quantity", [pair[0].corner for pair in pairs], table_rows(pairs))
     lines += [
         "",
         "The highest estimate is %.1f (log10 BER) at %s, where the largest term of the"
         % (bad.log10_ber, bad.corner),
         "total sigma is the %s." % largest_term(bad),
+        "",
+        "The next table gives the estimate of each mismatch draw of the ENOB bench (seeds",
+        "%d to %d) in the same run. In a draw, the decision thresholds at -2, 0 and +2 LSB"
+        % (seeds[0], seeds[-1]),
+        "sit at that draw's own places, which replace the largest threshold error and the",
+        "comparator offset. The front-end offset stays a Gaussian term beside the noise",
+        "and jitter. The mean over the draws is the log10 of the BER averaged over them,",
+        "and the worst draw is the one of highest BER. Three errors separated by a slash",
+        "belong to the km2, k0 and kp2 thresholds.",
+        "",
+    ]
+    lines += list_table("quantity", [summary.corner for summary in summaries],
+                        draw_rows(summaries))
+    lines += [
+        "",
+        "The worst draw of all is seed %d at %s, with an estimate of %.1f (log10 BER)."
+        % (worst_draw.worst_seed, worst_draw.corner, worst_draw.worst.log10_ber),
+        "Like the average above, every per-draw figure is an estimate under %.0f mV rms of"
+        % NOISE_MV,
+        "noise at the pads and %.0f ps rms of jitter, not a measured rate." % JITTER_PS,
         "",
         "The estimate rests on these assumptions:",
         "",
@@ -485,7 +645,10 @@ def budget_rst(folder, run_name, corners=CORNERS):
         "- The largest threshold error moves every threshold toward its nearer edge.",
         "- The front-end and comparator offsets are random, so they are added to the",
         "  noise as Gaussian terms, and the estimate is an average over mismatch draws.",
-        "  The last two rows of the table leave them out.",
+        "  The last two rows of the first table leave them out.",
+        "- Per draw, the three decision thresholds take the errors that the ENOB bench",
+        "  prints for that draw at the corner, and only the front-end offset is a Gaussian",
+        "  term. An error is the threshold's place at the ADC input less k LSB.",
         "- Tails are Gaussian and every level has a probability of 1/4. With Gray coding a",
         "  symbol error to an adjacent level costs one bit of two, so BER is about SER/2.",
         "- A lane run compares 128 symbols, so no rate is measured. Every rate here is an",

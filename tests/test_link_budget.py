@@ -323,3 +323,131 @@ def test_bad_numbers_fail():
         link_budget.gain(ideal(), 0.0)
     with pytest.raises(BudgetError):
         link_budget.estimate(ideal(), CURSOR, noise_mv=-1.0)
+
+
+# ----------------------------------------------------------------------------
+# Per mismatch draw
+# ----------------------------------------------------------------------------
+
+DRAWS = Path(__file__).parent / "cases" / "link_budget" / "draws" / "command.log"
+
+
+def test_draws_of_the_hand_written_log():
+    assert link_budget.read_draws(DRAWS, (1, 2)) == {1: (-1.0, 2.0, 3.0), 2: (1.5, -4.0, -2.0)}
+
+
+def test_draw_errors_replace_the_comparator_terms():
+    # k0 5 mV high: the middle eye's edges at 20 and 30 mV; the comparator
+    # sigma and the largest threshold error no longer count, the front end does
+    inputs = ideal(afe_sigma_mv=3.0, comparator_sigma_mv=4.0, threshold_error_mv=5.0)
+    result = link_budget.estimate(inputs, CURSOR, noise_mv=2.0, jitter_ps=0.0,
+                                  threshold_errors_mv=(0.0, 5.0, 0.0))
+    assert result.sigma_mv == pytest.approx(5.0)
+    assert result.q == pytest.approx(4.0)
+    assert result.threshold_errors_mv == (0.0, 5.0, 0.0)
+    assert (result.comparator_sigma_mv, result.threshold_error_mv) == (0.0, 0.0)
+    distances = [25.0, 20.0, 25.0, 25.0, 30.0, 25.0]
+    assert 10 ** result.log10_ber == pytest.approx(textbook_ber(distances, [5.0] * 6), rel=1e-9)
+    # the average keeps its meaning
+    average = link_budget.estimate(inputs, CURSOR, noise_mv=2.0, jitter_ps=0.0)
+    assert average.sigma_mv == pytest.approx(math.sqrt(16 + 9 + 16))
+    assert average.q == pytest.approx(20.0 / math.sqrt(41))
+
+
+def test_draw_error_sign_against_the_miscentring():
+    # centres 10 mV above the thresholds: +5 mV halves the shift, -5 mV adds to it
+    inputs = ideal(levels_mv=(-170.0, -50.0, 70.0, 190.0))
+    up = link_budget.estimate(inputs, CURSOR, noise_mv=2.5, jitter_ps=0.0,
+                              threshold_errors_mv=(5.0, 5.0, 5.0))
+    down = link_budget.estimate(inputs, CURSOR, noise_mv=2.5, jitter_ps=0.0,
+                                threshold_errors_mv=(-5.0, -5.0, -5.0))
+    assert up.q == pytest.approx(4.0)
+    assert down.q == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_draw_in_both_orders(order):
+    draws = {1: (0.0, 0.0, 0.0), 2: (0.0, 8.0 * order, 0.0), 3: (1.0, 0.0, -1.0)}
+    if order == -1:
+        draws = {1: draws[2], 2: draws[1], 3: draws[3]}
+    summary = link_budget.draw_estimates(ideal(), CURSOR, draws, noise_mv=2.5, jitter_ps=0.0)
+    assert summary.worst_seed == (2 if order == 1 else 1)
+    assert summary.worst.q == pytest.approx(17.0 / 5.0)
+    bers = [10 ** item.log10_ber for item in summary.draws.values()]
+    assert 10 ** summary.mean_log10_ber == pytest.approx(np.mean(bers), rel=1e-9)
+
+
+def test_mean_of_rates_not_of_logs():
+    assert link_budget.mean_log10([-3.0, -5.0]) == pytest.approx(math.log10(5.05e-4))
+    assert link_budget.mean_log10([-400.0, -400.0]) == pytest.approx(-400.0)
+    with pytest.raises(BudgetError):
+        link_budget.mean_log10([])
+
+
+def test_draws_of_the_hand_written_run():
+    tt, ss = link_budget.run_inputs(RUN, ("tt", "ss"))
+    draws = link_budget.run_draws(RUN, ("tt", "ss"))
+    assert sorted(draws["tt"]) == list(range(1, 11))
+    summary = link_budget.draw_estimates(tt, CURSOR, draws["tt"])
+    # seed 7 has k0 6 mV high: the middle eye's nearer edge at 25 - 6 = 19 mV
+    assert summary.worst_seed == 7
+    assert summary.worst.q == pytest.approx(19.0 / math.sqrt(16 + 1.0 + 9))
+    assert link_budget.draw_estimates(ss, CURSOR, draws["ss"]).worst_seed == 3
+    mean, worst_curve = link_budget.draw_curves(tt, CURSOR, draws["tt"], link_budget.bathtub,
+                                                [0.0])
+    assert mean[0] == pytest.approx(summary.mean_log10_ber)
+    assert worst_curve[0] == pytest.approx(summary.worst.log10_ber)
+
+
+def test_budget_text_gives_the_worst_draw():
+    text = "\n".join(link_budget.budget_rst(RUN, "the test run", ("tt", "ss")))
+    assert "log10 BER estimate, draw 10" in text
+    assert "mean over the draws" in text
+    assert "The worst draw of all is seed 3 at ss" in text
+
+
+def draw_log(tmp_path, old, new):
+    path = tmp_path / "command.log"
+    text = DRAWS.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+BROKEN_DRAWS = {
+    "line missing":     ("threshold_error_draw_2_kp2_mv = -2.000\n", ""),
+    "value garbled":    ("threshold_error_draw_1_k0_mv = 2.000", "threshold_error_draw_1_k0_mv = 2.0x"),
+    "value not finite": ("threshold_error_draw_1_k0_mv = 2.000", "threshold_error_draw_1_k0_mv = nan"),
+    "line twice":       ("threshold_error_draw_1_k0_mv = 2.000\n",
+                         "threshold_error_draw_1_k0_mv = 2.000\nthreshold_error_draw_1_k0_mv = 2.000\n"),
+    "unknown name":     ("threshold_error_draw_1_kp3_mv", "threshold_error_draw_1_kp4_mv"),
+    "unknown seed":     ("threshold_error_draw_2_kp3_mv = -1.500\n",
+                         "threshold_error_draw_2_kp3_mv = -1.500\nthreshold_error_draw_3_k0_mv = 0.1\n"),
+    "count differs":    ("draws = 2", "draws = 10"),
+    "count missing":    ("draws = 2\n", ""),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_DRAWS))
+def test_broken_draws_fail(tmp_path, case):
+    with pytest.raises(BudgetError):
+        link_budget.read_draws(draw_log(tmp_path, *BROKEN_DRAWS[case]), (1, 2))
+
+
+def test_missing_draws_fail(tmp_path):
+    with pytest.raises(BudgetError):
+        link_budget.read_draws(tmp_path / "absent.log", (1, 2))
+    with pytest.raises(BudgetError):
+        link_budget.read_draws(DRAWS)
+    with pytest.raises(BudgetError):
+        link_budget.estimate(ideal(), CURSOR, threshold_errors_mv=(1.0, 2.0))
+    with pytest.raises(BudgetError):
+        link_budget.estimate(ideal(), CURSOR, threshold_errors_mv=(1.0, float("nan"), 2.0))
+    with pytest.raises(BudgetError):
+        link_budget.draw_estimates(ideal(), CURSOR, {})
+    folder = tmp_path / "run"
+    shutil.copytree(RUN, folder)
+    log = folder / "spec" / "adc_enob" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("threshold_error_draw_10_km2_mv", "x"))
+    with pytest.raises(BudgetError):
+        link_budget.budget_rst(folder, "the test run", ("tt", "ss"))
