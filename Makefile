@@ -10,7 +10,7 @@ RUN     ?= build/signoff/lane
 VALUES  ?= $(RUN)/spec/values.csv
 RUN_NAME ?= the closing CI run of this revision
 
-.PHONY: setup test unit signoff pending lane bench flow wire2 crossed plots results budget model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench flow wire2 lane800 crossed plots results budget model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -58,6 +58,15 @@ flow:
 wire2:
 	signoff sim $(CONFIG) $(or $(BENCH),lane_vga2) --corner $(CORNER) -D wire2_corners=$(CORNER)
 
+# signoff runs the 800 mVppd lane at ss alone; this records it at tt and
+# ff, one after the other in build/lane800/CORNER, about 25 minutes a run.
+# Both corners run before a failure of either fails the target.
+lane800:
+	@status=0; for corner in tt ff; do \
+	  signoff sim $(CONFIG) lane_800 --corner $$corner -D lane800_corners=$$corner \
+	    --out build/lane800/$$corner || status=1; \
+	done; exit $$status
+
 # Block benches, gain_room and the model's training cases at the crossed
 # corners of crossed/crossed.toml, two at a time, outside CI. Writes
 # crossed/results.md and fails on a run that could not be judged.
@@ -85,6 +94,7 @@ budget:
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
 	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run $(RUN)/spec/lane/$$corner/lane; done
+	$(PYTHON) doc/plots/lane_eye.py ss --run $(RUN)/spec/lane_800/ss/lane
 	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
 	$(PYTHON) doc/plots/training_trace.py
 	$(PYTHON_EXE) doc/plots/layout.py $(RUN)/spec/flow/tt --label "$(RUN_NAME)"

@@ -44,3 +44,20 @@ def test_empty_list_or_missing_cell_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("LANE_CORNERS", "ss")
     with pytest.raises(spice.SimulationError):
         lane.corner_listed(_env(tmp_path, "tt", characterise.CELLS[1:]))
+
+
+def _load(monkeypatch, vppd):
+    if vppd is None:
+        monkeypatch.delenv("LANE_VPPD", raising=False)
+    else:
+        monkeypatch.setenv("LANE_VPPD", vppd)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_input_level_from_the_environment(monkeypatch):
+    assert _load(monkeypatch, None).VPPD == pytest.approx(0.2)
+    assert _load(monkeypatch, "0.8").VPPD == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        _load(monkeypatch, "0.8x")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# lane_eye.py : generates lane_eye_CORNER.png from a lane run
+# lane_eye.py : generates lane_eye[_VPPD]_CORNER.png from a lane run
 # ============================================================================
 
 import argparse
@@ -21,10 +21,20 @@ import lane
 from rxlane import measure, pam4, spice
 
 
+def out_name(corner, vppd_mv):
+    """lane_eye_CORNER.png at 200 mVppd, else lane_eye_VPPD_CORNER.png (lane_800)."""
+    if not vppd_mv > 0:
+        raise spice.SimulationError("the lane's input level is %r mVppd" % vppd_mv)
+    if round(vppd_mv) == 200:
+        return "lane_eye_%s.png" % corner
+    return "lane_eye_%d_%s.png" % (round(vppd_mv), corner)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
-    parser.add_argument("--run", help="lane run folder holding lane.dat",
+    parser.add_argument("--run", help="lane run folder holding lane.dat, such as "
+                        "RUN/spec/lane_800/ss/lane for the lane at 800 mVppd",
                         default=None)
     args = parser.parse_args()
     run = Path(args.run or ROOT / "build/signoff/lane.sim.lane/spec/lane" / args.corner / "lane")
@@ -33,7 +43,7 @@ def main():
     time, diff = wave["scale"], wave["adcp"] - wave["adcn"]
 
     printed = spice.figures((run.parent / "command.log").read_text(errors="replace"))
-    for name in ("phase_ps", "t_sample_ps", "eye_sampling_mv"):
+    for name in ("phase_ps", "t_sample_ps", "eye_sampling_mv", "vppd_mv"):
         if name not in printed:
             raise spice.SimulationError("%s is not in the lane's log" % name)
     sampling = (printed["phase_ps"] + printed["t_sample_ps"]) * 1e-12
@@ -59,16 +69,20 @@ def main():
         axes.axhline(threshold, color="tab:red", linewidth=0.6, linestyle="--")
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("ADC input, differential (mV)")
-    axes.set_title("ADC input at %s, %d symbols, schematic (lane bench)\neye %.1f mV at the "
-                   "best phase (black), %.1f mV where the slices sample (green)"
-                   % (args.corner, lane.COMPARED, eye * 1e3, printed["eye_sampling_mv"]),
-                   fontsize=9)
+    axes.set_title("ADC input at %s, %.0f mVppd, %d symbols, schematic (lane bench)\neye "
+                   "%.1f mV at the best phase (black), %.1f mV where the slices sample (green)"
+                   % (args.corner, printed["vppd_mv"], lane.COMPARED, eye * 1e3,
+                      printed["eye_sampling_mv"]), fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    out = ROOT / "doc" / "plots" / ("lane_eye_%s.png" % args.corner)
+    out = ROOT / "doc" / "plots" / out_name(args.corner, printed["vppd_mv"])
     figure.savefig(out)
     print("wrote %s" % out)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print("lane_eye: %s" % error, file=sys.stderr)
+        sys.exit(1)
