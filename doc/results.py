@@ -33,6 +33,7 @@ SOURCE = {
     "lane":         "schematic",
     "lane_vga2":    "schematic",
     "lane_wire2":   "schematic",
+    "lane_800":     "schematic",
     "vga_ac":       "schematic",
     "vga_ac_wire2": "schematic",
     "vga_ac_load2": "schematic",
