@@ -21,10 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 # The VGA code comes from rx_logic's training on the real-number model, and the
 # bench phase from the model's eye, so that the slices' own sampling instants
-# sit at its centre. Phase is the 50 % point of ck0's rising edge after the
-# start of the first symbol at the source, a whole number of model steps. The
-# source idles at its mean level before the first symbol, so the coupling
-# capacitors hold no pattern offset.
+# sit where its worst eye is tallest with 25 ps of timing margin either side.
+# Phase is the 50 % point of ck0's rising edge after the start of the first
+# symbol at the source, a whole number of model steps. The source idles at its
+# mean level before the first symbol, so the coupling capacitors hold no
+# pattern offset. LANE_VPPD sets the input level, 200 mVppd unless given.
 
 VPPD        = float(os.environ.get("LANE_VPPD", "0.200"))
 SETTLE      = 40          # symbols before the comparison starts
@@ -96,7 +97,7 @@ def model_operating_point(env, folder, symbols):
     """Characterise, then train on the model and place the sampling instants.
 
     The code that training holds depends on where the slices sample, and the
-    eye centre moves with the code, so training and the phase search take
+    eye moves with the code, so training and the phase search take
     turns from code 8 until training holds the code whose eye set the
     phase. Returns the code that rx_logic held, the bench phase in steps,
     the clock-to-sample delay, the model's ADC input at that code with
@@ -113,9 +114,9 @@ def model_operating_point(env, folder, symbols):
 
     code, tried = 8, []
     for attempt in range(PHASE_ROUNDS):
-        time, diff, phase_steps, chosen = model_centre(executable, params, symbol_file, symbols,
-                                                       code, t_sample,
-                                                       folder / ("model_eye_%d" % attempt))
+        time, diff, phase_steps, chosen = model_instant(executable, params, symbol_file,
+                                                        symbols, code, t_sample,
+                                                        folder / ("model_eye_%d" % attempt))
 
         # training at the lane's level, noise and jitter on
         trained = rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0,
@@ -134,7 +135,7 @@ def model_operating_point(env, folder, symbols):
                                 "steps, trained code): %s" % (PHASE_ROUNDS, tried))
 
 
-def model_centre(executable, params, symbol_file, symbols, code, t_sample, folder):
+def model_instant(executable, params, symbol_file, symbols, code, t_sample, folder):
     """Model ADC input at CODE, noise and jitter off, and the phase of its sampling instant.
 
     The instant is where the model's worst eye is tallest with both timing
