@@ -293,12 +293,18 @@ rule below is built so that the loop settles on that step and stays there.
 2. Binary phase. Code 8 is tried first. For bits 3 to 0, the bit is set, a
    window is counted, and the bit is cleared when the count exceeds TH_HIGH.
    The phase always takes four windows.
-3. Linear phase. A count below TH_LOW steps one code up and a count above
-   TH_HIGH one code down, but a step that would undo the previous linear step
-   ends the phase on the upper code of the pair. A count within the
-   thresholds ends the phase at the code. At code 15 only a count of at least
-   TH_FAIL ends the phase, so an input below range reaches its failure
-   without raising agc_done.
+3. Linear phase. The centre of the window is half of its outer symbols, a
+   count of 4W. A count below the centre steps one code up and a count above
+   it one code down, so a count below TH_LOW or above TH_HIGH always steps.
+   Once a step would undo the previous one, the last two codes bracket the
+   centre, and the phase ends on the code of the pair whose count lies nearer
+   the centre. When that is the code before, the phase steps back to it. A
+   tie keeps the upper code, so counts of none and all still leave a whole
+   step. A count equal to the centre ends the phase at the code. At code 15
+   only a count of at least TH_FAIL ends the phase, and at code 0 only a
+   count of at most TH_HIGH, so an input out of range reaches its failure
+   without raising agc_done. The last step of the held code is the step that
+   reached it, including a step back.
 4. Hold. The held code steps up after M windows in a row below TH_LOW_HOLD
    and down after M windows in a row above TH_HIGH, unless that step would
    undo the last step. Such a reversing step is taken only after a probe of
@@ -308,7 +314,10 @@ rule below is built so that the loop settles on that step and stays there.
    window after a probe request in CTRL while a reversing step is pending
    (STATUS bit 12), so at a fixed input the held code never changes under
    live data. Probe windows are not counted in HOLD_CHANGES,
-   HOLD_CODE_MIN or HOLD_CODE_MAX.
+   HOLD_CODE_MIN or HOLD_CODE_MAX. A probe cut short by a change of training
+   state (a PRBS time-out, a retrain request, the manual enable or a
+   time-out) returns to the code it left and counts one change in
+   HOLD_CHANGES, because the code left the held value for part of a window.
 5. Failure. Code 15 counting below TH_FAIL, or code 0 counting above
    TH_HIGH, for four windows in a row fails the training, as does the
    time-out of the phase. agc_fail is set, FAILURES counts up, and training is

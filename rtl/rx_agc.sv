@@ -50,6 +50,15 @@ module rx_agc (
     increment = (value == 16'hffff) ? value : value + 16'd1;
   endfunction
 
+  function automatic logic [17:0] count_18(input logic [15:0] value);
+    count_18 = {2'b00, value};
+  endfunction
+
+  // distance of a count from the centre of the window
+  function automatic logic [17:0] distance(input logic [15:0] value, input logic [17:0] middle);
+    distance = (count_18(value) >= middle) ? count_18(value) - middle : middle - count_18(value);
+  endfunction
+
   // --------------------------------------------------------------------------
   // State
   // --------------------------------------------------------------------------
@@ -62,6 +71,7 @@ module rx_agc (
   logic [1:0]  bit_d, bit_q;
   logic [1:0]  binary_step_d, binary_step_q;
   logic [1:0]  linear_step_d, linear_step_q;
+  logic [15:0] linear_count_d, linear_count_q;
   logic [1:0]  last_step_d, last_step_q;
   logic [15:0] below_run_d, below_run_q;
   logic [15:0] above_run_d, above_run_q;
@@ -90,6 +100,7 @@ module rx_agc (
   logic [15:0] count;
   logic [15:0] hold_m;
   logic [16:0] settle_m;
+  logic [17:0] centre;
 
   assign window_done = !settling_q && word_valid_i &&
                        (window_words_q + 24'd1 >= {8'd0, window_i});
@@ -97,6 +108,7 @@ module rx_agc (
   assign count       = count_sum[16] ? 16'hffff : count_sum[15:0];
   assign hold_m      = (hold_m_i == 16'd0) ? 16'd1 : hold_m_i;
   assign settle_m    = {hold_m, 1'b0};
+  assign centre      = {window_i, 2'b00};
 
   // --------------------------------------------------------------------------
   // Decisions
@@ -109,6 +121,9 @@ module rx_agc (
   logic reverse;
   logic [1:0] move_step;
   logic [15:0] quiet_next;
+  logic [1:0]  toward;
+  logic [17:0] distance_here, distance_last;
+  logic        keep_here;
 
   always_comb begin
     settling_d      = settling_q;
@@ -118,6 +133,7 @@ module rx_agc (
     bit_d           = bit_q;
     binary_step_d   = binary_step_q;
     linear_step_d   = linear_step_q;
+    linear_count_d  = linear_count_q;
     last_step_d     = last_step_q;
     below_run_d     = below_run_q;
     above_run_d     = above_run_q;
@@ -150,13 +166,23 @@ module rx_agc (
     reverse    = 1'b0;
     move_step  = StepNone;
     quiet_next = quiet_q;
+    toward        = StepNone;
+    distance_here = '0;
+    distance_last = '0;
+    keep_here     = 1'b0;
 
     if (window_done) begin
       last_count_d = count;
     end
 
     // Phase entry
+    // A probe cut short returns to the code it left and counts as a change.
     if (enter_i) begin
+      if (probe_q) begin
+        code_d         = probe_home_q;
+        hold_changes_d = increment(hold_changes_q);
+        restart        = 1'b1;
+      end
       probe_d         = 1'b0;
       probe_pending_d = 1'b0;
       wanted_d        = 1'b0;
@@ -169,7 +195,8 @@ module rx_agc (
         restart        = 1'b1;
       end
       if (linear_i) begin
-        linear_step_d = StepNone;
+        linear_step_d  = StepNone;
+        linear_count_d = '0;
       end
       if (hold_i) begin
         below_run_d    = '0;
@@ -230,41 +257,49 @@ module rx_agc (
         restart = (code_d != code_q);
       end
 
-      // Linear steps, never undoing the previous one
+      // Linear steps toward the centre, ending on the nearer of the pair
+      // The pair that brackets the centre is known once a step would undo
+      // the previous one. A tie keeps the upper code.
       if (linear_i) begin
-        if (count < th_low_i) begin
-          if (code_q == 4'd15) begin
-            if (count >= th_fail_i) begin
-              linear_done_o = 1'b1;
-              last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;
-            end
-          end else begin
-            code_d         = code_q + 4'd1;
-            linear_steps_d = increment(linear_steps_q);
-            restart        = 1'b1;
-            if (linear_step_q == StepDown) begin
-              linear_done_o = 1'b1;
-              last_step_d   = StepUp;
-            end else begin
-              linear_step_d = StepUp;
-            end
-          end
-        end else if (count > th_high_i) begin
-          if (linear_step_q == StepUp) begin
-            linear_done_o = 1'b1;
-            last_step_d   = StepUp;
-          end else if (code_q != 4'd0) begin
-            code_d         = code_q - 4'd1;
-            linear_steps_d = increment(linear_steps_q);
-            linear_step_d  = StepDown;
-            restart        = 1'b1;
-          end
-        end else if (code_q != 4'd15 || count >= th_fail_i) begin
+        toward        = (count_18(count) < centre) ? StepUp :
+                        ((count_18(count) > centre) ? StepDown : StepNone);
+        distance_here = distance(count, centre);
+        distance_last = distance(linear_count_q, centre);
+        keep_here     = (linear_step_q == StepUp) ? (distance_here <= distance_last)
+                                                  : (distance_here < distance_last);
+        if (toward == StepNone) begin
           linear_done_o = 1'b1;
           last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;
+        end else if (linear_step_q != StepNone && toward != linear_step_q) begin
+          linear_done_o = 1'b1;
+          if (keep_here) begin
+            last_step_d = linear_step_q;
+          end else begin
+            code_d         = (toward == StepUp) ? code_q + 4'd1 : code_q - 4'd1;
+            linear_steps_d = increment(linear_steps_q);
+            last_step_d    = toward;
+            restart        = 1'b1;
+          end
+        end else if (toward == StepUp && code_q == 4'd15) begin
+          if (count >= th_fail_i) begin
+            linear_done_o = 1'b1;
+            last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;
+          end
+        end else if (toward == StepDown && code_q == 4'd0) begin
+          if (count <= th_high_i) begin
+            linear_done_o = 1'b1;
+            last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;
+          end
+        end else begin
+          code_d         = (toward == StepUp) ? code_q + 4'd1 : code_q - 4'd1;
+          linear_steps_d = increment(linear_steps_q);
+          linear_step_d  = toward;
+          linear_count_d = count;
+          restart        = 1'b1;
         end
-        // Code 15 counting below TH_FAIL is left to the failure windows, so
-        // an input below range never raises agc_done on its way to failing.
+        // Code 15 counting below TH_FAIL and code 0 counting above TH_HIGH
+        // are left to the failure windows, so an input out of range never
+        // raises agc_done on its way to failing.
       end
 
       // Hold, never undoing the last step without a probe
@@ -346,6 +381,7 @@ module rx_agc (
       bit_q           <= 2'd3;
       binary_step_q   <= StepNone;
       linear_step_q   <= StepNone;
+      linear_count_q  <= '0;
       last_step_q     <= StepNone;
       below_run_q     <= '0;
       above_run_q     <= '0;
@@ -371,6 +407,7 @@ module rx_agc (
       bit_q           <= bit_d;
       binary_step_q   <= binary_step_d;
       linear_step_q   <= linear_step_d;
+      linear_count_q  <= linear_count_d;
       last_step_q     <= last_step_d;
       below_run_q     <= below_run_d;
       above_run_q     <= above_run_d;

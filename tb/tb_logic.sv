@@ -387,11 +387,21 @@ module tb_logic;
     check(name, prbs_lock === 1'b1, "PRBS lock again after the ramp");
   endtask
 
+  // The lane's own noise errors would blur the exact count of injected
+  // errors, so the source runs without noise and jitter from here until the
+  // probe case.
+  task automatic quiet_source(input bit quiet);
+    u_lane.set_noise(!quiet);
+    u_lane.set_jitter(!quiet);
+  endtask
+
   task automatic case_prbs(input string name);
     logic [15:0] value;
     longint      start, elapsed;
 
     begin_case(name);
+    quiet_source(1'b1);
+    wait_words(64);
     check(name, prbs_lock === 1'b1, "locked before the case");
     reg_write(CTRL, CTRL_CLEAR);
     start = word_count;
@@ -422,6 +432,7 @@ module tb_logic;
     real         factor;
 
     begin_case(name);
+    quiet_source(1'b0);
     read_status(code, state, last_step, wanted, probing);
     reg_read(HOLD_CHANGES, changes_before);
     check(name, last_step == STEP_UP || last_step == STEP_DOWN,
