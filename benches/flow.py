@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
 from rxlane.flow_report import (FlowReportError, derate_pct, make_variable, read_timing,
-                                route_violations, unexpected_findings)
+                                route_violations, slack_text, unexpected_findings)
 from rxlane.rtl_bench import BenchError, run_folder
 
 ROOT = Path(__file__).absolute().parent.parent
@@ -119,9 +119,13 @@ def main(argv):
 
     slow = timing["slow"]
     print("route_violations = %d" % violations)
+    # The rows read the slacks in ns, so those keep six decimals (1 fs); the
+    # same slacks follow in ps. Both round down, so a violation never reads 0.
     for corner in CORNERS:
-        print("setup_slack_%s_ns = %.4f" % (corner, timing[corner]["setup_ns"]))
-        print("hold_slack_%s_ns = %.4f" % (corner, timing[corner]["hold_ns"]))
+        for kind in ("setup", "hold"):
+            slack_ns = timing[corner][kind + "_ns"]
+            print("%s_slack_%s_ns = %s" % (kind, corner, slack_text(slack_ns, 6)))
+            print("%s_slack_%s_ps = %s" % (kind, corner, slack_text(slack_ns * 1000.0, 3)))
     print("derate_pct = %g" % min(derates.values()))
     print("cells = %d" % slow["logic_cells"])
     print("area_um2 = %.1f" % slow["area_um2"])

@@ -31,9 +31,9 @@ RUNS = {
     "main":      (0.20, ["lock_200", "prbs", "ramp", "probe", "retrain"]),
     "lock_800":  (0.80, ["lock_800"]),
     "fail_120":  (0.12, ["fail_120"]),
-    "bracket":   (0.20, ["bracket"]),
+    "bracket":   (0.20, ["bracket", "centring"]),
     "reset_mid": (0.20, ["reset_mid"]),
-    "registers": (0.20, ["registers", "manual"]),
+    "registers": (0.20, ["registers", "manual", "prbs_zero"]),
 }
 
 # At 800 mVppd the eye at the slices is narrow and its centre is not where
@@ -46,7 +46,10 @@ PHASE_STEPS = {"lock_800": 8}
 SHOWN = ["lock_200_code", "lock_200_linear_steps", "lock_800_code", "lock_800_linear_steps",
          "fail_120_failures", "bracket_half_upper_uvppd", "bracket_half_lower_uvppd",
          "bracket_uvppd", "bracket_count_lower", "bracket_count_upper", "bracket_held_code",
-         "bracket_hold_changes", "prbs_errors_counted", "probe_code_before", "probe_code_after"]
+         "bracket_hold_changes", "prbs_errors_counted", "probe_code_before", "probe_code_after",
+         "fail_120_done_seen", "ramp_drop_words", "ramp_relock_words", "ramp_errors_after_clear",
+         "prbs_zero_drop_words", "centring_held_code", "centring_held_count",
+         "centring_count_below", "centring_count_above"]
 
 
 def fail(message):

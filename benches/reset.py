@@ -54,9 +54,16 @@ def main(argv):
         fail("vvp exited with %d, see %s" % (result.returncode, log_path))
 
     try:
-        figures = read_figures(text, ["unknown_outputs"])
+        figures = read_figures(text, ["edges_checked", "reset_edges_checked", "unknown_outputs"])
     except BenchError as error:
         fail("%s (%s)" % (error, log_path))
+
+    # a test that sampled no edge in reset has checked nothing there
+    if figures["reset_edges_checked"] < 1 or figures["edges_checked"] <= figures["reset_edges_checked"]:
+        fail("the outputs were sampled at %d clk_2g edges, %d of them in reset (%s)"
+             % (figures["edges_checked"], figures["reset_edges_checked"], log_path))
+    print("edges_checked = %d" % figures["edges_checked"])
+    print("reset_edges_checked = %d" % figures["reset_edges_checked"])
     print("unknown_outputs = %d" % figures["unknown_outputs"])
 
 

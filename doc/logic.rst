@@ -242,8 +242,9 @@ T_SETTLE, because the hold phase of training lasts at least 2M windows.
 =================
 
 Slice s decides at bench phase s (125 s ps after the rising edge of
-``clk_2g_i``), and its latch outputs are valid from 233 ps to 566 ps after
-that point over the corners. Slices 0 and 3 are therefore taken on the
+``clk_2g_i``), and its latch outputs are valid from 206.7 ps (ss) to
+566.1 ps (ff) after that point (closing lane run, schematic), the window
+that the timing constraints of ``rx_logic`` give the slice inputs. Slices 0 and 3 are therefore taken on the
 falling edge of ``clk_2g_i`` and slices 1 and 2 on the rising edge. Slice 0
 is retimed on the next rising edge, and a beat register on the rising edge
 after it then holds the four symbols of one 500 ps period in sampling order.
@@ -260,19 +261,19 @@ the rising edge of ``clk_2g_i`` at which slice 0 decides.
      - capture edge (ps)
      - retiming
    * - 0
-     - 233 to 566
+     - 206.7 to 566.1
      - 250, falling
      - rising edge at 500, then the beat register at 1000
    * - 1
-     - 358 to 691
+     - 331.7 to 691.1
      - 500, rising
      - beat register at 1000
    * - 2
-     - 483 to 816
+     - 456.7 to 816.1
      - 500, rising
      - beat register at 1000
    * - 3
-     - 608 to 941
+     - 581.7 to 941.1
      - 750, falling
      - beat register at 1000
 

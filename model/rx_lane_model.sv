@@ -271,18 +271,33 @@ module rx_lane_model (
   // Assertions
   // ==========================================================================
 
-  // counter and time agree at every step
-  always @(step_clk)
-    if (longint'($time) != step_q * STEP_FS)
-      $fatal(1, "step counter %0d slid from time %0t", step_q, $time);
+  // clk_2g against a 2 GHz reference made by its own delays, never by the
+  // step counter, so a slid counter or a wrong phase shows. The reference
+  // rises at the phase's 50 % point and is compared a quarter period later.
+  localparam longint Clk2gPeriodFs = 500_000;
+  longint ck_rise_fs = -1, ck_rises = 0;
 
-  // clk_2g rises exactly on its phase
-  always @(posedge ck_q[0]) begin : clock_phase
-    longint now_fs;
-    now_fs = longint'($time);
-    if (running && (now_fs % STEP_FS != 0
-                    || (now_fs / STEP_FS - longint'(phase_steps)) % longint'(STEPS_PER_CLK) != 0))
-      $fatal(1, "clk_2g rose at %0t fs, off its phase of %0d steps", $time, phase_steps);
+  always @(posedge ck_q[0])
+    if (running) begin
+      ck_rise_fs = longint'($time);
+      ck_rises   = ck_rises + 1;
+    end
+
+  initial begin : clock_reference
+    longint reference_rise_fs, reference_rises;
+    wait (running);
+    reference_rise_fs = (phase_steps == 0) ? Clk2gPeriodFs : longint'(phase_steps) * 6_250;
+    reference_rises   = 0;
+    #(reference_rise_fs - longint'($time));
+    forever begin
+      reference_rise_fs = longint'($time);
+      reference_rises   = reference_rises + 1;
+      #(Clk2gPeriodFs / 4);
+      if (ck_rise_fs != reference_rise_fs || ck_rises != reference_rises)
+        $fatal(1, "clk_2g rose %0d times, last at %0d fs, against the reference's %0d at %0d fs",
+               ck_rises, ck_rise_fs, reference_rises, reference_rise_fs);
+      #(Clk2gPeriodFs - Clk2gPeriodFs / 4);
+    end
   end
 
   // the VGA code is a thermometer

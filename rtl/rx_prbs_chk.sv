@@ -36,7 +36,9 @@ module rx_prbs_chk (
   // Seeding check
   // --------------------------------------------------------------------------
   // Before lock every received bit is checked against the received bits six
-  // and seven before it, so the checker seeds itself from the data.
+  // and seven before it, so the checker seeds itself from the data. An
+  // all-zero stream obeys that recurrence too, but PRBS7 never holds more
+  // than six zeros in a row, so 39 zero bits are never a clean seed.
 
   logic [6:0]  history_q;
   logic        history_valid_q;
@@ -51,12 +53,17 @@ module rx_prbs_chk (
         sequence_clean = 1'b0;
       end
     end
+    if (received_sequence == '0) begin
+      sequence_clean = 1'b0;
+    end
   end
 
   // --------------------------------------------------------------------------
   // Locked check
   // --------------------------------------------------------------------------
-  // After lock the reference runs free, so one wrong bit counts once.
+  // After lock the reference runs free, so one wrong bit counts once. An
+  // all-zero word always counts as a bad word, so a stream that goes all
+  // zero drops lock even if the reference were ever all zero.
 
   logic [6:0]  reference_q;
   logic [31:0] expected_word;
@@ -134,7 +141,7 @@ module rx_prbs_chk (
         if (words_q != 24'hff_ffff) begin
           words_q <= words_q + 24'd1;
         end
-        if (mismatch_bits == 6'd0) begin
+        if (mismatch_bits == 6'd0 && word_i != '0) begin
           bad_run_q <= '0;
         end else if (bad_run_q + 4'd1 >= LossWords) begin
           lock_q      <= 1'b0;

@@ -109,6 +109,28 @@ module rx_regs (
   logic [15:0] t_start_q, t_settle_q, window_q;
   logic [15:0] th_low_q, th_high_q, th_low_hold_q, th_fail_q, hold_m_q;
   logic [15:0] to_binary_q, to_linear_q, to_prbs_q, to_hold_q;
+  logic        order_refused_q;
+
+  // --------------------------------------------------------------------------
+  // Threshold order
+  // --------------------------------------------------------------------------
+  // TH_LOW below TH_LOW_HOLD below TH_HIGH. A write that would break the
+  // order is refused and flagged, because a TH_LOW_HOLD above TH_HIGH makes
+  // the held code climb at a fixed input.
+
+  logic order_write;
+  logic order_kept;
+
+  always_comb begin
+    order_write = reg_we_i && (reg_addr_i == AddrThLow || reg_addr_i == AddrThHigh ||
+                               reg_addr_i == AddrThLowHold);
+    case (reg_addr_i)
+      AddrThLow:     order_kept = reg_wdata_i < th_low_hold_q;
+      AddrThLowHold: order_kept = (th_low_q < reg_wdata_i) && (reg_wdata_i < th_high_q);
+      AddrThHigh:    order_kept = th_low_hold_q < reg_wdata_i;
+      default:       order_kept = 1'b1;
+    endcase
+  end
 
   always_ff @(posedge clk_word_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -129,12 +151,20 @@ module rx_regs (
       to_linear_q     <= ResetToLinear;
       to_prbs_q       <= ResetToPrbs;
       to_hold_q       <= ResetToHold;
+      order_refused_q <= 1'b0;
     end else begin
       retrain_q    <= 1'b0;
       probe_q      <= 1'b0;
       prbs_clear_q <= 1'b0;
 
-      if (reg_we_i) begin
+      // refusal flag, sticky until cleared
+      if (order_write && !order_kept) begin
+        order_refused_q <= 1'b1;
+      end else if (reg_we_i && reg_addr_i == AddrCtrl && reg_wdata_i[4]) begin
+        order_refused_q <= 1'b0;
+      end
+
+      if (reg_we_i && order_kept) begin
         case (reg_addr_i)
           AddrCtrl: begin
             retrain_q       <= reg_wdata_i[0];
@@ -186,7 +216,7 @@ module rx_regs (
   logic [15:0] status;
   logic [15:0] read_data;
 
-  assign status = {1'b0, last_step_i, probe_wanted_i, probe_active_i, prbs_lock_i,
+  assign status = {order_refused_q, last_step_i, probe_wanted_i, probe_active_i, prbs_lock_i,
                    agc_fail_i, agc_done_i, train_state_i, code_i};
 
   always_comb begin

@@ -165,6 +165,31 @@ def read_timing(text):
 
 
 # ----------------------------------------------------------------------------
+# Slack as printed
+# ----------------------------------------------------------------------------
+
+def slack_text(value, digits):
+    """VALUE with DIGITS decimals, rounded down.
+
+    A slack is never rounded up, so a violation smaller than the last digit
+    prints as minus one in that digit rather than as zero. Values within
+    1e-6 of a digit are taken as that digit, so float noise does not cost one.
+    """
+    if not math.isfinite(value):
+        raise FlowReportError("slack %r is not a finite number" % value)
+    scaled = value * 10 ** digits
+    nearest = round(scaled)
+    count = nearest if abs(scaled - nearest) < 1e-6 else math.floor(scaled)
+    if value < 0 and count >= 0:
+        count = -1
+    sign = "-" if count < 0 else ""
+    whole, fraction = divmod(abs(count), 10 ** digits)
+    if digits == 0:
+        return "%s%d" % (sign, whole)
+    return "%s%d.%0*d" % (sign, whole, digits, fraction)
+
+
+# ----------------------------------------------------------------------------
 # Derate as timed
 # ----------------------------------------------------------------------------
 

@@ -47,6 +47,10 @@ module tb_agc;
   longint word_count = 0, done_word = -1, hold_count = 0, prbs_words = 0;
   bit     released = 1'b0, was_done = 1'b0, stop = 1'b0;
 
+  // agc_done latched at every word from the release until agc_fail first
+  // rises, so a run on its way to a failure shows any agc_done it raised
+  bit     fail_risen = 1'b0, done_seen = 1'b0;
+
   always @(posedge clk_word) begin
     if (released) begin
       word_count <= word_count + 1;
@@ -56,6 +60,8 @@ module tb_agc;
       end
       if (was_done && agc_done) hold_count <= hold_count + 1;
       if (prbs_lock && word_valid) prbs_words <= prbs_words + 1;
+      if (agc_fail === 1'b1) fail_risen <= 1'b1;
+      if (!fail_risen && agc_fail !== 1'b1 && agc_done !== 1'b0) done_seen <= 1'b1;
       if (word_count == error_word) u_lane.inject_error();
 
       // the run ends on a count of words, never on a time
@@ -131,6 +137,7 @@ module tb_agc;
     $display("final_code = %0d",    status[3:0]);
     $display("agc_done = %0d",      status[8]);
     $display("agc_fail = %0d",      status[9]);
+    $display("agc_done_seen = %0d", done_seen);
     $display("failures = %0d",      failures);
     $display("done_word = %0d",     done_word);
     $display("hold_words = %0d",    hold_count);

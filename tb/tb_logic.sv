@@ -13,6 +13,9 @@ module tb_logic;
   localparam logic [5:0] CTRL          = 6'h00;
   localparam logic [5:0] MANUAL_CODE   = 6'h01;
   localparam logic [5:0] T_START       = 6'h02;
+  localparam logic [5:0] TH_LOW        = 6'h05;
+  localparam logic [5:0] TH_HIGH       = 6'h06;
+  localparam logic [5:0] TH_LOW_HOLD   = 6'h07;
   localparam logic [5:0] STATUS        = 6'h10;
   localparam logic [5:0] BINARY_STEPS  = 6'h11;
   localparam logic [5:0] LINEAR_STEPS  = 6'h12;
@@ -28,6 +31,7 @@ module tb_logic;
   localparam logic [15:0] CTRL_PROBE   = 16'h0002;
   localparam logic [15:0] CTRL_MANUAL  = 16'h0004;
   localparam logic [15:0] CTRL_CLEAR   = 16'h0008;
+  localparam logic [15:0] CTRL_REFUSED = 16'h0010;
 
   localparam int STATE_START  = 0;
   localparam int STATE_BINARY = 1;
@@ -57,7 +61,17 @@ module tb_logic;
   localparam logic [15:0] BENCH_T_START = 16'd4;
   localparam longint      TRAIN_WORDS   = 60000;
   localparam real         PROBE_DB      = 2.5;
+  localparam int          CENTRE_SLACK  = 64;     // window-to-window count noise
   localparam int          SEARCH_STEPS  = 7;
+
+  // Hold thresholds of the bracket case, a quarter of the window's outer
+  // symbols either side of its centre
+  localparam logic [15:0] BRACKET_TH_LOW_HOLD = 16'd1536;
+  localparam logic [15:0] BRACKET_TH_HIGH     = 16'd2560;
+
+  // words from the return of PRBS data to lock, and of the error-free run
+  localparam int          RELOCK_WORDS  = 24;
+  localparam int          CLEAN_WORDS   = 1024;
 
   // ==========================================================================
   // Lane
@@ -75,11 +89,17 @@ module tb_logic;
   bit     fail_seen  = 1'b0;
   bit     fail_dropped = 1'b0;
   bit     watch_fail = 1'b0;
+  bit     watch_done = 1'b0;
+  bit     done_seen  = 1'b0;
+  bit     watch_lock = 1'b0;
+  bit     lock_seen  = 1'b0;
 
   always @(negedge clk_word) begin
     word_count <= word_count + 1;
     if (agc_fail === 1'b1) fail_seen <= 1'b1;
     if (watch_fail && fail_seen && agc_fail !== 1'b1) fail_dropped <= 1'b1;
+    if (watch_done && agc_done !== 1'b0) done_seen <= 1'b1;
+    if (watch_lock && prbs_lock !== 1'b0) lock_seen <= 1'b1;
   end
 
   task automatic wait_words(input longint count);
@@ -231,15 +251,20 @@ module tb_logic;
     vppd = 0.12;
     u_lane.set_vppd(vppd);
     reset_lane();
+    done_seen  = 1'b0;
+    watch_done = 1'b1;
     reg_write(T_START, BENCH_T_START);
 
     // within the start delay and the binary, linear and hold time-outs
+    // agc_done is latched from the release until agc_fail rises
     limit = (4 + 32 + 64 + 64) * 256;
     start = word_count;
     while (agc_fail !== 1'b1 && word_count - start < limit) @(negedge clk_word);
+    watch_done = 1'b0;
     words = word_count - start;
     check(name, agc_fail === 1'b1, $sformatf("agc_fail within %0d words (took %0d)", limit, words));
-    check(name, agc_done !== 1'b1, "agc_done low at the failure");
+    check(name, !done_seen, "agc_done low at every word from the release to the failure");
+    $display("%s_done_seen = %0d", name, done_seen);
     $display("%s_fail_words = %0d", name, words);
     read_status(code, state, last_step, wanted, probing);
     check(name, code == 15, $sformatf("failed at code %0d, 15 expected", code));
@@ -263,15 +288,24 @@ module tb_logic;
     watch_fail = 1'b0;
   endtask
 
+  real bracket_half_lower = 0.0;
+
   // Fixed input between two codes. The amplitude at which code c and c-1
   // each count half of the outer symbols is found by bisection under the
-  // manual code, and the bracket is their geometric mean.
+  // manual code, and the bracket is their geometric mean. The outer level's
+  // spread from intersymbol interference alone takes a code's count from
+  // 10 % to 97 % of the outer symbols over about three codes, so no input
+  // puts the pair across the reset values of TH_LOW_HOLD and TH_HIGH. The
+  // case writes hold thresholds a quarter of the outer symbols either side of
+  // the centre, so that the lower code counts below TH_LOW_HOLD and the upper
+  // code above TH_HIGH, and hold wants to leave either code.
   task automatic case_bracket(input string name);
-    bit          ok;
-    int          upper, lower, count, code, state, last_step, polls, changed;
+    bit          ok, straddled;
+    int          upper, lower, count, count_lower, count_upper, code, state, last_step;
+    int          polls, changed;
     bit          wanted, probing;
     real         low_v, high_v, middle_v, half_upper, half_lower, bracket;
-    logic [15:0] value, minimum, maximum;
+    logic [15:0] value, changes_before, minimum, maximum;
     longint      start, words;
 
     begin_case(name);
@@ -281,6 +315,12 @@ module tb_logic;
     lower = upper - 1;
     reg_write(MANUAL_CODE, 16'(upper));
     reg_write(CTRL, CTRL_MANUAL);
+    reg_write(TH_LOW_HOLD, BRACKET_TH_LOW_HOLD);
+    reg_write(TH_HIGH, BRACKET_TH_HIGH);
+    reg_read(TH_LOW_HOLD, value);
+    check(name, value == BRACKET_TH_LOW_HOLD, $sformatf("TH_LOW_HOLD reads %0d", value));
+    reg_read(TH_HIGH, value);
+    check(name, value == BRACKET_TH_HIGH, $sformatf("TH_HIGH reads %0d", value));
 
     for (int pass = 0; pass < 2; pass++) begin
       reg_write(MANUAL_CODE, 16'(pass == 0 ? upper : lower));
@@ -301,16 +341,22 @@ module tb_logic;
     $display("%s_half_lower_uvppd = %0d", name, $rtoi(half_lower * 1.0e6));
     $display("%s_uvppd = %0d", name, $rtoi(bracket * 1.0e6));
     check(name, half_lower > half_upper, "the lower code needs the larger input");
+    bracket_half_lower = half_lower;
 
-    // counts of the pair at the bracket
+    // counts of the pair at the bracket must straddle the hold thresholds
     vppd = bracket;
     u_lane.set_vppd(vppd);
     reg_write(MANUAL_CODE, 16'(lower));
-    window_count(512, count);
-    $display("%s_count_lower = %0d", name, count);
+    window_count(512, count_lower);
+    $display("%s_count_lower = %0d", name, count_lower);
     reg_write(MANUAL_CODE, 16'(upper));
-    window_count(512, count);
-    $display("%s_count_upper = %0d", name, count);
+    window_count(512, count_upper);
+    $display("%s_count_upper = %0d", name, count_upper);
+    straddled = (count_lower < BRACKET_TH_LOW_HOLD) && (count_upper > BRACKET_TH_HIGH);
+    check(name, straddled,
+          $sformatf("code %0d counts %0d, below TH_LOW_HOLD %0d, and code %0d counts %0d, above TH_HIGH %0d",
+                    lower, count_lower, BRACKET_TH_LOW_HOLD, upper, count_upper, BRACKET_TH_HIGH));
+    if (!straddled) return;
 
     // train at the bracket and hold
     reg_write(CTRL, 16'h0000);
@@ -321,7 +367,11 @@ module tb_logic;
     $display("%s_held_code = %0d", name, code);
     check(name, code == lower || code == upper,
           $sformatf("holds code %0d of the pair %0d, %0d", code, lower, upper));
+    check(name, (code == lower && last_step == STEP_DOWN) || (code == upper && last_step == STEP_UP),
+          $sformatf("last step %0d recorded for code %0d of the pair", last_step, code));
 
+    // live hold: every window wants to leave the code, against its last step
+    reg_read(HOLD_CHANGES, changes_before);
     changed = 0;
     polls   = 0;
     start   = word_count;
@@ -329,31 +379,83 @@ module tb_logic;
       wait_words(64);
       read_status(count, state, last_step, wanted, probing);
       polls++;
-      if (!probing && count != code) changed++;
+      if (probing || count != code) changed++;
     end
     reg_read(HOLD_CHANGES, value);
     reg_read(HOLD_CODE_MIN, minimum);
     reg_read(HOLD_CODE_MAX, maximum);
-    $display("%s_hold_changes = %0d", name, value);
-    check(name, changed == 0, $sformatf("code read %0d times over 30 windows, %0d reads off the held code", polls, changed));
-    check(name, value == 0 && minimum[3:0] == code && maximum[3:0] == code,
-          $sformatf("HOLD_CHANGES %0d, held codes %0d to %0d", value, minimum[3:0], maximum[3:0]));
+    $display("%s_hold_changes = %0d", name, value - changes_before);
+    check(name, changed == 0,
+          $sformatf("code read %0d times over 30 windows, %0d reads off the held code or probing",
+                    polls, changed));
+    check(name, value == changes_before && minimum[3:0] >= lower && maximum[3:0] <= upper,
+          $sformatf("HOLD_CHANGES %0d to %0d, held codes %0d to %0d", changes_before, value,
+                    minimum[3:0], maximum[3:0]));
+    check(name, wanted, "a reversing step is pending");
     check(name, !fail_seen, "no failure flagged");
   endtask
 
+  // Just below the input at which the lower code of the bracket counts half
+  // of the outer symbols, the upper code counts nearly all of them within
+  // TH_HIGH. Training must hold the code whose count lies nearest the centre
+  // of the window, checked against both neighbours under the manual code.
+  task automatic case_centring(input string name);
+    bit     ok;
+    int     code, state, last_step, held_count, count, distance, held_distance;
+    bit     wanted, probing;
+    longint words;
+
+    begin_case(name);
+    check(name, bracket_half_lower > 0.0, "input taken from the bracket case");
+    if (bracket_half_lower <= 0.0) return;
+    train(name, bracket_half_lower / 1.01, ok);
+    if (!ok) return;
+    read_status(code, state, last_step, wanted, probing);
+    reg_write(MANUAL_CODE, 16'(code));
+    reg_write(CTRL, CTRL_MANUAL);
+    window_count(512, held_count);
+    held_distance = (held_count > 2048) ? held_count - 2048 : 2048 - held_count;
+    $display("%s_held_code = %0d", name, code);
+    $display("%s_held_count = %0d", name, held_count);
+    for (int neighbour = code - 1; neighbour <= code + 1; neighbour += 2) begin
+      if (neighbour < 0 || neighbour > 15) continue;
+      reg_write(MANUAL_CODE, 16'(neighbour));
+      window_count(512, count);
+      distance = (count > 2048) ? count - 2048 : 2048 - count;
+      $display("%s_count_%s = %0d", name, neighbour < code ? "below" : "above", count);
+      check(name, held_distance <= distance + CENTRE_SLACK,
+            $sformatf("held code %0d counts %0d, code %0d counts %0d: the held count lies nearer the centre 2048",
+                      code, held_count, neighbour, count));
+    end
+    reg_write(CTRL, 16'h0000);
+  endtask
+
   // A triangle ramp of period 6 shows a swapped slice or a beat landing in
-  // the next word, which a period of 4 would hide.
+  // the next word, which a period of 4 would hide. The ramp is no PRBS, so
+  // the checker must drop lock on it, stay unlocked through it, relock on
+  // the return of PRBS data and then count no errors.
   task automatic case_ramp(input string name);
     int     fd, good, bad, offset, expected, match;
-    longint start;
+    longint start, drop_words, relock_words;
+    logic [15:0] value;
     int     triangle [6] = '{0, 1, 2, 3, 2, 1};
 
     begin_case(name);
+    check(name, prbs_lock === 1'b1, "locked before the ramp");
     fd = $fopen("ramp_symbols.txt", "w");
     for (int i = 0; i < 6; i++) $fdisplay(fd, "%0d", triangle[i]);
     $fclose(fd);
     u_lane.load_symbols("ramp_symbols.txt");
-    wait_words(200);
+
+    // loss of lock on the garbled words
+    start = word_count;
+    while (prbs_lock !== 1'b0 && word_count - start < 200) @(negedge clk_word);
+    drop_words = word_count - start;
+    $display("%s_drop_words = %0d", name, drop_words);
+    check(name, prbs_lock === 1'b0, $sformatf("PRBS lock dropped %0d words into the ramp", drop_words));
+    lock_seen  = 1'b0;
+    watch_lock = 1'b1;
+    while (word_count - start < 200) @(negedge clk_word);
 
     good     = 0;
     bad      = 0;
@@ -381,10 +483,25 @@ module tb_logic;
     check(name, bad == 0 && good >= 590,
           $sformatf("%0d words in order, %0d out of order or invalid", good, bad));
 
+    // lock stays low through the ramp, then relocks on PRBS data
     u_lane.set_pattern_prbs();
+    watch_lock = 1'b0;
+    @(negedge clk_word);
+    check(name, !lock_seen, "PRBS lock low at every word of the ramp after the loss");
     start = word_count;
     while (prbs_lock !== 1'b1 && word_count - start < 2000) @(negedge clk_word);
-    check(name, prbs_lock === 1'b1, "PRBS lock again after the ramp");
+    relock_words = word_count - start;
+    $display("%s_relock_words = %0d", name, relock_words);
+    check(name, prbs_lock === 1'b1 && relock_words <= RELOCK_WORDS,
+          $sformatf("PRBS lock again %0d words after the ramp, at most %0d", relock_words, RELOCK_WORDS));
+
+    // no errors after a clear
+    reg_write(CTRL, CTRL_CLEAR);
+    wait_words(CLEAN_WORDS);
+    reg_read(PRBS_ERRORS, value);
+    $display("%s_errors_after_clear = %0d", name, value);
+    check(name, value == 0 && prbs_lock === 1'b1,
+          $sformatf("%0d errors in %0d words after the clear, lock %b", value, CLEAN_WORDS, prbs_lock));
   endtask
 
   // The lane's own noise errors would blur the exact count of injected
@@ -556,8 +673,10 @@ module tb_logic;
     reg_read(CTRL, value);
     check(name, value == 16'h0000, $sformatf("CTRL reads 0x%04h after writing the requests", value));
 
-    // every writable field, two patterns, T_START last and large
+    // every writable field, two patterns, T_START last and large; the
+    // ordered thresholds follow
     for (int i = RW_COUNT - 1; i >= 1; i--) begin
+      if (rw_addr[i] == TH_LOW || rw_addr[i] == TH_HIGH || rw_addr[i] == TH_LOW_HOLD) continue;
       for (int p = 0; p < 2; p++) begin
         pattern = (p == 0) ? 16'hA5A5 : 16'h5A5A;
         reg_write(rw_addr[i], pattern);
@@ -565,6 +684,49 @@ module tb_logic;
         check(name, value == (pattern & rw_mask[i]),
               $sformatf("register 0x%02h reads 0x%04h after writing 0x%04h", rw_addr[i], value, pattern));
       end
+    end
+    case_threshold_order(name);
+  endtask
+
+  // TH_LOW below TH_LOW_HOLD below TH_HIGH: both patterns in every field
+  // through writes that keep the order, then each way of breaking it
+  task automatic case_threshold_order(input string name);
+    logic [15:0] value;
+    logic [5:0]  order_addr  [9] = '{TH_HIGH, TH_LOW_HOLD, TH_LOW, TH_LOW, TH_LOW_HOLD, TH_LOW,
+                                     TH_LOW_HOLD, TH_LOW_HOLD, TH_HIGH};
+    logic [15:0] order_value [9] = '{16'hFFFF, 16'hFFFE, 16'hA5A5, 16'h5A5A, 16'hA5A5, 16'h0001,
+                                     16'h5A5A, 16'h0002, 16'hA5A5};
+    logic [5:0]  refused_addr  [4] = '{TH_LOW_HOLD, TH_LOW_HOLD, TH_HIGH, TH_LOW};
+    logic [15:0] refused_value [4] = '{16'hA5A5, 16'h0001, 16'h0002, 16'h0002};
+    logic [15:0] previous;
+
+    reg_read(STATUS, value);
+    check(name, value[15] == 1'b0, "no refused write flagged before the order writes");
+    for (int i = 0; i < 9; i++) begin
+      reg_write(order_addr[i], order_value[i]);
+      reg_read(order_addr[i], value);
+      check(name, value == order_value[i],
+            $sformatf("ordered write of 0x%04h to 0x%02h reads 0x%04h", order_value[i], order_addr[i], value));
+    end
+    reg_write(TH_HIGH, 16'h5A5A);
+    reg_read(TH_HIGH, value);
+    check(name, value == 16'h5A5A, $sformatf("TH_HIGH reads 0x%04h after writing 0x5A5A", value));
+    reg_read(STATUS, value);
+    check(name, value[15] == 1'b0, "no refused write flagged after the ordered writes");
+
+    // TH_LOW 1, TH_LOW_HOLD 2, TH_HIGH 0x5A5A: equal or crossing values
+    for (int i = 0; i < 4; i++) begin
+      reg_read(refused_addr[i], previous);
+      reg_write(refused_addr[i], refused_value[i]);
+      reg_read(refused_addr[i], value);
+      check(name, value == previous,
+            $sformatf("write of 0x%04h to 0x%02h refused, reads 0x%04h", refused_value[i],
+                      refused_addr[i], value));
+      reg_read(STATUS, value);
+      check(name, value[15] == 1'b1, $sformatf("STATUS bit 15 set by the refused write %0d", i));
+      reg_write(CTRL, CTRL_REFUSED);
+      reg_read(STATUS, value);
+      check(name, value[15] == 1'b0, "STATUS bit 15 cleared by CTRL bit 4");
     end
   endtask
 
@@ -588,6 +750,48 @@ module tb_logic;
     wait_words(2);
     read_status(code, state, last_step, wanted, probing);
     check(name, state == STATE_START, $sformatf("state %0d after leaving the manual code", state));
+  endtask
+
+  // Every latch low gives all-zero words, which obey the PRBS7 recurrence.
+  // The checker must neither lock on them nor stay locked when the stream
+  // goes all zero.
+  task automatic case_prbs_zero(input string name);
+    longint start, drop_words;
+
+    begin_case(name);
+    reset_lane();
+    vppd = 0.2;
+    u_lane.set_vppd(vppd);
+    u_lane.set_pattern_prbs();
+    reg_write(MANUAL_CODE, 16'd12);
+    reg_write(CTRL, CTRL_MANUAL);
+    force u_lane.slice_therm = 28'd0;
+    wait_words(8);
+    lock_seen  = 1'b0;
+    watch_lock = 1'b1;
+    wait_words(1024);
+    watch_lock = 1'b0;
+    check(name, word_valid === 1'b1 && word === 32'd0, $sformatf("word %h with every latch low", word));
+    check(name, !lock_seen, "PRBS lock low at every word of 1024 with every latch low");
+
+    // lock on PRBS data, then every latch low again
+    release u_lane.slice_therm;
+    start = word_count;
+    while (prbs_lock !== 1'b1 && word_count - start < 2000) @(negedge clk_word);
+    check(name, prbs_lock === 1'b1, "PRBS lock on PRBS data under the manual code");
+    force u_lane.slice_therm = 28'd0;
+    start = word_count;
+    while (prbs_lock !== 1'b0 && word_count - start < 200) @(negedge clk_word);
+    drop_words = word_count - start;
+    $display("%s_drop_words = %0d", name, drop_words);
+    check(name, prbs_lock === 1'b0, $sformatf("PRBS lock dropped %0d words after the latches went low", drop_words));
+    lock_seen  = 1'b0;
+    watch_lock = 1'b1;
+    wait_words(1024);
+    watch_lock = 1'b0;
+    check(name, !lock_seen, "PRBS lock low at every word of 1024 after the drop");
+    release u_lane.slice_therm;
+    reg_write(CTRL, 16'h0000);
   endtask
 
   // ==========================================================================
@@ -614,11 +818,15 @@ module tb_logic;
       end
       "lock_800":  case_lock("lock_800", 0.8);
       "fail_120":  case_fail("fail_120");
-      "bracket":   case_bracket("bracket");
+      "bracket": begin
+        case_bracket("bracket");
+        case_centring("centring");
+      end
       "reset_mid": case_reset_mid("reset_mid");
       "registers": begin
         case_registers("registers");
         case_manual("manual");
+        case_prbs_zero("prbs_zero");
       end
       default: $fatal(1, "tb_logic: unknown run %s", run_name);
     endcase

@@ -7,8 +7,7 @@
 module tb_reset;
 
   localparam int ResetCycles   = 20;    // clk_2g cycles with every input unknown
-  localparam int SkipWords     = 8;     // clk_word cycles after release before checking
-  localparam int CheckWords    = 256;   // clk_word cycles checked, both edges
+  localparam int CheckWords    = 256;   // clk_word cycles checked after release
   localparam int OutputBits    = 68;
 
   // --------------------------------------------------------------------------
@@ -54,20 +53,29 @@ module tb_reset;
                     agc_done, agc_fail, prbs_lock};
 
   // --------------------------------------------------------------------------
-  // Unknown bits seen at the word clock edges
+  // Unknown bits seen at the clk_2g edges
   // --------------------------------------------------------------------------
+  // Checking starts at the first reset edge, so the outputs must be known
+  // through the reset as well as after it. Each edge is sampled 1 ps after
+  // it, once the flops it clocks have settled.
 
   logic [OutputBits-1:0] unknown_seen = '0;
   bit                    checking     = 1'b0;
   int                    edges        = 0;
+  int                    reset_edges  = 0;
 
-  always @(clk_word) begin
+  task automatic sample_outputs();
+    for (int i = 0; i < OutputBits; i++) begin
+      if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
+    end
+    edges++;
+    if (rst_n !== 1'b1) reset_edges++;
+  endtask
+
+  always @(clk_2g) begin
     if (checking) begin
       #1;
-      for (int i = 0; i < OutputBits; i++) begin
-        if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
-      end
-      edges++;
+      sample_outputs();
     end
   end
 
@@ -88,6 +96,9 @@ module tb_reset;
     reg_we      = 1'bx;
     #100;
     rst_n = 1'b0;
+    checking = 1'b1;
+    #1;
+    sample_outputs();
 
     repeat (ResetCycles) @(posedge clk_2g);
     #100;
@@ -106,22 +117,22 @@ module tb_reset;
       end
     join_none
 
-    repeat (SkipWords) @(posedge clk_word);
-    checking = 1'b1;
-
     // read every address while checking
     for (count = 0; count < CheckWords; count++) begin
       @(negedge clk_word);
       reg_addr = 6'(count);
     end
     @(posedge clk_word);
+    @(posedge clk_2g);
     #2;
     checking = 1'b0;
 
     count = 0;
     for (int i = 0; i < OutputBits; i++) count += unknown_seen[i];
-    $display("reset held for %0d clk_2g cycles, outputs checked at %0d clk_word edges starting %0d word clocks after release",
-             ResetCycles, edges, SkipWords);
+    $display("reset held for %0d clk_2g cycles, outputs checked at %0d clk_2g edges from the first reset edge, %0d of them in reset",
+             ResetCycles, edges, reset_edges);
+    $display("edges_checked = %0d", edges);
+    $display("reset_edges_checked = %0d", reset_edges);
     $display("unknown_outputs = %0d", count);
     $finish;
   end

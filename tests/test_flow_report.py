@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from rxlane.flow_report import (FlowReportError, derate_pct, make_variable, read_timing,
-                                route_violations, unexpected_findings)
+                                route_violations, slack_text, unexpected_findings)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -124,3 +124,38 @@ def test_library_list_empty_or_missing_fails():
         make_variable(text("libraries_empty.log"), "SLOW_LIB_FILES")
     with pytest.raises(FlowReportError, match="expected one"):
         make_variable(text("libraries.log"), "TYP_LIB_FILES")
+
+
+# slack as printed
+def test_slack_text_known_answer():
+    assert slack_text(0.018407, 6) == "0.018407"
+    assert slack_text(18.407, 3) == "18.407"
+    assert slack_text(-0.00725, 6) == "-0.007250"
+    assert slack_text(-7.25, 3) == "-7.250"
+
+
+def test_slack_text_small_violation_stays_negative():
+    # -0.04 ps read as 0.0000 ns with four decimals
+    assert slack_text(-0.00004, 6) == "-0.000040"
+    assert slack_text(-0.04, 3) == "-0.040"
+    assert slack_text(-0.0004, 3) == "-0.001"
+    assert float(slack_text(-1e-9, 6)) < 0
+
+
+def test_slack_text_rounds_down_not_up():
+    assert slack_text(0.0184079, 6) == "0.018407"
+    assert slack_text(-0.0184071, 6) == "-0.018408"
+    assert slack_text(0.0, 6) == "0.000000"
+
+
+def test_slack_text_ps_is_thousand_times_ns():
+    ns = read_timing(text("sta_worst_first.log"))["setup_ns"]
+    assert float(slack_text(ns * 1000.0, 3)) == pytest.approx(1000.0 * float(slack_text(ns, 6)))
+    assert slack_text(ns * 1000.0, 3) == "-7.250"
+
+
+def test_slack_text_not_a_number_fails():
+    with pytest.raises(FlowReportError):
+        slack_text(float("nan"), 3)
+    with pytest.raises(FlowReportError):
+        slack_text(float("-inf"), 6)
