@@ -113,7 +113,8 @@ ignored. The table gives the map.
      - rw
      - 0
      - bit 0 retrain request, bit 1 probe request, bit 3 clear of the PRBS
-       counts (each a one-word pulse, read as 0), bit 2 manual code enable
+       counts, bit 4 clear of the refused-write flag (each a one-word pulse,
+       read as 0), bit 2 manual code enable
    * - 0x01
      - MANUAL_CODE
      - rw
@@ -138,17 +139,20 @@ ignored. The table gives the map.
      - TH_LOW
      - rw
      - 123
-     - count below which the linear phase steps up (3 % of 8W)
+     - least count of a passing probe of the code below (3 % of 8W); kept
+       below TH_LOW_HOLD
    * - 0x06
      - TH_HIGH
      - rw
      - 3973
-     - count above which a binary bit is cleared or the gain steps down (97 %)
+     - count above which a binary bit is cleared or hold steps down (97 %);
+       kept above TH_LOW_HOLD
    * - 0x07
      - TH_LOW_HOLD
      - rw
      - 410
-     - count below which hold steps up after M windows (10 %)
+     - count below which hold steps up after M windows (10 %); kept above
+       TH_LOW and below TH_HIGH
    * - 0x08
      - TH_FAIL
      - rw
@@ -185,7 +189,8 @@ ignored. The table gives the map.
      - 0x0008
      - bits 3:0 code, 7:4 training state, 8 agc_done, 9 agc_fail,
        10 prbs_lock, 11 probe running, 12 reversing step pending,
-       14:13 last step (1 up, 2 down)
+       14:13 last step (1 up, 2 down), 15 a threshold write was refused
+       (held until CTRL bit 4 or reset)
    * - 0x11
      - BINARY_STEPS
      - ro
@@ -231,6 +236,14 @@ ignored. The table gives the map.
      - ro
      - 0
      - words checked since lock or clear, in units of 256 words
+
+TH_LOW, TH_LOW_HOLD and TH_HIGH are checked when written. TH_LOW must stay
+below TH_LOW_HOLD and TH_LOW_HOLD below TH_HIGH. A write that would break
+that order is refused, so the register keeps its old value, and STATUS bit
+15 is set until CTRL bit 4 is written or the block is reset. Thresholds are
+therefore changed in an order that keeps them ordered, for example TH_HIGH
+first when all three rise. A TH_LOW_HOLD above TH_HIGH would otherwise make
+the held code climb at a fixed input.
 
 The binary and linear time-outs are twice the plan's first values (16 and
 32), because at the default window and settling time four binary windows
@@ -385,7 +398,12 @@ leads to state 0 and the manual enable to state 7 from any state.
 The PRBS7 checker runs in states 4, 5 and 7. It follows x^7 + x^6 + 1 with two
 bits a symbol, the first bit as the MSB of the Gray symbol. Unlocked, it
 checks every received bit against the received bits six and seven before it,
-and it locks after 16 words in a row without an error. Locked, it compares the
+and it locks after 16 words in a row without an error. An all-zero stream
+also obeys that recurrence, but PRBS7 never holds more than six zeros in a
+row, so 39 zero bits (a word and the seven bits before it) are never a clean
+seed, and an all-zero word always counts as a bad word once locked. With
+every latch low the checker therefore never locks, and a locked checker
+whose stream goes all zero drops lock. Locked, it compares the
 words with its own free-running sequence, so one wrong bit counts once. It
 drops lock after 8 words in a row with errors.
 
@@ -395,9 +413,10 @@ drops lock after 8 words in a row with errors.
 The Icarus reset test (``tb/tb_reset.sv``, bench ``reset``) holds every input
 but the clock unknown through 20 ``clk_2g_i`` cycles of reset, releases
 ``rst_ni`` 100 ps after a rising edge of ``clk_2g_i`` with known inputs, and
-reads every register address. It counts the output bits that are unknown or
-high-impedance at any edge of ``clk_word_o`` over 256 word clocks, starting
-8 word clocks after the release.
+reads every register address over 256 word clocks. It counts the output bits
+that are unknown or high-impedance 1 ps after any edge of ``clk_2g_i`` from
+the first reset edge on, so through the reset as well as after it, and fails
+when no edge in reset was sampled.
 
 The logic bench (``tb/tb_logic.sv``, bench ``logic``) runs ``rx_logic`` inside
 the lane model ``rx_lane_model`` with the typical parameter set, 2 mV rms pad
@@ -420,27 +439,48 @@ cases.
      - training from reset ends in the live state with four binary steps, at
        most three linear steps, no failure and the VGA thermometer of the code
    * - fail_120
-     - agc_fail within the start delay and time-outs, at code 15, FAILURES
-       rising on the retry with agc_fail held
+     - agc_fail within the start delay and time-outs, at code 15, with
+       agc_done low at every word from the release to the failure, and
+       FAILURES rising on the retry with agc_fail held
    * - bracket
-     - the input at which codes c and c - 1 each count half of the outer
-       symbols is found by a seven-step bisection under the manual code, and
-       their geometric mean is applied. Training must end on c or c - 1, and
-       the held code must not change over 30 windows
+     - hold thresholds of 1536 (TH_LOW_HOLD) and 2560 (TH_HIGH) are written,
+       because no input puts a pair of codes across the reset values. The
+       input at which codes c and c - 1 each count half of the outer symbols
+       is found by a seven-step bisection under the manual code, and their
+       geometric mean is applied. Code c - 1 must count below TH_LOW_HOLD
+       and code c above TH_HIGH, or the case fails with both counts. Training
+       must end on c or c - 1 with the last step that reached it, and over 30
+       live windows the held code must not change or probe while a reversing
+       step stays pending
+   * - centring
+     - training 1 % below the input at which code c - 1 of the bracket counts
+       half of the outer symbols must hold the code whose count lies nearest
+       2048, within 64 counts, against both neighbours counted under the
+       manual code
    * - ramp
-     - a triangle of symbols 0, 1, 2, 3, 2, 1 (period 6, so that a beat in
-       the wrong word or a swapped slice shows) must appear in order in every
-       word
+     - the PRBS checker must drop lock on a triangle of symbols 0, 1, 2, 3,
+       2, 1 (period 6, so that a beat in the wrong word or a swapped slice
+       shows) and stay unlocked through it, the triangle must appear in
+       order in every word, and on the return of PRBS data the checker must
+       lock within 24 words and count no errors over 1024 words after a
+       clear
    * - prbs
      - no errors without injection, then exactly one error counted for each
-       of three injected symbol errors, lock kept
+       of three injected symbol errors, lock kept. This case and the ramp
+       case run with the source's noise and jitter off, so that the lane's
+       own errors do not blur the counts
+   * - prbs_zero
+     - with every latch held low under the manual code the checker never
+       locks over 1024 words, and once locked on PRBS data it drops lock when
+       every latch goes low and stays unlocked over 1024 words
    * - reset_mid
      - reset during the binary phase restores every reset value, and training
        then completes
    * - registers, manual
      - reset values, write and read of every writable field, read-only and
-       unmapped addresses, the request bits, and the VGA code following the
-       manual code
+       unmapped addresses, the request bits, ordered threshold writes, each
+       way of breaking the order refused with STATUS bit 15 set and cleared,
+       and the VGA code following the manual code
    * - probe, retrain
      - an input step of 2.5 dB against the last step leaves the code held
        with a reversing step pending until a probe request, which moves it,

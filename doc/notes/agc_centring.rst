@@ -49,3 +49,18 @@ therefore not the point of fewest errors on this draw, and the bit error
 rate at 200 mVppd is the model bench's to judge. The logic bench's ``prbs``
 and ``ramp`` cases now run with the source's noise and jitter off, so that
 their error counts hold only the injected errors.
+
+The logic bench's ``centring`` case trains 1 % below the input at which
+code 10 counts half of the outer symbols. It held code 10 at a count of 1957,
+with codes 9 and 11 at 218 and 3722. With the linear phase ending on the
+upper code of the pair, planted in a copy, the same case held code 12 at a
+count of 3682 against 1934 at code 11, and failed (logic bench on this
+revision, and with the patch applied to a copy, model).
+
+Stepping toward the centre costs windows. Training from reset at seed 1 on
+the typical parameters took one linear step at 200, 300, 400, 500 and
+800 mVppd, and three at 250 and 600 mVppd (``tb_agc`` run directly in
+Verilator, model). At 250 mVppd the binary phase ends on code 11 at a count
+of 3941, just within TH_HIGH, the linear phase steps to code 10 (2632) and
+code 9 (604), and steps back to code 10. Three linear steps is the limit of
+the AGC's linear-step row, which the model bench judges at every corner.
