@@ -31,7 +31,7 @@ RUNS = {
     "main":      (0.20, ["lock_200", "prbs", "ramp", "probe", "retrain"]),
     "lock_800":  (0.80, ["lock_800"]),
     "fail_120":  (0.12, ["fail_120"]),
-    "bracket":   (0.20, ["bracket", "centring"]),
+    "bracket":   (0.20, ["bracket", "probe_cut", "centring"]),
     "reset_mid": (0.20, ["reset_mid"]),
     "registers": (0.20, ["registers", "manual", "prbs_zero"]),
 }

@@ -452,6 +452,11 @@ cases.
        must end on c or c - 1 with the last step that reached it, and over 30
        live windows the held code must not change or probe while a reversing
        step stays pending
+   * - probe_cut
+     - live at the bracket with a reversing step pending, a probe request
+       and then a retrain request during the probe must leave the start
+       state on the code held before the probe, with one more change in
+       HOLD_CHANGES
    * - centring
      - training 1 % below the input at which code c - 1 of the bracket counts
        half of the outer symbols must hold the code whose count lies nearest

@@ -395,6 +395,39 @@ module tb_logic;
     check(name, !fail_seen, "no failure flagged");
   endtask
 
+  // A probe cut short by a change of state must return to the code it left
+  // and count one held-code change. Live at the bracket a reversing step is
+  // pending, so a probe request starts a probe, and a retrain request during
+  // it moves training to the start state, where the code then stays.
+  task automatic case_probe_cut(input string name);
+    int          code, state, last_step, after;
+    bit          wanted, probing;
+    logic [15:0] changes_before, changes_after;
+    longint      start;
+
+    begin_case(name);
+    read_status(code, state, last_step, wanted, probing);
+    check(name, state == STATE_LIVE && wanted && !probing,
+          $sformatf("live (state %0d) with a reversing step pending before the case", state));
+    if (!(state == STATE_LIVE && wanted)) return;
+    reg_read(HOLD_CHANGES, changes_before);
+    reg_write(CTRL, CTRL_PROBE);
+    start = word_count;
+    do begin
+      read_status(after, state, last_step, wanted, probing);
+    end while (!probing && word_count - start < 4 * 512);
+    check(name, probing && after != code, $sformatf("probe of code %0d running from code %0d", after, code));
+    if (!probing) return;
+    reg_write(CTRL, CTRL_RETRAIN);
+    read_status(after, state, last_step, wanted, probing);
+    reg_read(HOLD_CHANGES, changes_after);
+    $display("%s_code_after = %0d", name, after);
+    check(name, state == STATE_START && !probing && after == code,
+          $sformatf("state %0d, code %0d after the retrain request, %0d held before the probe", state, after, code));
+    check(name, changes_after == changes_before + 1,
+          $sformatf("HOLD_CHANGES from %0d to %0d for the cut probe", changes_before, changes_after));
+  endtask
+
   // Just below the input at which the lower code of the bracket counts half
   // of the outer symbols, the upper code counts nearly all of them within
   // TH_HIGH. Training must hold the code whose count lies nearest the centre
@@ -820,6 +853,7 @@ module tb_logic;
       "fail_120":  case_fail("fail_120");
       "bracket": begin
         case_bracket("bracket");
+        case_probe_cut("probe_cut");
         case_centring("centring");
       end
       "reset_mid": case_reset_mid("reset_mid");

@@ -36,7 +36,10 @@ code whose count lies nearer the centre, stepping back once when that is the
 code before. A tie keeps the upper code, so counts of none and all still
 leave a whole step. The last step recorded for hold is the step that reached
 the held code. A phase entry during a probe now returns to the probe's home
-code and counts one change in HOLD_CHANGES.
+code and counts one change in HOLD_CHANGES. The logic bench's ``probe_cut``
+case sends a retrain request during a probe, and the start state then held
+code 10, the code held before the probe, with HOLD_CHANGES up from 0 to 1
+(logic bench on this revision, model).
 
 On the logic bench's main run (model, typical parameters, seed 1) 200 mVppd
 now trains to code 11 with one linear step, where it held code 12 before.
