@@ -139,19 +139,19 @@ ignored. The table gives the map.
      - TH_LOW
      - rw
      - 123
-     - least count of a passing probe of the code below (3 % of 8W); kept
+     - least count of a passing probe of the code below (3 % of 8W), kept
        below TH_LOW_HOLD
    * - 0x06
      - TH_HIGH
      - rw
      - 3973
-     - count above which a binary bit is cleared or hold steps down (97 %);
+     - count above which a binary bit is cleared or hold steps down (97 %),
        kept above TH_LOW_HOLD
    * - 0x07
      - TH_LOW_HOLD
      - rw
      - 410
-     - count below which hold steps up after M windows (10 %); kept above
+     - count below which hold steps up after M windows (10 %), kept above
        TH_LOW and below TH_HIGH
    * - 0x08
      - TH_FAIL
@@ -256,9 +256,9 @@ T_SETTLE, because the hold phase of training lasts at least 2M windows.
 
 Slice s decides at bench phase s (125 s ps after the rising edge of
 ``clk_2g_i``), and its latch outputs are valid from 206.7 ps (ss) to
-566.1 ps (ff) after that point (closing lane run, schematic), the window
-that the timing constraints of ``rx_logic`` give the slice inputs. Slices 0 and 3 are therefore taken on the
-falling edge of ``clk_2g_i`` and slices 1 and 2 on the rising edge. Slice 0
+566.1 ps (ff) after that point (closing lane run, schematic). The timing
+constraints of ``rx_logic`` give the slice inputs the same window. Slices 0
+and 3 are therefore taken on the falling edge of ``clk_2g_i`` and slices 1 and 2 on the rising edge. Slice 0
 is retimed on the next rising edge, and a beat register on the rising edge
 after it then holds the four symbols of one 500 ps period in sampling order.
 The paths from the falling-edge flops to the rising-edge flops are half-cycle
@@ -329,8 +329,8 @@ rule below is built so that the loop settles on that step and stays there.
    (STATUS bit 12), so at a fixed input the held code never changes under
    live data. Probe windows are not counted in HOLD_CHANGES,
    HOLD_CODE_MIN or HOLD_CODE_MAX. A probe cut short by a change of training
-   state (a PRBS time-out, a retrain request, the manual enable or a
-   time-out) returns to the code it left and counts one change in
+   state (the move from PRBS to live, a retrain request, the manual enable
+   or a time-out) returns to the code it left and counts one change in
    HOLD_CHANGES, because the code left the held value for part of a window.
 5. Failure. Code 15 counting below TH_FAIL, or code 0 counting above
    TH_HIGH, for four windows in a row fails the training, as does the
@@ -398,14 +398,15 @@ leads to state 0 and the manual enable to state 7 from any state.
 The PRBS7 checker runs in states 4, 5 and 7. It follows x^7 + x^6 + 1 with two
 bits a symbol, the first bit as the MSB of the Gray symbol. Unlocked, it
 checks every received bit against the received bits six and seven before it,
-and it locks after 16 words in a row without an error. An all-zero stream
-also obeys that recurrence, but PRBS7 never holds more than six zeros in a
-row, so 39 zero bits (a word and the seven bits before it) are never a clean
-seed, and an all-zero word always counts as a bad word once locked. With
-every latch low the checker therefore never locks, and a locked checker
-whose stream goes all zero drops lock. Locked, it compares the
-words with its own free-running sequence, so one wrong bit counts once. It
-drops lock after 8 words in a row with errors.
+and it locks after 16 words in a row without an error. Locked, it compares
+the words with its own free-running sequence, so one wrong bit counts once.
+It drops lock after 8 words in a row with errors.
+
+An all-zero stream also obeys the recurrence, but PRBS7 never holds more
+than six zeros in a row. The checker therefore never takes 39 zero bits (a
+word and the seven bits before it) as a clean seed, and once locked it
+counts an all-zero word as a bad word. With every latch low it never locks,
+and a locked checker whose stream goes all zero drops lock.
 
 7. Verification
 ===============
