@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxlane import mismatch, spice
 from rxlane.frontend import log_value, nearest_code, offset_figures
+from rxlane import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -151,6 +152,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, mismatch.MismatchError, ValueError) as error:

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxlane import spice
 from rxlane.frontend import log_value, response_figures, transfer_linearity
+from rxlane import cpu
 
 LOAD_CODE   = 8           # VGA code of the load, t1..t8 high
 VGA_OUT_CAP = "110f"      # ADC input load on each VGA output
@@ -96,6 +97,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError) as error:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 from rxlane.flow_report import (FlowReportError, derate_pct, make_variable, read_timing,
                                 route_violations, slack_text, unexpected_findings)
 from rxlane.rtl_bench import BenchError, run_folder
+from rxlane import cpu
 
 ROOT = Path(__file__).absolute().parent.parent
 FLOW = ROOT / "flow"
@@ -133,4 +134,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main(sys.argv)

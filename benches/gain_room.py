@@ -16,6 +16,7 @@ import numpy as np
 from rxlane import pam4, room, spice
 from rxlane.frontend import log_value
 from rxlane.measure import MeasureError
+from rxlane import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSED = ROOT / "crossed" / "crossed.toml"
@@ -181,6 +182,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, MeasureError) as error:

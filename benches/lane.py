@@ -13,6 +13,7 @@ import numpy as np
 
 from rxlane import characterise, measure, pam4, rnm, spice
 from rxlane import params as model_params
+from rxlane import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -334,6 +335,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, rnm.ModelError,

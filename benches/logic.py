@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
 from rxlane.params import ParameterError, read as read_parameters
 from rxlane.rtl_bench import BenchError, case_results, eye_phase_steps, run_folder, tally
+from rxlane import cpu
 
 try:
     from rxlane import rnm
@@ -129,4 +130,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main(sys.argv)

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
 from rxlane.rtl_bench import BenchError, run_folder, read_figures
+from rxlane import cpu
 
 ROOT = Path(__file__).absolute().parent.parent
 TOP = "tb_reset"
@@ -68,4 +69,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main(sys.argv)

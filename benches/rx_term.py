@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxlane import pam4, spice
 from rxlane.frontend import log_value, settle_time
+from rxlane import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches" / "parts" / "channel_ladder.sp"
@@ -77,6 +78,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError) as error:

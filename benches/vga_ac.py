@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane import spice, vga_measure
 from rxlane.frontend import log_value
+from rxlane import cpu
 
 CODES       = 16
 WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
@@ -190,6 +191,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError) as error:

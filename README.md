@@ -292,9 +292,11 @@ Other targets are listed in the table below.
 
 ## 4. Planted faults
 
-Four slips that a designer could make are planted by `signoff` in a copy of
+Twelve slips that a designer could make are planted by `signoff` in a copy of
 the project, each as a patch in `tests/faults/`, and each must fail its row.
-They are listed in the table below.
+The last eight are the logic slips of the design review (B1 to B5) and three
+more of the same kind, each aimed at the short logic or reset bench. They are
+listed in the table below.
 
 | fault | slip | row that fails |
 |---|---|---|
@@ -302,3 +304,11 @@ They are listed in the table below.
 | `vga_feedback_decimal` | VGA feedback degeneration Rsf typed ten times too large, carried by the characteriser into the model | agc_in_range (model) |
 | `prbs_seed_tap` | PRBS7 checker's self-seeding check one tap off, so it never locks | logic_bench (logic) |
 | `slice3_rising_edge` | slice 3's input delays referred to the rising edge of clk_2g in the flow's constraints | flow_setup_slow (flow) |
+| `hold_reverse_live` | hold may undo its last step under live data, not only in the training hold (B1) | logic_bench (logic, cases bracket, probe and probe_cut) |
+| `prbs_zero_lock` | PRBS7 checker takes an all-zero stream as a clean seed (B2) | logic_bench (logic, case prbs_zero) |
+| `word_reset_removed` | the word register loses its reset, so word and word_valid are unknown through reset (B3) | logic_reset (reset) |
+| `linear_done_below_fail` | the linear phase ends at code 15 below TH_FAIL and raises agc_done (B4) | logic_bench (logic, case fail_120) |
+| `prbs_never_drops` | PRBS7 checker never drops lock (B5) | logic_bench (logic, cases ramp and prbs_zero) |
+| `centring_upper_code` | the linear phase holds the upper code of the bracketing pair, as before centring | logic_bench (logic, case centring) |
+| `threshold_order_ignored` | a threshold write that breaks TH_LOW < TH_LOW_HOLD < TH_HIGH is taken | logic_bench (logic, case registers) |
+| `probe_cut_keeps_code` | a probe cut short by a change of state keeps the probed code | logic_bench (logic, case probe_cut) |
