@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                                  # noqa: E402
 
-from rxlane import characterise, measure, needs, pam4, params, rnm, spice  # noqa: E402
+from rxlane import ber, characterise, measure, needs, pam4, params, rnm, spice  # noqa: E402
 
 WORKERS      = 2
 T_START      = 4          # start delay, units of 256 words (2 us)
@@ -35,6 +36,11 @@ FAIL_WORDS   = (T_START + 32 + 64 + 8) * 256
 NEED_CODES   = {200: 14, 120: 15, 800: 0}   # first codes; each is run again nearer its need
 NEED_FIRST   = 400        # symbols of settling, after the manual code is written
 NEED_COUNT   = 254
+MIN_MARGIN   = 25e-12     # timing margin kept either side of the sampling instant
+BER_MVPPD    = 200
+NOISE_MV     = 2.0        # rms at the pads, as the source model draws it
+JITTER_PS    = 1.0        # rms at the source edges
+NOISE_COUNT  = 4000       # symbols of the noise dumps, about 0.8 % on the rms
 
 # MODEL_CASES=training runs only the acquisitions at the ends of the range and
 # the failures at 120 mVppd, with no sweep and no hold run, for the crossed
@@ -75,43 +81,133 @@ def run_case(executable, folder, name, settings):
 
 
 # ----------------------------------------------------------------------------
-# Gain needs through the chain
+# ADC input at a fixed code
 # ----------------------------------------------------------------------------
 
-def need_run(executable, folder, par, vppd, code, symbols_path):
-    """Outer PAM4 level at the eye centre at a fixed code, noise, jitter and
-    mismatch off; returns (outer level, eye centre after the symbol's start)."""
-    name = "need_%d_code%d" % (round(vppd * 1e3), code)
-    first_step = NEED_FIRST * pam4.UI / characterise.STEP
-    count_steps = (NEED_COUNT + 16) * 20
-    settings = {"params": par, "vppd": float(vppd), "seed": 1, "noise": 0, "jitter": 0,
+STEPS_PER_UI   = int(round(pam4.UI / characterise.STEP))
+COMPARED_FIRST = NEED_FIRST + 8
+COMPARED_COUNT = NEED_COUNT - 16
+
+
+def dump_run(executable, folder, name, par, vppd, code, symbols_path, count=NEED_COUNT,
+             noise=0, seed=1):
+    """ADC input at CODE from symbol NEED_FIRST on, jitter and mismatch off.
+
+    Returns the time axis, the ADC input and the symbols sent from the start.
+    """
+    first_step = NEED_FIRST * STEPS_PER_UI
+    count_steps = (count + 16) * STEPS_PER_UI
+    settings = {"params": par, "vppd": float(vppd), "seed": seed, "noise": noise, "jitter": 0,
                 "mismatch": 0, "manual_code": code, "stop_on_fail": 0, "phase_steps": 0,
-                "symbols": symbols_path, "dump": "adc.txt", "dump_from": int(first_step),
+                "symbols": symbols_path, "dump": "adc.txt", "dump_from": first_step,
                 "dump_count": count_steps,
-                "words": int((NEED_FIRST + NEED_COUNT + 64) / 16) + 40}
-    rnm.run(executable, settings, folder / name, "need")
+                "words": int((NEED_FIRST + count + 64) / 16) + 40}
+    rnm.run(executable, settings, folder / name, "dump")
     path = folder / name / "adc.txt"
     if not path.is_file():
         raise rnm.ModelError("%s wrote no dump" % name)
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] != count_steps or data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise rnm.ModelError("%s: dump holds %d rows, expected %d" % (name, data.shape[0], count_steps))
-    time_axis = data[:, 0] * characterise.STEP
-    sent = np.resize(pam4.prbs7_symbols(127), NEED_FIRST + NEED_COUNT + 64)
-    eye, delay, theta, _ = measure.lane_eye(time_axis, data[:, 1], sent, NEED_FIRST + 8,
-                                            NEED_COUNT - 16, 0.0,
-                                            range(0, 8))
-    instants = (NEED_FIRST + 8 + delay + np.arange(NEED_COUNT - 16)) * pam4.UI + theta
-    levels = measure.level_means(measure.sample(time_axis, data[:, 1], instants, name),
-                                 sent[NEED_FIRST + 8:NEED_FIRST + NEED_COUNT - 8])
+    sent = np.resize(pam4.prbs7_symbols(127), NEED_FIRST + count + 64)
+    return data[:, 0] * characterise.STEP, data[:, 1], sent
+
+
+def compared(dump):
+    return dump[2][COMPARED_FIRST:COMPARED_FIRST + COMPARED_COUNT]
+
+
+def best_eye(dump, name):
+    """Worst eye at the best phase and the instant of the first compared symbol there."""
+    time_axis, wave, sent = dump
+    eye, delay, theta, _ = measure.lane_eye(time_axis, wave, sent, COMPARED_FIRST,
+                                            COMPARED_COUNT, 0.0, range(0, 8))
     if eye <= 0:
         raise rnm.ModelError("%s: the eye is closed (%.1f mV)" % (name, eye * 1e3))
-    return (levels[3] - levels[0]) / 2, delay * pam4.UI + theta
+    return eye, (COMPARED_FIRST + delay) * pam4.UI + theta
+
+
+def outer_level(dump, instants, name):
+    """Half the distance between the means of the outer levels at INSTANTS."""
+    levels = measure.level_means(measure.sample(dump[0], dump[1], instants, name), compared(dump))
+    return (levels[3] - levels[0]) / 2
+
+
+def sampling_instants(dump, phase, t_sample, name):
+    """Instants at which the slices sample the compared symbols at PHASE."""
+    _, reference = best_eye(dump, name)
+    return needs.instants_at_phase(reference, COMPARED_COUNT, phase, t_sample)
+
+
+# ----------------------------------------------------------------------------
+# Gain needs and the sampling instant
+# ----------------------------------------------------------------------------
+
+def need_run(executable, folder, par, vppd, code, symbols_path):
+    """Outer PAM4 level at the best phase at a fixed code, noise, jitter and
+    mismatch off; returns (outer level, dump)."""
+    name = "need_%d_code%d" % (round(vppd * 1e3), code)
+    dump = dump_run(executable, folder, name, par, vppd, code, symbols_path)
+    _, reference = best_eye(dump, name)
+    instants = reference + np.arange(COMPARED_COUNT) * pam4.UI
+    return outer_level(dump, instants, name), dump
+
+
+def choose_phase(dump, t_sample):
+    """Bench phase in steps where the worst eye is tallest with both timing
+    margins at least MIN_MARGIN, on the slices' reachable instants."""
+    time_axis, wave, _ = dump
+    best, reference = best_eye(dump, "phase")
+    instants = reference + np.arange(COMPARED_COUNT) * pam4.UI
+    chosen = measure.sampling_instant(time_axis, wave, compared(dump), instants, MIN_MARGIN,
+                                      step_s=characterise.STEP, origin_s=t_sample)
+    phase = int(round((instants[0] + chosen.offset - t_sample) / characterise.STEP)) \
+        % needs.STEPS_PER_CLOCK
+    return phase, chosen, best
+
+
+# ----------------------------------------------------------------------------
+# BER estimate of one offset draw
+# ----------------------------------------------------------------------------
+
+def ber_draw(executable, folder, par, code, seed, symbols_path, phase, t_sample, ladder,
+             offsets_path):
+    """Estimate at BER_MVPPD of the draw of SEED at CODE, with its offsets.
+
+    The eye comes from a dump with noise, jitter and mismatch off. The noise
+    at the slice is the rms difference between that dump and one with the
+    pad noise of SEED on, the same symbols and code, so that it passes the
+    model's own channel, CTLE and VGA.
+    """
+    vppd = BER_MVPPD / 1e3
+    quiet = dump_run(executable, folder, "ber_s%d_code%d" % (seed, code), par, vppd, code,
+                     symbols_path, NOISE_COUNT)
+    noisy = dump_run(executable, folder, "ber_s%d_code%d_noise" % (seed, code), par, vppd,
+                     code, symbols_path, NOISE_COUNT, noise=1, seed=seed)
+    noise_v = float(np.sqrt(np.mean((noisy[1] - quiet[1]) ** 2)))
+    instants = sampling_instants(quiet, phase, t_sample, "ber_s%d" % seed)
+    step = characterise.STEP
+    samples = [measure.sample(quiet[0], quiet[1], instants + shift, "ber_s%d" % seed)
+               for shift in (0.0, -step, step)]
+    slice_offsets, front_end = ber.read_offsets(offsets_path)
+    thresholds = ber.decision_thresholds(ladder, slice_offsets)
+    estimate = ber.estimate("draw_%d" % seed, samples[0], samples[1], samples[2], step,
+                            compared(quiet), thresholds, front_end, noise_v, JITTER_PS * 1e-12)
+    return estimate, front_end
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
 
 def main():
     env = spice.signoff_env()
@@ -133,35 +229,46 @@ def main():
     symbols_path = runs / "prbs7.txt"
     symbols_path.write_text("\n".join(str(int(s)) for s in pam4.prbs7_symbols(127)) + "\n")
 
-    # Needs, and the phase that puts the sampling instant at the eye centre.
-    # The VGA compresses at the high codes, so each need is read again at the
-    # code nearest it, where the level lies closest to the threshold.
+    # Needs. The VGA compresses at the high codes, so each need is read again
+    # at the code nearest it, where the level lies closest to the threshold.
     outer_threshold = (thresholds[6] - thresholds[0]) / 2
 
     def need(mvppd, code):
-        outer, instant = need_run(executable, runs, par, mvppd / 1e3, code, symbols_path)
-        return needs.need_db(gains[code], outer_threshold, outer), instant
+        outer, dump = need_run(executable, runs, par, mvppd / 1e3, code, symbols_path)
+        return needs.need_db(gains[code], outer_threshold, outer), dump
 
     def settled_need(mvppd):
-        first, instant = need(mvppd, NEED_CODES[mvppd])
+        first, dump = need(mvppd, NEED_CODES[mvppd])
         code = int(np.argmin(np.abs(gains - first)))
         if code == NEED_CODES[mvppd]:
-            return first, instant, code
-        second, instant = need(mvppd, code)
-        return second, instant, code
+            return first, dump, code
+        second, dump = need(mvppd, code)
+        return second, dump, code
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {mvppd: pool.submit(settled_need, mvppd) for mvppd in NEED_CODES}
         found_needs = {mvppd: futures[mvppd].result() for mvppd in NEED_CODES}
-    phase = needs.sampling_phase(found_needs[200][1], t_sample)
 
-    # acquisitions, failures and the hold run
+    # sampling instant on the eye of 200 mVppd at the code nearest its need
+    eye_dump = found_needs[200][1]
+    phase, chosen, best = choose_phase(eye_dump, t_sample)
+    if not chosen.margin_met:
+        print("model: FLAG no instant keeps %.0f ps of margin either side; the widest, "
+              "%.2f ps early and %.2f ps late, is used"
+              % (MIN_MARGIN * 1e12, chosen.early * 1e12, chosen.late * 1e12), file=sys.stderr)
+    instants = sampling_instants(eye_dump, phase, t_sample, "eye")
+    eye_heights = measure.eye_at_instants(eye_dump[0], eye_dump[1], instants, compared(eye_dump))
+    early, late = measure.timing_margins(eye_dump[0], eye_dump[1], instants, compared(eye_dump))
+
+    # acquisitions, failures and the hold runs, one for each offset draw
     cases = acquisition_cases(CASE_SETS[cases_run], sweep=not training)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        hold = None if training else pool.submit(
-            run_case, executable, runs, "hold",
-            dict(base_settings(par, phase, HOLD_MVPPD / 1e3, 1), drift=HOLD_DRIFT,
-                 hold_words=HOLD_WORDS, words=HOLD_WORDS + CASE_WORDS))
+        holds = [] if training else [
+            pool.submit(run_case, executable, runs, "hold_s%d" % seed,
+                        dict(base_settings(par, phase, HOLD_MVPPD / 1e3, seed), drift=HOLD_DRIFT,
+                             hold_words=HOLD_WORDS, words=HOLD_WORDS + CASE_WORDS,
+                             offsets="offsets.txt"))
+            for seed in SEEDS]
         fails = [pool.submit(run_case, executable, runs, "fail_s%d" % seed,
                              dict(base_settings(par, phase, FAIL_MVPPD / 1e3, seed),
                                   words=FAIL_WORDS, hold_words=FAIL_WORDS, stop_on_fail=1))
@@ -172,7 +279,30 @@ def main():
                         for name, vppd, seed in cases]
         acquired = dict(future.result() for future in acquisitions)
         failed = dict(future.result() for future in fails)
-        held = None if training else hold.result()[1]
+        held = dict(future.result() for future in holds)
+
+    # centring at each held code, and the estimate of each draw
+    levels = {name: vppd for name, vppd, _ in cases}
+    keys = sorted({(levels[name], result["final_code"]) for name, result in acquired.items()})
+
+    def centring(key):
+        vppd, code = key
+        name = "centre_%.1fmv_code%d" % (vppd * 1e3, code)
+        dump = dump_run(executable, runs, name, par, vppd, code, symbols_path)
+        return outer_level(dump, sampling_instants(dump, phase, t_sample, name), name)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outer_futures = {key: pool.submit(centring, key) for key in keys}
+        ber_futures = {seed: pool.submit(ber_draw, executable, runs, par,
+                                         held[name]["final_code"], seed, symbols_path, phase,
+                                         t_sample, thresholds, runs / name / "offsets.txt")
+                       for name, seed in (("hold_s%d" % seed, seed) for seed in SEEDS)
+                       if name in held}
+        outers = {key: future.result() for key, future in outer_futures.items()}
+        estimates = {seed: future.result() for seed, future in ber_futures.items()}
+    centred = {name: needs.centring_pct(outers[(levels[name], result["final_code"])],
+                                        outer_threshold)
+               for name, result in acquired.items()}
 
     # acquisitions from 200 to 800 mVppd
     false_fails = 0
@@ -191,45 +321,77 @@ def main():
     binary = [result["binary_steps"] for result in acquired.values()]
     linear = [result["linear_steps"] for result in acquired.values()]
 
-    # 120 mVppd must end in a flag before the time-out
+    # 120 mVppd must end in a flag before the time-out, agc_done low throughout
     flagged = all(result["agc_fail"] == 1 and result["agc_done"] == 0
                   and result["words"] < FAIL_WORDS for result in failed.values())
 
-    # hold with drift
-    # A hold run that never trains or locks is an in-range input that failed,
-    # so it counts with the false fails and holds nothing, and its span is
-    # the whole code range.
-    if training:
-        span = hold_words = None
-    elif held["agc_done"] == 1 and held["agc_fail"] == 0 and held["prbs_lock"] == 1:
-        if held["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
-            raise rnm.ModelError("hold run: %d bits checked in %d words held"
-                                 % (held["prbs_bits"], held["hold_words"]))
-        span = needs.hold_span(held["final_code"], held["hold_code_min"], held["hold_code_max"])
-        hold_words = held["hold_words"]
-    else:
-        false_fails += 1
-        span = 15
-        hold_words = 0
-        print("model: hold run ends without training (done %d, fail %d, PRBS lock %d, code %d)"
-              % (held["agc_done"], held["agc_fail"], held["prbs_lock"], held["final_code"]),
-              file=sys.stderr)
+    # Hold with drift, one run a draw. A hold run that never trains or locks
+    # is an in-range input that failed, so it counts with the false fails and
+    # holds nothing, and its span is the whole code range.
+    spans, hold_words = {}, {}
+    for name, result in sorted(held.items()):
+        if result["agc_done"] == 1 and result["agc_fail"] == 0 and result["prbs_lock"] == 1:
+            if result["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
+                raise rnm.ModelError("%s: %d bits checked in %d words held"
+                                     % (name, result["prbs_bits"], result["hold_words"]))
+            spans[name] = needs.hold_span(result["final_code"], result["hold_code_min"],
+                                          result["hold_code_max"])
+            hold_words[name] = result["hold_words"]
+        else:
+            false_fails += 1
+            spans[name] = 15
+            hold_words[name] = 0
+            print("model: %s ends without training (done %d, fail %d, PRBS lock %d, code %d)"
+                  % (name, result["agc_done"], result["agc_fail"], result["prbs_lock"],
+                     result["final_code"]), file=sys.stderr)
+        if result["prbs_errors"] >= 0xFFFF:
+            print("model: %s: the error count saturated at %d" % (name, result["prbs_errors"]),
+                  file=sys.stderr)
 
     print("agc_binary_steps_min = %d" % min(binary))
     print("agc_binary_steps_max = %d" % max(binary))
     print("agc_linear_steps_max = %d" % max(linear))
     if not training:
-        print("agc_hold_span_codes = %d" % span)
-        print("agc_hold_words = %d" % hold_words)
+        print("agc_hold_span_codes = %d" % max(spans.values()))
+        print("agc_hold_words = %d" % min(hold_words.values()))
     print("agc_false_fails = %d" % false_fails)
     print("agc_fail_flagged = %d" % int(flagged))
     print("hold_code_changes = %d" % changes)
+    for name in sorted(centred):
+        print("agc_centring_%s_pct = %.2f" % (name, centred[name]))
+    print("agc_centring_max_pct = %.2f" % max(centred.values()))
+    print("agc_centring_outer_threshold_mv = %.2f" % (outer_threshold * 1e3))
     if not training:
-        print("hold_symbol_errors = %d" % held["prbs_errors"])
-        print("hold_final_code = %d" % held["final_code"])
-    print("cases = %d" % (len(acquired) + len(failed) + (0 if training else 1)))
+        for seed in SEEDS:
+            result = held["hold_s%d" % seed]
+            print("hold_bit_errors_draw_%d = %d" % (seed, result["prbs_errors"]))
+            print("hold_bits_draw_%d = %d" % (seed, result["prbs_bits"]))
+            print("hold_final_code_draw_%d = %d" % (seed, result["final_code"]))
+        print("hold_bit_errors = %d" % sum(result["prbs_errors"] for result in held.values()))
+        print("hold_bits = %d" % sum(result["prbs_bits"] for result in held.values()))
+        for seed in SEEDS:
+            estimate, front_end = estimates[seed]
+            print("ber_estimate_draw_%d_log10 = %.3f" % (seed, estimate.log10_ber))
+            print("ber_q_min_draw_%d = %.3f" % (seed, estimate.q_min))
+            print("ber_distance_min_draw_%d_mv = %.2f" % (seed, estimate.distance_min_v * 1e3))
+            print("ber_noise_draw_%d_mv = %.3f" % (seed, estimate.noise_v * 1e3))
+            print("ber_noise_gain_draw_%d = %.3f" % (seed, estimate.noise_v / (NOISE_MV * 1e-3)))
+            print("ber_jitter_draw_%d_mv = %.3f" % (seed, estimate.jitter_v * 1e3))
+            print("ber_front_end_offset_draw_%d_mv = %.3f" % (seed, front_end * 1e3))
+        print("ber_estimate_worst_log10 = %.3f"
+              % ber.worst(estimate for estimate, _ in estimates.values()).log10_ber)
+        print("ber_estimate_log10 = %.3f"
+              % ber.average_log10(estimate for estimate, _ in estimates.values()))
+    print("cases = %d" % (len(acquired) + len(failed) + len(held)))
     print("training_cases_only = %d" % int(training))
     print("phase_steps = %d" % phase)
+    print("model_eye_best_mv = %.2f" % (best * 1e3))
+    print("model_eye_sampling_mv = %.2f" % (eye_heights.min() * 1e3))
+    for index, height in enumerate(eye_heights):
+        print("model_eye%d_sampling_mv = %.2f" % (index, height * 1e3))
+    print("model_margin_early_ps = %.2f" % (early * 1e12))
+    print("model_margin_late_ps = %.2f" % (late * 1e12))
+    print("model_instant_margin_met = %d" % int(chosen.margin_met))
     print("gain_code0_db = %.3f" % gains[0])
     print("gain_code15_db = %.3f" % gains[15])
     for mvppd in (200, 120, 800):
@@ -241,6 +403,7 @@ def main():
     for name, result in sorted(failed.items()):
         print("model: %s: fail %d after %d words" % (name, result["agc_fail"], result["words"]),
               file=sys.stderr)
+    print("model_bench_cpu_s = %.1f" % cpu_seconds())
     print("model_bench_wall_s = %.1f" % (time.time() - start))
     return 0
 
@@ -249,6 +412,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, rnm.ModelError, characterise.CharacteriseError,
-            params.ParameterError, measure.MeasureError, needs.NeedError, ValueError) as error:
+            params.ParameterError, measure.MeasureError, needs.NeedError, ber.BerError,
+            ValueError) as error:
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)

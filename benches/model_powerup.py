@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import needs, pam4, params, rnm      # noqa: E402
+from rxlane import pam4, params, rnm      # noqa: E402
 
 T_START_RESET = 1954      # reset value of T_START, units of 256 words (1.0004 ms)
 SETTLE_WORDS  = 898e-6 / 2e-9   # slowest centre-tap settling (rx_term at ss), in words
@@ -21,7 +21,7 @@ VPPD          = 0.2
 
 
 def model_bench():
-    """The model bench as a module, for its eye-centre run."""
+    """The model bench as a module, for its need run and sampling instant."""
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -38,14 +38,14 @@ def main(argv=None):
     start = time.time()
     executable = rnm.build(work / "build")
 
-    # phase that puts the sampling instant at the eye centre, as the model bench finds it
+    # sampling instant on the model's eye, as the model bench finds it
     bench = model_bench()
     symbols_path = work / "prbs7.txt"
     symbols_path.write_text("\n".join(str(int(s)) for s in pam4.prbs7_symbols(127)) + "\n")
-    _, centre = bench.need_run(executable, work, str(Path(args.params).resolve()), VPPD,
-                               bench.NEED_CODES[200], symbols_path)
+    _, dump = bench.need_run(executable, work, str(Path(args.params).resolve()), VPPD,
+                             bench.NEED_CODES[200], symbols_path)
     t_sample = float(table["slice_t_sample_s"][0])
-    phase = needs.sampling_phase(centre, t_sample)
+    phase, _, _ = bench.choose_phase(dump, t_sample)
     print("phase_steps = %d" % phase)
 
     # T_START is left at its reset value: no register write

@@ -185,7 +185,7 @@ module rx_lane_model (
   // Set-up and stepping
   // ==========================================================================
 
-  string  params_path, symbols_path, dump_path;
+  string  params_path, symbols_path, dump_path, offsets_path;
   longint seed = 1, dump_from = 0, dump_count = 0, run_words = 0;
   int     noise = 1, jitter = 1, mismatch = 1, ramp = 0, dump_fd = 0;
   real    vppd = 0.2, drift_db = 0.0;
@@ -202,6 +202,19 @@ module rx_lane_model (
     vga_offset_in_v = (mismatch != 0) ? draw * vga_offset_in_sigma_v : 0.0;
     draw_gaussian(state, draw);
     fe_offset_residual_v = (mismatch != 0) ? draw * fe_offset_sigma_v : 0.0;
+  endtask
+
+  // the draws as key, index and value lines, as in the parameter file
+  task automatic write_offsets(input string path);
+    int fd;
+    fd = $fopen(path, "w");
+    if (fd == 0) $fatal(1, "rx_lane_model: cannot write %s", path);
+    $fdisplay(fd, "# mismatch draws of seed %0d, mismatch %0d, volts", seed, mismatch);
+    for (int i = 0; i < SLICES * LATCHES; i++)
+      $fdisplay(fd, "slice_offset_v %0d %.9e", i, slice_offset_v[i]);
+    $fdisplay(fd, "vga_offset_in_v 0 %.9e", vga_offset_in_v);
+    $fdisplay(fd, "fe_offset_residual_v 0 %.9e", fe_offset_residual_v);
+    $fclose(fd);
   endtask
 
   initial begin : setup
@@ -225,6 +238,7 @@ module rx_lane_model (
 
     load(params_path);
     draw_mismatch();
+    if ($value$plusargs("offsets=%s", offsets_path)) write_offsets(offsets_path);
 
     u_source.set_seed(seed);
     u_source.set_vppd(vppd);

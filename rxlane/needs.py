@@ -1,5 +1,5 @@
 # ============================================================================
-# needs.py : gain needs, sampling phase and hold span of the model
+# needs.py : gain needs, sampling phase, instants, hold span, centring
 # ============================================================================
 
 import numpy as np
@@ -37,3 +37,50 @@ def hold_span(final_code, lowest, highest):
     if not lowest <= final_code <= highest:
         raise NeedError("hold: final code %d outside %d..%d" % (final_code, lowest, highest))
     return int(max(highest - final_code, final_code - lowest))
+
+
+# ----------------------------------------------------------------------------
+# Sampling instants and centring
+# ----------------------------------------------------------------------------
+
+def instants_at_phase(reference, count, phase_steps, t_sample, step=STEP,
+                      steps=STEPS_PER_CLOCK):
+    """COUNT instants one UI apart where the slices sample, nearest REFERENCE.
+
+    Slice s samples at phase_steps * step + t_sample + s * UI, modulo one
+    clock period, so every instant lies on that grid of UIs. The first
+    instant is the one within half a UI of REFERENCE, the instant of the
+    first symbol at some other phase.
+    """
+    values = np.array([reference, t_sample], dtype=float)
+    if not np.all(np.isfinite(values)) or count <= 0:
+        raise NeedError("instants: non-finite time or no symbol")
+    if not 0 <= phase_steps < steps:
+        raise NeedError("instants: phase %r outside 0..%d" % (phase_steps, steps - 1))
+    ui = steps * step / 4
+    offset = (phase_steps * step + t_sample - reference) % ui
+    if offset >= ui / 2:
+        offset -= ui
+    return reference + offset + np.arange(count) * ui
+
+
+def slices_of(instants, phase_steps, t_sample, step=STEP, steps=STEPS_PER_CLOCK):
+    """Slice (0..3) that samples at each of INSTANTS; an instant off the grid fails."""
+    instants = np.asarray(instants, dtype=float)
+    ui = steps * step / 4
+    position = (instants - phase_steps * step - t_sample) / ui
+    if instants.size == 0 or not np.all(np.isfinite(position)):
+        raise NeedError("slices: no finite instant")
+    if np.abs(position - np.round(position)).max() > 1e-3:
+        raise NeedError("slices: an instant is off the slices' sampling grid")
+    return (np.round(position).astype(int) % 4).astype(int)
+
+
+def centring_pct(outer_level, outer_threshold):
+    """Distance of the outer level from the outer threshold, in % of the outer level."""
+    values = np.array([outer_level, outer_threshold], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise NeedError("centring: non-finite input")
+    if outer_level <= 0 or outer_threshold <= 0:
+        raise NeedError("centring: level and threshold must be positive")
+    return float(100 * abs(outer_level - outer_threshold) / outer_level)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_needs.py : gain needs, sampling phase and hold span
+# test_needs.py : gain needs, sampling phase, instants, hold span, centring
 # ============================================================================
 
 import numpy as np
@@ -39,3 +39,42 @@ def test_hold_span_in_both_directions():
     assert needs.hold_span(9, 9, 9) == 0
     with pytest.raises(NeedError):
         needs.hold_span(15, 12, 14)
+
+
+# sampling instants at a phase
+def test_instants_lie_on_the_slice_grid_nearest_the_reference():
+    # phase 10 steps, decision 50 ps after it: instants at 112.5 ps + n UI
+    instants = needs.instants_at_phase(310e-12, 3, 10, 50e-12)
+    assert instants == pytest.approx(np.array([362.5, 487.5, 612.5]) * 1e-12)
+    # the nearer instant either side of the reference
+    assert needs.instants_at_phase(420e-12, 1, 10, 50e-12) == pytest.approx([362.5e-12])
+    assert needs.instants_at_phase(430e-12, 1, 10, 50e-12) == pytest.approx([487.5e-12])
+    with pytest.raises(NeedError):
+        needs.instants_at_phase(300e-12, 3, 80, 50e-12)
+    with pytest.raises(NeedError):
+        needs.instants_at_phase(np.nan, 3, 10, 50e-12)
+
+
+def test_slice_of_each_instant():
+    # slice s samples at 10 * 6.25 + 50 ps + s UI, modulo 4 UI
+    instants = np.array([112.5, 237.5, 362.5, 487.5, 612.5]) * 1e-12
+    assert list(needs.slices_of(instants, 10, 50e-12)) == [0, 1, 2, 3, 0]
+    with pytest.raises(NeedError):
+        needs.slices_of(instants + 10e-12, 10, 50e-12)
+    with pytest.raises(NeedError):
+        needs.slices_of([], 10, 50e-12)
+
+
+# centring
+def test_centring_is_a_percentage_of_the_outer_level():
+    # a level 20 mV above a 180 mV threshold is 10 % of its 200 mV; the same
+    # distance below is 12.5 % of 160 mV
+    assert needs.centring_pct(0.200, 0.180) == pytest.approx(10.0)
+    assert needs.centring_pct(0.160, 0.180) == pytest.approx(12.5)
+    assert needs.centring_pct(0.180, 0.180) == 0.0
+
+
+@pytest.mark.parametrize("args", [(0.0, 0.18), (0.2, -0.18), (np.nan, 0.18), (0.2, np.inf)])
+def test_centring_refuses_bad_input(args):
+    with pytest.raises(NeedError):
+        needs.centring_pct(*args)

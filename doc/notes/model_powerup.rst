@@ -13,9 +13,11 @@ with ``rx_logic`` in Verilator and trains it once with T_START left at its
 reset value of 1954 units of 256 words (1.0004 ms, 500,224 words). The input
 is 200 mVppd PRBS7 with 2 mV rms noise, 1 ps rms jitter and the mismatch draws
 of seed 1, on the typical-corner parameters in ``model/params/tt.par``. The
-bench phase is the one that puts the slices' sampling instant at the eye
-centre, found as the ``model`` bench finds it (42 steps at the typical
-corner). The run then holds for 2560 words, too few for the hold to settle
+bench phase of the run below put the slices' sampling instant at the eye's
+best phase, as the ``model`` bench then found it (42 steps at the typical
+corner). The script now takes the ``model`` bench's later instant, where the
+worst eye is tallest with 25 ps of margin either side, and has not been run
+on it. The run then holds for 2560 words, too few for the hold to settle
 and enable the PRBS checker, so no PRBS figure is taken from it.
 
 The model has no common mode and starts at its operating point, so the

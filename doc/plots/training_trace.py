@@ -46,11 +46,11 @@ def sampling_phase(bench, executable, folder, par):
     symbols_path.write_text("\n".join(str(int(s)) for s in pam4.prbs7_symbols(127)) + "\n")
 
     code = bench.NEED_CODES[200]
-    outer, instant = bench.need_run(executable, folder, par, 0.2, code, symbols_path)
+    outer, dump = bench.need_run(executable, folder, par, 0.2, code, symbols_path)
     nearest = int(np.argmin(np.abs(gains - needs.need_db(gains[code], outer_threshold, outer))))
     if nearest != code:
-        _, instant = bench.need_run(executable, folder, par, 0.2, nearest, symbols_path)
-    return needs.sampling_phase(instant, t_sample)
+        _, dump = bench.need_run(executable, folder, par, 0.2, nearest, symbols_path)
+    return bench.choose_phase(dump, t_sample)[0]
 
 
 def run_case(bench, executable, folder, par, phase, mvppd):
