@@ -321,9 +321,20 @@ def main():
     binary = [result["binary_steps"] for result in acquired.values()]
     linear = [result["linear_steps"] for result in acquired.values()]
 
-    # 120 mVppd must end in a flag before the time-out, agc_done low throughout
+    # 120 mVppd must end in a flag before the time-out. agc_done is forced
+    # low once agc_fail rises, so tb_agc latches it from the release until
+    # agc_fail first rises, and a case that raised it on the way fails.
+    done_seen = 0
+    for name, result in sorted(failed.items()):
+        if "agc_done_seen" not in result:
+            raise rnm.ModelError("%s: tb_agc printed no agc_done_seen" % name)
+        if result["agc_done_seen"] != 0:
+            done_seen += 1
+            print("model: %s raised agc_done between the release and agc_fail" % name,
+                  file=sys.stderr)
     flagged = all(result["agc_fail"] == 1 and result["agc_done"] == 0
-                  and result["words"] < FAIL_WORDS for result in failed.values())
+                  and result["agc_done_seen"] == 0 and result["words"] < FAIL_WORDS
+                  for result in failed.values())
 
     # Hold with drift, one run a draw. A hold run that never trains or locks
     # is an in-range input that failed, so it counts with the false fails and
@@ -356,6 +367,7 @@ def main():
         print("agc_hold_words = %d" % min(hold_words.values()))
     print("agc_false_fails = %d" % false_fails)
     print("agc_fail_flagged = %d" % int(flagged))
+    print("agc_fail_done_seen_cases = %d" % done_seen)
     print("hold_code_changes = %d" % changes)
     for name in sorted(centred):
         print("agc_centring_%s_pct = %.2f" % (name, centred[name]))
@@ -401,7 +413,8 @@ def main():
     print("room_code15_120mv_db = %.3f" % (found_needs[120][0] - gains[15]))
     print("room_code0_800mv_db = %.3f" % (found_needs[800][0] - gains[0]))
     for name, result in sorted(failed.items()):
-        print("model: %s: fail %d after %d words" % (name, result["agc_fail"], result["words"]),
+        print("model: %s: fail %d after %d words, agc_done seen %d"
+              % (name, result["agc_fail"], result["words"], result["agc_done_seen"]),
               file=sys.stderr)
     print("model_bench_cpu_s = %.1f" % cpu_seconds())
     print("model_bench_wall_s = %.1f" % (time.time() - start))
