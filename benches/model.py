@@ -273,11 +273,17 @@ def main():
                              dict(base_settings(par, phase, FAIL_MVPPD / 1e3, seed),
                                   words=FAIL_WORDS, hold_words=FAIL_WORDS, stop_on_fail=1))
                  for seed in SEEDS]
-        acquisitions = [pool.submit(run_case, executable, runs, name,
-                                    dict(base_settings(par, phase, vppd, seed),
-                                         words=CASE_WORDS, hold_words=HOLD_OBSERVE))
-                        for name, vppd, seed in cases]
-        acquired = dict(future.result() for future in acquisitions)
+        # The sweep's first step is the 300 mVppd level with the same seed, an
+        # identical run, so it takes that run's result.
+        first_of = {}
+        for name, vppd, seed in cases:
+            first_of.setdefault((vppd, seed), name)
+        acquisitions = {name: pool.submit(run_case, executable, runs, name,
+                                          dict(base_settings(par, phase, vppd, seed),
+                                               words=CASE_WORDS, hold_words=HOLD_OBSERVE))
+                        for name, vppd, seed in cases if first_of[(vppd, seed)] == name}
+        acquired = {name: acquisitions[first_of[(vppd, seed)]].result()[1]
+                    for name, vppd, seed in cases}
         failed = dict(future.result() for future in fails)
         held = dict(future.result() for future in holds)
 
@@ -395,6 +401,7 @@ def main():
         print("ber_estimate_log10 = %.3f"
               % ber.average_log10(estimate for estimate, _ in estimates.values()))
     print("cases = %d" % (len(acquired) + len(failed) + len(held)))
+    print("acquisition_runs = %d" % len(acquisitions))
     print("training_cases_only = %d" % int(training))
     print("phase_steps = %d" % phase)
     print("model_eye_best_mv = %.2f" % (best * 1e3))
