@@ -44,7 +44,8 @@ NOISE_COUNT  = 4000       # symbols of the noise dumps, about 0.8 % on the rms
 
 # MODEL_CASES=training runs only the acquisitions at the ends of the range and
 # the failures at 120 mVppd, with no sweep and no hold run, for the crossed
-# corners. The hold rows are then left unprinted rather than shown as met.
+# corners. The hold, hold-error and BER rows are then left unprinted rather
+# than shown as met.
 CASE_SETS    = {"all": LEVELS_MVPPD, "training": [200, 800]}
 
 
