@@ -36,7 +36,10 @@ code whose count lies nearer the centre, stepping back once when that is the
 code before. A tie keeps the upper code, so counts of none and all still
 leave a whole step. The last step recorded for hold is the step that reached
 the held code. A phase entry during a probe now returns to the probe's home
-code and counts one change in HOLD_CHANGES.
+code and counts one change in HOLD_CHANGES. The logic bench's ``probe_cut``
+case sends a retrain request during a probe, and the start state then held
+code 10, the code held before the probe, with HOLD_CHANGES up from 0 to 1
+(logic bench on this revision, model).
 
 On the logic bench's main run (model, typical parameters, seed 1) 200 mVppd
 now trains to code 11 with one linear step, where it held code 12 before.
@@ -49,3 +52,18 @@ therefore not the point of fewest errors on this draw, and the bit error
 rate at 200 mVppd is the model bench's to judge. The logic bench's ``prbs``
 and ``ramp`` cases now run with the source's noise and jitter off, so that
 their error counts hold only the injected errors.
+
+The logic bench's ``centring`` case trains 1 % below the input at which
+code 10 counts half of the outer symbols. It held code 10 at a count of 1957,
+with codes 9 and 11 at 218 and 3722. With the linear phase ending on the
+upper code of the pair, planted in a copy, the same case held code 12 at a
+count of 3682 against 1934 at code 11, and failed (logic bench on this
+revision, and with the patch applied to a copy, model).
+
+Stepping toward the centre costs windows. Training from reset at seed 1 on
+the typical parameters took one linear step at 200, 300, 400, 500 and
+800 mVppd, and three at 250 and 600 mVppd (``tb_agc`` run directly in
+Verilator, model). At 250 mVppd the binary phase ends on code 11 at a count
+of 3941, just within TH_HIGH, the linear phase steps to code 10 (2632) and
+code 9 (604), and steps back to code 10. Three linear steps is the limit of
+the AGC's linear-step row, which the model bench judges at every corner.
