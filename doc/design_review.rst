@@ -391,6 +391,78 @@ resistor spread and of the VGA's group delay.
        4 GHz over dc (4.5 to 7.5 dB) at every corner.
      - ``ctle_ac`` (rows ctle_dc_gain and ctle_peaking_4ghz); ``make
        crossed``
+   * - A4
+     - The lane had never carried 800 mVppd on transistors, while the VGA's
+       lowest codes peak at 4 GHz and the model decoded 800 mVppd with
+       errors at the phase that the lane's method picked.
+     - an untested end of the input range
+     - ``lane_800`` runs the lane at 800 mVppd on the code that the model
+       trains to and on the instant that ``measure.sampling_instant`` places
+       on the model's eye (``doc/notes/lane_800.rst``). It decodes clean at
+       ss, tt and ff, but the model's eye leads the transistors' at the low
+       codes, so the slices sample near the early edge at ss and tt.
+     - ``lane_800`` at ss in CI (rows prbs_800 and prbs_800_count, stretch
+       rows on its eye and margins); ``make lane800`` at tt and ff
+   * - A5
+     - With the specification's noise and jitter and untrimmed comparators
+       the estimated BER was 1e-3.3 at tt and ss and 1e-2.7 at ff, and the
+       model's hold made bit errors under one offset draw.
+     - the lane carried no data with margin
+     - The decision and full-scale comparators were enlarged
+       (``doc/notes/adc_comparator.rst``), the AGC ends on the code whose
+       count lies nearer the centre of the window, and the sampling instant
+       sits where the worst eye is tallest with 25 ps of margin either side.
+       The model's hold runs three offset draws, and the estimate is made
+       per draw.
+     - rows comparator_offset (adc_enob) and agc_centring (model); stretch
+       rows ber_estimate and hold_bit_errors (model); the datasheet's link
+       budget per draw
+   * - B1
+     - The logic bench's bracket case ran at counts between TH_LOW_HOLD and
+       TH_HIGH, so it never tested that hold does not undo its last step.
+     - a check that could not fail
+     - The case writes TH_LOW_HOLD and TH_HIGH so that the counts at the two
+       codes straddle them, prints both counts and fails when they do not
+       straddle.
+     - logic bench, fault ``hold_reverse_live``
+   * - B2
+     - The PRBS7 checker locked on an all-zero stream, so a dead lane read as
+       locked with 0 errors.
+     - a dead lane read as locked
+     - The checker never seeds from an all-zero stream and counts an
+       all-zero word as bad once locked (``doc/notes/prbs_all_zero.rst``).
+     - logic bench case prbs_zero, fault ``prbs_zero_lock``
+   * - B3
+     - The reset test began 8 word clocks after release, so outputs that were
+       unknown through reset passed.
+     - a check that could not catch a reset slip
+     - Every output is sampled after every clk_2g edge from the first reset
+       edge.
+     - reset bench, fault ``word_reset_removed``
+   * - B4
+     - The check that agc_done stays low on the way to a failure sampled
+       after agc_fail had forced it low.
+     - a check that could not fail
+     - agc_done is latched from release to the failure, in the logic bench
+       and in the model's testbench (``agc_done_seen``).
+     - logic bench case fail_120 and the model bench's failure cases, fault
+       ``linear_done_below_fail``
+   * - B5
+     - Relock after loss of PRBS lock was never checked.
+     - a check that could not fail
+     - The ramp case requires lock low through the garbled part, relock
+       within 24 words and 0 errors after a clear.
+     - logic bench case ramp, fault ``prbs_never_drops``
+
+The smaller findings of the same reading were closed as follows. A probe cut
+short by a change of state returns to the code it left and is counted
+(case probe_cut). A threshold write that breaks TH_LOW < TH_LOW_HOLD <
+TH_HIGH is refused and sets a sticky status bit (``doc/notes/threshold_order.rst``).
+``doc/logic.rst`` gives the capture window of the constraints. The flow bench
+prints its slacks to six decimals in ns and to three in ps, rounded down, so
+a small violation never reads as met. The model's clock check compares clk_2g
+with a reference built apart from the step counter, and the check that could
+not fail was removed. Each has a planted slip in ``tests/faults/``.
 
 7. Review of the margin plan
 ============================
@@ -435,3 +507,18 @@ before the margin work.
        of their branch, and gate poles switched by the complement of the
        thermometer sit above the zeros of codes 0 to 5.
      - ``vga_ac`` at every corner and ``make crossed``
+   * - M4
+     - The margin targets were out of reach as first set. Steps of 1.03 to
+       1.23 dB leave up to 6.8 % at mid-step, 4.5 mV of comparator offset
+       needs three to four times the ADC load, and the half-eye target
+       exceeded the best-phase ceiling.
+     - rows that could never be met
+     - Centring at 8 %, comparator offset at 5.5 mV within the doubled load,
+       and an estimate target of 1e-5 as a stretch row.
+     - rows agc_centring and comparator_offset; stretch row ber_estimate
+   * - M5
+     - The added runs put CI past its aim of 14,000 CPU s.
+     - costs the CI aim
+     - Every bench prints its own CPU seconds, and the README's table of
+       them comes from the closing run with both ceilings judged.
+     - the README's CPU table (``doc/results.py``)
