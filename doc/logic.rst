@@ -311,10 +311,13 @@ rule below is built so that the loop settles on that step and stays there.
    count of 4W. A count below the centre steps one code up and a count above
    it one code down, so a count below TH_LOW or above TH_HIGH always steps.
    Once a step would undo the previous one, the last two codes bracket the
-   centre, and the phase ends on the code of the pair whose count lies nearer
-   the centre. When that is the code before, the phase steps back to it. A
-   tie keeps the upper code, so counts of none and all still leave a whole
-   step. A count equal to the centre ends the phase at the code. At code 15
+   centre. The phase ends on the lower code of the pair only when its count
+   lies within a third of the upper code's distance from the centre, and on
+   the upper code otherwise. The weight follows the outer eye, whose far
+   edge closes three times as fast with the level below the outer threshold
+   as its near edge does with the level above it. When the chosen code is
+   the code before, the phase steps back to it. A tie keeps the upper code,
+   so counts of none and all still leave a whole step. A count equal to the centre ends the phase at the code. At code 15
    only a count of at least TH_FAIL ends the phase, and at code 0 only a
    count of at most TH_HIGH, so an input out of range reaches its failure
    without raising agc_done. The last step of the held code is the step that

@@ -257,16 +257,19 @@ module rx_agc (
         restart = (code_d != code_q);
       end
 
-      // Linear steps toward the centre, ending on the nearer of the pair
+      // Linear steps toward the centre, ending on the better of the pair
       // The pair that brackets the centre is known once a step would undo
-      // the previous one. A tie keeps the upper code.
+      // the previous one. Below the threshold the outer eye's far edge
+      // closes three times as fast as its near edge does above it, so the
+      // lower code is held only when its count lies within a third of the
+      // upper code's distance from the centre. A tie keeps the upper code.
       if (linear_i) begin
         toward        = (count_18(count) < centre) ? StepUp :
                         ((count_18(count) > centre) ? StepDown : StepNone);
         distance_here = distance(count, centre);
         distance_last = distance(linear_count_q, centre);
-        keep_here     = (linear_step_q == StepUp) ? (distance_here <= distance_last)
-                                                  : (distance_here < distance_last);
+        keep_here     = (toward == StepUp) ? (distance_here * 3 < distance_last)
+                                           : (distance_here <= distance_last * 3);
         if (toward == StepNone) begin
           linear_done_o = 1'b1;
           last_step_d   = (linear_step_q != StepNone) ? linear_step_q : binary_step_q;

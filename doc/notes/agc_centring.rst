@@ -67,3 +67,26 @@ Verilator, model). At 250 mVppd the binary phase ends on code 11 at a count
 of 3941, just within TH_HIGH, the linear phase steps to code 10 (2632) and
 code 9 (604), and steps back to code 10. Three linear steps is the limit of
 the AGC's linear-step row, which the model bench judges at every corner.
+
+4. Weighted choice
+------------------
+
+The rule above held the code whose count lay nearer the centre, and on the
+model it left the outer level up to 9.7 % from the outer threshold and made
+922 bit errors in 9.2 Mbit at ff over three offset draws (model bench at ff,
+commit 9f3cdfc, old comparators). Below the threshold the lower code costs
+more than its distance shows. With the outer level at 3 LSB times (1 + e),
+the outer eye's half opening is (1 + e) LSB and its centre lies 2e LSB off
+the decision threshold at 2 LSB, so the nearer edge lies (1 - e) LSB from
+the threshold for e above zero and (1 - 3|e|) LSB below it. The inner eye
+only gains with e. The fewest errors therefore come from the upper code
+unless the lower one lies within a third of the upper one's distance.
+
+The linear phase now ends on the lower code only when three times its count
+distance from the centre is less than the upper code's. On the same model
+at ff the hold made 13, 4 and 3 bit errors in the three draws (20 in all,
+against 922), and the estimated BER averaged over the draws rose from
+10^-3.83 to 10^-5.49, while the worst outer level moved to 12.83 % from the
+outer threshold (model bench at ff on this rule with the comparators of
+commit 9f3cdfc). The row agc_centring, which weighs both sides alike, is
+therefore left unmet by design, and the error rows judge the choice.
