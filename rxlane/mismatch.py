@@ -12,6 +12,7 @@ SIGMA_ONE_FIN = 30e-3      # volts, threshold sigma of a one-fin device
 
 PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+REFERENCE = re.compile(r"^\{\s*([A-Za-z_][A-Za-z0-9_]*)\s*\}$")
 
 
 class MismatchError(ValueError):
@@ -52,7 +53,15 @@ def _logical_lines(lines):
     return groups
 
 
-def _number(value, name, where):
+def _number(value, name, where, defaults):
+    """A plain number, or {parameter} of the enclosing subcircuit with a plain default."""
+    reference = REFERENCE.match(value)
+    if reference:
+        key = reference.group(1).lower()
+        if key not in defaults:
+            raise MismatchError("%s: %s=%s names no parameter of its subcircuit"
+                                % (where, name, value))
+        value = defaults[key]
     if not NUMBER.match(value):
         raise MismatchError("%s: %s=%s is not a plain number" % (where, name, value))
     number = float(value)
@@ -61,7 +70,7 @@ def _number(value, name, where):
     return number
 
 
-def _device_size(body, where):
+def _device_size(body, where, defaults):
     """nfin and m of one device line's body; every failure names the line."""
     tokens = re.sub(r"\s*=\s*", "=", body).split()
     positional = [token for token in tokens if "=" not in token]
@@ -82,8 +91,8 @@ def _device_size(body, where):
         raise MismatchError("%s: delvtrand is already set" % where)
     if "nfin" not in parameters:
         raise MismatchError("%s: device has no nfin" % where)
-    nfin = _number(parameters["nfin"], "nfin", where)
-    m = _number(parameters["m"], "m", where) if "m" in parameters else 1.0
+    nfin = _number(parameters["nfin"], "nfin", where, defaults)
+    m = _number(parameters["m"], "m", where, defaults) if "m" in parameters else 1.0
     return nfin, m
 
 
@@ -105,6 +114,11 @@ def apply(text, seed, cells=None):
     draws, so a bench that needs independent instances must restrict CELLS
     to subcircuits that it places once.
 
+    A size written {name} takes the default of that parameter on the
+    subcircuit's own line, since the draws are made before any instance is
+    seen. A copy that stands for one instance must therefore carry that
+    instance's sizes as its defaults.
+
     A positive delvtrand lowers the threshold magnitude in BSIM-CMG, for
     nmos and pmos alike. The distribution is symmetric, so the sign does not
     bias the draws.
@@ -118,6 +132,7 @@ def apply(text, seed, cells=None):
 
     lines = text.splitlines()
     subckt = ""
+    defaults = {}
     seen = set()
     draws = []
     for group in _logical_lines(lines):
@@ -131,9 +146,12 @@ def apply(text, seed, cells=None):
                 raise MismatchError("line %d: .subckt without a name" % (group[0] + 1))
             subckt = fields[1].lower()
             seen.add(subckt)
+            header = " ".join(_split_comment(lines[index])[0].lstrip("+") for index in group)
+            defaults = {key.lower(): value for key, value
+                        in PARAMETER.findall(re.sub(r"\s*=\s*", "=", header))}
             continue
         if word == ".ends":
-            subckt = ""
+            subckt, defaults = "", {}
             continue
         if not first[:1] in ("N", "n"):
             continue
@@ -143,7 +161,7 @@ def apply(text, seed, cells=None):
         where = "line %d" % (group[0] + 1)
         parts = [_split_comment(lines[index]) for index in group]
         body = " ".join(part[0].lstrip("+") for part in parts)
-        nfin, m = _device_size(body, where)
+        nfin, m = _device_size(body, where, defaults if subckt else {})
         sigma = sigma_of(nfin, m)
         value = float(sigma * stream.standard_normal())
         draws.append(Draw(group[0] + 1, subckt, first.split()[0], nfin, m, sigma, value))

@@ -117,6 +117,40 @@ def test_bad_seed_fails(seed):
 
 
 # ----------------------------------------------------------------------------
+# Sizes from subcircuit parameters
+# ----------------------------------------------------------------------------
+
+SIZED = """.subckt cmp a vss
++ params: cw=0.15f mi=19 mt=7 $ sizes of one instance
+Nt   t    a    vss  vss  nmos_lvt nfin={mt}
+Ns   a    a    t    vss  nmos_lvt nfin=8 m={mi}
+.ends cmp
+.subckt plain a vss params: mi=8
+Ns   a    a    vss  vss  nmos_lvt nfin=8 m={mi}
+.ends plain
+"""
+
+
+def test_sizes_take_the_subcircuit_defaults():
+    _, draws = mismatch.apply(SIZED, seed=2)
+    assert [(draw.nfin, draw.m) for draw in draws] == [(7, 1), (8, 19), (8, 8)]
+    assert [draw.sigma for draw in draws] == pytest.approx(
+        [30e-3 / np.sqrt(7), 30e-3 / np.sqrt(152), 3.75e-3])
+
+
+def test_size_defaults_end_with_their_subcircuit():
+    text = SIZED + ".subckt next a vss\nN1 a a vss vss nmos_lvt nfin={mi}\n.ends next\n"
+    with pytest.raises(MismatchError, match="names no parameter"):
+        mismatch.apply(text, seed=2)
+
+
+def test_size_parameter_must_default_to_a_number():
+    text = ".subckt c a vss params: mi={2*k}\nN1 a a vss vss nmos_lvt nfin=8 m={mi}\n.ends c\n"
+    with pytest.raises(MismatchError, match="not a plain number"):
+        mismatch.apply(text, seed=2)
+
+
+# ----------------------------------------------------------------------------
 # Bad netlists
 # ----------------------------------------------------------------------------
 
@@ -125,7 +159,8 @@ def test_bad_seed_fails(seed):
     ("N1 a b s vss nmos_lvt ASEJ=1e-15", "no nfin"),
     ("N1 a b s nmos_lvt nfin=4", "drain, gate"),
     ("N1 a b s vss nmos_lvt nfin=four", "not a plain number"),
-    ("N1 a b s vss nmos_lvt nfin={n}", "not a plain number"),
+    ("N1 a b s vss nmos_lvt nfin={n}", "names no parameter"),
+    ("N1 a b s vss nmos_lvt nfin={2*n}", "not a plain number"),
     ("N1 a b s vss nmos_lvt nfin=0", "positive"),
     ("N1 a b s vss nmos_lvt nfin=4 m=-2", "positive"),
     ("N1 a b s vss nmos_lvt nfin=4 nfin=8", "twice"),
