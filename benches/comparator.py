@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import spice                                  # noqa: E402
+from rxlane import slice_sizes, spice                     # noqa: E402
 from rxlane import comparator_measure as measure          # noqa: E402
 from rxlane import thresholds                             # noqa: E402
 
@@ -25,7 +25,6 @@ INPUT_CM     = 0.45
 SOURCE_OHMS  = 300
 CLOCK_OHMS   = 50
 LOAD         = "1f"
-OTHER_SLICES = "55f"
 SMALL        = 5e-3
 LARGE        = 100e-3
 LSB_AT_07    = 0.06
@@ -67,6 +66,7 @@ def input_pwl(values, sign):
 
 def deck(env, values, stop):
     vdd = env["vdd"]
+    others = slice_sizes.farads(slice_sizes.other_slices(slice_sizes.comparator_sizes()))
     lines = [spice.deck_head(env, "* comparator bench: one slice on the shared ladder"),
              ".include %s" % (ROOT / "spice" / "adc_slice.sp"),
              "",
@@ -83,9 +83,9 @@ def deck(env, values, stop):
              "Vsn    sn 0 pwl(%s)" % input_pwl(values, -1),
              "Rsp    sp inp %d" % SOURCE_OHMS,
              "Rsn    sn inn %d" % SOURCE_OHMS,
-             "* the other three slices on the same VGA output, 21 inputs of 2.6 fF",
-             "Cop    inp 0 %s" % OTHER_SLICES,
-             "Con    inn 0 %s" % OTHER_SLICES,
+             "* the other three slices on the same VGA output",
+             "Cop    inp 0 %s" % others,
+             "Con    inn 0 %s" % others,
              "",
              "* ladder and slice",
              "Xlad   r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import (comparator_measure, fit, mismatch, pam4, params, spice, thresholds,
-                    vga_measure)
+from rxlane import (comparator_measure, fit, mismatch, pam4, params, slice_sizes, spice,
+                    thresholds, vga_measure)
 from rxlane.frontend import log_value, offset_figures
 from rxlane.measure import MeasureError
 
@@ -69,8 +69,6 @@ PERIOD        = 500e-12
 CLOCK_EDGE    = 20e-12
 FIRST_EDGE    = 400e-12
 INPUT_EDGE    = 5e-12
-OTHER_SLICES  = "55f"     # 21 comparator inputs of 2.6 fF on the same VGA output
-SHARED_INPUT  = "71f"     # the same with the other six of the comparator's own slice
 LATCH_LOAD    = "1f"
 LSB_AT_07     = 0.06
 STEP_LEVEL    = 0.030     # +-half an LSB around threshold 0 for the timing trials
@@ -82,7 +80,7 @@ LATCH_SPLIT   = 0.1       # latch differential at which a trial pair is compared
 SLICE_SEEDS   = (1, 2)
 DRAW_SPAN     = 0.030
 DRAW_VERIFY   = 1e-3      # an offset to 1 mV moves a sigma of 7 mV by under 1 %
-COMPARATORS   = ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
+COMPARATORS   = slice_sizes.COMPARATORS
 
 
 RUNS = threading.Semaphore(WORKERS)
@@ -577,7 +575,7 @@ def slice_deck(env, trials, common, leg_ohms, lsb):
              "Vsp sp 0 %s" % pwl_leg(points, common, 1),
              "Vsn sn 0 %s" % pwl_leg(points, common, -1),
              "Rsp sp inp %.3f" % leg_ohms, "Rsn sn inn %.3f" % leg_ohms,
-             "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
+             "Cop inp 0 %s" % other_slices(), "Con inn 0 %s" % other_slices(),
              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder" + wire(env),
              "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
              "vdd_adc vdd_clk 0 adc_slice" + wire(env)]
@@ -803,9 +801,11 @@ def step_crossings(time_axis, differential, cycles):
 # all of them can be searched at once. Group 0 is undrawn and is the
 # reference of the offsets.
 
-def cell_copy(netlist_text, cell, copy):
+def cell_copy(netlist_text, cell, copy, defaults=None):
     """The subcircuit CELL of NETLIST_TEXT renamed COPY, so that a copy can take
-    draws of its own (a subcircuit placed twice shares its draws)."""
+    draws of its own (a subcircuit placed twice shares its draws). DEFAULTS
+    replaces parameter defaults on its .subckt line, so that the draws see
+    the sizes of the one instance that the copy stands for."""
     match = re.search(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*\n?" % re.escape(cell), netlist_text,
                       re.M | re.S | re.I)
     if not match:
@@ -813,18 +813,43 @@ def cell_copy(netlist_text, cell, copy):
     text = re.sub(r"^(\.subckt\s+)%s\b" % re.escape(cell), r"\g<1>%s" % copy, match.group(0),
                   flags=re.M | re.I)
     text = re.sub(r"^(\.ends)\b.*$", r"\1 %s" % copy, text, flags=re.M | re.I)
+    if defaults:
+        lines = text.splitlines()
+        end = 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        header = "\n".join(lines[:end])
+        for key, value in defaults.items():
+            header, count = re.subn(r"(\s%s\s*=\s*)\S+" % re.escape(key), r"\g<1>%s" % value,
+                                    header, flags=re.I)
+            if count != 1:
+                raise CharacteriseError("%s has no single parameter %s" % (cell, key))
+        text = "\n".join([header] + lines[end:])
     return text if text.endswith("\n") else text + "\n"
 
 
-def comparator_copies(netlist_text, seed):
+def comparator_copies(netlist_text, seed, sizes=None):
+    """One drawn copy of the comparator for each of a slice's instances, with
+    that instance's sizes (SIZES, from spice/adc_slice.sp when not given)."""
+    sizes = slice_sizes.comparator_sizes() if sizes is None else sizes
     names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
-    texts = [cell_copy(netlist_text, "comparator", name) for name in names]
+    texts = [cell_copy(netlist_text, "comparator", copy,
+                       {size: "%g" % sizes[name][size] for size in slice_sizes.SIZES})
+             for name, copy in zip(COMPARATORS, names)]
     drawn, draws = mismatch.apply("".join(texts), seed, cells=names)
     return names, drawn, draws
 
 
-def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
-    """PLANS[group][comparator] is a list of input differentials, one a cycle."""
+def other_slices():
+    """The other three slices' inputs on each VGA output, as a SPICE value."""
+    return slice_sizes.farads(slice_sizes.other_slices(slice_sizes.comparator_sizes()))
+
+
+def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes=None):
+    """PLANS[group][comparator] is a list of input differentials, one a cycle.
+    Each comparator takes its instance's SIZES (from spice/adc_slice.sp when
+    not given) and the rest of the ADC's input as a capacitor."""
+    sizes = slice_sizes.comparator_sizes() if sizes is None else sizes
     refs = {"km3": ("r_m3", "r_p3"), "km2": ("r_m2", "r_p2"), "km1": ("r_m1", "r_p1"),
             "k0": ("r_0", "r_0"), "kp1": ("r_p1", "r_m1"), "kp2": ("r_p2", "r_m2"),
             "kp3": ("r_p3", "r_m3")}
@@ -839,16 +864,18 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb):
                   "Cwclk%d clk%d 0 %s" % (group, group, wire_load(env))]
         for name, cell in zip(COMPARATORS, cells):
             tag = "%d_%s" % (group, name)
+            shared = slice_sizes.farads(slice_sizes.shared_input(sizes, name))
             points = input_points([("level", value) for value in plans[group][name]], common, lsb)
             refp, refn = refs[name]
             lines += ["Vp%s sp%s 0 %s" % (tag, tag, pwl_leg(points, common, 1)),
                       "Vn%s sn%s 0 %s" % (tag, tag, pwl_leg(points, common, -1)),
                       "Rp%s sp%s inp%s %.3f" % (tag, tag, tag, leg_ohms),
                       "Rn%s sn%s inn%s %.3f" % (tag, tag, tag, leg_ohms),
-                      "Cp%s inp%s 0 %s" % (tag, tag, SHARED_INPUT),
-                      "Cn%s inn%s 0 %s" % (tag, tag, SHARED_INPUT),
-                      "Xc%s inp%s inn%s %s %s clk%d out%s outn%s vdd_adc 0 %s%s"
-                      % (tag, tag, tag, refp, refn, group, tag, tag, cell, wire(env)),
+                      "Cp%s inp%s 0 %s" % (tag, tag, shared),
+                      "Cn%s inn%s 0 %s" % (tag, tag, shared),
+                      "Xc%s inp%s inn%s %s %s clk%d out%s outn%s vdd_adc 0 %s%s %s"
+                      % (tag, tag, tag, refp, refn, group, tag, tag, cell, wire(env),
+                         slice_sizes.parameters(sizes[name])),
                       "Cl%s out%s 0 %s" % (tag, tag, LATCH_LOAD),
                       "Cw%s outn%s 0 %s" % (tag, tag, wire_load(env))]
             vectors += ["v(out%s)" % tag, "v(xc%s.latl)" % tag, "v(xc%s.latr)" % tag]
@@ -864,10 +891,11 @@ def measure_draws(env, folder, common, leg_ohms, centres, lsb):
     vdd = env["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(env["netlist"]).read_text()
+    sizes = slice_sizes.comparator_sizes()
     groups = [["comparator"] * 7]
     copies = []
     for seed in SLICE_SEEDS:
-        names, drawn, draws = comparator_copies(text, seed)
+        names, drawn, draws = comparator_copies(text, seed, sizes)
         mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
         groups.append(names)
         copies.append(drawn)
@@ -883,7 +911,7 @@ def measure_draws(env, folder, common, leg_ohms, centres, lsb):
     warm = {name: centres[index] - 3.75 * lsb for index, name in enumerate(COMPARATORS)}
     plans = [{name: [warm[name], centres[index] - DRAW_SPAN, centres[index] + DRAW_SPAN]
               for index, name in enumerate(COMPARATORS)} for _ in groups]
-    deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb)
+    deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
     spice_run(deck, folder / "coarse", "draws", "comparator draws")
     data, time_axis = read_trials(folder / "coarse", vectors, 3, vdd, "draws.dat")
     estimate, brackets, slopes = {}, {}, {}
@@ -905,7 +933,7 @@ def measure_draws(env, folder, common, leg_ohms, centres, lsb):
         plans = [{name: [warm[name], estimate[(group, name)] - DRAW_VERIFY,
                          estimate[(group, name)] + DRAW_VERIFY]
                   for name in COMPARATORS} for group in range(len(groups))]
-        deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb)
+        deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
         spice_run(deck, folder / "proof", "draws", "comparator draws")
         data, time_axis = read_trials(folder / "proof", vectors, 3, vdd, "draws.dat")
         for group, index, name in tags():

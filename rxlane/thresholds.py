@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import comparator_measure, spice
+from rxlane import comparator_measure, slice_sizes, spice
 from rxlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,12 +19,11 @@ FIRST_EDGE   = 900e-12
 INPUT_EDGE   = 10e-12
 INPUT_LEAD   = 220e-12     # a trial's input steps this long before its clock edge
 LEVEL_LEAD   = 10e-12      # the level is read this long before the edge, ahead of any kickback
-OTHER_SLICES = "55f"       # 21 comparator inputs of 2.6 fF on the same VGA output
 LATCH_LOAD   = "1f"
 CTLE_OHMS    = 200         # the CTLE's load resistor, the VGA's source a leg
 LSB_AT_07    = 0.06
 ROUNDS       = 7
-COMPARATORS  = ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
+COMPARATORS  = slice_sizes.COMPARATORS
 THERMOMETER  = " ".join("t%d" % bit for bit in range(1, 16))
 
 
@@ -96,7 +95,8 @@ def trial_deck(env, code, common, inputs, wires=("", "")):
              "Xbias vbn_ctle vbn_vga vdd_fe 0 bias" + wires[0],
              "Xvga vinp vinn inp inn %s vbn_vga vref vdd_fe 0 vga%s" % (THERMOMETER, wires[1])]
     lines += code_sources(code)
-    lines += ["Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
+    others = slice_sizes.farads(slice_sizes.other_slices(slice_sizes.comparator_sizes()))
+    lines += ["Cop inp 0 %s" % others, "Con inn 0 %s" % others,
               "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder" + wires[0],
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
               "vdd_adc vdd_clk 0 adc_slice" + wires[0]]
