@@ -10,13 +10,21 @@
 Xclk   ck  clk vclk vss clk_buf cw={cw}
 
 * comparators, k = -3 to +3
-Xkm3   inp inn r_m3 r_p3 clk d1 outn1 vdd vss comparator cw={cw}
-Xkm2   inp inn r_m2 r_p2 clk d2 outn2 vdd vss comparator cw={cw}
-Xkm1   inp inn r_m1 r_p1 clk d3 outn3 vdd vss comparator cw={cw}
-Xk0    inp inn r_0  r_0  clk d4 outn4 vdd vss comparator cw={cw}
-Xkp1   inp inn r_p1 r_m1 clk d5 outn5 vdd vss comparator cw={cw}
-Xkp2   inp inn r_p2 r_m2 clk d6 outn6 vdd vss comparator cw={cw}
-Xkp3   inp inn r_p3 r_m3 clk d7 outn7 vdd vss comparator cw={cw}
+* The decision comparators (k = -2, 0, +2) and the full-scale ones (k = +-3)
+* set the error rate and the AGC's centring, so their pairs, latch, tails and
+* precharge are 19/8 of the k = +-1 size: 152-fin devices give 2.43 mV each,
+* about 5 mV sigma with the latch. Five such comparators and two small ones
+* present twice the first cut's input, the ADC load the VGA is designed for.
+* The tails and precharge scale with the pairs so that the tail nodes still
+* follow their groups and the decision delay holds, and the neutralising
+* capacitors follow the signal devices' Cgd inside the cell.
+Xkm3   inp inn r_m3 r_p3 clk d1 outn1 vdd vss comparator cw={cw} mi=19 ml=14 mt=7 mp=9  $ full scale: 152-fin pairs
+Xkm2   inp inn r_m2 r_p2 clk d2 outn2 vdd vss comparator cw={cw} mi=19 ml=14 mt=7 mp=9  $ decision: 152-fin pairs
+Xkm1   inp inn r_m1 r_p1 clk d3 outn3 vdd vss comparator cw={cw} mi=8  ml=6  mt=3 mp=4  $ no decision: 64-fin pairs
+Xk0    inp inn r_0  r_0  clk d4 outn4 vdd vss comparator cw={cw} mi=19 ml=14 mt=7 mp=9  $ decision: 152-fin pairs
+Xkp1   inp inn r_p1 r_m1 clk d5 outn5 vdd vss comparator cw={cw} mi=8  ml=6  mt=3 mp=4  $ no decision: 64-fin pairs
+Xkp2   inp inn r_p2 r_m2 clk d6 outn6 vdd vss comparator cw={cw} mi=19 ml=14 mt=7 mp=9  $ decision: 152-fin pairs
+Xkp3   inp inn r_p3 r_m3 clk d7 outn7 vdd vss comparator cw={cw} mi=19 ml=14 mt=7 mp=9  $ full scale: 152-fin pairs
 
 * wire loads
 Cw_clk   clk   vss {cw}
