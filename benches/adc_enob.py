@@ -3,6 +3,7 @@
 # adc_enob.py : ENOB of one ADC slice over mismatch draws
 # ============================================================================
 
+import os
 import re
 import resource
 import sys
@@ -14,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import characterise, comparator_measure, enob, mismatch, spice   # noqa: E402
+from rxlane import (characterise, comparator_measure, enob, mismatch, slice_sizes,  # noqa: E402
+                    spice)
 from rxlane.characterise import (COMPARATORS, PERIOD, edge_time, input_points,  # noqa: E402
                                  pwl_leg)
 from rxlane.measure import MeasureError                                         # noqa: E402
@@ -22,7 +24,7 @@ from rxlane.measure import MeasureError                                         
 SLICE = ROOT / "spice" / "adc_slice.sp"
 
 SEEDS        = range(1, 11)
-WORKERS      = 4
+WORKERS      = 4           # CI's; ADC_ENOB_WORKERS sets another count
 SAMPLE_RATE  = 1 / PERIOD
 SAMPLES      = 128         # at 64 the figure moved by 0.1 bit with the tone's phase
 CYCLES       = 57          # 890.625 MHz, odd and prime to 128
@@ -30,8 +32,6 @@ SKIP         = 1           # the first decision starts from the operating point
 LEVEL        = 0.9
 FULL_SCALE   = 8           # LSB, differential peak to peak
 LSB_AT_07    = 0.06
-OTHER_SLICES = "55f"       # 21 comparator inputs of 2.6 fF on the same VGA output
-INPUT_LOAD   = 73.2e-15    # the same with the slice's own seven
 LATCH_LOAD   = "1f"
 TONE_BAND    = 0.02        # tolerated error of the tone at the ADC input, of full scale
 TONE_SETTLE  = 2e-9
@@ -50,12 +50,18 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 # A subcircuit placed twice shares its draws, so each comparator and the clock
 # buffer get a renamed copy of their cell, and a copy of the slice places them.
+# Each comparator copy carries its instance's sizes as defaults, because the
+# draws are sized from the cell's own line.
 
 def drawn_slice(netlist_text, slice_text, seed):
     """Drawn cell copies, the slice that places them, and the draws."""
+    sizes = slice_sizes.comparator_sizes(slice_text)
     names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
     clock_name = "clk_buf_s%d" % seed
-    copies = "".join(characterise.cell_copy(netlist_text, "comparator", name) for name in names)
+    copies = "".join(characterise.cell_copy(netlist_text, "comparator", copy,
+                                            {size: "%g" % sizes[name][size]
+                                             for size in slice_sizes.SIZES})
+                     for name, copy in zip(COMPARATORS, names))
     copies += characterise.cell_copy(netlist_text, "clk_buf", clock_name)
     drawn, draws = mismatch.apply(copies, seed, cells=names + [clock_name])
 
@@ -78,6 +84,7 @@ def drawn_slice(netlist_text, slice_text, seed):
 
 def deck(env, parts, seed, drive, stop, vectors, title):
     """The drawn slice on the shared ladder; DRIVE holds the source lines of sp and sn."""
+    others = slice_sizes.farads(slice_sizes.other_slices(slice_sizes.comparator_sizes()))
     lines = [spice.deck_head(env, "* adc_enob %s, seed %d at %s" % (title, seed, env["corner"]))
              .rstrip("\n")]
     lines += [".include %s" % part for part in parts]
@@ -85,7 +92,7 @@ def deck(env, parts, seed, drive, stop, vectors, title):
               characterise.clock_line(env["vdd"]), "Rck ck_src ck 50"]
     lines += drive
     lines += ["Rsp sp inp %.3f" % env["leg_ohms"], "Rsn sn inn %.3f" % env["leg_ohms"],
-              "Cop inp 0 %s" % OTHER_SLICES, "Con inn 0 %s" % OTHER_SLICES,
+              "Cop inp 0 %s" % others, "Con inn 0 %s" % others,
               "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder",
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
               "vdd_adc vdd_clk 0 adc_slice_s%d" % seed]
@@ -118,7 +125,9 @@ def tone_drive(env, lsb):
     """Coherent sine at LEVEL of full scale at the ADC input; the source is raised
     by the loss of the VGA's resistance into the input load at the tone."""
     tone = SAMPLE_RATE * CYCLES / SAMPLES
-    loss = abs(1 / (1 + 2j * np.pi * tone * env["leg_ohms"] * INPUT_LOAD))
+    sizes = slice_sizes.comparator_sizes()
+    load = slice_sizes.other_slices(sizes) + slice_sizes.slice_input(sizes)
+    loss = abs(1 / (1 + 2j * np.pi * tone * env["leg_ohms"] * load))
     amplitude = LEVEL * FULL_SCALE / 2 * lsb / loss
     common = env["common"]
     return ["Vsp sp 0 sin(%.6f %.6f %.6e)" % (common, amplitude / 2, tone),
@@ -270,6 +279,13 @@ def draw(env, seed):
             "cpu": cpu_since(start)}
 
 
+def workers():
+    text = os.environ.get("ADC_ENOB_WORKERS", str(WORKERS))
+    if not text.isdigit() or not 1 <= int(text) <= len(SEEDS):
+        raise BenchError("ADC_ENOB_WORKERS=%r is not a count from 1 to %d" % (text, len(SEEDS)))
+    return int(text)
+
+
 def cpu_since(start):
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (now.ru_utime - start.ru_utime) + (now.ru_stime - start.ru_stime)
@@ -297,7 +313,7 @@ def main():
     env["common"], env["leg_ohms"] = chain["vga_out_cm"], chain["vga_leg_ohms"]
     lsb = LSB_AT_07 * env["vdd"] / 0.7
 
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(guarded, [env] * len(SEEDS), SEEDS))
     failed = [entry for entry in found if "error" in entry]
     good = [entry for entry in found if "error" not in entry]
@@ -327,6 +343,15 @@ def main():
     errors = thresholds - lsb * np.arange(-3, 4)[None, :]
     for index, name in enumerate(COMPARATORS):
         print("threshold_%s_mean_error_mv = %.2f" % (name, 1e3 * errors[:, index].mean()))
+    for entry, row in zip(good, errors):
+        for name, error in zip(COMPARATORS, row):
+            print("threshold_error_draw_%d_%s_mv = %.2f" % (entry["seed"], name, 1e3 * error))
+    sigmas = enob.threshold_sigmas(errors)
+    for name in COMPARATORS:
+        print("threshold_%s_sigma_mv = %.2f" % (name, 1e3 * sigmas[name]))
+    worst_name, worst_sigma = enob.worst_offset(sigmas)
+    print("comparator_offset_mv = %.2f" % (1e3 * worst_sigma))
+    print("adc_enob: largest offset sigma on %s" % worst_name, file=sys.stderr)
     print("offset_sigma_mv = %.3f" % (1e3 * enob.threshold_rms(thresholds, lsb)))
     print("offset_random_mv = %.3f"
           % (1e3 * np.sqrt(np.mean((errors - errors.mean(axis=0)) ** 2))))

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane.measure import MeasureError, lowest
+from rxlane.slice_sizes import COMPARATORS
 
 BITS        = 3
 MIN_SAMPLES = 32
@@ -232,3 +233,49 @@ def threshold_rms(thresholds, lsb):
         raise EnobError("thresholds and LSB must be finite, the LSB positive")
     ideal = lsb * (np.arange(count) - (count - 1) / 2)
     return float(np.sqrt(np.mean((thresholds - ideal[None, :]) ** 2)))
+
+
+# ----------------------------------------------------------------------------
+# Threshold sigma per comparator
+# ----------------------------------------------------------------------------
+# Only the decision comparators (k = -2, 0, +2) and the full-scale ones
+# (k = +-3) set the error rate and the AGC's centring.
+
+THRESHOLD_NAMES = tuple(COMPARATORS)
+OFFSET_NAMES    = ("km3", "km2", "k0", "kp2", "kp3")
+
+
+def threshold_sigmas(errors):
+    """{name: sigma} of each threshold's error about its own mean over the
+    draws, with the n - 1 divisor; ERRORS holds one row of seven a draw, in
+    THRESHOLD_NAMES order."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise EnobError("threshold errors must be numbers")
+    count = len(THRESHOLD_NAMES)
+    if errors.ndim != 2 or errors.shape[1] != count:
+        raise EnobError("threshold errors must be rows of %d" % count)
+    if errors.shape[0] < 2:
+        raise EnobError("a sigma needs at least two draws, %d given" % errors.shape[0])
+    if not np.all(np.isfinite(errors)):
+        raise EnobError("threshold errors must be finite")
+    sigmas = np.std(errors, axis=0, ddof=1)
+    return {name: float(value) for name, value in zip(THRESHOLD_NAMES, sigmas)}
+
+
+def worst_offset(sigmas, names=OFFSET_NAMES):
+    """(name, sigma) of the largest of SIGMAS over NAMES; every name must be there."""
+    missing = [name for name in names if name not in sigmas]
+    if missing or not names:
+        raise EnobError("no sigma for %s" % ", ".join(missing or ["any comparator"]))
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(sigmas[name])
+        except (TypeError, ValueError):
+            raise EnobError("sigma of %s is not a number" % name)
+        if not (np.isfinite(values[name]) and values[name] >= 0):
+            raise EnobError("sigma of %s is %r" % (name, sigmas[name]))
+    name = max(names, key=lambda key: values[key])
+    return name, values[name]

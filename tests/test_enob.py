@@ -235,3 +235,58 @@ def test_threshold_rms():
 def test_threshold_rms_refuses_bad_rows(rows):
     with pytest.raises(EnobError):
         enob.threshold_rms(rows, 0.06)
+
+
+# ----------------------------------------------------------------------------
+# Threshold sigma per comparator
+# ----------------------------------------------------------------------------
+
+def test_threshold_sigmas_about_their_own_mean():
+    # km3 alternates +-2 mV about a 5 mV mean, kp3 is offset alone, k0 ramps 0 to 9 mV
+    errors = np.zeros((10, 7))
+    errors[:, 0] = 5e-3 + 2e-3 * np.array([1, -1] * 5)
+    errors[:, 6] = 7e-3
+    errors[:, 3] = 1e-3 * np.arange(10)
+    sigmas = enob.threshold_sigmas(errors)
+    assert list(sigmas) == ["km3", "km2", "km1", "k0", "kp1", "kp2", "kp3"]
+    assert sigmas["km3"] == pytest.approx(2e-3 * np.sqrt(10 / 9), rel=1e-9)
+    assert sigmas["k0"] == pytest.approx(np.sqrt(55 / 6) * 1e-3, rel=1e-9)
+    assert sigmas["kp3"] == pytest.approx(0.0, abs=1e-15)
+    assert sigmas["km2"] == 0.0
+    assert enob.threshold_sigmas(2 * errors)["km3"] == pytest.approx(2 * sigmas["km3"])
+
+
+@pytest.mark.parametrize("errors", [np.zeros((10, 6)), np.zeros((1, 7)), np.zeros(7),
+                                    np.full((10, 7), np.nan), [["x"] * 7] * 10])
+def test_threshold_sigmas_refuse_bad_errors(errors):
+    with pytest.raises(EnobError):
+        enob.threshold_sigmas(errors)
+
+
+@pytest.mark.parametrize("order", [("km3", "kp3"), ("kp3", "km3")])
+def test_worst_offset_in_both_orders(order):
+    sigmas = {"km3": 4e-3, "km2": 3e-3, "km1": 9e-3, "k0": 3e-3, "kp1": 9e-3, "kp2": 3e-3,
+              "kp3": 5e-3}
+    sigmas = {name: sigmas[name] for name in list(order) + ["km2", "km1", "k0", "kp1", "kp2"]}
+    assert enob.worst_offset(sigmas) == ("kp3", 5e-3)
+    sigmas["km3"], sigmas["kp3"] = 5e-3, 4e-3
+    assert enob.worst_offset(sigmas) == ("km3", 5e-3)
+
+
+def test_worst_offset_leaves_out_the_small_comparators():
+    sigmas = {name: 1e-3 for name in enob.OFFSET_NAMES}
+    sigmas.update(km1=20e-3, kp1=20e-3, k0=2e-3)
+    assert enob.worst_offset(sigmas) == ("k0", 2e-3)
+
+
+@pytest.mark.parametrize("change", [{"kp2": None}, {"k0": float("nan")}, {"km2": object()},
+                                    {"km3": -1e-3}, {"kp3": "garbled"}])
+def test_worst_offset_refuses_missing_or_garbled(change):
+    sigmas = {name: 1e-3 for name in enob.THRESHOLD_NAMES}
+    for name, value in change.items():
+        if value is None:
+            del sigmas[name]
+        else:
+            sigmas[name] = value
+    with pytest.raises(EnobError):
+        enob.worst_offset(sigmas)
