@@ -153,11 +153,11 @@ def test_comparator_copies_carry_their_instance_sizes():
     tail = {draw.subckt: draw for draw in draws if draw.device == "Ntla"}
     for name, copy in zip(char.COMPARATORS, names):
         big = name not in ("km1", "kp1")
-        assert signal[copy].sigma == pytest.approx(30e-3 / np.sqrt(152 if big else 64))
-        assert latch[copy].sigma == pytest.approx(30e-3 / np.sqrt(112 if big else 48))
-        assert tail[copy].nfin == (7 if big else 3)
+        assert signal[copy].sigma == pytest.approx(30e-3 / np.sqrt(96 if big else 64))
+        assert latch[copy].sigma == pytest.approx(30e-3 / np.sqrt(72 if big else 48))
+        assert tail[copy].nfin == (5 if big else 3)
     header = [line for line in drawn.splitlines() if line.startswith("+ params")]
-    assert header[0] == "+ params: cw=0.15f mi=19 ml=14 mt=7 mp=9"
+    assert header[0] == "+ params: cw=0.15f mi=12 ml=9 mt=5 mp=6"
     assert header[2] == "+ params: cw=0.15f mi=8 ml=6 mt=3 mp=4"
 
 
@@ -176,11 +176,11 @@ def test_draw_deck_places_each_comparator_at_its_size():
     plans = [{name: [0.0, -0.03, 0.03] for name in char.COMPARATORS}]
     deck, _ = char.draw_deck(wire_env(), "/run/copies.net", groups, plans, 0.4, 300.0, 0.057)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("Xc", "Cp"))}
-    assert lines["Xc0_k0"].endswith(" comparator mi=19 ml=14 mt=7 mp=9")
+    assert lines["Xc0_k0"].endswith(" comparator mi=12 ml=9 mt=5 mp=6")
     assert lines["Xc0_kp1"].endswith(" comparator mi=8 ml=6 mt=3 mp=4")
-    # 3 x 36.075 fF of other slices and the own slice less the comparator itself
-    assert float(lines["Cp0_k0"].split()[-1][:-1]) == pytest.approx(138.125, abs=0.01)
-    assert float(lines["Cp0_kp1"].split()[-1][:-1]) == pytest.approx(141.7, abs=0.01)
+    # 3 x 24.7 fF of other slices and the own slice less the comparator itself
+    assert float(lines["Cp0_k0"].split()[-1][:-1]) == pytest.approx(94.9, abs=0.01)
+    assert float(lines["Cp0_kp1"].split()[-1][:-1]) == pytest.approx(96.2, abs=0.01)
 
 
 def test_standalone_env_of_a_corner(tmp_path, monkeypatch):
