@@ -76,3 +76,99 @@ unequal transconductance away from k = 0, that 22.5 mV of common-mode
 difference moves the k = 3 threshold by 10 to 15 mV with ideal sources.
 Raising the neutralising capacitors to 1.6 fF brought k = 3 to +4.5 mV at tt,
 at the cost of 0.8 fF more on each input, 22 fF on each VGA output.
+
+4. Offset of the decision and full-scale comparators
+----------------------------------------------------
+
+Only the decision comparators (k = -2, 0, +2) and the full-scale comparators
+(k = +-3) set the error rate and the AGC's centring, and their untrimmed
+threshold sigma is held by the ``comparator_offset`` row at 5.5 mV, the worst
+of the five over the ten fixed-seed draws of ``adc_enob``. The cell now takes
+its sizes as parameters (``mi`` fingers of 8 fins for the input and reference
+devices, ``ml`` for the latch NMOS, ``mt`` tail fins and ``mp`` precharge
+fins), and ``adc_slice.sp`` sets them per instance. The k = +-1 comparators
+keep the first cut. The mismatch draws take each size from the drawn copy's
+own ``.subckt`` line, so the ENOB bench and the characteriser give every copy
+the sizes of the instance that it stands for, and the lumped load of the
+other slices follows the sizes too.
+
+The VGA is designed for twice the first cut's ADC input, which would allow
+the five comparators about 2.4 times their fins. Kickback through the VGA's
+output resistance limits them first. The kick charge grows with the devices,
+and the larger load slows its recovery, so the outer thresholds widen. Tails
+weak enough to stop it slow the decision, and the first cut's capture
+timing at ss has little room for that. The sizes were tried in the order of
+the table below. The thresholds come from ``signoff sim signoff/lane.toml
+comparator --corner ff`` (the VGA at codes 0 and 15 as source) and the sigma
+from ``signoff sim signoff/lane.toml adc_enob --corner ss`` (two workers),
+both schematic. The decision delay is the slowest output edge at 5 mV of
+overdrive in the comparator bench's held-level trials at ss, run alone on
+the bench's deck, and the first cut gave 193.8 ps there
+(``signoff sim signoff/lane.toml comparator --corner ss`` before the change).
+
+.. list-table:: Sizes of the five comparators against the first cut
+   :header-rows: 1
+
+   * - pairs (fins)
+     - latch, tail, precharge (fins)
+     - worst threshold at ff
+     - delay at ss
+     - worst sigma at ss
+   * - 152
+     - 112, 7, 9
+     - 6.48 mV
+     - 189.8 ps
+     - 8.45 mV (k = -3)
+   * - 152
+     - 112, 4, 9
+     - 2.5 mV (code 0 only)
+     - 261.1 ps
+     - not run
+   * - 128
+     - 96, 6, 8
+     - 5.63 mV
+     - 188.9 ps
+     - 8.96 mV (k = -3)
+   * - 96
+     - 72, 5, 6
+     - 3.90 mV
+     - 181.3 ps
+     - 10.37 mV (k = -3)
+
+Neutralising capacitors of 0.15 fF a finger in place of 0.1 fF, on 128-fin
+pairs, brought the threshold at ff to 4.6 mV at code 0, but the delay at ss
+grew to 231.1 ps and the capacitors took the input that the fins had saved,
+so the last row of the table was kept. It meets ``adc_thresholds`` at ff
+with 3.90 mV and the ENOB row at ss with 2.697 bits, and the ADC presents
+98.8 fF on each VGA output against 72.8 fF before (2.6 fF an input of 64
+fins).
+
+The row is not met. The worst sigma is that of k = -3, and its cause is
+the draws rather than the size. The four input devices of k = -3 enter its
+threshold as the sum of two differences, whose population sigma is twice a
+device's (4.87 mV at 152 fins). Over the ten seeds those four draws give a
+sample sigma of 7.72 mV at 152 fins, 1.59 times the population's, and the
+latch adds to it. The figure falls as the square root of the fins, so k =
+-3 would need about 340 fins a device for 5.5 mV on these seeds, more than
+four times the first cut's ADC load. The pooled sigma of the five
+comparators at ss is 7.1 mV at 96 fins and 6.2 mV at 128 fins. A worst sigma of five from ten
+draws lies about a quarter above the true sigma, so the row needs a true
+sigma near 4.4 mV, which only a structure that cuts the offset without
+adding input capacitance can reach.
+
+With one ADC of the new sizes, ``signoff sim signoff/lane.toml vga_ac
+--corner ss`` gave 5.35 GHz and 5.44 ps at the worst code and state
+(schematic), so the VGA rows still hold. ``vga_ac_load2`` puts a second ADC
+of the same sizes beside it, 197.6 fF a side against the 145.6 fF that two
+first-cut ADCs presented, and ``signoff sim signoff/lane.toml vga_ac_load2
+--corner ss`` gave 4.71 GHz and 11.08 ps, both in the evaluating state, so
+``vga_bandwidth_load2`` and ``vga_group_delay_load2`` are not met with it.
+Any growth of the ADC moves that bench past the load the VGA was designed
+for, because its second load is the ADC as built rather than twice the
+first cut's input.
+
+The comparator current of the held-level trials at tt rose from 55.7 to
+74.4 uA a comparator, and the slice's clock buffer from 38.4 to 43.2 uA.
+Over four slices that is 0.023 pJ/bit more on vdd_adc and 0.001 pJ/bit on
+vdd_clk at 16 Gb/s, an estimate from the slice alone. The lane was not run
+on the new sizes.
