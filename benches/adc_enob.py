@@ -55,13 +55,9 @@ class BenchError(RuntimeError):
 
 def drawn_slice(netlist_text, slice_text, seed):
     """Drawn cell copies, the slice that places them, and the draws."""
-    sizes = slice_sizes.comparator_sizes(slice_text)
-    names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
+    names, copies = characterise.comparator_texts(netlist_text, seed,
+                                                  slice_sizes.comparator_sizes(slice_text))
     clock_name = "clk_buf_s%d" % seed
-    copies = "".join(characterise.cell_copy(netlist_text, "comparator", copy,
-                                            {size: "%g" % sizes[name][size]
-                                             for size in slice_sizes.SIZES})
-                     for name, copy in zip(COMPARATORS, names))
     copies += characterise.cell_copy(netlist_text, "clk_buf", clock_name)
     drawn, draws = mismatch.apply(copies, seed, cells=names + [clock_name])
 

@@ -828,15 +828,21 @@ def cell_copy(netlist_text, cell, copy, defaults=None):
     return text if text.endswith("\n") else text + "\n"
 
 
-def comparator_copies(netlist_text, seed, sizes=None):
-    """One drawn copy of the comparator for each of a slice's instances, with
-    that instance's sizes (SIZES, from spice/adc_slice.sp when not given)."""
+def comparator_texts(netlist_text, seed, sizes=None):
+    """Names and text of one copy of the comparator for each of a slice's
+    instances, with that instance's sizes (SIZES, from spice/adc_slice.sp when
+    not given) as its defaults."""
     sizes = slice_sizes.comparator_sizes() if sizes is None else sizes
     names = ["comparator_s%d_%s" % (seed, name) for name in COMPARATORS]
     texts = [cell_copy(netlist_text, "comparator", copy,
                        {size: "%g" % sizes[name][size] for size in slice_sizes.SIZES})
              for name, copy in zip(COMPARATORS, names)]
-    drawn, draws = mismatch.apply("".join(texts), seed, cells=names)
+    return names, "".join(texts)
+
+
+def comparator_copies(netlist_text, seed, sizes=None):
+    names, text = comparator_texts(netlist_text, seed, sizes)
+    drawn, draws = mismatch.apply(text, seed, cells=names)
     return names, drawn, draws
 
 
