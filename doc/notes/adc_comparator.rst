@@ -82,8 +82,10 @@ at the cost of 0.8 fF more on each input, 22 fF on each VGA output.
 
 Only the decision comparators (k = -2, 0, +2) and the full-scale comparators
 (k = +-3) set the error rate and the AGC's centring, and their untrimmed
-threshold sigma is held by the ``comparator_offset`` row at 5.5 mV, the worst
-of the five over the ten fixed-seed draws of ``adc_enob``. The cell now takes
+threshold sigma is held by the ``comparator_offset`` row at 5.5 mV. The
+``adc_enob`` bench takes each threshold's sigma about its own mean over its
+ten fixed-seed draws (n - 1 divisor), and the row reads the worst of the
+five. The cell now takes
 its sizes as parameters (``mi`` fingers of 8 fins for the input and reference
 devices, ``ml`` for the latch NMOS, ``mt`` tail fins and ``mp`` precharge
 fins), and ``adc_slice.sp`` sets them per instance. The k = +-1 comparators
@@ -138,23 +140,27 @@ the bench's deck, and the first cut gave 193.8 ps there
 Neutralising capacitors of 0.15 fF a finger in place of 0.1 fF, on 128-fin
 pairs, brought the threshold at ff to 4.6 mV at code 0, but the delay at ss
 grew to 231.1 ps and the capacitors took the input that the fins had saved,
-so the last row of the table was kept. It meets ``adc_thresholds`` at ff
-with 3.90 mV and the ENOB row at ss with 2.697 bits, and the ADC presents
-98.8 fF on each VGA output against 72.8 fF before (2.6 fF an input of 64
-fins).
+so the last row of the table was kept. On the first cut the same ten draws
+at ss gave 12.42, 8.85, 6.68, 4.70 and 8.20 mV for k = -3, -2, 0, +2 and +3,
+computed from the thresholds that ``signoff sim signoff/lane.toml adc_enob
+--corner ss`` wrote for each draw before the change. The kept sizes give
+10.37, 7.25, 5.35, 3.98 and 6.93 mV. They meet ``adc_thresholds`` at ff
+with 3.90 mV and the ENOB row at ss with 2.697 bits (2.659 before). The
+ADC presents 98.8 fF on each VGA output against 72.8 fF before, estimated
+at 2.6 fF for an input of 64 fins and in proportion to the fins.
 
-The row is not met. The worst sigma is that of k = -3, and its cause is
-the draws rather than the size. The four input devices of k = -3 enter its
+The row is not met. The worst sigma is that of k = -3, and it comes mostly
+from the draws that the fixed seeds give k = -3. The four input devices of k = -3 enter its
 threshold as the sum of two differences, whose population sigma is twice a
 device's (4.87 mV at 152 fins). Over the ten seeds those four draws give a
 sample sigma of 7.72 mV at 152 fins, 1.59 times the population's, and the
 latch adds to it. The figure falls as the square root of the fins, so k =
 -3 would need about 340 fins a device for 5.5 mV on these seeds, more than
 four times the first cut's ADC load. The pooled sigma of the five
-comparators at ss is 7.1 mV at 96 fins and 6.2 mV at 128 fins. A worst sigma of five from ten
-draws lies about a quarter above the true sigma, so the row needs a true
-sigma near 4.4 mV, which only a structure that cuts the offset without
-adding input capacitance can reach.
+comparators at ss is 7.1 mV at 96 fins and 6.2 mV at 128 fins. The worst
+sigma of five, each from ten draws, lies about a quarter above the true
+sigma, so the row needs a true sigma near 4.4 mV, which only a structure
+that cuts the offset without adding input capacitance can reach.
 
 With one ADC of the new sizes, ``signoff sim signoff/lane.toml vga_ac
 --corner ss`` gave 5.35 GHz and 5.44 ps at the worst code and state
