@@ -20,6 +20,7 @@ from rxlane import (characterise, comparator_measure, enob, mismatch, slice_size
 from rxlane.characterise import (COMPARATORS, PERIOD, edge_time, input_points,  # noqa: E402
                                  pwl_leg)
 from rxlane.measure import MeasureError                                         # noqa: E402
+from rxlane import cpu  # noqa: E402
 
 SLICE = ROOT / "spice" / "adc_slice.sp"
 
@@ -363,6 +364,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, MeasureError, characterise.CharacteriseError,

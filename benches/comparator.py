@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from rxlane import slice_sizes, spice                     # noqa: E402
 from rxlane import comparator_measure as measure          # noqa: E402
 from rxlane import thresholds                             # noqa: E402
+from rxlane import cpu  # noqa: E402
 
 # The held-level trials drive the slice from 300 ohm at the ladder centre,
 # a harsher source than the VGA, so decision_errors at +-5 mV is no threshold
@@ -189,6 +190,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         main()
     except (spice.SimulationError, measure.MeasureError) as error:

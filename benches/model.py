@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                                                  # noqa: E402
 
 from rxlane import ber, characterise, measure, needs, pam4, params, rnm, spice  # noqa: E402
+from rxlane import cpu  # noqa: E402
 
 WORKERS      = 2
 T_START      = 4          # start delay, units of 256 words (2 us)
@@ -430,6 +431,7 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     try:
         sys.exit(main())
     except (spice.SimulationError, rnm.ModelError, characterise.CharacteriseError,
