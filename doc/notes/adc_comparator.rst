@@ -145,7 +145,11 @@ at ss gave 12.42, 8.85, 6.68, 4.70 and 8.20 mV for k = -3, -2, 0, +2 and +3,
 computed from the thresholds that ``signoff sim signoff/lane.toml adc_enob
 --corner ss`` wrote for each draw before the change. The kept sizes give
 10.37, 7.25, 5.35, 3.98 and 6.93 mV. They meet ``adc_thresholds`` at ff
-with 3.90 mV and the ENOB row at ss with 2.697 bits (2.659 before). The
+with 3.90 mV and the ENOB row at ss with 2.697 bits (2.659 before). At
+ff (``signoff sim signoff/lane.toml adc_enob --corner ff``) the worst
+sigma is 10.33 mV, again at k = -3, and the ENOB 2.818 bits. The
+comparator bench at ss gave 2.70 mV for ``adc_thresholds`` (2.63 mV before)
+and 181.3 ps for the slowest decision. The
 ADC presents 98.8 fF on each VGA output against 72.8 fF before, estimated
 at 2.6 fF for an input of 64 fins and in proportion to the fins.
 
