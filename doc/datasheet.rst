@@ -203,8 +203,11 @@ After reset the training sequencer waits ``T_START`` (1 ms by default), the
 time that the centre tap needs to charge the coupling capacitors at power-up.
 The AGC then tries code 8 and clears or keeps each of the four code bits by
 the count of full-scale codes in a window of W words. Linear steps follow
-until the count sits inside the window of ``TH_LOW`` and ``TH_HIGH``, and a
-step that would undo the previous one is not taken. The code is then held,
+toward half of the outer symbols. Once a step would undo the previous one,
+the last two codes bracket that centre, and the lower one is held only when
+its count lies within a third of the upper one's distance from the centre,
+because below the outer threshold the outer eye closes three times as fast
+as above it. The code is then held,
 ``agc_done_o`` is asserted, and the PRBS7 checker locks. The held code moves
 only after M windows outside a wider hold window, so that it never changes
 at a fixed input. An input below range drives the code to 15 with too few
@@ -333,8 +336,8 @@ approximates (``doc/plots/channel_loss.py``).
    :width: 500
 
 The BER estimate against the sampling instant and against an offset added to
-every threshold is plotted below (``doc/link_budget.py``), with the offsets
-and without them.
+every threshold is plotted below (``doc/link_budget.py``), averaged over the
+mismatch draws, for the worst draw, and without offsets.
 
 .. image:: plots/bathtub.png
    :width: 600
@@ -860,6 +863,14 @@ eye and the timing margins where the slices sample.
    :width: 500
 
 .. image:: plots/lane_eye_ff.png
+   :width: 500
+
+The eye below is drawn from the ``lane_800`` run at ss of the same CI run, at
+800 mVppd on the code and instant that the model finds. The model's eye leads
+the transistors' at these low codes, so the slices sample nearer the early
+edge than at 200 mVppd (``doc/notes/lane_800.rst``).
+
+.. image:: plots/lane_eye_800_ss.png
    :width: 500
 
 6.3 Logic layout

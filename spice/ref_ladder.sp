@@ -19,8 +19,10 @@ Rm23    r_m2  r_m3  {75*rscale}   $ 30 mV a step
 Rbot    r_m3  vss   {900*rscale}  $ 0.36 V at 0.4 mA, r_m3 at 0.36 V
 
 * tap decoupling
-* Eight 64-fin reference gates kick every tap as their slices evaluate. With
-* 1 pF a tap the taps dip about 4 mV together and move less than 1 mV apart.
+* Eight reference gates kick every tap as their slices evaluate, 64 fins at
+* k = +-1 and 96 at the others. With 1 pF a tap and 64-fin gates throughout,
+* the taps dipped about 4 mV together and moved less than 1 mV apart; the dip
+* was not measured again on the 96-fin gates.
 Cm3     r_m3  vss   {1p*cscale}   $ kickback under 1 mV between taps
 Cm2     r_m2  vss   {1p*cscale}   $ as Cm3
 Cm1     r_m1  vss   {1p*cscale}   $ as Cm3
