@@ -467,9 +467,21 @@ module tb_logic;
   // the next word, which a period of 4 would hide. The ramp is no PRBS, so
   // the checker must drop lock on it, stay unlocked through it, relock on
   // the return of PRBS data and then count no errors.
+  // PRBS lock must drop within 200 words, then is watched for staying low
+  task automatic await_lock_loss(input string name, input string after, output longint start);
+    longint drop_words;
+    start = word_count;
+    while (prbs_lock !== 1'b0 && word_count - start < 200) @(negedge clk_word);
+    drop_words = word_count - start;
+    $display("%s_drop_words = %0d", name, drop_words);
+    check(name, prbs_lock === 1'b0, $sformatf("PRBS lock dropped %0d words %s", drop_words, after));
+    lock_seen  = 1'b0;
+    watch_lock = 1'b1;
+  endtask
+
   task automatic case_ramp(input string name);
     int     fd, good, bad, offset, expected, match;
-    longint start, drop_words, relock_words;
+    longint start, relock_words;
     logic [15:0] value;
     int     triangle [6] = '{0, 1, 2, 3, 2, 1};
 
@@ -481,13 +493,7 @@ module tb_logic;
     u_lane.load_symbols("ramp_symbols.txt");
 
     // loss of lock on the garbled words
-    start = word_count;
-    while (prbs_lock !== 1'b0 && word_count - start < 200) @(negedge clk_word);
-    drop_words = word_count - start;
-    $display("%s_drop_words = %0d", name, drop_words);
-    check(name, prbs_lock === 1'b0, $sformatf("PRBS lock dropped %0d words into the ramp", drop_words));
-    lock_seen  = 1'b0;
-    watch_lock = 1'b1;
+    await_lock_loss(name, "into the ramp", start);
     while (word_count - start < 200) @(negedge clk_word);
 
     good     = 0;
@@ -789,7 +795,7 @@ module tb_logic;
   // The checker must neither lock on them nor stay locked when the stream
   // goes all zero.
   task automatic case_prbs_zero(input string name);
-    longint start, drop_words;
+    longint start;
 
     begin_case(name);
     reset_lane();
@@ -813,13 +819,7 @@ module tb_logic;
     while (prbs_lock !== 1'b1 && word_count - start < 2000) @(negedge clk_word);
     check(name, prbs_lock === 1'b1, "PRBS lock on PRBS data under the manual code");
     force u_lane.slice_therm = 28'd0;
-    start = word_count;
-    while (prbs_lock !== 1'b0 && word_count - start < 200) @(negedge clk_word);
-    drop_words = word_count - start;
-    $display("%s_drop_words = %0d", name, drop_words);
-    check(name, prbs_lock === 1'b0, $sformatf("PRBS lock dropped %0d words after the latches went low", drop_words));
-    lock_seen  = 1'b0;
-    watch_lock = 1'b1;
+    await_lock_loss(name, "after the latches went low", start);
     wait_words(1024);
     watch_lock = 1'b0;
     check(name, !lock_seen, "PRBS lock low at every word of 1024 after the drop");
