@@ -7,8 +7,9 @@ built on the ASAP7 predictive FinFET kit at 0.7 V (+-5 %) and 0 to 105 C. The
 design centres on a digitally controlled AGC. Its VGA has a
 thermometer-switched source-degeneration resistor and a nested active-feedback
 Cherry-Hooper load shaped toward a Bessel response, and the logic finds its
-code with four binary steps and then linear steps judged through a window of
-two thresholds, so that it cannot hunt.
+code with four binary steps and then linear steps toward the centre of its
+count window, and holds it under a wider window of two thresholds, so that
+it cannot hunt.
 
 Every block of the data path is hand-written SPICE on transistors, one block a
 file in `spice/`. The logic `rx_logic` is synthesisable SystemVerilog in
@@ -16,8 +17,9 @@ file in `spice/`. The logic `rx_logic` is synthesisable SystemVerilog in
 slices wrap the real logic (`model/`), and take their parameters from block
 simulations that a Python characteriser (`rxlane/characterise.py`) makes at
 each corner. The lane bench trains the logic on the model, takes the code that
-it holds and the clock phase that centres the model's eye, and runs the
-transistor lane on them.
+it holds and the clock phase that puts the slices' sampling instants where
+the model's worst eye is tallest with 25 ps of timing margin either side, and
+runs the transistor lane on them.
 
 ## 1. Block diagram
 
