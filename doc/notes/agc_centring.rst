@@ -90,3 +90,41 @@ against 922), and the estimated BER averaged over the draws rose from
 outer threshold (model bench at ff on this rule with the comparators of
 commit 9f3cdfc). The row agc_centring, which weighs both sides alike, is
 therefore left unmet by design, and the error rows judge the choice.
+
+5. Attempts on the centring row
+-------------------------------
+
+The row agc_centring holds the outer level within 8 % of the outer threshold
+after training. Three attempts are recorded, each a model bench run
+(``signoff sim signoff/lane.toml model --corner C``), and none met it.
+
+.. list-table:: Worst distance of the outer level from the outer threshold
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+     - bit errors of the three hold draws
+   * - code nearer the count centre, first-cut comparators (commit 9f3cdfc)
+     - 8.89 %
+     - 8.94 %
+     - 9.69 %
+     - 0 at tt, 214 at ss, 922 at ff
+   * - weighted choice, first-cut comparators
+     - not run
+     - not run
+     - 12.83 %
+     - 20 at ff
+   * - weighted choice, enlarged decision and full-scale comparators
+       (commit cd52310)
+     - 11.22 %
+     - 10.53 %
+     - see the closing run
+     - 0 at tt, 0 at ss
+
+The enlarged comparators cut the full-scale comparators' share of the
+distance, but a step of 1.03 to 1.23 dB still leaves up to 6.8 % at mid-step,
+and the weighted choice accepts up to three quarters of a step above the
+threshold. The row weighs both sides alike, so it stays unmet with the
+weighted choice, which makes the fewest errors.
