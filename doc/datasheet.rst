@@ -880,10 +880,12 @@ The logic is placed and routed by the kit's stock OpenROAD flow
 (``flow/``, bench ``flow``) at the slow and fast Liberty corners, and its
 routed timing is taken one Liberty corner at a time with a 5 % derate early
 and late. The constraints give each slice's latch outputs a valid window
-from 206.7 ps to 566.1 ps after the slice's own sampling edge, set from the
-transistor lanes of an earlier revision (schematic). The lanes of this
-revision's closing CI run hold their outputs valid from 202.8 ps (ss) to
-566.2 ps (tt), which contains that window. The constraints time every word-clock port against
+from 206.7 ps to 563.7 ps after the slice's own sampling edge (schematic).
+The lanes of the closing CI run open that window at 206.2 ps at the latest
+(lane_800, ss) and close it at 563.7 ps at the earliest (lane, ff). The start
+keeps an earlier revision's 206.7 ps, which is later and so safe; the end
+moved from that revision's 566.1 ps, 2.4 ps after the fast lane's outputs
+now change. The constraints time every word-clock port against
 ``clk_word_o`` at its pin. The flow's rows are in section 6.1, and the
 OpenROAD flow note (``doc/notes/openroad_flow.rst``) records what failed on
 the way. The routed block is shown below (``doc/plots/layout.py``, drawn from

@@ -255,8 +255,11 @@ T_SETTLE, because the hold phase of training lasts at least 2M windows.
 =================
 
 Slice s decides at bench phase s (125 s ps after the rising edge of
-``clk_2g_i``), and its latch outputs are valid from 206.7 ps (ss) to
-566.1 ps (ff) after that point (closing lane run, schematic). The timing
+``clk_2g_i``), and its latch outputs are valid from 206.7 ps to 563.7 ps
+after that point (schematic): the lanes of the closing CI run of commit
+3e7e83c open the window at 206.2 ps at the latest (lane_800, ss) and close it
+at 563.7 ps at the earliest (lane, ff), and the start keeps an earlier
+revision's 206.7 ps, which is later and so safe. The timing
 constraints of ``rx_logic`` give the slice inputs the same window. Slices 0
 and 3 are therefore taken on the falling edge of ``clk_2g_i`` and slices 1 and 2 on the rising edge. Slice 0
 is retimed on the next rising edge, and a beat register on the rising edge
@@ -274,19 +277,19 @@ the rising edge of ``clk_2g_i`` at which slice 0 decides.
      - capture edge (ps)
      - retiming
    * - 0
-     - 206.7 to 566.1
+     - 206.7 to 563.7
      - 250, falling
      - rising edge at 500, then the beat register at 1000
    * - 1
-     - 331.7 to 691.1
+     - 331.7 to 688.7
      - 500, rising
      - beat register at 1000
    * - 2
-     - 456.7 to 816.1
+     - 456.7 to 813.7
      - 500, rising
      - beat register at 1000
    * - 3
-     - 581.7 to 941.1
+     - 581.7 to 938.7
      - 750, falling
      - beat register at 1000
 
