@@ -82,3 +82,32 @@ a model whose delay at the low codes follows the transistors, within a step
 at each corner. That is work on the model and its characterisation, not on
 the lane bench. ``lane_800`` prints the model's margins beside the
 transistors', so the gap is visible in every run.
+
+5. Runs on the enlarged comparators
+-----------------------------------
+
+The runs above predate the enlarged comparators of the ADC note
+(``doc/notes/adc_comparator.rst`` section 4). The ss column below is the
+``lane_800`` run of the closing CI run of commit 3e7e83c, on those
+comparators (schematic, CPU shared with the rest of the run).
+
+=========================================  ========
+figure                                     ss
+=========================================  ========
+VGA code from training                     3
+bench phase (model steps of 6.25 ps)       8
+symbol errors in 128                       0
+eye at the best phase (mV)                 70.17
+eye where the slices sample (mV)           39.03
+early timing margin (ps)                   12.54
+late timing margin (ps)                    42.66
+model eye at the best phase (mV)           77.85
+model eye at the chosen instant (mV)       77.17
+model early timing margin (ps)             30.01
+model late timing margin (ps)              31.86
+energy (pJ/bit)                            0.3451
+user CPU (s)                               1481
+=========================================  ========
+
+The failure of section 2 stands: the model's early margin is 30.01 ps and
+the transistors' 12.54 ps at the same instant.
