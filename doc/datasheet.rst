@@ -234,7 +234,7 @@ at most 0.19 % of the peak, and their peaks lie 0.0 ps apart. The main cursor
 is 0.636 of the incident pulse.
 
 The table gives the BER estimate of each corner at 200 mVppd. The eyes, margins,
-levels and offsets are transistor figures (schematic) of the closing CI run of this revision, and the noise
+levels and offsets are transistor figures (schematic) of the closing CI run of commit f4d7a0a, and the noise
 and jitter are those that the model assumes. Three figures separated by a slash
 belong to the lower, middle and upper eye.
 
@@ -246,64 +246,144 @@ belong to the lower, middle and upper eye.
      - ss
      - ff
    * - eye at the sampling instants (mV)
-     - 77.0
-     - 85.5
-     - 107.8
+     - 78.8
+     - 84.5
+     - 108.9
    * - three eyes at the sampling instants (mV)
-     - 85.5 / 77.0 / 82.4
-     - 88.9 / 86.1 / 85.5
-     - 108.4 / 107.8 / 111.5
+     - 86.3 / 78.8 / 83.2
+     - 87.9 / 85.3 / 84.5
+     - 109.1 / 108.9 / 110.2
    * - eye centre less threshold (mV)
-     - +5.5 / +0.5 / -5.3
-     - -6.3 / -0.2 / +6.3
-     - -20.3 / +1.2 / +20.4
+     - +4.0 / +0.5 / -3.8
+     - -7.5 / -0.2 / +7.5
+     - -18.6 / +1.2 / +18.8
    * - largest threshold error (mV)
-     - 0.90
-     - 2.63
-     - 1.99
+     - 3.02
+     - 2.70
+     - 3.90
    * - front-end offset sigma (mV)
      - 1.73
      - 2.50
      - 1.57
    * - comparator offset sigma (mV)
-     - 8.20
-     - 8.14
-     - 8.18
+     - 6.98
+     - 7.00
+     - 6.94
    * - gain, pads to ADC input
-     - 2.72
-     - 2.82
-     - 3.52
+     - 2.75
+     - 2.85
+     - 3.47
    * - noise at the slice (mV rms)
-     - 5.45
-     - 5.65
-     - 7.04
+     - 5.51
+     - 5.70
+     - 6.95
    * - jitter term (mV rms)
-     - 1.06
-     - 1.48
-     - 1.17
+     - 1.41
+     - 1.68
+     - 1.44
    * - total sigma (mV)
+     - 9.17
+     - 9.52
      - 10.05
-     - 10.33
-     - 10.97
    * - Q, nearer edge of the worst eye
-     - 3.48
-     - 3.28
-     - 2.91
+     - 3.79
+     - 3.37
+     - 3.19
    * - log10 BER estimate
-     - -4.2
-     - -4.0
-     - -3.4
+     - -4.7
+     - -4.1
+     - -3.8
    * - Q, noise and jitter alone
-     - 6.31
-     - 5.81
-     - 4.47
+     - 6.12
+     - 5.42
+     - 4.52
    * - log10 BER estimate, noise and jitter alone
-     - -10.6
-     - -9.3
+     - -10.1
+     - -8.3
      - -6.2
 
-The highest estimate is -3.4 (log10 BER) at ff, where the largest term of the
-total sigma is the comparator offset.
+The highest estimate is -3.8 (log10 BER) at ff, where the largest term of the
+total sigma is the noise.
+
+The next table gives the estimate of each mismatch draw of the ENOB bench (seeds
+1 to 10) in the same run. In a draw, the decision thresholds at -2, 0 and +2 LSB
+sit at that draw's own places, which replace the largest threshold error and the
+comparator offset. The front-end offset stays a Gaussian term beside the noise
+and jitter. The mean over the draws is the log10 of the BER averaged over them,
+and the worst draw is the one of highest BER. Three errors separated by a slash
+belong to the km2, k0 and kp2 thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - log10 BER estimate, draw 1
+     - -8.6
+     - -7.9
+     - -6.4
+   * - log10 BER estimate, draw 2
+     - -9.7
+     - -9.0
+     - -7.4
+   * - log10 BER estimate, draw 3
+     - -7.1
+     - -7.0
+     - -6.6
+   * - log10 BER estimate, draw 4
+     - -6.2
+     - -8.6
+     - -7.8
+   * - log10 BER estimate, draw 5
+     - -9.1
+     - -5.8
+     - -5.2
+   * - log10 BER estimate, draw 6
+     - -9.4
+     - -6.3
+     - -5.2
+   * - log10 BER estimate, draw 7
+     - -9.0
+     - -8.5
+     - -7.7
+   * - log10 BER estimate, draw 8
+     - -10.1
+     - -6.7
+     - -5.5
+   * - log10 BER estimate, draw 9
+     - -8.0
+     - -9.3
+     - -8.2
+   * - log10 BER estimate, draw 10
+     - -7.9
+     - -7.0
+     - -5.7
+   * - log10 BER estimate, mean over the draws
+     - -7.1
+     - -6.6
+     - -5.7
+   * - worst draw
+     - 4
+     - 5
+     - 5
+   * - threshold errors of the worst draw (mV)
+     - -13.01 / -0.14 / +0.82
+     - +6.18 / -5.21 / -7.60
+     - +6.76 / -5.26 / -6.98
+   * - Q, nearer edge, worst draw
+     - 4.40
+     - 4.23
+     - 4.02
+   * - log10 BER estimate, worst draw
+     - -6.2
+     - -5.8
+     - -5.2
+
+The worst draw of all is seed 5 at ff, with an estimate of -5.2 (log10 BER).
+Like the average above, every per-draw figure is an estimate under 2 mV rms of
+noise at the pads and 1 ps rms of jitter, not a measured rate.
 
 The estimate rests on these assumptions:
 
@@ -321,7 +401,10 @@ The estimate rests on these assumptions:
 - The largest threshold error moves every threshold toward its nearer edge.
 - The front-end and comparator offsets are random, so they are added to the
   noise as Gaussian terms, and the estimate is an average over mismatch draws.
-  The last two rows of the table leave them out.
+  The last two rows of the first table leave them out.
+- Per draw, the three decision thresholds take the errors that the ENOB bench
+  prints for that draw at the corner, and only the front-end offset is a Gaussian
+  term. An error is the threshold's place at the ADC input less k LSB.
 - Tails are Gaussian and every level has a probability of 1/4. With Gray coding a
   symbol error to an adjacent level costs one bit of two, so BER is about SER/2.
 - A lane run compares 128 symbols, so no rate is measured. Every rate here is an
@@ -434,22 +517,22 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_bandwidth
      - at least 5 GHz
      -  
-     - 5.36
+     - 5.35
      -  
      - schematic
      - vga_ac
    * - vga_group_delay
      - at most 8 ps
      -  
-     - 6.838
+     - 5.439
      -  
      - schematic
      - vga_ac
    * - adc_enob
      - at least 2.5 bits
-     - 2.733
-     - 2.659
-     - 2.733
+     - 2.818
+     - 2.697
+     - 2.818
      - schematic
      - adc_enob
    * - adc_enob_draws
@@ -475,23 +558,23 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - agc_linear
      - at most 3 steps
-     - 0
-     - 1
-     - 1
+     - 3
+     - 3
+     - 2
      - model
      - model
    * - agc_hold
      - at most 1 codes
      - 0
      - 0
-     - 1
+     - 0
      - model
      - model
    * - agc_hold_words
      - at least 100000 words
-     - 100025
      - 100027
-     - 100025
+     - 100029
+     - 100027
      - model
      - model
    * - agc_in_range
@@ -510,14 +593,14 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - model_eye
      - at most 20 %
-     - 2.85
-     - 0.13
-     - 0.66
+     - 2.44
+     - 0.35
+     - 3.89
      - model and schematic
      - lane
    * - energy
      - at most 0.8 pJ/bit
-     - 0.4309
+     - 0.455
      -  
      -  
      - schematic
@@ -525,7 +608,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_ss
      - at least 45 mV (stretch)
      -  
-     - 85.52
+     - 85.49
      -  
      - schematic
      - lane
@@ -567,14 +650,14 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga2_bandwidth
      - at least 5 GHz (stretch)
      -  
-     - 5.322
+     - 5.32
      -  
      - schematic
      - vga_ac_wire2
    * - vga2_group_delay
      - at most 8 ps (stretch)
      -  
-     - 7.025
+     - 9.038 (unmet)
      -  
      - schematic
      - vga_ac_wire2
@@ -588,7 +671,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_vga2_ss
      - at least 45 mV (stretch)
      -  
-     - 85.19
+     - 85.14
      -  
      - schematic
      - lane_vga2
@@ -601,7 +684,7 @@ The model's rows are estimates under the noise and jitter of section 3.
      - logic
    * - logic_cases
      - at least 6 cases
-     - 11
+     - 14
      -  
      -  
      - RTL on the model
@@ -622,28 +705,28 @@ The model's rows are estimates under the noise and jitter of section 3.
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - 0.0095
+     - 0.008591
      -  
      -  
      - routed layout
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - 0.0346
+     - 0.02867
      -  
      -  
      - routed layout
      - flow
    * - flow_setup_fast
      - at least 0 ns
-     - 0.0634
+     - 0.05848
      -  
      -  
      - routed layout
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - 0.0232
+     - 0.02153
      -  
      -  
      - routed layout
@@ -659,7 +742,7 @@ The model's rows are estimates under the noise and jitter of section 3.
      - at most 6 mV
      - 1.733
      - 2.498
-     - 1.573
+     - 1.574
      - schematic
      - afe_offset
    * - vcm_settle
@@ -669,11 +752,18 @@ The model's rows are estimates under the noise and jitter of section 3.
      - 619
      - schematic
      - rx_term
+   * - comparator_offset
+     - at most 5.5 mV
+     - 10.25 (unmet)
+     - 10.37 (unmet)
+     - 10.33 (unmet)
+     - schematic
+     - adc_enob
    * - adc_thresholds
      - at most 5 mV
-     - 0.9
-     - 2.63
-     - 1.99
+     - 3.02
+     - 2.7
+     - 3.9
      - schematic
      - comparator
    * - rlm_800
@@ -685,25 +775,46 @@ The model's rows are estimates under the noise and jitter of section 3.
      - levels
    * - eye_sampling
      - at least 45 mV (stretch)
-     - 76.95
-     - 85.5
-     - 107.8
+     - 78.85
+     - 84.51
+     - 108.9
      - schematic
      - lane
    * - margin_early
      - at least 25 ps (stretch)
-     - 40.26
-     - 31.16
-     - 49.45
+     - 30.56
+     - 26.16
+     - 58.83
      - schematic
      - lane
    * - margin_late
      - at least 25 ps (stretch)
-     - 46.18
-     - 29.96
-     - 47.78
+     - 55.66
+     - 34.23
+     - 38.39
      - schematic
      - lane
+   * - agc_centring
+     - at most 8 %
+     - 11.22 (unmet)
+     - 10.53 (unmet)
+     - 12.23 (unmet)
+     - model
+     - model
+   * - hold_bit_errors
+     - at most 0 bits (stretch)
+     - 0
+     - 0
+     - 11 (unmet)
+     - model
+     - model
+   * - ber_estimate
+     - at most -5 log10 (stretch)
+     - -5.985
+     - -9.033
+     - -6.063
+     - model
+     - model
    * - prbs_vga2_count
      - at least 127 symbols (stretch)
      -  
@@ -714,52 +825,94 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_sampling_vga2
      - at least 45 mV (stretch)
      -  
-     - 85.16
+     - 84.04
      -  
      - schematic
      - lane_vga2
    * - margin_early_vga2
      - at least 25 ps (stretch)
      -  
-     - 30.63
+     - 25.65
      -  
      - schematic
      - lane_vga2
    * - margin_late_vga2
      - at least 25 ps (stretch)
      -  
-     - 30.3
+     - 34.58
      -  
      - schematic
      - lane_vga2
    * - eye_wire2_ss
      - at least 45 mV (stretch)
      -  
-     - 85.12
+     - 85.07
      -  
      - schematic
      - lane_wire2
    * - eye_sampling_wire2
      - at least 45 mV (stretch)
      -  
-     - 85.12
+     - 84.23
      -  
      - schematic
      - lane_wire2
    * - margin_early_wire2
      - at least 25 ps (stretch)
      -  
-     - 31.43
+     - 26.45
      -  
      - schematic
      - lane_wire2
    * - margin_late_wire2
      - at least 25 ps (stretch)
      -  
-     - 29.53
+     - 33.8
      -  
      - schematic
      - lane_wire2
+   * - prbs_800
+     - at most 0 symbols
+     -  
+     - 0
+     -  
+     - schematic
+     - lane_800
+   * - prbs_800_count
+     - at least 127 symbols
+     -  
+     - 128
+     -  
+     - schematic
+     - lane_800
+   * - eye_sampling_800
+     - at least 45 mV (stretch)
+     -  
+     - 39.03 (unmet)
+     -  
+     - schematic
+     - lane_800
+   * - margin_early_800
+     - at least 25 ps (stretch)
+     -  
+     - 12.54 (unmet)
+     -  
+     - schematic
+     - lane_800
+   * - margin_late_800
+     - at least 25 ps (stretch)
+     -  
+     - 42.66
+     -  
+     - schematic
+     - lane_800
+   * - lane_800_vppd
+     - at least 800 and at most 800 mV
+     -  
+     - 800
+     -  
+     - schematic
+     - lane_800
    * - vga2_wire_scale
      - at least 2 and at most 2 times
      - 2
@@ -784,14 +937,14 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_bandwidth_load2
      - at least 5 GHz
      -  
-     - 5.091
+     - 4.714 (unmet)
      -  
      - schematic
      - vga_ac_load2
    * - vga_group_delay_load2
      - at most 8 ps
      -  
-     - 6.732
+     - 11.08 (unmet)
      -  
      - schematic
      - vga_ac_load2
@@ -804,30 +957,30 @@ The model's rows are estimates under the noise and jitter of section 3.
      - vga_ac_load2
    * - gain_room_200
      - at least 1 dB
-     - 0.038 (unmet)
-     - -4.735 (unmet)
-     - -1.405 (unmet)
+     - -0.009 (unmet)
+     - -4.719 (unmet)
+     - -1.412 (unmet)
      - schematic
      - gain_room
    * - gain_room_800
      - at least 1 dB
-     - 0.736 (unmet)
-     - 1.272
-     - -0.124 (unmet)
+     - 0.73 (unmet)
+     - 1.233
+     - -0.134 (unmet)
      - schematic
      - gain_room
    * - gain_room_120
      - at least 0.5 dB
-     - 1.414
-     - 2.196
-     - 3.146
+     - 1.438
+     - 2.181
+     - 3.21
      - schematic
      - gain_room
    * - gain_room_120_crossed
      - at least 0.5 dB (stretch)
-     - -1.397 (unmet)
-     - -1.186 (unmet)
-     - -2.746 (unmet)
+     - -1.344 (unmet)
+     - -1.101 (unmet)
+     - -2.563 (unmet)
      - schematic
      - gain_room
    * - ctle_dc_gain
@@ -972,40 +1125,40 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.36
-     - 5.322
+     - 5.35
+     - 5.32
      - n/a
-     - -0.038
+     - -0.03
    * - group-delay variation, ps
      - ss
-     - 6.838
-     - 7.025
+     - 5.439
+     - 9.038 (unmet)
      - n/a
-     - +0.187
+     - +3.6
    * - eye at the best phase, mV
      - ss
-     - 85.52
-     - 85.19
-     - 85.12
-     - -0.33 / -0.4
+     - 85.49
+     - 85.14
+     - 85.07
+     - -0.35 / -0.42
    * - eye at the sampling instants, mV
      - ss
-     - 85.5
-     - 85.16
-     - 85.12
-     - -0.34 / -0.38
+     - 84.51
+     - 84.04
+     - 84.23
+     - -0.47 / -0.28
    * - early timing margin, ps
      - ss
-     - 31.16
-     - 30.63
-     - 31.43
-     - -0.53 / +0.27
+     - 26.16
+     - 25.65
+     - 26.45
+     - -0.51 / +0.29
    * - late timing margin, ps
      - ss
-     - 29.96
-     - 30.3
-     - 29.53
-     - +0.34 / -0.43
+     - 34.23
+     - 34.58
+     - 33.8
+     - +0.35 / -0.43
    * - symbol errors, symbols
      - ss
      - 0
@@ -1842,23 +1995,35 @@ after three recorded attempts is listed with its best figure.
    * - lane:spec:rlm_800
      - 0.797 at ss against 0.95 (levels, worst of codes 0 to 3, closing CI run); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
    * - lane:spec:gain_room_200
-     - -4.74 dB at ss (worst condition ss_low_rc), 0.04 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
+     - -4.72 dB at ss (worst condition ss_low_rc), -0.01 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run, schematic): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
    * - lane:spec:gain_room_800
-     - 0.74 dB at tt, -0.12 dB at ff, against 1 dB (1.27 dB at ss; gain_room, closing CI run): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
+     - 0.73 dB at tt, -0.13 dB at ff, against 1 dB (1.23 dB at ss; gain_room, closing CI run, schematic): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
+   * - lane:spec:comparator_offset
+     - 10.37 mV at ss, 10.25 mV at tt and 10.33 mV at ff against 5.5 mV (adc_enob, worst of k = -3, -2, 0, +2 and +3 over ten fixed-seed draws, closing CI run, schematic; the first cut gave 12.42 mV at ss): the five comparators were enlarged to 96-fin pairs, and larger pairs widened the outer thresholds past adc_thresholds by kickback through the VGA's output resistance, or slowed the decision by up to 70 ps with weaker tails; five attempts in doc/notes/adc_comparator.rst section 4; k = -3 alone would need about 340 fins a device on these seeds, so the row needs a low-offset structure that adds no input capacitance
+   * - lane:spec:agc_centring
+     - 12.23 % at ff, 11.22 % at tt and 10.53 % at ss against 8 % (model bench, closing CI run, on the weighted choice and the enlarged comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 11 in the closing CI run (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
+   * - lane:spec:vga_bandwidth_load2
+     - 4.714 GHz at ss against 5 GHz (vga_ac_load2, closing CI run, schematic, on the enlarged comparators; 5.09 GHz with two first-cut ADCs): the bench's second load is a second ADC as built, 197.6 fF a side with the enlarged comparators, above the 145.6 fF of two first-cut ADCs that the VGA is designed to drive; with one enlarged ADC, 98.8 fF, vga_ac gives 5.35 GHz (doc/notes/adc_comparator.rst section 4)
+   * - lane:spec:vga_group_delay_load2
+     - 11.08 ps at ss against 8 ps (vga_ac_load2 at ss, evaluating state, closing CI run, schematic, enlarged comparators; 6.73 ps with two first-cut ADCs): same load as vga_bandwidth_load2; vga_ac with one enlarged ADC gives 5.44 ps
    * - constant_gm_bias
      - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run near velocity saturation and its code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst); the plan's gain rooms need a VGA whose gains are ratios
    * - vga_code15_gain
      - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
-   * - hold_symbol_errors
-     - the model's 100,000-word hold with drift makes 0 (tt), 0 (ss) and 69 (ff) bit errors in 3.2 M bits under seed-1 offset draws (model bench, closing CI run); zero is wanted
+   * - hold_bit_errors
+     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.2 Mbit each): 0 at tt, 0 at ss and 11 at ff (6, 3 and 2) on the weighted choice and the enlarged comparators (model bench, closing CI run); 214 at ss and 922 at ff on the nearer-centre rule with first-cut comparators; stretch row hold_bit_errors, zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
-     - make crossed (outside CI), whole rerun on this revision, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings
-   * - ber_estimate
-     - the link budget's BER estimate at 200 mVppd is 10^-4.2 at tt, 10^-4.0 at ss and 10^-3.4 at ff (closing CI run; model noise and jitter, schematic eyes and offsets, doc/datasheet.rst section 5); the untrimmed comparator offset (8.1 to 8.2 mV rms) is the largest term, and at ff the outer eyes' centres lie 20.3 and 20.4 mV off their thresholds; noise and jitter alone give 10^-10.6, 10^-9.3 and 10^-6.2
+     - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings
+   * - link_budget_noise
+     - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
    * - phase_800
-     - at 800 mVppd on the tt model, the lane's eye-centre method gives 3 steps, where free-running PRBS decodes with errors; 6 to 10 steps decode clean (logic bench uses 8)
+     - lane_800 decodes 128 symbols clean at ss in CI (closing CI run) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.54 ps after the early edge and the eye where they sample is 39.03 mV (stretch rows eye_sampling_800 and margin_early_800, closing CI run, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
+   * - hold_error_count
+     - rx_prbs_chk clears its error count when it relocks while the model's testbench keeps counting bits, so a hold that lost and regained lock would under-count its errors; every hold run so far ended locked
+   * - cpu_table
+     - CI's CPU exceeds the plan's ceilings: the spec benches of the closing CI run took 32,948 CPU s against 14,000, and its costliest bench run, the flow, 3,314 CPU s against 1,500 (gain_room at ss 2,454, each lane 1,394 to 1,727, each adc_enob corner 1,383 to 1,478); the table is in README.md section 3; a lane costs 1,400 to 1,700 CPU s with its characterisation, against the plan's estimate of 600
    * - second_lane
      - the specification's later work, a second lane sharing the reference ladder to measure supply coupling between lanes, is not built: the ladder still sits inside adc, and there is no package model of the shared supplies, no ladder_share bench and no two-lane run
 .. pending-end

@@ -256,8 +256,8 @@ T_SETTLE, because the hold phase of training lasts at least 2M windows.
 
 Slice s decides at bench phase s (125 s ps after the rising edge of
 ``clk_2g_i``), and its latch outputs are valid from 206.7 ps to 563.7 ps
-after that point (schematic): the lanes of the closing CI run of commit
-3e7e83c open the window at 206.2 ps at the latest (lane_800, ss) and close it
+after that point (schematic): the lanes of the closing CI run
+open the window at 206.2 ps at the latest (lane_800, ss) and close it
 at 563.7 ps at the earliest (lane, ff), and the start keeps an earlier
 revision's 206.7 ps, which is later and so safe. The timing
 constraints of ``rx_logic`` give the slice inputs the same window. Slices 0

@@ -97,40 +97,40 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.36
-     - 5.322
+     - 5.35
+     - 5.32
      - n/a
-     - -0.038
+     - -0.03
    * - group-delay variation, ps
      - ss
-     - 6.838
-     - 7.025
+     - 5.439
+     - 9.038 (unmet)
      - n/a
-     - +0.187
+     - +3.6
    * - eye at the best phase, mV
      - ss
-     - 85.52
-     - 85.19
-     - 85.12
-     - -0.33 / -0.4
+     - 85.49
+     - 85.14
+     - 85.07
+     - -0.35 / -0.42
    * - eye at the sampling instants, mV
      - ss
-     - 85.5
-     - 85.16
-     - 85.12
-     - -0.34 / -0.38
+     - 84.51
+     - 84.04
+     - 84.23
+     - -0.47 / -0.28
    * - early timing margin, ps
      - ss
-     - 31.16
-     - 30.63
-     - 31.43
-     - -0.53 / +0.27
+     - 26.16
+     - 25.65
+     - 26.45
+     - -0.51 / +0.29
    * - late timing margin, ps
      - ss
-     - 29.96
-     - 30.3
-     - 29.53
-     - +0.34 / -0.43
+     - 34.23
+     - 34.58
+     - 33.8
+     - +0.35 / -0.43
    * - symbol errors, symbols
      - ss
      - 0

@@ -117,11 +117,12 @@ after training. Three attempts are recorded, each a model bench run
      - 12.83 %
      - 20 at ff
    * - weighted choice, enlarged decision and full-scale comparators
-       (commit cd52310)
+       (commit cd52310 at tt and ss; ff from the closing CI run, whose
+       tt and ss figures are the same)
      - 11.22 %
      - 10.53 %
-     - see the closing run
-     - 0 at tt, 0 at ss
+     - 12.23 %
+     - 0 at tt, 0 at ss, 11 at ff (6, 3 and 2)
 
 The enlarged comparators cut the full-scale comparators' share of the
 distance, but a step of 1.03 to 1.23 dB still leaves up to 6.8 % at mid-step,

@@ -88,7 +88,7 @@ transistors', so the gap is visible in every run.
 
 The runs above predate the enlarged comparators of the ADC note
 (``doc/notes/adc_comparator.rst`` section 4). The ss column below is the
-``lane_800`` run of the closing CI run of commit 3e7e83c, on those
+``lane_800`` run of the closing CI run, on those
 comparators (schematic, CPU shared with the rest of the run).
 
 =========================================  ========
@@ -110,4 +110,6 @@ user CPU (s)                               1481
 =========================================  ========
 
 The failure of section 2 stands: the model's early margin is 30.01 ps and
-the transistors' 12.54 ps at the same instant.
+the transistors' 12.54 ps at the same instant. The tt and ff runs of
+``make lane800`` in section 1 were not repeated on the enlarged comparators,
+so their columns there are the first cut's.

@@ -86,12 +86,13 @@ them against ``clk_word_out`` at the pin.
 
 The constraints closed each slice's latch window at 566.1 ps after its
 sampling edge, from the transistor lanes of an earlier revision. With the
-enlarged comparators, the tt, ss and ff lanes of the closing CI run of commit
+enlarged comparators, the tt, ss and ff lanes of the CI run of commit
 3e7e83c change their latch outputs from 563.7 ps (lane, ff), so the fast hold
-check was 2.4 ps optimistic. The window now closes at 563.7 ps; its start
+check was 2.4 ps optimistic. The lanes of the closing CI run gave the same
+window. The window now closes at 563.7 ps; its start
 stays at 206.7 ps, later than the 206.2 ps of the latest lane (lane_800, ss).
 
-In that same run the flow bench reached its finish stage only after
+In the run of commit 3e7e83c the flow bench reached its finish stage only after
 29 minutes, beside the lanes, the ENOB draws and the model's hold draws, and
 signoff stopped it at its 30-minute time-out before it printed its timing,
 so none of the flow's rows had a value. The flow takes about 7 minutes alone

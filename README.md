@@ -93,63 +93,73 @@ is an estimate under those assumptions.
 | vga_gain_range | at least 14 dB | 17.4 | 16.12 | 17.56 | schematic | vga_ac |
 | vga_step_min | at least 0.5 dB | 1.132 | 1.038 | 1.145 | schematic | vga_ac |
 | vga_step_max | at most 1.3 dB | 1.204 | 1.126 | 1.201 | schematic | vga_ac |
-| vga_bandwidth | at least 5 GHz |  | 5.36 |  | schematic | vga_ac |
-| vga_group_delay | at most 8 ps |  | 6.838 |  | schematic | vga_ac |
-| adc_enob | at least 2.5 bits | 2.733 | 2.659 | 2.733 | schematic | adc_enob |
+| vga_bandwidth | at least 5 GHz |  | 5.35 |  | schematic | vga_ac |
+| vga_group_delay | at most 8 ps |  | 5.439 |  | schematic | vga_ac |
+| adc_enob | at least 2.5 bits | 2.818 | 2.697 | 2.818 | schematic | adc_enob |
 | adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
-| agc_linear | at most 3 steps | 0 | 1 | 1 | model | model |
-| agc_hold | at most 1 codes | 0 | 0 | 1 | model | model |
-| agc_hold_words | at least 100000 words | 100025 | 100027 | 100025 | model | model |
+| agc_linear | at most 3 steps | 3 | 3 | 2 | model | model |
+| agc_hold | at most 1 codes | 0 | 0 | 0 | model | model |
+| agc_hold_words | at least 100000 words | 100027 | 100029 | 100027 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | 2.85 | 0.13 | 0.66 | model and schematic | lane |
-| energy | at most 0.8 pJ/bit | 0.4309 |  |  | schematic | lane |
-| eye_ss | at least 45 mV (stretch) |  | 85.52 |  | schematic | lane |
+| model_eye | at most 20 % | 2.44 | 0.35 | 3.89 | model and schematic | lane |
+| energy | at most 0.8 pJ/bit | 0.455 |  |  | schematic | lane |
+| eye_ss | at least 45 mV (stretch) |  | 85.49 |  | schematic | lane |
 | prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
 | prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
 | vga2_gain_range | at least 14 dB (stretch) | 17.4 | 16.12 | 17.56 | schematic | vga_ac_wire2 |
 | vga2_step_min | at least 0.5 dB (stretch) | 1.132 | 1.038 | 1.145 | schematic | vga_ac_wire2 |
 | vga2_step_max | at most 1.3 dB (stretch) | 1.204 | 1.126 | 1.201 | schematic | vga_ac_wire2 |
-| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.322 |  | schematic | vga_ac_wire2 |
-| vga2_group_delay | at most 8 ps (stretch) |  | 7.025 |  | schematic | vga_ac_wire2 |
+| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.32 |  | schematic | vga_ac_wire2 |
+| vga2_group_delay | at most 8 ps (stretch) |  | 9.038 (unmet) |  | schematic | vga_ac_wire2 |
 | prbs_vga2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_vga2 |
-| eye_vga2_ss | at least 45 mV (stretch) |  | 85.19 |  | schematic | lane_vga2 |
+| eye_vga2_ss | at least 45 mV (stretch) |  | 85.14 |  | schematic | lane_vga2 |
 | logic_bench | at most 0 checks | 0 |  |  | RTL on the model | logic |
-| logic_cases | at least 6 cases | 11 |  |  | RTL on the model | logic |
+| logic_cases | at least 6 cases | 14 |  |  | RTL on the model | logic |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL | reset |
 | flow_route | at most 0 violations | 0 |  |  | routed layout | flow |
-| flow_setup_slow | at least 0 ns | 0.0095 |  |  | routed layout | flow |
-| flow_hold_slow | at least 0 ns | 0.0346 |  |  | routed layout | flow |
-| flow_setup_fast | at least 0 ns | 0.0634 |  |  | routed layout | flow |
-| flow_hold_fast | at least 0 ns | 0.0232 |  |  | routed layout | flow |
+| flow_setup_slow | at least 0 ns | 0.008591 |  |  | routed layout | flow |
+| flow_hold_slow | at least 0 ns | 0.02867 |  |  | routed layout | flow |
+| flow_setup_fast | at least 0 ns | 0.05848 |  |  | routed layout | flow |
+| flow_hold_fast | at least 0 ns | 0.02153 |  |  | routed layout | flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout | flow |
-| afe_offset | at most 6 mV | 1.733 | 2.498 | 1.573 | schematic | afe_offset |
+| afe_offset | at most 6 mV | 1.733 | 2.498 | 1.574 | schematic | afe_offset |
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
-| adc_thresholds | at most 5 mV | 0.9 | 2.63 | 1.99 | schematic | comparator |
+| comparator_offset | at most 5.5 mV | 10.25 (unmet) | 10.37 (unmet) | 10.33 (unmet) | schematic | adc_enob |
+| adc_thresholds | at most 5 mV | 3.02 | 2.7 | 3.9 | schematic | comparator |
 | rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | levels |
-| eye_sampling | at least 45 mV (stretch) | 76.95 | 85.5 | 107.8 | schematic | lane |
-| margin_early | at least 25 ps (stretch) | 40.26 | 31.16 | 49.45 | schematic | lane |
-| margin_late | at least 25 ps (stretch) | 46.18 | 29.96 | 47.78 | schematic | lane |
+| eye_sampling | at least 45 mV (stretch) | 78.85 | 84.51 | 108.9 | schematic | lane |
+| margin_early | at least 25 ps (stretch) | 30.56 | 26.16 | 58.83 | schematic | lane |
+| margin_late | at least 25 ps (stretch) | 55.66 | 34.23 | 38.39 | schematic | lane |
+| agc_centring | at most 8 % | 11.22 (unmet) | 10.53 (unmet) | 12.23 (unmet) | model | model |
+| hold_bit_errors | at most 0 bits (stretch) | 0 | 0 | 11 (unmet) | model | model |
+| ber_estimate | at most -5 log10 (stretch) | -5.985 | -9.033 | -6.063 | model | model |
 | prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
-| eye_sampling_vga2 | at least 45 mV (stretch) |  | 85.16 |  | schematic | lane_vga2 |
-| margin_early_vga2 | at least 25 ps (stretch) |  | 30.63 |  | schematic | lane_vga2 |
-| margin_late_vga2 | at least 25 ps (stretch) |  | 30.3 |  | schematic | lane_vga2 |
-| eye_wire2_ss | at least 45 mV (stretch) |  | 85.12 |  | schematic | lane_wire2 |
-| eye_sampling_wire2 | at least 45 mV (stretch) |  | 85.12 |  | schematic | lane_wire2 |
-| margin_early_wire2 | at least 25 ps (stretch) |  | 31.43 |  | schematic | lane_wire2 |
-| margin_late_wire2 | at least 25 ps (stretch) |  | 29.53 |  | schematic | lane_wire2 |
+| eye_sampling_vga2 | at least 45 mV (stretch) |  | 84.04 |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) |  | 25.65 |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) |  | 34.58 |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) |  | 85.07 |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) |  | 84.23 |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) |  | 26.45 |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) |  | 33.8 |  | schematic | lane_wire2 |
+| prbs_800 | at most 0 symbols |  | 0 |  | schematic | lane_800 |
+| prbs_800_count | at least 127 symbols |  | 128 |  | schematic | lane_800 |
+| eye_sampling_800 | at least 45 mV (stretch) |  | 39.03 (unmet) |  | schematic | lane_800 |
+| margin_early_800 | at least 25 ps (stretch) |  | 12.54 (unmet) |  | schematic | lane_800 |
+| margin_late_800 | at least 25 ps (stretch) |  | 42.66 |  | schematic | lane_800 |
+| lane_800_vppd | at least 800 and at most 800 mV |  | 800 |  | schematic | lane_800 |
 | vga2_wire_scale | at least 2 and at most 2 times | 2 | 2 | 2 | schematic | vga_ac_wire2 |
 | lane_vga2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_vga2 |
 | lane_wire2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_wire2 |
-| vga_bandwidth_load2 | at least 5 GHz |  | 5.091 |  | schematic | vga_ac_load2 |
-| vga_group_delay_load2 | at most 8 ps |  | 6.732 |  | schematic | vga_ac_load2 |
+| vga_bandwidth_load2 | at least 5 GHz |  | 4.714 (unmet) |  | schematic | vga_ac_load2 |
+| vga_group_delay_load2 | at most 8 ps |  | 11.08 (unmet) |  | schematic | vga_ac_load2 |
 | vga_load2_adc_load | at least 2 and at most 2 ADCs |  | 2 |  | schematic | vga_ac_load2 |
-| gain_room_200 | at least 1 dB | 0.038 (unmet) | -4.735 (unmet) | -1.405 (unmet) | schematic | gain_room |
-| gain_room_800 | at least 1 dB | 0.736 (unmet) | 1.272 | -0.124 (unmet) | schematic | gain_room |
-| gain_room_120 | at least 0.5 dB | 1.414 | 2.196 | 3.146 | schematic | gain_room |
-| gain_room_120_crossed | at least 0.5 dB (stretch) | -1.397 (unmet) | -1.186 (unmet) | -2.746 (unmet) | schematic | gain_room |
+| gain_room_200 | at least 1 dB | -0.009 (unmet) | -4.719 (unmet) | -1.412 (unmet) | schematic | gain_room |
+| gain_room_800 | at least 1 dB | 0.73 (unmet) | 1.233 | -0.134 (unmet) | schematic | gain_room |
+| gain_room_120 | at least 0.5 dB | 1.438 | 2.181 | 3.21 | schematic | gain_room |
+| gain_room_120_crossed | at least 0.5 dB (stretch) | -1.344 (unmet) | -1.101 (unmet) | -2.563 (unmet) | schematic | gain_room |
 | ctle_dc_gain | at least -4 and at most -2 dB | -3.01 | -3.154 | -3.016 | schematic | ctle_ac |
 | ctle_peaking_4ghz | at least 4.5 and at most 7.5 dB | 5.94 | 5.489 | 4.808 | schematic | ctle_ac |
 <!-- results-end -->
@@ -186,12 +196,12 @@ names the bench behind each column.
 | largest step, dB | tt | 1.204 | 1.204 | n/a | 0 |
 | largest step, dB | ss | 1.126 | 1.126 | n/a | 0 |
 | largest step, dB | ff | 1.201 | 1.201 | n/a | 0 |
-| bandwidth, GHz | ss | 5.36 | 5.322 | n/a | -0.038 |
-| group-delay variation, ps | ss | 6.838 | 7.025 | n/a | +0.187 |
-| eye at the best phase, mV | ss | 85.52 | 85.19 | 85.12 | -0.33 / -0.4 |
-| eye at the sampling instants, mV | ss | 85.5 | 85.16 | 85.12 | -0.34 / -0.38 |
-| early timing margin, ps | ss | 31.16 | 30.63 | 31.43 | -0.53 / +0.27 |
-| late timing margin, ps | ss | 29.96 | 30.3 | 29.53 | +0.34 / -0.43 |
+| bandwidth, GHz | ss | 5.35 | 5.32 | n/a | -0.03 |
+| group-delay variation, ps | ss | 5.439 | 9.038 (unmet) | n/a | +3.6 |
+| eye at the best phase, mV | ss | 85.49 | 85.14 | 85.07 | -0.35 / -0.42 |
+| eye at the sampling instants, mV | ss | 84.51 | 84.04 | 84.23 | -0.47 / -0.28 |
+| early timing margin, ps | ss | 26.16 | 25.65 | 26.45 | -0.51 / +0.29 |
+| late timing margin, ps | ss | 34.23 | 34.58 | 33.8 | +0.35 / -0.43 |
 | symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
 | symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
@@ -260,18 +270,19 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run of this revision
-(`.ci/run` in a fresh clone of commit cb81303 with an empty HOME, on 8 cores,
-alone on the machine) passed: `make test` took 5697 s of wall time and
-38,888 s of user CPU. Its spec check met 42 of 45 items in 4165 s, with every
-failing item on the pending list, and its faults check caught 4 of 4 planted
-bugs in 1457 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
+(`.ci/run` in a fresh clone of commit f4d7a0a with an empty HOME, on 8 cores,
+alone on the machine) passed: `make test` took 6953 s of wall time and
+41,584 s of user CPU. Its spec check met 43 of 50 items in 4860 s, with every
+failing item on the pending list, and its faults check caught 12 of 12 planted
+bugs in 2006 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
 the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
 link budget and the eye plots come from that run. The commits after it
-changed the documents, the plots and the pending list (reasons, and a row
-for the second lane, which is not built), and one bench: `benches/levels.py`
-now takes each source leg from `rxlane/pam4.py`. That gives the same
-waveform, and `signoff sim signoff/lane.toml levels --corner tt` on it gave
-rlm_800 1.0354, as in the closing run, but CI was not run again after it.
+changed the documents, the plots, comments and the pending list's reasons,
+and no bench, circuit, logic or limit. An earlier CI run of commit 3e7e83c,
+the same design but for the flow's 30-minute time-out and the constraints'
+latch window, gave the same figures on every other bench but failed: beside
+the rest of the run the flow bench passed its time-out before it printed its
+timing (`doc/notes/openroad_flow.rst` section 6).
 `make setup lane` was run on a fresh clone of commit 90f9942 with an empty
 HOME, alone on the machine: it ended with exit 0 after 1435 s, with 0 symbol
 errors in 128, an eye of 87.35 mV at the best phase and 76.95 mV at the
@@ -287,6 +298,43 @@ last sentence judges the plan's two ceilings, 14,000 CPU s for the spec
 benches of one run and 1,500 CPU s for the costliest bench run.
 
 <!-- cpu-begin -->
+| bench | tt | ss | ff | all |
+|---|---|---|---|---|
+| adc_enob | 1442 | 1478 | 1383 | 4303 |
+| afe_offset | 340 | 202 | 476 | 1018 |
+| channel | deck | deck | deck | 0 |
+| comparator | 307 | 329 | 317 | 953 |
+| ctle_ac | 2 | 2 | 2 | 7 |
+| flow | 3314 |  |  | 3314 |
+| gain_room | 1766 | 2454 | 1815 | 6035 |
+| lane | 1575 | 1423 | 1727 | 4725 |
+| lane_800 |  | 1480 |  | 1480 |
+| lane_vga2 |  | 1394 |  | 1394 |
+| lane_wire2 |  | 1410 |  | 1410 |
+| levels | 645 | 636 | 665 | 1946 |
+| logic | 155 |  |  | 155 |
+| model | 1186 | 1025 | 1124 | 3336 |
+| reset | 1 |  |  | 1 |
+| rx_term | 3 | 3 | 3 | 8 |
+| vga_ac | 374 | 363 | 424 | 1161 |
+| vga_ac_load2 |  | 717 |  | 717 |
+| vga_ac_wire2 | 342 | 305 | 338 | 985 |
+| **spec benches** |  |  |  | **32948** |
+| fault centring_upper_code (logic at tt) |  |  |  | 164 |
+| fault hold_reverse_live (logic at tt) |  |  |  | 174 |
+| fault linear_done_below_fail (logic at tt) |  |  |  | 176 |
+| fault prbs_never_drops (logic at tt) |  |  |  | 174 |
+| fault prbs_seed_tap (logic at tt) |  |  |  | 290 |
+| fault prbs_zero_lock (logic at tt) |  |  |  | 178 |
+| fault probe_cut_keeps_code (logic at tt) |  |  |  | 170 |
+| fault slice3_rising_edge (flow at tt) |  |  |  | 2977 |
+| fault threshold_order_ignored (logic at tt) |  |  |  | 171 |
+| fault vga_branch_decimal (vga_ac at ff, vga_ac at ss, vga_ac at tt) |  |  |  | 1073 |
+| fault vga_feedback_decimal (model at ff, model at ss, model at tt) |  |  |  | 3340 |
+| fault word_reset_removed (reset at tt) |  |  |  | 2 |
+| **spec and faults** |  |  |  | **41839** |
+
+The spec benches took 32948 CPU s against a ceiling of 14000 (unmet). The costliest run, flow at tt, took 3314 CPU s against a ceiling of 1500 (unmet).
 <!-- cpu-end -->
 
 Other targets are listed in the table below.
