@@ -301,11 +301,17 @@ def _reference(symbols):
     return compared, 8 * UI + 75e-12 + np.arange(compared.size) * UI
 
 
+def _peaked_case(peak):
+    # PRBS7 waveform whose eye is tallest at `peak` into the symbol, with its
+    # compared symbols and their nominal instants
+    symbols = pam4.prbs7_symbols(160)
+    time, value = _shaped(symbols, _peaked(peak))
+    return (time, value) + _reference(symbols)
+
+
 def test_sampling_instant_tallest_off_centre():
     # eye open from 18.75 ps to 131.25 ps, centre 75 ps, tallest at 50 ps
-    symbols = pam4.prbs7_symbols(160)
-    time, value = _shaped(symbols, _peaked(50e-12))
-    compared, instants = _reference(symbols)
+    time, value, compared, instants = _peaked_case(50e-12)
     chosen = measure.sampling_instant(time, value, compared, instants)
     assert chosen.offset == pytest.approx(-25e-12, abs=0.01e-12)
     assert chosen.eye == pytest.approx(0.144, rel=1e-6)
@@ -318,9 +324,7 @@ def test_sampling_instant_tallest_off_centre():
 
 def test_sampling_instant_margin_rule_binds():
     # tallest at 30 ps, 11.25 ps after the early edge, so the rule holds it at 43.75 ps
-    symbols = pam4.prbs7_symbols(160)
-    time, value = _shaped(symbols, _peaked(30e-12))
-    compared, instants = _reference(symbols)
+    time, value, compared, instants = _peaked_case(30e-12)
     chosen = measure.sampling_instant(time, value, compared, instants)
     assert chosen.offset == pytest.approx(-31.25e-12, abs=0.01e-12)
     assert chosen.early == pytest.approx(25e-12, abs=0.05e-12)
@@ -332,9 +336,7 @@ def test_sampling_instant_margin_rule_binds():
 
 def test_sampling_instant_no_instant_keeps_margins_is_flagged():
     # 112.5 ps of eye cannot give 60 ps either side: the widest margin, at the centre
-    symbols = pam4.prbs7_symbols(160)
-    time, value = _shaped(symbols, _peaked(50e-12))
-    compared, instants = _reference(symbols)
+    time, value, compared, instants = _peaked_case(50e-12)
     chosen = measure.sampling_instant(time, value, compared, instants, min_margin_s=60e-12)
     assert not chosen.margin_met
     assert chosen.offset == pytest.approx(0.0, abs=0.2e-12)
@@ -343,9 +345,7 @@ def test_sampling_instant_no_instant_keeps_margins_is_flagged():
 
 def test_sampling_instant_on_the_model_steps():
     # instants[0] on 3 ps + m * 6.25 ps: 53 ps into the symbol beats 46.75 ps
-    symbols = pam4.prbs7_symbols(160)
-    time, value = _shaped(symbols, _peaked(50e-12))
-    compared, instants = _reference(symbols)
+    time, value, compared, instants = _peaked_case(50e-12)
     chosen = measure.sampling_instant(time, value, compared, instants, step_s=6.25e-12,
                                       origin_s=3e-12)
     assert instants[0] + chosen.offset == pytest.approx(8 * UI + 53e-12, abs=1e-16)
@@ -376,9 +376,7 @@ def test_sampling_instant_follows_the_worst_eye(order):
 
 
 def test_sampling_instant_garbled_input_fails():
-    symbols = pam4.prbs7_symbols(160)
-    time, value = _shaped(symbols, _peaked(50e-12))
-    compared, instants = _reference(symbols)
+    time, value, compared, instants = _peaked_case(50e-12)
     broken = value.copy()
     broken[300] = np.nan
     with pytest.raises(MeasureError):

@@ -278,7 +278,9 @@ bugs in 2006 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
 the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
 link budget and the eye plots come from that run. The commits after it
 changed the documents, the plots, comments and the pending list's reasons,
-and no bench, circuit, logic or limit. An earlier CI run of commit 3e7e83c,
+and no bench, circuit, logic or limit; they also gave two sampling-instant
+cases of `tests/test_measure.py` one setup helper, and the unit tests
+(`make unit`, 750 passed) were run alone after it. An earlier CI run of commit 3e7e83c,
 the same design but for the flow's 30-minute time-out and the constraints'
 latch window, gave the same figures on every other bench but failed: beside
 the rest of the run the flow bench passed its time-out before it printed its
