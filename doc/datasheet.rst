@@ -1179,7 +1179,9 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
 The locked corners tie temperature, supply and the R and C spread to the
 process. Each block's shortest bench and the model's training cases were
 also run once, outside CI, at the five crossings below (``make crossed``,
-``crossed/crossed.toml``).
+``crossed/crossed.toml``), on commit cb81303: before the enlarged
+comparators, the weighted centring and the new sampling instant, and not
+rerun after them.
 
 .. crossings-begin
 .. list-table::
@@ -2022,6 +2024,10 @@ after three recorded attempts is listed with its best figure.
      - lane_800 decodes 128 symbols clean at ss in CI (closing CI run) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.54 ps after the early edge and the eye where they sample is 39.03 mV (stretch rows eye_sampling_800 and margin_early_800, closing CI run, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
    * - hold_error_count
      - rx_prbs_chk clears its error count when it relocks while the model's testbench keeps counting bits, so a hold that lost and regained lock would under-count its errors; every hold run so far ended locked
+   * - vga2_group_delay
+     - stretch row vga2_group_delay: 9.038 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, closing CI run, schematic), up from 7.025 ps in the closing run of commit cb81303; it rose with the enlarged comparators' input capacitance (98.8 fF against 72.8 fF a side), while vga_group_delay with single wire loads fell from 6.838 ps to 5.439 ps; no attempt on it yet
+   * - gain_room_120_crossed
+     - stretch row gain_room_120_crossed: -1.344 dB at tt, -1.101 dB at ss and -2.563 dB at ff against 0.5 dB (gain_room, worst of the crossings that share each corner's device models and of R and C at 0.8 and 1.2, closing CI run, schematic; -1.397, -1.186 and -2.746 dB in the closing run of commit cb81303): where R is high and the devices cold, code 15 lifts 120 mVppd to within the outer threshold's reach, so it may train without a flag; same cause as gain_room_200, the chain's gain following R (doc/notes/constant_gm_bias.rst section 5)
    * - cpu_table
      - CI's CPU exceeds the plan's ceilings: the spec benches of the closing CI run took 32,948 CPU s against 14,000, and its costliest bench run, the flow, 3,314 CPU s against 1,500 (gain_room at ss 2,454, each lane 1,394 to 1,727, each adc_enob corner 1,383 to 1,478); the table is in README.md section 3; a lane costs 1,400 to 1,700 CPU s with its characterisation, against the plan's estimate of 600
    * - second_lane

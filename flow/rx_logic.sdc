@@ -100,11 +100,8 @@ set_load 5 [all_outputs]
 # Slice inputs
 # ----------------------------------------------------------------------------
 # Latch outputs valid from 206.7 ps to 563.7 ps after the slice's own
-# sampling edge (schematic). The lanes of the CI run of commit
-# 3e7e83c open the window at 206.2 ps at the latest (lane_800, ss), so the
-# earlier revision's 206.7 ps is kept as the later and safer start, and close
-# it at 563.7 ps at the earliest (lane, ff), 2.4 ps before the earlier
-# revision's 566.1 ps.
+# sampling edge, bounding every lane of the schematic (doc/logic.rst,
+# section 4, gives the runs).
 set latch_valid_from  206.7
 set latch_valid_until 563.7
 

@@ -79,7 +79,7 @@ table took 6 minutes and each of its 20 draws about 1.9 minutes, so about 45
 minutes a crossing.
 
 The figures below come from ``make crossed`` (``--jobs 4``, 19 minutes) on
-the design of this revision, with the VGA's output common mode held to the
+the first cut of the VGA, with the VGA's output common mode held to the
 ladder's vref. Every figure in this note comes from the schematic. A first
 pass on the design before that change is summarised in section 3.1.
 
@@ -328,7 +328,7 @@ group delay over codes, ADC states and loads), and ``make crossed`` now also
 runs ``gain_room`` and the model's training cases (``MODEL_CASES=training``:
 200 and 800 mVppd on three offset draws each, and 120 mVppd, which must end
 in a flagged failure). This section records the partial pass of the
-previous revision; section 6 gives the whole rerun of this revision, whose
+previous revision; section 6 gives the whole rerun of commit cb81303, whose
 runs ``crossed/results.md`` now holds.
 
 5.1 VGA
@@ -388,12 +388,12 @@ change. The comparator's thresholds behind the new VGA output stage (150 ohm
 loads) are checked at the locked corners only, by the ``comparator`` bench
 in CI.
 
-6. Whole rerun on this revision
--------------------------------
+6. Whole rerun on commit cb81303
+--------------------------------
 
 ``make crossed CROSSED_ARGS="--jobs 3"`` ran every bench of ``crossed/run.py``
 (rx_term, ctle_ac, vga_ac, comparator, levels, gain_room and the model's
-training cases) at all five crossings on this revision, 35 runs, all on the
+training cases) at all five crossings on commit cb81303, 35 runs, all on the
 schematic. The model's runs stopped in the characteriser at ``ss_cold``
 (operating points of the VGA's ac deck) and ``ff_high_rc`` (the VGA's
 large-signal ramp), and both were mended in the characteriser (the note on
@@ -468,7 +468,7 @@ that acquired, at every crossing.
   CTLE's zero and its output pole scale with R times C, so at 0.64 times the
   locked ss product the peak moves up to 7 to 8 GHz and the gain at 4 GHz
   over dc falls to 3.41 to 4.24 dB. The locked fast corner has the same R
-  and C and reads 4.81 dB (closing CI run of this revision),
+  and C and reads 4.808 dB (closing CI run of commit f4d7a0a),
   its cold devices at 0.735 V keeping more gain at 4 GHz than the hot or
   slow devices of the crossings (section 3.6).
 - adc_thresholds misses at ``ff_high_rc`` (9.17 mV, k = -3 at code 0) and

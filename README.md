@@ -208,7 +208,9 @@ names the bench behind each column.
 
 The corners above are the locked ones. Each block's shortest bench is also
 run outside CI at five crossings of process, supply, temperature and R and C
-(`make crossed`, all 35 runs of it on this revision, schematic). Every VGA
+(`make crossed`, all 35 runs of it on commit cb81303, schematic, before the
+enlarged comparators, the weighted centring and the new sampling instant,
+and not rerun after them). Every VGA
 row holds at every crossing. The model's training cases fail to train
 200 mVppd at the three crossings with low R, and train 120 mVppd without a
 flag at the two with high R and cold devices. The CTLE's gain at 4 GHz
