@@ -1007,7 +1007,11 @@ the same CI run (``doc/plots/lane_eye.py``). A transistor lane compares 128
 symbols after 40 symbols of settling, so it shows the eye and proves no low
 error rate. The eye rows of the specification are taken at the best phase,
 and the rows ``eye_sampling``, ``margin_early`` and ``margin_late`` give the
-eye and the timing margins where the slices sample.
+eye and the timing margins where the slices sample. The model's eye differs
+from the transistors' by 2.44 % (tt), 0.35 % (ss) and 3.89 % (ff) at the best
+phase (row ``model_eye``) and by 0.67 %, 1.44 % and 4.01 % where the slices
+sample (``eye_model_sampling_error_pct`` of the same lane runs; model against
+schematic).
 
 .. image:: plots/lane_eye_tt.png
    :width: 500
@@ -1021,7 +1025,10 @@ eye and the timing margins where the slices sample.
 The eye below is drawn from the ``lane_800`` run at ss of the same CI run, at
 800 mVppd on the code and instant that the model finds. The model's eye leads
 the transistors' at these low codes, so the slices sample nearer the early
-edge than at 200 mVppd (``doc/notes/lane_800.rst``).
+edge than at 200 mVppd (``doc/notes/lane_800.rst``). That run prints an eye
+of 70.17 mV at the best phase and 39.03 mV where the slices sample, with
+12.54 ps of early and 42.66 ps of late margin there (schematic); the model's
+eye at the same instant is 77.17 mV, 97.70 % above the transistors'.
 
 .. image:: plots/lane_eye_800_ss.png
    :width: 500
