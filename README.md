@@ -287,10 +287,11 @@ the same design but for the flow's 30-minute time-out and the constraints'
 latch window, gave the same figures on every other bench but failed: beside
 the rest of the run the flow bench passed its time-out before it printed its
 timing (`doc/notes/openroad_flow.rst` section 6).
-`make setup lane` was run on a fresh clone of commit 90f9942 with an empty
-HOME, alone on the machine: it ended with exit 0 after 1435 s, with 0 symbol
-errors in 128, an eye of 87.35 mV at the best phase and 76.95 mV at the
-sampling instants, and 0.4309 pJ/bit (schematic). It printed nothing between
+`make setup lane` was run on a fresh clone of commit c4ff575 with an empty
+HOME, alone on the machine: it ended with exit 0 after 1380 s, with 0 symbol
+errors in 128, an eye of 87.79 mV at the best phase and 78.85 mV at the
+sampling instants, with 30.56 ps and 55.66 ps of early and late margin, and
+0.455 pJ/bit (schematic). It printed nothing between
 the package installation and the end, because `signoff sim` shows a bench's
 output only when the bench ends.
 
