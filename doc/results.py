@@ -27,8 +27,6 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss", "ff"]
 WIRE_MARK = "wire-loads"
 CPU_MARK = "cpu"
-CPU_TOTAL = 14000          # CPU s of every spec bench in one run
-CPU_BENCH = 1500           # CPU s of the costliest bench run
 
 # where each bench's figures come from
 SOURCE = {
@@ -327,20 +325,21 @@ def rst_lines(markdown):
     return out
 
 
-def cpu_lines(run, total=CPU_TOTAL, bench=CPU_BENCH):
-    """CPU table of a run's benches and faults, with its ceilings."""
+def cpu_lines(run, budget=cpu.BUDGET_TOTAL, aim=cpu.BUDGET_AIM):
+    """CPU table of a run's benches and faults, then the budget by group."""
     try:
         spec, faults = cpu.read_run(run)
         name, corner, seconds = cpu.longest(spec)
+        groups, every = cpu.budget_lines(spec, faults)
     except cpu.CpuError as error:
         raise ResultsError("CPU table: %s" % error)
-    spent = cpu.total(spec)
     lines = cpu.table_lines(spec, faults)
+    lines += ["", "The same run by the groups of the CPU budget:", ""] + groups
     lines += ["",
-              "The spec benches took %.0f CPU s against a ceiling of %d (%s). The costliest run, "
-              "%s at %s, took %.0f CPU s against a ceiling of %d (%s)."
-              % (spent, total, "met" if spent < total else "unmet", name, corner, seconds, bench,
-                 "met" if seconds < bench else "unmet")]
+              "The spec benches and planted faults took %.0f CPU s against a budget of %d (%s) "
+              "and an aim of %d (%s). The costliest run was %s at %s, with %.0f CPU s."
+              % (every, budget, "met" if every <= budget else "unmet", aim,
+                 "met" if every <= aim else "unmet", name, corner, seconds)]
     return lines
 
 

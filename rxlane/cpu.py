@@ -146,3 +146,63 @@ def table_lines(spec, faults, corners=("tt", "ss", "ff")):
     every = total(spec) + sum(total(readings) for readings in faults.values())
     lines.append("| **spec and faults** | %s | **%.0f** |" % (" | ".join([""] * len(corners)), every))
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------------
+
+BUDGET_TOTAL = 20500
+BUDGET_AIM   = 14000
+LOGIC_BENCHES = {"logic", "reset"}
+
+# group: (benches in it, CPU s allowed); faults are placed by the benches
+# they rerun, the logic's with the logic bench and the rest in their own group
+BUDGET = [
+    ("lane at three corners, with the 800 mVppd deck", ["lane", "lane_800"], 4000),
+    ("lane_wire2 and lane_vga2 at ss",                  ["lane_wire2", "lane_vga2"], 2300),
+    ("model at three corners",                          ["model"], 2000),
+    ("adc_enob",                                        ["adc_enob"], 3300),
+    ("vga_ac, vga_ac_wire2 and vga_ac_load2",           ["vga_ac", "vga_ac_wire2", "vga_ac_load2"], 900),
+    ("gain_room, with the level spacing",               ["gain_room", "levels"], 2500),
+    ("comparator, afe_offset, ctle_ac, rx_term and channel",
+                                                        ["comparator", "afe_offset", "ctle_ac", "rx_term", "channel"], 900),
+    ("flow",                                            ["flow"], 1500),
+    ("logic and reset, with their planted faults",      ["logic", "reset"], 1000),
+    ("planted faults in circuits and layout",           [], 2100),
+]
+FAULT_GROUP = "planted faults in circuits and layout"
+LOGIC_GROUP = "logic and reset, with their planted faults"
+
+
+def group_of(bench):
+    for name, benches, _ in BUDGET:
+        if bench in benches:
+            return name
+    raise CpuError("bench %s has no line in the CPU budget" % bench)
+
+
+def budget_spent(spec, faults):
+    """{group: CPU s} of a run; a bench outside every group fails."""
+    spent = {name: 0.0 for name, _, _ in BUDGET}
+    for (bench, _), seconds in spec.items():
+        spent[group_of(bench)] += seconds or 0.0
+    for fault, readings in faults.items():
+        benches = {bench for bench, _ in readings}
+        if not benches:
+            raise CpuError("fault %s reran no bench" % fault)
+        group = LOGIC_GROUP if benches <= LOGIC_BENCHES else FAULT_GROUP
+        spent[group] += total(readings)
+    return spent
+
+
+def budget_lines(spec, faults):
+    """Markdown lines: each group of the budget against its share, and the total."""
+    spent = budget_spent(spec, faults)
+    lines = ["| bench group | CPU s | budget |", "|---|---|---|"]
+    for name, _, allowed in BUDGET:
+        lines.append("| %s | %.0f | %d |" % (name, spent[name], allowed))
+    every = sum(spent.values())
+    lines.append("| **total** | **%.0f** | **%d** |" % (every, BUDGET_TOTAL))
+    return lines, every
+

@@ -69,3 +69,32 @@ def test_bad_logs_fail(case):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(cpu.CpuError):
         cpu.read_run(tmp_path / "absent")
+
+
+def test_budget_groups():
+    spec, faults = cpu.read_run(CASES / "run")
+    spent = cpu.budget_spent(spec, faults)
+    assert spent[cpu.group_of("lane")] == pytest.approx(612.5 + 1480.0)
+    assert spent[cpu.LOGIC_GROUP] == pytest.approx(90.0 + 88.5)
+    assert spent[cpu.group_of("channel")] == 0
+    assert spent[cpu.FAULT_GROUP] == 0
+    lines, every = cpu.budget_lines(spec, faults)
+    assert every == pytest.approx(2271.0)
+    assert "| %s | 2092 | 4000 |" % cpu.group_of("lane") in lines
+
+
+def test_budget_places_faults_by_bench():
+    spec = {("vga_ac", "ss"): 100.0}
+    circuit = {"slip": {("vga_ac", "ss"): 40.0, ("logic", "tt"): 5.0}}
+    logic = {"slip": {("logic", "tt"): 30.0, ("reset", "tt"): 2.0}}
+    assert cpu.budget_spent(spec, circuit)[cpu.FAULT_GROUP] == 45.0
+    assert cpu.budget_spent(spec, logic)[cpu.LOGIC_GROUP] == 32.0
+    assert cpu.budget_spent(spec, logic)[cpu.FAULT_GROUP] == 0
+
+
+def test_budget_unknown_bench_fails():
+    with pytest.raises(cpu.CpuError):
+        cpu.budget_spent({("nobench", "tt"): 1.0}, {})
+    with pytest.raises(cpu.CpuError):
+        cpu.budget_spent({}, {"slip": {}})
+

@@ -254,13 +254,15 @@ def test_datasheet_with_a_bad_section_writes_nothing(tmp_path):
         _sheet(tmp_path, SHEET.replace(".. pending-end\n", ""))
 
 
-def test_cpu_lines_judge_both_ceilings():
+def test_cpu_lines_judge_budget_and_aim():
     lines = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run")
-    assert "took 2182 CPU s against a ceiling of 14000 (met)" in lines[-1]
-    assert "lane at ss, took 1480 CPU s against a ceiling of 1500 (met)" in lines[-1]
-    tight = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run", total=2000, bench=1000)
-    assert "ceiling of 2000 (unmet)" in tight[-1]
-    assert "ceiling of 1000 (unmet)" in tight[-1]
+    assert "took 2271 CPU s against a budget of 20500 (met) and an aim of 14000 (met)" in lines[-1]
+    assert "costliest run was lane at ss, with 1480 CPU s" in lines[-1]
+    assert "| **total** | **2271** | **20500** |" in lines
+    tight = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run", budget=2271, aim=2270)
+    assert "budget of 2271 (met) and an aim of 2270 (unmet)" in tight[-1]
+    over = results.cpu_lines(ROOT / "tests" / "cases" / "cpu" / "run", budget=2000, aim=1000)
+    assert "budget of 2000 (unmet)" in over[-1]
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing"])
