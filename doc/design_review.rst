@@ -354,8 +354,9 @@ resistor spread and of the VGA's group delay.
      - blocks the input range at a crossing
      - A constant-gm reference was tried in five attempts and held no locked
        VGA row (``doc/notes/constant_gm_bias.rst``). The VGA's devices run
-       near velocity saturation, so their gm does not follow the bias
-       current, and the fix needs a VGA whose gains are ratios. Not fixed.
+       in moderate inversion, where gm grows as about the 0.35 power of the
+       current, so gm times R goes as R^0.65 (finding A8), and the fix needs
+       gains set by ratios and the front-end revision. Not fixed.
      - ``gain_room`` bench at every corner with its crossings (rows
        gain_room_200, gain_room_800 and gain_room_120, the first two
        pending); ``make crossed`` runs the model's 200, 800 and 120 mVppd

@@ -113,9 +113,12 @@ The signal devices do not follow the reference. In the sixth attempt at
 105 C, R at 0.8 against R at 1.2 (``ss_low_rc`` against ``ss``) raised the
 input pair's current 1.46 times but its gm only 1.15 times, so gm times R
 fell by 2.3 dB on every stage whose gain is gm times a load. The slvt
-devices of the VGA run at 3.7 to 5 uA a fin, near velocity saturation, where
-gm is set by the fin count far more than by the current, and no bias current
-can then make gm follow 1/R. The gains that must hold over the resistor
+devices of the VGA run at 3.7 to 5 uA a fin in moderate inversion. The gm/Id
+run of the design review (finding A8, at ss with Vds 0.25 V) gives 11 to 13
+per volt there, and gm grows only as
+the 0.32 to 0.40 power of the current, so gm times R goes as R^0.65 and
+constant gm times R would need 3.2 times the current. An earlier reading put
+this down to velocity saturation, which the gm/Id run does not show. The gains that must hold over the resistor
 spread have to be ratios of resistors or of like transconductances instead:
 code 15 degenerated well beyond gm Rs/2 = 1.6, or the outer loop's gain
 raised until the VGA's gain is the ratio of the input and feedback
