@@ -42,6 +42,9 @@ BER_MVPPD    = 200
 NOISE_MV     = 2.0        # rms at the pads, as the source model draws it
 JITTER_PS    = 1.0        # rms at the source edges
 NOISE_COUNT  = 4000       # symbols of the noise dumps, about 0.8 % on the rms
+BER_NAMES    = ("km2", "k0", "kp2")
+BER_LATCHES  = (1, 3, 5)
+BER_DRAWS    = 2000
 
 # MODEL_CASES=training runs only the acquisitions at the ends of the range and
 # the failures at 120 mVppd, with no sweep and no hold run, for the crossed
@@ -169,33 +172,73 @@ def choose_phase(dump, t_sample):
 
 
 # ----------------------------------------------------------------------------
-# BER estimate of one offset draw
+# BER estimate at a held code
 # ----------------------------------------------------------------------------
 
-def ber_draw(executable, folder, par, code, seed, symbols_path, phase, t_sample, ladder,
-             offsets_path):
-    """Estimate at BER_MVPPD of the draw of SEED at CODE, with its offsets.
+def ber_eye(executable, folder, par, code, symbols_path, phase, t_sample, ladder):
+    """Noise-free eye at the sampling instants at BER_MVPPD and CODE, against
+    the decision thresholds of LADDER, with the noise at the slice.
 
-    The eye comes from a dump with noise, jitter and mismatch off. The noise
-    at the slice is the rms difference between that dump and one with the
-    pad noise of SEED on, the same symbols and code, so that it passes the
+    The noise is the rms difference between the noise-free dump and one with
+    the pad noise on, the same symbols and code, so that it passes the
     model's own channel, CTLE and VGA.
     """
     vppd = BER_MVPPD / 1e3
-    quiet = dump_run(executable, folder, "ber_s%d_code%d" % (seed, code), par, vppd, code,
-                     symbols_path, NOISE_COUNT)
-    noisy = dump_run(executable, folder, "ber_s%d_code%d_noise" % (seed, code), par, vppd,
-                     code, symbols_path, NOISE_COUNT, noise=1, seed=seed)
+    name = "ber_code%d" % code
+    quiet = dump_run(executable, folder, name, par, vppd, code, symbols_path, NOISE_COUNT)
+    noisy = dump_run(executable, folder, name + "_noise", par, vppd, code, symbols_path,
+                     NOISE_COUNT, noise=1, seed=1)
     noise_v = float(np.sqrt(np.mean((noisy[1] - quiet[1]) ** 2)))
-    instants = sampling_instants(quiet, phase, t_sample, "ber_s%d" % seed)
+    instants = sampling_instants(quiet, phase, t_sample, name)
     step = characterise.STEP
-    samples = [measure.sample(quiet[0], quiet[1], instants + shift, "ber_s%d" % seed)
+    samples = [measure.sample(quiet[0], quiet[1], instants + shift, name)
                for shift in (0.0, -step, step)]
-    slice_offsets, front_end = ber.read_offsets(offsets_path)
-    thresholds = ber.decision_thresholds(ladder, slice_offsets)
-    estimate = ber.estimate("draw_%d" % seed, samples[0], samples[1], samples[2], step,
-                            compared(quiet), thresholds, front_end, noise_v, JITTER_PS * 1e-12)
-    return estimate, front_end
+    return ber.eye_at_instants(samples[0], samples[1], samples[2], step, compared(quiet),
+                               np.asarray(ladder)[list(BER_LATCHES)], noise_v,
+                               JITTER_PS * 1e-12)
+
+
+def ber_lines(corner, eyes, found, table):
+    """The estimate's printed figures from the eye of each held code.
+
+    Each decision comparator takes its own sigma over the characteriser's
+    seeds, and the front-end offset the characterised sigma. The row takes
+    the analytic average at the worst code; the corner's own offset draws
+    and both ends of the sigmas' interval are printed beside it.
+    """
+    sigmas = found["threshold_sigma_v"]
+    comparator = np.array([sigmas[name] for name in BER_NAMES])
+    front_end = float(table["fe_offset_sigma_v"][0])
+    rates = {code: ber.rate(eye, comparator, front_end) for code, eye in eyes.items()}
+    code, worst = ber.worst(rates)
+    eye = eyes[code]
+    low, high = ber.sigma_interval(len(found["draw_thresholds"]))
+    drawn = ber.drawn_rates(eye, comparator, front_end, BER_DRAWS, ber.corner_seed(corner))
+
+    lines = ["ber_estimate_code%d_log10 = %.3f" % (key, rates[key].log10_ber)
+             for key in sorted(rates)]
+    lines += ["ber_estimate_log10 = %.3f" % worst.log10_ber,
+              "ber_estimate_code = %d" % code,
+              "ber_estimate_drawn_log10 = %.3f" % ber.mean_log10(drawn),
+              "ber_drawn_median_log10 = %.3f" % float(np.median(drawn)),
+              "ber_draws = %d" % BER_DRAWS,
+              "ber_sigma_low_factor = %.3f" % low,
+              "ber_sigma_high_factor = %.3f" % high,
+              "ber_estimate_sigma_low_log10 = %.3f"
+              % ber.rate(eye, comparator * low, front_end).log10_ber,
+              "ber_estimate_sigma_high_log10 = %.3f"
+              % ber.rate(eye, comparator * high, front_end).log10_ber,
+              "ber_estimate_no_offsets_log10 = %.3f"
+              % ber.rate(eye, np.zeros(len(BER_NAMES)), 0.0).log10_ber]
+    lines += ["ber_comparator_sigma_%s_mv = %.3f" % (name, sigma * 1e3)
+              for name, sigma in zip(BER_NAMES, comparator)]
+    lines += ["ber_front_end_sigma_mv = %.3f" % (front_end * 1e3),
+              "ber_q_min = %.3f" % worst.q_min,
+              "ber_distance_min_mv = %.2f" % (worst.distance_min_v * 1e3),
+              "ber_noise_mv = %.3f" % (eye.noise_v * 1e3),
+              "ber_noise_gain = %.3f" % (eye.noise_v / (NOISE_MV * 1e-3)),
+              "ber_jitter_mv = %.3f" % (eye.jitter_v * 1e3)]
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -301,13 +344,11 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         outer_futures = {key: pool.submit(centring, key) for key in keys}
-        ber_futures = {seed: pool.submit(ber_draw, executable, runs, par,
-                                         held[name]["final_code"], seed, symbols_path, phase,
-                                         t_sample, thresholds, runs / name / "offsets.txt")
-                       for name, seed in (("hold_s%d" % seed, seed) for seed in SEEDS)
-                       if name in held}
+        eye_futures = {code: pool.submit(ber_eye, executable, runs, par, code, symbols_path,
+                                         phase, t_sample, thresholds)
+                       for code in sorted({result["final_code"] for result in held.values()})}
         outers = {key: future.result() for key, future in outer_futures.items()}
-        estimates = {seed: future.result() for seed, future in ber_futures.items()}
+        ber_eyes = {code: future.result() for code, future in eye_futures.items()}
     centred = {name: needs.centring_pct(outers[(levels[name], result["final_code"])],
                                         outer_threshold)
                for name, result in acquired.items()}
@@ -389,19 +430,8 @@ def main():
             print("hold_final_code_draw_%d = %d" % (seed, result["final_code"]))
         print("hold_bit_errors = %d" % sum(result["prbs_errors"] for result in held.values()))
         print("hold_bits = %d" % sum(result["prbs_bits"] for result in held.values()))
-        for seed in SEEDS:
-            estimate, front_end = estimates[seed]
-            print("ber_estimate_draw_%d_log10 = %.3f" % (seed, estimate.log10_ber))
-            print("ber_q_min_draw_%d = %.3f" % (seed, estimate.q_min))
-            print("ber_distance_min_draw_%d_mv = %.2f" % (seed, estimate.distance_min_v * 1e3))
-            print("ber_noise_draw_%d_mv = %.3f" % (seed, estimate.noise_v * 1e3))
-            print("ber_noise_gain_draw_%d = %.3f" % (seed, estimate.noise_v / (NOISE_MV * 1e-3)))
-            print("ber_jitter_draw_%d_mv = %.3f" % (seed, estimate.jitter_v * 1e3))
-            print("ber_front_end_offset_draw_%d_mv = %.3f" % (seed, front_end * 1e3))
-        print("ber_estimate_worst_log10 = %.3f"
-              % ber.worst(estimate for estimate, _ in estimates.values()).log10_ber)
-        print("ber_estimate_log10 = %.3f"
-              % ber.average_log10(estimate for estimate, _ in estimates.values()))
+        for line in ber_lines(env["corner"], ber_eyes, found, table):
+            print(line)
     print("cases = %d" % (len(acquired) + len(failed) + len(held)))
     print("acquisition_runs = %d" % len(acquisitions))
     print("training_cases_only = %d" % int(training))

@@ -89,10 +89,11 @@ def main():
 
     inputs = link_budget.run_inputs(args.run)
     draws = link_budget.run_draws(args.run)
-    for item, alone in link_budget.corner_estimates(inputs, cursor):
-        print("%s: eye %.2f mV, sigma %.2f mV, Q %.2f, log10 BER %.2f (noise and jitter alone "
-              "%.2f)" % (item.corner, item.eye_sampling_mv, item.sigma_mv, item.q,
-                         item.log10_ber, alone.log10_ber))
+    for item, alone, low, high in link_budget.corner_estimates(inputs, cursor):
+        print("%s: eye %.2f mV, sigma %.2f mV, Q %.2f, log10 BER %.2f (%.2f to %.2f over the "
+              "sigmas' interval, noise and jitter alone %.2f)"
+              % (item.corner, item.eye_sampling_mv, item.sigma_mv, item.q, item.log10_ber,
+                 low.log10_ber, high.log10_ber, alone.log10_ber))
     for summary in link_budget.corner_draws(inputs, cursor, draws):
         print("%s: log10 BER per draw %s, mean over the draws %.2f, worst draw %d at %.2f"
               % (summary.corner, " ".join("%.2f" % item.log10_ber

@@ -1,16 +1,19 @@
 # ============================================================================
-# ber.py : BER estimate of one mismatch draw from an eye
+# ber.py : BER estimate over comparator offset draws
 # ============================================================================
 
 import math
+import zlib
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
+from scipy.stats import chi2
 
-LEVELS = 4
-EYES   = 3
-LOG10  = math.log(10)
+LEVELS     = 4
+EYES       = 3
+LOG10      = math.log(10)
+CONFIDENCE = 0.9
 
 
 class BerError(ValueError):
@@ -18,15 +21,22 @@ class BerError(ValueError):
 
 
 @dataclass(frozen=True)
-class DrawEstimate:
-    name: str
+class Eye:
+    below: np.ndarray         # each threshold less the top of the level under it
+    above: np.ndarray         # bottom of the level over each threshold less the threshold
+    top_sigma: np.ndarray     # noise and jitter of each eye's lower edge, rms
+    bottom_sigma: np.ndarray  # noise and jitter of each eye's upper edge, rms
+    noise_v: float
+    jitter_v: float           # largest edge's jitter term
+
+
+@dataclass(frozen=True)
+class Rate:
     log10_ber: float
     log10_ser: float
-    q_min: float              # nearest edge over its own sigma, worst slice
-    distance_min_v: float     # nearest edge to its threshold, worst slice
-    noise_v: float            # rms at the slice
-    jitter_v: float           # largest edge's rms
-    sigma_v: float            # largest edge's total rms
+    q_min: float              # nearest edge over its total sigma
+    distance_min_v: float
+    sigma_max_v: float        # largest edge's total sigma
 
 
 # ----------------------------------------------------------------------------
@@ -43,6 +53,15 @@ def finite_array(values, what, dimensions=None):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise BerError("%s: empty or not finite" % what)
     return values
+
+
+def finite_number(value, what, minimum=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+            or not math.isfinite(value):
+        raise BerError("%s is not a finite number" % what)
+    if minimum is not None and value < minimum:
+        raise BerError("%s must be at least %g, is %g" % (what, minimum, value))
+    return float(value)
 
 
 def eye_edges(samples, symbols):
@@ -64,151 +83,162 @@ def eye_edges(samples, symbols):
     return tops, bottoms
 
 
-# ----------------------------------------------------------------------------
-# Estimate
-# ----------------------------------------------------------------------------
+def eye_at_instants(samples, early, late, delta_s, symbols, thresholds, noise_v, jitter_s):
+    """Eye of a noise-free record against the three decision THRESHOLDS.
 
-def log_q(distance, sigma):
-    """Natural log of Q(distance / sigma), elementwise, for sigma > 0."""
-    distance = np.asarray(distance, dtype=float)
-    sigma = np.asarray(sigma, dtype=float)
-    if np.any(sigma <= 0):
-        raise BerError("sigma must be positive")
-    return log_ndtr(-distance / sigma)
-
-
-def estimate(name, samples, early, late, delta_s, symbols, thresholds, offset_v,
-             noise_v, jitter_s):
-    """BER estimate of one draw from its noise-free eye at the sampling instants.
-
-    SAMPLES holds the ADC input at the sampling instants and EARLY and LATE
-    the same symbols DELTA_S before and after them. Every slice samples at
-    the same point of the symbol, so every slice sees the whole eye.
-    THRESHOLDS[slice] holds that slice's three decision thresholds (k = -2,
-    0 and +2, offsets included), and OFFSET_V, the front-end offset at the
-    ADC input, moves every sample.
-
-    Each eye has two edges: the top of the level below its threshold and the
-    bottom of the level above it. An edge's distance from its threshold is
-    taken with Gaussian noise NOISE_V (rms at the slice) and the jitter
-    JITTER_S (rms) through that edge's own slope, as Q(distance / sigma).
-    Every level has a probability of 1/4, so a slice's SER is a quarter of
-    the sum over the six edges, and with Gray coding a symbol error costs
-    one bit of two. The draw's rate is the mean over its slices. Every
-    symbol of a level is taken at that level's worst sample, which makes
-    the estimate an upper bound on a pattern's own rate.
+    SAMPLES holds the ADC input at the sampling instants, and EARLY and LATE
+    the same symbols DELTA_S before and after them. Every symbol of a level
+    is taken at that level's worst sample, and the jitter acts through each
+    edge's own slope.
     """
-    if not (isinstance(delta_s, (int, float)) and delta_s > 0 and math.isfinite(delta_s)):
-        raise BerError("%s: the slope step must be positive" % name)
-    for value, what in ((noise_v, "noise"), (jitter_s, "jitter"), (offset_v, "offset")):
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise BerError("%s: %s is not a finite number" % (name, what))
-    if noise_v < 0 or jitter_s < 0:
-        raise BerError("%s: noise and jitter must not be negative" % name)
-    thresholds = finite_array(thresholds, "thresholds", 2)
-    if thresholds.shape[1] != EYES:
-        raise BerError("%s: each slice needs three decision thresholds" % name)
-    if np.any(np.diff(thresholds, axis=1) <= 0):
-        raise BerError("%s: a slice's thresholds do not rise" % name)
+    delta_s = finite_number(delta_s, "the slope step")
+    if not delta_s > 0:
+        raise BerError("the slope step must be positive")
+    noise_v = finite_number(noise_v, "noise", 0.0)
+    jitter_s = finite_number(jitter_s, "jitter", 0.0)
+    thresholds = finite_array(thresholds, "thresholds", 1)
+    if thresholds.size != EYES or np.any(np.diff(thresholds) <= 0):
+        raise BerError("three rising decision thresholds expected")
 
-    tops, bottoms = eye_edges(np.asarray(samples, dtype=float) + offset_v, symbols)
-    tops_early, bottoms_early = eye_edges(np.asarray(early, dtype=float) + offset_v, symbols)
-    tops_late, bottoms_late = eye_edges(np.asarray(late, dtype=float) + offset_v, symbols)
-
-    # jitter through each edge's slope
+    tops, bottoms = eye_edges(samples, symbols)
+    tops_early, bottoms_early = eye_edges(early, symbols)
+    tops_late, bottoms_late = eye_edges(late, symbols)
     top_jitter = jitter_s * np.abs(tops_late - tops_early) / (2 * delta_s)
     bottom_jitter = jitter_s * np.abs(bottoms_late - bottoms_early) / (2 * delta_s)
-    top_sigma = np.hypot(noise_v, top_jitter)
-    bottom_sigma = np.hypot(noise_v, bottom_jitter)
-    if np.any(top_sigma <= 0) or np.any(bottom_sigma <= 0):
-        raise BerError("%s: the total sigma is zero" % name)
+    return Eye(below=thresholds - tops, above=bottoms - thresholds,
+               top_sigma=np.hypot(noise_v, top_jitter),
+               bottom_sigma=np.hypot(noise_v, bottom_jitter),
+               noise_v=noise_v, jitter_v=float(max(top_jitter.max(), bottom_jitter.max())))
 
-    # six edges a slice, against that slice's thresholds
-    below = thresholds - tops[None, :]
-    above = bottoms[None, :] - thresholds
-    logs = np.concatenate([log_q(below, top_sigma[None, :]),
-                           log_q(above, bottom_sigma[None, :])], axis=1)
-    log_ser_slices = logsumexp(logs, axis=1) - math.log(LEVELS)
-    log_ser = logsumexp(log_ser_slices) - math.log(thresholds.shape[0])
-    q = np.concatenate([below / top_sigma[None, :], above / bottom_sigma[None, :]], axis=1)
-    return DrawEstimate(
-        name=name,
-        log10_ber=float((log_ser - math.log(2)) / LOG10),
-        log10_ser=float(log_ser / LOG10),
-        q_min=float(q.min()),
-        distance_min_v=float(np.concatenate([below, above], axis=1).min()),
-        noise_v=float(noise_v),
-        jitter_v=float(max(top_jitter.max(), bottom_jitter.max())),
-        sigma_v=float(max(top_sigma.max(), bottom_sigma.max())))
+
+def check_offsets(comparator_sigma, front_end_sigma):
+    comparator_sigma = finite_array(comparator_sigma, "comparator sigmas", 1)
+    if comparator_sigma.size != EYES or np.any(comparator_sigma < 0):
+        raise BerError("three comparator sigmas of at least zero expected")
+    return comparator_sigma, finite_number(front_end_sigma, "front-end sigma", 0.0)
+
+
+def check_eye(eye):
+    for name in ("below", "above", "top_sigma", "bottom_sigma"):
+        values = finite_array(getattr(eye, name), "eye %s" % name, 1)
+        if values.size != EYES:
+            raise BerError("eye %s holds %d values, expected %d" % (name, values.size, EYES))
 
 
 # ----------------------------------------------------------------------------
-# Over draws
+# Rate averaged over offsets
+# ----------------------------------------------------------------------------
+# A threshold offset x and a front-end offset f move an eye's lower edge by
+# f - x and its upper edge by x - f. Q(d / s) averaged over Gaussian x and f
+# is Q(d / sqrt(s^2 + sx^2 + sf^2)), and the rate is a sum of such terms, so
+# the average over draws needs no sampling.
+
+def rate(eye, comparator_sigma, front_end_sigma):
+    """BER averaged over Gaussian comparator and front-end offsets.
+
+    COMPARATOR_SIGMA holds the k = -2, 0 and +2 comparators' own sigmas.
+    Every level has a probability of 1/4, so the SER is a quarter of the sum
+    over the six edges, and with Gray coding a symbol error costs one bit of
+    two. Every slice holds comparators of the same sigmas, so the mean over
+    slices is that of one.
+    """
+    check_eye(eye)
+    comparator_sigma, front_end_sigma = check_offsets(comparator_sigma, front_end_sigma)
+    offset = comparator_sigma ** 2 + front_end_sigma ** 2
+    lower = np.sqrt(eye.top_sigma ** 2 + offset)
+    upper = np.sqrt(eye.bottom_sigma ** 2 + offset)
+    if np.any(lower <= 0) or np.any(upper <= 0):
+        raise BerError("the total sigma is zero")
+    distances = np.concatenate([eye.below, eye.above])
+    sigmas = np.concatenate([lower, upper])
+    log_ser = logsumexp(log_ndtr(-distances / sigmas)) - math.log(LEVELS)
+    return Rate(log10_ber=float((log_ser - math.log(2)) / LOG10),
+                log10_ser=float(log_ser / LOG10),
+                q_min=float((distances / sigmas).min()),
+                distance_min_v=float(distances.min()),
+                sigma_max_v=float(sigmas.max()))
+
+
+def drawn_rates(eye, comparator_sigma, front_end_sigma, draws, seed, slices=4):
+    """log10 BER of each of DRAWS offset draws from the stream of SEED.
+
+    A draw gives each of SLICES slices its own three comparator offsets and
+    the lane one front-end offset, and its rate is the mean over the slices.
+    """
+    check_eye(eye)
+    comparator_sigma, front_end_sigma = check_offsets(comparator_sigma, front_end_sigma)
+    if not (isinstance(draws, int) and draws >= 1 and isinstance(slices, int) and slices >= 1):
+        raise BerError("draws and slices must be positive counts")
+    if np.any(eye.top_sigma <= 0) or np.any(eye.bottom_sigma <= 0):
+        raise BerError("an edge has no noise")
+    stream = np.random.default_rng(seed)
+    shifts = stream.standard_normal((draws, slices, EYES)) * comparator_sigma
+    front_end = stream.standard_normal((draws, 1, 1)) * front_end_sigma
+    below = eye.below + shifts - front_end
+    above = eye.above - shifts + front_end
+    logs = np.concatenate([log_ndtr(-below / eye.top_sigma),
+                           log_ndtr(-above / eye.bottom_sigma)], axis=2)
+    log_ser = logsumexp(logs, axis=(1, 2)) - math.log(LEVELS) - math.log(slices)
+    return (log_ser - math.log(2)) / LOG10
+
+
+def corner_seed(corner):
+    """Seed of a corner's own offset draws, fixed by its name."""
+    if not isinstance(corner, str) or not corner.strip():
+        raise BerError("a corner needs a name")
+    return zlib.crc32(corner.encode())
+
+
+# ----------------------------------------------------------------------------
+# Over draws and codes
 # ----------------------------------------------------------------------------
 
-def worst(estimates):
-    """The draw with the highest BER; the first of equals."""
-    estimates = list(estimates)
-    if not estimates:
-        raise BerError("no draw to pick the worst of")
-    return max(estimates, key=lambda item: item.log10_ber)
-
-
-def average_log10(estimates):
-    """log10 of the mean of the draws' BERs."""
-    estimates = list(estimates)
-    if not estimates:
+def mean_log10(values):
+    """log10 of the mean of 10**VALUES, without underflow."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
         raise BerError("no draw to average")
-    values = np.array([item.log10_ber for item in estimates], dtype=float)
     if not np.all(np.isfinite(values)):
-        raise BerError("a draw's estimate is not finite")
+        raise BerError("a draw's rate is not finite")
     return float((logsumexp(values * LOG10) - math.log(values.size)) / LOG10)
 
 
-# ----------------------------------------------------------------------------
-# Mismatch draws of the model
-# ----------------------------------------------------------------------------
-
-def read_offsets(path, slices=4, latches=7):
-    """Slice offsets [slice, latch] and the front-end residual offset (volts)
-    from the model's +offsets file; a missing, repeated or garbled entry fails."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise BerError("offsets: %s" % error)
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise BerError("%s:%d: expected key, index and value" % (path, number))
-        try:
-            key, index, value = fields[0], int(fields[1]), float(fields[2])
-        except ValueError:
-            raise BerError("%s:%d: garbled entry %r" % (path, number, line))
-        if not math.isfinite(value):
-            raise BerError("%s:%d: value is not finite" % (path, number))
-        if (key, index) in found:
-            raise BerError("%s:%d: %s %d repeated" % (path, number, key, index))
-        found[(key, index)] = value
-    expected = [("slice_offset_v", index) for index in range(slices * latches)] \
-        + [("vga_offset_in_v", 0), ("fe_offset_residual_v", 0)]
-    missing = [entry for entry in expected if entry not in found]
-    extra = [entry for entry in found if entry not in expected]
-    if missing or extra:
-        raise BerError("%s: entries missing %s, unknown %s" % (path, missing[:3], extra[:3]))
-    slice_offsets = np.array([found[("slice_offset_v", index)]
-                              for index in range(slices * latches)]).reshape(slices, latches)
-    return slice_offsets, found[("fe_offset_residual_v", 0)]
+def worst(rates):
+    """(key, Rate) of the highest BER in {key: Rate}; the first of equals."""
+    if not rates:
+        raise BerError("no rate to pick the worst of")
+    key = max(rates, key=lambda name: rates[name].log10_ber)
+    return key, rates[key]
 
 
-def decision_thresholds(ladder, slice_offsets):
-    """Each slice's thresholds k = -2, 0, +2 (latches 1, 3, 5) with its offsets."""
-    ladder = finite_array(ladder, "ladder thresholds", 1)
-    slice_offsets = finite_array(slice_offsets, "slice offsets", 2)
-    if ladder.size != 7 or slice_offsets.shape[1] != 7:
-        raise BerError("seven thresholds a slice expected")
-    chosen = [1, 3, 5]
-    return ladder[None, chosen] + slice_offsets[:, chosen]
+def sigma_interval(draws, confidence=CONFIDENCE):
+    """Factors on a sigma from DRAWS samples (n - 1 divisor) that bound the true
+    sigma at CONFIDENCE, two-sided: 0.73 and 1.65 for ten draws at 90 %."""
+    if not (isinstance(draws, int) and draws >= 2):
+        raise BerError("a sigma's interval needs at least two draws")
+    if not 0 < confidence < 1:
+        raise BerError("confidence must lie between 0 and 1")
+    freedom = draws - 1
+    tail = (1 - confidence) / 2
+    return (math.sqrt(freedom / chi2.ppf(1 - tail, freedom)),
+            math.sqrt(freedom / chi2.ppf(tail, freedom)))
+
+
+def comparator_sigmas(thresholds, names, wanted):
+    """{name: sigma} of each WANTED comparator's threshold about its own mean.
+
+    THRESHOLDS holds one row a draw, one column a comparator in NAMES order,
+    and the sigma takes the n - 1 divisor.
+    """
+    thresholds = finite_array(thresholds, "draw thresholds", 2)
+    names = list(names)
+    if thresholds.shape[1] != len(names):
+        raise BerError("draw thresholds hold %d columns for %d comparators"
+                       % (thresholds.shape[1], len(names)))
+    if thresholds.shape[0] < 2:
+        raise BerError("a sigma needs at least two draws, %d given" % thresholds.shape[0])
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise BerError("no draws of %s" % ", ".join(missing))
+    sigmas = np.std(thresholds, axis=0, ddof=1)
+    return {name: float(sigmas[names.index(name)]) for name in wanted}

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import (comparator_measure, fit, mismatch, pam4, params, slice_sizes, spice,
+from rxlane import (ber, comparator_measure, fit, mismatch, pam4, params, slice_sizes, spice,
                     thresholds, vga_measure)
 from rxlane.frontend import log_value, offset_figures
 from rxlane.measure import MeasureError
@@ -77,8 +77,9 @@ VERIFY_V      = 0.5e-3
 VERIFY_S      = 1e-12
 ROUNDS        = 6
 LATCH_SPLIT   = 0.1       # latch differential at which a trial pair is compared
-SLICE_SEEDS   = (1, 2)
-DRAW_SPAN     = 0.030
+SLICE_SEEDS   = (1, 2)     # of the model's pooled offset sigma
+DRAW_SEEDS    = tuple(range(1, 11))
+DRAW_STAIR    = tuple(np.arange(-45, 46, 10) * 1e-3)   # 4.3 sigma of 10.4 mV either side
 DRAW_VERIFY   = 1e-3      # an offset to 1 mV moves a sigma of 7 mV by under 1 %
 COMPARATORS   = slice_sizes.COMPARATORS
 
@@ -537,9 +538,10 @@ def edge_time(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
-def input_points(trials, common, lsb):
-    """PWL points (time, differential) of a list of trials: ('level', v) or ('step', delay)."""
-    points = [(0.0, -3.75 * lsb)]
+def input_points(trials, common, lsb, first=None):
+    """PWL points (time, differential) of a list of trials: ('level', v) or ('step', delay),
+    from FIRST (-3.75 LSB unless given) at time zero."""
+    points = [(0.0, -3.75 * lsb if first is None else first)]
     for cycle, (kind, value) in enumerate(trials):
         start = edge_time(cycle) - PERIOD / 2 + 30e-12
         if kind == "level":
@@ -798,8 +800,8 @@ def step_crossings(time_axis, differential, cycles):
 # A subcircuit instantiated twice shares its draws, so every drawn comparator
 # is a renamed copy of the cell. Each comparator gets its own input through
 # the VGA's output resistance, loaded as if it shared it with its slice, so
-# all of them can be searched at once. Group 0 is undrawn and is the
-# reference of the offsets.
+# all of a seed's comparators can be searched in one deck. The undrawn deck is
+# the reference of the model's pooled offsets.
 
 def cell_copy(netlist_text, cell, copy, defaults=None):
     """The subcircuit CELL of NETLIST_TEXT renamed COPY, so that a copy can take
@@ -871,7 +873,8 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes=None
         for name, cell in zip(COMPARATORS, cells):
             tag = "%d_%s" % (group, name)
             shared = slice_sizes.farads(slice_sizes.shared_input(sizes, name))
-            points = input_points([("level", value) for value in plans[group][name]], common, lsb)
+            points = input_points([("level", value) for value in plans[group][name]], common, lsb,
+                                  first=0.0)
             refp, refn = refs[name]
             lines += ["Vp%s sp%s 0 %s" % (tag, tag, pwl_leg(points, common, 1)),
                       "Vn%s sn%s 0 %s" % (tag, tag, pwl_leg(points, common, -1)),
@@ -893,83 +896,133 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes=None
     return "\n".join(lines) + "\n", vectors
 
 
-def measure_draws(env, folder, common, leg_ohms, centres, lsb):
+def stair_estimate(time_axis, difference, levels, cycles, low, high):
+    """Threshold between stair levels LOW and HIGH, and (slope, read offset).
+
+    A level within a fraction of a millivolt of the threshold barely splits
+    its latch by the time the other level's latch is read, and may still
+    show the other sign there. The pair is then widened by one level on
+    either side, and the estimate kept inside the decisions' bracket.
+    """
+    last = len(levels) - 1
+    for first, second in ((low, high), (low - 1, high), (low, high + 1), (low - 1, high + 1)):
+        if first < 0 or second > last:
+            continue
+        try:
+            d_first, d_second, offset = split_differential(time_axis, difference,
+                                                           cycles[first], cycles[second])
+        except CharacteriseError:
+            continue
+        guess = interpolate_pair(levels[first], levels[second], d_first, d_second)
+        slope = (d_second - d_first) / (levels[second] - levels[first])
+        return float(np.clip(guess, levels[low], levels[high])), (slope, offset)
+    raise CharacteriseError("no stair pair around %.1f mV splits the latch"
+                            % ((levels[low] + levels[high]) / 2 * 1e3))
+
+
+def search_thresholds(env, folder, cells, copies_path, common, leg_ohms, centres, lsb, sizes):
+    """Thresholds {name: volts} of one set of comparators CELLS, one deck.
+
+    A stair of held levels around each nominal threshold brackets it, the
+    latch differentials of the bracketing pair place it, and trials
+    DRAW_VERIFY either side prove it, as in the slice trials.
+    """
     vdd = env["vdd"]
+    groups = [cells]
+    stair = [[centres[index] + step for step in DRAW_STAIR] for index in range(len(COMPARATORS))]
+    plans = [{name: [0.0] + stair[index] for index, name in enumerate(COMPARATORS)}]
+    deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
+    spice_run(deck, folder / "coarse", "draws", "comparator draws")
+    count = 1 + len(DRAW_STAIR)
+    data, time_axis = read_trials(folder / "coarse", vectors, count, vdd, "draws.dat")
+    cycles = list(range(1, count))
+    estimate, brackets, slopes = {}, {}, {}
+    for index, name in enumerate(COMPARATORS):
+        tag = "0_%s" % name
+        states = decisions(time_axis, data["v(out%s)" % tag], count, vdd)
+        low, high = bracket(stair[index], states[cycles],
+                            "comparator %s of %s" % (name, folder.name))
+        difference = data["v(xc%s.latl)" % tag] - data["v(xc%s.latr)" % tag]
+        brackets[name] = (stair[index][low], stair[index][high])
+        estimate[name], slopes[name] = stair_estimate(time_axis, difference, stair[index],
+                                                      cycles, low, high)
+
+    done = set()
+    for round_number in range(ROUNDS):
+        plans = [{name: [0.0, estimate[name] - DRAW_VERIFY, estimate[name] + DRAW_VERIFY]
+                  for name in COMPARATORS}]
+        deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
+        proof = folder / ("proof%d" % round_number)
+        spice_run(deck, proof, "draws", "comparator draws")
+        data, time_axis = read_trials(proof, vectors, 3, vdd, "draws.dat")
+        for name in COMPARATORS:
+            if name in done:
+                continue
+            states = decisions(time_axis, data["v(out0_%s)" % name], 3, vdd)
+            if (states[1], states[2]) == (0, 1):
+                done.add(name)
+                continue
+            brackets[name] = narrow_failed(brackets[name], estimate[name], states[1], states[2],
+                                           DRAW_VERIFY)
+            slope, offset = slopes[name]
+            difference = data["v(xc0_%s.latl)" % name] - data["v(xc0_%s.latr)" % name]
+            near = [latch_at(time_axis, difference, cycle, offset) for cycle in (1, 2)]
+            estimate[name] = newton([estimate[name] - DRAW_VERIFY, estimate[name] + DRAW_VERIFY],
+                                    near, slope, brackets[name])
+            if brackets[name][1] - brackets[name][0] <= 4 * DRAW_VERIFY:
+                done.add(name)
+        if len(done) == len(COMPARATORS):
+            break
+    else:
+        raise CharacteriseError("comparator draws of %s not confirmed after %d rounds: %s"
+                                % (folder.name, ROUNDS,
+                                   ", ".join(name for name in COMPARATORS if name not in done)))
+    return estimate
+
+
+def measure_draws(env, folder, common, leg_ohms, centres, lsb):
+    """Each comparator's threshold for every seed of DRAW_SEEDS and undrawn.
+
+    The seeds are the ENOB bench's, and each copy is drawn as that bench
+    draws it, so a seed gives the same devices in both. The model's own
+    offsets keep one pooled sigma over the seven comparators of SLICE_SEEDS
+    against the undrawn ones; the BER estimate takes each comparator's own
+    sigma over all the seeds.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(env["netlist"]).read_text()
     sizes = slice_sizes.comparator_sizes()
-    groups = [["comparator"] * 7]
-    copies = []
-    for seed in SLICE_SEEDS:
+    decks = {"undrawn": ["comparator"] * 7}
+    for seed in DRAW_SEEDS:
         names, drawn, draws = comparator_copies(text, seed, sizes)
         mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
-        groups.append(names)
-        copies.append(drawn)
-    copies_path = folder / "copies.net"
-    copies_path.write_text("".join(copies))
+        (folder / ("copies_%02d.net" % seed)).write_text(drawn)
+        decks["seed_%02d" % seed] = names
+    # the undrawn deck still needs an include, so it takes seed 1's copies
+    paths = {name: folder / ("copies_%02d.net" % (DRAW_SEEDS[0] if name == "undrawn"
+                                                 else int(name[5:])))
+             for name in decks}
 
-    def tags():
-        for group in range(len(groups)):
-            for index, name in enumerate(COMPARATORS):
-                yield group, index, name
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(search_thresholds, env, folder / name, cells, paths[name],
+                                     common, leg_ohms, centres, lsb, sizes)
+                   for name, cells in decks.items()}
+        found = {name: future.result() for name, future in futures.items()}
 
-    # coarse pair around each nominal threshold, then proof either side of the estimate
-    warm = {name: centres[index] - 3.75 * lsb for index, name in enumerate(COMPARATORS)}
-    plans = [{name: [warm[name], centres[index] - DRAW_SPAN, centres[index] + DRAW_SPAN]
-              for index, name in enumerate(COMPARATORS)} for _ in groups]
-    deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
-    spice_run(deck, folder / "coarse", "draws", "comparator draws")
-    data, time_axis = read_trials(folder / "coarse", vectors, 3, vdd, "draws.dat")
-    estimate, brackets, slopes = {}, {}, {}
-    for group, index, name in tags():
-        tag = "%d_%s" % (group, name)
-        states = decisions(time_axis, data["v(out%s)" % tag], 3, vdd)
-        low, high = plans[group][name][1], plans[group][name][2]
-        if (states[1], states[2]) != (0, 1):
-            raise CharacteriseError("comparator %s of draw %d lies outside +-%g mV of nominal"
-                                    % (name, group, DRAW_SPAN * 1e3))
-        difference = data["v(xc%s.latl)" % tag] - data["v(xc%s.latr)" % tag]
-        d_low, d_high, offset = split_differential(time_axis, difference, 1, 2)
-        estimate[(group, name)] = interpolate_pair(low, high, d_low, d_high)
-        brackets[(group, name)] = (low, high)
-        slopes[(group, name)] = ((d_high - d_low) / (high - low), offset)
-
-    done = set()
-    for _ in range(ROUNDS):
-        plans = [{name: [warm[name], estimate[(group, name)] - DRAW_VERIFY,
-                         estimate[(group, name)] + DRAW_VERIFY]
-                  for name in COMPARATORS} for group in range(len(groups))]
-        deck, vectors = draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes)
-        spice_run(deck, folder / "proof", "draws", "comparator draws")
-        data, time_axis = read_trials(folder / "proof", vectors, 3, vdd, "draws.dat")
-        for group, index, name in tags():
-            key = (group, name)
-            if key in done:
-                continue
-            states = decisions(time_axis, data["v(out%d_%s)" % key], 3, vdd)
-            if (states[1], states[2]) == (0, 1):
-                done.add(key)
-                continue
-            brackets[key] = narrow_failed(brackets[key], estimate[key], states[1], states[2],
-                                          DRAW_VERIFY)
-            slope, offset = slopes[key]
-            difference = data["v(xc%d_%s.latl)" % key] - data["v(xc%d_%s.latr)" % key]
-            near = [latch_at(time_axis, difference, cycle, offset) for cycle in (1, 2)]
-            estimate[key] = newton([estimate[key] - DRAW_VERIFY, estimate[key] + DRAW_VERIFY], near,
-                                   slope, brackets[key])
-            if brackets[key][1] - brackets[key][0] <= 4 * DRAW_VERIFY:
-                done.add(key)
-        if len(done) == 7 * len(groups):
-            break
-    else:
-        missing = sorted(set((group, name) for group, _, name in tags()) - done)
-        raise CharacteriseError("comparator draws not confirmed after %d rounds: %s"
-                                % (ROUNDS, ", ".join("%s of draw %d" % (name, group)
-                                                     for group, name in missing)))
-    offsets = [estimate[(group, name)] - estimate[(0, name)]
-               for group in range(1, len(groups)) for name in COMPARATORS]
+    reference = found["undrawn"]
+    offsets = [found["seed_%02d" % seed][name] - reference[name]
+               for seed in SLICE_SEEDS for name in COMPARATORS]
     sigma, largest = offset_figures(offsets)
-    return {"slice_offset_sigma_v": sigma, "slice_offset_max_v": largest, "offsets": offsets}
+    placed = np.array([[found["seed_%02d" % seed][name] for name in COMPARATORS]
+                       for seed in DRAW_SEEDS])
+    rows = ["# seed " + " ".join("%s_mv" % name for name in COMPARATORS),
+            "undrawn " + " ".join("%.3f" % (1e3 * reference[name]) for name in COMPARATORS)]
+    rows += ["%d " % seed + " ".join("%.3f" % (1e3 * value) for value in row)
+             for seed, row in zip(DRAW_SEEDS, placed)]
+    (folder / "thresholds.txt").write_text("\n".join(rows) + "\n")
+    return {"slice_offset_sigma_v": sigma, "slice_offset_max_v": largest, "offsets": offsets,
+            "draw_thresholds": placed,
+            "threshold_sigma_v": ber.comparator_sigmas(placed, COMPARATORS, COMPARATORS)}
 
 
 # ----------------------------------------------------------------------------
@@ -1084,10 +1137,13 @@ def summary(results):
         lines.append("char_threshold_k%+d_mv = %.2f" % (index - 3, value * 1e3))
     lines += ["char_slice_offset_sigma_mv = %.3f" % (results["slice_offset_sigma_v"] * 1e3),
               "char_slice_offset_max_mv = %.3f" % (results["slice_offset_max_v"] * 1e3),
+              "char_draws = %d" % len(results["draw_thresholds"]),
               "char_t_sample_ps = %.2f" % (results["t_sample"] * 1e12),
               "char_t_output_ps = %.2f" % (results["t_output"] * 1e12),
               "char_t_output_mean_ps = %.2f" % (results["t_output_mean"] * 1e12),
               "char_t_output_small_ps = %.2f" % (results["t_output_small"] * 1e12)]
+    for name, sigma in results["threshold_sigma_v"].items():
+        lines.append("char_threshold_%s_sigma_mv = %.3f" % (name, sigma * 1e3))
     for part, seconds in sorted(results["times"].items()):
         lines.append("char_time_%s_s = %.1f" % (re.sub(r"\W+", "_", part), seconds))
     lines.append("char_wall_s = %.1f" % results["wall_s"])

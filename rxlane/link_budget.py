@@ -10,9 +10,8 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.special import log_ndtr, logsumexp
 
-from rxlane import channel, spice
+from rxlane import ber, channel, spice
 from rxlane.values import ValuesError, read as read_table
 
 CORNERS = ("tt", "ss", "ff")
@@ -34,7 +33,7 @@ ROWS = ("eye_sampling", "afe_offset", "adc_thresholds")
 LANE_FIGURES = ("vppd_mv", "eye_mv", "eye0_mv", "eye1_mv", "eye2_mv", "eye_sampling_mv",
                 "margin_early_ps", "margin_late_ps",
                 "level0_mv", "level1_mv", "level2_mv", "level3_mv")
-ENOB_FIGURES = ("lsb_mv", "offset_sigma_mv")
+ENOB_FIGURES = ("lsb_mv",)
 
 # threshold errors of each mismatch draw, printed by the ENOB bench
 THRESHOLDS = ("km3", "km2", "km1", "k0", "kp1", "kp2", "kp3")
@@ -128,23 +127,28 @@ class CornerInputs:
     lsb_mv: float
     afe_sigma_mv: float
     threshold_error_mv: float
-    comparator_sigma_mv: float
+    comparator_sigmas_mv: tuple   # km2, k0 and kp2, each over its draws
+    draws: int = len(SEEDS)
 
     def __post_init__(self):
         values = [self.eye_sampling_mv, self.margin_early_ps, self.margin_late_ps,
                   self.vppd_mv, self.lsb_mv, self.afe_sigma_mv, self.threshold_error_mv,
-                  self.comparator_sigma_mv, *self.eyes_best_mv, *self.levels_mv]
+                  *self.comparator_sigmas_mv, *self.eyes_best_mv, *self.levels_mv]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise BudgetError("%s: an input is not a finite number" % self.corner)
-        if len(self.eyes_best_mv) != EYES or len(self.levels_mv) != EYES + 1:
-            raise BudgetError("%s: need three eyes and four levels" % self.corner)
+        if len(self.eyes_best_mv) != EYES or len(self.levels_mv) != EYES + 1 \
+                or len(self.comparator_sigmas_mv) != EYES:
+            raise BudgetError("%s: need three eyes, four levels and three comparator sigmas"
+                              % self.corner)
+        if not (isinstance(self.draws, int) and self.draws >= 2):
+            raise BudgetError("%s: a sigma needs at least two draws" % self.corner)
         if not (self.eye_sampling_mv > 0 and min(self.eyes_best_mv) > 0):
             raise BudgetError("%s: the eye is closed" % self.corner)
         if not (self.margin_early_ps > 0 and self.margin_late_ps > 0):
             raise BudgetError("%s: a timing margin is not positive" % self.corner)
         if not (self.vppd_mv > 0 and self.lsb_mv > 0):
             raise BudgetError("%s: the swing and the LSB must be positive" % self.corner)
-        if min(self.afe_sigma_mv, self.threshold_error_mv, self.comparator_sigma_mv) < 0:
+        if min(self.afe_sigma_mv, self.threshold_error_mv, *self.comparator_sigmas_mv) < 0:
             raise BudgetError("%s: an offset is negative" % self.corner)
         if not all(np.diff(self.levels_mv) > 0):
             raise BudgetError("%s: the levels do not rise" % self.corner)
@@ -196,7 +200,9 @@ def corner_inputs(folder, corner, values=None):
         if (row, corner) not in values:
             raise BudgetError("values.csv of %s has no row %s at %s" % (folder, row, corner))
     lane = read_log(folder / "spec" / "lane" / corner / "command.log", LANE_FIGURES)
-    enob = read_log(folder / "spec" / "adc_enob" / corner / "command.log", ENOB_FIGURES)
+    enob_log = folder / "spec" / "adc_enob" / corner / "command.log"
+    enob = read_log(enob_log, ENOB_FIGURES)
+    sigmas = draw_sigmas(read_draws(enob_log))
 
     if abs(lane["eye_sampling_mv"] - values[("eye_sampling", corner)]) > AGREE_MV:
         raise BudgetError("%s: row eye_sampling (%g mV) and the lane's log (%g mV) differ"
@@ -216,7 +222,17 @@ def corner_inputs(folder, corner, values=None):
         lsb_mv=enob["lsb_mv"],
         afe_sigma_mv=values[("afe_offset", corner)],
         threshold_error_mv=values[("adc_thresholds", corner)],
-        comparator_sigma_mv=enob["offset_sigma_mv"])
+        comparator_sigmas_mv=tuple(sigmas[name] for name in DECISIONS),
+        draws=len(SEEDS))
+
+
+def draw_sigmas(draws):
+    """{name: sigma in mV} of the km2, k0 and kp2 thresholds over {seed: errors}."""
+    try:
+        return ber.comparator_sigmas([draws[seed] for seed in sorted(draws)], DECISIONS,
+                                     DECISIONS)
+    except ber.BerError as error:
+        raise BudgetError("draws: %s" % error)
 
 
 def read_draws(path, seeds=SEEDS):
@@ -274,7 +290,7 @@ class Estimate:
     miscentring_mv: tuple     # eye centre less its threshold
     threshold_error_mv: float
     afe_sigma_mv: float
-    comparator_sigma_mv: float
+    comparator_sigmas_mv: tuple   # km2, k0 and kp2, as scaled
     random_offsets: bool      # offsets among the Gaussian terms
     gain: float               # pads to ADC input
     noise_mv: float
@@ -332,7 +348,8 @@ def triangle(inputs, apex, phase_ps):
 
 
 def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
-             phase_ps=0.0, threshold_mv=0.0, random_offsets=True, threshold_errors_mv=None):
+             phase_ps=0.0, threshold_mv=0.0, random_offsets=True, threshold_errors_mv=None,
+             sigma_scale=1.0):
     """BER estimate of one corner at 200 mVppd.
 
     The estimate starts from the eye that the transistor lane
@@ -346,11 +363,13 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
     adc_thresholds), and the distance to the farther edge gains both.
 
     Random offsets are spread over chips and comparators, so the front-end
-    offset (row afe_offset) and the comparator offset (offset_sigma_mv of the
-    ENOB bench, which also holds the systematic threshold errors) enter as
-    Gaussian terms beside the noise. The estimate is therefore an average over
-    mismatch draws, not the rate of a worst chip. With RANDOM_OFFSETS false
-    they are left out, which gives the rate of noise and jitter alone.
+    offset (row afe_offset) and each decision comparator's offset, with that
+    comparator's own sigma over the ENOB bench's draws, enter as Gaussian
+    terms beside the noise (ber.rate, as in the model bench). The estimate is
+    therefore an average over mismatch draws, not the rate of a worst chip.
+    SIGMA_SCALE multiplies the comparator sigmas, for the ends of their
+    interval. With RANDOM_OFFSETS false they are left out, which gives the
+    rate of noise and jitter alone.
 
     The noise is 2 mV rms at the pads, as the model assumes. It is referred to
     the slice through the gain from the pads to the ADC input, taken as the
@@ -386,10 +405,13 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
         if errors.shape != (EYES,) or not np.all(np.isfinite(errors)):
             raise BudgetError("%s: a draw needs three finite threshold errors, got %r"
                               % (inputs.corner, threshold_errors_mv))
-        largest, comparator = 0.0, 0.0
+        largest, comparator = 0.0, np.zeros(EYES)
     else:
         errors = np.zeros(EYES)
-        largest, comparator = inputs.threshold_error_mv, inputs.comparator_sigma_mv
+        largest = inputs.threshold_error_mv
+        comparator = np.array(inputs.comparator_sigmas_mv) * sigma_scale
+    if not (sigma_scale > 0 and math.isfinite(sigma_scale)):
+        raise BudgetError("the sigma scale must be positive")
 
     # half openings along the triangle eye
     apex = eye_apex(inputs)
@@ -408,26 +430,28 @@ def estimate(inputs, cursor, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
     near = half - shift
     far = half + shift
 
+    # the rate is a sum over edges, so either edge may stand below
     noise = noise_mv * gain(inputs, cursor)
-    offsets = inputs.afe_sigma_mv ** 2 + comparator ** 2 if random_offsets else 0
-    sigma = np.sqrt(noise ** 2 + jitter ** 2 + offsets)
-    if not np.all(sigma > 0):
-        raise BudgetError("%s: the total sigma is zero" % inputs.corner)
-
-    # SER = 1/4 of the sum over the six edges; log10 of Q(x) = Phi(-x)
-    log_q = np.concatenate([log_ndtr(-near / sigma), log_ndtr(-far / sigma)])
-    log_ser = logsumexp(log_q) - math.log(4)
+    edge = np.hypot(noise, jitter)
+    if not random_offsets:
+        comparator = np.zeros(EYES)
+    front_end = inputs.afe_sigma_mv if random_offsets else 0.0
+    eye = ber.Eye(below=near, above=far, top_sigma=edge, bottom_sigma=edge, noise_v=noise,
+                  jitter_v=float(jitter.max()))
+    try:
+        found = ber.rate(eye, comparator, front_end)
+    except ber.BerError as error:
+        raise BudgetError("%s: %s" % (inputs.corner, error))
     return Estimate(
         corner=inputs.corner, eye_sampling_mv=inputs.eye_sampling_mv,
         eyes_mv=tuple(float(value) for value in 2 * half),
         miscentring_mv=tuple(float(value) for value in miscentring),
         threshold_error_mv=largest, afe_sigma_mv=inputs.afe_sigma_mv,
-        comparator_sigma_mv=comparator, random_offsets=bool(random_offsets),
+        comparator_sigmas_mv=tuple(float(value) for value in comparator),
+        random_offsets=bool(random_offsets),
         gain=float(gain(inputs, cursor)),
-        noise_mv=float(noise), jitter_mv=float(jitter.max()), sigma_mv=float(sigma.max()),
-        q=float((near / sigma).min()),
-        log10_ser=float(log_ser / math.log(10)),
-        log10_ber=float((log_ser - math.log(2)) / math.log(10)),
+        noise_mv=float(noise), jitter_mv=float(jitter.max()), sigma_mv=found.sigma_max_v,
+        q=found.q_min, log10_ser=found.log10_ser, log10_ber=found.log10_ber,
         threshold_errors_mv=() if threshold_errors_mv is None
         else tuple(float(value) for value in errors))
 
@@ -451,10 +475,10 @@ class DrawSummary:
 
 def mean_log10(values):
     """log10 of the mean of 10**VALUES, without underflow."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise BudgetError("no draw to average")
-    return float((logsumexp(values * math.log(10)) - math.log(values.size)) / math.log(10))
+    try:
+        return ber.mean_log10(values)
+    except ber.BerError as error:
+        raise BudgetError(str(error))
 
 
 def draw_estimates(inputs, cursor, draws, **options):
@@ -501,9 +525,11 @@ def threshold_scan(inputs, cursor, offsets_mv, **options):
 # Datasheet text
 # ----------------------------------------------------------------------------
 
-def table_rows(pairs):
-    """Quantity and one cell a corner, from (average over draws, noise and
-    jitter alone) estimate pairs."""
+def table_rows(pairs, factors):
+    """Quantity and one cell a corner, from the (average over draws, noise and
+    jitter alone, low sigma end, high sigma end) estimates of corner_estimates
+    and the FACTORS of the sigmas' two ends."""
+    low, high = factors
     def column(function, which=0):
         return [function(pair[which]) for pair in pairs]
 
@@ -515,13 +541,18 @@ def table_rows(pairs):
          column(lambda e: " / ".join("%+.1f" % value for value in e.miscentring_mv))),
         ("largest threshold error (mV)", column(lambda e: "%.2f" % e.threshold_error_mv)),
         ("front-end offset sigma (mV)", column(lambda e: "%.2f" % e.afe_sigma_mv)),
-        ("comparator offset sigma (mV)", column(lambda e: "%.2f" % e.comparator_sigma_mv)),
+        ("comparator offset sigmas (mV)",
+         column(lambda e: " / ".join("%.2f" % value for value in e.comparator_sigmas_mv))),
         ("gain, pads to ADC input", column(lambda e: "%.2f" % e.gain)),
         ("noise at the slice (mV rms)", column(lambda e: "%.2f" % e.noise_mv)),
         ("jitter term (mV rms)", column(lambda e: "%.2f" % e.jitter_mv)),
         ("total sigma (mV)", column(lambda e: "%.2f" % e.sigma_mv)),
         ("Q, nearer edge of the worst eye", column(lambda e: "%.2f" % e.q)),
         ("log10 BER estimate", column(lambda e: "%.1f" % e.log10_ber)),
+        ("log10 BER estimate, comparator sigmas x %.2f" % low,
+         column(lambda e: "%.1f" % e.log10_ber, 2)),
+        ("log10 BER estimate, comparator sigmas x %.2f" % high,
+         column(lambda e: "%.1f" % e.log10_ber, 3)),
         ("Q, noise and jitter alone", column(lambda e: "%.2f" % e.q, 1)),
         ("log10 BER estimate, noise and jitter alone", column(lambda e: "%.1f" % e.log10_ber, 1)),
     ]
@@ -530,13 +561,28 @@ def table_rows(pairs):
 def largest_term(item):
     terms = {"noise": item.noise_mv, "jitter term": item.jitter_mv,
              "front-end offset": item.afe_sigma_mv if item.random_offsets else 0.0,
-             "comparator offset": item.comparator_sigma_mv if item.random_offsets else 0.0}
+             "comparator offset": max(item.comparator_sigmas_mv) if item.random_offsets else 0.0}
     return max(terms, key=terms.get)
 
 
+def sigma_factors(inputs):
+    """Factors of the comparator sigmas' 90 % interval; every corner must have
+    the same count of draws."""
+    counts = {item.draws for item in inputs}
+    if len(counts) != 1:
+        raise BudgetError("the corners hold different counts of draws: %s" % sorted(counts))
+    try:
+        return ber.sigma_interval(counts.pop())
+    except ber.BerError as error:
+        raise BudgetError(str(error))
+
+
 def corner_estimates(inputs, cursor):
-    """(average over draws, noise and jitter alone) of every corner."""
-    return [(estimate(item, cursor), estimate(item, cursor, random_offsets=False))
+    """(average over draws, noise and jitter alone, comparator sigmas at the low
+    end of their interval, at the high end) of every corner."""
+    low, high = sigma_factors(inputs)
+    return [(estimate(item, cursor), estimate(item, cursor, random_offsets=False),
+             estimate(item, cursor, sigma_scale=low), estimate(item, cursor, sigma_scale=high))
             for item in inputs]
 
 
@@ -588,6 +634,7 @@ def budget_rst(folder, run_name, corners=CORNERS):
     draws = run_draws(folder, corners)
     cursor = main_cursor()
     pairs = corner_estimates(inputs, cursor)
+    low, high = sigma_factors(inputs)
     bad = worst(pair[0] for pair in pairs)
     summaries = corner_draws(inputs, cursor, draws)
     worst_draw = max(summaries, key=lambda summary: summary.worst.log10_ber)
@@ -600,12 +647,18 @@ def budget_rst(folder, run_name, corners=CORNERS):
         "belong to the lower, middle and upper eye.",
         "",
     ]
-    lines += list_table("quantity", [pair[0].corner for pair in pairs], table_rows(pairs))
+    lines += list_table("quantity", [pair[0].corner for pair in pairs],
+                        table_rows(pairs, (low, high)))
     lines += [
         "",
         "The highest estimate is %.1f (log10 BER) at %s, where the largest term of the"
         % (bad.log10_ber, bad.corner),
-        "total sigma is the %s." % largest_term(bad),
+        "total sigma is the %s. A sigma from %d draws bounds the true sigma only within"
+        % (largest_term(bad), inputs[0].draws),
+        "%.2f to %.2f times its value (90 %%), so the two rows after the estimate give the"
+        % (low, high),
+        "rate with every comparator sigma at either end. The row ber_estimate of the model",
+        "bench judges the point estimate, computed by the same function on the model's eye.",
         "",
         "The next table gives the estimate of each mismatch draw of the ENOB bench (seeds",
         "%d to %d) in the same run. In a draw, the decision thresholds at -2, 0 and +2 LSB"
@@ -645,7 +698,9 @@ def budget_rst(folder, run_name, corners=CORNERS):
         "- The largest threshold error moves every threshold toward its nearer edge.",
         "- The front-end and comparator offsets are random, so they are added to the",
         "  noise as Gaussian terms, and the estimate is an average over mismatch draws.",
-        "  The last two rows of the first table leave them out.",
+        "  Each decision comparator (k = -2, 0, +2) takes its own sigma over the ENOB",
+        "  bench's draws at the corner, about its own mean. The last two rows of the first",
+        "  table leave the offsets out.",
         "- Per draw, the three decision thresholds take the errors that the ENOB bench",
         "  prints for that draw at the corner, and only the front-end offset is a Gaussian",
         "  term. An error is the threshold's place at the ADC input less k LSB.",
