@@ -206,7 +206,11 @@ def ber_lines(corner, eyes, found, table):
     the analytic average at the worst code; the corner's own offset draws
     and both ends of the sigmas' interval are printed beside it.
     """
-    sigmas = found["threshold_sigma_v"]
+    sigmas = found.get("threshold_sigma_v", {})
+    missing = [name for name in BER_NAMES if name not in sigmas]
+    if missing or "draw_thresholds" not in found:
+        raise ber.BerError("the characteriser gave no draws of %s"
+                           % ", ".join(missing or ["any comparator"]))
     comparator = np.array([sigmas[name] for name in BER_NAMES])
     front_end = float(table["fe_offset_sigma_v"][0])
     rates = {code: ber.rate(eye, comparator, front_end) for code, eye in eyes.items()}

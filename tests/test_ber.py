@@ -1,9 +1,8 @@
 # ============================================================================
-# test_ber.py : BER estimate of a draw from its eye
+# test_ber.py : BER estimate over comparator offset draws
 # ============================================================================
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,7 +11,6 @@ from scipy.stats import norm
 from rxlane import ber
 from rxlane.ber import BerError
 
-CASES = Path(__file__).absolute().parent / "cases" / "ber"
 DELTA = 6.25e-12
 
 # levels at -180, -60, +60, +180 mV, thresholds halfway
@@ -31,62 +29,38 @@ def flat_eye(half=None, eye=1, symbols=(0, 1, 2, 3, 3, 2, 1, 0)):
     return samples, symbols
 
 
-def run(samples, symbols, thresholds=None, offset=0.0, noise=4e-3, jitter=0.0,
-        early=None, late=None, name="draw"):
-    thresholds = np.array([LADDER]) if thresholds is None else thresholds
+def eye_of(samples, symbols, noise=4e-3, jitter=0.0, early=None, late=None, thresholds=LADDER):
     early = samples if early is None else early
     late = samples if late is None else late
-    return ber.estimate(name, samples, early, late, DELTA, symbols, thresholds, offset,
-                        noise, jitter)
+    return ber.eye_at_instants(samples, early, late, DELTA, symbols, thresholds, noise, jitter)
+
+
+def middle_eye(half=0.020, noise=4e-3):
+    return eye_of(*flat_eye(half=half, eye=1), noise=noise)
+
+
+NONE = np.zeros(3)
 
 
 # ----------------------------------------------------------------------------
-# Known answers
+# Eye at the instants
 # ----------------------------------------------------------------------------
 
-def test_single_eye_gives_the_q_function():
-    # middle eye 20 mV each side of its threshold, the others 60 mV: at 4 mV
-    # the outer eyes add nothing and SER = 2 Q(5) / 4
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    result = run(samples, symbols)
-    expected = 2 * norm.sf(0.020 / 0.004) / 4 / 2
-    assert 10 ** result.log10_ber == pytest.approx(expected, rel=1e-6)
-    assert result.q_min == pytest.approx(5.0)
-    assert result.distance_min_v == pytest.approx(0.020)
+def test_edges_of_the_middle_eye():
+    # levels 1 and 2 at -20 and +20 mV
+    eye = middle_eye()
+    assert eye.below == pytest.approx([0.06, 0.020, 0.10])
+    assert eye.above == pytest.approx([0.10, 0.020, 0.06])
+    assert eye.top_sigma == pytest.approx([4e-3] * 3)
 
 
-def test_halving_the_noise_squares_the_exponent():
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    wide = run(samples, symbols, noise=8e-3)
-    assert 10 ** wide.log10_ber == pytest.approx(2 * norm.sf(2.5) / 8, rel=1e-6)
-
-
-def test_offset_moves_every_sample_up():
-    # +5 mV of front-end offset: the middle eye's lower edge is 25 mV below
-    # its threshold and the upper 15 mV above it
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    result = run(samples, symbols, offset=0.005)
-    expected = (norm.sf(25 / 4) + norm.sf(15 / 4)) / 8
-    assert 10 ** result.log10_ber == pytest.approx(expected, rel=1e-6)
-    assert result.distance_min_v == pytest.approx(0.015)
-
-
-def test_threshold_offset_moves_the_other_way():
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    result = run(samples, symbols, thresholds=np.array([LADDER + [0.0, 0.005, 0.0]]))
-    expected = (norm.sf(25 / 4) + norm.sf(15 / 4)) / 8
-    assert 10 ** result.log10_ber == pytest.approx(expected, rel=1e-6)
-
-
-def test_slices_are_averaged():
-    # slice 1's middle threshold 10 mV high: (slice 0 + slice 1) / 2
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    thresholds = np.array([LADDER, LADDER + [0.0, 0.010, 0.0]])
-    result = run(samples, symbols, thresholds=thresholds)
-    slice0 = 2 * norm.sf(5.0) / 8
-    slice1 = (norm.sf(30 / 4) + norm.sf(10 / 4)) / 8
-    assert 10 ** result.log10_ber == pytest.approx((slice0 + slice1) / 2, rel=1e-6)
-    assert result.q_min == pytest.approx(2.5)
+def test_worst_edge_sample_counts():
+    # one sample of level 1 10 mV higher than the others sets its edge
+    samples, symbols = flat_eye(half=0.020, eye=1, symbols=(0, 1, 1, 2, 3, 2, 1, 0))
+    samples[2] += 0.010
+    eye = eye_of(samples, symbols)
+    assert eye.below[1] == pytest.approx(0.010)
+    assert eye.above[1] == pytest.approx(0.020)
 
 
 def test_jitter_acts_through_the_edge_slope():
@@ -97,59 +71,140 @@ def test_jitter_acts_through_the_edge_slope():
     early, late = samples.copy(), samples.copy()
     early[symbols == 2] -= slope * DELTA
     late[symbols == 2] += slope * DELTA
-    result = run(samples, symbols, jitter=1e-12, early=early, late=late)
-    expected = (norm.sf(20 / 4) + norm.sf(20 / 5)) / 8
-    assert 10 ** result.log10_ber == pytest.approx(expected, rel=1e-6)
-    assert result.jitter_v == pytest.approx(3e-3)
-    assert result.sigma_v == pytest.approx(5e-3)
+    eye = eye_of(samples, symbols, jitter=1e-12, early=early, late=late)
+    assert eye.bottom_sigma[1] == pytest.approx(5e-3)
+    assert eye.top_sigma[1] == pytest.approx(4e-3)
+    assert eye.jitter_v == pytest.approx(3e-3)
+
+
+def test_thresholds_move_the_edges_apart():
+    samples, symbols = flat_eye(half=0.020, eye=1)
+    eye = eye_of(samples, symbols, thresholds=LADDER + [0.0, 0.005, 0.0])
+    assert (eye.below[1], eye.above[1]) == pytest.approx((0.025, 0.015))
+
+
+# ----------------------------------------------------------------------------
+# Rate, known answers
+# ----------------------------------------------------------------------------
+
+def test_without_offsets_the_rate_is_the_q_function():
+    # the middle eye 20 mV each side of its threshold, the others 60 mV: at
+    # 4 mV the outer eyes add nothing and SER = 2 Q(5) / 4
+    found = ber.rate(middle_eye(), NONE, 0.0)
+    assert 10 ** found.log10_ber == pytest.approx(2 * norm.sf(5.0) / 4 / 2, rel=1e-6)
+    assert found.log10_ber == pytest.approx(found.log10_ser - math.log10(2))
+    assert found.q_min == pytest.approx(5.0)
+    assert found.distance_min_v == pytest.approx(0.020)
+
+
+def test_comparator_sigma_adds_in_quadrature():
+    # 3 mV of noise and 4 mV on k = 0 make 5 mV; twice the sigma would give 8.5 mV
+    found = ber.rate(middle_eye(noise=3e-3), [0.0, 4e-3, 0.0], 0.0)
+    assert found.q_min == pytest.approx(4.0)
+    assert found.sigma_max_v == pytest.approx(5e-3)
+    assert 10 ** found.log10_ber == pytest.approx(2 * norm.sf(4.0) / 8, rel=1e-6)
+    doubled = ber.rate(middle_eye(noise=3e-3), [0.0, 8e-3, 0.0], 0.0)
+    assert doubled.log10_ber - found.log10_ber > 2
+
+
+def test_front_end_sigma_adds_to_every_edge():
+    # 3, 0 and 4 mV: again 5 mV on the middle eye
+    found = ber.rate(middle_eye(noise=3e-3), NONE, 4e-3)
+    assert found.q_min == pytest.approx(4.0)
+
+
+def test_each_comparator_sigma_acts_on_its_own_eye():
+    # only the middle eye is near; a sigma on k = -2 leaves it alone
+    near = ber.rate(middle_eye(), [0.0, 6e-3, 0.0], 0.0)
+    far = ber.rate(middle_eye(), [6e-3, 0.0, 0.0], 0.0)
+    assert far.q_min == pytest.approx(5.0)
+    assert near.q_min == pytest.approx(0.020 / math.hypot(4e-3, 6e-3))
+    assert near.log10_ber > far.log10_ber + 1
 
 
 def test_a_closed_eye_gives_a_rate_near_one_half_per_edge():
-    samples, symbols = flat_eye(half=-0.010, eye=1)
-    result = run(samples, symbols, noise=1e-4)
-    assert 10 ** result.log10_ber == pytest.approx(2 / 8, rel=1e-6)
-
-
-def test_worst_edge_sample_counts():
-    # one sample of level 1 10 mV higher than the others sets its edge
-    samples, symbols = flat_eye(half=0.020, eye=1, symbols=(0, 1, 1, 2, 3, 2, 1, 0))
-    samples[2] += 0.010
-    result = run(samples, symbols)
-    expected = (norm.sf(10 / 4) + norm.sf(20 / 4)) / 8
-    assert 10 ** result.log10_ber == pytest.approx(expected, rel=1e-6)
+    found = ber.rate(middle_eye(half=-0.010, noise=1e-4), NONE, 0.0)
+    assert 10 ** found.log10_ber == pytest.approx(2 / 8, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
-# Worst and average over draws
+# Draws
 # ----------------------------------------------------------------------------
 
-def draws():
-    samples, symbols = flat_eye(half=0.020, eye=1)
-    good = run(samples, symbols, noise=3e-3, name="draw_1")
-    bad = run(samples, symbols, noise=5e-3, name="draw_2")
-    return good, bad
+def test_the_mean_of_many_draws_meets_the_analytic_average():
+    eye = middle_eye(half=0.025)
+    sigmas = [5e-3, 7e-3, 4e-3]
+    analytic = ber.rate(eye, sigmas, 2e-3).log10_ber
+    for corner in ("tt", "ss"):
+        drawn = ber.drawn_rates(eye, sigmas, 2e-3, 4000, ber.corner_seed(corner))
+        assert drawn.size == 4000
+        assert ber.mean_log10(drawn) == pytest.approx(analytic, abs=0.1)
+    # half the sigma in the draws is caught
+    halved = ber.drawn_rates(eye, np.array(sigmas) / 2, 1e-3, 4000, ber.corner_seed("tt"))
+    assert ber.mean_log10(halved) < analytic - 1
 
 
-def test_worst_in_both_orders():
-    good, bad = draws()
-    assert bad.log10_ber > good.log10_ber
-    assert ber.worst([good, bad]).name == "draw_2"
-    assert ber.worst([bad, good]).name == "draw_2"
+def test_corners_draw_their_own_offsets():
+    eye = middle_eye()
+    tt = ber.drawn_rates(eye, [5e-3] * 3, 2e-3, 1000, ber.corner_seed("tt"))
+    again = ber.drawn_rates(eye, [5e-3] * 3, 2e-3, 1000, ber.corner_seed("tt"))
+    ss = ber.drawn_rates(eye, [5e-3] * 3, 2e-3, 1000, ber.corner_seed("ss"))
+    assert np.array_equal(tt, again)
+    assert not np.allclose(tt, ss)
+    with pytest.raises(BerError):
+        ber.corner_seed("")
+
+
+def test_a_draw_without_offsets_is_the_plain_rate():
+    eye = middle_eye()
+    drawn = ber.drawn_rates(eye, NONE, 0.0, 3, 1)
+    assert drawn == pytest.approx([ber.rate(eye, NONE, 0.0).log10_ber] * 3)
 
 
 def test_average_is_of_the_rates_not_the_logs():
-    good, bad = draws()
-    mean = (10 ** good.log10_ber + 10 ** bad.log10_ber) / 2
-    assert ber.average_log10([good, bad]) == pytest.approx(math.log10(mean), abs=1e-9)
-    assert ber.average_log10([bad, good]) == pytest.approx(math.log10(mean), abs=1e-9)
-    assert ber.average_log10([good, bad]) > (good.log10_ber + bad.log10_ber) / 2
+    values = [-4.0, -6.0]
+    assert ber.mean_log10(values) == pytest.approx(math.log10((1e-4 + 1e-6) / 2))
+    assert ber.mean_log10(values[::-1]) == pytest.approx(ber.mean_log10(values))
+    with pytest.raises(BerError):
+        ber.mean_log10([])
+    with pytest.raises(BerError):
+        ber.mean_log10([-4.0, math.nan])
 
 
-def test_no_draw_fails():
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_code_in_both_orders(order):
+    wide = ber.rate(middle_eye(half=0.030), [3e-3, 5e-3, 3e-3], 1e-3)
+    narrow = ber.rate(middle_eye(half=0.020), [3e-3, 5e-3, 3e-3], 1e-3)
+    codes = [(11, wide), (12, narrow)]
+    found = dict(codes[index] for index in order)
+    assert ber.worst(found) == (12, narrow)
     with pytest.raises(BerError):
-        ber.worst([])
+        ber.worst({})
+
+
+# ----------------------------------------------------------------------------
+# Sigma of ten draws
+# ----------------------------------------------------------------------------
+
+def test_interval_of_ten_draws():
+    low, high = ber.sigma_interval(10)
+    assert low == pytest.approx(0.7293, abs=1e-4)
+    assert high == pytest.approx(1.6452, abs=1e-4)
+    wider = ber.sigma_interval(5)
+    assert wider[0] < low and wider[1] > high
     with pytest.raises(BerError):
-        ber.average_log10([])
+        ber.sigma_interval(1)
+    with pytest.raises(BerError):
+        ber.sigma_interval(10, 1.0)
+
+
+def test_comparator_sigmas_about_their_own_mean():
+    # k = 0 spreads +-2 mV about 7 mV, k = -2 +-6 mV about -3 mV
+    rows = [[-9e-3, 5e-3, 1.0], [3e-3, 9e-3, 1.0], [-3e-3, 7e-3, 1.0]]
+    found = ber.comparator_sigmas(rows, ["km2", "k0", "kp2"], ["k0", "km2"])
+    assert found == pytest.approx({"k0": 2e-3, "km2": 6e-3})
+    assert ber.comparator_sigmas(rows[::-1], ["km2", "k0", "kp2"], ["k0"])["k0"] \
+        == pytest.approx(2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -157,10 +212,10 @@ def test_no_draw_fails():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("change", ["nan", "short", "level", "symbol", "thresholds",
-                                    "falling", "noise", "delta", "silent"])
-def test_garbled_input_fails(change):
+                                    "falling", "noise", "delta"])
+def test_garbled_eye_fails(change):
     samples, symbols = flat_eye(half=0.020, eye=1)
-    thresholds = np.array([LADDER])
+    thresholds = LADDER
     noise, delta = 4e-3, DELTA
     if change == "nan":
         samples[3] = np.nan
@@ -172,44 +227,46 @@ def test_garbled_input_fails(change):
         symbols = symbols.copy()
         symbols[0] = 4
     elif change == "thresholds":
-        thresholds = np.array([[-0.12, 0.0]])
+        thresholds = np.array([-0.12, 0.0])
     elif change == "falling":
-        thresholds = np.array([[0.12, 0.0, -0.12]])
+        thresholds = np.array([0.12, 0.0, -0.12])
     elif change == "noise":
         noise = -1e-3
     elif change == "delta":
         delta = 0.0
-    elif change == "silent":
-        noise = 0.0
     with pytest.raises(BerError):
-        ber.estimate("draw", samples, samples, samples, delta, symbols, thresholds, 0.0,
-                     noise, 0.0)
+        ber.eye_at_instants(samples, samples, samples, delta, symbols, thresholds, noise, 0.0)
 
 
-# ----------------------------------------------------------------------------
-# Offsets of the model
-# ----------------------------------------------------------------------------
-
-def test_offsets_file_is_read_by_slice_and_latch():
-    slices, front_end = ber.read_offsets(CASES / "offsets.txt")
-    assert slices.shape == (4, 7)
-    assert slices[0, 0] == pytest.approx(-1.4e-3)
-    assert slices[1, 2] == pytest.approx((9 - 14) * 1e-4)
-    assert slices[3, 6] == pytest.approx(1.3e-3)
-    assert front_end == pytest.approx(-1.5e-3)
-
-
-def test_decision_thresholds_take_latches_one_three_five():
-    slices, _ = ber.read_offsets(CASES / "offsets.txt")
-    ladder = np.array([-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18])
-    found = ber.decision_thresholds(ladder, slices)
-    assert found.shape == (4, 3)
-    assert found[2] == pytest.approx([-0.12 + (15 - 14) * 1e-4, (17 - 14) * 1e-4,
-                                      0.12 + (19 - 14) * 1e-4])
-
-
-@pytest.mark.parametrize("name", ["offsets_missing.txt", "offsets_repeated.txt",
-                                  "offsets_garbled.txt", "offsets_nan.txt", "absent.txt"])
-def test_bad_offsets_file_fails(name):
+@pytest.mark.parametrize("sigmas, front_end", [([5e-3, 5e-3], 0.0), ([5e-3, -1e-3, 5e-3], 0.0),
+                                               ([5e-3, math.nan, 5e-3], 0.0),
+                                               ([5e-3] * 3, -1e-3), ([5e-3] * 3, math.inf),
+                                               ("km2", 0.0)])
+def test_bad_offsets_fail(sigmas, front_end):
     with pytest.raises(BerError):
-        ber.read_offsets(CASES / name)
+        ber.rate(middle_eye(), sigmas, front_end)
+    with pytest.raises(BerError):
+        ber.drawn_rates(middle_eye(), sigmas, front_end, 10, 1)
+
+
+def test_silent_eye_fails():
+    silent = middle_eye(noise=0.0)
+    with pytest.raises(BerError):
+        ber.rate(silent, NONE, 0.0)
+    with pytest.raises(BerError):
+        ber.drawn_rates(silent, [5e-3] * 3, 0.0, 10, 1)
+
+
+def test_bad_draw_counts_fail():
+    for draws in (0, 2.5, "many"):
+        with pytest.raises(BerError):
+            ber.drawn_rates(middle_eye(), [5e-3] * 3, 0.0, draws, 1)
+
+
+@pytest.mark.parametrize("rows, wanted", [([[1.0, 2.0, 3.0]], ["k0"]),
+                                          ([[1.0, 2.0], [2.0, 3.0]], ["k0"]),
+                                          ([[1.0, 2.0, 3.0], [2.0, 3.0, 4.0]], ["kp3"]),
+                                          ([[1.0, 2.0, math.nan], [2.0, 3.0, 4.0]], ["k0"])])
+def test_bad_draw_thresholds_fail(rows, wanted):
+    with pytest.raises(BerError):
+        ber.comparator_sigmas(rows, ["km2", "k0", "kp2"], wanted)

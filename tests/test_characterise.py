@@ -384,3 +384,57 @@ def test_curve_deck_holds_its_code_and_scales_its_ramp(tmp_path, code):
     assert "wrdata vga_tran_%02d.dat vin vout" % code in deck
     assert "ctle_dc.dat" not in deck
     assert "ctle_dc.dat" in char.curve_deck(curve_env(tmp_path), code, 0.5, ctle_sweep=True)
+
+
+# ----------------------------------------------------------------------------
+# Stair of the comparator draws
+# ----------------------------------------------------------------------------
+
+def kicked_record(overdrives, kick, tau=10e-12, start=30e-12, gain=2.0):
+    """latch_record with a constant KICK added over each evaluation, as a
+    comparator's own imbalance shows before its input has grown."""
+    time_axis = np.arange(0, char.edge_time(len(overdrives)), 0.25e-12)
+    value = np.zeros_like(time_axis)
+    for cycle, overdrive in enumerate(overdrives):
+        after = time_axis - char.edge_time(cycle) - start
+        inside = (after >= 0) & (after < 0.4 * PERIOD)
+        value[inside] = np.clip(gain * overdrive * np.exp(after[inside] / tau) + kick,
+                                -0.6, 0.6)
+    return time_axis, value
+
+
+STAIR = [-0.02, -0.01, 0.0, 0.01, 0.02]
+
+
+def test_stair_estimate_between_its_bracket():
+    threshold = 0.0043
+    time_axis, value = latch_record([0.0] + [level - threshold for level in STAIR])
+    estimate, (slope, offset) = char.stair_estimate(time_axis, value, STAIR, [1, 2, 3, 4, 5],
+                                                    2, 3)
+    assert estimate == pytest.approx(threshold, abs=1e-6)
+    assert slope > 0 and offset > 30e-12
+
+
+def test_stair_widens_a_pair_that_shares_a_sign():
+    # level 0 lies 0.2 mV under the threshold and still shows the kick's sign
+    threshold = 0.0002
+    time_axis, value = kicked_record([0.0] + [level - threshold for level in STAIR], 0.003)
+    with pytest.raises(CharacteriseError):
+        char.split_differential(time_axis, value, 3, 4)
+    estimate, _ = char.stair_estimate(time_axis, value, STAIR, [1, 2, 3, 4, 5], 2, 3)
+    assert 0.0 <= estimate <= 0.01
+    assert estimate == pytest.approx(threshold, abs=0.5e-3)
+
+
+def test_stair_without_a_splitting_pair_fails():
+    time_axis, value = kicked_record([0.0] + [0.001] * 5, 0.0)
+    with pytest.raises(CharacteriseError):
+        char.stair_estimate(time_axis, value, STAIR, [1, 2, 3, 4, 5], 2, 3)
+
+
+def test_draw_stair_starts_at_zero_differential():
+    points = char.input_points([("level", 0.0), ("level", 0.135)], 0.45, 0.06, first=0.0)
+    assert points[0] == (0.0, 0.0)
+    assert char.input_points([("level", 0.0)], 0.45, 0.06)[0] == (0.0, pytest.approx(-0.225))
+    assert min(char.DRAW_STAIR) == pytest.approx(-0.045)
+    assert max(char.DRAW_STAIR) == pytest.approx(0.045)

@@ -26,7 +26,8 @@ def ideal(**changes):
     base = CornerInputs(corner="tt", eye_sampling_mv=50.0, eyes_best_mv=(50.0, 50.0, 50.0),
                         margin_early_ps=25.0, margin_late_ps=25.0,
                         levels_mv=(-180.0, -60.0, 60.0, 180.0), vppd_mv=200.0, lsb_mv=60.0,
-                        afe_sigma_mv=0.0, threshold_error_mv=0.0, comparator_sigma_mv=0.0)
+                        afe_sigma_mv=0.0, threshold_error_mv=0.0,
+                        comparator_sigmas_mv=(0.0, 0.0, 0.0))
     return replace(base, **changes)
 
 
@@ -139,7 +140,7 @@ def test_threshold_error_takes_the_nearer_edge():
 
 
 def test_random_offsets_add_to_the_noise():
-    inputs = ideal(afe_sigma_mv=3.0, comparator_sigma_mv=4.0)
+    inputs = ideal(afe_sigma_mv=3.0, comparator_sigmas_mv=(4.0, 4.0, 4.0))
     with_offsets = link_budget.estimate(inputs, CURSOR, noise_mv=0.0, jitter_ps=0.0)
     assert with_offsets.sigma_mv == pytest.approx(5.0)
     assert with_offsets.q == pytest.approx(5.0)
@@ -148,6 +149,37 @@ def test_random_offsets_add_to_the_noise():
     assert alone.sigma_mv == pytest.approx(5.0)
     assert link_budget.largest_term(with_offsets) == "comparator offset"
     assert link_budget.largest_term(alone) == "noise"
+
+
+def test_each_eye_takes_its_own_comparator_sigma():
+    # 3 mV of noise at the slice, 4 mV on k = 0 alone: 3, 5 and 3 mV
+    inputs = ideal(comparator_sigmas_mv=(0.0, 4.0, 0.0))
+    result = link_budget.estimate(inputs, CURSOR, noise_mv=1.5, jitter_ps=0.0)
+    assert result.q == pytest.approx(5.0)
+    assert 10 ** result.log10_ber == pytest.approx(textbook_ber([25.0] * 6, [3.0, 5.0, 3.0] * 2),
+                                                   rel=1e-9)
+    assert result.comparator_sigmas_mv == (0.0, 4.0, 0.0)
+
+
+def test_sigma_scale_multiplies_the_comparator_terms():
+    inputs = ideal(afe_sigma_mv=1.0, comparator_sigmas_mv=(2.0, 4.0, 3.0))
+    doubled = link_budget.estimate(inputs, CURSOR, noise_mv=1.5, jitter_ps=0.0, sigma_scale=2.0)
+    assert doubled.comparator_sigmas_mv == pytest.approx((4.0, 8.0, 6.0))
+    assert doubled.q == pytest.approx(25.0 / math.sqrt(9 + 64 + 1))
+    with pytest.raises(BudgetError):
+        link_budget.estimate(inputs, CURSOR, sigma_scale=0.0)
+
+
+def test_interval_ends_of_every_corner():
+    inputs = [ideal(comparator_sigmas_mv=(4.0, 5.0, 6.0)),
+              ideal(corner="ss", comparator_sigmas_mv=(6.0, 5.0, 4.0))]
+    assert link_budget.sigma_factors(inputs) == pytest.approx((0.7293, 1.6452), abs=1e-4)
+    for average, alone, low, high in link_budget.corner_estimates(inputs, CURSOR):
+        assert low.log10_ber < average.log10_ber < high.log10_ber
+        assert alone.log10_ber < low.log10_ber
+        assert max(high.comparator_sigmas_mv) == pytest.approx(6.0 * 1.6452, abs=1e-3)
+    with pytest.raises(BudgetError):
+        link_budget.sigma_factors([inputs[0], replace(inputs[1], draws=5)])
 
 
 def test_each_eye_scaled_from_its_best_phase_height():
@@ -212,14 +244,22 @@ def test_pulse_check_against_ngspice(tmp_path):
 # Inputs of a run
 # ----------------------------------------------------------------------------
 
+TT_SIGMAS = (0.5811, 1.9293, 0.6973)
+
+
 def test_inputs_of_the_hand_written_run():
     tt, ss = link_budget.run_inputs(RUN, ("tt", "ss"))
-    assert tt == ideal(eye_sampling_mv=50.0, eyes_best_mv=(66.0, 60.0, 72.0),
-                       margin_early_ps=40.0, margin_late_ps=25.0, afe_sigma_mv=3.0,
-                       threshold_error_mv=2.0, comparator_sigma_mv=4.0)
+    assert replace(tt, comparator_sigmas_mv=(1.0, 1.0, 1.0)) == ideal(
+        eye_sampling_mv=50.0, eyes_best_mv=(66.0, 60.0, 72.0), margin_early_ps=40.0,
+        margin_late_ps=25.0, afe_sigma_mv=3.0, threshold_error_mv=2.0,
+        comparator_sigmas_mv=(1.0, 1.0, 1.0))
+    # sigmas of the km2, k0 and kp2 errors over the ten draws of each log
+    assert tt.comparator_sigmas_mv == pytest.approx(TT_SIGMAS, abs=1e-4)
+    assert ss.comparator_sigmas_mv == pytest.approx((1.0209, 0.6806, 2.2678), abs=1e-4)
+    assert tt.draws == 10
     assert ss.lsb_mv == 57.0
     assert ss.levels_mv == (-160.0, -50.0, 70.0, 180.0)
-    assert (ss.afe_sigma_mv, ss.threshold_error_mv, ss.comparator_sigma_mv) == (4.5, 1.5, 6.0)
+    assert (ss.afe_sigma_mv, ss.threshold_error_mv) == (4.5, 1.5)
     assert (ss.margin_early_ps, ss.margin_late_ps) == (30.0, 35.0)
 
 
@@ -230,11 +270,11 @@ def test_estimate_of_the_hand_written_run():
     assert result.eyes_mv == pytest.approx((55.0, 50.0, 60.0))
     assert result.noise_mv == pytest.approx(4.0)
     assert result.jitter_mv == pytest.approx(1.2)
-    sigmas = np.sqrt(16 + np.array([1.1, 1.0, 1.2]) ** 2 + 9 + 16)
-    assert result.q == pytest.approx(23.0 / sigmas[1])
+    sigmas = np.sqrt(16 + np.array([1.1, 1.0, 1.2]) ** 2 + 9 + np.array(TT_SIGMAS) ** 2)
+    assert result.q == pytest.approx(23.0 / sigmas[1], rel=1e-4)
     distances = [25.5, 23.0, 28.0, 29.5, 27.0, 32.0]
     assert 10 ** result.log10_ber == pytest.approx(textbook_ber(distances, list(sigmas) * 2),
-                                                   rel=1e-9)
+                                                   rel=1e-3)
 
     ss = link_budget.run_inputs(RUN, ("ss",))[0]
     assert link_budget.estimate(ss, CURSOR).miscentring_mv == pytest.approx((9.0, 10.0, 11.0))
@@ -248,6 +288,7 @@ def test_budget_text_names_the_run():
     assert "estimate" in text
     assert "     - tt" in lines and "     - ss" in lines
     assert "SER/2" in text
+    assert "comparator sigmas x 0.73" in text and "comparator sigmas x 1.65" in text
     with pytest.raises(BudgetError):
         link_budget.budget_rst(RUN, " ", ("tt",))
 
@@ -282,7 +323,9 @@ BROKEN = {
     "log figure twice":   ("lane/ss/command.log", "vppd_mv = 200\n", "vppd_mv = 200\nvppd_mv = 200\n"),
     "row and log differ": ("lane/ss/command.log", "eye_sampling_mv = 40.00", "eye_sampling_mv = 41.00"),
     "smallest eye wrong": ("lane/tt/command.log", "eye_mv = 60.00", "eye_mv = 66.00"),
-    "enob figure missing": ("adc_enob/tt/command.log", "offset_sigma_mv = 4.000\n", ""),
+    "enob figure missing": ("adc_enob/tt/command.log", "lsb_mv = 60.000\n", ""),
+    "enob draw missing":  ("adc_enob/tt/command.log", "threshold_error_draw_3_k0_mv = -0.400\n",
+                           ""),
     "levels fall":        ("lane/ss/command.log", "level2_mv = 70.00", "level2_mv = -70.00"),
     "margin zero":        ("lane/tt/command.log", "margin_early_ps = 40.00", "margin_early_ps = 0"),
 }
@@ -339,13 +382,13 @@ def test_draws_of_the_hand_written_log():
 def test_draw_errors_replace_the_comparator_terms():
     # k0 5 mV high: the middle eye's edges at 20 and 30 mV; the comparator
     # sigma and the largest threshold error no longer count, the front end does
-    inputs = ideal(afe_sigma_mv=3.0, comparator_sigma_mv=4.0, threshold_error_mv=5.0)
+    inputs = ideal(afe_sigma_mv=3.0, comparator_sigmas_mv=(4.0, 4.0, 4.0), threshold_error_mv=5.0)
     result = link_budget.estimate(inputs, CURSOR, noise_mv=2.0, jitter_ps=0.0,
                                   threshold_errors_mv=(0.0, 5.0, 0.0))
     assert result.sigma_mv == pytest.approx(5.0)
     assert result.q == pytest.approx(4.0)
     assert result.threshold_errors_mv == (0.0, 5.0, 0.0)
-    assert (result.comparator_sigma_mv, result.threshold_error_mv) == (0.0, 0.0)
+    assert (result.comparator_sigmas_mv, result.threshold_error_mv) == ((0.0, 0.0, 0.0), 0.0)
     distances = [25.0, 20.0, 25.0, 25.0, 30.0, 25.0]
     assert 10 ** result.log10_ber == pytest.approx(textbook_ber(distances, [5.0] * 6), rel=1e-9)
     # the average keeps its meaning
