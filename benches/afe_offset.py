@@ -3,6 +3,7 @@
 # afe_offset.py : CTLE and VGA offset at the ADC input
 # ============================================================================
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,8 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxlane import mismatch, spice
-from rxlane.frontend import log_value, nearest_code, offset_figures
+from rxlane.frontend import log_value, nearest_code, nodesets, offset_figures
 from rxlane import cpu
+from rxlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,6 +21,7 @@ SEEDS       = range(1, 21)
 WORKERS     = 4
 CELLS       = ["rx_term", "bias", "ctle", "vga"]
 SHARES      = ["ctle", "vga", "bias"]
+SHARES_FLAG = "AFE_OFFSET_SHARES"   # 1 adds each cell's share; no row reads it
 TARGET_DB   = 7.4         # VGA gain that 200 mVppd needs at the slow corner
 CODES       = range(16)
 ADC_PARTS   = [ROOT / "spice" / "adc_slice.sp", ROOT / "spice" / "adc.sp"]
@@ -83,36 +86,51 @@ def gain_table_deck(env, netlist):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(env, netlist, code):
+def offset_deck(env, netlist, code, start=(), dump=False):
+    """Offset at the ADC input at CODE; START holds .nodeset lines, and DUMP
+    writes every node voltage to op_nodes.txt."""
     lines = front_end(env, netlist, "pad pad")
     lines += code_lines(code, env["vdd"])
-    lines.append(spice.control([spice.OP_SHUNT, "op", "let offset = v(adcp,adcn)",
-                                "print offset"]))
+    lines += list(start)
+    steps = [spice.OP_SHUNT, "op", "let offset = v(adcp,adcn)", "print offset"]
+    if dump:
+        steps += ["set width=1000", "print all > op_nodes.txt"]
+    lines.append(spice.control(steps))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_offset(env, folder, name, text, code):
+def run_offset(env, folder, name, text, code, start=(), dump=False):
     netlist = folder / (name + ".net")
     netlist.write_text(text)
-    log = spice.run(offset_deck(env, netlist, code), folder, name)
+    log = spice.run(offset_deck(env, netlist, code, start, dump), folder, name)
     return log_value(log, "offset", name)
 
 
-def run_seed(env, folder, text, seed, code):
-    """Offset of one draw, and of each share with the other cells' draws removed."""
+def run_seed(env, folder, text, seed, code, start, shares):
+    """Offset of one draw, and with SHARES of each share with the other cells'
+    draws removed."""
     folder.mkdir(parents=True, exist_ok=True)
     drawn, draws = mismatch.apply(text, seed, cells=CELLS)
     mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
-    total = run_offset(env, folder, "seed_%02d" % seed, drawn, code)
-    shares = {cell: run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
-                               keep_cell(drawn, draws, cell), code)
-              for cell in SHARES}
-    return total, shares
+    total = run_offset(env, folder, "seed_%02d" % seed, drawn, code, start)
+    if not shares:
+        return total, {}
+    return total, {cell: run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
+                                    keep_cell(drawn, draws, cell), code, start)
+                   for cell in SHARES}
+
+
+def shares_wanted():
+    text = os.environ.get(SHARES_FLAG, "0")
+    if text not in ("0", "1"):
+        raise ValueError("%s=%r is neither 0 nor 1" % (SHARES_FLAG, text))
+    return text == "1"
 
 
 def main():
     env = spice.signoff_env()
+    with_shares = shares_wanted()
     folder = Path(env["dir"]) / "afe_offset"
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(env["netlist"]).read_text()
@@ -131,13 +149,17 @@ def main():
     code = nearest_code(gains, TARGET_DB)
 
     # draws
-    systematic = run_offset(env, folder, "nominal_op", text, code)
+    # Plain Newton fails on this deck from a cold start and gmin stepping
+    # costs about 1 s a draw, so each draw starts from the nominal point.
+    systematic = run_offset(env, folder, "nominal_op", text, code, dump=True)
+    start = nodesets(folder / "op_nodes.txt")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_seed, env, folder / ("seed_%02d" % seed), text, seed, code)
+        futures = [pool.submit(run_seed, env, folder / ("seed_%02d" % seed), text, seed, code,
+                               start, with_shares)
                    for seed in SEEDS]
         results = [future.result() for future in futures]
     totals = [total for total, _ in results]
-    shares = {cell: [share[cell] for _, share in results] for cell in SHARES}
+    shares = {cell: [share[cell] for _, share in results] for cell in SHARES if with_shares}
 
     sigma, largest = offset_figures(totals)
     print("vga_code = %d" % code)
@@ -145,7 +167,7 @@ def main():
     print("afe_offset_nominal_mv = %.3f" % (systematic * 1e3))
     print("afe_offset_sigma_mv = %.3f" % (sigma * 1e3))
     print("afe_offset_max_mv = %.3f" % (largest * 1e3))
-    for cell in SHARES:
+    for cell in shares:
         print("afe_offset_%s_sigma_mv = %.3f" % (cell, offset_figures(shares[cell])[0] * 1e3))
     print("draws = %d" % len(totals))
     return 0
@@ -155,6 +177,6 @@ if __name__ == "__main__":
     cpu.report_at_exit()
     try:
         sys.exit(main())
-    except (spice.SimulationError, mismatch.MismatchError, ValueError) as error:
+    except (spice.SimulationError, mismatch.MismatchError, MeasureError, ValueError) as error:
         print("afe_offset: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -176,3 +177,32 @@ def offset_figures(offsets):
     if not np.all(np.isfinite(offsets)):
         raise MeasureError("offsets: non-finite offset")
     return float(np.std(offsets, ddof=1)), float(np.max(np.abs(offsets)))
+
+
+def nodesets(path, per_line=8):
+    """.nodeset lines from the node voltages that ngspice's 'print all' wrote
+    to PATH; device-internal nodes and branch currents are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError("operating point %s is missing" % path)
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split("=")
+        if len(fields) != 2 or not fields[0].strip():
+            raise MeasureError("%s line %d: garbled node voltage %r" % (path, number, line))
+        name, text = fields[0].strip(), fields[1].strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError("%s line %d: garbled value %r" % (path, number, text))
+        if not np.isfinite(value):
+            raise MeasureError("%s line %d: %s is %s" % (path, number, name, text))
+        if any(mark in name for mark in "#(@["):
+            continue
+        found.append("v(%s)=%s" % (name, text))
+    if not found:
+        raise MeasureError("operating point %s holds no node voltage" % path)
+    return [".nodeset " + " ".join(found[index:index + per_line])
+            for index in range(0, len(found), per_line)]

@@ -382,3 +382,27 @@ def test_offset_largest_is_by_magnitude(offsets):
 def test_offset_fails_on_bad_input(offsets):
     with pytest.raises(ValueError):
         frontend.offset_figures(offsets)
+
+
+# ----------------------------------------------------------------------------
+# Node sets
+# ----------------------------------------------------------------------------
+
+def test_nodesets_keep_node_voltages_alone():
+    lines = frontend.nodesets(CASES / "op_nodes.txt", per_line=2)
+    assert lines == [".nodeset v(adcn)=4.647944e-01 v(adcp)=4.647945e-01",
+                     ".nodeset v(ctlen)=5.001877e-01 v(xvga.tail)=2.103300e-01"]
+
+
+def test_nodesets_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(frontend.MeasureError):
+        frontend.nodesets(tmp_path / "op_nodes.txt")
+
+
+@pytest.mark.parametrize("text", ["", "adcp 0.46\n", "adcp = 0.4.6\n", "adcp = nan\n",
+                                  " = 0.46\n", "vadc#branch = 1e-3\n"])
+def test_nodesets_of_a_garbled_or_empty_file_fail(tmp_path, text):
+    path = tmp_path / "op_nodes.txt"
+    path.write_text(text)
+    with pytest.raises(frontend.MeasureError):
+        frontend.nodesets(path)
