@@ -10,7 +10,7 @@ RUN     ?= build/signoff/lane
 VALUES  ?= $(RUN)/spec/values.csv
 RUN_NAME ?= the closing CI run of this revision
 
-.PHONY: setup test unit signoff pending lane bench flow wire2 lane800 crossed plots results budget model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench flow wire2 lane800 slice-timing afe-shares crossed plots results budget model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -66,6 +66,17 @@ lane800:
 	  signoff sim $(CONFIG) lane_800 --corner $$corner -D lane800_corners=$$corner \
 	    --out build/lane800/$$corner || status=1; \
 	done; exit $$status
+
+# Runs that feed no row, at CORNER: the comparator bench with the slice's
+# held-level timing and currents, and afe_offset with each cell's share of
+# the offset, into build/records/BENCH/CORNER
+slice-timing:
+	COMPARATOR_TIMING=1 signoff sim $(CONFIG) comparator --corner $(CORNER) \
+	  --out build/records/comparator/$(CORNER)
+
+afe-shares:
+	AFE_OFFSET_SHARES=1 signoff sim $(CONFIG) afe_offset --corner $(CORNER) \
+	  --out build/records/afe_offset/$(CORNER)
 
 # Block benches, gain_room and the model's training cases at the crossed
 # corners of crossed/crossed.toml, two at a time, outside CI. Writes

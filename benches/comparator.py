@@ -1,7 +1,8 @@
 # ============================================================================
-# comparator.py : decisions, delay and current of one ADC slice
+# comparator.py : slice thresholds behind the VGA, and held-level timing
 # ============================================================================
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,6 +32,7 @@ LARGE        = 100e-3
 LSB_AT_07    = 0.06
 OUTPUTS      = ["d%d" % j for j in range(1, 8)]
 VGA_CODES    = (0, 15)
+TIMING_FLAG  = "COMPARATOR_TIMING"   # 1 adds the held-level run; no row reads it
 
 
 # ----------------------------------------------------------------------------
@@ -139,14 +141,13 @@ def judge(data, samples, vdd, lsb):
     return decision_errors, code_errors, small, large
 
 
-def main():
-    env = spice.signoff_env()
+def slice_timing(env, folder):
+    """Decisions, clock-to-output delays and currents of the slice on held levels."""
     vdd = env["vdd"]
     lsb = LSB_AT_07 * vdd / 0.7
     samples = sequence(lsb)
     values = [value for value, _, _ in samples]
     stop = edge_time(len(samples)) + PERIOD / 2
-    folder = Path(env["dir"]) / "comparator"
     spice.run(deck(env, values, stop), folder, "slice")
     names = ["v(ck)", "v(inp,inn)"] + ["v(%s)" % name for name in OUTPUTS] \
         + ["i(Vadc)", "i(Vclk)", "i(Vlad)"]
@@ -174,6 +175,21 @@ def main():
     print("comparator_current_ua = %.2f" % (comparator * 1e6))
     print("clk_buf_current_ua = %.2f" % (clock * 1e6))
     print("ladder_current_ua = %.2f" % (ladder * 1e6))
+
+
+def timing_wanted():
+    text = os.environ.get(TIMING_FLAG, "0")
+    if text not in ("0", "1"):
+        raise measure.MeasureError("%s=%r is neither 0 nor 1" % (TIMING_FLAG, text))
+    return text == "1"
+
+
+def main():
+    env = spice.signoff_env()
+    vdd = env["vdd"]
+    folder = Path(env["dir"]) / "comparator"
+    if timing_wanted():
+        slice_timing(env, folder)
 
     # thresholds behind the real VGA at its lowest and highest gain
     with ThreadPoolExecutor(len(VGA_CODES)) as pool:

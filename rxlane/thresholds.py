@@ -15,7 +15,7 @@ CELLS = ["bias", "ctle", "vga", "comparator", "clk_buf", "ref_ladder", "rx_term"
 
 PERIOD       = 500e-12
 CLOCK_EDGE   = 20e-12
-FIRST_EDGE   = 900e-12
+FIRST_EDGE   = 400e-12
 INPUT_EDGE   = 10e-12
 INPUT_LEAD   = 220e-12     # a trial's input steps this long before its clock edge
 LEVEL_LEAD   = 10e-12      # the level is read this long before the edge, ahead of any kickback

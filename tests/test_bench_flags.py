@@ -1,0 +1,44 @@
+# ============================================================================
+# test_bench_flags.py : switches for the runs that feed no row
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from rxlane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name + "_bench", ROOT / "benches" / (name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+comparator = load("comparator")
+afe_offset = load("afe_offset")
+
+SWITCHES = [(comparator.TIMING_FLAG, comparator.timing_wanted, MeasureError),
+            (afe_offset.SHARES_FLAG, afe_offset.shares_wanted, ValueError)]
+
+
+@pytest.mark.parametrize("flag, wanted, error", SWITCHES)
+def test_off_unless_set_to_one(monkeypatch, flag, wanted, error):
+    monkeypatch.delenv(flag, raising=False)
+    assert wanted() is False
+    monkeypatch.setenv(flag, "0")
+    assert wanted() is False
+    monkeypatch.setenv(flag, "1")
+    assert wanted() is True
+
+
+@pytest.mark.parametrize("flag, wanted, error", SWITCHES)
+@pytest.mark.parametrize("text", ["", "yes", "2", " 1"])
+def test_garbled_switch_fails(monkeypatch, flag, wanted, error, text):
+    monkeypatch.setenv(flag, text)
+    with pytest.raises(error):
+        wanted()
