@@ -86,12 +86,12 @@ def gain_table_deck(env, netlist):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(env, netlist, code, start=(), dump=False):
-    """Offset at the ADC input at CODE; START holds .nodeset lines, and DUMP
+def offset_deck(env, netlist, code, initial=(), dump=False):
+    """Offset at the ADC input at CODE; INITIAL holds .nodeset lines, and DUMP
     writes every node voltage to op_nodes.txt."""
     lines = front_end(env, netlist, "pad pad")
     lines += code_lines(code, env["vdd"])
-    lines += list(start)
+    lines += list(initial)
     steps = [spice.OP_SHUNT, "op", "let offset = v(adcp,adcn)", "print offset"]
     if dump:
         steps += ["set width=1000", "print all > op_nodes.txt"]
@@ -100,24 +100,24 @@ def offset_deck(env, netlist, code, start=(), dump=False):
     return "\n".join(lines) + "\n"
 
 
-def run_offset(env, folder, name, text, code, start=(), dump=False):
+def run_offset(env, folder, name, text, code, initial=(), dump=False):
     netlist = folder / (name + ".net")
     netlist.write_text(text)
-    log = spice.run(offset_deck(env, netlist, code, start, dump), folder, name)
+    log = spice.run(offset_deck(env, netlist, code, initial, dump), folder, name)
     return log_value(log, "offset", name)
 
 
-def run_seed(env, folder, text, seed, code, start, shares):
+def run_seed(env, folder, text, seed, code, initial, shares):
     """Offset of one draw, and with SHARES of each share with the other cells'
     draws removed."""
     folder.mkdir(parents=True, exist_ok=True)
     drawn, draws = mismatch.apply(text, seed, cells=CELLS)
     mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
-    total = run_offset(env, folder, "seed_%02d" % seed, drawn, code, start)
+    total = run_offset(env, folder, "seed_%02d" % seed, drawn, code, initial)
     if not shares:
         return total, {}
     return total, {cell: run_offset(env, folder, "seed_%02d_%s" % (seed, cell),
-                                    keep_cell(drawn, draws, cell), code, start)
+                                    keep_cell(drawn, draws, cell), code, initial)
                    for cell in SHARES}
 
 
@@ -152,10 +152,10 @@ def main():
     # Plain Newton fails on this deck from a cold start and gmin stepping
     # costs about 1 s a draw, so each draw starts from the nominal point.
     systematic = run_offset(env, folder, "nominal_op", text, code, dump=True)
-    start = nodesets(folder / "op_nodes.txt")
+    initial = nodesets(folder / "op_nodes.txt")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_seed, env, folder / ("seed_%02d" % seed), text, seed, code,
-                               start, with_shares)
+                               initial, with_shares)
                    for seed in SEEDS]
         results = [future.result() for future in futures]
     totals = [total for total, _ in results]

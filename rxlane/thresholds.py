@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import comparator_measure, slice_sizes, spice
+from rxlane import comparator_measure, frontend, slice_sizes, spice
 from rxlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,7 +65,7 @@ def pwl(times, values, common, sign):
                                 for t, v in zip(times, values))
 
 
-def trial_deck(env, code, common, inputs, wires=("", "")):
+def trial_deck(env, code, common, inputs, wires=("", ""), initial=(), dump=False):
     """The VGA at CODE driving one slice on the shared ladder, one trial a clock period.
 
     WIRES are the instance parameters (such as " cw=0.3f") of the other cells
@@ -73,6 +73,8 @@ def trial_deck(env, code, common, inputs, wires=("", "")):
     INPUTS are the VGA's differential input levels. The deck starts from zero
     input, because the offset loop cancels any level held at the operating
     point. The other three slices load each VGA output as capacitance.
+    INITIAL holds .nodeset lines; DUMP solves the operating point alone and
+    writes every node voltage to op_nodes.txt.
     """
     times, values = [0.0], [0.0]
     for index, value in enumerate(inputs):
@@ -101,10 +103,14 @@ def trial_deck(env, code, common, inputs, wires=("", "")):
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
               "vdd_adc vdd_clk 0 adc_slice" + wires[0]]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
+    lines += list(initial)
     vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
     stop = edge_time(len(inputs) - 1) + 0.95 * PERIOD
-    lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
-                                "wrdata trials.dat %s" % " ".join(vectors)]))
+    if dump:
+        lines.append(spice.control(["op", "set width=1000", "print all > op_nodes.txt"]))
+    else:
+        lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
+                                    "wrdata trials.dat %s" % " ".join(vectors)]))
     return "\n".join(lines) + ".end\n", vectors
 
 
@@ -173,8 +179,8 @@ def first_brackets(inputs, levels, states):
     return brackets
 
 
-def run_trials(env, folder, code, common, inputs, name, wires):
-    deck, vectors = trial_deck(env, code, common, inputs, wires)
+def run_trials(env, folder, code, common, inputs, name, wires, initial):
+    deck, vectors = trial_deck(env, code, common, inputs, wires, initial)
     spice.run(deck, folder / name, "trials")
     return read_trials(folder / name / "trials.dat", vectors, len(inputs), env["vdd"])
 
@@ -194,12 +200,18 @@ def measure(env, folder, code, gain_guess, wires=("", "")):
         raise MeasureError("the CTLE's output common mode is missing from %s" % (folder / "common"))
     common = found["input_cm"]
 
+    # Plain Newton fails on the trial deck from a cold start, so its operating
+    # point is solved once and every trial deck starts from it.
+    deck, _ = trial_deck(env, code, common, [0.0], wires, dump=True)
+    spice.run(deck, folder / "op", "op")
+    initial = frontend.nodesets(folder / "op" / "op_nodes.txt")
+
     # sweep: a warm-up trial, then levels half an LSB either side of each threshold
     # The VGA's gain is known only roughly, so a second sweep scaled by the
     # gain that the first one measured brackets any comparator it missed.
     sweep = [-3.75 * lsb] + [(index - 3.5) * lsb for index in range(8)]
     inputs = [value / gain_guess for value in sweep]
-    levels, states = run_trials(env, folder, code, common, inputs, "sweep", wires)
+    levels, states = run_trials(env, folder, code, common, inputs, "sweep", wires, initial)
     try:
         brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
     except MeasureError:
@@ -207,13 +219,13 @@ def measure(env, folder, code, gain_guess, wires=("", "")):
         if not gain > 0:
             raise MeasureError("the VGA at code %d does not pass the sweep (gain %g)" % (code, gain))
         inputs = [value / gain for value in sweep]
-        levels, states = run_trials(env, folder, code, common, inputs, "sweep2", wires)
+        levels, states = run_trials(env, folder, code, common, inputs, "sweep2", wires, initial)
         brackets = first_brackets(np.array(inputs[1:]), levels[1:], states[:, 1:])
 
     for round_index in range(ROUNDS):
         trial_inputs = [inputs[0]] + [bracket.next_input() for bracket in brackets]
         levels, states = run_trials(env, folder, code, common, trial_inputs,
-                                    "round%d" % round_index, wires)
+                                    "round%d" % round_index, wires, initial)
         for index, bracket in enumerate(brackets):
             bracket.update(trial_inputs[1 + index], levels[1 + index], states[index, 1 + index])
             if bracket.width() <= 0:
