@@ -25,8 +25,9 @@ BENCHES = ["model", "levels", "vga_ac", "gain_room", "comparator", "ctle_ac", "r
 JOBS = 2
 
 # The model bench runs its training cases alone: the acquisitions at 200 and
-# 800 mVppd and the failures at 120 mVppd.
-BENCH_ENV = {"model": {"MODEL_CASES": "training"}}
+# 800 mVppd and the failures at 120 mVppd. The comparator bench adds the
+# slice's held-level timing, which CI leaves out.
+BENCH_ENV = {"model": {"MODEL_CASES": "training"}, "comparator": {"COMPARATOR_TIMING": "1"}}
 
 
 def run_one(bench, crossing, out):

@@ -350,6 +350,8 @@ Other targets are listed in the table below.
 | `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, about 7 minutes on 8 threads |
 | `make wire2 CORNER=tt` | a doubled-wire lane at another corner than ss |
 | `make lane800` | the lane at 800 mVppd at tt and ff, which CI runs at ss alone (`doc/notes/lane_800.rst` records each run) |
+| `make slice-timing CORNER=tt` | the comparator bench with the slice's held-level timing and currents, which CI leaves out |
+| `make afe-shares CORNER=tt` | afe_offset with each cell's share of the offset, which CI leaves out |
 | `make crossed` | each block's shortest bench and the model's training cases at the crossed corners of `crossed/crossed.toml`, outside CI, into `crossed/results.md` (`CROSSED_ARGS="--benches model --crossings ss_cold"` runs a part) |
 | `make model-powerup` | the model trained once with the real 1 ms start delay (`doc/notes/model_powerup.rst`) |
 | `make smoke` | `rx_logic` on ideal slices in Icarus |
