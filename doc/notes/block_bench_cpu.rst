@@ -40,9 +40,8 @@ The shares are what matters here.
    ==========  ==========================================  ==========
 
 Every operating point of the comparator bench and of afe_offset fell back to
-gmin stepping (one "Starting dynamic gmin
-stepping" note a deck, 19 in the comparator bench and 97 in afe_offset). The
-ENOB bench's 40 draw decks converged first time on their reset node sets, and
+gmin stepping (one "Starting dynamic gmin stepping" note a deck, 19 in the
+comparator bench and 97 in afe_offset). The ENOB bench's 40 draw decks converged first time on their reset node sets, and
 only its chain deck, which the characteriser's ``measure_chain`` supplies,
 fell back, once for each of its three analyses (about 1 s in all).
 
