@@ -16,20 +16,21 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                                  # noqa: E402
 
-from rxlane import ber, characterise, measure, needs, pam4, params, rnm, spice  # noqa: E402
+from rxlane import ber, cases, characterise, measure, needs, pam4, params, rnm, spice  # noqa: E402
 from rxlane import cpu  # noqa: E402
 
 WORKERS      = 2
 T_START      = 4          # start delay, units of 256 words (2 us)
 LEVELS_MVPPD = [200, 250, 300, 400, 500, 650, 800]
 SWEEP_MVPPD  = 300        # the sweep starts here and rises in 0.1 dB steps
-SWEEP_STEPS  = 11         # 1.1 dB, more than one code step (1.06 dB at tt)
+SWEEP_STEP   = 0.1        # dB
 SEEDS        = [1, 2, 3]
 FAIL_MVPPD   = 120
-HOLD_OBSERVE = 2560       # words held at a fixed input after agc_done, five windows
+LIVE_OBSERVE = 2560       # words in the live hold, five windows, one more than a step needs
 HOLD_WORDS   = 100000
 HOLD_MVPPD   = 200
 HOLD_DRIFT   = 0.5        # dB peak, one period over the run
+TT_PARAMS    = ROOT / "model" / "params" / "tt.par"
 CASE_WORDS   = 40000      # hard limit of an acquisition
 # The logic's time-outs (binary 32 and linear 64 units of 256 words) after the
 # start delay, with room for the four failing windows.
@@ -61,16 +62,16 @@ def case_set():
     return name
 
 
-def acquisition_cases(levels=LEVELS_MVPPD, sweep=True):
-    cases = []
+def acquisition_cases(levels=LEVELS_MVPPD, sweep_steps=0):
+    found = []
     for mvppd in levels:
         for seed in SEEDS:
-            cases.append(("level_%d_s%d" % (mvppd, seed), mvppd / 1e3, seed))
-    for step in range(SWEEP_STEPS + 1 if sweep else 0):
-        vppd = SWEEP_MVPPD / 1e3 * 10 ** (0.1 * step / 20)
+            found.append(("level_%d_s%d" % (mvppd, seed), mvppd / 1e3, seed))
+    for step in range(sweep_steps + 1 if sweep_steps else 0):
+        vppd = SWEEP_MVPPD / 1e3 * 10 ** (SWEEP_STEP * step / 20)
         for seed in SEEDS:
-            cases.append(("sweep_%02d_s%d" % (step, seed), vppd, seed))
-    return cases
+            found.append(("sweep_%02d_s%d" % (step, seed), vppd, seed))
+    return found
 
 
 def base_settings(par, phase, vppd, seed):
@@ -217,15 +218,27 @@ def main():
     training = cases_run == "training"
     folder = Path(env["dir"])
     start = time.time()
+    spent = {}
     par, found = characterise.characterise(env, folder)
+    spent["characterise"] = cpu_seconds()
     for line in characterise.summary(found):
         print(line)
     table = params.read(par)
     gains = table["vga_gain_db"]
     thresholds = table["slice_threshold_v"]
     t_sample = float(table["slice_t_sample_s"][0])
+    sweep_steps = 0 if training else needs.sweep_steps(gains, SWEEP_STEP)
+
+    # The logic bench runs on the committed typical parameters, so at tt the
+    # fresh gain table is compared with theirs.
+    committed = params.read(TT_PARAMS) if env["corner"] == "tt" else None
+    if committed is not None:
+        tt_gain_difference = needs.gain_difference_db(gains, committed["vga_gain_db"])
+        committed_thresholds = committed["slice_threshold_v"]
+        committed_outer = (committed_thresholds[6] - committed_thresholds[0]) / 2
 
     executable = rnm.build(folder / "model_build")
+    spent["build"] = cpu_seconds()
     runs = folder / "model_runs"
     runs.mkdir(parents=True, exist_ok=True)
     symbols_path = runs / "prbs7.txt"
@@ -250,6 +263,7 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {mvppd: pool.submit(settled_need, mvppd) for mvppd in NEED_CODES}
         found_needs = {mvppd: futures[mvppd].result() for mvppd in NEED_CODES}
+    spent["needs"] = cpu_seconds()
 
     # sampling instant on the eye of 200 mVppd at the code nearest its need
     eye_dump = found_needs[200][1]
@@ -263,7 +277,7 @@ def main():
     early, late = measure.timing_margins(eye_dump[0], eye_dump[1], instants, compared(eye_dump))
 
     # acquisitions, failures and the hold runs, one for each offset draw
-    cases = acquisition_cases(CASE_SETS[cases_run], sweep=not training)
+    case_list = acquisition_cases(CASE_SETS[cases_run], sweep_steps)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         holds = [] if training else [
             pool.submit(run_case, executable, runs, "hold_s%d" % seed,
@@ -278,19 +292,20 @@ def main():
         # The sweep's first step is the 300 mVppd level with the same seed, an
         # identical run, so it takes that run's result.
         first_of = {}
-        for name, vppd, seed in cases:
+        for name, vppd, seed in case_list:
             first_of.setdefault((vppd, seed), name)
         acquisitions = {name: pool.submit(run_case, executable, runs, name,
                                           dict(base_settings(par, phase, vppd, seed),
-                                               words=CASE_WORDS, hold_words=HOLD_OBSERVE))
-                        for name, vppd, seed in cases if first_of[(vppd, seed)] == name}
+                                               words=CASE_WORDS, live_words=LIVE_OBSERVE))
+                        for name, vppd, seed in case_list if first_of[(vppd, seed)] == name}
         acquired = {name: acquisitions[first_of[(vppd, seed)]].result()[1]
-                    for name, vppd, seed in cases}
+                    for name, vppd, seed in case_list}
         failed = dict(future.result() for future in fails)
         held = dict(future.result() for future in holds)
+    spent["cases"] = cpu_seconds()
 
     # centring at each held code, and the estimate of each draw
-    levels = {name: vppd for name, vppd, _ in cases}
+    levels = {name: vppd for name, vppd, _ in case_list}
     keys = sorted({(levels[name], result["final_code"]) for name, result in acquired.items()})
 
     def centring(key):
@@ -308,24 +323,23 @@ def main():
                        if name in held}
         outers = {key: future.result() for key, future in outer_futures.items()}
         estimates = {seed: future.result() for seed, future in ber_futures.items()}
+    spent["dumps"] = cpu_seconds()
     centred = {name: needs.centring_pct(outers[(levels[name], result["final_code"])],
                                         outer_threshold)
                for name, result in acquired.items()}
 
-    # acquisitions from 200 to 800 mVppd
+    # Acquisitions from 200 to 800 mVppd, each into the live hold with PRBS
+    # locked. A case that never gets there is an in-range input that failed.
     false_fails = 0
     changes = 0
+    live_changes = 0
     for name, result in acquired.items():
-        done = result["agc_done"] == 1 and result["agc_fail"] == 0 and result["failures"] == 0
-        if not done:
+        problem = cases.acquisition_problem(result, LIVE_OBSERVE)
+        if problem:
             false_fails += 1
-            print("model: %s ends without a clean acquisition (done %d, fail %d, failures %d, "
-                  "code %d)" % (name, result["agc_done"], result["agc_fail"], result["failures"],
-                                result["final_code"]), file=sys.stderr)
-        elif result["hold_words"] < HOLD_OBSERVE:
-            raise rnm.ModelError("%s held for %d words, fewer than %d"
-                                 % (name, result["hold_words"], HOLD_OBSERVE))
+            print("model: %s: %s" % (name, problem), file=sys.stderr)
         changes += result["hold_changes"]
+        live_changes += cases.figure(result, "live_code_changes")
     binary = [result["binary_steps"] for result in acquired.values()]
     linear = [result["linear_steps"] for result in acquired.values()]
 
@@ -344,12 +358,19 @@ def main():
                   and result["agc_done_seen"] == 0 and result["words"] < FAIL_WORDS
                   for result in failed.values())
 
-    # Hold with drift, one run a draw. A hold run that never trains or locks
-    # is an in-range input that failed, so it counts with the false fails and
-    # holds nothing, and its span is the whole code range.
+    # Hold with drift, one run a draw. A hold run that never trains or locks,
+    # or whose lock fell and rose again so that the checker's error count
+    # covers only part of it, is an in-range input that failed. It counts
+    # with the false fails and holds nothing, and its span is the whole code
+    # range.
     spans, hold_words = {}, {}
     for name, result in sorted(held.items()):
-        if result["agc_done"] == 1 and result["agc_fail"] == 0 and result["prbs_lock"] == 1:
+        trained = result["agc_done"] == 1 and result["agc_fail"] == 0 \
+            and result["prbs_lock"] == 1
+        problem = cases.lock_count_problem(result) if trained else \
+            "ends without training (done %d, fail %d, PRBS lock %d, code %d)" \
+            % (result["agc_done"], result["agc_fail"], result["prbs_lock"], result["final_code"])
+        if not problem:
             if result["prbs_bits"] < 32 * HOLD_WORDS * 0.9:
                 raise rnm.ModelError("%s: %d bits checked in %d words held"
                                      % (name, result["prbs_bits"], result["hold_words"]))
@@ -360,9 +381,7 @@ def main():
             false_fails += 1
             spans[name] = 15
             hold_words[name] = 0
-            print("model: %s ends without training (done %d, fail %d, PRBS lock %d, code %d)"
-                  % (name, result["agc_done"], result["agc_fail"], result["prbs_lock"],
-                     result["final_code"]), file=sys.stderr)
+            print("model: %s: %s" % (name, problem), file=sys.stderr)
         if result["prbs_errors"] >= 0xFFFF:
             print("model: %s: the error count saturated at %d" % (name, result["prbs_errors"]),
                   file=sys.stderr)
@@ -377,6 +396,12 @@ def main():
     print("agc_fail_flagged = %d" % int(flagged))
     print("agc_fail_done_seen_cases = %d" % done_seen)
     print("hold_code_changes = %d" % changes)
+    print("agc_hold_changes = %d" % live_changes)
+    print("agc_live_words_min = %d" % min(cases.figure(result, "live_words")
+                                          for result in acquired.values()))
+    if not training:
+        print("agc_sweep_db = %.1f" % (sweep_steps * SWEEP_STEP))
+        print("agc_code_step_max_db = %.3f" % needs.code_steps_db(gains).max())
     for name in sorted(centred):
         print("agc_centring_%s_pct = %.2f" % (name, centred[name]))
     print("agc_centring_max_pct = %.2f" % max(centred.values()))
@@ -387,6 +412,7 @@ def main():
             print("hold_bit_errors_draw_%d = %d" % (seed, result["prbs_errors"]))
             print("hold_bits_draw_%d = %d" % (seed, result["prbs_bits"]))
             print("hold_final_code_draw_%d = %d" % (seed, result["final_code"]))
+            print("hold_lock_rises_draw_%d = %d" % (seed, result["prbs_lock_rises"]))
         print("hold_bit_errors = %d" % sum(result["prbs_errors"] for result in held.values()))
         print("hold_bits = %d" % sum(result["prbs_bits"] for result in held.values()))
         for seed in SEEDS:
@@ -421,10 +447,19 @@ def main():
     print("room_code15_200mv_db = %.3f" % (gains[15] - found_needs[200][0]))
     print("room_code15_120mv_db = %.3f" % (found_needs[120][0] - gains[15]))
     print("room_code0_800mv_db = %.3f" % (found_needs[800][0] - gains[0]))
+    if committed is not None:
+        print("tt_par_gain_difference_db = %.5f" % tt_gain_difference)
+        print("tt_par_outer_threshold_difference_db = %.3f"
+              % (20 * np.log10(outer_threshold / committed_outer)))
     for name, result in sorted(failed.items()):
         print("model: %s: fail %d after %d words, agc_done seen %d"
               % (name, result["agc_fail"], result["words"], result["agc_done_seen"]),
               file=sys.stderr)
+    spent["results"] = cpu_seconds()
+    previous = 0.0
+    for part, total in spent.items():
+        print("model_cpu_%s_s = %.1f" % (part, total - previous))
+        previous = total
     print("model_bench_cpu_s = %.1f" % cpu_seconds())
     print("model_bench_wall_s = %.1f" % (time.time() - start))
     return 0

@@ -1,5 +1,5 @@
 # ============================================================================
-# needs.py : gain needs, sampling phase, instants, hold span, centring
+# needs.py : gain needs, phase, instants, hold span, centring, gain tables
 # ============================================================================
 
 import numpy as np
@@ -84,3 +84,37 @@ def centring_pct(outer_level, outer_threshold):
     if outer_level <= 0 or outer_threshold <= 0:
         raise NeedError("centring: level and threshold must be positive")
     return float(100 * abs(outer_level - outer_threshold) / outer_level)
+
+
+# ----------------------------------------------------------------------------
+# Gain table
+# ----------------------------------------------------------------------------
+
+def code_steps_db(gains_db):
+    """Gain steps between adjacent codes of a table that rises with the code."""
+    gains = np.asarray(gains_db, dtype=float)
+    if gains.ndim != 1 or gains.size < 2 or not np.all(np.isfinite(gains)):
+        raise NeedError("gain table: needs two or more finite gains")
+    steps = np.diff(gains)
+    if np.any(steps <= 0):
+        raise NeedError("gain table: the gain does not rise with the code")
+    return steps
+
+
+def sweep_steps(gains_db, step_db):
+    """Sweep steps of STEP_DB that span the largest step between codes."""
+    if not np.isfinite(step_db) or step_db <= 0:
+        raise NeedError("sweep: step must be positive")
+    largest = float(code_steps_db(gains_db).max())
+    return int(np.ceil(round(largest / step_db, 6)))
+
+
+def gain_difference_db(gains_db, reference_db):
+    """Largest difference of a code's gain between two tables of the same codes."""
+    gains = np.asarray(gains_db, dtype=float)
+    reference = np.asarray(reference_db, dtype=float)
+    if gains.shape != reference.shape or gains.ndim != 1 or gains.size == 0:
+        raise NeedError("gain tables of %s and %s codes" % (gains.shape, reference.shape))
+    if not np.all(np.isfinite(gains)) or not np.all(np.isfinite(reference)):
+        raise NeedError("gain tables: non-finite gain")
+    return float(np.abs(gains - reference).max())

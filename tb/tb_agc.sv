@@ -22,8 +22,12 @@ module tb_agc;
   localparam logic [5:0] FAILURES      = 6'h16;
   localparam logic [5:0] HOLD_CODE_MIN = 6'h17;
   localparam logic [5:0] HOLD_CODE_MAX = 6'h18;
+  localparam logic [5:0] PRBS_WORDS    = 6'h19;
 
   localparam logic [15:0] CTRL_MANUAL  = 16'h0004;
+
+  localparam logic [3:0]  STATE_PRBS   = 4'd4;
+  localparam logic [3:0]  STATE_LIVE   = 4'd5;
 
   // ==========================================================================
   // Lane
@@ -35,8 +39,8 @@ module tb_agc;
   // Run limits
   // ==========================================================================
 
-  longint words_limit = 0, hold_target = 0, t_start = -1, manual_code = -1;
-  longint error_word = -1;
+  longint words_limit = 0, hold_target = 0, live_target = 0, t_start = -1, manual_code = -1;
+  longint error_word = -1, error_words = 1;
   int     stop_on_fail = 1, trace_fd = 0;
   string  trace_path;
 
@@ -45,7 +49,8 @@ module tb_agc;
   // ==========================================================================
 
   longint word_count = 0, done_word = -1, hold_count = 0, prbs_words = 0;
-  bit     released = 1'b0, was_done = 1'b0, stop = 1'b0;
+  longint live_word = -1, lock_rises = 0;
+  bit     released = 1'b0, was_done = 1'b0, stop = 1'b0, was_locked = 1'b0;
 
   // agc_done latched at every word from the release until agc_fail first
   // rises, so a run on its way to a failure shows any agc_done it raised
@@ -60,14 +65,22 @@ module tb_agc;
       end
       if (was_done && agc_done) hold_count <= hold_count + 1;
       if (prbs_lock && word_valid) prbs_words <= prbs_words + 1;
+
+      // The checker clears its counts at every lock, so a second rise means
+      // its error count covers only part of the words counted here.
+      was_locked <= (prbs_lock === 1'b1);
+      if (prbs_lock === 1'b1 && !was_locked) lock_rises <= lock_rises + 1;
       if (agc_fail === 1'b1) fail_risen <= 1'b1;
       if (!fail_risen && agc_fail !== 1'b1 && agc_done !== 1'b0) done_seen <= 1'b1;
-      if (word_count == error_word) u_lane.inject_error();
+      if (error_word >= 0 && word_count >= error_word && word_count < error_word + error_words)
+        u_lane.inject_error();
 
       // the run ends on a count of words, never on a time
       if (word_count + 1 >= words_limit) stop <= 1'b1;
       if (hold_target > 0 && was_done && hold_count + 1 >= hold_target) stop <= 1'b1;
-      if (hold_target == 0 && agc_done) stop <= 1'b1;
+      if (live_target > 0 && live_word >= 0 && word_count + 1 >= live_word + live_target)
+        stop <= 1'b1;
+      if (hold_target == 0 && live_target == 0 && agc_done) stop <= 1'b1;
       if (stop_on_fail != 0 && agc_fail) stop <= 1'b1;
     end
   end
@@ -77,8 +90,10 @@ module tb_agc;
   // ==========================================================================
 
   logic [15:0] status, last_count, binary_steps, linear_steps, failures;
-  logic [15:0] hold_code_min, hold_code_max, hold_changes, prbs_errors;
+  logic [15:0] hold_code_min, hold_code_max, hold_changes, prbs_errors, checker_words;
   logic [15:0] traced_status = 16'hFFFF, traced_count = 16'hFFFF;
+  int          live_changes = 0;
+  bit          tracking, was_tracking = 1'b0;
 
   initial begin : run_case
     if (!$value$plusargs("words=%d", words_limit) || words_limit <= 0)
@@ -86,7 +101,9 @@ module tb_agc;
     void'($value$plusargs("hold_words=%d", hold_target));
     void'($value$plusargs("t_start=%d", t_start));
     void'($value$plusargs("manual_code=%d", manual_code));
+    void'($value$plusargs("live_words=%d", live_target));
     void'($value$plusargs("error_word=%d", error_word));
+    void'($value$plusargs("error_words=%d", error_words));
     void'($value$plusargs("stop_on_fail=%d", stop_on_fail));
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
@@ -112,9 +129,17 @@ module tb_agc;
       reg_write(CTRL, CTRL_MANUAL);
     end
 
-    // code after every window
+    // Code after every window, and its changes once training has left the
+    // hold. A probe moves the code out and back while probe_active is set,
+    // so a change seen with the flag set on either read is a probe's.
     while (!stop) begin
       reg_read(STATUS, status);
+      tracking = (status[7:4] == STATE_PRBS || status[7:4] == STATE_LIVE);
+      if (tracking && was_tracking && status[3:0] != traced_status[3:0]
+          && !status[11] && !traced_status[11])
+        live_changes++;
+      if (status[7:4] == STATE_LIVE && live_word < 0) live_word = word_count;
+      was_tracking = tracking;
       reg_read(LAST_COUNT, last_count);
       if (trace_fd != 0 && (status[7:0] != traced_status[7:0] || last_count != traced_count))
         $fdisplay(trace_fd, "%0d %0d %0d", word_count, status[3:0], last_count);
@@ -132,6 +157,7 @@ module tb_agc;
     reg_read(HOLD_CODE_MAX, hold_code_max);
     reg_read(HOLD_CHANGES,  hold_changes);
     reg_read(PRBS_ERRORS,   prbs_errors);
+    reg_read(PRBS_WORDS,    checker_words);
     $display("binary_steps = %0d",  binary_steps);
     $display("linear_steps = %0d",  linear_steps);
     $display("final_code = %0d",    status[3:0]);
@@ -147,6 +173,11 @@ module tb_agc;
     $display("prbs_lock = %0d",     status[10]);
     $display("prbs_errors = %0d",   prbs_errors);
     $display("prbs_bits = %0d",     prbs_words * 32);
+    $display("prbs_words = %0d",    prbs_words);
+    $display("prbs_checker_words = %0d", longint'(checker_words) * 256);
+    $display("prbs_lock_rises = %0d", lock_rises);
+    $display("live_words = %0d",    (live_word < 0) ? 0 : word_count - live_word);
+    $display("live_code_changes = %0d", live_changes);
     $display("errors_injected = %0d", u_lane.errors_injected());
     $display("words = %0d",         word_count);
     $display("steps = %0d",         step);

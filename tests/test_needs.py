@@ -1,5 +1,5 @@
 # ============================================================================
-# test_needs.py : gain needs, sampling phase, instants, hold span, centring
+# test_needs.py : gain needs, phase, instants, hold span, centring, gain tables
 # ============================================================================
 
 import numpy as np
@@ -78,3 +78,39 @@ def test_centring_is_a_percentage_of_the_outer_level():
 def test_centring_refuses_bad_input(args):
     with pytest.raises(NeedError):
         needs.centring_pct(*args)
+
+
+# ----------------------------------------------------------------------------
+# Gain table
+# ----------------------------------------------------------------------------
+
+def test_sweep_spans_the_largest_code_step_in_either_place():
+    assert needs.sweep_steps([0.0, 1.0, 2.204, 3.304], 0.1) == 13
+    assert needs.sweep_steps([0.0, 1.204, 2.204, 3.304], 0.1) == 13
+    assert needs.sweep_steps([0.0, 1.1, 2.2, 3.404], 0.1) == 13
+    # a step of exactly 1.2 dB needs 12 steps, not 13
+    assert needs.sweep_steps([0.0, 1.2, 2.3], 0.1) == 12
+    assert needs.sweep_steps([0.0, 1.2, 2.3], 0.2) == 6
+
+
+@pytest.mark.parametrize("gains, step", [([0.0, 1.2, 1.1], 0.1), ([0.0, 0.0], 0.1),
+                                         ([0.0, np.nan], 0.1), ([1.0], 0.1),
+                                         ([0.0, 1.2], 0.0), ([0.0, 1.2], np.nan)])
+def test_sweep_refuses_bad_tables(gains, step):
+    with pytest.raises(NeedError):
+        needs.sweep_steps(gains, step)
+
+
+def test_gain_difference_is_the_largest_either_way():
+    fresh = [0.0, 1.2, 2.4, 3.6]
+    committed = [0.05, 1.2, 2.1, 3.6]
+    assert needs.gain_difference_db(fresh, committed) == pytest.approx(0.3)
+    assert needs.gain_difference_db(committed, fresh) == pytest.approx(0.3)
+    assert needs.gain_difference_db(fresh, fresh) == 0.0
+
+
+@pytest.mark.parametrize("committed", [[0.0, 1.2, 2.4], [0.0, 1.2, 2.4, np.nan, 4.8], []])
+def test_gain_difference_refuses_unlike_tables(committed):
+    fresh = [0.0, 1.2, 2.4, 3.6, 4.8] if len(committed) == 5 else [0.0, 1.2, 2.4, 3.6]
+    with pytest.raises(NeedError):
+        needs.gain_difference_db(fresh, committed)

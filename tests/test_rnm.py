@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxlane import rnm
+from rxlane import cases, rnm
 
 CASES = Path(__file__).absolute().parent / "cases" / "model"
 UNITY = CASES / "unity.par"
@@ -238,6 +238,52 @@ def test_prbs_lock_and_one_injected_error(model, tmp_path):
     assert figures["prbs_lock"] == 1
     assert figures["prbs_errors"] == 1
     assert figures["prbs_bits"] > 32 * 1000
+    assert figures["prbs_lock_rises"] == 1
+    assert figures["prbs_bits"] == 32 * figures["prbs_words"]
+    assert cases.lock_count_problem(figures) is None
+
+
+def test_lost_and_regained_lock_is_caught(model, tmp_path):
+    """Ten bad words drop the lock after eight, and the checker relocks with
+    its counts cleared, so its error count misses the burst."""
+    figures = rnm.run(model, dict(QUIET, vppd=VPPD, t_start=2, words=40000, hold_words=10000,
+                                  error_word=15000, error_words=10), tmp_path, "relock")
+    assert figures["errors_injected"] == 10
+    assert figures["prbs_lock"] == 1
+    assert figures["prbs_lock_rises"] == 2
+    assert figures["prbs_errors"] < 10
+    assert figures["prbs_words"] - figures["prbs_checker_words"] > 1000
+    assert "rose 2 times" in cases.lock_count_problem(figures)
+
+
+def test_live_hold_and_its_code_changes(model, tmp_path):
+    """0.1 Vppd with a slow 8 dB drift trains to code 9, and in the live hold
+    the rising level takes the code down to 8 and then 7; a step back up
+    would undo the last step, so none is taken."""
+    figures = rnm.run(model, dict(QUIET, vppd=0.1, t_start=2, words=800000, drift=8.0,
+                                  live_words=40000, trace="trace.txt"), tmp_path, "live")
+    # the closing register reads run on for under 64 words
+    assert figures["live_words"] >= 40000
+    assert figures["live_words"] < 40000 + 64
+    assert figures["prbs_lock"] == 1
+    assert figures["live_code_changes"] == 2
+    assert figures["final_code"] == 7
+    trace = np.loadtxt(tmp_path / "trace.txt", ndmin=2)
+    codes = trace[:, 1]
+    assert codes[-1] == 7 and 9 in codes
+    assert cases.acquisition_problem(figures, 40000) is None
+    assert "fewer than 50000" in cases.acquisition_problem(figures, 50000)
+
+
+def test_acquisition_stops_in_the_live_hold(model, tmp_path):
+    figures = rnm.run(model, dict(QUIET, vppd=VPPD, t_start=2, words=40000, live_words=2560),
+                      tmp_path, "acquisition")
+    assert figures["agc_done"] == 1
+    assert 2560 <= figures["live_words"] < 2560 + 64
+    assert figures["live_code_changes"] == 0
+    # the live hold begins after the training hold's eight quiet windows
+    assert figures["hold_words"] >= 8 * 512 + 2560
+    assert cases.acquisition_problem(figures, 2560) is None
 
 
 @pytest.mark.parametrize("vppd, code", [(0.1, 11), (0.2, 5)])

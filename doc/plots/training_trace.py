@@ -58,7 +58,7 @@ def run_case(bench, executable, folder, par, phase, mvppd):
     if mvppd < 200:
         settings.update(words=bench.FAIL_WORDS, hold_words=bench.FAIL_WORDS, stop_on_fail=1)
     else:
-        settings.update(words=bench.CASE_WORDS, hold_words=bench.HOLD_OBSERVE)
+        settings.update(words=bench.CASE_WORDS, live_words=bench.LIVE_OBSERVE)
     settings["trace"] = "trace.txt"
     case = folder / ("trace_%dmv" % mvppd)
     figures = rnm.run(executable, settings, case, "case")
