@@ -367,7 +367,7 @@ listed in the table below.
 | fault | slip | row that fails |
 |---|---|---|
 | `vga_branch_decimal` | VGA branch resistor Rb12a typed ten times too large | vga_step_min (vga_ac) |
-| `vga_feedback_decimal` | VGA feedback degeneration Rsf typed ten times too large, carried by the characteriser into the model | agc_in_range (model) |
+| `vga_feedback_decimal` | VGA feedback degeneration Rsf typed ten times too large, carried by the characteriser into the model | tt_par_vga_gain (model at tt) |
 | `prbs_seed_tap` | PRBS7 checker's self-seeding check one tap off, so it never locks | logic_bench (logic) |
 | `slice3_rising_edge` | slice 3's input delays referred to the rising edge of clk_2g in the flow's constraints | flow_setup_slow (flow) |
 | `hold_reverse_live` | hold may undo its last step under live data, not only in the training hold (B1) | logic_bench (logic, cases bracket, probe and probe_cut) |
