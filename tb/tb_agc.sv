@@ -24,6 +24,7 @@ module tb_agc;
   localparam logic [5:0] HOLD_CODE_MAX = 6'h18;
   localparam logic [5:0] PRBS_WORDS    = 6'h19;
 
+  localparam logic [15:0] CTRL_PROBE   = 16'h0002;
   localparam logic [15:0] CTRL_MANUAL  = 16'h0004;
 
   localparam logic [3:0]  STATE_PRBS   = 4'd4;
@@ -40,7 +41,7 @@ module tb_agc;
   // ==========================================================================
 
   longint words_limit = 0, hold_target = 0, live_target = 0, t_start = -1, manual_code = -1;
-  longint error_word = -1, error_words = 1;
+  longint error_word = -1, error_words = 1, probe_word = -1;
   int     stop_on_fail = 1, trace_fd = 0;
   string  trace_path;
 
@@ -70,6 +71,7 @@ module tb_agc;
       // its error count covers only part of the words counted here.
       was_locked <= (prbs_lock === 1'b1);
       if (prbs_lock === 1'b1 && !was_locked) lock_rises <= lock_rises + 1;
+
       if (agc_fail === 1'b1) fail_risen <= 1'b1;
       if (!fail_risen && agc_fail !== 1'b1 && agc_done !== 1'b0) done_seen <= 1'b1;
       if (error_word >= 0 && word_count >= error_word && word_count < error_word + error_words)
@@ -104,6 +106,7 @@ module tb_agc;
     void'($value$plusargs("live_words=%d", live_target));
     void'($value$plusargs("error_word=%d", error_word));
     void'($value$plusargs("error_words=%d", error_words));
+    void'($value$plusargs("probe_word=%d", probe_word));
     void'($value$plusargs("stop_on_fail=%d", stop_on_fail));
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
@@ -141,6 +144,10 @@ module tb_agc;
       if (status[7:4] == STATE_LIVE && live_word < 0) live_word = word_count;
       was_tracking = tracking;
       reg_read(LAST_COUNT, last_count);
+      if (probe_word >= 0 && word_count >= probe_word) begin
+        reg_write(CTRL, CTRL_PROBE);
+        probe_word = -1;
+      end
       if (trace_fd != 0 && (status[7:0] != traced_status[7:0] || last_count != traced_count))
         $fdisplay(trace_fd, "%0d %0d %0d", word_count, status[3:0], last_count);
       traced_status = status;

@@ -275,6 +275,20 @@ def test_live_hold_and_its_code_changes(model, tmp_path):
     assert "fewer than 50000" in cases.acquisition_problem(figures, 50000)
 
 
+def test_probe_in_the_live_hold_is_not_a_change(model, tmp_path):
+    """A 6 dB drift takes the live code down to 4 by word 40,500. A probe
+    requested at word 60,000 tries code 5 and returns to 4, two moves that
+    the count leaves out, so the three steps down remain."""
+    figures = rnm.run(model, dict(QUIET, vppd=0.1, t_start=2, words=200000, drift=6.0,
+                                  live_words=45000, probe_word=60000, trace="trace.txt"),
+                      tmp_path, "probe")
+    trace = np.loadtxt(tmp_path / "trace.txt", ndmin=2)
+    after = trace[trace[:, 0] >= 60000, 1]
+    assert list(after[np.r_[True, np.diff(after) != 0]]) == [5, 4]
+    assert figures["final_code"] == 4
+    assert figures["live_code_changes"] == 3
+
+
 def test_acquisition_stops_in_the_live_hold(model, tmp_path):
     figures = rnm.run(model, dict(QUIET, vppd=VPPD, t_start=2, words=40000, live_words=2560),
                       tmp_path, "acquisition")

@@ -29,6 +29,11 @@ it at zero at every corner. At a fixed input the held code never changes, and
 that row alone. ``hold_code_changes``, the register's count from the training
 hold on, is still printed.
 
+On the unit chain of the tests, a slow 6 dB drift takes the live code down
+three steps, and a probe requested later (``+probe_word``) tries the code
+above and returns. The count gives 3, where the probe's two moves would make
+it 5.
+
 The 0.1 dB sweep from 300 mVppd now takes as many steps as the largest step
 between adjacent codes of the corner's gain table needs, rounded up. The
 bench prints the sweep's length (``agc_sweep_db``) and that step
