@@ -90,7 +90,12 @@ tt       tt      commit 2b4bb63                           500.8          289.3
 ss       ss      commit 2b4bb63                           437.3          248.2
 ff       ff      commit 2b4bb63                           535.1          348.3
 fault    tt      2b4bb63 with vga_feedback_decimal        498.5          288.9
+tt2      tt      commit eebb616                           499.2          281.4
 =======  ======  =======================================  =============  ========
+
+Commit eebb616 adds only the probe request of the tests to ``tb_agc``, which
+the bench leaves unused, and run tt2 printed the figures of run tt unchanged
+but for its CPU and wall times.
 
 The table gives the figures of the runs of this change.
 
