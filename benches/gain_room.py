@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# gain_room.py : gain rooms of codes 0 and 15 through the chain
+# gain_room.py : gain rooms and 800 mVppd level spacing through the chain
 # ============================================================================
 
 import os
@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from rxlane import pam4, room, spice
+from rxlane import levels, pam4, room, spice
 from rxlane.frontend import log_value
 from rxlane.measure import MeasureError
 from rxlane import cpu
@@ -22,20 +22,43 @@ ROOT = Path(__file__).resolve().parent.parent
 CROSSED = ROOT / "crossed" / "crossed.toml"
 
 # ----------------------------------------------------------------------------
-# Cases
+# Rooms
 # ----------------------------------------------------------------------------
 # Each case is the code and input of one room. The source idles at 0 V
 # differential before the first symbol, as in the lane, and the comparison
-# takes one PRBS7 period after about 40 symbols of settling.
+# takes one PRBS7 period after SETTLE symbols of settling.
 
 CASES       = {"room_200": (15, 0.200, True), "room_120": (15, 0.120, False),
                "room_800": (0, 0.800, False)}
-SETTLE      = 40
+SETTLE      = 28        # checked against 40 in a run at ss
 PERIOD      = 127
 DELAYS      = range(0, 9)
 EDGE        = 25e-12
 MAX_STEP    = "5p"
 WORKERS     = 3
+
+# ----------------------------------------------------------------------------
+# Level spacing
+# ----------------------------------------------------------------------------
+# At the run's own condition each level of 800 mVppd is held for HOLD_UI in
+# the order-2 de Bruijn sequence, so that every level follows every level
+# once in four and the tail of the previous symbol scales all four levels
+# alike. A lead-in symbol makes the sequence cyclic, and IDLE_UI at 0 V come
+# first. Code 0 holds its levels in the same transient, after the PRBS of
+# room_800. The loop settles 800 mVppd on codes 0 to 3 over the corners.
+
+LEVEL_VPPD  = CASES["room_800"][1]
+LEVEL_CODES = range(0, 4)
+LEAD        = [3]
+SYMBOLS     = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3]
+HOLD_UI     = 12        # the levels still move at the end of 12 UI
+WINDOW      = 4 * pam4.UI
+IDLE_UI     = 8
+
+# ----------------------------------------------------------------------------
+# Chain
+# ----------------------------------------------------------------------------
+
 ADC_PARTS   = ["spice/adc_slice.sp", "spice/adc.sp", "spice/rx_afe.sp"]
 CHANNEL     = "benches/parts/channel_ladder.sp"
 LATCHES     = " ".join("d%d_%d" % (s, b) for s in range(4) for b in range(1, 8))
@@ -43,6 +66,50 @@ THERMOMETER = " ".join("t%d" % bit for bit in range(1, 16))
 TAPS        = ["v(xafe.xadc.r_p3)", "v(xafe.xadc.r_m3)"]
 OUTPUTS     = {"ctle": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
                "vga": ["v(xafe.adcp)", "v(xafe.adcn)"]}
+
+
+# ----------------------------------------------------------------------------
+# Node sets
+# ----------------------------------------------------------------------------
+# From 0 V, plain Newton fails at every corner and the operating point falls
+# back to gmin stepping. Node sets at the bias design's values let it
+# converge first time: both the front end's and the comparators' in reset are
+# needed, and at code 15 the VGA's branch and gate-pole nodes as well. Latch
+# nodes of the SR stage are left free, since setting them stops Newton again.
+# Values are at 0.7 V; those of the ladder and the divider follow vdd.
+
+FOLLOW_VDD  = {"vcm": 0.45, "vref": 0.465, "adcp": 0.465, "adcn": 0.465,
+               "xvga.cms": 0.465, "xvga.lpp": 0.465, "xvga.lpn": 0.465}
+FIXED       = {"vbn_ctle": 0.40, "vbn_vga": 0.40, "ctlep": 0.50, "ctlen": 0.50,
+               "xctle.sp": 0.21, "xctle.sn": 0.21, "xvga.gtp": 0.50, "xvga.gtn": 0.50,
+               "xvga.sp": 0.24, "xvga.sn": 0.24, "xvga.xp": 0.45, "xvga.xn": 0.45,
+               "xvga.yp": 0.48, "xvga.yn": 0.48, "xvga.c1": 0.19, "xvga.c2": 0.21,
+               "xvga.c3": 0.19, "xvga.fp": 0.21, "xvga.fn": 0.21, "xvga.cmo": 0.42,
+               "xvga.cmd": 0.42, "xvga.cm": 0.24, "xvga.dp": 0.43, "xvga.dn": 0.43,
+               "xvga.gp": 0.43, "xvga.gn": 0.43, "xvga.cd": 0.30, "xvga.cc": 0.23,
+               "xvga.pb": 0.27}
+BRANCH      = 0.24
+COMPARATORS = ["xkm3", "xkm2", "xkm1", "xk0", "xkp1", "xkp2", "xkp3"]
+
+
+def node_sets(vdd, code):
+    """Node set lines of the chain at supply VDD and VGA code CODE."""
+    values = {name: value * vdd / 0.7 for name, value in FOLLOW_VDD.items()}
+    values.update(FIXED)
+    for branch in range(1, 16):
+        values["xvga.b%da" % branch] = values["xvga.b%db" % branch] = BRANCH
+    for branch in range(1, 7):
+        values["xvga.tb%d" % branch] = 0.0 if branch <= code else vdd
+        values["xvga.m%dp" % branch] = values["xvga.m%dn" % branch] = 0.0
+    for part in range(4):
+        values["xadc.xs%d.clk" % part] = 0.0
+        values["xadc.xs%d.xclk.mid" % part] = vdd
+        for comparator in COMPARATORS:
+            prefix = "xadc.xs%d.%s." % (part, comparator)
+            for node in ("dl", "dr", "latl", "latr"):
+                values[prefix + node] = vdd
+            values[prefix + "setb"] = values[prefix + "rstb"] = 0.0
+    return [".nodeset v(xafe.%s)=%.4g" % (name, value) for name, value in values.items()]
 
 
 # ----------------------------------------------------------------------------
@@ -58,29 +125,32 @@ def probes(tails):
         + tail_probes(tails, "vga")
 
 
-def build_deck(env, header, condition, case, symbols, stop, tails):
-    code, vppd, _ = CASES[case]
+def build_deck(env, header, title, vdd, code, legs, stop, tails):
     for name in ADC_PARTS + [CHANNEL]:
         if not (ROOT / name).is_file():
             raise spice.SimulationError("%s is missing" % name)
-    lines = ["* gain_room %s at %s, code %d" % (case, condition["name"], code),
+    lines = ["* gain_room %s, code %d" % (title, code),
              ".include %s" % header,
              ".include %s" % env["netlist"],
              ".include %s" % (ROOT / CHANNEL)]
     lines += [".include %s" % (ROOT / name) for name in ADC_PARTS]
     lines += ["Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}"]
-    lines += pam4.prbs_host_lines(symbols, vppd, EDGE)
+    lines += pam4.host_lines(lambda sign: pam4.pwl_source(pam4.pwl(sign * legs, EDGE,
+                                                                   initial=0.0)))
 
     # clocks held low: the comparators stay in reset and load by their gates
     lines.append("Vck ck 0 0")
     lines += ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
     lines.append("Xafe padp padn ck ck ck ck %s %s vdd_fe vdd_adc vdd_clk 0 rx_afe"
                  % (THERMOMETER, LATCHES))
+    lines += node_sets(vdd, code)
 
-    # steps of at most 5 ps, as in the levels bench
-    lines.append(spice.control([spice.OP_SHUNT, "op", "print " + " ".join(probes(tails)),
+    # The operating point is read from the transient's first point, since a
+    # separate op would solve it a second time.
+    lines.append(spice.control([spice.OP_SHUNT,
                                 "tran 0.5p %.4e 0 %s" % (stop, MAX_STEP),
-                                "wrdata gain_room.dat v(xafe.adcp,xafe.adcn)"]))
+                                "wrdata gain_room.dat v(xafe.adcp,xafe.adcn)",
+                                "print " + " ".join("%s[0]" % probe for probe in probes(tails))]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -89,29 +159,64 @@ def build_deck(env, header, condition, case, symbols, stop, tails):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_case(env, kept, condition, case, folder, symbols, stop, tails):
-    run = folder / condition["name"] / case
-    run.mkdir(parents=True, exist_ok=True)
-    header = run / "condition.spice"
+def simulate(env, kept, condition, folder, title, code, legs, stop, tails):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "condition.spice"
     header.write_text(room.condition_header(kept, condition))
-    log = spice.run(build_deck(env, header, condition, case, symbols, stop, tails), run,
-                    "gain_room")
-    wave = spice.read_wrdata(run / "gain_room.dat", ["diff"])
+    deck = build_deck(env, header, title, condition["vdd"], code, legs, stop, tails)
+    log = spice.run(deck, folder, "gain_room")
+    wave = spice.read_wrdata(folder / "gain_room.dat", ["diff"])
     if wave["scale"][-1] < stop * 0.999:
-        raise spice.SimulationError("%s at %s: transient ended at %g s of %g s"
-                                    % (case, condition["name"], wave["scale"][-1], stop))
-    where = "%s at %s" % (case, condition["name"])
-    point = {probe: log_value(log, probe, where) for probe in probes(tails)}
+        raise spice.SimulationError("%s: transient ended at %g s of %g s"
+                                    % (title, wave["scale"][-1], stop))
+    point = {probe: log_value(log, probe + "[0]", title) for probe in probes(tails)}
+    return wave, point
+
+
+def run_room(env, kept, condition, case, folder, symbols, tails):
+    code, vppd, above = CASES[case]
+    held = LEAD + SYMBOLS if case == "room_800" and condition["own"] else []
+    legs = levels.source_levels(vppd, symbols, IDLE_UI if held else 0, held, HOLD_UI)
+    stop = (legs.size + (2 if held else 0)) * pam4.UI
+    title = "%s at %s" % (case, condition["name"])
+    wave, point = simulate(env, kept, condition, folder / condition["name"] / case, title,
+                           code, legs, stop, tails)
     level, eye, delay, theta = room.outer_level(wave["scale"], wave["diff"], symbols, SETTLE,
                                                 PERIOD, DELAYS)
     threshold = room.outer_threshold(point[TAPS[0]], point[TAPS[1]])
-    _, _, above = CASES[case]
-    return {"room": room.room_db(level, threshold, above), "level": level,
-            "threshold": threshold, "eye": eye, "point": point}
+    found = {"room": room.room_db(level, threshold, above), "level": level,
+             "threshold": threshold, "eye": eye, "delay": delay, "point": point}
+    if held:
+        start = (symbols.size + IDLE_UI + len(LEAD) * HOLD_UI) * pam4.UI
+        found["levels"] = levels.settled_levels(wave["scale"], wave["diff"], SYMBOLS, start,
+                                                HOLD_UI * pam4.UI, WINDOW)
+    return found
+
+
+def run_levels(env, kept, condition, code, folder, tails):
+    legs = levels.source_levels(LEVEL_VPPD, [], IDLE_UI, LEAD + SYMBOLS, HOLD_UI)
+    title = "levels of code %d at %s" % (code, condition["name"])
+    wave, _ = simulate(env, kept, condition, folder / condition["name"] / ("levels_%d" % code),
+                       title, code, legs, (legs.size + 2) * pam4.UI, tails)
+    start = (IDLE_UI + len(LEAD) * HOLD_UI) * pam4.UI
+    return {"levels": levels.settled_levels(wave["scale"], wave["diff"], SYMBOLS, start,
+                                            HOLD_UI * pam4.UI, WINDOW)}
 
 
 def mean_of(point, names):
     return float(np.mean([point[name] for name in names]))
+
+
+def print_levels(level_sets):
+    ratios = {code: levels.spacing_ratio(level_sets[code]) for code in LEVEL_CODES}
+    code, ratio = levels.worst(ratios)
+    print("vppd_mv = %.0f" % (LEVEL_VPPD * 1e3))
+    for other in LEVEL_CODES:
+        print("rlm_code%d = %.4f" % (other, ratios[other]))
+    print("worst_code = %d" % code)
+    for index, value in enumerate(level_sets[code]):
+        print("level%d_mv = %.2f" % (index, value * 1e3))
+    print("rlm_800 = %.4f" % ratio)
 
 
 def main():
@@ -125,14 +230,17 @@ def main():
     crossed = room.crossings(CROSSED)
     runs = room.conditions(env["corner"], process, own, crossed)
 
-    total = SETTLE + PERIOD + max(DELAYS) + 2
-    symbols = pam4.prbs7_symbols(total)
-    stop = total * pam4.UI
+    symbols = pam4.prbs7_symbols(SETTLE + PERIOD + max(DELAYS) + 2)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(condition["name"], case): pool.submit(run_case, env, kept, condition, case,
-                                                          folder, symbols, stop, tails)
+        futures = {(condition["name"], case): pool.submit(run_room, env, kept, condition, case,
+                                                          folder, symbols, tails)
                    for condition in runs for case in CASES}
+        spacing = {code: pool.submit(run_levels, env, kept, runs[0], code, folder, tails)
+                   for code in LEVEL_CODES[1:]}
         found = {key: future.result() for key, future in futures.items()}
+        level_sets = {code: future.result()["levels"] for code, future in spacing.items()}
+    own_name = runs[0]["name"]
+    level_sets[LEVEL_CODES[0]] = found[(own_name, "room_800")]["levels"]
 
     # per condition
     for condition in runs:
@@ -146,6 +254,7 @@ def main():
             print("%s_%s_db = %.3f" % (name, case, result["room"]))
             print("%s_%s_outer_mv = %.2f" % (name, case, result["level"] * 1e3))
             print("%s_%s_eye_mv = %.2f" % (name, case, result["eye"] * 1e3))
+            print("%s_%s_delay_ui = %d" % (name, case, result["delay"]))
         print("%s_threshold_mv = %.2f" % (name, found[(name, "room_200")]["threshold"] * 1e3))
         point = found[(name, "room_200")]["point"]
         print("%s_ctle_out_cm_v = %.4f" % (name, mean_of(point, OUTPUTS["ctle"])))
@@ -157,7 +266,6 @@ def main():
                                                    mean_of(point, tail_probes(tails, "vga"))))
 
     # rows
-    own_name = runs[0]["name"]
     others = [condition["name"] for condition in runs[1:]]
     for case in ("room_200", "room_800"):
         where, value = room.worst({condition["name"]: found[(condition["name"], case)]["room"]
@@ -175,6 +283,7 @@ def main():
         where, value = room.worst(spread)
         print("room_120_crossed_min_db = %.3f" % value)
         print("worst room_120 of the other conditions at %s" % where)
+    print_levels(level_sets)
     print("conditions = %d" % len(runs))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("gain_room_cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))

@@ -21,7 +21,7 @@ RESULTS = Path("crossed/results.md")
 
 # Longest first, so that the two workers finish together. afe_offset is
 # left out by default because its 20 draws take about 45 minutes a crossing.
-BENCHES = ["model", "levels", "vga_ac", "gain_room", "comparator", "ctle_ac", "rx_term"]
+BENCHES = ["model", "vga_ac", "gain_room", "comparator", "ctle_ac", "rx_term"]
 JOBS = 2
 
 # The model bench runs its training cases alone: the acquisitions at 200 and

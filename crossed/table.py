@@ -23,9 +23,8 @@ BLOCKS = {
     "vga_ac":       "vga",
     "vga_ac_load2": "vga (two ADC loads)",
     "comparator":   "comparator, clk_buf, ref_ladder",
-    "levels":       "ctle, vga (800 mVppd)",
     "afe_offset":   "ctle, vga, bias (mismatch)",
-    "gain_room":    "chain to the ADC, codes 0 and 15",
+    "gain_room":    "chain to the ADC, codes 0 to 3 and 15",
     "model":        "AGC on the model (training cases)",
 }
 

@@ -4,9 +4,27 @@
 
 import numpy as np
 
+from rxlane import pam4
 from rxlane.measure import MeasureError, check_waveform, lowest
 
 LEVELS = 4
+
+
+def source_levels(vppd, prbs, idle, held, hold):
+    """The p leg of the bench source in each UI, the n leg being its negative.
+
+    The PRBS symbols one UI each, then IDLE UI at 0 V, then each held symbol
+    for HOLD UI, with the outer levels at +-VPPD/2 at the pads.
+    """
+    symbols = np.concatenate([np.asarray(prbs, dtype=float), np.asarray(held, dtype=float)])
+    if not np.all(np.isin(symbols, np.arange(LEVELS))):
+        raise MeasureError("source: symbol outside 0..3")
+    if int(idle) != idle or idle < 0 or int(hold) != hold or hold < 1:
+        raise MeasureError("source: idle and hold must be whole UI, hold at least one")
+    if not vppd > 0:
+        raise MeasureError("source: amplitude must be positive")
+    return np.concatenate([pam4.level_volts(prbs, 2 * vppd) / 2, np.zeros(int(idle)),
+                           np.repeat(pam4.level_volts(held, 2 * vppd) / 2, int(hold))])
 
 
 def settled_levels(time, diff, symbols, start, hold, window):

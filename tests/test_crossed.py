@@ -215,7 +215,7 @@ def test_new_benches_have_blocks_and_rows():
     rows, _ = table.read_config()
     assert {"gain_room", "model"} <= set(table.BLOCKS)
     assert [spec["name"] for spec in table.bench_rows(rows, "gain_room")] == [
-        "gain_room_200", "gain_room_800", "gain_room_120", "gain_room_120_crossed"]
+        "gain_room_200", "gain_room_800", "gain_room_120", "gain_room_120_crossed", "rlm_800"]
     assert [spec["name"] for spec in table.bench_rows(rows, "ctle_ac")] == [
         "ctle_dc_gain", "ctle_peaking_4ghz"]
 

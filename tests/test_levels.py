@@ -127,3 +127,32 @@ def test_levels_fail_on_garbled_input():
         levels.settled_levels(time, wave, [1, 2, 0, 4, 2, 1, 3, 0], START, HOLD, WINDOW)
     with pytest.raises(MeasureError):
         levels.settled_levels(time, wave, [], START, HOLD, WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Source
+# ----------------------------------------------------------------------------
+
+def test_source_sends_then_idles_then_holds():
+    found = levels.source_levels(0.8, [0, 3], 2, [1, 2], 3)
+    third = 0.4 / 3
+    assert found == pytest.approx([-0.4, 0.4, 0, 0, -third, -third, -third, third, third, third])
+
+
+def test_source_of_prbs_alone_is_a_level_a_ui():
+    found = levels.source_levels(0.2, [3, 0, 2], 0, [], 12)
+    assert found == pytest.approx([0.1, -0.1, 0.1 / 3])
+
+
+def test_source_of_held_levels_alone_idles_first():
+    found = levels.source_levels(0.8, [], 1, [3, 0], 2)
+    assert found == pytest.approx([0, 0.4, 0.4, -0.4, -0.4])
+
+
+@pytest.mark.parametrize("case", [dict(prbs=[0, 4]), dict(held=[-1]), dict(hold=0),
+                                  dict(hold=2.5), dict(idle=-1), dict(vppd=0.0)])
+def test_source_fails_on_bad_input(case):
+    settings = dict(vppd=0.8, idle=1, prbs=[0, 3], held=[1, 2], hold=2)
+    settings.update(case)
+    with pytest.raises(MeasureError):
+        levels.source_levels(**settings)

@@ -112,13 +112,18 @@ and ff), so none was kept, and the bias, CTLE and VGA stay as built.
 The signal devices do not follow the reference. In the sixth attempt at
 105 C, R at 0.8 against R at 1.2 (``ss_low_rc`` against ``ss``) raised the
 input pair's current 1.46 times but its gm only 1.15 times, so gm times R
-fell by 2.3 dB on every stage whose gain is gm times a load. The slvt
-devices of the VGA run at 3.7 to 5 uA a fin, near velocity saturation, where
-gm is set by the fin count far more than by the current, and no bias current
-can then make gm follow 1/R. The gains that must hold over the resistor
-spread have to be ratios of resistors or of like transconductances instead:
-code 15 degenerated well beyond gm Rs/2 = 1.6, or the outer loop's gain
-raised until the VGA's gain is the ratio of the input and feedback
+fell by 2.3 dB on every stage whose gain is gm times a load. The slvt devices
+of the VGA run at 3.7 to 5 uA a fin in moderate inversion, not in velocity
+saturation: a gm/Id run at ss (slvt, Vds 0.25 V, reported by the design
+review of the margin lane as finding A8 and not rerun here) gives 11 to 13
+per volt and d ln gm / d ln I of 0.32 to 0.40, and the attempt's own ratio
+gives ln 1.15 / ln 1.46 = 0.37. gm then follows the current only as about its
+0.35th power, so on a resistor-referenced bias gm times R goes as R^0.65, and
+holding it would take about 3.2 times the current over the resistor spread,
+with load drops that leave no headroom. The gains that must hold over the
+resistor spread have to be ratios of resistors or of like transconductances
+instead: code 15 degenerated well beyond gm Rs/2 = 1.6, or the outer loop's
+gain raised until the VGA's gain is the ratio of the input and feedback
 transconductances. The note on the VGA gain over corners gives the bandwidth
 that the second costs.
 
