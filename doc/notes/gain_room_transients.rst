@@ -106,29 +106,66 @@ and fell back to gmin stepping, at ss as well as at tt and ff, once for the
 ``op`` and again for the transient's own operating point. Starting from 0 V,
 the comparators' precharged nodes and the VGA's switch and gate-pole nodes
 take Newton far from the solution. Standalone ngspice operating points of the
-chain at tt, with node sets taken from the solution, showed that both the
-front end's and the comparators' nodes are needed, that code 15
-needs the VGA's branch and gate-pole nodes besides, and that setting the SR
-latches' outputs stops Newton again. The bench now sets 260 nodes to the
-bias design's values, listed in the bench, and the same sets at ss and ff
-made code 15 converge there too.
+chain at tt, with node sets at the values of the converged solution, showed
+that both the front end's and the comparators' nodes are needed and that
+setting the SR latches' outputs stops Newton again. With the bias design's
+values instead, code 0 converged at tt, ss and ff and code 15 at tt alone,
+until the VGA's branch and gate-pole nodes were set as well. The bench now
+sets those 260 nodes, listed in the bench.
 
 Operating points alone, built by the bench's own deck function with the
 transient replaced by ``op``, were run at every condition of tt, ss and ff
 (the three corners, the five crossings and tt with R and C at 0.8 and 1.2) at
-codes 0, 1, 2, 3 and 15. All 50 converged on plain Newton, against 50 gmin
-fallbacks without the node sets. The ten probed nodes (ladder taps, CTLE and
-VGA outputs and tails) agree within 13 uV (ff) and within 0.1 uV at tt and
-ss, below the printed 0.1 mV of the common modes.
+codes 0, 1, 2, 3 and 15, with Sparse and again with KLU. All 50 converged on
+plain Newton each time, against 50 gmin fallbacks without the node sets. The
+ten probed nodes (ladder taps, CTLE and VGA outputs and tails) agree with
+those of the fallback within 13 uV at ff and 0.1 uV at tt and ss, below the
+printed 0.1 mV of the common modes. None of the transients of the runs below
+with node sets logged a gmin step.
 
-7. Cost
+7. Solver
+---------
+
+A 3 ns transient of the room_200 deck at tt took 9.65 CPU s with Sparse and
+8.21 with KLU, on the same 705 time points, and its waveforms differed by at
+most 7.9 uV. The bench now uses KLU. Its run at ss with KLU and the node
+sets (``signoff sim signoff/lane.toml gain_room --corner ss`` at commit
+93a95c1, schematic) printed every figure of the short run of section 5
+unchanged except one eye, ``ss_cold`` room_200 at 122.80 mV against
+122.82 mV.
+
+8. Cost
 -------
 
-The bench_cpu_s of the short run at ss was 1020, against 921 for
-``gain_room`` and 202 for ``levels`` in the long runs, 9 % less in all.
-Both ran beside other work on the same machine, so the figures are not exact.
-The settling cut shortens the room decks by 7 %, and merging code 0 saves one
-of four level decks less its held part. Neither comes near the third of the
-closing run that the plan's budget asks for, since the transient of the whole
-chain with the four-slice ADC costs about 70 CPU s a deck, and 12 to 15 decks
-run at each corner, 39 in all.
+The table gives the bench_cpu_s of each run, all schematic. The closing CI
+run kept six cores busy, and the runs here shared the machine with other
+work that varied, so only figures of one column compare closely.
+
+============================  ========  ========  ========  ========
+run                           tt        ss        ff        all
+============================  ========  ========  ========  ========
+closing CI run, two benches   2411      3090      2480      7981
+long runs, 5e46d1e            -         1122      -         -
+short run of section 5        -         1020      -         -
+720d905 (Sparse)              831       -         746       -
+93a95c1 (KLU)                 689       904       752       2345
+============================  ========  ========  ========  ========
+
+The long runs add ``gain_room`` (921) and ``levels`` (202). At ss the bench
+of this change takes 19 % less than the two long benches on this machine: the
+settling cut shortens the room decks by 7 %, merging code 0 saves one of four
+level decks less its held part, and KLU saved 17 % at tt, about 11 % at ss
+against the short run and nothing measurable at ff. The runs at tt and ff
+with KLU printed every figure of the Sparse runs of commit 720d905 unchanged,
+and their rows match the closing CI run except gain_room_800 at tt (0.729
+against 0.730) and gain_room_120 at tt and ff (1.437 against 1.438, 3.209
+against 3.210), by one count of their last digit.
+
+The plan's budget of 2,500 CPU s over the three corners is set against the
+closing run's 7,981, so it asks for a third of that run's cost. The same cut
+measured on this machine, 19 % at ss, leaves the bench near 6,500 CPU s on
+the closing run's basis. Its 2,345 CPU s over the three corners here come
+from a lighter machine and do not show the budget met. The transient of the
+whole chain with the four-slice ADC costs about 60 CPU s a deck here, most of
+it in evaluating the devices (8.7 of the 9.65 s of the deck of section 7), of
+which the ADC holds 744 of 827, and 12 to 15 decks run at each corner.
