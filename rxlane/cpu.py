@@ -1,17 +1,27 @@
 # ============================================================================
-# cpu.py : CPU seconds of a bench and of a run
+# cpu.py : CPU seconds and fallbacks of a bench and of a run
 # ============================================================================
 
 import atexit
 import math
+import os
 import re
 import resource
+import sys
 from pathlib import Path
 
 FIGURE   = "bench_cpu_s"
 LINE     = re.compile(r"^%s = (\S+)$" % FIGURE)
 # benches that signoff runs as plain decks, with no Python of the project
 DECKS    = {"channel": "run.log"}
+
+# ngspice's own notes when an operating point leaves plain Newton
+FALLBACK_FIGURE = "op_fallbacks"
+FALLBACK_STARTS = ("starting dynamic gmin stepping", "starting true gmin stepping",
+                   "starting spice3 gmin stepping", "starting source stepping",
+                   "transient op started")
+FALLBACK_FAILS  = ("dynamic gmin stepping failed", "true gmin stepping failed",
+                   "spice3 gmin stepping failed", "source stepping failed")
 
 
 class CpuError(ValueError):
@@ -30,13 +40,74 @@ def used_seconds():
 
 
 def report_at_exit():
-    """Print the bench's CPU as its last figure, whatever way it ends.
+    """Print the bench's fallback count and CPU as its last figures, whatever way it ends.
 
     Worker processes of a pool leave through os._exit and print nothing, so
-    the figure is printed once, by the bench itself, after its workers are
-    joined.
+    the figures are printed once, by the bench itself, after its workers are
+    joined. A fallback count that cannot be made ends the bench with exit 1.
     """
-    atexit.register(lambda: print("%s = %.1f" % (FIGURE, used_seconds()), flush=True))
+    atexit.register(_report)
+
+
+def _report():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise CpuError("SIGNOFF_DIR is unset, so no ngspice log can be counted")
+        fallbacks = count_run_fallbacks(folder)
+    except CpuError as error:
+        print("%s = %.1f" % (FIGURE, used_seconds()), flush=True)
+        print("%s: %s" % (FALLBACK_FIGURE, error), file=sys.stderr, flush=True)
+        os._exit(1)
+    print("%s = %d" % (FALLBACK_FIGURE, fallbacks))
+    print("%s = %.1f" % (FIGURE, used_seconds()), flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Operating-point fallbacks
+# ----------------------------------------------------------------------------
+
+def count_fallbacks(text):
+    """Operating points in one ngspice log that did not converge on plain Newton.
+
+    A fallback that fails hands over to the next method with a new 'Starting'
+    note, so a start counts only when no failure note came just before it.
+    """
+    count = 0
+    after_failure = False
+    for line in text.splitlines():
+        low = line.lower()
+        if any(phrase in low for phrase in FALLBACK_FAILS):
+            after_failure = True
+        elif any(phrase in low for phrase in FALLBACK_STARTS):
+            if not after_failure:
+                count += 1
+            after_failure = False
+    return count
+
+
+def read_deck_log(path):
+    path = Path(path)
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise CpuError("%s: %s" % (path, error))
+
+
+def count_run_fallbacks(folder):
+    """Fallbacks summed over every deck that rxlane.spice ran under FOLDER.
+
+    Each deck folder holds a .spiceinit beside its NAME.sp and NAME.log, and
+    a deck without its log fails.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CpuError("%s is missing" % folder)
+    count = 0
+    for init in sorted(folder.rglob(".spiceinit")):
+        for deck in sorted(init.parent.glob("*.sp")):
+            count += count_fallbacks(read_deck_log(deck.with_suffix(".log")))
+    return count
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_cpu.py : bench CPU figure and the run's CPU table
 # ============================================================================
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -25,7 +26,8 @@ def test_children_counted():
 def test_printed_at_exit_on_failure():
     script = ("import sys\nsys.path.insert(0, %r)\nfrom rxlane import cpu\ncpu.report_at_exit()\n%s"
               "sys.exit(3)\n" % (str(ROOT), BURN))
-    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(CASES / "fallback" / "none")})
     assert done.returncode == 3
     last = done.stdout.strip().splitlines()[-1]
     name, value = last.split(" = ")
@@ -69,3 +71,76 @@ def test_bad_logs_fail(case):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(cpu.CpuError):
         cpu.read_run(tmp_path / "absent")
+
+
+# ----------------------------------------------------------------------------
+# Operating-point fallbacks
+# ----------------------------------------------------------------------------
+
+FALLBACK = CASES / "fallback"
+
+
+def test_fallbacks_none():
+    assert cpu.count_run_fallbacks(FALLBACK / "none") == 0
+
+
+def test_fallback_chain_counts_once():
+    text = (FALLBACK / "chain" / "run.log").read_text()
+    assert text.count("Starting") == 3
+    assert cpu.count_run_fallbacks(FALLBACK / "chain") == 1
+
+
+def test_fallbacks_each_operating_point():
+    assert cpu.count_run_fallbacks(FALLBACK / "two" / "second") == 17
+
+
+def test_fallbacks_of_two_logs_add():
+    assert cpu.count_run_fallbacks(FALLBACK / "two") == 1 + 17
+
+
+def test_fallback_after_recovered_chain():
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nNote: Source stepping completed\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert cpu.count_fallbacks(text) == 2
+
+
+def test_fallbacks_missing_log_fails():
+    with pytest.raises(cpu.CpuError):
+        cpu.count_run_fallbacks(FALLBACK / "missing")
+
+
+def test_fallbacks_unreadable_log_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "run.sp").write_text((FALLBACK / "none" / "run.sp").read_text())
+    (tmp_path / "run.log").mkdir()
+    with pytest.raises(cpu.CpuError):
+        cpu.count_run_fallbacks(tmp_path)
+
+
+def test_fallbacks_missing_folder_fails(tmp_path):
+    with pytest.raises(cpu.CpuError):
+        cpu.count_run_fallbacks(tmp_path / "absent")
+
+
+def test_fallbacks_printed_at_exit(tmp_path):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    for name in (".spiceinit", "run.sp", "run.log"):
+        (deck / name).write_text((FALLBACK / "chain" / name).read_text())
+    script = "import sys\nsys.path.insert(0, %r)\nfrom rxlane import cpu\ncpu.report_at_exit()\n" % str(ROOT)
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0
+    lines = done.stdout.strip().splitlines()
+    assert lines[-2] == "op_fallbacks = 1"
+    assert lines[-1].startswith("bench_cpu_s = ")
+
+
+def test_fallbacks_uncountable_at_exit_fails(tmp_path):
+    script = "import sys\nsys.path.insert(0, %r)\nfrom rxlane import cpu\ncpu.report_at_exit()\n" % str(ROOT)
+    env = {**os.environ, "SIGNOFF_DIR": str(FALLBACK / "missing")}
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=env)
+    assert done.returncode == 1
+    assert "op_fallbacks" not in done.stdout
+    assert done.stdout.strip().splitlines()[-1].startswith("bench_cpu_s = ")
