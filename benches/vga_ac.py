@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import spice, vga_measure
+from rxlane import nodesets, spice, vga_measure
 from rxlane.frontend import log_value
 from rxlane import cpu
 
@@ -69,14 +69,16 @@ def load_lines(env, count, clock):
               "Vck ck 0 %s" % ("{vdd}" if clock else "0")]
 
     # The first ADC's ladder gives the VGA its vref; the others drive their own.
+    starts = []
     for copy in range(count):
         suffix = "" if copy == 0 else "_%d" % (copy + 1)
         outputs = " ".join("d%d_%d%s" % (phase, level, suffix) for phase in range(4) for level in range(1, 8))
         lines.append("Xadc%s outp outn ck ck ck ck %s vref%s vdd_adc vdd_clk 0 adc" % (suffix, outputs, suffix))
-    return lines
+        starts.append(nodesets.adc(env["vdd"], clock, "xadc" + suffix, "vref" + suffix))
+    return lines, starts
 
 
-def build_deck(env, scale, count, clock):
+def build_deck(env, scale, count, clock, code):
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
     lines = [spice.deck_head(env, "* vga_ac at %s" % env["corner"]),
              "Vfe vdd 0 {vdd}",
@@ -93,18 +95,22 @@ def build_deck(env, scale, count, clock):
              "",
              "* block under test",
              "Xvga inp inn outp outn %s vbn_vga vref vdd_vga 0 vga cw=%g" % (thermometer, WIRE * scale)]
-    lines += ["Vt%d t%d 0 0" % (bit, bit) for bit in range(1, 16)]
-    lines += ["", "* load"] + load_lines(env, count, clock)
+    lines += ["Vt%d t%d 0 %g" % (bit, bit, env["vdd"] if bit <= code else 0.0) for bit in range(1, 16)]
+    load, starts = load_lines(env, count, clock)
+    lines += ["", "* load"] + load
+    lines += ["", "* operating-point starts"]
+    lines += nodesets.lines(nodesets.front_end(env["vdd"], code, pads=("padp", "padn")), *starts)
 
-    control = ["op", "print v(inp) v(inn) v(outp) v(outn) v(xvga.sp) v(xvga.sn) i(vvga)"]
-    for code in range(CODES):
-        for bit in range(1, 16):
-            control.append("alter vt%d dc=%g" % (bit, env["vdd"] if bit <= code else 0.0))
-        control += [SWEEP,
-                    "let gain = v(outp,outn)/v(inp,inn)",
-                    "let core = v(outp,outn)/v(xvga.gtp,xvga.gtn)",
-                    "wrdata vga_%02d.dat real(gain) imag(gain) real(core) imag(core)" % code]
-    lines.append(spice.control([spice.OP_SHUNT, spice.OP_ITERATIONS] + control))
+    # Each code is a deck of its own, because the starts of the gate-pole
+    # inverters differ by code and an alter cannot move a nodeset.
+    control = [spice.OP_SHUNT, spice.OP_ITERATIONS]
+    if code == 0:
+        control += ["op", "print v(inp) v(inn) v(outp) v(outn) v(xvga.sp) v(xvga.sn) i(vvga)"]
+    control += [SWEEP,
+                "let gain = v(outp,outn)/v(inp,inn)",
+                "let core = v(outp,outn)/v(xvga.gtp,xvga.gtn)",
+                "wrdata vga_%02d.dat real(gain) imag(gain) real(core) imag(core)" % code]
+    lines.append(spice.control(control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -115,7 +121,10 @@ def build_deck(env, scale, count, clock):
 
 def measure_state(env, scale, count, state):
     folder = Path(env["dir"]) / "vga_ac" / state
-    log = spice.run(build_deck(env, scale, count, STATES[state]), folder, "vga_ac")
+    log = None
+    for code in range(CODES):
+        text = spice.run(build_deck(env, scale, count, STATES[state], code), folder, "code_%02d" % code)
+        log = text if code == 0 else log
     current = -log_value(log, "i(vvga)", "operating point")
     out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
     source = (log_value(log, "v(xvga.sp)", "operating point") + log_value(log, "v(xvga.sn)", "operating point")) / 2

@@ -277,8 +277,9 @@ def test_adc_load_garbled_fails(monkeypatch, text):
 
 @pytest.mark.parametrize("count", [1, 2])
 def test_each_adc_hangs_on_the_output(count):
-    lines = vga_ac.load_lines(BENCH_ENV, count, clock=0)
+    lines, starts = vga_ac.load_lines(BENCH_ENV, count, clock=0)
     adcs = [line for line in lines if line.startswith("Xadc")]
+    assert len(starts) == count
     assert len(adcs) == count
     assert all(line.split()[1:3] == ["outp", "outn"] for line in adcs)
     assert adcs[0].split()[-5] == "vref"
@@ -286,13 +287,24 @@ def test_each_adc_hangs_on_the_output(count):
 
 
 def test_clocks_follow_the_state():
-    reset = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=0) if line.startswith("Vck")]
-    held = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=1) if line.startswith("Vck")]
+    reset = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=0)[0] if line.startswith("Vck")]
+    held = [line for line in vga_ac.load_lines(BENCH_ENV, 2, clock=1)[0] if line.startswith("Vck")]
     assert reset == ["Vck ck 0 0"]
     assert held == ["Vck ck 0 {vdd}"]
 
 
 def test_decks_of_the_two_states_differ_only_in_the_clock():
-    reset = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["reset"]).splitlines()
-    held = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["eval"]).splitlines()
-    assert [pair for pair in zip(reset, held) if pair[0] != pair[1]] == [("Vck ck 0 0", "Vck ck 0 {vdd}")]
+    reset = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["reset"], 5).splitlines()
+    held = vga_ac.build_deck(BENCH_ENV, 1.0, 2, vga_ac.STATES["eval"], 5).splitlines()
+    assert len(reset) == len(held)
+    differ = [pair for pair in zip(reset, held) if pair[0] != pair[1]]
+    assert differ[0] == ("Vck ck 0 0", "Vck ck 0 {vdd}")
+    assert all(one.startswith(".nodeset") and other.startswith(".nodeset") for one, other in differ[1:])
+
+
+def test_deck_holds_its_code():
+    deck = vga_ac.build_deck(BENCH_ENV, 1.0, 1, vga_ac.STATES["reset"], 5)
+    high = [line for line in deck.splitlines() if line.startswith("Vt") and not line.endswith(" 0")]
+    assert [line.split()[0] for line in high] == ["Vt%d" % bit for bit in range(1, 6)]
+    assert "v(xvga.tb5)=0.0000" in deck and "v(xvga.tb6)=" in deck
+    assert "vga_05.dat" in deck and "vga_04.dat" not in deck

@@ -1,0 +1,130 @@
+# ============================================================================
+# nodesets.py : operating-point starts from the bias design
+# ============================================================================
+#
+# From a zero start, plain Newton on the front end and the ADC cycles for all
+# of its iterations at tt and ff and falls back to gmin stepping, which each ac
+# analysis after an alter repeats. These starts are the bias design's voltages
+# at 0.7 V, scaled by the corner's vdd, for the nets whose start decides it:
+# the VGA core, the chain's common modes, the ladder taps, the slice clocks and
+# each comparator's precharged or evaluating nodes. The comparators' SR latches
+# get no start, because at ff with the clocks high some of them settle in the
+# other state and a start in the wrong one fails.
+
+NOMINAL_VDD = 0.70
+PER_LINE    = 8
+
+# ----------------------------------------------------------------------------
+# Bias design at 0.7 V
+# ----------------------------------------------------------------------------
+
+TERMINATION = 0.450    # pads and the divider's centre tap
+CTLE_OUT    = 0.500
+VGA_OUT     = 0.465    # the ladder's vref, half a step above the centre
+BIAS_GATE   = 0.400    # vbn_ctle and vbn_vga
+LADDER_MID  = 0.450
+LADDER_STEP = 0.030
+CTLE_NODES  = {"sp": 0.212, "sn": 0.212, "tp": 0.080, "tn": 0.080, "tp2": 0.035, "tn2": 0.035}
+VGA_CORE    = {"xp": 0.455, "xn": 0.455, "yp": 0.480, "yn": 0.480,
+               "c1": 0.190, "c2": 0.210, "c3": 0.190, "fp": 0.210, "fn": 0.210,
+               "pb": 0.270, "sp": 0.240, "sn": 0.240}
+GATE_POLES  = 6        # switched gate capacitors, each behind an inverter on t_k
+# comparator nodes with the clock high; with it low all four sit at vdd
+EVALUATING  = {"dl": 0.070, "dr": 0.070, "latl": 0.310, "latr": 0.310}
+COMPARATORS = ("xkm3", "xkm2", "xkm1", "xk0", "xkp1", "xkp2", "xkp3")
+TAPS        = {"m3": -3, "m2": -2, "m1": -1, "0": 0, "p1": 1, "p2": 2, "p3": 3}
+
+
+class NodesetError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+def _scale(vdd):
+    vdd = float(vdd)
+    if not 0.5 < vdd < 1.0:
+        raise NodesetError("vdd %g V is outside the kit's range" % vdd)
+    return vdd / NOMINAL_VDD
+
+
+def front_end(vdd, code, pads=("padp", "padn", "vcm"), ctle="xctle", ctle_out=("inp", "inn"),
+              vga="xvga", vga_out=("outp", "outn"), bias=("vbn_ctle", "vbn_vga")):
+    """Starts of the termination, CTLE, VGA and VGA output nets at VGA CODE.
+
+    The inverters that drive the gate-pole switches need the code's own
+    start: at ff, a start of all of them low or high left each code's plain
+    Newton 450 to 940 iterations long, against about 20 with the right one.
+    """
+    if code not in range(16):
+        raise NodesetError("VGA code %r is not 0 to 15" % (code,))
+    scale = _scale(vdd)
+    values = {}
+    for net in pads:
+        values[net] = TERMINATION
+    for net in ctle_out:
+        values[net] = CTLE_OUT
+    for net in vga_out:
+        values[net] = VGA_OUT
+    for net in bias:
+        values[net] = BIAS_GATE
+    for net, volts in VGA_CORE.items():
+        values["%s.%s" % (vga, net)] = volts
+    for net, volts in CTLE_NODES.items():
+        values["%s.%s" % (ctle, net)] = volts
+    values["%s.gtp" % vga] = CTLE_OUT
+    values["%s.gtn" % vga] = CTLE_OUT
+    values = {net: volts * scale for net, volts in values.items()}
+    for k in range(1, GATE_POLES + 1):
+        values["%s.tb%d" % (vga, k)] = float(vdd) if code < k else 0.0
+    return values
+
+
+def ladder(vdd, taps="r_%s", vref="vref"):
+    """Starts of the ladder's seven taps (TAPS % m3 ... p3) and its vref."""
+    scale = _scale(vdd)
+    values = {vref: VGA_OUT * scale}
+    for tap, k in TAPS.items():
+        values[taps % tap] = (LADDER_MID + k * LADDER_STEP) * scale
+    return values
+
+
+def adc_slice(vdd, clock_high, instance):
+    """Starts of one slice's clock buffer and comparators, the clock held high or low."""
+    vdd = float(vdd)
+    scale = _scale(vdd)
+    values = {"%s.clk" % instance: vdd if clock_high else 0.0,
+              "%s.xclk.mid" % instance: 0.0 if clock_high else vdd}
+    for comparator in COMPARATORS:
+        for net, volts in EVALUATING.items():
+            values["%s.%s.%s" % (instance, comparator, net)] = volts * scale if clock_high else vdd
+    return values
+
+
+def adc(vdd, clock_high, instance="xadc", vref="vref", slices=4):
+    """Starts of one ADC: ladder taps and vref, slice clocks, comparator nodes."""
+    values = ladder(vdd, instance + ".r_%s", vref)
+    for index in range(slices):
+        values.update(adc_slice(vdd, clock_high, "%s.xs%d" % (instance, index)))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Deck lines
+# ----------------------------------------------------------------------------
+
+def lines(*groups):
+    """.nodeset lines of one or more {net: volts} groups; a net given twice fails."""
+    merged = {}
+    for group in groups:
+        for net, volts in group.items():
+            if net in merged:
+                raise NodesetError("node %s is set twice" % net)
+            merged[net] = volts
+    if not merged:
+        raise NodesetError("no node to set")
+    items = ["v(%s)=%.4f" % (net, volts) for net, volts in merged.items()]
+    return [".nodeset " + " ".join(items[index:index + PER_LINE])
+            for index in range(0, len(items), PER_LINE)]

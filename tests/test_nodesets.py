@@ -1,0 +1,82 @@
+# ============================================================================
+# test_nodesets.py : operating-point starts from the bias design
+# ============================================================================
+
+import pytest
+
+from rxlane import nodesets
+
+
+def test_front_end_follows_vdd():
+    nominal = nodesets.front_end(0.70, 0)
+    slow = nodesets.front_end(0.665, 15)
+    assert nominal["padp"] == pytest.approx(0.450)
+    assert nominal["vcm"] == pytest.approx(0.450)
+    assert nominal["inn"] == pytest.approx(0.500)
+    assert nominal["outp"] == pytest.approx(0.465)
+    assert nominal["xvga.gtp"] == pytest.approx(0.500)
+    assert nominal["xvga.sn"] == pytest.approx(0.240)
+    assert slow["padn"] == pytest.approx(0.4275)
+    assert slow["xvga.yp"] == pytest.approx(0.480 * 0.95)
+
+
+def test_adc_clock_states():
+    low = nodesets.adc(0.70, clock_high=False)
+    high = nodesets.adc(0.735, clock_high=True, instance="xadc_2", vref="vref_2")
+    assert low["xadc.xs3.clk"] == 0.0
+    assert low["xadc.xs3.xclk.mid"] == pytest.approx(0.70)
+    assert low["xadc.xs0.xkp3.latl"] == pytest.approx(0.70)
+    assert high["xadc_2.xs0.clk"] == pytest.approx(0.735)
+    assert high["xadc_2.xs0.xclk.mid"] == 0.0
+    assert high["xadc_2.xs2.xk0.dl"] == pytest.approx(0.070 * 1.05)
+    assert high["vref_2"] == pytest.approx(0.465 * 1.05)
+    assert low["xadc.r_m3"] == pytest.approx(0.360)
+    assert low["xadc.r_p3"] == pytest.approx(0.540)
+    assert len([net for net in low if net.endswith(".latr")]) == 28
+
+
+def test_lines_split_and_format():
+    text = nodesets.lines({"a%d" % index: 0.1 * index for index in range(10)})
+    assert len(text) == 2
+    assert text[0].startswith(".nodeset v(a0)=0.0000 v(a1)=0.1000 ")
+    assert text[1] == ".nodeset v(a8)=0.8000 v(a9)=0.9000"
+
+
+def test_node_set_twice_fails():
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.lines({"vref": 0.465}, {"vref": 0.465})
+
+
+def test_nothing_to_set_fails():
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.lines({})
+
+
+@pytest.mark.parametrize("vdd", [0.0, 7.0, float("nan")])
+def test_bad_vdd_fails(vdd):
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.front_end(vdd, 0)
+
+
+def test_ladder_and_slice_alone():
+    taps = nodesets.ladder(0.70, "ref_%s")
+    assert taps["ref_p2"] == pytest.approx(0.510)
+    assert nodesets.ladder(0.70)["r_m1"] == pytest.approx(0.420)
+    assert taps["vref"] == pytest.approx(0.465)
+    one = nodesets.adc_slice(0.665, clock_high=False, instance="xdut")
+    assert one["xdut.clk"] == 0.0
+    assert one["xdut.xkm1.dr"] == pytest.approx(0.665)
+    assert len(one) == 2 + 7 * 4
+
+
+def test_gate_pole_inverters_follow_the_code():
+    values = nodesets.front_end(0.735, 3)
+    assert [values["xvga.tb%d" % k] for k in range(1, 7)] == [0.0, 0.0, 0.0, 0.735, 0.735, 0.735]
+    assert values["xctle.sp"] == pytest.approx(0.212 * 1.05)
+    assert all(nodesets.front_end(0.70, 15)["xvga.tb%d" % k] == 0.0 for k in range(1, 7))
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5])
+def test_bad_code_fails(code):
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.front_end(0.70, code)
