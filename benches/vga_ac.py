@@ -20,7 +20,11 @@ WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
 CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
 SOURCE_LEG  = 50          # termination half seen by the CTLE gates
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
-SWEEP       = "ac dec 40 10e6 200e9"
+# ngspice spaces a decade sweep evenly between its ends, so the stop sits on
+# the grid of the earlier 10 MHz to 200 GHz sweep, 145 of its 172 steps up
+# (42.25 GHz), and every point below it is unchanged. The widest fit ends at
+# 40 GHz.
+SWEEP       = "ac dec 40 10e6 %.10e" % (10e6 * (200e9 / 10e6) ** (145 / 172))
 STATES      = {"reset": 0, "eval": 1}    # comparator clocks low, or high at vdd
 ADC_LOADS   = (1, 2, 3, 4)
 
