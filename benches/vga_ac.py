@@ -17,8 +17,7 @@ from rxlane import cpu
 
 CODES       = 16
 WIRE        = 0.15e-15    # wire load of every local net, before VGA_WIRE_SCALE
-CTLE_CM     = 0.45        # termination centre tap, the CTLE input common mode
-SOURCE_LEG  = 50          # termination half seen by the CTLE gates
+SOURCE_LEG  = 50          # the host's leg, a fixed value
 PARENTS     = ["spice/adc_slice.sp", "spice/adc.sp"]
 # ngspice spaces a decade sweep evenly between its ends, so the stop sits on
 # the grid of the earlier 10 MHz to 200 GHz sweep, 145 of its 172 steps up
@@ -89,12 +88,11 @@ def build_deck(env, scale, count, clock, code):
              "Vvga vdd_vga 0 {vdd}",
              "Xbias vbn_ctle vbn_vga vdd 0 bias",
              "",
-             "* source: the real CTLE, driven through the termination halves",
-             "Vcm cm 0 %g" % CTLE_CM,
-             "Vsp srcp cm dc 0 ac 0.5",
-             "Vsn srcn cm dc 0 ac -0.5",
+             "* floating source, so that the termination sets the common mode",
+             "Vsrc srcp srcn dc 0 ac 1",
              "Rsp srcp padp %g" % SOURCE_LEG,
              "Rsn srcn padn %g" % SOURCE_LEG,
+             "Xterm padp padn vcm vdd 0 rx_term",
              "Xctle padp padn inp inn vbn_ctle vdd 0 ctle",
              "",
              "* block under test",
@@ -103,7 +101,7 @@ def build_deck(env, scale, count, clock, code):
     load, starts = load_lines(env, count, clock)
     lines += ["", "* load"] + load
     lines += ["", "* operating-point starts"]
-    lines += nodesets.lines(nodesets.front_end(env["vdd"], code, pads=("padp", "padn")), *starts)
+    lines += nodesets.lines(nodesets.front_end(env["vdd"], code), *starts)
 
     # Each code is a deck of its own, because the starts of the gate-pole
     # inverters differ by code and an alter cannot move a nodeset.

@@ -308,3 +308,11 @@ def test_deck_holds_its_code():
     assert [line.split()[0] for line in high] == ["Vt%d" % bit for bit in range(1, 6)]
     assert "v(xvga.tb5)=0.0000" in deck and "v(xvga.tb6)=" in deck
     assert "vga_05.dat" in deck and "vga_04.dat" not in deck
+
+
+def test_ctle_driven_through_the_termination():
+    deck = vga_ac.build_deck(BENCH_ENV, 1.0, 1, vga_ac.STATES["reset"], 0).splitlines()
+    sources = [line for line in deck if line.startswith("V") and "src" in line]
+    assert sources == ["Vsrc srcp srcn dc 0 ac 1"]
+    assert "Xterm padp padn vcm vdd 0 rx_term" in deck
+    assert not any(line.startswith("Vcm") for line in deck)
