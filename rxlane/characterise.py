@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import (comparator_measure, fit, mismatch, pam4, params, slice_sizes, spice,
-                    thresholds, vga_measure)
+from rxlane import (comparator_measure, fit, mismatch, nodesets, pam4, params, slice_sizes,
+                    spice, thresholds, vga_measure)
 from rxlane.frontend import log_value, offset_figures
 from rxlane.measure import MeasureError
 
@@ -103,33 +103,6 @@ def spice_run(deck, folder, name, part):
     return log
 
 
-def nodesets(deck, folder, part):
-    """.nodeset lines of every node of DECK (which ends before its control block).
-
-    Clocks held low leave every comparator's SR latch with no preferred state,
-    so a plain operating point of the ADC takes hundreds of gmin steps, and
-    each ac analysis repeats it. Starting from a solved point takes a few.
-    """
-    spice_run(deck + spice.control([spice.OP_SHUNT, spice.OP_ITERATIONS, "op", "set width=1000",
-                                    "print all > op_nodes.txt"]) + ".end\n",
-              folder, "op", part)
-    found = []
-    for line in (Path(folder) / "op_nodes.txt").read_text().splitlines():
-        if not line.strip():
-            continue
-        fields = line.split("=")
-        if len(fields) != 2:
-            raise CharacteriseError("operating point in %s: garbled line %r" % (folder, line))
-        name, value = fields[0].strip(), fields[1].strip()
-        float(value)
-        if "#" in name or "(" in name:
-            continue
-        found.append("v(%s)=%s" % (name, value))
-    if not found:
-        raise CharacteriseError("operating point in %s printed no node" % folder)
-    return [".nodeset " + " ".join(found[index:index + 8]) for index in range(0, len(found), 8)]
-
-
 # ----------------------------------------------------------------------------
 # Corner environment outside signoff
 # ----------------------------------------------------------------------------
@@ -212,10 +185,6 @@ def code_sources(code):
     return ["Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0") for bit in range(1, 16)]
 
 
-def alter_code(code, vdd):
-    return ["alter vt%d dc=%g" % (bit, vdd if bit <= code else 0.0) for bit in range(1, 16)]
-
-
 def adc_load(env):
     for path in (SLICE, ADC):
         if not path.is_file():
@@ -228,6 +197,18 @@ def adc_load(env):
 def reference(env):
     """The ladder, for the VGA's output common-mode reference where no ADC is placed."""
     return ["Xref ref_m3 ref_m2 ref_m1 ref_0 ref_p1 ref_p2 ref_p3 vref vdd 0 ref_ladder" + wire(env)]
+
+
+def starts(env, code, pads=("padp", "padn", "vcm"), ctle_out=("inp", "inn"), ladder="ref_%s",
+           adc_clock=None):
+    """.nodeset lines of the front end at VGA CODE, with the reference ladder
+    or, given ADC_CLOCK (high or low), the whole ADC."""
+    groups = [nodesets.front_end(env["vdd"], code, pads, ctle_out=ctle_out)]
+    if adc_clock is None:
+        groups.append(nodesets.ladder(env["vdd"], ladder))
+    else:
+        groups.append(nodesets.adc(env["vdd"], adc_clock))
+    return nodesets.lines(*groups)
 
 
 def front_end(env, netlist=None):
@@ -254,6 +235,7 @@ def chain_deck(env):
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD,
               "Iz outp outn dc 0 ac 0"] + reference(env)
     lines += code_sources(LOAD_CODE)
+    lines += starts(env, LOAD_CODE, ctle_out=("ctlep", "ctlen"))
     lines.append(spice.control([
         "op",
         "let out_cm = (v(outp)+v(outn))/2",
@@ -304,36 +286,37 @@ def measure_chain(env, folder):
 # VGA per code: ac with the real ADC, and the offset loop's corner
 # ----------------------------------------------------------------------------
 
-def vga_deck(env):
+def vga_deck(env, code):
     lines = front_end(env)
     lines += ["Vsrc srcp srcn dc 0 ac 1",
               "Rsp srcp padp 50", "Rsn srcn padn 50",
               "Xterm padp padn vcm vdd 0 rx_term" + wire(env),
               "Xctle padp padn inp inn vbn_ctle vdd 0 ctle" + wire(env),
               "Xvga inp inn outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True))]
-    lines += code_sources(0) + adc_load(env)
+    lines += code_sources(code) + adc_load(env)
+    lines += starts(env, code, adc_clock=False)
     return "\n".join(lines) + "\n"
 
 
-def vga_control(vdd):
+def vga_control(code):
     # Without the shunt, the operating points after each code's alter fell
     # back to a transient operating point at ss_cold and ss_cold_low_rc,
     # nodesets and 1000 iterations notwithstanding; vga_ac runs with both.
-    control = [spice.OP_SHUNT, spice.OP_ITERATIONS, "op"]
-    for code in range(CODES):
-        control += alter_code(code, vdd)
-        control += [VGA_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
-                    "wrdata vga_%02d.dat real(gain) imag(gain)" % code]
-        if code in HP_CODES:
-            control += [HP_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
-                        "wrdata vga_hp_%02d.dat real(gain) imag(gain)" % code]
+    control = [spice.OP_SHUNT, spice.OP_ITERATIONS,
+               VGA_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
+               "wrdata vga_%02d.dat real(gain) imag(gain)" % code]
+    if code in HP_CODES:
+        control += [HP_SWEEP, "let gain = v(outp,outn)/v(inp,inn)",
+                    "wrdata vga_hp_%02d.dat real(gain) imag(gain)" % code]
     return spice.control(control) + ".end\n"
 
 
 def measure_vga(env, folder):
-    body = vga_deck(env)
-    start = nodesets(body, folder / "op", "vga")
-    spice_run(body + "\n".join(start) + "\n" + vga_control(env["vdd"]), folder, "vga", "vga")
+    # one deck a code, since the starts of the gate-pole inverters follow it
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda code: spice_run(vga_deck(env, code) + vga_control(code), folder,
+                                             "vga_%02d" % code, "vga"),
+                      range(CODES)))
     fits, taps, gains = [], [], []
     for code in range(CODES):
         data = spice.read_wrdata(folder / ("vga_%02d.dat" % code), ["hr", "hi"])
@@ -402,6 +385,7 @@ def curve_deck(env, code, peak, ctle_sweep=False):
               "Xvga inp inn outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True)),
               "Cloadp outp 0 %s" % VGA_LOAD, "Cloadn outn 0 %s" % VGA_LOAD] + reference(env)
     lines += code_sources(code)
+    lines += starts(env, code)
     control = []
     if ctle_sweep:
         control += ["dc vsrc %g %g 0.02" % (-PAD_SWEEP, PAD_SWEEP),
@@ -468,8 +452,8 @@ def measure_curves(env, folder, vga_taps, vga_gain_db):
 # Front-end offset over fixed-seed draws
 # ----------------------------------------------------------------------------
 
-def offset_deck(env, netlist, loop_node_volts):
-    """Closed-loop offset at codes 0 and 15 from op, and the offset with the loop
+def offset_deck(env, netlist, loop_node_volts, code):
+    """Closed-loop offset at CODE from op, and the offset with the loop
     held open: the filter outputs are held at their nominal voltage through the
     operating point of a short transient, so the loop injects only the
     preamplifier's own imbalance."""
@@ -477,17 +461,15 @@ def offset_deck(env, netlist, loop_node_volts):
     lines += ["Xterm pad pad vcm vdd 0 rx_term" + wire(env),
               "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle" + wire(env),
               "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True))]
-    lines += reference(env) + code_sources(0)
+    lines += reference(env) + code_sources(code)
+    lines += starts(env, code, pads=("pad", "vcm"), ctle_out=("ctlep", "ctlen"))
     if loop_node_volts is not None:
         lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
-    control = []
-    for code in (0, 15):
-        control += alter_code(code, env["vdd"])
-        control += ["op", "let closed%d = v(outp,outn)" % code, "print closed%d" % code]
-        if loop_node_volts is None and code == 0:
-            control += ["print v(xvga.lpp)"]
-        else:
-            control += ["tran 1p 2p", "let open%d = v(outp,outn)[0]" % code, "print open%d" % code]
+    control = ["op", "let closed%d = v(outp,outn)" % code, "print closed%d" % code]
+    if loop_node_volts is None:
+        control += ["print v(xvga.lpp)"]
+    else:
+        control += ["tran 1p 2p", "let open%d = v(outp,outn)[0]" % code, "print open%d" % code]
     lines.append(spice.control(control))
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -498,7 +480,7 @@ def measure_offsets(env, folder, vga_gain_db):
     text = Path(env["netlist"]).read_text()
     nominal = folder / "nominal.net"
     nominal.write_text(text)
-    log = spice_run(offset_deck(env, nominal, None), folder, "nominal", "front-end offset")
+    log = spice_run(offset_deck(env, nominal, None, 0), folder, "nominal", "front-end offset")
     loop_node = log_value(log, "v(xvga.lpp)", "nominal")
     closed = {0: [], 15: []}
     inputs = []
@@ -508,13 +490,16 @@ def measure_offsets(env, folder, vga_gain_db):
         name = "seed_%02d" % seed
         mismatch.write_record(folder / ("draws_%02d.txt" % seed), draws, seed)
         (folder / (name + ".net")).write_text(drawn)
-        log = spice_run(offset_deck(env, folder / (name + ".net"), loop_node), folder, name,
-                        "front-end offset")
+        opened = {}
         for code in (0, 15):
+            # one deck a code, since the starts of the gate-pole inverters follow it
+            log = spice_run(offset_deck(env, folder / (name + ".net"), loop_node, code), folder,
+                            "%s_code%02d" % (name, code), "front-end offset")
             closed[code].append(log_value(log, "closed%d" % code, name))
+            opened[code] = log_value(log, "open%d" % code, name)
         # the code changes the output offset by the gain step times the
         # input-referred offset; the injection's own part does not change
-        open0, open15 = log_value(log, "open0", name), log_value(log, "open15", name)
+        open0, open15 = opened[0], opened[15]
         inputs.append((open15 - open0) / (gain15 - gain0))
     return {"fe_offset_sigma_v": max(offset_figures(closed[code])[0] for code in (0, 15)),
             "fe_sigma_by_code": {code: offset_figures(closed[code])[0] for code in (0, 15)},
@@ -580,6 +565,8 @@ def slice_deck(env, trials, common, leg_ohms, lsb):
              "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
              "vdd_adc vdd_clk 0 adc_slice" + wire(env)]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
+    lines += nodesets.lines(nodesets.ladder(env["vdd"]),
+                            nodesets.adc_slice(env["vdd"], clock_high=False, instance="xdut"))
     vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
     vectors += ["v(xdut.x%s.%s)" % (name, side) for name in COMPARATORS
                 for side in ("latl", "latr")]

@@ -2,14 +2,10 @@
 # nodesets.py : operating-point starts from the bias design
 # ============================================================================
 #
-# From a zero start, plain Newton on the front end and the ADC cycles for all
-# of its iterations at tt and ff and falls back to gmin stepping, which each ac
-# analysis after an alter repeats. These starts are the bias design's voltages
-# at 0.7 V, scaled by the corner's vdd, for the nets whose start decides it:
-# the VGA core, the chain's common modes, the ladder taps, the slice clocks and
-# each comparator's precharged or evaluating nodes. The comparators' SR latches
-# get no start, because at ff with the clocks high some of them settle in the
-# other state and a start in the wrong one fails.
+# From a zero start, plain Newton on the front end and the ADC spent all its
+# iterations at tt and ff before gmin stepping, and every ac analysis repeated
+# it. Starting the nets that decide it at the bias design's voltages, scaled by
+# the corner's vdd, lets it converge on the first method.
 
 NOMINAL_VDD = 0.70
 PER_LINE    = 8
@@ -29,7 +25,9 @@ VGA_CORE    = {"xp": 0.455, "xn": 0.455, "yp": 0.480, "yn": 0.480,
                "c1": 0.190, "c2": 0.210, "c3": 0.190, "fp": 0.210, "fn": 0.210,
                "pb": 0.270, "sp": 0.240, "sn": 0.240}
 GATE_POLES  = 6        # switched gate capacitors, each behind an inverter on t_k
-# comparator nodes with the clock high; with it low all four sit at vdd
+# Comparator nodes with the clock high; with it low all four sit at vdd. The
+# SR latches get no start, because with the clocks high at ff some settle in
+# the other state from tt, and a start in the wrong one failed.
 EVALUATING  = {"dl": 0.070, "dr": 0.070, "latl": 0.310, "latr": 0.310}
 COMPARATORS = ("xkm3", "xkm2", "xkm1", "xk0", "xkp1", "xkp2", "xkp3")
 TAPS        = {"m3": -3, "m2": -2, "m1": -1, "0": 0, "p1": 1, "p2": 2, "p3": 3}
@@ -52,11 +50,12 @@ def _scale(vdd):
 
 def front_end(vdd, code, pads=("padp", "padn", "vcm"), ctle="xctle", ctle_out=("inp", "inn"),
               vga="xvga", vga_out=("outp", "outn"), bias=("vbn_ctle", "vbn_vga")):
-    """Starts of the termination, CTLE, VGA and VGA output nets at VGA CODE.
+    """Starts of the termination, CTLE, VGA and VGA output nets at VGA CODE
+    (CTLE None for a deck without one).
 
     The inverters that drive the gate-pole switches need the code's own
-    start: at ff, a start of all of them low or high left each code's plain
-    Newton 450 to 940 iterations long, against about 20 with the right one.
+    start: at ff a start in the wrong state left a code's plain Newton 220 to
+    940 iterations long, against 22 with the code's own.
     """
     if code not in range(16):
         raise NodesetError("VGA code %r is not 0 to 15" % (code,))
@@ -72,8 +71,9 @@ def front_end(vdd, code, pads=("padp", "padn", "vcm"), ctle="xctle", ctle_out=("
         values[net] = BIAS_GATE
     for net, volts in VGA_CORE.items():
         values["%s.%s" % (vga, net)] = volts
-    for net, volts in CTLE_NODES.items():
-        values["%s.%s" % (ctle, net)] = volts
+    if ctle:
+        for net, volts in CTLE_NODES.items():
+            values["%s.%s" % (ctle, net)] = volts
     values["%s.gtp" % vga] = CTLE_OUT
     values["%s.gtn" % vga] = CTLE_OUT
     values = {net: volts * scale for net, volts in values.items()}

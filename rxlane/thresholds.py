@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import comparator_measure, slice_sizes, spice
+from rxlane import comparator_measure, nodesets, slice_sizes, spice
 from rxlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +56,8 @@ def common_deck(env, code):
              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd 0 ref_ladder"]
     lines += code_sources(code)
     lines += ["Cop outp 0 110f", "Con outn 0 110f"]
+    lines += nodesets.lines(nodesets.front_end(env["vdd"], code, ctle_out=("ctlep", "ctlen")),
+                            nodesets.ladder(env["vdd"]))
     lines.append(spice.control(["op", "let input_cm = (v(ctlep) + v(ctlen)) / 2", "print input_cm"]))
     return "\n".join(lines) + ".end\n"
 
@@ -101,6 +103,10 @@ def trial_deck(env, code, common, inputs, wires=("", "")):
               "Xdut inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck d1 d2 d3 d4 d5 d6 d7 "
               "vdd_adc vdd_clk 0 adc_slice" + wires[0]]
     lines += ["Cl%d d%d 0 %s" % (j, j, LATCH_LOAD) for j in range(1, 8)]
+    lines += nodesets.lines(nodesets.front_end(env["vdd"], code, pads=(), ctle=None,
+                                               ctle_out=("vinp", "vinn"), vga_out=("inp", "inn")),
+                            nodesets.ladder(env["vdd"]),
+                            nodesets.adc_slice(env["vdd"], clock_high=False, instance="xdut"))
     vectors = ["v(inp,inn)"] + ["v(d%d)" % j for j in range(1, 8)]
     stop = edge_time(len(inputs) - 1) + 0.95 * PERIOD
     lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,
