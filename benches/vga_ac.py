@@ -123,10 +123,9 @@ def build_deck(env, scale, count, clock, code):
 
 def measure_state(env, scale, count, state):
     folder = Path(env["dir"]) / "vga_ac" / state
-    log = None
-    for code in range(CODES):
-        text = spice.run(build_deck(env, scale, count, STATES[state], code), folder, "code_%02d" % code)
-        log = text if code == 0 else log
+    logs = [spice.run(build_deck(env, scale, count, STATES[state], code), folder, "code_%02d" % code)
+            for code in range(CODES)]
+    log = logs[0]
     current = -log_value(log, "i(vvga)", "operating point")
     out_cm = (log_value(log, "v(outp)", "operating point") + log_value(log, "v(outn)", "operating point")) / 2
     source = (log_value(log, "v(xvga.sp)", "operating point") + log_value(log, "v(xvga.sn)", "operating point")) / 2

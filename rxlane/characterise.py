@@ -465,7 +465,10 @@ def offset_deck(env, netlist, loop_node_volts, code):
     lines += starts(env, code, pads=("pad", "vcm"), ctle_out=("ctlep", "ctlen"))
     if loop_node_volts is not None:
         lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
-    control = ["op", "let closed%d = v(outp,outn)" % code, "print closed%d" % code]
+    # An offset is microvolts between two 0.47 V outputs, and reltol's 1e-3
+    # let a Newton solve from the bias design stop 15 uV from a 1e-6 one.
+    control = ["option reltol=1e-5", "op", "let closed%d = v(outp,outn)" % code,
+               "print closed%d" % code]
     if loop_node_volts is None:
         control += ["print v(xvga.lpp)"]
     else:
