@@ -1,6 +1,6 @@
 * vga_ac at tt
-.include /work/h-op/build/sim/base_vga_tt/spec/vga_ac/tt/header.spice
-.include /work/h-op/build/sim/base_vga_tt/spec/vga_ac/tt/cells.spice
+.include header.spice
+.include cells.spice
 
 Vfe vdd 0 {vdd}
 Vvga vdd_vga 0 {vdd}
@@ -33,8 +33,8 @@ Vt14 t14 0 0
 Vt15 t15 0 0
 
 * load
-.include /work/h-op/spice/adc_slice.sp
-.include /work/h-op/spice/adc.sp
+.include spice/adc_slice.sp
+.include spice/adc.sp
 Vadc vdd_adc 0 {vdd}
 Vclk vdd_clk 0 {vdd}
 Vck ck 0 {vdd}
