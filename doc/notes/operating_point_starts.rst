@@ -161,6 +161,14 @@ output at time zero (9 nV apart at ss). Tighter tolerances on the
 transients were not tried, because they would cost far more than the
 fallbacks did.
 
+The threshold decks are also the ``comparator`` bench's. At tt (``signoff
+sim signoff/lane.toml comparator --corner tt``, schematic) it took 1
+fallback against 18 on commit 5e46d1e, in its own slice deck, and 97.5
+against 92.7 CPU s. Its figures are equal but two, each in its last digit:
+``threshold_error_km3_code0_mv`` -3.02 to -3.01 mV and
+``threshold_error_km2_code0_mv`` -1.14 to -1.13 mV, so ``adc_thresholds``
+reads 3.01 mV where the closing run read 3.02 mV. ss and ff were not run.
+
 ``model/params/tt.par`` as committed was not made by the characteriser of
 commit 5e46d1e: that commit's own run gives 25 VGA taps where the file
 holds 21, so the new runs were compared with that run, not with the file.
