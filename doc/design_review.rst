@@ -35,8 +35,9 @@ on the pending list (``signoff/pending``).
        near 3 % and 97 % of the outer symbols.
      - ``model`` bench: seven inputs from 200 to 800 mVppd and a sweep in
        0.1 dB steps across one code step, three offset draws each, at every
-       corner (rows agc_linear and agc_hold, and the printed
-       ``hold_code_changes``); ``logic`` bench case ``bracket``
+       corner (rows agc_linear, agc_hold and agc_hold_changes, the last
+       judging the live hold's code changes other than probes); ``logic``
+       bench case ``bracket``
    * - R2
      - Slice 3 captured on a rising edge lands in the next beat, so PRBS lock
        is never reached. Slice 0 captured on the edge that starts its next
@@ -315,8 +316,8 @@ the measured block figures.
      - No step in hold undoes the last step, and a code reached from below
        is left downward only after a probe, which runs only in training or
        on request.
-     - ``model`` bench (``hold_code_changes``); ``logic`` bench cases
-       ``bracket`` and ``probe``
+     - ``model`` bench (row agc_hold_changes, every case run into the live
+       hold); ``logic`` bench cases ``bracket`` and ``probe``
    * - P3
      - Code 0 at ss had 0.9 dB of room against a paper need at 800 mVppd.
      - costs margin
