@@ -524,3 +524,105 @@ before the margin work.
      - Every bench prints its own CPU seconds, and the README's table of
        them comes from the closing run with both ceilings judged.
      - the README's CPU table (``doc/results.py``)
+
+8. Review of the margin lane
+============================
+
+The lane of the margin work was read with the logs of its closing run. The
+failing cases were shown by short single-device runs at ss, by the model on
+the committed parameters and by redrawing offsets on the model's eye. The
+rows give each case with its fix in this revision or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A7
+     - The four-device comparator has a floor of 6.1 mV at k = 0 before its
+       latch, and its two tail groups at k = +-3 run at unequal gm, so 96-fin
+       devices gave 10.37 mV against the 5.5 mV row.
+     - the offset row cannot be met in this structure
+     - The coupled two-device comparator of the plan is later work. Not
+       built in this revision.
+     - row comparator_offset (pending)
+   * - A8
+     - The pending list and the datasheet put the chain's gain spread down to
+       velocity saturation, while the VGA's devices run in moderate
+       inversion, where gm times R goes as R^0.65.
+     - a wrong cause on record
+     - The cause is stated as measured in the pending list, the constant-gm
+       note (section 4) and row A1.
+     - the pending reasons of gain_room_200 and constant_gm_bias
+   * - A9
+     - vga_ac biased the CTLE from an ideal 0.45 V source with no pad
+       capacitance, friendlier at ss than the lane's termination divider.
+     - locked rows on a bench that biased the IP
+     - The three VGA benches drive the CTLE through rx_term from a floating
+       source with the pads' 150 fF. Every locked VGA row still holds
+       (``doc/notes/vga_ac_termination.rst``).
+     - ``vga_ac``, ``vga_ac_wire2`` and ``vga_ac_load2`` at their corners
+   * - A10
+     - The neutralising capacitors are ideal and follow the capacitor
+       spread, and the ADC's long input and clock nets carry only 0.15 fF.
+     - threshold error at the crossings, optimistic VGA load
+     - Dummy-device neutralisers and route-length wire loads come with the
+       coupled comparators. Not built in this revision.
+     - pending finding neutraliser_wire_loads
+   * - A11
+     - At ss, 800 mVppd takes the CTLE's low-side source below what its tails
+       need.
+     - rlm_800 is a limit of the fixed CTLE
+     - An input range state in the front-end revision. Not built.
+     - row rlm_800 (pending), now measured by ``gain_room``
+   * - B6
+     - The BER estimate drew every comparator from one pooled sigma of two
+       seeds and averaged three draws shared by every corner.
+     - a stretch row read as met on a weak method
+     - Each decision comparator's own sigma over the ten seeds of the ENOB
+       bench, placed by the characteriser at the corner, averaged in closed
+       form, with 2000 draws and the ends of the sigma's 90 % interval
+       printed beside it. The datasheet's budget calls the same function
+       (``doc/notes/ber_estimate.rst``).
+     - stretch row ber_estimate at every corner; ``tests/test_ber.py``
+   * - B7
+     - The acquisition cases stopped inside the training hold, so no case
+       reached the live state or checked PRBS lock, and a hunt between two
+       codes passed agc_hold.
+     - a hunting hold unseen outside the logic bench
+     - Every case runs five windows into the live hold and must end locked.
+       Row agc_hold_changes counts the live code changes other than probes
+       (``doc/notes/model_live_hold.rst``).
+     - row agc_hold_changes at every corner; ``tests/test_rnm.py``
+   * - B8
+     - The checker clears its counts when it relocks, so a hold that lost
+       and regained lock would under-count its errors.
+     - an error count that can be low
+     - The testbench counts rising edges of prbs_lock and compares the
+       checker's word count with its own, and a disagreement fails the run.
+     - the model's hold runs; a test where lock is lost and regained
+   * - B9
+     - The centring case ran where both centring rules choose the same code,
+       and the model's 1.1 dB sweep was shorter than the step between codes
+       8 and 9 at tt.
+     - a check that cannot tell the rules apart
+     - The logic bench's centring case also trains where the lower code's
+       distance lies between a third and once the upper code's and must hold
+       the upper code. The model's sweep spans the corner's largest step.
+     - logic bench case centring with fault ``centring_nearer_centre``;
+       model bench (``agc_sweep_db``)
+   * - C1
+     - The closing run took 6,953 s of ``make test`` and 41,839 CPU s
+       against CI's 7,200 s.
+     - landings at risk
+     - Operating points start from the bias design, the 800 mVppd lane runs
+       inside the lane bench, gain_room measures the level spacing too,
+       transients and sweeps are cut to their measurements with proof runs,
+       runs that feed no row are make targets, the flow runs on two threads
+       without its GDS merge, and the faults aim at shorter runs.
+     - the README's CPU table from the closing run, by the groups of the
+       plan's budget
