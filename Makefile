@@ -10,7 +10,7 @@ RUN     ?= build/signoff/lane
 VALUES  ?= $(RUN)/spec/values.csv
 RUN_NAME ?= the closing CI run of this revision
 
-.PHONY: setup test unit signoff pending lane bench flow wire2 lane800 crossed plots results budget model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench flow gds wire2 lane800 crossed plots results budget model-powerup smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -49,9 +49,15 @@ lane:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# OpenROAD flow of rx_logic and its routed timing, about 7 minutes on 8 threads
+# OpenROAD flow of rx_logic and its routed timing, about 13 minutes on its
+# two threads
 flow:
 	signoff sim $(CONFIG) flow
+
+# The flow bench stops before the GDS merge. This streams the GDS of the
+# routed design in RUN's flow folder as it stands, for the layout plot.
+gds:
+	flow/run.sh $(RUN)/spec/flow/tt do-gds
 
 # signoff runs the doubled-wire lanes at ss alone; this records one of them
 # (lane_vga2 unless BENCH is given) at CORNER, about 15 minutes a run
@@ -91,7 +97,7 @@ results:
 budget:
 	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
 
-plots:
+plots: gds
 	$(PYTHON) doc/plots/channel_loss.py
 	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run $(RUN)/spec/lane/$$corner/lane; done
 	$(PYTHON) doc/plots/lane_eye.py ss --run $(RUN)/spec/lane_800/ss/lane
