@@ -17,7 +17,7 @@ module rx_capture (
   // --------------------------------------------------------------------------
   // Slice capture
   // --------------------------------------------------------------------------
-  // A slice's latches are valid from 233 ps to 566 ps after its phase, so
+  // A slice's latches are valid from 206.7 ps to 563.7 ps after its phase, so
   // slices 0 and 3 are taken on the falling edge and slices 1 and 2 on the
   // rising edge. Slice 0 is then retimed on the rising edge, so that the beat
   // register below sees one beat of four consecutive symbols in slice order.
