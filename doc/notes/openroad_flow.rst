@@ -97,3 +97,63 @@ In the run of commit 3e7e83c the flow bench reached its finish stage only after
 signoff stopped it at its 30-minute time-out before it printed its timing,
 so none of the flow's rows had a value. The flow takes about 7 minutes alone
 on 8 threads; its time-out is now 60 minutes, as the lanes' are.
+
+7. Cost of the flow in CI
+-------------------------
+
+The flow bench took 3,314 CPU s in the closing CI run (commit f4d7a0a), on
+8 threads beside the rest of the run, and its planted fault took 2,977 more.
+OpenROAD is linked against GNU libgomp, and this build sets no OpenMP wait
+policy of its own, so after each parallel region its idle workers spin for a
+while before they sleep, and on 8 threads they competed with the run's
+simulations for the cores. ``flow/run.sh`` now fixes the
+flow at two threads and exports ``OMP_WAIT_POLICY=PASSIVE``, which libgomp
+reads. Two threads suit CI, where the single-thread simulations keep most
+cores busy, and a fixed count keeps the flow's CPU the same on any machine.
+Most stages run on one thread anyway, and global and detailed routing, the
+costly ones, used 1.3 and 1.6 cores on average.
+
+The bench now stops at the final report, which writes the routed database
+and its parasitics. The GDS merge is left to ``make gds``, which streams it
+into a flow run's folder for the layout plot (``make plots`` runs it first).
+
+The table compares the closing CI run with a worktree run of this change
+(``signoff sim signoff/lane.toml flow``, flow script of commit 2d5cace, on a
+machine shared with other runs). The figures are the same to the last
+printed digit. The share of the saving due to the threads and to the wait
+policy was not separated, since no run was made with one change alone. A second pass of the same flow in the same folder gave a
+routed database with the same checksum as the first.
+
+.. list-table:: Flow bench before and after
+   :header-rows: 1
+
+   * - figure
+     - closing CI run, 8 threads
+     - this change, 2 threads
+   * - route_violations
+     - 0
+     - 0
+   * - setup_slack_slow_ns
+     - 0.008591
+     - 0.008591
+   * - hold_slack_slow_ns
+     - 0.028672
+     - 0.028672
+   * - setup_slack_fast_ns
+     - 0.058476
+     - 0.058476
+   * - hold_slack_fast_ns
+     - 0.021527
+     - 0.021527
+   * - derate_pct
+     - 5
+     - 5
+   * - bench_cpu_s
+     - 3,314
+     - 1,043
+
+The planted fault ``slice3_rising_edge``, applied to a copy of the same
+revision, still fails flow_setup_slow. Its run of the flow bench gave a slow
+setup slack of -0.2883 ns and a fast one of -0.3081 ns, with no routing
+violation and both hold slacks met, and took 1,080 CPU s against 2,977 in the
+closing CI run.
