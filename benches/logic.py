@@ -25,6 +25,10 @@ ROOT = Path(__file__).absolute().parent.parent
 PARAMS = ROOT / "model" / "params" / "tt.par"
 TOP = "tb_logic"
 SEED = 1
+
+# Simulations and compilers at once. The C++ options stay those of the long
+# model runs: lower ones saved at most 5 s of the build and made the runs up
+# to half as long again.
 WORKERS = 2
 
 # run: (input amplitude at start, cases it reports)
@@ -77,7 +81,7 @@ def main(argv):
           % (phase, PARAMS.relative_to(ROOT)))
 
     try:
-        executable = rnm.build(folder / "build", TOP)
+        executable = rnm.build(folder / "build", TOP, jobs=WORKERS)
     except rnm.ModelError as error:
         fail(str(error))
 

@@ -45,25 +45,28 @@ def sources(top="tb_agc", root=ROOT, rtl=None):
     return packages + modules + logic + [harness]
 
 
-def verilator_command(files, folder, top):
+def verilator_command(files, folder, top, jobs=1):
     return ["verilator", "--binary", "--timing", "-O3",
             "--top-module", top, "--timescale", "1fs/1fs",
-            "-Wno-fatal", "-j", "1", "--build-jobs", "1",
+            "-Wno-fatal", "-j", "1", "--build-jobs", "%d" % jobs,
             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2",
             "-I%s" % Path(files[-1]).parent, "--Mdir", str(Path(folder) / "obj"), "-o", top] \
         + [str(path) for path in files]
 
 
-def build(folder, top="tb_agc", root=ROOT, rtl=None):
-    """Compile the model, rx_logic and tb/TOP.sv with Verilator into FOLDER."""
+def build(folder, top="tb_agc", root=ROOT, rtl=None, jobs=1):
+    """Compile the model, rx_logic and tb/TOP.sv with Verilator into FOLDER,
+    running up to JOBS compilers at once."""
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
+    if jobs < 1:
+        raise ModelError("a build needs at least one job, not %d" % jobs)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(top, root, rtl)
     log_path = folder / "build.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(verilator_command(files, folder, top), cwd=folder,
+        result = subprocess.run(verilator_command(files, folder, top, jobs), cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
     text = log_path.read_text(errors="replace")

@@ -108,6 +108,20 @@ def test_build_fails_without_verilator(tmp_path, monkeypatch):
         rnm.build(tmp_path)
 
 
+def test_build_jobs_on_the_command_line():
+    files = [Path("/src/rx_logic.sv"), Path("/src/tb/tb_logic.sv")]
+    command = rnm.verilator_command(files, Path("/work"), "tb_logic", 2)
+    assert command[command.index("--build-jobs") + 1] == "2"
+    assert command[command.index("-j") + 1] == "1"
+    command = rnm.verilator_command(files, Path("/work"), "tb_logic")
+    assert command[command.index("--build-jobs") + 1] == "1"
+
+
+def test_build_needs_a_job(tmp_path):
+    with pytest.raises(rnm.ModelError, match="job"):
+        rnm.build(tmp_path, jobs=0)
+
+
 def test_sources_need_the_logic(tmp_path):
     (tmp_path / "model").mkdir()
     (tmp_path / "tb").mkdir()
