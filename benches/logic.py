@@ -54,7 +54,9 @@ SHOWN = ["lock_200_code", "lock_200_linear_steps", "lock_800_code", "lock_800_li
          "bracket_hold_changes", "prbs_errors_counted", "probe_code_before", "probe_code_after",
          "fail_120_done_seen", "ramp_drop_words", "ramp_relock_words", "ramp_errors_after_clear",
          "prbs_zero_drop_words", "centring_held_code", "centring_held_count",
-         "centring_count_below", "centring_count_above"]
+         "centring_count_below", "centring_count_above", "centring_band_uvppd",
+         "centring_band_count_lower", "centring_band_count_upper", "centring_band_held_code",
+         "centring_band_held_count"]
 
 
 def fail(message):

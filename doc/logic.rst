@@ -465,10 +465,16 @@ cases.
        state on the code held before the probe, with one more change in
        HOLD_CHANGES
    * - centring
-     - training 1 % below the input at which code c - 1 of the bracket counts
-       half of the outer symbols must hold the code whose count lies nearest
-       2048, within 64 counts, against both neighbours counted under the
-       manual code
+     - training on the bracket's pair at two inputs. 1 % below the input at
+       which code c - 1 counts half of the outer symbols, its distance from
+       2048 is well within a third of code c's, and training must hold
+       c - 1. A five-step bisection between the bracket and that input then
+       finds one where the distance of c - 1 lies between a third and once
+       that of c, with 64 counts to spare on each count, or the case fails
+       with both counts. There training must hold c, although c - 1 lies
+       nearer the centre. At both inputs the held code and its neighbours
+       are counted under the manual code and must agree with the weighted
+       rule within 64 counts on each count
    * - ramp
      - the PRBS checker must drop lock on a triangle of symbols 0, 1, 2, 3,
        2, 1 (period 6, so that a beat in the wrong word or a swapped slice

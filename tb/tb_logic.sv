@@ -63,6 +63,7 @@ module tb_logic;
   localparam real         PROBE_DB      = 2.5;
   localparam int          CENTRE_SLACK  = 64;     // window-to-window count noise
   localparam int          SEARCH_STEPS  = 7;
+  localparam int          BAND_STEPS    = 5;
 
   // Hold thresholds of the bracket case, a quarter of the window's outer
   // symbols either side of its centre
@@ -189,7 +190,9 @@ module tb_logic;
   int  trained_step = 0;
   real vppd = 0.2;
 
-  task automatic train(input string name, input real amplitude, output bit ok);
+  // LABEL names the printed figures of a case that trains more than once
+  task automatic train_as(input string name, input string label, input real amplitude,
+                          output bit ok);
     longint      words;
     logic [15:0] value;
     int          code, state, last_step;
@@ -205,8 +208,12 @@ module tb_logic;
     read_status(code, state, last_step, wanted, probing);
     trained_code = code;
     trained_step = last_step;
-    $display("%s_code = %0d", name, code);
-    $display("%s_words = %0d", name, words);
+    $display("%s_code = %0d", label, code);
+    $display("%s_words = %0d", label, words);
+  endtask
+
+  task automatic train(input string name, input real amplitude, output bit ok);
+    train_as(name, name, amplitude, ok);
   endtask
 
   task automatic check_training(input string name);
@@ -289,6 +296,8 @@ module tb_logic;
   endtask
 
   real bracket_half_lower = 0.0;
+  real bracket_half_upper = 0.0;
+  int  bracket_lower_code = -1;
 
   // Fixed input between two codes. The amplitude at which code c and c-1
   // each count half of the outer symbols is found by bisection under the
@@ -342,6 +351,8 @@ module tb_logic;
     $display("%s_uvppd = %0d", name, $rtoi(bracket * 1.0e6));
     check(name, half_lower > half_upper, "the lower code needs the larger input");
     bracket_half_lower = half_lower;
+    bracket_half_upper = half_upper;
+    bracket_lower_code = lower;
 
     // counts of the pair at the bracket must straddle the hold thresholds
     vppd = bracket;
@@ -428,39 +439,123 @@ module tb_logic;
           $sformatf("HOLD_CHANGES from %0d to %0d for the cut probe", changes_before, changes_after));
   endtask
 
-  // Just below the input at which the lower code of the bracket counts half
-  // of the outer symbols, the upper code counts nearly all of them within
-  // TH_HIGH. Training must hold the code whose count lies nearest the centre
-  // of the window, checked against both neighbours under the manual code.
-  task automatic case_centring(input string name);
-    bit     ok;
-    int     code, state, last_step, held_count, count, distance, held_distance;
-    bit     wanted, probing;
-    longint words;
+  // Counts of a code and its neighbours under the manual code at the present
+  // input. The held code must be the one that the weighted rule picks from
+  // the pair that brackets the centre: the lower code only when its distance
+  // from the centre is less than a third of the upper code's. Each count may
+  // be CENTRE_SLACK off the counts that training saw.
+  task automatic check_centring(input string name, input string label, input int code,
+                                input int expected);
+    int held_count, count, count_below, count_above, held_distance, other_distance;
+    bit chosen;
 
-    begin_case(name);
-    check(name, bracket_half_lower > 0.0, "input taken from the bracket case");
-    if (bracket_half_lower <= 0.0) return;
-    train(name, bracket_half_lower / 1.01, ok);
-    if (!ok) return;
-    read_status(code, state, last_step, wanted, probing);
     reg_write(MANUAL_CODE, 16'(code));
     reg_write(CTRL, CTRL_MANUAL);
     window_count(512, held_count);
-    held_distance = (held_count > 2048) ? held_count - 2048 : 2048 - held_count;
-    $display("%s_held_code = %0d", name, code);
-    $display("%s_held_count = %0d", name, held_count);
+    count_below = -1;
+    count_above = -1;
     for (int neighbour = code - 1; neighbour <= code + 1; neighbour += 2) begin
       if (neighbour < 0 || neighbour > 15) continue;
       reg_write(MANUAL_CODE, 16'(neighbour));
       window_count(512, count);
-      distance = (count > 2048) ? count - 2048 : 2048 - count;
-      $display("%s_count_%s = %0d", name, neighbour < code ? "below" : "above", count);
-      check(name, held_distance <= distance + CENTRE_SLACK,
-            $sformatf("held code %0d counts %0d, code %0d counts %0d: the held count lies nearer the centre 2048",
-                      code, held_count, neighbour, count));
+      if (neighbour < code) count_below = count;
+      else count_above = count;
     end
     reg_write(CTRL, 16'h0000);
+    $display("%s_held_code = %0d", label, code);
+    $display("%s_held_count = %0d", label, held_count);
+    if (count_below >= 0) $display("%s_count_below = %0d", label, count_below);
+    if (count_above >= 0) $display("%s_count_above = %0d", label, count_above);
+
+    check(name, code == expected, $sformatf("holds code %0d, code %0d expected", code, expected));
+    held_distance = (held_count > 2048) ? held_count - 2048 : 2048 - held_count;
+    if (held_count < 2048) begin
+      other_distance = (count_above > 2048) ? count_above - 2048 : 2048 - count_above;
+      chosen = count_above > 2048 && 3 * held_distance < other_distance + 4 * CENTRE_SLACK;
+      check(name, chosen,
+            $sformatf("held code %0d counts %0d, code %0d above counts %0d: the lower code within a third of the upper code's distance from 2048",
+                      code, held_count, code + 1, count_above));
+    end else begin
+      other_distance = (count_below > 2048) ? count_below - 2048 : 2048 - count_below;
+      chosen = count_below >= 0 && count_below < 2048 &&
+               held_distance <= 3 * other_distance + 4 * CENTRE_SLACK;
+      check(name, chosen,
+            $sformatf("held code %0d counts %0d, code %0d below counts %0d: the lower code not within a third of the upper code's distance from 2048",
+                      code, held_count, code - 1, count_below));
+    end
+  endtask
+
+  // Counts of the bracket case's pair under the manual code at AMPLITUDE
+  task automatic pair_counts(input int lower, input real amplitude, output int count_lower,
+                             output int count_upper);
+    vppd = amplitude;
+    u_lane.set_vppd(vppd);
+    reg_write(CTRL, CTRL_MANUAL);
+    reg_write(MANUAL_CODE, 16'(lower));
+    window_count(512, count_lower);
+    reg_write(MANUAL_CODE, 16'(lower + 1));
+    window_count(512, count_upper);
+    reg_write(CTRL, 16'h0000);
+  endtask
+
+  // Training holds the lower code of the pair that brackets the centre only
+  // when its count lies within a third of the upper code's distance from the
+  // centre. The case trains at two inputs on the bracket case's pair. Just
+  // below the input at which the lower code counts half of the outer
+  // symbols, the lower code is held. Between the bracket and that input lies
+  // a band where the lower code's distance is between a third and once the
+  // upper code's, and there the upper code is held although the lower code
+  // lies nearer the centre. The band's input is found by bisection toward a
+  // ratio of 1/sqrt(3), the middle of the band on a log scale.
+  task automatic case_centring(input string name);
+    bit  ok, in_band;
+    int  code, state, last_step, lower, count_lower, count_upper, distance_lower, distance_upper;
+    bit  wanted, probing;
+    real low_v, high_v, middle_v;
+
+    begin_case(name);
+    check(name, bracket_half_lower > 0.0 && bracket_half_upper > 0.0 && bracket_lower_code >= 0,
+          "input taken from the bracket case");
+    if (bracket_half_lower <= 0.0 || bracket_half_upper <= 0.0 || bracket_lower_code < 0) return;
+    lower = bracket_lower_code;
+
+    // lower code well within a third
+    train(name, bracket_half_lower / 1.01, ok);
+    if (ok) begin
+      read_status(code, state, last_step, wanted, probing);
+      check_centring(name, name, code, lower);
+    end
+
+    // band between a third and once
+    low_v  = $sqrt(bracket_half_upper * bracket_half_lower);
+    high_v = bracket_half_lower;
+    for (int i = 0; i < BAND_STEPS; i++) begin
+      middle_v = $sqrt(low_v * high_v);
+      pair_counts(lower, middle_v, count_lower, count_upper);
+      distance_lower = 2048 - count_lower;
+      distance_upper = count_upper - 2048;
+      if (distance_lower > 0 && 3 * distance_lower * distance_lower > distance_upper * distance_upper)
+        low_v = middle_v;
+      else high_v = middle_v;
+    end
+    middle_v = $sqrt(low_v * high_v);
+    pair_counts(lower, middle_v, count_lower, count_upper);
+    distance_lower = 2048 - count_lower;
+    distance_upper = count_upper - 2048;
+    $display("%s_band_uvppd = %0d", name, $rtoi(middle_v * 1.0e6));
+    $display("%s_band_count_lower = %0d", name, count_lower);
+    $display("%s_band_count_upper = %0d", name, count_upper);
+    in_band = distance_lower > 0 && distance_upper > 0 &&
+              3 * distance_lower >= distance_upper + 4 * CENTRE_SLACK &&
+              distance_lower + 2 * CENTRE_SLACK <= distance_upper;
+    check(name, in_band,
+          $sformatf("codes %0d and %0d count %0d and %0d: the lower code's distance from 2048 between a third and once the upper code's, with %0d counts of slack on each",
+                    lower, lower + 1, count_lower, count_upper, CENTRE_SLACK));
+    if (!in_band) return;
+    train_as(name, {name, "_band"}, middle_v, ok);
+    if (!ok) return;
+    read_status(code, state, last_step, wanted, probing);
+    check_centring(name, {name, "_band"}, code, lower + 1);
   endtask
 
   // A triangle ramp of period 6 shows a swapped slice or a beat landing in
