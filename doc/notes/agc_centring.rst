@@ -129,3 +129,55 @@ distance, but a step of 1.03 to 1.23 dB still leaves up to 6.8 % at mid-step,
 and the weighted choice accepts up to three quarters of a step above the
 threshold. The row weighs both sides alike, so it stays unmet with the
 weighted choice, which makes the fewest errors.
+
+6. A centring case that tells the rules apart
+---------------------------------------------
+
+The logic bench's ``centring`` case trained only 1 % below the input at
+which the lower code of the bracket counts half of the outer symbols. There
+codes 11 and 12 count 1937 and 3720, 111 and 1672 from the centre of 2048,
+so the lower code lies well within a third of the upper code's distance and
+the weighted rule and the nearer-centre rule both hold it. A return to the
+nearer-centre rule would have passed the bench.
+
+The case now trains at a second input, where the lower code's distance lies
+between a third and once the upper code's, so that the weighted rule holds
+the upper code and the nearer-centre rule the lower one. A five-step
+bisection between the bracket and the first input aims at a ratio of
+1/sqrt(3), and the case fails unless the counts under the manual code fall
+inside that band with 64 counts to spare on each. At both inputs the held
+code and its neighbours are counted under the manual code, and the held code
+must be the one that the weighted rule picks.
+
+.. list-table:: Centring case, logic bench (model, typical parameters, seed 1)
+   :header-rows: 1
+
+   * - run
+     - first input: held code (count)
+     - second input: counts of the pair
+     - second input: held code (count)
+     - failed cases
+   * - worktree run of this change
+     - 11 (1937)
+     - 1302 and 3336 at 203.452 mVppd
+     - 12 (3363)
+     - 0
+   * - with ``centring_nearer_centre`` planted
+     - 10 (1958)
+     - 1295 and 3284 at 230.966 mVppd
+     - 10 (1306)
+     - 1 (centring)
+   * - with ``centring_upper_code`` planted
+     - 12 (3684)
+     - 1317 and 3353 at 203.452 mVppd
+     - 12 (3336)
+     - 1 (centring)
+
+With the nearer-centre rule planted, 200 mVppd trains to code 11 rather
+than 12, so the bracket's pair is codes 10 and 11. At the second input
+codes 10 and 11 lie 753 and 1236 from the centre, and training held code 10,
+where the weighted rule holds code 11. The rule that always keeps the upper
+code fails at the first input instead. The second training and the
+bisection lengthen the bench's longest simulation from 74,029 to 101,413
+words, and the bench took 73.7 CPU s against 63.7 before the change (worktree
+runs of ``signoff sim signoff/lane.toml logic`` on a shared machine).
