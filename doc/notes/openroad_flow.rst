@@ -152,8 +152,15 @@ routed database with the same checksum as the first.
      - 3,314
      - 1,043
 
-The planted fault ``slice3_rising_edge``, applied to a copy of the same
-revision, still fails flow_setup_slow. Its run of the flow bench gave a slow
+One thread was tried as well, in scratch copies of commit 059aa42 with the
+thread count set to one. The clean run gave the same figures and took
+971 CPU s, with 965 s of wall time in the flow, against 1,043 CPU s and
+761 s on two threads, and the planted fault below took 978 CPU s. Two
+threads were kept, because the 7 % of CPU that they cost saves a fifth of
+the flow's wall time.
+
+The planted fault ``slice3_rising_edge``, applied to a copy of commit
+2d5cace, still fails flow_setup_slow. Its run of the flow bench gave a slow
 setup slack of -0.2883 ns and a fast one of -0.3081 ns, with no routing
 violation and both hold slacks met, and took 1,080 CPU s against 2,977 in the
-closing CI run.
+closing CI run. The one-thread copy gave the same slacks.
