@@ -25,6 +25,10 @@ ROOT = Path(__file__).absolute().parent.parent
 PARAMS = ROOT / "model" / "params" / "tt.par"
 TOP = "tb_logic"
 SEED = 1
+
+# Simulations and compilers at once. The C++ options stay those of the long
+# model runs: lower ones saved at most 5 s of the build and made the runs up
+# to half as long again.
 WORKERS = 2
 
 # run: (input amplitude at start, cases it reports)
@@ -50,7 +54,9 @@ SHOWN = ["lock_200_code", "lock_200_linear_steps", "lock_800_code", "lock_800_li
          "bracket_hold_changes", "prbs_errors_counted", "probe_code_before", "probe_code_after",
          "fail_120_done_seen", "ramp_drop_words", "ramp_relock_words", "ramp_errors_after_clear",
          "prbs_zero_drop_words", "centring_held_code", "centring_held_count",
-         "centring_count_below", "centring_count_above"]
+         "centring_count_below", "centring_count_above", "centring_band_uvppd",
+         "centring_band_count_lower", "centring_band_count_upper", "centring_band_held_code",
+         "centring_band_held_count"]
 
 
 def fail(message):
@@ -77,7 +83,7 @@ def main(argv):
           % (phase, PARAMS.relative_to(ROOT)))
 
     try:
-        executable = rnm.build(folder / "build", TOP)
+        executable = rnm.build(folder / "build", TOP, jobs=WORKERS)
     except rnm.ModelError as error:
         fail(str(error))
 
