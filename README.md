@@ -347,7 +347,8 @@ Other targets are listed in the table below.
 | command | what it runs |
 |---|---|
 | `make bench BENCH=vga_ac CORNER=ss` | one bench at one corner |
-| `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, about 7 minutes on 8 threads |
+| `make flow` | the OpenROAD flow of `rx_logic` and its routed timing, on two threads and without the GDS merge, about 13 minutes |
+| `make gds RUN=path/to/run` | the GDS of the routed design in a run's flow folder, for the layout plot |
 | `make wire2 CORNER=tt` | a doubled-wire lane at another corner than ss |
 | `make lane800` | the lane at 800 mVppd at tt and ff, which CI runs at ss alone (`doc/notes/lane_800.rst` records each run) |
 | `make slice-timing CORNER=tt` | the comparator bench with the slice's held-level timing and currents, which CI leaves out |
@@ -360,11 +361,13 @@ Other targets are listed in the table below.
 
 ## 4. Planted faults
 
-Twelve slips that a designer could make are planted by `signoff` in a copy of
-the project, each as a patch in `tests/faults/`, and each must fail its row.
-The last eight are the logic slips of the design review (B1 to B5) and three
-more of the same kind, each aimed at the short logic or reset bench. They are
-listed in the table below.
+Thirteen slips that a designer could make are planted by `signoff` in a copy
+of the project, each as a patch in `tests/faults/`, and each must fail its
+row. The last nine are the logic slips of the design review (B1 to B5 and B9)
+and three more of the same kind, each aimed at the short logic or reset bench.
+A fault reruns its row's bench at each corner of the row, so the model's
+fault is aimed at a row checked at tt alone. They are listed in the table
+below.
 
 | fault | slip | row that fails |
 |---|---|---|
@@ -380,3 +383,4 @@ listed in the table below.
 | `centring_upper_code` | the linear phase holds the upper code of the bracketing pair, as before centring | logic_bench (logic, case centring) |
 | `threshold_order_ignored` | a threshold write that breaks TH_LOW < TH_LOW_HOLD < TH_HIGH is taken | logic_bench (logic, case registers) |
 | `probe_cut_keeps_code` | a probe cut short by a change of state keeps the probed code | logic_bench (logic, case probe_cut) |
+| `centring_nearer_centre` | the linear phase holds the code of the bracketing pair whose count lies nearer the window's centre, without the weighting (B9) | logic_bench (logic, case centring) |
