@@ -366,8 +366,11 @@ of the project, each as a patch in `tests/faults/`, and each must fail its
 row. The last nine are the logic slips of the design review (B1 to B5 and B9)
 and three more of the same kind, each aimed at the short logic or reset bench.
 A fault reruns its row's bench at each corner of the row, so the model's
-fault is aimed at a row checked at tt alone. They are listed in the table
-below.
+fault is aimed at a row checked at tt alone. The VGA's branch slip shows in
+no row checked at one corner (with it, vga_ac at ss still gives 5.351 GHz
+and 5.452 ps, schematic), so it stays on vga_step_min, whose three vga_ac
+reruns took about 55 CPU s in worktree runs. The faults are listed in the
+table below.
 
 | fault | slip | row that fails |
 |---|---|---|
