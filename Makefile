@@ -58,12 +58,13 @@ flow:
 wire2:
 	signoff sim $(CONFIG) $(or $(BENCH),lane_vga2) --corner $(CORNER) -D wire2_corners=$(CORNER)
 
-# signoff runs the 800 mVppd lane at ss alone; this records it at tt and
-# ff, one after the other in build/lane800/CORNER, about 25 minutes a run.
+# signoff runs the lane's 800 mVppd deck at ss alone; this records it at tt
+# and ff, one after the other in build/lane800/CORNER, as lane runs whose
+# 800 mVppd deck runs beside the 200 mVppd one, about 25 minutes a run.
 # Both corners run before a failure of either fails the target.
 lane800:
 	@status=0; for corner in tt ff; do \
-	  signoff sim $(CONFIG) lane_800 --corner $$corner -D lane800_corners=$$corner \
+	  signoff sim $(CONFIG) lane --corner $$corner -D lane800_corners=$$corner \
 	    --out build/lane800/$$corner || status=1; \
 	done; exit $$status
 
@@ -94,7 +95,7 @@ budget:
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
 	for corner in tt ss ff; do $(PYTHON) doc/plots/lane_eye.py $$corner --run $(RUN)/spec/lane/$$corner/lane; done
-	$(PYTHON) doc/plots/lane_eye.py ss --run $(RUN)/spec/lane_800/ss/lane
+	$(PYTHON) doc/plots/lane_eye.py ss --run $(RUN)/spec/lane/ss/lane_800
 	$(PYTHON) doc/link_budget.py $(RUN) --name "$(RUN_NAME)"
 	$(PYTHON) doc/plots/training_trace.py
 	$(PYTHON_EXE) doc/plots/layout.py $(RUN)/spec/flow/tt --label "$(RUN_NAME)"

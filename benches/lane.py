@@ -5,6 +5,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,9 +27,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Phase is the 50 % point of ck0's rising edge after the start of the first
 # symbol at the source, a whole number of model steps. The source idles at its
 # mean level before the first symbol, so the coupling capacitors hold no
-# pattern offset. LANE_VPPD sets the input level, 200 mVppd unless given.
+# pattern offset. Each input level trains the model and runs its own
+# transistor deck, both levels on one characterisation and one model build.
 
-VPPD        = float(os.environ.get("LANE_VPPD", "0.200"))
+VPPD        = 0.200
+VPPD_HIGH   = 0.800       # second deck at the corners of LANE_800_CORNERS
 SETTLE      = 40          # symbols before the comparison starts
 COMPARED    = 128
 SPARE       = 12          # symbols of latency after the last compared one
@@ -41,6 +44,7 @@ DELAYS      = range(0, 9)
 STEP        = pam4.STEP
 WIRE        = float(os.environ.get("LANE_WIRE_SCALE", "1"))
 WIRE_VGA    = float(os.environ.get("LANE_VGA_WIRE_SCALE", "1"))
+WORKERS     = 2
 
 # model runs, limited in words
 TRAIN_SEED  = 1
@@ -63,7 +67,7 @@ def clock_lines(phase):
     return lines
 
 
-def build_deck(env, symbols, code, phase, stop):
+def build_deck(env, symbols, vppd, code, phase, stop):
     thermometer = " ".join("t%d" % bit for bit in range(1, 16))
     latches = " ".join(LATCHES)
     lines = [spice.deck_head(env, "* lane at %s" % env["corner"]),
@@ -72,7 +76,7 @@ def build_deck(env, symbols, code, phase, stop):
              ".include %s" % (ROOT / "spice/adc.sp"),
              ".include %s" % (ROOT / "spice/rx_afe.sp"),
              "Vfe vdd_fe 0 {vdd}", "Vadc vdd_adc 0 {vdd}", "Vclk vdd_clk 0 {vdd}"]
-    lines += pam4.prbs_host_lines(symbols, VPPD, EDGE)
+    lines += pam4.prbs_host_lines(symbols, vppd, EDGE)
     lines += clock_lines(phase)
     for bit in range(1, 16):
         lines.append("Vt%d t%d 0 %s" % (bit, bit, "{vdd}" if bit <= code else "0"))
@@ -94,16 +98,12 @@ def build_deck(env, symbols, code, phase, stop):
 # Code and phase from the model
 # ----------------------------------------------------------------------------
 
-def model_operating_point(env, folder, symbols):
-    """Characterise, then train on the model and place the sampling instants.
+def build_model(env, folder, symbols):
+    """Characterise the blocks at the run's corner and build the model once.
 
-    The code that training holds depends on where the slices sample, and the
-    eye moves with the code, so training and the phase search take
-    turns from code 8 until training holds the code whose eye set the
-    phase. Returns the code that rx_logic held, the bench phase in steps,
-    the clock-to-sample delay, the model's ADC input at that code with
-    noise and jitter off on the lane's own symbols, and the sampling
-    instant chosen on it.
+    Returns the parameter file, the clock-to-sample delay, the model
+    executable and the file of the lane's symbols, which every input level
+    shares.
     """
     # the model is characterised on the same wire loads as the lane
     env = dict(env, wire_scale=WIRE, vga_wire_scale=WIRE_VGA)
@@ -112,31 +112,45 @@ def model_operating_point(env, folder, symbols):
     executable = rnm.build(folder / "model_build", "tb_agc")
     symbol_file = folder / "symbols.txt"
     symbol_file.write_text("".join("%d\n" % symbol for symbol in symbols))
+    return {"params": params, "t_sample": t_sample, "executable": executable,
+            "symbol_file": symbol_file}
 
+
+def model_operating_point(model, vppd, folder, symbols):
+    """Train on the model at VPPD and place the sampling instants.
+
+    The code that training holds depends on where the slices sample, and the
+    eye moves with the code, so training and the phase search take
+    turns from code 8 until training holds the code whose eye set the
+    phase. Returns the code that rx_logic held, the bench phase in steps,
+    the model's ADC input at that code with noise and jitter off on the
+    lane's own symbols, and the sampling instant chosen on it.
+    """
     code, tried = 8, []
     for attempt in range(PHASE_ROUNDS):
-        time, diff, phase_steps, chosen = model_instant(executable, params, symbol_file,
-                                                        symbols, code, t_sample,
+        time, diff, phase_steps, chosen = model_instant(model, vppd, symbols, code,
                                                         folder / ("model_eye_%d" % attempt))
 
         # training at the lane's level, noise and jitter on
-        trained = rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0,
-                                       "t_start": T_START, "phase_steps": phase_steps,
-                                       "seed": TRAIN_SEED, "noise": 1, "jitter": 1,
-                                       "words": TRAIN_WORDS, "hold_words": HOLD_WORDS},
+        trained = rnm.run(model["executable"],
+                          {"params": model["params"], "vppd": vppd, "mismatch": 0,
+                           "t_start": T_START, "phase_steps": phase_steps,
+                           "seed": TRAIN_SEED, "noise": 1, "jitter": 1,
+                           "words": TRAIN_WORDS, "hold_words": HOLD_WORDS},
                           folder / ("model_train_%d" % attempt), "train")
         if trained["agc_done"] != 1 or trained["agc_fail"] != 0:
             raise spice.SimulationError("model training at %g mVppd ended without a held code"
-                                        % (VPPD * 1e3))
+                                        % (vppd * 1e3))
         tried.append((code, phase_steps, int(trained["final_code"])))
         if trained["final_code"] == code:
-            return code, phase_steps, t_sample, time, diff, chosen
+            return code, phase_steps, time, diff, chosen
         code = int(trained["final_code"])
-    raise spice.SimulationError("code and phase did not settle in %d rounds (eye code, phase "
-                                "steps, trained code): %s" % (PHASE_ROUNDS, tried))
+    raise spice.SimulationError("code and phase at %g mVppd did not settle in %d rounds (eye "
+                                "code, phase steps, trained code): %s"
+                                % (vppd * 1e3, PHASE_ROUNDS, tried))
 
 
-def model_instant(executable, params, symbol_file, symbols, code, t_sample, folder):
+def model_instant(model, vppd, symbols, code, folder):
     """Model ADC input at CODE, noise and jitter off, and the phase of its sampling instant.
 
     The instant is where the model's worst eye is tallest with both timing
@@ -145,11 +159,12 @@ def model_instant(executable, params, symbol_file, symbols, code, t_sample, fold
     """
     steps = int(round((symbols.size + 4) * pam4.UI / STEP))
     dump = folder / "adc.txt"
-    rnm.run(executable, {"params": params, "vppd": VPPD, "mismatch": 0, "seed": TRAIN_SEED,
-                         "noise": 0, "jitter": 0, "vga_code": code, "symbols": symbol_file,
-                         "phase_steps": 0, "t_start": T_START, "words": steps // 320 + 8,
-                         "hold_words": 0, "stop_on_fail": 0, "dump": dump, "dump_from": 0,
-                         "dump_count": steps},
+    rnm.run(model["executable"],
+            {"params": model["params"], "vppd": vppd, "mismatch": 0, "seed": TRAIN_SEED,
+             "noise": 0, "jitter": 0, "vga_code": code, "symbols": model["symbol_file"],
+             "phase_steps": 0, "t_start": T_START, "words": steps // 320 + 8,
+             "hold_words": 0, "stop_on_fail": 0, "dump": dump, "dump_from": 0,
+             "dump_count": steps},
             folder, "eye")
     time, diff = read_dump(dump)
 
@@ -158,8 +173,8 @@ def model_instant(executable, params, symbol_file, symbols, code, t_sample, fold
     _, delay, theta, _ = measure.lane_eye(time, diff, symbols, first, COMPARED, 0.0, DELAYS)
     instants = (first + delay + np.arange(COMPARED)) * pam4.UI + theta
     chosen = measure.sampling_instant(time, diff, symbols[first:first + COMPARED], instants,
-                                      MIN_MARGIN, step_s=STEP, origin_s=t_sample)
-    phase_steps = int(round((instants[0] + chosen.offset - t_sample) / STEP)) % 20
+                                      MIN_MARGIN, step_s=STEP, origin_s=model["t_sample"])
+    phase_steps = int(round((instants[0] + chosen.offset - model["t_sample"]) / STEP)) % 20
     return time, diff, phase_steps, chosen
 
 
@@ -214,6 +229,17 @@ def capture_margins(time, wave, phase, vdd, start, stop):
 # Main
 # ----------------------------------------------------------------------------
 
+def listed_corners(variable):
+    """Corners named in the environment variable, or None when it is unset."""
+    text = os.environ.get(variable)
+    if text is None:
+        return None
+    corners = [name.strip() for name in text.split(",") if name.strip()]
+    if not corners:
+        raise spice.SimulationError("%s=%r names no corner" % (variable, text))
+    return corners
+
+
 def corner_listed(env):
     """True unless LANE_CORNERS is set and leaves out the run's corner.
 
@@ -221,13 +247,8 @@ def corner_listed(env):
     so that a broken netlist fails at every corner, not only where the lane
     runs.
     """
-    text = os.environ.get("LANE_CORNERS")
-    if text is None:
-        return True
-    corners = [name.strip() for name in text.split(",") if name.strip()]
-    if not corners:
-        raise spice.SimulationError("LANE_CORNERS=%r names no corner" % text)
-    if env["corner"] in corners:
+    corners = listed_corners("LANE_CORNERS")
+    if corners is None or env["corner"] in corners:
         return True
     netlist = Path(env["netlist"]).read_text(errors="replace")
     missing = [cell for cell in characterise.CELLS if not spice.has_subckt(netlist, cell)]
@@ -236,29 +257,46 @@ def corner_listed(env):
     return False
 
 
-def main():
-    env = spice.signoff_env()
-    if not corner_listed(env):
-        print("lane: not run at %s, since LANE_CORNERS=%s holds the corners of this bench's rows"
-              % (env["corner"], os.environ["LANE_CORNERS"]), file=sys.stderr)
-        print("not_run_at_corner = 1")
-        return
-    folder = Path(env["dir"])
-    total = SETTLE + COMPARED + SPARE
-    symbols = pam4.prbs7_symbols(total)
-    periods = total // 4
+def input_levels(env):
+    """Input levels of the run and the suffix of each level's figures.
 
-    code, phase_steps, t_sample, model_time, model_diff, chosen = model_operating_point(
-        env, folder, symbols)
+    200 mVppd always runs, with plain figure names. 800 mVppd runs beside it
+    at the corners of LANE_800_CORNERS, its figures named with _800 ahead
+    of the unit.
+    """
+    levels = [(VPPD, "")]
+    corners = listed_corners("LANE_800_CORNERS")
+    if corners is not None and env["corner"] in corners:
+        levels.append((VPPD_HIGH, "_800"))
+    return levels
+
+
+def figure_name(stem, suffix, unit=""):
+    return stem + suffix + unit
+
+
+# ----------------------------------------------------------------------------
+# One input level
+# ----------------------------------------------------------------------------
+
+def run_level(env, folder, model, symbols, vppd, suffix):
+    """Train the model at VPPD, run the transistor lane on its code and phase,
+    and return the level's figures as (name, text) pairs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    periods = -(-symbols.size // 4)
+    t_sample = model["t_sample"]
+    code, phase_steps, model_time, model_diff, chosen = model_operating_point(
+        model, vppd, folder, symbols)
     if not chosen.margin_met:
-        print("lane: FLAG no instant keeps %.0f ps of margin either side on the model's eye; "
-              "the widest, %.2f ps early and %.2f ps late, is used"
-              % (MIN_MARGIN * 1e12, chosen.early * 1e12, chosen.late * 1e12), file=sys.stderr)
+        print("lane: FLAG at %.0f mVppd no instant keeps %.0f ps of margin either side on the "
+              "model's eye; the widest, %.2f ps early and %.2f ps late, is used"
+              % (vppd * 1e3, MIN_MARGIN * 1e12, chosen.early * 1e12, chosen.late * 1e12),
+              file=sys.stderr)
     phase = phase_steps * STEP
     stop = phase + periods * 4 * pam4.UI + 2 * 4 * pam4.UI
 
-    lane_folder = folder / "lane"
-    spice.run(build_deck(env, symbols, code, phase, stop), lane_folder, "lane")
+    lane_folder = Path(env["dir"]) / ("lane" + suffix)
+    spice.run(build_deck(env, symbols, vppd, code, phase, stop), lane_folder, "lane")
     names = ["adcp", "adcn"] + LATCHES + ["ife", "iadc", "iclk"]
     wave = spice.read_wrdata(lane_folder / "lane.dat", names)
     time = wave["scale"]
@@ -297,39 +335,68 @@ def main():
     power = sum(supplies.values())
     energy = measure.energy_per_bit(power, 2 / pam4.UI)
 
-    print("vga_code = %d" % code)
-    print("code_from_model = 1")
-    print("phase_ps = %.2f" % (phase * 1e12))
-    print("t_sample_ps = %.2f" % (t_sample * 1e12))
-    print("vppd_mv = %.0f" % (VPPD * 1e3))
-    print("latency_symbols = %d" % delay)
-    print("symbols_checked = %d" % COMPARED)
-    print("symbol_errors = %d" % errors)
-    print("eye_mv = %.2f" % (lane_eyes["best"] * 1e3))
-    for index, height in enumerate(lane_eyes["heights"]):
-        print("eye%d_mv = %.2f" % (index, height * 1e3))
-    print("eye_sampling_mv = %.2f" % (lane_eyes["sampling"] * 1e3))
-    print("margin_early_ps = %.2f" % (lane_eyes["early"] * 1e12))
-    print("margin_late_ps = %.2f" % (lane_eyes["late"] * 1e12))
-    print("eye_model_mv = %.2f" % (model_eyes["best"] * 1e3))
-    print("eye_model_sampling_mv = %.2f" % (model_eyes["sampling"] * 1e3))
-    print("model_instant_eye_mv = %.2f" % (chosen.eye * 1e3))
-    print("model_instant_offset_ps = %.2f" % (chosen.offset * 1e12))
-    print("model_margin_early_ps = %.2f" % (chosen.early * 1e12))
-    print("model_margin_late_ps = %.2f" % (chosen.late * 1e12))
-    print("model_margin_met = %d" % chosen.margin_met)
-    print("eye_model_error_pct = %.2f" % error_pct)
-    print("eye_model_sampling_error_pct = %.2f" % sampling_error_pct)
-    for index, level in enumerate(levels):
-        print("level%d_mv = %.2f" % (index, level * 1e3))
-    print("latch_valid_from_ps = %.1f" % (valid_from * 1e12))
-    print("latch_valid_until_ps = %.1f" % (valid_until * 1e12))
-    print("capture_setup_ps = %.1f" % (setup * 1e12))
-    print("capture_hold_ps = %.1f" % (hold * 1e12))
-    for net, value in supplies.items():
-        print("power_vdd_%s_mw = %.3f" % (net, value * 1e3))
-    print("power_mw = %.3f" % (power * 1e3))
-    print("energy_pj_per_bit = %.4f" % (energy * 1e12))
+    found = [("vga_code", "", "%d" % code),
+             ("code_from_model", "", "1"),
+             ("phase", "_ps", "%.2f" % (phase * 1e12)),
+             ("t_sample", "_ps", "%.2f" % (t_sample * 1e12)),
+             ("vppd", "_mv", "%.0f" % (vppd * 1e3)),
+             ("latency_symbols", "", "%d" % delay),
+             ("symbols_checked", "", "%d" % COMPARED),
+             ("symbol_errors", "", "%d" % errors),
+             ("eye", "_mv", "%.2f" % (lane_eyes["best"] * 1e3))]
+    found += [("eye%d" % index, "_mv", "%.2f" % (height * 1e3))
+              for index, height in enumerate(lane_eyes["heights"])]
+    found += [("eye_sampling", "_mv", "%.2f" % (lane_eyes["sampling"] * 1e3)),
+              ("margin_early", "_ps", "%.2f" % (lane_eyes["early"] * 1e12)),
+              ("margin_late", "_ps", "%.2f" % (lane_eyes["late"] * 1e12)),
+              ("eye_model", "_mv", "%.2f" % (model_eyes["best"] * 1e3)),
+              ("eye_model_sampling", "_mv", "%.2f" % (model_eyes["sampling"] * 1e3)),
+              ("model_instant_eye", "_mv", "%.2f" % (chosen.eye * 1e3)),
+              ("model_instant_offset", "_ps", "%.2f" % (chosen.offset * 1e12)),
+              ("model_margin_early", "_ps", "%.2f" % (chosen.early * 1e12)),
+              ("model_margin_late", "_ps", "%.2f" % (chosen.late * 1e12)),
+              ("model_margin_met", "", "%d" % chosen.margin_met),
+              ("eye_model_error", "_pct", "%.2f" % error_pct),
+              ("eye_model_sampling_error", "_pct", "%.2f" % sampling_error_pct)]
+    found += [("level%d" % index, "_mv", "%.2f" % (level * 1e3))
+              for index, level in enumerate(levels)]
+    found += [("latch_valid_from", "_ps", "%.1f" % (valid_from * 1e12)),
+              ("latch_valid_until", "_ps", "%.1f" % (valid_until * 1e12)),
+              ("capture_setup", "_ps", "%.1f" % (setup * 1e12)),
+              ("capture_hold", "_ps", "%.1f" % (hold * 1e12))]
+    found += [("power_vdd_%s" % net, "_mw", "%.3f" % (value * 1e3))
+              for net, value in supplies.items()]
+    found += [("power", "_mw", "%.3f" % (power * 1e3)),
+              ("energy", "_pj_per_bit", "%.4f" % (energy * 1e12))]
+    return [(figure_name(stem, suffix, unit), text) for stem, unit, text in found]
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    env = spice.signoff_env()
+    if not corner_listed(env):
+        print("lane: not run at %s, since LANE_CORNERS=%s holds the corners of this bench's rows"
+              % (env["corner"], os.environ["LANE_CORNERS"]), file=sys.stderr)
+        print("not_run_at_corner = 1")
+        return
+    folder = Path(env["dir"])
+    levels = input_levels(env)
+    symbols = pam4.prbs7_symbols(SETTLE + COMPARED + SPARE)
+    model = build_model(env, folder, symbols)
+
+    # one worker a level, each a model search and then a transistor deck
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(run_level, env, folder / ("model" + suffix) if suffix else folder,
+                            model, symbols, vppd, suffix)
+                for vppd, suffix in levels]
+        results = [run.result() for run in runs]
+
+    for found in results:
+        for name, text in found:
+            print("%s = %s" % (name, text))
     print("wire_scale = %g" % WIRE)
     print("vga_wire_scale = %g" % WIRE_VGA)
 

@@ -46,18 +46,25 @@ def test_empty_list_or_missing_cell_fails(tmp_path, monkeypatch):
         lane.corner_listed(_env(tmp_path, "tt", characterise.CELLS[1:]))
 
 
-def _load(monkeypatch, vppd):
-    if vppd is None:
-        monkeypatch.delenv("LANE_VPPD", raising=False)
-    else:
-        monkeypatch.setenv("LANE_VPPD", vppd)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def test_second_level_at_its_corners_alone(tmp_path, monkeypatch):
+    monkeypatch.delenv("LANE_800_CORNERS", raising=False)
+    assert lane.input_levels(_env(tmp_path, "ss")) == [(0.2, "")]
+    monkeypatch.setenv("LANE_800_CORNERS", "ss")
+    assert lane.input_levels(_env(tmp_path, "ss")) == [(0.2, ""), (0.8, "_800")]
+    assert lane.input_levels(_env(tmp_path, "tt")) == [(0.2, "")]
+    monkeypatch.setenv("LANE_800_CORNERS", "tt,ff")
+    assert lane.input_levels(_env(tmp_path, "ff")) == [(0.2, ""), (0.8, "_800")]
+    assert lane.input_levels(_env(tmp_path, "ss")) == [(0.2, "")]
 
 
-def test_input_level_from_the_environment(monkeypatch):
-    assert _load(monkeypatch, None).VPPD == pytest.approx(0.2)
-    assert _load(monkeypatch, "0.8").VPPD == pytest.approx(0.8)
-    with pytest.raises(ValueError):
-        _load(monkeypatch, "0.8x")
+def test_empty_level_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LANE_800_CORNERS", ",")
+    with pytest.raises(spice.SimulationError):
+        lane.input_levels(_env(tmp_path, "ss"))
+
+
+def test_level_suffix_ahead_of_the_unit():
+    assert lane.figure_name("eye_sampling", "_800", "_mv") == "eye_sampling_800_mv"
+    assert lane.figure_name("margin_early", "_800", "_ps") == "margin_early_800_ps"
+    assert lane.figure_name("symbol_errors", "_800") == "symbol_errors_800"
+    assert lane.figure_name("eye_sampling", "", "_mv") == "eye_sampling_mv"

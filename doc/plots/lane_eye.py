@@ -22,7 +22,7 @@ from rxlane import measure, pam4, spice
 
 
 def out_name(corner, vppd_mv):
-    """lane_eye_CORNER.png at 200 mVppd, else lane_eye_VPPD_CORNER.png (lane_800)."""
+    """lane_eye_CORNER.png at 200 mVppd, else lane_eye_VPPD_CORNER.png (the 800 mVppd deck)."""
     if not vppd_mv > 0:
         raise spice.SimulationError("the lane's input level is %r mVppd" % vppd_mv)
     if round(vppd_mv) == 200:
@@ -33,8 +33,8 @@ def out_name(corner, vppd_mv):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
-    parser.add_argument("--run", help="lane run folder holding lane.dat, such as "
-                        "RUN/spec/lane_800/ss/lane for the lane at 800 mVppd",
+    parser.add_argument("--run", help="lane deck folder holding lane.dat, such as "
+                        "RUN/spec/lane/ss/lane_800 for the deck at 800 mVppd",
                         default=None)
     args = parser.parse_args()
     run = Path(args.run or ROOT / "build/signoff/lane.sim.lane/spec/lane" / args.corner / "lane")
@@ -42,10 +42,16 @@ def main():
     wave = spice.read_wrdata(run / "lane.dat", names)
     time, diff = wave["scale"], wave["adcp"] - wave["adcn"]
 
-    printed = spice.figures((run.parent / "command.log").read_text(errors="replace"))
-    for name in ("phase_ps", "t_sample_ps", "eye_sampling_mv", "vppd_mv"):
-        if name not in printed:
+    # the deck folder lane_800 holds the figures named with _800
+    suffix = run.name[len("lane"):]
+    logged = spice.figures((run.parent / "command.log").read_text(errors="replace"))
+    printed = {}
+    for stem, unit in (("phase", "_ps"), ("t_sample", "_ps"), ("eye_sampling", "_mv"),
+                       ("vppd", "_mv")):
+        name = lane.figure_name(stem, suffix, unit)
+        if name not in logged:
             raise spice.SimulationError("%s is not in the lane's log" % name)
+        printed[stem + unit] = logged[name]
     sampling = (printed["phase_ps"] + printed["t_sample_ps"]) * 1e-12
 
     total = lane.SETTLE + lane.COMPARED + lane.SPARE
