@@ -29,12 +29,20 @@ ROOT = Path(__file__).resolve().parent.parent
 # mean level before the first symbol, so the coupling capacitors hold no
 # pattern offset. Each input level trains the model and runs its own
 # transistor deck, both levels on one characterisation and one model build.
+#
+# The chain forgets the idle source within about 23 UI, but the ADC input
+# still drifts by tenths of a millivolt per PRBS period after that, so the
+# eyes depend on where the compared window sits. Settling is kept at 36
+# symbols, the shortest that left every eye and margin of the 40-symbol run
+# at ss unchanged. The latency search compares earlier sent symbols and needs
+# no spare ones; the spare symbols give the last compared one the transition
+# after it, where its late eye edge lies.
 
 VPPD        = 0.200
 VPPD_HIGH   = 0.800       # second deck at the corners of LANE_800_CORNERS
-SETTLE      = 40          # symbols before the comparison starts
+SETTLE      = 36          # symbols before the comparison starts
 COMPARED    = 128
-SPARE       = 12          # symbols of latency after the last compared one
+SPARE       = 4           # symbols sent after the last compared one at zero latency
 EDGE        = 25e-12
 CLOCK_EDGE  = 20e-12
 INSERTION   = 40e-12      # clk_2g insertion delay at the capture flops
