@@ -165,7 +165,8 @@ def model_instant(model, vppd, symbols, code, folder):
     margins at least MIN_MARGIN (measure.sampling_instant). Returns the
     dump, the bench phase in steps and the chosen instant.
     """
-    steps = int(round((symbols.size + 4) * pam4.UI / STEP))
+    # the latency search samples up to max(DELAYS) symbols past the pattern
+    steps = int(round((symbols.size + max(DELAYS) + 4) * pam4.UI / STEP))
     dump = folder / "adc.txt"
     rnm.run(model["executable"],
             {"params": model["params"], "vppd": vppd, "mismatch": 0, "seed": TRAIN_SEED,
