@@ -35,7 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # eyes depend on where the compared window sits. Settling is kept at 36
 # symbols, the shortest that left every eye and margin of the 40-symbol run
 # at ss unchanged. The latency search compares earlier sent symbols and needs
-# no spare ones; the spare symbols give the last compared one the transition
+# no spare ones. The spare symbols give the last compared one the transition
 # after it, where its late eye edge lies.
 
 VPPD        = 0.200

@@ -113,3 +113,17 @@ The failure of section 2 stands: the model's early margin is 30.01 ps and
 the transistors' 12.54 ps at the same instant. The tt and ff runs of
 ``make lane800`` in section 1 were not repeated on the enlarged comparators,
 so their columns there are the first cut's.
+
+6. One bench for both levels
+----------------------------
+
+The 800 mVppd deck is no longer a bench of its own. The ``lane`` bench runs
+it as a second worker beside the 200 mVppd deck at the corners that
+``LANE_800_CORNERS`` names, which ``signoff/lane.toml`` sets from
+``lane800_corners`` (ss in CI). Both decks use one characterisation and one
+model build, and each level trains the model and places its own sampling
+instant as before. The 800 mVppd figures carry ``_800`` ahead of their unit
+(``symbol_errors_800``, ``eye_sampling_800_mv``), and the deck's files are in
+``lane_800`` beside ``lane`` in the run's folder. ``make lane800`` runs the
+``lane`` bench at tt and then at ff with ``lane800_corners`` set to that
+corner, so each of its runs also gives the 200 mVppd figures of that corner.
