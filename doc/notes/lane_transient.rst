@@ -90,3 +90,16 @@ phase in the slice that sets it. The latch window's latest opening
 (203.8 ps) and earliest close (607.8 ps) are unchanged. The two 40-symbol benches took
 1106.7 CPU s together against 893.3 s for the one bench that runs both
 levels, while other work shared the machine.
+
+The ``lane`` bench of commit cd986f2 at tt (one level, 554.9 CPU s) gave code
+12 at a phase of 31.25 ps, 0 errors in 128, 87.79 mV at the best phase,
+78.85 mV where the slices sample, 30.56 ps and 55.66 ps of early and late
+margin and 0.4549 pJ/bit. These are the figures that the README records for
+``make setup lane`` at tt on commit c4ff575, whose lane bench settled for 40
+symbols on the same circuits, characteriser and model. The same bench at ff
+(586.8 CPU s) gave code 14, 0 errors in 128, 108.89 mV where the slices
+sample, 58.83 ps and 38.39 ps of margin, a model eye error of 3.89 % and a
+latch window closing at 563.7 ps. These equal the ff figures of the closing
+CI run of commit f4d7a0a, which settled for 40 symbols. The three corners of
+the ``lane`` bench took 2035 CPU s in all with both decks at ss, each run
+alone on its corner while other work shared the machine.
