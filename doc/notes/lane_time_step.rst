@@ -69,7 +69,8 @@ and now the same step, but were not rerun at 2 ps.
 
 The ``lane`` bench of commit 134c5d9, which carries the 2 ps step, was then
 run at ss, tt and ff, one corner after another (schematic). It printed the
-2 ps figures of the table above, but for 78.71 mV and 30.50 ps at tt and
-108.60 mV at ff, where the exact clock-to-sample delay moved the last digit.
+2 ps figures of the table above, but for 30.50 ps of early margin at tt and
+108.60 mV where the slices sample at ff, where the exact clock-to-sample
+delay moved the last digit.
 It took 548.0 CPU s at ss with both levels, 430.4 s at tt and 471.9 s at ff,
 1450.3 CPU s for the three corners, while other work shared the machine.
