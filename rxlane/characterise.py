@@ -17,6 +17,7 @@ import numpy as np
 from rxlane import (ber, comparator_measure, fit, mismatch, nodesets, pam4, params, slice_sizes,
                     spice, thresholds, vga_measure)
 from rxlane.frontend import log_value, offset_figures
+from rxlane.frontend import nodesets as nodesets_from
 from rxlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -453,17 +454,25 @@ def measure_curves(env, folder, vga_taps, vga_gain_db):
 # Front-end offset over fixed-seed draws
 # ----------------------------------------------------------------------------
 
-def offset_deck(env, netlist, loop_node_volts, code):
+def offset_deck(env, netlist, loop_node_volts, code, initial=()):
     """Closed-loop offset at CODE from op, and the offset with the loop
     held open: the filter outputs are held at their nominal voltage through the
     operating point of a short transient, so the loop injects only the
-    preamplifier's own imbalance."""
+    preamplifier's own imbalance.
+
+    Without LOOP_NODE_VOLTS the deck is the undrawn one and writes its
+    operating point to nominal_codeNN.txt. INITIAL holds .nodeset lines, the
+    bias design's when empty.
+    """
     lines = front_end(env, netlist)
     lines += ["Xterm pad pad vcm vdd 0 rx_term" + wire(env),
               "Xctle pad pad ctlep ctlen vbn_ctle vdd 0 ctle" + wire(env),
               "Xvga ctlep ctlen outp outn %s vbn_vga vref vdd 0 vga%s" % (THERMOMETER, wire(env, True))]
     lines += reference(env) + code_sources(code)
-    lines += starts(env, code, pads=("pad", "vcm"), ctle_out=("ctlep", "ctlen"))
+    if initial:
+        lines += list(initial)
+    else:
+        lines += starts(env, code, pads=("pad", "vcm"), ctle_out=("ctlep", "ctlen"))
     if loop_node_volts is not None:
         lines.append(".ic v(xvga.lpp)=%.6f v(xvga.lpn)=%.6f" % (loop_node_volts, loop_node_volts))
     # An offset is microvolts between two 0.47 V outputs, and reltol's 1e-3
@@ -471,7 +480,8 @@ def offset_deck(env, netlist, loop_node_volts, code):
     control = ["option reltol=1e-5", "op", "let closed%d = v(outp,outn)" % code,
                "print closed%d" % code]
     if loop_node_volts is None:
-        control += ["print v(xvga.lpp)"]
+        control += ["print v(xvga.lpp)", "set width=1000",
+                    "print all > nominal_code%02d.txt" % code]
     else:
         control += ["tran 1p 2p", "let open%d = v(outp,outn)[0]" % code, "print open%d" % code]
     lines.append(spice.control(control))
@@ -484,8 +494,16 @@ def measure_offsets(env, folder, vga_gain_db):
     text = Path(env["netlist"]).read_text()
     nominal = folder / "nominal.net"
     nominal.write_text(text)
-    log = spice_run(offset_deck(env, nominal, None, 0), folder, "nominal", "front-end offset")
-    loop_node = log_value(log, "v(xvga.lpp)", "nominal")
+    # A drawn preamplifier moves the offset loop's nodes by tens of millivolts,
+    # and from the bias design plain Newton then failed on some seeds, so
+    # every seed starts from the undrawn deck's solution at its code.
+    initial = {}
+    for code in (0, 15):
+        name = "nominal_code%02d" % code
+        log = spice_run(offset_deck(env, nominal, None, code), folder, name, "front-end offset")
+        initial[code] = nodesets_from(folder / (name + ".txt"))
+        if code == 0:
+            loop_node = log_value(log, "v(xvga.lpp)", name)
     closed = {0: [], 15: []}
     inputs = []
     gain0, gain15 = 10 ** (vga_gain_db[0] / 20), 10 ** (vga_gain_db[15] / 20)
@@ -497,8 +515,9 @@ def measure_offsets(env, folder, vga_gain_db):
         opened = {}
         for code in (0, 15):
             # one deck a code, since the starts of the gate-pole inverters follow it
-            log = spice_run(offset_deck(env, folder / (name + ".net"), loop_node, code), folder,
-                            "%s_code%02d" % (name, code), "front-end offset")
+            log = spice_run(offset_deck(env, folder / (name + ".net"), loop_node, code,
+                                        initial[code]),
+                            folder, "%s_code%02d" % (name, code), "front-end offset")
             closed[code].append(log_value(log, "closed%d" % code, name))
             opened[code] = log_value(log, "open%d" % code, name)
         # the code changes the output offset by the gain step times the
@@ -857,7 +876,9 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes=None
              clock_line(env["vdd"]), "Rck ck_src ck 50",
              "Xlad r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 vref vdd_lad 0 ref_ladder" + wire(env)]
     vectors = []
+    resting = [nodesets.ladder(env["vdd"])]
     for group, cells in enumerate(groups):
+        resting.append(nodesets.clock_buffer(env["vdd"], False, "clk%d" % group, "xclk%d" % group))
         lines += ["Xclk%d ck clk%d vdd_clk 0 clk_buf%s" % (group, group, wire(env)),
                   "Cwclk%d clk%d 0 %s" % (group, group, wire_load(env))]
         for name, cell in zip(COMPARATORS, cells):
@@ -878,6 +899,9 @@ def draw_deck(env, copies_path, groups, plans, common, leg_ohms, lsb, sizes=None
                       "Cl%s out%s 0 %s" % (tag, tag, LATCH_LOAD),
                       "Cw%s outn%s 0 %s" % (tag, tag, wire_load(env))]
             vectors += ["v(out%s)" % tag, "v(xc%s.latl)" % tag, "v(xc%s.latr)" % tag]
+            resting.append(nodesets.comparator_reset(env["vdd"], "xc%s" % tag,
+                                                     ("out%s" % tag, "outn%s" % tag)))
+    lines += nodesets.lines(*resting)
     count = len(next(iter(plans[0].values())))
     stop = edge_time(count) - 0.05 * PERIOD
     lines.append(spice.control(["tran 1p %.5e 0 5p" % stop,

@@ -29,6 +29,12 @@ GATE_POLES  = 6        # switched gate capacitors, each behind an inverter on t_
 # SR latches get no start, because with the clocks high at ff some settle in
 # the other state from tt, and a start in the wrong one failed.
 EVALUATING  = {"dl": 0.070, "dr": 0.070, "latl": 0.310, "latr": 0.310}
+# A comparator alone with its clock low: the SR latch's set and reset inputs
+# are low, its pull-up nodes at vdd and its outputs holding a 0. Either state
+# is a solution, and without a start the latches balanced midway and plain
+# Newton failed on decks of drawn comparators at tt and ff.
+RESET_HIGH  = ("dl", "dr", "latl", "latr", "spx", "snx")
+RESET_LOW   = ("setb", "rstb")
 COMPARATORS = ("xkm3", "xkm2", "xkm1", "xk0", "xkp1", "xkp2", "xkp3")
 TAPS        = {"m3": -3, "m2": -2, "m1": -1, "0": 0, "p1": 1, "p2": 2, "p3": 3}
 
@@ -101,6 +107,25 @@ def adc_slice(vdd, clock_high, instance):
         for net, volts in EVALUATING.items():
             values["%s.%s.%s" % (instance, comparator, net)] = volts * scale if clock_high else vdd
     return values
+
+
+def comparator_reset(vdd, instance, outputs):
+    """Starts of one comparator held in reset by a low clock, its OUTPUTS
+    (outp, outn) holding a 0."""
+    vdd = float(vdd)
+    _scale(vdd)
+    values = {"%s.%s" % (instance, net): vdd for net in RESET_HIGH}
+    values.update({"%s.%s" % (instance, net): 0.0 for net in RESET_LOW})
+    values[outputs[0]] = 0.0
+    values[outputs[1]] = vdd
+    return values
+
+
+def clock_buffer(vdd, clock_high, output, instance):
+    """Starts of one clock buffer's output and its middle node, the clock held high or low."""
+    vdd = float(vdd)
+    _scale(vdd)
+    return {output: vdd if clock_high else 0.0, "%s.mid" % instance: 0.0 if clock_high else vdd}
 
 
 def adc(vdd, clock_high, instance="xadc", vref="vref", slices=4):

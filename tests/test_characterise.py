@@ -183,6 +183,34 @@ def test_draw_deck_places_each_comparator_at_its_size():
     assert float(lines["Cp0_kp1"].split()[-1][:-1]) == pytest.approx(96.2, abs=0.01)
 
 
+def test_draw_deck_starts_in_reset():
+    groups = [["comparator"] * 7, ["comparator"] * 7]
+    plans = [{name: [0.0, -0.03, 0.03] for name in char.COMPARATORS}] * 2
+    deck, _ = char.draw_deck(wire_env(), "/run/copies.net", groups, plans, 0.4, 300.0, 0.057)
+    starts = dict(item.split("=") for line in deck.splitlines() if line.startswith(".nodeset")
+                  for item in line.split()[1:])
+    assert float(starts["v(r_p3)"]) == pytest.approx(0.540 * 0.95, abs=1e-4)
+    assert float(starts["v(clk1)"]) == 0.0
+    assert float(starts["v(xclk1.mid)"]) == pytest.approx(0.665)
+    assert float(starts["v(xc1_km3.dr)"]) == pytest.approx(0.665)
+    assert float(starts["v(xc0_kp3.rstb)"]) == 0.0
+    assert float(starts["v(out1_k0)"]) == 0.0
+    assert float(starts["v(outn1_k0)"]) == pytest.approx(0.665)
+    assert len(starts) == 8 + 2 * 2 + 2 * 7 * 10
+    assert deck.index(".nodeset") < deck.index(".control")
+
+
+def test_offset_decks_start_from_the_undrawn_solution():
+    nominal = char.offset_deck(wire_env(), "/run/nominal.net", None, 15)
+    assert "print all > nominal_code15.txt" in nominal
+    assert "v(xvga.tb1)=0.0000" in nominal
+    initial = [".nodeset v(outp)=0.4861 v(xvga.lpp)=0.4859"]
+    drawn = char.offset_deck(wire_env(), "/run/seed_02.net", 0.4647, 0, initial)
+    assert [line for line in drawn.splitlines() if line.startswith(".nodeset")] == initial
+    assert ".ic v(xvga.lpp)=0.464700 v(xvga.lpn)=0.464700" in drawn
+    assert "print all" not in drawn
+
+
 def test_standalone_env_of_a_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     models = tmp_path / "asap7" / "models" / "ngspice"

@@ -80,3 +80,23 @@ def test_gate_pole_inverters_follow_the_code():
 def test_bad_code_fails(code):
     with pytest.raises(nodesets.NodesetError):
         nodesets.front_end(0.70, code)
+
+
+def test_comparator_in_reset():
+    values = nodesets.comparator_reset(0.735, "xc0_kp2", ("out0_kp2", "outn0_kp2"))
+    assert values["xc0_kp2.latl"] == pytest.approx(0.735)
+    assert values["xc0_kp2.snx"] == pytest.approx(0.735)
+    assert values["xc0_kp2.setb"] == 0.0
+    assert values["xc0_kp2.rstb"] == 0.0
+    assert values["out0_kp2"] == 0.0
+    assert values["outn0_kp2"] == pytest.approx(0.735)
+    assert len(values) == 10
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.comparator_reset(7.0, "xc0_kp2", ("out0_kp2", "outn0_kp2"))
+
+
+def test_clock_buffer_states():
+    low = nodesets.clock_buffer(0.665, False, "clk0", "xclk0")
+    high = nodesets.clock_buffer(0.665, True, "clk1", "xclk1")
+    assert low == {"clk0": 0.0, "xclk0.mid": pytest.approx(0.665)}
+    assert high == {"clk1": pytest.approx(0.665), "xclk1.mid": 0.0}
