@@ -172,3 +172,111 @@ reads 3.01 mV where the closing run read 3.02 mV. ss and ff were not run.
 ``model/params/tt.par`` as committed was not made by the characteriser of
 commit 5e46d1e: that commit's own run gives 25 VGA taps where the file
 holds 21, so the new runs were compared with that run, not with the file.
+
+Comparator draws and drawn front ends
+=====================================
+
+1. Failure
+----------
+
+After the starts above, the model bench at tt still printed
+``op_fallbacks`` = 30. Each deck of the characteriser's comparator draws
+(the ten mismatch seeds and the undrawn set, each in its coarse stair and
+its first proof) fell back once, and the offset decks of mismatch seeds 2
+and 7 fell back twice, once for the closed-loop operating point and once
+for the open-loop transient's.
+
+2. Cause
+--------
+
+The draw decks had no starts at all. With the clock low each comparator is
+in reset and its SR latch's set and reset inputs are both low, so the latch
+is a pair of cross-coupled inverters with two stable states. From gmin
+stepping, several latches came out balanced midway (outputs near 0.34 V at
+tt). Starting the ladder, the clock buffer, the precharged nodes and the
+latch's inputs and pull-up nodes converged at tt but not for seed 5 at ff.
+Starting the latch outputs as well, in either state, converged there too.
+Both states are valid, and the first trial of every deck is a warm-up
+whose decision is not read, so the start holds every output at a 0.
+
+A drawn preamplifier moves the offset loop's nodes by tens of millivolts:
+seed 2 at tt holds the preamplifier's drains at 0.485 and 0.468 V where the
+undrawn one holds 0.429 V. Plain Newton from the bias design did not converge
+on seed 2 even with 1000 iterations, nor with the loop's filter and
+preamplifier nodes also started at their bias-design values. Started from the
+undrawn deck's solved operating point at the same code, seeds 2 and 7
+converged first time at both codes.
+
+3. Fix
+------
+
+``rxlane/nodesets.py`` gives the starts of a comparator in reset and of a
+clock buffer, and the draw decks start from them and from the ladder's
+taps. The undrawn offset deck now runs at codes 0 and 15 and writes its
+operating point, and every seed's deck at a code starts from it.
+
+4. Proof
+--------
+
+The model bench at tt (``signoff sim signoff/lane.toml model --corner tt``,
+schematic), a worktree run of this change on commit 47bb11d, against the
+integration's run of the same command made shortly before that commit, on a
+tree that differs from it in nothing that the model bench runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - op_fallbacks
+     - characteriser CPU s
+     - bench CPU s
+   * - before
+     - 30
+     - 148.0
+     - 413.9
+   * - this change
+     - 0
+     - 158.4
+     - 460.2
+
+All 194 printed figures but the CPU and wall times are equal, among them
+every ``char_threshold_k*_sigma_mv``, ``char_slice_offset_sigma_mv`` 6.043 mV,
+``char_fe_offset_sigma_mv`` 2.123 mV, ``char_vga_offset_in_sigma_mv``
+7.211 mV, ``ber_estimate_log10`` -5.464 and ``agc_centring_max_pct`` 11.22.
+The fallbacks had been cheap, because these decks keep ngspice's 100
+iterations, and the CPU seconds moved with the machine's load (the model's
+cases, which the change does not touch, took 236.7 and 267.9 s).
+
+At ss and ff the offset decks and the draw decks of the undrawn set and all
+ten seeds ran alone, with the characteriser's own functions, on commit
+47bb11d and on the worktree with this change (schematic). Their stair
+centres are the ideal thresholds and the VGA gains the threshold search's
+guess, so the figures are these runs' own, not the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fallbacks before
+     - after
+     - CPU s before
+     - after
+   * - ss
+     - 22
+     - 0
+     - 83.2
+     - 66.7
+   * - ff
+     - 24
+     - 0
+     - 72.2
+     - 65.0
+
+Of the 77 thresholds printed to 1 uV at each corner one moved, seed 3's
+``k0`` at ss, 11.383 to 11.384 mV. The seven threshold sigmas, the pooled
+slice offset sigma and the front-end offset sigmas computed from them are
+equal to their printed resolution (at ss 10.143, 7.243, 7.607, 5.389, 4.360,
+3.982 and 6.351 mV, pooled 5.797 mV, front end 3.314 mV at code 15; at ff
+10.072, 7.115, 7.426, 5.166, 4.583, 3.904 and 6.293 mV, pooled 6.054 mV,
+front end 1.829 mV). The input-referred VGA offset sigma moved by 0.1 uV,
+below its printed 1 uV, at both corners.
