@@ -280,3 +280,13 @@ equal to their printed resolution (at ss 10.143, 7.243, 7.607, 5.389, 4.360,
 10.072, 7.115, 7.426, 5.166, 4.583, 3.904 and 6.293 mV, pooled 6.054 mV,
 front end 1.829 mV). The input-referred VGA offset sigma moved by 0.1 uV,
 below its printed 1 uV, at both corners.
+
+The whole characteriser (``python -m rxlane.characterise --corner C``,
+schematic) then ran at ss and ff on commit 47bb11d and on the worktree with
+this change. It took 22 and 24 fallbacks before and none after, and 82.5 and
+68.0 s of wall time before against 61.1 and 60.8 s after (CPU seconds were
+not recorded). Every printed figure is equal at both corners. The model
+files differ only in the two offset sigmas, by under 0.1 uV:
+``vga_offset_in_sigma_v`` 7.164880 to 7.164790 mV at ss and 7.278733 to
+7.278793 mV at ff, ``fe_offset_sigma_v`` 3.313896 to 3.313936 mV and
+1.828775 to 1.828766 mV.
