@@ -273,8 +273,8 @@ guess, so the figures are these runs' own, not the model's.
      - 65.0
 
 Of the 77 thresholds printed to 1 uV at each corner one moved, seed 3's
-``k0`` at ss, 11.383 to 11.384 mV. The seven threshold sigmas, the pooled
-slice offset sigma and the front-end offset sigmas computed from them are
+``k0`` at ss, 11.383 to 11.384 mV. The seven threshold sigmas and the pooled
+slice offset sigma computed from them, and the front-end offset sigma, are
 equal to their printed resolution (at ss 10.143, 7.243, 7.607, 5.389, 4.360,
 3.982 and 6.351 mV, pooled 5.797 mV, front end 3.314 mV at code 15; at ff
 10.072, 7.115, 7.426, 5.166, 4.583, 3.904 and 6.293 mV, pooled 6.054 mV,
