@@ -76,7 +76,9 @@ empty HOME), kept unchanged as `doc/values.csv`. Every transistor figure comes
 from the schematic (ngspice on the SPICE netlists, no analog layout is drawn).
 The logic's figures come from the RTL, run on the model, and the flow rows
 from the routed layout of `rx_logic`. A lane run compares 128 symbols (256
-bits) after 40 symbols of settling at 200 mVppd. A run this short proves no
+bits) after 36 symbols of settling at 200 mVppd, with transient steps of at
+most 2 ps (`doc/notes/lane_transient.rst` and `doc/notes/lane_time_step.rst`
+give the proof runs against 40 symbols and 1 ps). A run this short proves no
 low error rate, and ngspice's devices are silent in transient, so the lane
 carries no noise. The AGC rows come from the model, with 2 mV rms noise at the
 pads (white to 8 GHz) and 1 ps rms source jitter, and any error count from it
