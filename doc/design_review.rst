@@ -398,12 +398,12 @@ resistor spread and of the VGA's group delay.
        lowest codes peak at 4 GHz and the model decoded 800 mVppd with
        errors at the phase that the lane's method picked.
      - an untested end of the input range
-     - ``lane_800`` runs the lane at 800 mVppd on the code that the model
-       trains to and on the instant that ``measure.sampling_instant`` places
+     - The lane runs at 800 mVppd, now as a second deck of the ``lane``
+       bench, on the code that the model trains to and on the instant that ``measure.sampling_instant`` places
        on the model's eye (``doc/notes/lane_800.rst``). It decodes clean at
        ss, tt and ff, but the model's eye leads the transistors' at the low
        codes, so the slices sample near the early edge at ss and tt.
-     - ``lane_800`` at ss in CI (rows prbs_800 and prbs_800_count, stretch
+     - ``lane`` at ss in CI (rows prbs_800 and prbs_800_count, stretch
        rows on its eye and margins); ``make lane800`` at tt and ff
    * - A5
      - With the specification's noise and jitter and untrimmed comparators
