@@ -234,7 +234,7 @@ at most 0.19 % of the peak, and their peaks lie 0.0 ps apart. The main cursor
 is 0.636 of the incident pulse.
 
 The table gives the BER estimate of each corner at 200 mVppd. The eyes, margins,
-levels and offsets are transistor figures (schematic) of the closing CI run of commit f4d7a0a, and the noise
+levels and offsets are transistor figures (schematic) of the closing CI run of commit e96e1bc, and the noise
 and jitter are those that the model assumes. Three figures separated by a slash
 belong to the lower, middle and upper eye.
 
@@ -246,31 +246,31 @@ belong to the lower, middle and upper eye.
      - ss
      - ff
    * - eye at the sampling instants (mV)
-     - 78.8
-     - 84.5
-     - 108.9
+     - 78.7
+     - 84.3
+     - 108.6
    * - three eyes at the sampling instants (mV)
-     - 86.3 / 78.8 / 83.2
-     - 87.9 / 85.3 / 84.5
-     - 109.1 / 108.9 / 110.2
+     - 86.1 / 78.7 / 83.0
+     - 87.7 / 85.1 / 84.3
+     - 108.8 / 108.6 / 109.8
    * - eye centre less threshold (mV)
      - +4.0 / +0.5 / -3.8
-     - -7.5 / -0.2 / +7.5
-     - -18.6 / +1.2 / +18.8
+     - -7.4 / -0.2 / +7.4
+     - -18.7 / +1.1 / +18.7
    * - largest threshold error (mV)
-     - 3.02
+     - 3.01
      - 2.70
      - 3.90
    * - front-end offset sigma (mV)
      - 1.73
      - 2.50
      - 1.57
-   * - comparator offset sigma (mV)
-     - 6.98
-     - 7.00
-     - 6.94
+   * - comparator offset sigmas (mV)
+     - 7.11 / 5.35 / 3.96
+     - 7.25 / 5.36 / 3.98
+     - 7.08 / 5.27 / 3.93
    * - gain, pads to ADC input
-     - 2.75
+     - 2.76
      - 2.85
      - 3.47
    * - noise at the slice (mV rms)
@@ -280,30 +280,41 @@ belong to the lower, middle and upper eye.
    * - jitter term (mV rms)
      - 1.41
      - 1.68
-     - 1.44
+     - 1.43
    * - total sigma (mV)
-     - 9.17
-     - 9.52
-     - 10.05
+     - 9.27
+     - 9.70
+     - 10.14
    * - Q, nearer edge of the worst eye
-     - 3.79
-     - 3.37
-     - 3.19
+     - 3.89
+     - 3.48
+     - 3.13
    * - log10 BER estimate
-     - -4.7
-     - -4.1
-     - -3.8
+     - -5.2
+     - -4.5
+     - -3.9
+   * - log10 BER estimate, comparator sigmas x 0.73
+     - -6.5
+     - -5.5
+     - -4.6
+   * - log10 BER estimate, comparator sigmas x 1.65
+     - -3.4
+     - -3.1
+     - -2.9
    * - Q, noise and jitter alone
      - 6.12
-     - 5.42
-     - 4.52
+     - 5.41
+     - 4.48
    * - log10 BER estimate, noise and jitter alone
      - -10.1
      - -8.3
-     - -6.2
+     - -6.1
 
-The highest estimate is -3.8 (log10 BER) at ff, where the largest term of the
-total sigma is the noise.
+The highest estimate is -3.9 (log10 BER) at ff, where the largest term of the
+total sigma is the comparator offset. A sigma from 10 draws bounds the true sigma only within
+0.73 to 1.65 times its value (90 %), so the two rows after the estimate give the
+rate with every comparator sigma at either end. The row ber_estimate of the model
+bench judges the point estimate, computed by the same function on the model's eye.
 
 The next table gives the estimate of each mismatch draw of the ENOB bench (seeds
 1 to 10) in the same run. In a draw, the decision thresholds at -2, 0 and +2 LSB
@@ -326,20 +337,20 @@ belong to the km2, k0 and kp2 thresholds.
      - -6.4
    * - log10 BER estimate, draw 2
      - -9.7
-     - -9.0
+     - -8.9
      - -7.4
    * - log10 BER estimate, draw 3
      - -7.1
      - -7.0
      - -6.6
    * - log10 BER estimate, draw 4
-     - -6.2
+     - -6.1
      - -8.6
      - -7.8
    * - log10 BER estimate, draw 5
      - -9.1
      - -5.8
-     - -5.2
+     - -5.1
    * - log10 BER estimate, draw 6
      - -9.4
      - -6.3
@@ -351,9 +362,9 @@ belong to the km2, k0 and kp2 thresholds.
    * - log10 BER estimate, draw 8
      - -10.1
      - -6.7
-     - -5.5
+     - -5.4
    * - log10 BER estimate, draw 9
-     - -8.0
+     - -7.9
      - -9.3
      - -8.2
    * - log10 BER estimate, draw 10
@@ -373,15 +384,15 @@ belong to the km2, k0 and kp2 thresholds.
      - +6.18 / -5.21 / -7.60
      - +6.76 / -5.26 / -6.98
    * - Q, nearer edge, worst draw
-     - 4.40
-     - 4.23
-     - 4.02
+     - 4.38
+     - 4.22
+     - 3.98
    * - log10 BER estimate, worst draw
-     - -6.2
+     - -6.1
      - -5.8
-     - -5.2
+     - -5.1
 
-The worst draw of all is seed 5 at ff, with an estimate of -5.2 (log10 BER).
+The worst draw of all is seed 5 at ff, with an estimate of -5.1 (log10 BER).
 Like the average above, every per-draw figure is an estimate under 2 mV rms of
 noise at the pads and 1 ps rms of jitter, not a measured rate.
 
@@ -401,7 +412,9 @@ The estimate rests on these assumptions:
 - The largest threshold error moves every threshold toward its nearer edge.
 - The front-end and comparator offsets are random, so they are added to the
   noise as Gaussian terms, and the estimate is an average over mismatch draws.
-  The last two rows of the first table leave them out.
+  Each decision comparator (k = -2, 0, +2) takes its own sigma over the ENOB
+  bench's draws at the corner, about its own mean. The last two rows of the first
+  table leave the offsets out.
 - Per draw, the three decision thresholds take the errors that the ENOB bench
   prints for that draw at the corner, and only the front-end offset is a Gaussian
   term. An error is the threshold's place at the ADC input less k LSB.
@@ -496,35 +509,35 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_gain_range
      - at least 14 dB
      - 17.4
-     - 16.12
-     - 17.56
+     - 16.24
+     - 17.47
      - schematic
      - vga_ac
    * - vga_step_min
      - at least 0.5 dB
      - 1.132
-     - 1.038
-     - 1.145
+     - 1.039
+     - 1.14
      - schematic
      - vga_ac
    * - vga_step_max
      - at most 1.3 dB
      - 1.204
-     - 1.126
-     - 1.201
+     - 1.138
+     - 1.193
      - schematic
      - vga_ac
    * - vga_bandwidth
      - at least 5 GHz
      -  
-     - 5.35
+     - 5.349
      -  
      - schematic
      - vga_ac
    * - vga_group_delay
      - at most 8 ps
      -  
-     - 5.439
+     - 5.453
      -  
      - schematic
      - vga_ac
@@ -572,9 +585,9 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - agc_hold_words
      - at least 100000 words
-     - 100027
-     - 100029
-     - 100027
+     - 100030
+     - 100032
+     - 100030
      - model
      - model
    * - agc_in_range
@@ -594,8 +607,8 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - model_eye
      - at most 20 %
      - 2.44
-     - 0.35
-     - 3.89
+     - 0.56
+     - 3.68
      - model and schematic
      - lane
    * - energy
@@ -608,7 +621,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_ss
      - at least 45 mV (stretch)
      -  
-     - 85.49
+     - 85.31
      -  
      - schematic
      - lane
@@ -629,22 +642,22 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga2_gain_range
      - at least 14 dB (stretch)
      - 17.4
-     - 16.12
-     - 17.56
+     - 16.23
+     - 17.47
      - schematic
      - vga_ac_wire2
    * - vga2_step_min
      - at least 0.5 dB (stretch)
      - 1.132
-     - 1.038
-     - 1.145
+     - 1.039
+     - 1.14
      - schematic
      - vga_ac_wire2
    * - vga2_step_max
      - at most 1.3 dB (stretch)
      - 1.204
-     - 1.126
-     - 1.201
+     - 1.138
+     - 1.193
      - schematic
      - vga_ac_wire2
    * - vga2_bandwidth
@@ -657,7 +670,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga2_group_delay
      - at most 8 ps (stretch)
      -  
-     - 9.038 (unmet)
+     - 9.733 (unmet)
      -  
      - schematic
      - vga_ac_wire2
@@ -671,7 +684,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_vga2_ss
      - at least 45 mV (stretch)
      -  
-     - 85.14
+     - 84.95
      -  
      - schematic
      - lane_vga2
@@ -741,7 +754,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - afe_offset
      - at most 6 mV
      - 1.733
-     - 2.498
+     - 2.502
      - 1.574
      - schematic
      - afe_offset
@@ -761,37 +774,30 @@ The model's rows are estimates under the noise and jitter of section 3.
      - adc_enob
    * - adc_thresholds
      - at most 5 mV
-     - 3.02
+     - 3.01
      - 2.7
      - 3.9
      - schematic
      - comparator
-   * - rlm_800
-     - at least 0.95 ratio
-     - 1.035
-     - 0.7971 (unmet)
-     - 1.103
-     - schematic
-     - levels
    * - eye_sampling
      - at least 45 mV (stretch)
-     - 78.85
-     - 84.51
-     - 108.9
+     - 78.71
+     - 84.34
+     - 108.6
      - schematic
      - lane
    * - margin_early
      - at least 25 ps (stretch)
-     - 30.56
-     - 26.16
-     - 58.83
+     - 30.5
+     - 26.14
+     - 58.69
      - schematic
      - lane
    * - margin_late
      - at least 25 ps (stretch)
-     - 55.66
-     - 34.23
-     - 38.39
+     - 55.67
+     - 34.26
+     - 38.41
      - schematic
      - lane
    * - agc_centring
@@ -810,9 +816,23 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - ber_estimate
      - at most -5 log10 (stretch)
-     - -5.985
-     - -9.033
-     - -6.063
+     - -5.464
+     - -6.289
+     - -5.653
+     - model
+     - model
+   * - agc_hold_changes
+     - at most 0 changes
+     - 0
+     - 0
+     - 0
+     - model
+     - model
+   * - tt_par_vga_gain
+     - at most 0.1 dB
+     - 0.00038
+     -  
+     -  
      - model
      - model
    * - prbs_vga2_count
@@ -825,49 +845,49 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_sampling_vga2
      - at least 45 mV (stretch)
      -  
-     - 84.04
+     - 83.88
      -  
      - schematic
      - lane_vga2
    * - margin_early_vga2
      - at least 25 ps (stretch)
      -  
-     - 25.65
+     - 25.63
      -  
      - schematic
      - lane_vga2
    * - margin_late_vga2
      - at least 25 ps (stretch)
      -  
-     - 34.58
+     - 34.6
      -  
      - schematic
      - lane_vga2
    * - eye_wire2_ss
      - at least 45 mV (stretch)
      -  
-     - 85.07
+     - 84.88
      -  
      - schematic
      - lane_wire2
    * - eye_sampling_wire2
      - at least 45 mV (stretch)
      -  
-     - 84.23
+     - 84.07
      -  
      - schematic
      - lane_wire2
    * - margin_early_wire2
      - at least 25 ps (stretch)
      -  
-     - 26.45
+     - 26.43
      -  
      - schematic
      - lane_wire2
    * - margin_late_wire2
      - at least 25 ps (stretch)
      -  
-     - 33.8
+     - 33.83
      -  
      - schematic
      - lane_wire2
@@ -877,42 +897,42 @@ The model's rows are estimates under the noise and jitter of section 3.
      - 0
      -  
      - schematic
-     - lane_800
+     - lane
    * - prbs_800_count
      - at least 127 symbols
      -  
      - 128
      -  
      - schematic
-     - lane_800
+     - lane
    * - eye_sampling_800
      - at least 45 mV (stretch)
      -  
-     - 39.03 (unmet)
+     - 38.96 (unmet)
      -  
      - schematic
-     - lane_800
+     - lane
    * - margin_early_800
      - at least 25 ps (stretch)
      -  
-     - 12.54 (unmet)
+     - 12.49 (unmet)
      -  
      - schematic
-     - lane_800
+     - lane
    * - margin_late_800
      - at least 25 ps (stretch)
      -  
-     - 42.66
+     - 42.71
      -  
      - schematic
-     - lane_800
+     - lane
    * - lane_800_vppd
      - at least 800 and at most 800 mV
      -  
      - 800
      -  
      - schematic
-     - lane_800
+     - lane
    * - vga2_wire_scale
      - at least 2 and at most 2 times
      - 2
@@ -937,14 +957,14 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_bandwidth_load2
      - at least 5 GHz
      -  
-     - 4.714 (unmet)
+     - 4.713 (unmet)
      -  
      - schematic
      - vga_ac_load2
    * - vga_group_delay_load2
      - at most 8 ps
      -  
-     - 11.08 (unmet)
+     - 11.14 (unmet)
      -  
      - schematic
      - vga_ac_load2
@@ -964,16 +984,16 @@ The model's rows are estimates under the noise and jitter of section 3.
      - gain_room
    * - gain_room_800
      - at least 1 dB
-     - 0.73 (unmet)
+     - 0.729 (unmet)
      - 1.233
      - -0.134 (unmet)
      - schematic
      - gain_room
    * - gain_room_120
      - at least 0.5 dB
-     - 1.438
+     - 1.437
      - 2.181
-     - 3.21
+     - 3.209
      - schematic
      - gain_room
    * - gain_room_120_crossed
@@ -981,6 +1001,13 @@ The model's rows are estimates under the noise and jitter of section 3.
      - -1.344 (unmet)
      - -1.101 (unmet)
      - -2.563 (unmet)
+     - schematic
+     - gain_room
+   * - rlm_800
+     - at least 0.95 ratio
+     - 1.035
+     - 0.7971 (unmet)
+     - 1.103
      - schematic
      - gain_room
    * - ctle_dc_gain
@@ -1084,16 +1111,16 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 0
    * - gain range, dB
      - ss
-     - 16.12
-     - 16.12
+     - 16.24
+     - 16.23
      - n/a
      - -0.001
    * - gain range, dB
      - ff
-     - 17.56
-     - 17.56
+     - 17.47
+     - 17.47
      - n/a
-     - 0
+     - -0.001
    * - smallest step, dB
      - tt
      - 1.132
@@ -1102,14 +1129,14 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 0
    * - smallest step, dB
      - ss
-     - 1.038
-     - 1.038
+     - 1.039
+     - 1.039
      - n/a
      - 0
    * - smallest step, dB
      - ff
-     - 1.145
-     - 1.145
+     - 1.14
+     - 1.14
      - n/a
      - 0
    * - largest step, dB
@@ -1120,52 +1147,52 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 0
    * - largest step, dB
      - ss
-     - 1.126
-     - 1.126
+     - 1.138
+     - 1.138
      - n/a
      - 0
    * - largest step, dB
      - ff
-     - 1.201
-     - 1.201
+     - 1.193
+     - 1.193
      - n/a
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.35
+     - 5.349
      - 5.32
      - n/a
-     - -0.03
+     - -0.029
    * - group-delay variation, ps
      - ss
-     - 5.439
-     - 9.038 (unmet)
+     - 5.453
+     - 9.733 (unmet)
      - n/a
-     - +3.6
+     - +4.28
    * - eye at the best phase, mV
      - ss
-     - 85.49
-     - 85.14
-     - 85.07
-     - -0.35 / -0.42
+     - 85.31
+     - 84.95
+     - 84.88
+     - -0.36 / -0.43
    * - eye at the sampling instants, mV
      - ss
-     - 84.51
-     - 84.04
-     - 84.23
-     - -0.47 / -0.28
+     - 84.34
+     - 83.88
+     - 84.07
+     - -0.46 / -0.27
    * - early timing margin, ps
      - ss
-     - 26.16
-     - 25.65
-     - 26.45
+     - 26.14
+     - 25.63
+     - 26.43
      - -0.51 / +0.29
    * - late timing margin, ps
      - ss
-     - 34.23
-     - 34.58
-     - 33.8
-     - +0.35 / -0.43
+     - 34.26
+     - 34.6
+     - 33.83
+     - +0.34 / -0.43
    * - symbol errors, symbols
      - ss
      - 0
@@ -2002,9 +2029,9 @@ after three recorded attempts is listed with its best figure.
    * - item
      - state
    * - lane:spec:rlm_800
-     - 0.797 at ss against 0.95 (levels, worst of codes 0 to 3, closing CI run); the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
+     - 0.797 at ss against 0.95 (gain_room, worst of codes 0 to 3, at code 3, closing CI run of commit e96e1bc, schematic; the levels bench gave the same figure in the closing CI run of commit f4d7a0a): the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
    * - lane:spec:gain_room_200
-     - -4.72 dB at ss (worst condition ss_low_rc), -0.01 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run, schematic): the VGA's gm times R falls with R and temperature on the resistor-referenced bias; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
+     - -4.72 dB at ss (worst condition ss_low_rc), -0.01 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run, schematic): the VGA's gm times R falls with R and temperature on the resistor-referenced bias, as R^0.65 or about 2.3 dB a gain stage from R at 1.2 to 0.8, because its input devices run in moderate inversion, and the termination against the fixed source moves 1.8 dB more; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
    * - lane:spec:gain_room_800
      - 0.73 dB at tt, -0.13 dB at ff, against 1 dB (1.23 dB at ss; gain_room, closing CI run, schematic): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
    * - lane:spec:comparator_offset
@@ -2012,15 +2039,15 @@ after three recorded attempts is listed with its best figure.
    * - lane:spec:agc_centring
      - 12.23 % at ff, 11.22 % at tt and 10.53 % at ss against 8 % (model bench, closing CI run, on the weighted choice and the enlarged comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 11 in the closing CI run (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
    * - lane:spec:vga_bandwidth_load2
-     - 4.714 GHz at ss against 5 GHz (vga_ac_load2, closing CI run, schematic, on the enlarged comparators; 5.09 GHz with two first-cut ADCs): the bench's second load is a second ADC as built, 197.6 fF a side with the enlarged comparators, above the 145.6 fF of two first-cut ADCs that the VGA is designed to drive; with one enlarged ADC, 98.8 fF, vga_ac gives 5.35 GHz (doc/notes/adc_comparator.rst section 4)
+     - 4.713 GHz at ss against 5 GHz (vga_ac_load2, closing CI run of commit e96e1bc, schematic, on the enlarged comparators and with the CTLE biased through rx_term; 4.714 GHz from an ideal 0.45 V source in the closing CI run of commit f4d7a0a; 5.09 GHz with two first-cut ADCs): the bench's second load is a second ADC as built, 197.6 fF a side with the enlarged comparators, above the 145.6 fF of two first-cut ADCs that the VGA is designed to drive; with one enlarged ADC, 98.8 fF, vga_ac gives 5.349 GHz (doc/notes/adc_comparator.rst section 4)
    * - lane:spec:vga_group_delay_load2
-     - 11.08 ps at ss against 8 ps (vga_ac_load2 at ss, evaluating state, closing CI run, schematic, enlarged comparators; 6.73 ps with two first-cut ADCs): same load as vga_bandwidth_load2; vga_ac with one enlarged ADC gives 5.44 ps
+     - 11.138 ps at ss against 8 ps (vga_ac_load2 at ss, evaluating state, closing CI run of commit e96e1bc, schematic, enlarged comparators, CTLE through rx_term; 11.083 ps from the ideal source before; 6.73 ps with two first-cut ADCs): same load as vga_bandwidth_load2; vga_ac with one enlarged ADC gives 5.453 ps
    * - constant_gm_bias
-     - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run near velocity saturation and its code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst); the plan's gain rooms need a VGA whose gains are ratios
+     - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run in moderate inversion (gm/Id of 11 to 13 per volt at 3.7 to 5 uA a fin at ss, gm growing as the 0.32 to 0.40 power of the current), so gm times R goes as R^0.65, 2.3 dB a stage from R at 1.2 to 0.8, and constant gm times R would need 3.2 times the current; code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst section 4); ratio gains close each stage to 0.35 to 0.5 dB, but the termination's 1.8 dB remains, so the gain rooms need the front-end revision
    * - vga_code15_gain
      - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
    * - hold_bit_errors
-     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.2 Mbit each): 0 at tt, 0 at ss and 11 at ff (6, 3 and 2) on the weighted choice and the enlarged comparators (model bench, closing CI run); 214 at ss and 922 at ff on the nearer-centre rule with first-cut comparators; stretch row hold_bit_errors, zero is wanted
+     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.05 Mbit checked each after lock): 0 at tt, 0 at ss and 11 at ff (6, 3 and 2) on the weighted choice and the enlarged comparators (model bench, closing CI run of commit e96e1bc, each draw with one lock rise and the checker's word count agreeing); 214 at ss and 922 at ff on the nearer-centre rule with first-cut comparators; stretch row hold_bit_errors, zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
@@ -2028,15 +2055,25 @@ after three recorded attempts is listed with its best figure.
    * - link_budget_noise
      - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
    * - phase_800
-     - lane_800 decodes 128 symbols clean at ss in CI (closing CI run) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.54 ps after the early edge and the eye where they sample is 39.03 mV (stretch rows eye_sampling_800 and margin_early_800, closing CI run, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
-   * - hold_error_count
-     - rx_prbs_chk clears its error count when it relocks while the model's testbench keeps counting bits, so a hold that lost and regained lock would under-count its errors; every hold run so far ended locked
+     - the lane's 800 mVppd deck decodes 128 symbols clean at ss in CI (closing CI run of commit e96e1bc) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.49 ps after the early edge and the eye where they sample is 38.96 mV (stretch rows eye_sampling_800 and margin_early_800, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
+   * - ber_estimate
+     - stretch row ber_estimate is met at every corner as a point estimate: -5.464 at tt, -6.289 at ss and -5.653 at ff against -5 (model bench, closing CI run of commit e96e1bc; an estimate on the model's noise-free eye at the sampling instants with 2 mV rms pad noise and 1 ps rms jitter, each decision comparator's own sigma over ten transistor draws, 7.18, 5.25 and 3.85 mV at k = -2, 0 and +2 at tt, averaged analytically); but a sigma from ten draws is known only to within 0.73 to 1.65 times, and at 1.65 times the rate is -3.632 at tt, -3.861 at ss and -4.125 at ff, so the lane cannot yet be shown to reach 1e-5 (doc/notes/ber_estimate.rst); the closing CI run of commit f4d7a0a gave -5.99, -9.03 and -6.06 from three draws of one pooled sigma; baseline wander is not in the estimate, since the comparators are still dc-coupled
    * - vga2_group_delay
-     - stretch row vga2_group_delay: 9.038 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, closing CI run, schematic), up from 7.025 ps in the closing run of commit cb81303; it rose with the enlarged comparators' input capacitance (98.8 fF against 72.8 fF a side), while vga_group_delay with single wire loads fell from 6.838 ps to 5.439 ps; no attempt on it yet
+     - stretch row vga2_group_delay: 9.733 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, closing CI run of commit e96e1bc, schematic, CTLE biased through rx_term), up from 9.038 ps from the ideal 0.45 V source in the closing CI run of commit f4d7a0a and 7.025 ps in that of commit cb81303; it rose with the enlarged comparators' input capacitance (98.8 fF against 72.8 fF a side), while vga_group_delay with single wire loads is 5.453 ps; no attempt on it yet
    * - gain_room_120_crossed
      - stretch row gain_room_120_crossed: -1.344 dB at tt, -1.101 dB at ss and -2.563 dB at ff against 0.5 dB (gain_room, worst of the crossings that share each corner's device models and of R and C at 0.8 and 1.2, closing CI run, schematic; -1.397, -1.186 and -2.746 dB in the closing run of commit cb81303): where R is high and the devices cold, code 15 lifts 120 mVppd to within the outer threshold's reach, so it may train without a flag; same cause as gain_room_200, the chain's gain following R (doc/notes/constant_gm_bias.rst section 5)
+   * - neutraliser_wire_loads
+     - the comparators' neutralising capacitors are ideal, so they follow the capacitor spread while the Cgd they cancel does not (adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc in make crossed, commit cb81303; this cause not isolated), and the ADC's input nets across four slices and each slice's clock net carry the local 0.15 fF where their route lengths give about 10 fF and 3 fF; dummy-device neutralisers and route-length wire loads come with the coupled comparators and are not built
+   * - op_fallbacks
+     - three benches still have operating points that leave plain Newton for gmin stepping, as their printed op_fallbacks give in the closing CI run of commit e96e1bc: afe_offset 17 at every corner (the 16 ac analyses of its gain table, and one more), ctle_ac 3, and the lane's transistor deck once a deck (lane 1 at tt and ff, 2 at ss with the 800 mVppd deck; lane_vga2 and lane_wire2 1); every other bench gives 0; they cost about 16 CPU s a corner in afe_offset and under 3 s a run elsewhere; in the lane, with the clocks low the 28 SR latches have no preferred state and the comparator tails float, node sets from the bias design converged at tt alone, and a start that resolves the latches changes the transient's first symbols and needs its own proof run (doc/notes/lane_operating_point.rst); the node sets of rxlane/nodesets.py were not yet applied to afe_offset's and ctle_ac's decks
+   * - lane_input_drift
+     - after the chain's 23 UI of memory the ADC input still drifts by 0.1 to 0.7 mV a PRBS period, so the lane's settling could be cut only from 40 to 36 symbols (doc/notes/lane_transient.rst); the cause is not isolated
+   * - model_params_tt
+     - model/params/tt.par, on which the logic bench runs, matches a fresh tt characterisation in its VGA gains (row tt_par_vga_gain) but not in the rest: its outer thresholds lie 1.8 and 2.2 mV nearer zero, it has 21 VGA taps against 25, and its sampling time is 1.8 ps off (model bench at tt, worktree run); it was not regenerated in this revision, because the logic bench's cases are set on the codes and counts that it gives
+   * - model_offsets_pooled
+     - the model's own comparator offsets, which the hold runs and the centring draw, still come from one sigma pooled over the seven comparators of seeds 1 and 2 (6.04 mV at tt), while ber_estimate takes each decision comparator's own sigma over ten seeds (doc/notes/ber_estimate.rst)
    * - cpu_table
-     - CI's CPU exceeds the plan's ceilings: the spec benches of the closing CI run took 32,948 CPU s against 14,000, and its costliest bench run, the flow, 3,314 CPU s against 1,500 (gain_room at ss 2,454, each lane 1,394 to 1,727, each adc_enob corner 1,383 to 1,478); the table is in README.md section 3; a lane costs 1,400 to 1,700 CPU s with its characterisation, against the plan's estimate of 600
+     - the closing CI run of commit e96e1bc took 12,498 CPU s for the spec benches and faults, within the plan's budget of 20,500 and its aim of 14,000, and make test took 2,166 s of wall time on 8 cores (README.md section 3); one group is over its share: gain_room, with the level spacing, took 2,861 CPU s against 2,500, because its settling could be cut only from 40 to 28 symbols and its 12 UI hold not at all (doc/notes/gain_room_transients.rst); CPU seconds depend on the machine and its load, and this run was made on 8 cores with nothing else running
    * - second_lane
      - the specification's later work, a second lane sharing the reference ladder to measure supply coupling between lanes, is not built: the ladder still sits inside adc, and there is no package model of the shared supplies, no ladder_share bench and no two-lane run
 .. pending-end

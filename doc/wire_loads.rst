@@ -49,16 +49,16 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 0
    * - gain range, dB
      - ss
-     - 16.12
-     - 16.12
+     - 16.24
+     - 16.23
      - n/a
      - -0.001
    * - gain range, dB
      - ff
-     - 17.56
-     - 17.56
+     - 17.47
+     - 17.47
      - n/a
-     - 0
+     - -0.001
    * - smallest step, dB
      - tt
      - 1.132
@@ -67,14 +67,14 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 0
    * - smallest step, dB
      - ss
-     - 1.038
-     - 1.038
+     - 1.039
+     - 1.039
      - n/a
      - 0
    * - smallest step, dB
      - ff
-     - 1.145
-     - 1.145
+     - 1.14
+     - 1.14
      - n/a
      - 0
    * - largest step, dB
@@ -85,52 +85,52 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 0
    * - largest step, dB
      - ss
-     - 1.126
-     - 1.126
+     - 1.138
+     - 1.138
      - n/a
      - 0
    * - largest step, dB
      - ff
-     - 1.201
-     - 1.201
+     - 1.193
+     - 1.193
      - n/a
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.35
+     - 5.349
      - 5.32
      - n/a
-     - -0.03
+     - -0.029
    * - group-delay variation, ps
      - ss
-     - 5.439
-     - 9.038 (unmet)
+     - 5.453
+     - 9.733 (unmet)
      - n/a
-     - +3.6
+     - +4.28
    * - eye at the best phase, mV
      - ss
-     - 85.49
-     - 85.14
-     - 85.07
-     - -0.35 / -0.42
+     - 85.31
+     - 84.95
+     - 84.88
+     - -0.36 / -0.43
    * - eye at the sampling instants, mV
      - ss
-     - 84.51
-     - 84.04
-     - 84.23
-     - -0.47 / -0.28
+     - 84.34
+     - 83.88
+     - 84.07
+     - -0.46 / -0.27
    * - early timing margin, ps
      - ss
-     - 26.16
-     - 25.65
-     - 26.45
+     - 26.14
+     - 25.63
+     - 26.43
      - -0.51 / +0.29
    * - late timing margin, ps
      - ss
-     - 34.23
-     - 34.58
-     - 33.8
-     - +0.35 / -0.43
+     - 34.26
+     - 34.6
+     - 33.83
+     - +0.34 / -0.43
    * - symbol errors, symbols
      - ss
      - 0

@@ -92,32 +92,32 @@ is an estimate under those assumptions.
 | prbs_tt_count | at least 127 symbols | 128 |  |  | schematic | lane |
 | prbs | at most 0 symbols | 0 | 0 | 0 | schematic | lane |
 | prbs_count | at least 127 symbols | 128 | 128 | 128 | schematic | lane |
-| vga_gain_range | at least 14 dB | 17.4 | 16.12 | 17.56 | schematic | vga_ac |
-| vga_step_min | at least 0.5 dB | 1.132 | 1.038 | 1.145 | schematic | vga_ac |
-| vga_step_max | at most 1.3 dB | 1.204 | 1.126 | 1.201 | schematic | vga_ac |
-| vga_bandwidth | at least 5 GHz |  | 5.35 |  | schematic | vga_ac |
-| vga_group_delay | at most 8 ps |  | 5.439 |  | schematic | vga_ac |
+| vga_gain_range | at least 14 dB | 17.4 | 16.24 | 17.47 | schematic | vga_ac |
+| vga_step_min | at least 0.5 dB | 1.132 | 1.039 | 1.14 | schematic | vga_ac |
+| vga_step_max | at most 1.3 dB | 1.204 | 1.138 | 1.193 | schematic | vga_ac |
+| vga_bandwidth | at least 5 GHz |  | 5.349 |  | schematic | vga_ac |
+| vga_group_delay | at most 8 ps |  | 5.453 |  | schematic | vga_ac |
 | adc_enob | at least 2.5 bits | 2.818 | 2.697 | 2.818 | schematic | adc_enob |
 | adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
 | agc_linear | at most 3 steps | 3 | 3 | 2 | model | model |
 | agc_hold | at most 1 codes | 0 | 0 | 0 | model | model |
-| agc_hold_words | at least 100000 words | 100027 | 100029 | 100027 | model | model |
+| agc_hold_words | at least 100000 words | 100030 | 100032 | 100030 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | 2.44 | 0.35 | 3.89 | model and schematic | lane |
+| model_eye | at most 20 % | 2.44 | 0.56 | 3.68 | model and schematic | lane |
 | energy | at most 0.8 pJ/bit | 0.455 |  |  | schematic | lane |
-| eye_ss | at least 45 mV (stretch) |  | 85.49 |  | schematic | lane |
+| eye_ss | at least 45 mV (stretch) |  | 85.31 |  | schematic | lane |
 | prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
 | prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
-| vga2_gain_range | at least 14 dB (stretch) | 17.4 | 16.12 | 17.56 | schematic | vga_ac_wire2 |
-| vga2_step_min | at least 0.5 dB (stretch) | 1.132 | 1.038 | 1.145 | schematic | vga_ac_wire2 |
-| vga2_step_max | at most 1.3 dB (stretch) | 1.204 | 1.126 | 1.201 | schematic | vga_ac_wire2 |
+| vga2_gain_range | at least 14 dB (stretch) | 17.4 | 16.23 | 17.47 | schematic | vga_ac_wire2 |
+| vga2_step_min | at least 0.5 dB (stretch) | 1.132 | 1.039 | 1.14 | schematic | vga_ac_wire2 |
+| vga2_step_max | at most 1.3 dB (stretch) | 1.204 | 1.138 | 1.193 | schematic | vga_ac_wire2 |
 | vga2_bandwidth | at least 5 GHz (stretch) |  | 5.32 |  | schematic | vga_ac_wire2 |
-| vga2_group_delay | at most 8 ps (stretch) |  | 9.038 (unmet) |  | schematic | vga_ac_wire2 |
+| vga2_group_delay | at most 8 ps (stretch) |  | 9.733 (unmet) |  | schematic | vga_ac_wire2 |
 | prbs_vga2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_vga2 |
-| eye_vga2_ss | at least 45 mV (stretch) |  | 85.14 |  | schematic | lane_vga2 |
+| eye_vga2_ss | at least 45 mV (stretch) |  | 84.95 |  | schematic | lane_vga2 |
 | logic_bench | at most 0 checks | 0 |  |  | RTL on the model | logic |
 | logic_cases | at least 6 cases | 14 |  |  | RTL on the model | logic |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL | reset |
@@ -127,41 +127,43 @@ is an estimate under those assumptions.
 | flow_setup_fast | at least 0 ns | 0.05848 |  |  | routed layout | flow |
 | flow_hold_fast | at least 0 ns | 0.02153 |  |  | routed layout | flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout | flow |
-| afe_offset | at most 6 mV | 1.733 | 2.498 | 1.574 | schematic | afe_offset |
+| afe_offset | at most 6 mV | 1.733 | 2.502 | 1.574 | schematic | afe_offset |
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
 | comparator_offset | at most 5.5 mV | 10.25 (unmet) | 10.37 (unmet) | 10.33 (unmet) | schematic | adc_enob |
-| adc_thresholds | at most 5 mV | 3.02 | 2.7 | 3.9 | schematic | comparator |
-| rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | levels |
-| eye_sampling | at least 45 mV (stretch) | 78.85 | 84.51 | 108.9 | schematic | lane |
-| margin_early | at least 25 ps (stretch) | 30.56 | 26.16 | 58.83 | schematic | lane |
-| margin_late | at least 25 ps (stretch) | 55.66 | 34.23 | 38.39 | schematic | lane |
+| adc_thresholds | at most 5 mV | 3.01 | 2.7 | 3.9 | schematic | comparator |
+| eye_sampling | at least 45 mV (stretch) | 78.71 | 84.34 | 108.6 | schematic | lane |
+| margin_early | at least 25 ps (stretch) | 30.5 | 26.14 | 58.69 | schematic | lane |
+| margin_late | at least 25 ps (stretch) | 55.67 | 34.26 | 38.41 | schematic | lane |
 | agc_centring | at most 8 % | 11.22 (unmet) | 10.53 (unmet) | 12.23 (unmet) | model | model |
 | hold_bit_errors | at most 0 bits (stretch) | 0 | 0 | 11 (unmet) | model | model |
-| ber_estimate | at most -5 log10 (stretch) | -5.985 | -9.033 | -6.063 | model | model |
+| ber_estimate | at most -5 log10 (stretch) | -5.464 | -6.289 | -5.653 | model | model |
+| agc_hold_changes | at most 0 changes | 0 | 0 | 0 | model | model |
+| tt_par_vga_gain | at most 0.1 dB | 0.00038 |  |  | model | model |
 | prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
-| eye_sampling_vga2 | at least 45 mV (stretch) |  | 84.04 |  | schematic | lane_vga2 |
-| margin_early_vga2 | at least 25 ps (stretch) |  | 25.65 |  | schematic | lane_vga2 |
-| margin_late_vga2 | at least 25 ps (stretch) |  | 34.58 |  | schematic | lane_vga2 |
-| eye_wire2_ss | at least 45 mV (stretch) |  | 85.07 |  | schematic | lane_wire2 |
-| eye_sampling_wire2 | at least 45 mV (stretch) |  | 84.23 |  | schematic | lane_wire2 |
-| margin_early_wire2 | at least 25 ps (stretch) |  | 26.45 |  | schematic | lane_wire2 |
-| margin_late_wire2 | at least 25 ps (stretch) |  | 33.8 |  | schematic | lane_wire2 |
-| prbs_800 | at most 0 symbols |  | 0 |  | schematic | lane_800 |
-| prbs_800_count | at least 127 symbols |  | 128 |  | schematic | lane_800 |
-| eye_sampling_800 | at least 45 mV (stretch) |  | 39.03 (unmet) |  | schematic | lane_800 |
-| margin_early_800 | at least 25 ps (stretch) |  | 12.54 (unmet) |  | schematic | lane_800 |
-| margin_late_800 | at least 25 ps (stretch) |  | 42.66 |  | schematic | lane_800 |
-| lane_800_vppd | at least 800 and at most 800 mV |  | 800 |  | schematic | lane_800 |
+| eye_sampling_vga2 | at least 45 mV (stretch) |  | 83.88 |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) |  | 25.63 |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) |  | 34.6 |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) |  | 84.88 |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) |  | 84.07 |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) |  | 26.43 |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) |  | 33.83 |  | schematic | lane_wire2 |
+| prbs_800 | at most 0 symbols |  | 0 |  | schematic | lane |
+| prbs_800_count | at least 127 symbols |  | 128 |  | schematic | lane |
+| eye_sampling_800 | at least 45 mV (stretch) |  | 38.96 (unmet) |  | schematic | lane |
+| margin_early_800 | at least 25 ps (stretch) |  | 12.49 (unmet) |  | schematic | lane |
+| margin_late_800 | at least 25 ps (stretch) |  | 42.71 |  | schematic | lane |
+| lane_800_vppd | at least 800 and at most 800 mV |  | 800 |  | schematic | lane |
 | vga2_wire_scale | at least 2 and at most 2 times | 2 | 2 | 2 | schematic | vga_ac_wire2 |
 | lane_vga2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_vga2 |
 | lane_wire2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_wire2 |
-| vga_bandwidth_load2 | at least 5 GHz |  | 4.714 (unmet) |  | schematic | vga_ac_load2 |
-| vga_group_delay_load2 | at most 8 ps |  | 11.08 (unmet) |  | schematic | vga_ac_load2 |
+| vga_bandwidth_load2 | at least 5 GHz |  | 4.713 (unmet) |  | schematic | vga_ac_load2 |
+| vga_group_delay_load2 | at most 8 ps |  | 11.14 (unmet) |  | schematic | vga_ac_load2 |
 | vga_load2_adc_load | at least 2 and at most 2 ADCs |  | 2 |  | schematic | vga_ac_load2 |
 | gain_room_200 | at least 1 dB | -0.009 (unmet) | -4.719 (unmet) | -1.412 (unmet) | schematic | gain_room |
-| gain_room_800 | at least 1 dB | 0.73 (unmet) | 1.233 | -0.134 (unmet) | schematic | gain_room |
-| gain_room_120 | at least 0.5 dB | 1.438 | 2.181 | 3.21 | schematic | gain_room |
+| gain_room_800 | at least 1 dB | 0.729 (unmet) | 1.233 | -0.134 (unmet) | schematic | gain_room |
+| gain_room_120 | at least 0.5 dB | 1.437 | 2.181 | 3.209 | schematic | gain_room |
 | gain_room_120_crossed | at least 0.5 dB (stretch) | -1.344 (unmet) | -1.101 (unmet) | -2.563 (unmet) | schematic | gain_room |
+| rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | gain_room |
 | ctle_dc_gain | at least -4 and at most -2 dB | -3.01 | -3.154 | -3.016 | schematic | ctle_ac |
 | ctle_peaking_4ghz | at least 4.5 and at most 7.5 dB | 5.94 | 5.489 | 4.808 | schematic | ctle_ac |
 <!-- results-end -->
@@ -190,20 +192,20 @@ names the bench behind each column.
 | quantity | corner | single wire | VGA wires doubled | every wire doubled | change |
 |---|---|---|---|---|---|
 | gain range, dB | tt | 17.4 | 17.4 | n/a | 0 |
-| gain range, dB | ss | 16.12 | 16.12 | n/a | -0.001 |
-| gain range, dB | ff | 17.56 | 17.56 | n/a | 0 |
+| gain range, dB | ss | 16.24 | 16.23 | n/a | -0.001 |
+| gain range, dB | ff | 17.47 | 17.47 | n/a | -0.001 |
 | smallest step, dB | tt | 1.132 | 1.132 | n/a | 0 |
-| smallest step, dB | ss | 1.038 | 1.038 | n/a | 0 |
-| smallest step, dB | ff | 1.145 | 1.145 | n/a | 0 |
+| smallest step, dB | ss | 1.039 | 1.039 | n/a | 0 |
+| smallest step, dB | ff | 1.14 | 1.14 | n/a | 0 |
 | largest step, dB | tt | 1.204 | 1.204 | n/a | 0 |
-| largest step, dB | ss | 1.126 | 1.126 | n/a | 0 |
-| largest step, dB | ff | 1.201 | 1.201 | n/a | 0 |
-| bandwidth, GHz | ss | 5.35 | 5.32 | n/a | -0.03 |
-| group-delay variation, ps | ss | 5.439 | 9.038 (unmet) | n/a | +3.6 |
-| eye at the best phase, mV | ss | 85.49 | 85.14 | 85.07 | -0.35 / -0.42 |
-| eye at the sampling instants, mV | ss | 84.51 | 84.04 | 84.23 | -0.47 / -0.28 |
-| early timing margin, ps | ss | 26.16 | 25.65 | 26.45 | -0.51 / +0.29 |
-| late timing margin, ps | ss | 34.23 | 34.58 | 33.8 | +0.35 / -0.43 |
+| largest step, dB | ss | 1.138 | 1.138 | n/a | 0 |
+| largest step, dB | ff | 1.193 | 1.193 | n/a | 0 |
+| bandwidth, GHz | ss | 5.349 | 5.32 | n/a | -0.029 |
+| group-delay variation, ps | ss | 5.453 | 9.733 (unmet) | n/a | +4.28 |
+| eye at the best phase, mV | ss | 85.31 | 84.95 | 84.88 | -0.36 / -0.43 |
+| eye at the sampling instants, mV | ss | 84.34 | 83.88 | 84.07 | -0.46 / -0.27 |
+| early timing margin, ps | ss | 26.14 | 25.63 | 26.43 | -0.51 / +0.29 |
+| late timing margin, ps | ss | 34.26 | 34.6 | 33.83 | +0.34 / -0.43 |
 | symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
 | symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
@@ -274,21 +276,65 @@ bash .ci/run
 ```
 
 The test command itself is `make test`. The closing CI run of this revision
-(`.ci/run` in a fresh clone of commit f4d7a0a with an empty HOME, on 8 cores,
-alone on the machine) passed: `make test` took 6953 s of wall time and
-41,584 s of user CPU. Its spec check met 43 of 50 items in 4860 s, with every
-failing item on the pending list, and its faults check caught 12 of 12 planted
-bugs in 2006 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
+(`.ci/run` in a fresh clone of commit e96e1bc with an empty HOME, on 8 cores,
+alone on the machine) passed: `make test` took 2166 s of wall time and
+12,349 s of user CPU. Its spec check met 45 of 52 items in 1453 s, with every
+failing item on the pending list, and its faults check caught 13 of 13 planted
+bugs in 661 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
 the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
-link budget and the eye plots come from that run. The commits after it
-changed the documents, the plots, comments and the pending list's reasons,
-and no bench, circuit, logic or limit; they also gave two sampling-instant
-cases of `tests/test_measure.py` one setup helper, and the unit tests
-(`make unit`, 750 passed) were run alone after it. An earlier CI run of commit 3e7e83c,
-the same design but for the flow's 30-minute time-out and the constraints'
-latch window, gave the same figures on every other bench but failed: beside
-the rest of the run the flow bench passed its time-out before it printed its
-timing (`doc/notes/openroad_flow.rst` section 6).
+link budget and the plots come from that run. The commits after it change
+the documents, the generated tables and plots and the pending list's
+reasons, and no bench, circuit, logic or limit.
+
+The run before it, the closing CI run of commit f4d7a0a, took 6953 s of
+`make test` and 41,839 CPU s for the spec benches and faults. This revision
+cut that as follows, each cut proved by a run against the long one and
+recorded in a note.
+
+| change | note |
+|---|---|
+| operating points start from node sets of the bias design (`rxlane/nodesets.py`), one deck a VGA code, so plain Newton converges first (afe_offset, ctle_ac and the lane's transistor deck still fall back, as `signoff/pending` says) | `doc/notes/operating_point_starts.rst` |
+| vga_ac sweeps to 42.25 GHz on the old grid, past its widest fit at 40 GHz | `doc/notes/vga_ac_sweep.rst` |
+| the 800 mVppd lane is a second deck of the `lane` bench at ss, on the same characterisation and model build | `doc/notes/lane_800.rst` section 6 |
+| the lane settles for 36 symbols with 4 spare ones, and steps by at most 2 ps | `doc/notes/lane_transient.rst`, `doc/notes/lane_time_step.rst` |
+| `gain_room` also holds the 800 mVppd levels for rlm_800, and settles for 28 symbols | `doc/notes/gain_room_transients.rst` |
+| afe_offset's per-cell shares and the comparator's held-level timing are make targets, and the threshold search starts from each code's solved operating point | `doc/notes/block_bench_cpu.rst` |
+| the flow runs on two threads with passive waits and stops before the GDS merge | `doc/notes/openroad_flow.rst` |
+| the model's planted fault is aimed at row tt_par_vga_gain at tt alone | `doc/notes/model_live_hold.rst` |
+
+The model bench's cases now run into the live hold with PRBS locked, and
+project row agc_hold_changes judges the code changes there. The hold's error
+count is checked against the checker's lock and word count. The BER estimate
+takes each decision comparator's own sigma over the ten seeds of the ENOB
+bench, averaged in closed form (`doc/notes/ber_estimate.rst`). The three VGA
+benches now drive the CTLE through rx_term from a floating source with the
+pads' 150 fF, as the lane does (`doc/notes/vga_ac_termination.rst`). The
+table below gives how each locked VGA row moved with that change against the
+closing CI run of commit f4d7a0a (schematic). At tt the termination's divider
+gives the 0.45 V of the old source, and no figure moved.
+
+| row | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|
+| vga_gain_range, dB | 16.125 | 16.236 | 17.556 | 17.467 |
+| vga_step_min, dB | 1.038 | 1.039 | 1.145 | 1.140 |
+| vga_step_max, dB | 1.126 | 1.138 | 1.201 | 1.193 |
+| vga_bandwidth, GHz | 5.350 | 5.349 | | |
+| vga_group_delay, ps | 5.439 | 5.453 | | |
+
+Against that run, the other figures that moved are these. The lane's eyes
+at the sampling instants fell by 0.14 to 0.29 mV and its margins moved by up
+to 0.14 ps, with the 2 ps step (within the 1 mV and the same decisions that
+its proof requires). The doubled-load VGA rows moved with the termination
+(vga_bandwidth_load2 4.714 to 4.713 GHz, vga_group_delay_load2 11.083 to
+11.138 ps, vga2_group_delay 9.038 to 9.733 ps, all three already unmet).
+gain_room_800 at tt (0.73 to 0.729 dB) and gain_room_120 at tt and ff moved
+in their last digit with the shorter settling, adc_thresholds at tt (3.02
+to 3.01 mV) and afe_offset at ss (2.498 to 2.502 mV) with the operating
+points' new starts, model_eye at ss and ff with the lane's step, and
+agc_hold_words by 3 words with the longer cases. ber_estimate moved with its
+new method, from -5.99, -9.03 and -6.06 to -5.46, -6.29 and -5.65 at tt, ss
+and ff. Every other row gave the same figure.
+
 `make setup lane` was run on a fresh clone of commit c4ff575 with an empty
 HOME, alone on the machine: it ended with exit 0 after 1380 s, with 0 symbol
 errors in 128, an eye of 87.79 mV at the best phase and 78.85 mV at the
@@ -311,41 +357,56 @@ judged on the closing run and gates nothing in CI.
 <!-- cpu-begin -->
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| adc_enob | 1442 | 1478 | 1383 | 4303 |
-| afe_offset | 340 | 202 | 476 | 1018 |
+| adc_enob | 530 | 544 | 529 | 1603 |
+| afe_offset | 28 | 22 | 42 | 92 |
 | channel | deck | deck | deck | 0 |
-| comparator | 307 | 329 | 317 | 953 |
-| ctle_ac | 2 | 2 | 2 | 7 |
-| flow | 3314 |  |  | 3314 |
-| gain_room | 1766 | 2454 | 1815 | 6035 |
-| lane | 1575 | 1423 | 1727 | 4725 |
-| lane_800 |  | 1480 |  | 1480 |
-| lane_vga2 |  | 1394 |  | 1394 |
-| lane_wire2 |  | 1410 |  | 1410 |
-| levels | 645 | 636 | 665 | 1946 |
-| logic | 155 |  |  | 155 |
-| model | 1186 | 1025 | 1124 | 3336 |
-| reset | 1 |  |  | 1 |
-| rx_term | 3 | 3 | 3 | 8 |
-| vga_ac | 374 | 363 | 424 | 1161 |
-| vga_ac_load2 |  | 717 |  | 717 |
-| vga_ac_wire2 | 342 | 305 | 338 | 985 |
-| **spec benches** |  |  |  | **32948** |
-| fault centring_upper_code (logic at tt) |  |  |  | 164 |
-| fault hold_reverse_live (logic at tt) |  |  |  | 174 |
-| fault linear_done_below_fail (logic at tt) |  |  |  | 176 |
-| fault prbs_never_drops (logic at tt) |  |  |  | 174 |
-| fault prbs_seed_tap (logic at tt) |  |  |  | 290 |
-| fault prbs_zero_lock (logic at tt) |  |  |  | 178 |
-| fault probe_cut_keeps_code (logic at tt) |  |  |  | 170 |
-| fault slice3_rising_edge (flow at tt) |  |  |  | 2977 |
-| fault threshold_order_ignored (logic at tt) |  |  |  | 171 |
-| fault vga_branch_decimal (vga_ac at ff, vga_ac at ss, vga_ac at tt) |  |  |  | 1073 |
-| fault vga_feedback_decimal (model at ff, model at ss, model at tt) |  |  |  | 3340 |
-| fault word_reset_removed (reset at tt) |  |  |  | 2 |
-| **spec and faults** |  |  |  | **41839** |
+| comparator | 85 | 89 | 74 | 247 |
+| ctle_ac | 1 | 1 | 1 | 3 |
+| flow | 1140 |  |  | 1140 |
+| gain_room | 893 | 1097 | 871 | 2861 |
+| lane | 451 | 681 | 461 | 1594 |
+| lane_vga2 |  | 470 |  | 470 |
+| lane_wire2 |  | 475 |  | 475 |
+| logic | 91 |  |  | 91 |
+| model | 492 | 492 | 520 | 1505 |
+| reset | 0 |  |  | 0 |
+| rx_term | 2 | 2 | 2 | 5 |
+| vga_ac | 18 | 18 | 17 | 53 |
+| vga_ac_load2 |  | 57 |  | 57 |
+| vga_ac_wire2 | 21 | 26 | 19 | 66 |
+| **spec benches** |  |  |  | **10263** |
+| fault centring_nearer_centre (logic at tt) |  |  |  | 70 |
+| fault centring_upper_code (logic at tt) |  |  |  | 73 |
+| fault hold_reverse_live (logic at tt) |  |  |  | 75 |
+| fault linear_done_below_fail (logic at tt) |  |  |  | 74 |
+| fault prbs_never_drops (logic at tt) |  |  |  | 76 |
+| fault prbs_seed_tap (logic at tt) |  |  |  | 106 |
+| fault prbs_zero_lock (logic at tt) |  |  |  | 75 |
+| fault probe_cut_keeps_code (logic at tt) |  |  |  | 71 |
+| fault slice3_rising_edge (flow at tt) |  |  |  | 1057 |
+| fault threshold_order_ignored (logic at tt) |  |  |  | 73 |
+| fault vga_branch_decimal (vga_ac at ff, vga_ac at ss, vga_ac at tt) |  |  |  | 58 |
+| fault vga_feedback_decimal (model at tt) |  |  |  | 427 |
+| fault word_reset_removed (reset at tt) |  |  |  | 1 |
+| **spec and faults** |  |  |  | **12498** |
 
-The spec benches took 32948 CPU s against a ceiling of 14000 (unmet). The costliest run, flow at tt, took 3314 CPU s against a ceiling of 1500 (unmet).
+The same run by the groups of the CPU budget:
+
+| bench group | CPU s | budget |
+|---|---|---|
+| lane at three corners, with the 800 mVppd deck | 1594 | 4000 |
+| lane_wire2 and lane_vga2 at ss | 945 | 2300 |
+| model at three corners | 1505 | 2000 |
+| adc_enob | 1603 | 3300 |
+| vga_ac, vga_ac_wire2 and vga_ac_load2 | 176 | 900 |
+| gain_room, with the level spacing | 2861 | 2500 |
+| comparator, afe_offset, ctle_ac, rx_term and channel | 347 | 900 |
+| flow | 1140 | 1500 |
+| logic and reset, with their planted faults | 785 | 1000 |
+| planted faults in circuits and layout | 1542 | 2100 |
+| **total** | **12498** | **20500** |
+
+The spec benches and planted faults took 12498 CPU s against a budget of 20500 (met) and an aim of 14000 (met). The costliest run was flow at tt, with 1140 CPU s.
 <!-- cpu-end -->
 
 Other targets are listed in the table below.
