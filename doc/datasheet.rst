@@ -1049,13 +1049,14 @@ schematic).
 .. image:: plots/lane_eye_ff.png
    :width: 500
 
-The eye below is drawn from the ``lane_800`` run at ss of the same CI run, at
-800 mVppd on the code and instant that the model finds. The model's eye leads
-the transistors' at these low codes, so the slices sample nearer the early
-edge than at 200 mVppd (``doc/notes/lane_800.rst``). That run prints an eye
-of 70.17 mV at the best phase and 39.03 mV where the slices sample, with
-12.54 ps of early and 42.66 ps of late margin there (schematic); the model's
-eye at the same instant is 77.17 mV, 97.70 % above the transistors'.
+The eye below is drawn from the ``lane`` bench's 800 mVppd deck at ss of the
+same CI run, on the code and instant that the model finds. The model's eye
+leads the transistors' at these low codes, so the slices sample nearer the
+early edge than at 200 mVppd (``doc/notes/lane_800.rst``). That deck prints
+an eye of 69.96 mV at the best phase and 38.96 mV where the slices sample,
+with 12.49 ps of early and 42.71 ps of late margin there (schematic); the
+model's eye at the same instant is 77.17 mV, 98.06 % above the
+transistors'.
 
 .. image:: plots/lane_eye_800_ss.png
    :width: 500
@@ -1068,11 +1069,12 @@ The logic is placed and routed by the kit's stock OpenROAD flow
 routed timing is taken one Liberty corner at a time with a 5 % derate early
 and late. The constraints give each slice's latch outputs a valid window
 from 206.7 ps to 563.7 ps after the slice's own sampling edge (schematic).
-The lanes of the closing CI run open that window at 206.2 ps at the latest
-(lane_800, ss) and close it at 563.7 ps at the earliest (lane, ff). The start
-keeps an earlier revision's 206.7 ps, which is later and so safe; the end
-moved from that revision's 566.1 ps, 2.4 ps after the fast lane's outputs
-now change. The constraints time every word-clock port against
+The lanes of the closing CI run of commit e96e1bc, on steps of at most
+2 ps, open that window at 204.6 ps at the latest (the 800 mVppd deck at ss)
+and close it at 563.8 ps at the earliest (ff), inside the constraints. The
+constraints' window also holds the 1 ps lanes of commit f4d7a0a (206.2 ps
+and 563.7 ps), and the 2 ps step is not used to move it
+(``doc/notes/lane_time_step.rst``). The constraints time every word-clock port against
 ``clk_word_o`` at its pin. The flow's rows are in section 6.1, and the
 OpenROAD flow note (``doc/notes/openroad_flow.rst``) records what failed on
 the way. The routed block is shown below (``doc/plots/layout.py``, drawn from
