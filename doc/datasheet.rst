@@ -1031,12 +1031,12 @@ The model's rows are estimates under the noise and jitter of section 3.
 
 The eyes below are drawn at the ADC input from the transistor lane runs of
 the same CI run (``doc/plots/lane_eye.py``). A transistor lane compares 128
-symbols after 40 symbols of settling, so it shows the eye and proves no low
+symbols after 36 symbols of settling, so it shows the eye and proves no low
 error rate. The eye rows of the specification are taken at the best phase,
 and the rows ``eye_sampling``, ``margin_early`` and ``margin_late`` give the
 eye and the timing margins where the slices sample. The model's eye differs
-from the transistors' by 2.44 % (tt), 0.35 % (ss) and 3.89 % (ff) at the best
-phase (row ``model_eye``) and by 0.67 %, 1.44 % and 4.01 % where the slices
+from the transistors' by 2.44 % (tt), 0.56 % (ss) and 3.68 % (ff) at the best
+phase (row ``model_eye``) and by 0.84 %, 1.65 % and 3.75 % where the slices
 sample (``eye_model_sampling_error_pct`` of the same lane runs; model against
 schematic).
 
