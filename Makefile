@@ -43,8 +43,10 @@ setup:
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 
+# Both levels at CORNER: signoff sim judges every row of the bench at the
+# corner it runs, and the 800 mVppd rows read the second deck's figures.
 lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) -D lane800_corners=$(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
