@@ -335,13 +335,17 @@ agc_hold_words by 3 words with the longer cases. ber_estimate moved with its
 new method, from -5.99, -9.03 and -6.06 to -5.46, -6.29 and -5.65 at tt, ss
 and ff. Every other row gave the same figure.
 
-`make setup lane` was run on a fresh clone of commit c4ff575 with an empty
-HOME, alone on the machine: it ended with exit 0 after 1380 s, with 0 symbol
-errors in 128, an eye of 87.79 mV at the best phase and 78.85 mV at the
-sampling instants, with 30.56 ps and 55.66 ps of early and late margin, and
-0.455 pJ/bit (schematic). It printed nothing between
-the package installation and the end, because `signoff sim` shows a bench's
-output only when the bench ends.
+`make setup lane` was run on a fresh clone of commit e4b8e4e with an empty
+HOME, alone on the machine: it ended with exit 0 after 295 s (542 CPU s).
+At 200 mVppd it gave 0 symbol errors in 128, an eye of 87.77 mV at the best
+phase and 78.71 mV at the sampling instants, with 30.50 ps and 55.67 ps of
+early and late margin, and 0.455 pJ/bit. At 800 mVppd, the second deck of
+the same run, it gave 0 errors in 128, an eye of 103.74 mV at the best phase
+and 81.80 mV at the sampling instants, with 15.98 ps and 67.44 ps of margin
+(schematic; the early margin misses its stretch row at tt, as the pending
+list's phase_800 says). It printed nothing between the package installation
+and the end, because `signoff sim` shows a bench's output only when the
+bench ends.
 
 Every bench prints its own CPU seconds (`bench_cpu_s`, user and system time
 of the bench and of every process it waited for) and the number of its
