@@ -283,8 +283,11 @@ failing item on the pending list, and its faults check caught 13 of 13 planted
 bugs in 661 s. Its last line was `SIGNOFF OPEN lane (not signed off)`, so
 the lane is not signed off: only `SIGNOFF PASS` is. The tables above, the
 link budget and the plots come from that run. The commits after it change
-the documents, the generated tables and plots and the pending list's
-reasons, and no bench, circuit, logic or limit.
+the documents, the generated tables and plots, the pending list's reasons
+and the `make lane` target, which now runs the 800 mVppd deck at its corner
+too (without it `signoff sim` found the 800 mVppd rows unmeasured at tt and
+exited 1). They change no bench, circuit, logic or limit, and CI does not
+use that target.
 
 The run before it, the closing CI run of commit f4d7a0a, took 6953 s of
 `make test` and 41,839 CPU s for the spec benches and faults. This revision
