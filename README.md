@@ -324,10 +324,12 @@ gives the 0.45 V of the old source, and no figure moved.
 | vga_bandwidth, GHz | 5.350 | 5.349 | | |
 | vga_group_delay, ps | 5.439 | 5.453 | | |
 
-Against that run, the other figures that moved are these. The lane's eyes
-at the sampling instants fell by 0.14 to 0.29 mV and its margins moved by up
-to 0.14 ps, with the 2 ps step (within the 1 mV and the same decisions that
-its proof requires). The doubled-load VGA rows moved with the termination
+Against that run, the other figures that moved are these. With the 2 ps step
+the lane's eyes at the sampling instants fell by 0.14 to 0.29 mV, its eyes
+at the best phase by 0.18 to 0.19 mV at ss (eye_ss and the doubled-wire
+lanes) and by 0.02 mV at tt (87.79 to 87.77 mV in the first command's runs),
+and its margins moved by up to 0.14 ps, within the 1 mV and the same
+decisions that its proof requires. The doubled-load VGA rows moved with the termination
 (vga_bandwidth_load2 4.714 to 4.713 GHz, vga_group_delay_load2 11.083 to
 11.138 ps, vga2_group_delay 9.038 to 9.733 ps, all three already unmet).
 gain_room_800 at tt (0.73 to 0.729 dB) and gain_room_120 at tt and ff moved
