@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from rxlane import levels, pam4, room, spice
+from rxlane import levels, nodesets, pam4, room, spice
 from rxlane.frontend import log_value
 from rxlane.measure import MeasureError
 from rxlane import cpu
@@ -72,44 +72,17 @@ OUTPUTS     = {"ctle": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
 # Node sets
 # ----------------------------------------------------------------------------
 # From 0 V, plain Newton fails at every corner and the operating point falls
-# back to gmin stepping. Node sets at the bias design's values let it
-# converge first time: both the front end's and the comparators' in reset are
-# needed, and at code 15 the VGA's branch and gate-pole nodes as well. Latch
-# nodes of the SR stage are left free, since setting them stops Newton again.
-# Values are at 0.7 V; those of the ladder and the divider follow vdd.
-
-FOLLOW_VDD  = {"vcm": 0.45, "vref": 0.465, "adcp": 0.465, "adcn": 0.465,
-               "xvga.cms": 0.465, "xvga.lpp": 0.465, "xvga.lpn": 0.465}
-FIXED       = {"vbn_ctle": 0.40, "vbn_vga": 0.40, "ctlep": 0.50, "ctlen": 0.50,
-               "xctle.sp": 0.21, "xctle.sn": 0.21, "xvga.gtp": 0.50, "xvga.gtn": 0.50,
-               "xvga.sp": 0.24, "xvga.sn": 0.24, "xvga.xp": 0.45, "xvga.xn": 0.45,
-               "xvga.yp": 0.48, "xvga.yn": 0.48, "xvga.c1": 0.19, "xvga.c2": 0.21,
-               "xvga.c3": 0.19, "xvga.fp": 0.21, "xvga.fn": 0.21, "xvga.cmo": 0.42,
-               "xvga.cmd": 0.42, "xvga.cm": 0.24, "xvga.dp": 0.43, "xvga.dn": 0.43,
-               "xvga.gp": 0.43, "xvga.gn": 0.43, "xvga.cd": 0.30, "xvga.cc": 0.23,
-               "xvga.pb": 0.27}
-BRANCH      = 0.24
-COMPARATORS = ["xkm3", "xkm2", "xkm1", "xk0", "xkp1", "xkp2", "xkp3"]
-
+# back to gmin stepping. Starts at the bias design's values let it converge
+# first time: the front end's, the comparators' in reset with their latch
+# inputs low, and at code 15 the VGA's loops and branches as well.
 
 def node_sets(vdd, code):
     """Node set lines of the chain at supply VDD and VGA code CODE."""
-    values = {name: value * vdd / 0.7 for name, value in FOLLOW_VDD.items()}
-    values.update(FIXED)
-    for branch in range(1, 16):
-        values["xvga.b%da" % branch] = values["xvga.b%db" % branch] = BRANCH
-    for branch in range(1, 7):
-        values["xvga.tb%d" % branch] = 0.0 if branch <= code else vdd
-        values["xvga.m%dp" % branch] = values["xvga.m%dn" % branch] = 0.0
-    for part in range(4):
-        values["xadc.xs%d.clk" % part] = 0.0
-        values["xadc.xs%d.xclk.mid" % part] = vdd
-        for comparator in COMPARATORS:
-            prefix = "xadc.xs%d.%s." % (part, comparator)
-            for node in ("dl", "dr", "latl", "latr"):
-                values[prefix + node] = vdd
-            values[prefix + "setb"] = values[prefix + "rstb"] = 0.0
-    return [".nodeset v(xafe.%s)=%.4g" % (name, value) for name, value in values.items()]
+    return nodesets.lines(nodesets.front_end(vdd, code, pads=("vcm",), ctle_out=("ctlep", "ctlen"),
+                                             vga_out=("adcp", "adcn")),
+                          nodesets.vga_loops(vdd),
+                          nodesets.adc(vdd, clock_high=False, latch_inputs=True),
+                          prefix="xafe.")
 
 
 # ----------------------------------------------------------------------------

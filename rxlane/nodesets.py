@@ -25,6 +25,14 @@ VGA_CORE    = {"xp": 0.455, "xn": 0.455, "yp": 0.480, "yn": 0.480,
                "c1": 0.190, "c2": 0.210, "c3": 0.190, "fp": 0.210, "fn": 0.210,
                "pb": 0.270, "sp": 0.240, "sn": 0.240}
 GATE_POLES  = 6        # switched gate capacitors, each behind an inverter on t_k
+# The VGA's loops and degeneration branches, which a chain at code 15 also
+# needs started: the common-mode and offset loops, the output stage and each
+# branch's source node, with the gate-pole switches' middle nodes low.
+VGA_LOOPS   = {"cms": VGA_OUT, "lpp": VGA_OUT, "lpn": VGA_OUT, "cmo": 0.420, "cmd": 0.420,
+               "cm": 0.240, "dp": 0.430, "dn": 0.430, "gp": 0.430, "gn": 0.430,
+               "cd": 0.300, "cc": 0.230}
+VGA_BRANCH  = 0.240
+VGA_BRANCHES = 15
 # Comparator nodes with the clock high; with it low all four sit at vdd. The
 # SR latches get no start, because with the clocks high at ff some settle in
 # the other state from tt, and a start in the wrong one failed.
@@ -88,6 +96,19 @@ def front_end(vdd, code, pads=("padp", "padn", "vcm"), ctle="xctle", ctle_out=("
     return values
 
 
+def vga_loops(vdd, vga="xvga"):
+    """Starts of the VGA's loops, output stage and degeneration branches."""
+    scale = _scale(vdd)
+    values = {"%s.%s" % (vga, net): volts * scale for net, volts in VGA_LOOPS.items()}
+    for branch in range(1, VGA_BRANCHES + 1):
+        for side in "ab":
+            values["%s.b%d%s" % (vga, branch, side)] = VGA_BRANCH * scale
+    for k in range(1, GATE_POLES + 1):
+        for side in "pn":
+            values["%s.m%d%s" % (vga, k, side)] = 0.0
+    return values
+
+
 def ladder(vdd, taps="r_%s", vref="vref"):
     """Starts of the ladder's seven taps (TAPS % m3 ... p3) and its vref."""
     scale = _scale(vdd)
@@ -128,11 +149,16 @@ def clock_buffer(vdd, clock_high, output, instance):
     return {output: vdd if clock_high else 0.0, "%s.mid" % instance: 0.0 if clock_high else vdd}
 
 
-def adc(vdd, clock_high, instance="xadc", vref="vref", slices=4):
-    """Starts of one ADC: ladder taps and vref, slice clocks, comparator nodes."""
+def adc(vdd, clock_high, instance="xadc", vref="vref", slices=4, latch_inputs=False):
+    """Starts of one ADC: ladder taps and vref, slice clocks, comparator nodes,
+    and with LATCH_INPUTS and the clocks low the SR latches' inputs, low."""
     values = ladder(vdd, instance + ".r_%s", vref)
     for index in range(slices):
-        values.update(adc_slice(vdd, clock_high, "%s.xs%d" % (instance, index)))
+        part = "%s.xs%d" % (instance, index)
+        values.update(adc_slice(vdd, clock_high, part))
+        if latch_inputs and not clock_high:
+            for comparator in COMPARATORS:
+                values.update({"%s.%s.%s" % (part, comparator, net): 0.0 for net in RESET_LOW})
     return values
 
 
@@ -140,8 +166,9 @@ def adc(vdd, clock_high, instance="xadc", vref="vref", slices=4):
 # Deck lines
 # ----------------------------------------------------------------------------
 
-def lines(*groups):
-    """.nodeset lines of one or more {net: volts} groups; a net given twice fails."""
+def lines(*groups, prefix=""):
+    """.nodeset lines of one or more {net: volts} groups, each net under PREFIX;
+    a net given twice fails."""
     merged = {}
     for group in groups:
         for net, volts in group.items():
@@ -150,6 +177,6 @@ def lines(*groups):
             merged[net] = volts
     if not merged:
         raise NodesetError("no node to set")
-    items = ["v(%s)=%.4f" % (net, volts) for net, volts in merged.items()]
+    items = ["v(%s%s)=%.4f" % (prefix, net, volts) for net, volts in merged.items()]
     return [".nodeset " + " ".join(items[index:index + PER_LINE])
             for index in range(0, len(items), PER_LINE)]

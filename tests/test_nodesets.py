@@ -100,3 +100,31 @@ def test_clock_buffer_states():
     high = nodesets.clock_buffer(0.665, True, "clk1", "xclk1")
     assert low == {"clk0": 0.0, "xclk0.mid": pytest.approx(0.665)}
     assert high == {"clk1": pytest.approx(0.665), "xclk1.mid": 0.0}
+
+
+def test_vga_loops_and_branches():
+    nominal = nodesets.vga_loops(0.70)
+    fast = nodesets.vga_loops(0.735, vga="xafe.xvga")
+    assert nominal["xvga.cms"] == pytest.approx(0.465)
+    assert nominal["xvga.cmo"] == pytest.approx(0.420)
+    assert nominal["xvga.b15b"] == pytest.approx(0.240)
+    assert nominal["xvga.m6n"] == 0.0
+    assert "xvga.b16a" not in nominal and "xvga.m7p" not in nominal
+    assert fast["xafe.xvga.cd"] == pytest.approx(0.300 * 1.05)
+
+
+def test_adc_latch_inputs_only_in_reset():
+    reset = nodesets.adc(0.70, clock_high=False, latch_inputs=True)
+    evaluating = nodesets.adc(0.70, clock_high=True, latch_inputs=True)
+    assert reset["xadc.xs1.xkm3.setb"] == 0.0
+    assert reset["xadc.xs1.xkm3.rstb"] == 0.0
+    assert len([net for net in reset if net.endswith(".setb")]) == 28
+    assert not any(net.endswith(".setb") for net in evaluating)
+    assert not any(net.endswith(".setb") for net in nodesets.adc(0.70, clock_high=False))
+
+
+def test_lines_prefix():
+    text = nodesets.lines({"vcm": 0.45}, {"xadc.r_0": 0.45}, prefix="xafe.")
+    assert text == [".nodeset v(xafe.vcm)=0.4500 v(xafe.xadc.r_0)=0.4500"]
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.lines({"vcm": 0.45}, {"vcm": 0.45}, prefix="xafe.")

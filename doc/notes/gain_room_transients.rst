@@ -169,3 +169,18 @@ from a lighter machine and do not show the budget met. The transient of the
 whole chain with the four-slice ADC costs about 60 CPU s a deck here, most of
 it in evaluating the devices (8.7 of the 9.65 s of the deck of section 7), of
 which the ADC holds 744 of 827, and 12 to 15 decks run at each corner.
+
+9. Node sets from one table
+---------------------------
+
+The bench first kept a table of bias-design starts of its own, written beside
+the one in ``rxlane/nodesets.py`` that the characteriser and vga_ac use. It
+now takes the front end, the ADC and the VGA's loops and branches from that
+module, so each bias voltage is written once. The starts differ slightly
+(they now follow vdd, and the ladder taps and the CTLE's tail nodes are
+started too), but the solution does not. The bench was run at tt, ss and ff
+on this change (``signoff sim``, schematic) and compared with its runs in
+the closing CI run of commit e96e1bc. Every printed figure is the same to
+its last digit at all three corners except the CPU, and op_fallbacks is 0 at
+each, as before. The runs took 816, 1017 and 834 CPU s at tt, ss and ff
+against 893, 1097 and 871 in CI, with fewer processes beside them.

@@ -286,8 +286,12 @@ link budget and the plots come from that run. The commits after it change
 the documents, the generated tables and plots, the pending list's reasons
 and the `make lane` target, which now runs the 800 mVppd deck at its corner
 too (without it `signoff sim` found the 800 mVppd rows unmeasured at tt and
-exited 1). They change no bench, circuit, logic or limit, and CI does not
-use that target.
+exited 1). CI does not use that target. One more commit
+gives `gain_room` its operating-point starts from `rxlane/nodesets.py` in
+place of a second table of the same bias voltages. It was run at tt, ss and
+ff after that commit and printed every figure of the closing run unchanged,
+with no fallback (`doc/notes/gain_room_transients.rst` section 9). They
+change no circuit, logic or limit.
 
 The run before it, the closing CI run of commit f4d7a0a, took 6953 s of
 `make test` and 41,839 CPU s for the spec benches and faults. This revision
