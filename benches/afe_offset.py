@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxlane import mismatch, spice
+from rxlane import nodesets as starts
 from rxlane.frontend import log_value, nearest_code, nodesets, offset_figures
 from rxlane import cpu
 from rxlane.measure import MeasureError
@@ -66,25 +67,49 @@ def front_end(env, netlist, inputs):
     return lines
 
 
+def start_lines(vdd, code, pads):
+    """Node sets from the bias design at CODE: the front end's, the VGA's
+    loops and the comparators' in reset with their latch inputs low. From
+    0 V plain Newton fails on these decks and gmin stepping passes the
+    neutraliser dummies' internal nodes, whose source and drain are one
+    net, through singular matrices."""
+    return starts.lines(starts.front_end(vdd, code, pads=pads, ctle_out=("ctlep", "ctlen"),
+                                         vga_out=("adcp", "adcn")),
+                        starts.vga_loops(vdd),
+                        starts.adc(vdd, clock_high=False, latch_inputs=True))
+
+
 def code_lines(code, vdd):
     return ["Vt%d t%d 0 %s" % (bit, bit, vdd if bit <= code else 0) for bit in range(1, 16)]
 
 
-def gain_table_deck(env, netlist):
-    """VGA gain at 100 MHz for every code, from the CTLE outputs to the ADC input."""
+def gain_deck(env, netlist, code):
+    """VGA gain at 100 MHz at CODE, from the CTLE outputs to the ADC input.
+
+    One deck a code, each with its own code's starts: in one deck that
+    altered the code between ac analyses, every code but the first began
+    from the wrong gate-pole inverter states and fell back to gmin stepping.
+    """
     lines = front_end(env, netlist, "padp padn")
     lines += ["Vsrc srcp srcn dc 0 ac 1", "Rsrcp srcp padp 50", "Rsrcn srcn padn 50"]
-    lines += code_lines(0, env["vdd"])
-    steps = []
-    for code in CODES:
-        for bit in range(1, 16):
-            steps.append("alter vt%d dc = %g" % (bit, env["vdd"] if bit <= code else 0))
-        steps += ["ac lin 1 100e6 100e6",
-                  "let gain_code%d = db(v(adcp,adcn)/v(ctlep,ctlen))" % code,
-                  "print gain_code%d" % code]
-    lines.append(spice.control([spice.OP_SHUNT] + steps))
+    lines += code_lines(code, env["vdd"])
+    lines += start_lines(env["vdd"], code, ("padp", "padn", "vcm"))
+    steps = [spice.OP_SHUNT, "ac lin 1 100e6 100e6",
+             "let gain_code%d = db(v(adcp,adcn)/v(ctlep,ctlen))" % code,
+             "print gain_code%d" % code]
+    lines.append(spice.control(steps))
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def gain_table(env, folder, netlist):
+    """Gains of every code in dB, one deck a code on WORKERS threads."""
+    def one(code):
+        name = "gain_code%d" % code
+        log = spice.run(gain_deck(env, netlist, code), folder / name, name)
+        return log_value(log, name, name)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, CODES))
 
 
 def offset_deck(env, netlist, code, initial=(), dump=False):
@@ -92,7 +117,7 @@ def offset_deck(env, netlist, code, initial=(), dump=False):
     writes every node voltage to op_nodes.txt."""
     lines = front_end(env, netlist, "pad pad")
     lines += code_lines(code, env["vdd"])
-    lines += list(initial)
+    lines += list(initial) or start_lines(env["vdd"], code, ("pad", "vcm"))
     steps = [spice.OP_SHUNT, "op", "let offset = v(adcp,adcn)", "print offset"]
     if dump:
         steps += ["set width=1000", "print all > op_nodes.txt"]
@@ -145,8 +170,7 @@ def main():
     # code from the gain table
     nominal = folder / "nominal.net"
     nominal.write_text(text)
-    log = spice.run(gain_table_deck(env, nominal), folder, "gain_table")
-    gains = [log_value(log, "gain_code%d" % code, "gain_table") for code in CODES]
+    gains = gain_table(env, folder, nominal)
     code = nearest_code(gains, TARGET_DB)
 
     # draws

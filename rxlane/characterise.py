@@ -709,7 +709,8 @@ def measure_slice(env, folder, common, leg_ohms):
     # input steps at set delays after the edge around threshold 0
     levels = [(index - 3.5) * lsb for index in range(8)]
     trials = [("level", -3.75 * lsb)] + [("level", value) for value in levels]
-    trials += [("step", delay) for delay in STEP_TRIALS]
+    step_cycles = list(range(len(trials) + 1, len(trials) + 2 * len(STEP_TRIALS), 2))
+    trials += timing_trials(STEP_TRIALS, lsb)
     deck, vectors = slice_deck(env, trials, common, leg_ohms, lsb)
     spice_run(deck, folder / "coarse", "slice", "slice", "slice, coarse trials")
     data, time_axis = read_trials(folder / "coarse", vectors, len(trials), vdd)
@@ -730,7 +731,6 @@ def measure_slice(env, folder, common, leg_ohms):
 
     # sampling instant: the instant after the edge at which the step crosses
     # threshold 0 at the ADC input, bracketed by the decisions
-    step_cycles = list(range(9, 9 + len(STEP_TRIALS)))
     crossing = step_crossings(time_axis, data["v(inp,inn)"], step_cycles)
     lag = float(np.mean(np.array(crossing) - np.array(STEP_TRIALS)))
     low, high = bracket(-np.array(crossing), states[3, step_cycles], "sampling instant")
@@ -758,7 +758,7 @@ def measure_slice(env, folder, common, leg_ohms):
         delays = []
         if timing[1] - timing[0] > 2 * VERIFY_S:
             delays = list(np.linspace(timing[0], timing[1], 6)[1:-1] - lag)
-            proof += [("step", delay) for delay in delays]
+            proof += timing_trials(delays, lsb)
         if len(proof) == 1:
             break
         deck, vectors = slice_deck(env, proof, common, leg_ohms, lsb)
@@ -783,7 +783,7 @@ def measure_slice(env, folder, common, leg_ohms):
                                        near, slope, brackets[index])
             settled[index] = brackets[index][1] - brackets[index][0] <= 4 * VERIFY_V
         if delays:
-            cycles = list(range(first_step, first_step + len(delays)))
+            cycles = list(range(first_step + 1, first_step + 2 * len(delays), 2))
             crossing = step_crossings(time_axis, data["v(inp,inn)"], cycles)
             lag = float(np.mean(np.array(crossing) - np.array(delays)))
             timing = fit.narrow(timing[0], timing[1], crossing, states[3, cycles], rising=False,
@@ -797,6 +797,24 @@ def measure_slice(env, folder, common, leg_ohms):
     return {"thresholds": np.array(thresholds), "t_sample": sum(timing) / 2,
             "t_output": float(np.max(half_lsb)), "t_output_mean": float(np.mean(half_lsb)),
             "t_output_small": float(np.max(small)), "lsb": lsb}
+
+
+def timing_trials(delays, lsb):
+    """Step trials at DELAYS after the edge, each after a conditioning cycle at
+    -3.75 LSB, so the step trial is the second of each pair.
+
+    A decision leaves part of its kick on the coupled gates, which hold it
+    through Rb for microseconds: at ss the threshold of comparator 0 sits
+    about 1 mV higher after a decision of 1 than after a 0. A step that
+    crosses near the sampling instant moves that integral by about 1 mV in
+    0.8 ps, so steps that follow one another decide by their neighbours' and
+    the bisection changes more than once. Each step trial therefore follows
+    the same decisions, those of the deck's first trial.
+    """
+    trials = []
+    for delay in delays:
+        trials += [("level", -3.75 * lsb), ("step", delay)]
+    return trials
 
 
 def narrow_failed(bracket_now, estimate, below, above, step=VERIFY_V):

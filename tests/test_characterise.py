@@ -573,3 +573,12 @@ def test_garbled_coupling_record_fails(tmp_path, monkeypatch, change):
         np.savetxt(path, rows)
     with pytest.raises((CharacteriseError, MeasureError, spice.SimulationError)):
         char.measure_coupling(wire_env(), tmp_path, 0.45)
+
+
+# timing trials
+def test_timing_trials_follow_one_conditioning_cycle_each():
+    trials = char.timing_trials([20e-12, 40e-12], 0.06)
+    assert trials == [("level", pytest.approx(-0.225)), ("step", 20e-12),
+                      ("level", pytest.approx(-0.225)), ("step", 40e-12)]
+    assert [kind for kind, _ in trials[1::2]] == ["step", "step"]
+    assert char.timing_trials([], 0.06) == []
