@@ -358,6 +358,32 @@ SHARE_FIGURES = [
     ("vga_leg_ohms",                  "source resistance a leg",               "ohm"),
     ("bench_cpu_s",                   "CPU",                                   "s"),
 ]
+ENOB_FIGURES = [
+    ("threshold_km3_sigma_mv",        "offset sigma, k = -3",                  "mV"),
+    ("threshold_km2_sigma_mv",        "offset sigma, k = -2",                  "mV"),
+    ("threshold_km1_sigma_mv",        "offset sigma, k = -1",                  "mV"),
+    ("threshold_k0_sigma_mv",         "offset sigma, k = 0",                   "mV"),
+    ("threshold_kp1_sigma_mv",        "offset sigma, k = +1",                  "mV"),
+    ("threshold_kp2_sigma_mv",        "offset sigma, k = +2",                  "mV"),
+    ("threshold_kp3_sigma_mv",        "offset sigma, k = +3",                  "mV"),
+    ("comparator_offset_mv",          "largest sigma of k = -3, -2, 0, +2, +3", "mV"),
+    ("offset_max_mv",                 "largest threshold error of the draws",  "mV"),
+    ("enob_min_bits",                 "ENOB, worst draw",                      "bits"),
+    ("draws",                         "draws",                                 ""),
+]
+DRIFT_FIGURES = [
+    ("drift_km3_mv",                  "drift, k = -3",                         "mV"),
+    ("drift_km2_mv",                  "drift, k = -2",                         "mV"),
+    ("drift_k0_mv",                   "drift, k = 0",                          "mV"),
+    ("drift_kp2_mv",                  "drift, k = +2",                         "mV"),
+    ("drift_kp3_mv",                  "drift, k = +3",                         "mV"),
+    ("threshold_drift_mv",            "largest drift",                         "mV"),
+]
+COUPLING_FIGURES = [
+    ("coupling_gain",                 "coupling gain a, in reset",             ""),
+    ("coupling_corner_hz",            "coupling high-pass corner",             "Hz"),
+    ("ber_wander_mv",                 "baseline wander of scrambled symbols",  "mV rms"),
+]
 LANE2_FIGURES = [
     ("lane2_victim_vga_code",         "victim code",                           ""),
     ("lane2_aggressor_vga_code",      "aggressor code",                        ""),
@@ -418,6 +444,24 @@ def coupling_lines(run, run_name, records=()):
     return (["ladder_share, %s (schematic):" % run_name, ""] + rst_lines(share)
             + ["", "lane2 at ss in %s, and the recorded make lane2 runs (schematic):" % run_name, ""]
             + rst_lines(pair))
+
+
+def adc_lines(run, run_name):
+    """The ADC's offsets (adc_enob), drift (drift) and input coupling (model)
+    at every corner of RUN."""
+    run = Path(run)
+
+    def columns(bench):
+        return [(corner, run / "spec" / bench / corner / "command.log") for corner in CORNERS]
+
+    return (["Offsets over the ten fixed-seed draws, adc_enob, %s (schematic):" % run_name, ""]
+            + rst_lines(figure_columns(columns("adc_enob"), ENOB_FIGURES))
+            + ["", "Steady threshold moves in random PAM4 traffic, drift, %s (schematic):"
+               % run_name, ""]
+            + rst_lines(figure_columns(columns("drift"), DRIFT_FIGURES))
+            + ["", "Input coupling from the characteriser and the wander that the BER estimate "
+               "carries, model, %s (model on characterised schematic blocks):" % run_name, ""]
+            + rst_lines(figure_columns(columns("model"), COUPLING_FIGURES)))
 
 
 def replace_between(text, lines, comment, mark="results"):
@@ -494,6 +538,8 @@ def main(argv=None):
                 records.append((corner, folder))
             coupling = coupling_lines(args.run, args.run_name, records)
             sheet_text = replace_between(sheet_text, [""] + coupling + [""], ".. %s", "coupling")
+            sheet_text = replace_between(sheet_text, [""] + adc_lines(args.run, args.run_name)
+                                         + [""], ".. %s", "adc")
         else:
             print("results: no --run given, the link budget is left as it was", file=sys.stderr)
     readme.write_text(text)

@@ -311,3 +311,23 @@ def test_coupling_lines_take_ss_and_records(tmp_path):
     assert loss.index("- 100") < loss.index("- 7")
     with pytest.raises(results.ResultsError):
         results.coupling_lines(tmp_path / "run", "a run", [("ff", tmp_path / "tt")])
+
+
+def test_adc_lines_take_each_bench_at_each_corner(tmp_path):
+    for bench, figures in (("adc_enob", results.ENOB_FIGURES), ("drift", results.DRIFT_FIGURES),
+                           ("model", results.COUPLING_FIGURES)):
+        for offset, corner in enumerate(results.CORNERS):
+            write_log(tmp_path / "spec" / bench / corner,
+                      "\n".join("%s = %g" % (name, index + 0.25 * offset)
+                                for index, (name, _, _) in enumerate(figures)))
+    text = "\n".join(results.adc_lines(tmp_path, "a run"))
+    assert "adc_enob, a run (schematic)" in text and "drift, a run" in text
+    drift = text.split("   * - largest drift")[1].split("\n\n")[0]
+    corners = list(results.CORNERS)
+    expected = ["-", "mV"]
+    for offset, corner in enumerate(corners):
+        expected += ["-", "%g" % (5 + 0.25 * offset)]
+    assert drift.split() == expected
+    (tmp_path / "spec" / "drift" / corners[-1] / "command.log").write_text("drift_km3_mv = 1\n")
+    with pytest.raises(results.ResultsError):
+        results.adc_lines(tmp_path, "a run")

@@ -58,8 +58,7 @@ than measures.
   contain it.
 - The wander taken from the level means at the sampling instants, the
   main cursor's gain, rather than from the chain's gain at fc, and on the
-  higher of the two corners that the comparator shows in reset and in
-  evaluation.
+  corner that the comparator shows in reset.
 - Every symbol of a level put at that level's worst sample, which leans the
   figure high at a fixed input.
 
@@ -86,13 +85,17 @@ with its device sizes.
 
 A short ac run places one k = 0 comparator on the ladder, drives both ADC
 inputs from ideal sources at the VGA's output common mode, and reads the
-differential gain to the coupled gates from 1 kHz to 1 GHz, with the clock
-held high and then low (``characterise.measure_coupling``). a is the gain at
-the top of the sweep and fc the point 3 dB below it
-(``comparator_measure.coupling``). The bench prints a in reset as
-``coupling_gain``, because the comparator samples as its tail turns on, and
-the higher of the two corners as ``coupling_corner_hz``; both states appear
-as ``char_coupling_*``.
+differential gain to the coupled gates from 1 kHz to 1 GHz with the clock
+held low (``characterise.measure_coupling``). a is the gain at the top of
+the sweep and fc the point 3 dB below it (``comparator_measure.coupling``).
+The bench prints them as ``coupling_gain`` and ``coupling_corner_hz``, and
+as ``char_coupling_gain_reset`` and ``char_coupling_corner_reset_hz``. The
+comparator is taken in reset because it samples as its tail turns on. The
+first runs (section 4) also held it in evaluation, where its latch sits at
+the metastable point at zero differential. That operating point needed gmin
+stepping and, on the cell with full neutralisers, met a singular matrix, so
+the evaluation state was dropped (commit 361fbcb). On the first cut it gave
+a lower a and a corner 3 to 6 % below the reset one at every corner.
 
 The model's thresholds still come from the search behind the VGA at code 8
 (``rxlane/thresholds.py``), which this change did not touch. The thresholds
@@ -123,9 +126,12 @@ ss, 2 at ff) and the threshold search behind the VGA held under the
 characteriser's run limit, so that no more decks ran at once than the
 count. tt ran on commit 731f8fb, ss and ff on commit 5e63ba3. The two
 differ only in the state whose gain is printed as ``coupling_gain``, which
-was evaluation at tt and is reset since, and both runs print both states as
-``char_coupling_*``. Every figure is from the model, with its parameters
-characterised from the schematic.
+was evaluation at tt and is reset since. Both runs were made before the
+evaluation state was dropped, so both print both states as
+``char_coupling_*``, and the table gives both. These runs are on the cell
+before its neutralisers became full dummies and its couplers 215 and 110 fF.
+Every figure is from the model, with its parameters characterised from the
+schematic.
 
 =============================================  ==========  ==========  ==========
 figure                                         tt          ss          ff

@@ -77,3 +77,46 @@ Each trial level now steps from zero 470 ps before its edge, early in the
 zero cycle, and returns to zero 280 ps after it, with the comparators in
 reset. The same bench at ss then gave 0.86 and 0.81 mV at code 0 and 0.91
 and 0.93 mV at code 15 (worktree run of commit 34f5c79, schematic).
+
+5. Sampling-instant bisection at ss
+-----------------------------------
+
+In the CI run of commit 4111fa3 the characteriser stopped every bench that
+runs it at ss (lane, lane2, lane_vga2 and model) with "sampling instant:
+decisions change 3 times inside the bracket". Its second proof round put
+four step trials 0.8 ps apart, one after another, and comparator k = 0
+decided 1, 0, 1, 0. A decision leaves part of its kick on the coupled
+gates, and Rb holds it there for microseconds. A deck of alternating
+conditioning and test levels at ss gave the k = 0 threshold near -0.75 mV
+after a cycle that decided 0 and near +0.25 mV after one that decided 1
+(scratch run at ss on the front end's measured common mode and leg
+resistance, commit 76b425b, schematic). A step that crosses near the sampling instant moves the
+comparator's integral by about that much in 0.8 ps, so each trial decided by
+its neighbour's decision.
+
+Every timing trial now follows one conditioning cycle at -3.75 LSB, the
+deck's first trial, so each sees the same decisions before it. The slice
+trials at ss then bisect the instant to 70.12 ps in four rounds, and tt and
+ff give 56.85 and 45.28 ps (scratch runs of the characteriser's slice part
+on commit fc3aa3f, schematic).
+
+6. Singular matrices in afe_offset's gain table
+-----------------------------------------------
+
+In the same CI run afe_offset failed at tt and ff: its gain table altered
+the VGA code between sixteen ac analyses in one deck, each operating point
+fell back from plain Newton to gmin stepping, and on the way ngspice met a
+singular matrix at the internal nodes of a neutraliser dummy
+(n.xadc.xadc.xs2.xkm2.nnn#t), whose source and drain are one net. The project
+treats that message as a failed run. The dummies are right in the cell. The
+fault is the cold start, which also cost 16 CPU s a corner.
+
+The gain table is now one deck a code, each with its own code's starts from
+the bias design (front end, VGA loops and the comparators in reset with their
+latch inputs low), as the gain_room bench already had, and the nominal
+offset point takes the same starts. Every operating point converged on plain
+Newton: op_fallbacks fell from 16 or 17 to 0 at tt, ss and ff, the bench
+took 8 to 10 CPU s a corner against 21 to 43 s in the closing CI run of
+commit c17cbb7, and the gains and offsets are (code 10 at 6.915 dB and 1.741 mV sigma at tt, code 12 and
+2.522 mV at ss, code 10 and 1.58 mV at ff; worktree runs of commit fc3aa3f,
+schematic).

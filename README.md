@@ -43,7 +43,7 @@ The analog blocks are listed in the table below.
 | `spice/bias.sp` | resistor-referenced tail bias for the CTLE and VGA |
 | `spice/ctle.sp` | source-degenerated NMOS pair with split tails, fixed peaking |
 | `spice/vga.sp` | switched degeneration with gate poles switched for codes 0 to 5, nested active-feedback Cherry-Hooper load, dc offset loop, output common mode held to the ladder's vref |
-| `spice/comparator.sp` | StrongARM with signal and reference pairs and an SR latch |
+| `spice/comparator.sp` | StrongARM with a two-device input pair, each gate coupled from the ADC input through Cc and biased at its tap through Rb, dummy neutralisers and an SR latch |
 | `spice/clk_buf.sp` | inverter chain from a bench phase to the seven comparator clocks |
 | `spice/ref_ladder.sp` | one resistor ladder for every slice of the lanes on it, taps decoupled by 5 pF, vref half a step above the centre |
 | `spice/supply_decap.sp` | one lane's decoupling of the shared vdd_fe, vdd_adc and vdd_clk |
