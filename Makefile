@@ -12,7 +12,7 @@ RUN_NAME ?= the closing CI run of this revision
 LANE_OUT ?= build/signoff/lane
 LANE_PROGRESS = $(LANE_OUT)/spec/lane/$(CORNER)/progress.log
 
-.PHONY: setup test unit signoff pending lane bench flow gds wire2 lane800 lane2 slice-timing afe-shares crossed plots results budget model-powerup smoke clean
+.PHONY: setup test unit signoff pending lane bench flow gds wire2 lane800 lane2 slice-timing afe-shares crossed plots results budget model-powerup drift-table smoke clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -111,6 +111,13 @@ crossed:
 
 model-powerup:
 	$(PYTHON) benches/model_powerup.py
+
+# model/params/drift.csv from drift bench runs, one folder a corner, tt, ss
+# and ff at least, e.g. RUNS="build/sim/drift_tt build/sim/drift_ss
+# build/sim/drift_ff" COMMIT=<the commit they ran on>
+drift-table:
+	@test -n "$(RUNS)" -a -n "$(COMMIT)" || { echo "drift-table needs RUNS and COMMIT" >&2; exit 1; }
+	$(PYTHON) -m rxlane.drift_table --commit $(COMMIT) $(RUNS)
 
 smoke:
 	@mkdir -p build/smoke

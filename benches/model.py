@@ -176,10 +176,11 @@ def choose_phase(dump, t_sample):
 # BER estimate at a held code
 # ----------------------------------------------------------------------------
 
-def ber_eye(executable, folder, par, code, symbols_path, phase, t_sample, ladder):
-    """Noise-free eye at the sampling instants at BER_MVPPD and CODE, against
-    the decision thresholds of LADDER, with the noise at the slice; returns
-    the eye and the rms of the four level means there.
+def ber_eye(executable, folder, par, code, symbols_path, phase, t_sample, ladders):
+    """Noise-free eyes at the sampling instants at BER_MVPPD and CODE, one
+    against the decision thresholds of each of LADDERS ({name: ladder}), with
+    the noise at the slice; returns ({name: eye}, the rms of the four level
+    means there).
 
     The noise is the rms difference between the noise-free dump and one with
     the pad noise on, the same symbols and code, so that it passes the
@@ -195,12 +196,14 @@ def ber_eye(executable, folder, par, code, symbols_path, phase, t_sample, ladder
     step = characterise.STEP
     samples = [measure.sample(quiet[0], quiet[1], instants + shift, name)
                for shift in (0.0, -step, step)]
-    eye = ber.eye_at_instants(samples[0], samples[1], samples[2], step, compared(quiet),
-                              np.asarray(ladder)[list(BER_LATCHES)], noise_v, JITTER_PS * 1e-12)
-    return eye, ber.level_rms(measure.level_means(samples[0], compared(quiet)))
+    eyes = {key: ber.eye_at_instants(samples[0], samples[1], samples[2], step, compared(quiet),
+                                     np.asarray(ladder)[list(BER_LATCHES)], noise_v,
+                                     JITTER_PS * 1e-12)
+            for key, ladder in ladders.items()}
+    return eyes, ber.level_rms(measure.level_means(samples[0], compared(quiet)))
 
 
-def ber_lines(corner, eyes, found, table):
+def ber_lines(corner, eyes, found, table, tap_eyes=None):
     """The estimate's printed figures from the (eye, level rms) of each held code.
 
     Each decision comparator takes its own sigma over the characteriser's
@@ -208,7 +211,9 @@ def ber_lines(corner, eyes, found, table):
     the baseline wander of the held code's levels through the coupling
     corner. The row takes the analytic average at the worst code; the
     corner's own offset draws and both ends of the sigmas' interval are
-    printed beside it.
+    printed beside it. TAP_EYES ({code: eye}) holds the same codes' eyes
+    against the thresholds with the gates at their taps, whose estimate is
+    printed beside the row's, which is on the drifted thresholds.
     """
     sigmas = found.get("threshold_sigma_v", {})
     missing = [name for name in BER_NAMES if name not in sigmas]
@@ -247,6 +252,16 @@ def ber_lines(corner, eyes, found, table):
               % ber.rate(eye, comparator, front_end).log10_ber,
               "ber_estimate_no_offsets_log10 = %.3f"
               % ber.rate(eye, np.zeros(len(BER_NAMES)), 0.0).log10_ber]
+    if tap_eyes is not None:
+        if sorted(tap_eyes) != sorted(eyes):
+            raise ber.BerError("the eyes with the gates at their taps are of codes %s, not %s"
+                               % (sorted(tap_eyes), sorted(eyes)))
+        tap_rates = {key: ber.rate(tap_eyes[key], comparator, front_end, wanders[key])
+                     for key in tap_eyes}
+        tap_code, tap_worst = ber.worst(tap_rates)
+        lines += ["ber_estimate_taps_log10 = %.3f" % tap_worst.log10_ber,
+                  "ber_estimate_taps_code = %d" % tap_code,
+                  "ber_distance_min_taps_mv = %.2f" % (tap_worst.distance_min_v * 1e3)]
     lines += ["ber_comparator_sigma_%s_mv = %.3f" % (name, sigma * 1e3)
               for name, sigma in zip(BER_NAMES, comparator)]
     lines += ["ber_front_end_sigma_mv = %.3f" % (front_end * 1e3),
@@ -289,6 +304,7 @@ def main():
     table = params.read(par)
     gains = table["vga_gain_db"]
     thresholds = table["slice_threshold_v"]
+    tap_thresholds = found["tap_thresholds"]
     t_sample = float(table["slice_t_sample_s"][0])
     sweep_steps = 0 if training else needs.sweep_steps(gains, SWEEP_STEP)
 
@@ -380,10 +396,15 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         outer_futures = {key: pool.submit(centring, key) for key in keys}
         eye_futures = {code: pool.submit(ber_eye, executable, runs, par, code, symbols_path,
-                                         phase, t_sample, thresholds)
+                                         phase, t_sample,
+                                         {"drift": thresholds, "taps": tap_thresholds})
                        for code in sorted({result["final_code"] for result in held.values()})}
         outers = {key: future.result() for key, future in outer_futures.items()}
-        ber_eyes = {code: future.result() for code, future in eye_futures.items()}
+        ber_eyes, tap_eyes = {}, {}
+        for code, future in eye_futures.items():
+            eyes, signal = future.result()
+            ber_eyes[code] = (eyes["drift"], signal)
+            tap_eyes[code] = eyes["taps"]
     spent["dumps"] = cpu_seconds()
     centred = {name: needs.centring_pct(outers[(levels[name], result["final_code"])],
                                         outer_threshold)
@@ -476,7 +497,7 @@ def main():
             print("hold_lock_rises_draw_%d = %d" % (seed, result["prbs_lock_rises"]))
         print("hold_bit_errors = %d" % sum(result["prbs_errors"] for result in held.values()))
         print("hold_bits = %d" % sum(result["prbs_bits"] for result in held.values()))
-        for line in ber_lines(env["corner"], ber_eyes, found, table):
+        for line in ber_lines(env["corner"], ber_eyes, found, table, tap_eyes):
             print(line)
     print("cases = %d" % (len(acquired) + len(failed) + len(held)))
     print("acquisition_runs = %d" % len(acquisitions))

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import (ber, comparator_measure, fit, mismatch, nodesets, pam4, params, progress,
-                    slice_sizes, spice, thresholds, vga_measure)
+from rxlane import (ber, comparator_measure, drift_table, fit, mismatch, nodesets, pam4, params,
+                    progress, slice_sizes, spice, thresholds, vga_measure)
 from rxlane.frontend import log_value, offset_figures
 from rxlane.frontend import nodesets as nodesets_from
 from rxlane.measure import MeasureError
@@ -1132,10 +1132,38 @@ def measure_coupling(env, folder, common):
 # All blocks
 # ----------------------------------------------------------------------------
 
-def characterise(env, folder, out=None):
+def drift_of(corner, table=None):
+    """The drift table and the name it is cited by; a missing or garbled
+    table, or one without CORNER, fails before any deck runs."""
+    path = Path(table) if table else drift_table.TABLE
+    try:
+        found = drift_table.read(path)
+    except drift_table.DriftTableError as error:
+        raise CharacteriseError(str(error))
+    name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    if corner not in found:
+        raise CharacteriseError("no threshold drift for corner %s in %s (corners %s)"
+                                % (corner, name, ", ".join(sorted(found))))
+    return found, str(name)
+
+
+def drift_comment(corner, table_name, shift):
+    """The parameter file's line that states the drift its thresholds carry."""
+    return ("Slice thresholds include the comparators' drift in traffic at %s from %s, "
+            "k = -3 to +3: %s mV." % (corner, table_name,
+                                      " ".join("%+.3f" % (value * 1e3) for value in shift)))
+
+
+def characterise(env, folder, out=None, drift=None):
     """Measure every block at the corner of ENV under FOLDER and write the
     parameter file (FOLDER/model.par unless OUT is given); returns its path
-    and the measurements."""
+    and the measurements.
+
+    The model's slice thresholds are those of the search behind the VGA
+    moved by the corner's drift in traffic from the drift table (DRIFT, or
+    model/params/drift.csv).
+    """
+    table, table_name = drift_of(env["corner"], drift)
     folder = Path(folder) / "characterise"
     folder.mkdir(parents=True, exist_ok=True)
     with TIMES_LOCK:
@@ -1176,7 +1204,16 @@ def characterise(env, folder, out=None):
         results = {}
         for future in (chain, vga, slices, curves, offsets):
             results.update(future.result())
-        results["thresholds"] = behind_vga.result()["thresholds"]
+        results["tap_thresholds"] = behind_vga.result()["thresholds"]
+
+    # The search holds the gates at their taps. In traffic each gate settles
+    # within a few microseconds to a cycle mean set by its kick and its net
+    # current, before training ends, so the model sees the drifted levels.
+    try:
+        results["thresholds"], results["threshold_drift"] = drift_table.drifted(
+            results["tap_thresholds"], table, env["corner"])
+    except drift_table.DriftTableError as error:
+        raise CharacteriseError(str(error))
 
     # model/params/tt.par was not regenerated when slice_offset_sigma_v grew
     # from one pooled sigma to one a comparator: its seven entries repeat its
@@ -1217,6 +1254,7 @@ def characterise(env, folder, out=None):
                 % (env["corner"], env["vdd"], env["temp"], env["rscale"], env["cscale"]),
                 "Do not edit by hand: rerun the characteriser.",
                 "Format: key index value, SI units."]
+    comments.insert(1, drift_comment(env["corner"], table_name, results["threshold_drift"]))
     if wire_scales(env) != [1.0, 1.0]:
         comments.insert(1, "Wire loads %s a local net, the VGA's own %s."
                         % (wire_load(env), wire_load(env, vga=True)))
@@ -1249,8 +1287,12 @@ def summary(results):
         lines.append("char_vga_hp_tau_code%02d_us = %.3f" % (code, tau * 1e6))
     lines += ["char_vga_offset_in_sigma_mv = %.3f" % (results["vga_offset_in_sigma_v"] * 1e3),
               "char_fe_offset_sigma_mv = %.3f" % (results["fe_offset_sigma_v"] * 1e3)]
-    for index, value in enumerate(results["thresholds"]):
+    for index, value in enumerate(results["tap_thresholds"]):
         lines.append("char_threshold_k%+d_mv = %.2f" % (index - 3, value * 1e3))
+    for index, value in enumerate(results["threshold_drift"]):
+        lines.append("char_threshold_drift_k%+d_mv = %.3f" % (index - 3, value * 1e3))
+    for index, value in enumerate(results["thresholds"]):
+        lines.append("char_model_threshold_k%+d_mv = %.2f" % (index - 3, value * 1e3))
     for index, value in enumerate(results["slice_thresholds"]):
         lines.append("char_slice_threshold_k%+d_mv = %.2f" % (index - 3, value * 1e3))
     lines += ["char_draws = %d" % len(results["draw_thresholds"]),

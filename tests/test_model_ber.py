@@ -119,3 +119,27 @@ def test_missing_characterisation_fails(broken):
 def test_no_held_code_fails():
     with pytest.raises(ber.BerError):
         model.ber_lines("tt", {}, found(), TABLE)
+
+
+def test_estimate_with_the_gates_at_their_taps_beside_the_row():
+    # the drifted thresholds leave 20 mV to the nearest edge, the taps 25 mV
+    eyes = {11: held(0.030), 12: held(0.020)}
+    taps = {11: eye(0.030), 12: eye(0.025)}
+    printed = figures(model.ber_lines("tt", eyes, found(), TABLE, taps))
+    drifted = ber.rate(eye(0.020), [6e-3, 4e-3, 3e-3], 2e-3, WANDER_V).log10_ber
+    at_taps = ber.rate(eye(0.025), [6e-3, 4e-3, 3e-3], 2e-3, WANDER_V).log10_ber
+    assert printed["ber_estimate_log10"] == pytest.approx(drifted, abs=1e-3)
+    assert printed["ber_estimate_taps_log10"] == pytest.approx(at_taps, abs=1e-3)
+    assert printed["ber_estimate_taps_log10"] < printed["ber_estimate_log10"] - 0.5
+    assert printed["ber_estimate_taps_code"] == 12
+    assert printed["ber_distance_min_taps_mv"] == pytest.approx(25.0)
+    # the drift leaves the row's own figures as they were
+    plain = figures(model.ber_lines("tt", eyes, found(), TABLE))
+    assert "ber_estimate_taps_log10" not in plain
+    assert plain["ber_estimate_log10"] == printed["ber_estimate_log10"]
+
+
+def test_tap_eyes_of_other_codes_fail():
+    with pytest.raises(ber.BerError):
+        model.ber_lines("tt", {11: held(0.030), 12: held(0.020)}, found(), TABLE,
+                        {11: eye(0.030)})
