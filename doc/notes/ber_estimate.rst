@@ -210,3 +210,49 @@ sigmas of 4.28, 3.12, 4.20, 3.54, 3.94, 4.79 and 4.46 mV from k = -3 to
 spread of a sigma from ten draws, and the worst of them, k = +2, is 4.50 mV
 here and 4.79 mV there.
 
+
+6. Thresholds with the drift
+----------------------------
+
+The eye of the estimate is now taken against the decision thresholds of the
+parameter file, which carry each comparator's drift in traffic at the corner
+(``doc/notes/threshold_drift.rst``, section 6). The drift is a fixed shift of
+each threshold, so it moves the distances of the eye's edges and adds
+nothing to the sigmas. The comparator sigmas still come from the draws with
+the gates at their taps, because the drift of a drawn comparator was not
+measured. Beside the row's figure the bench prints the estimate on the same
+eyes against the search's thresholds with the gates at their taps, with the
+same sigmas, noise and wander, as listed in the table below.
+
+==============================  ===============================================
+figure                          content
+==============================  ===============================================
+``ber_estimate_log10``          row ``ber_estimate``, on the drifted thresholds
+``ber_estimate_taps_log10``     the same eyes with the gates at their taps
+``ber_estimate_taps_code``      held code of the worst rate at the taps
+``ber_distance_min_taps_mv``    nearest edge to its threshold at the taps
+==============================  ===============================================
+
+The model bench ran once at each corner on commit 0a4795c (``signoff sim
+signoff/lane.toml model --corner X``, model, parameters characterised from
+the schematic), and once on commit fc3aa3f, before the drift, for
+comparison. Its figures are given below.
+
+======================================  ==========  ==========  ==========
+figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+held code of the three hold runs        12          13          14
+log10 BER estimate (row ber_estimate)   -6.455      -6.958      -6.672
+with the gates at their taps            -6.590      -5.610      -6.470
+on commit fc3aa3f                       -6.590      -5.610      -6.470
+sigmas at 1.65 times                    -5.085      -5.031      -5.578
+nearest edge to its threshold (mV)      37.82       36.40       49.67
+the same at the taps (mV)               38.54       31.27       48.76
+======================================  ==========  ==========  ==========
+
+The row is met at every corner and at the high end of the sigmas' interval.
+At ss the drift moves the k = -2 and +2 thresholds outward by 5.28 and
+5.13 mV, and the nearest edge lies below k = +2, so the estimate gains 1.35
+decades. At tt
+the k = 0 threshold drifts 0.72 mV down toward the nearest edge, which costs
+0.14 decade.
