@@ -251,3 +251,10 @@ The estimate on the same eyes with the gates at their taps, printed as
 ``ber_estimate_taps_log10``, equals the run without the drift at every
 corner. The hold's error counts (0 to 3 bits in 9.16 Mbit) change by at
 most one bit a draw between the runs.
+
+The lane bench trains on the model as well. At ss it held code 13 at 200
+mVppd and code 3 at 800 mVppd, at bench phases of 50.00 and 43.75 ps, both
+with the drift (commit 2deb85e) and without it (commit fc3aa3f), so every
+lane row at ss came out the same in the two runs (``signoff sim
+signoff/lane.toml lane --corner ss``, schematic). The lane bench was not run
+at tt or ff.
