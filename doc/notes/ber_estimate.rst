@@ -142,8 +142,9 @@ coupling corner, reset (kHz)                   117.5       82.1        182.0
 held code of the three hold runs               12          13          14
 signal rms at the held code (mV)               136.1       132.0       151.6
 wander (mV rms)                                0.925       0.749       1.282
-comparator sigmas k = -2, 0, +2 (mV)           2.87, 3.89, 2.89, 3.95, 2.88, 3.91,
-                                               4.50        4.49        4.50
+sigma k = -2 (mV)                              2.87        2.89        2.88
+sigma k = 0 (mV)                               3.89        3.95        3.91
+sigma k = +2 (mV)                              4.50        4.49        4.50
 front-end sigma (mV)                           2.12        3.31        1.83
 noise at the slice (mV rms)                    6.85        5.05        9.29
 largest jitter term (mV rms)                   1.05        0.60        0.27

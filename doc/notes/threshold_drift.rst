@@ -85,15 +85,15 @@ of commit d471c23, schematic, ``DRIFT_WINDOWS=20``, 841.7 CPU s) fits the
 same exponential to all 20 window means by least squares. Its first two
 windows are the short run's.
 
-==========  ==========  ===============
+==========  ===========  ==============
 comparator  two windows  twenty windows
-==========  ==========  ===============
-k = -3      -1.272      -1.100
-k = -2      -1.320      -0.997
-k = 0       +0.452      +0.436
-k = +2      +0.776      +1.100
-k = +3      +2.455      +2.933
-==========  ==========  ===============
+==========  ===========  ==============
+k = -3      -1.272       -1.100
+k = -2      -1.320       -0.997
+k = 0       +0.452       +0.436
+k = +2      +0.776       +1.100
+k = +3      +2.455       +2.933
+==========  ===========  ==============
 
 The two agree within 0.5 mV, not within the printed resolution, so the
 short method is good to about 0.5 mV a comparator: enough to tell the
