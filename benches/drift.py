@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import drift, nodesets, pam4, slice_sizes, spice, thresholds   # noqa: E402
+from rxlane import drift, frontend, nodesets, pam4, slice_sizes, spice, thresholds   # noqa: E402
 from rxlane import ladder_share as share                             # noqa: E402
 from rxlane.measure import MeasureError                              # noqa: E402
 from rxlane import cpu                                               # noqa: E402
@@ -43,6 +43,7 @@ WARM         = 8e-9        # from the first symbol to the first window, while th
 WINDOWS      = 2
 WINDOWS_FLAG = "DRIFT_WINDOWS"   # more windows for a proof run; CI leaves it unset
 MAX_STEP     = "5p"
+RELTOL       = 1e-4        # traffic run only: at the default 1e-3 the gates' charge does not balance
 AC_HZ        = 0.2e6       # near the high-pass corner, where a and tau are both well conditioned
 LSB_AT_07    = thresholds.LSB_AT_07
 OUTER        = ("km3", "kp3")
@@ -104,7 +105,7 @@ def pwl_source(points, per_line=8):
     return "\n".join(["PWL("] + folded + ["+ )"])
 
 
-def circuit(env, leg_ohms, points, other_load):
+def circuit(env, leg_ohms, points, other_load, starts=None):
     vdd = env["vdd"]
     common = common_mode(vdd)
     if not SLICE.is_file():
@@ -131,7 +132,10 @@ def circuit(env, leg_ohms, points, other_load):
     lines.append("Xs inp inn r_m3 r_m2 r_m1 r_0 r_p1 r_p2 r_p3 ck %s vdd_adc vdd_clk 0 adc_slice"
                  % outputs)
     lines += ["Cl%d d%d 0 %s" % (bit, bit, LATCH_LOAD) for bit in range(1, 8)]
-    lines += nodesets.lines(nodesets.ladder(vdd), nodesets.adc_slice(vdd, False, "xs"))
+    if starts is None:
+        lines += nodesets.lines(nodesets.ladder(vdd), nodesets.adc_slice(vdd, False, "xs"))
+    else:
+        lines += list(starts)
     return lines
 
 
@@ -143,6 +147,7 @@ def coupling_deck(env, leg_ohms, taps, other_load):
     control += ["let rest%d = %s" % (index, vector) for index, vector in enumerate(rest)]
     control.append("let span = v(r_p3) - v(r_m3)")
     control.append("wrdata rest.dat span %s" % " ".join("rest%d" % index for index in range(len(rest))))
+    control += ["set width=1000", "print all > op_nodes.txt"]
     control.append("ac lin 1 %g %g" % (AC_HZ, AC_HZ))
     ratios = []
     for name in drift.JUDGED:
@@ -155,8 +160,12 @@ def coupling_deck(env, leg_ohms, taps, other_load):
     return "\n".join(lines) + "\n.end\n"
 
 
-def traffic_deck(env, leg_ohms, taps, other_load, outer, stop):
-    lines = circuit(env, leg_ohms, traffic_points(outer, stop), other_load)
+def traffic_deck(env, leg_ohms, taps, other_load, outer, stop, starts):
+    """The traffic run at RELTOL, started from STARTS, the node sets of the
+    coupling deck's operating point: at ff the tighter tolerance alone did
+    not converge from the bias design's starts."""
+    lines = circuit(env, leg_ohms, traffic_points(outer, stop), other_load, starts)
+    lines.insert(1, ".option reltol=%g" % RELTOL)
     vectors = ["v(inp)", "v(inn)"] + [offset_vector(name, gate, taps)
                                 for name in drift.JUDGED for gate in drift.GATES]
     lines.append(spice.control(["tran 1p %.5e 0 %s" % (stop, MAX_STEP),
@@ -228,7 +237,8 @@ def main():
     period = PATTERN * UI
     start = FIRST_EDGE - UI / 2 + WARM
     stop = start + count * period + 10e-12
-    deck, vectors = traffic_deck(env, leg_ohms, taps, other_load, outer, stop)
+    starts = frontend.nodesets(folder / "coupling" / "op_nodes.txt")
+    deck, vectors = traffic_deck(env, leg_ohms, taps, other_load, outer, stop, starts)
     spice.run(deck, folder / "traffic", "traffic")
     data = spice.read_wrdata(folder / "traffic" / "traffic.dat", vectors)
     time = data["scale"]
