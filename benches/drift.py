@@ -168,7 +168,8 @@ def traffic_deck(env, leg_ohms, taps, other_load, outer, stop, starts):
     lines.insert(1, ".option reltol=%g" % RELTOL)
     vectors = ["v(inp)", "v(inn)"] + [offset_vector(name, gate, taps)
                                 for name in drift.JUDGED for gate in drift.GATES]
-    lines.append(spice.control(["tran 1p %.5e 0 %s" % (stop, MAX_STEP),
+    # at the tighter tolerance steps near 1e-16 s occur, below wrdata's nine digits
+    lines.append(spice.control(["set numdgt=14", "tran 1p %.5e 0 %s" % (stop, MAX_STEP),
                                 "wrdata traffic.dat %s" % " ".join(vectors)]))
     return "\n".join(lines) + "\n.end\n", vectors
 
