@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt comparator inp inn refp refn clk outp outn vdd vss
-+ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=110f rb=13meg
++ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=1.1p rb=1.3meg
 
 * junction area and perimeter of one fin (27 nm by 50 nm), m multiplies
 .param aj=1.35e-15 pj=100e-9
@@ -20,9 +20,14 @@
 * the sign of a (inp - inn) - (refp - refn) with a = cc / (cc + Cgate) and
 * trips at (refp - refn) / a. At that threshold both gates sit at one voltage
 * for every k, and the ladder feeds only the two bias resistors.
-Ccp    inp  gp   {cc*cscale}                                                                 $ 36 x the gate and neutraliser in reset: a = 0.973, 0.7 % lower at C of 0.8
+* Cc is ten times what the division needs and Rb a tenth, with the same
+* corner, because of the slow charge in traffic. The decisions' kick holds
+* each gate's mean below its reset level, and Rb pulls that mean to the tap
+* plus Rb times the devices' net gate current, unequally on the two gates.
+* Both moves fall as 1 / Cc.
+Ccp    inp  gp   {cc*cscale}                                                                 $ 360 x the gate and neutraliser in reset: a = 0.997, a tenth of the drift at 36 x
 Ccn    inn  gn   {cc*cscale}                                                                 $ matches Ccp
-Rbp    gp   refn {rb*rscale}                                                                 $ rb (cc + Cgate) near 1.43 us, corner under 0.2 MHz at R and C of 0.8
+Rbp    gp   refn {rb*rscale}                                                                 $ rb (cc + Cgate) near 1.40 us, corner under 0.2 MHz at R and C of 0.8
 Rbn    gn   refp {rb*rscale}                                                                 $ matches Rbp
 
 * clocked tail
