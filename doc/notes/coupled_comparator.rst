@@ -40,13 +40,13 @@ in the slice.
      - 64 fins
      - as large as the input device, which holds the kickback widening of the outer thresholds to 2.4 mV at ff, where three quarters left 4.3 mV (section 4)
    * - coupling capacitors Ccp, Ccn
-     - 215 fF
-     - 110 fF
-     - 36 times the gate and neutraliser in reset (5.9 and 3.0 fF at tt), so that a is 0.973 for both sizes and moves by 0.67 % with C at 0.8
+     - 2.15 pF
+     - 1.1 pF
+     - 360 times the gate and neutraliser in reset (5.9 and 3.0 fF at tt), so that a is 0.997 for both sizes; ten times what the division needs, because the slow charge that traffic leaves on a gate falls as 1 / cc at one corner (threshold drift note, section 6)
    * - bias resistors Rbp, Rbn
-     - 6.5 Mohm
-     - 13 Mohm
-     - rb (cc + Cgate) near 1.43 us, so the high-pass corner stays under 0.2 MHz at R and C of 0.8
+     - 650 kohm
+     - 1.3 Mohm
+     - rb (cc + Cgate) near 1.40 us, so the high-pass corner stays under 0.2 MHz at R and C of 0.8
    * - tail Ntl
      - 10 fins
      - 6 fins
@@ -108,6 +108,13 @@ corner is the one that the 0.2 MHz limit binds.
      - 173.5 kHz
      - 169.4 kHz
 
+The table holds the cell with 215 and 110 fF couplers. On the cell with
+2.15 and 1.1 pF couplers (commit e63e013) the comparator bench gives a of
+0.99725, 0.99785 and 0.99636 (128 fins) and 0.99725, 0.99784 and 0.99635
+(64 fins) at tt, ss and ff, with corners of 113.7, 78.9 and 177.4 kHz (128
+fins) and 111.1, 77.2 and 173.5 kHz (64 fins). The crossed corners were
+not rerun on it.
+
 In evaluation the input devices and neutralisers conduct and the gate
 capacitance roughly doubles (a of 0.947 at tt with the clock held high, an
 ac run of the input network alone), so the VGA sees a load that changes with
@@ -119,11 +126,13 @@ the clock, as it did with the four-device comparators.
 The signal reaches the gates divided by a, so the taps step 30 mV x a around
 the same 0.45 V centre at the same 0.4 mA, and the thresholds referred to the
 ADC input stay at k x 60 mV x vdd / 0.7. The ladder takes a as a fixed
-design value, 0.9732, the tt figure of section 2 (0.97319 measured). Over
-the corners a moves by +0.59 % at ss and -0.87 % at ff, with the capacitor
-spread and the devices' own gate capacitance, which narrows the k = +-3
-thresholds by about 1.1 mV at ss and widens them by about 1.6 mV at ff
-(section 4 gives the thresholds as measured).
+design value, 0.9973, the tt figure of the cell with 2.15 pF couplers
+(0.99725 measured). Over the corners a moves by +0.06 % at ss and -0.09 %
+at ff, so the k = +-3 thresholds move by under 0.2 mV. On the cell with
+215 fF couplers, whose figures section 2 gives, a moved by +0.59 % and
+-0.87 %, which narrowed the k = +-3 thresholds by about 1.1 mV at ss and
+widened them by about 1.6 mV at ff (section 4 gives the thresholds as
+measured).
 
 4. Thresholds, kickback and the neutralisers
 --------------------------------------------

@@ -10,7 +10,8 @@ Threshold drift of the coupled gates
 
 Each comparator gate is coupled to its ADC input through Cc and biased at
 its tap through Rb, so its DC follows the tap only with the time constant
-Rb (Cc + Cgate), 1.35 us at tt on the cell as merged (8 Mohm, 165 fF).
+Rb (Cc + Cgate), 1.40 us at tt (650 kohm and 2.15 pF on the decision and
+full-scale comparators, section 6).
 Every decision pulls charge through the gate's capacitances into the
 falling tail and drains and gives most of it back in reset, and the
 devices also leave a small net current on the gate (gate tunnelling and
@@ -85,15 +86,15 @@ of commit d471c23, schematic, ``DRIFT_WINDOWS=20``, 841.7 CPU s) fits the
 same exponential to all 20 window means by least squares. Its first two
 windows are the short run's.
 
-==========  ==========  ===============
+==========  ===========  ===============
 comparator  two windows  twenty windows
-==========  ==========  ===============
-k = -3      -1.272      -1.100
-k = -2      -1.320      -0.997
-k = 0       +0.452      +0.436
-k = +2      +0.776      +1.100
-k = +3      +2.455      +2.933
-==========  ==========  ===============
+==========  ===========  ===============
+k = -3      -1.272       -1.100
+k = -2      -1.320       -0.997
+k = 0       +0.452       +0.436
+k = +2      +0.776       +1.100
+k = +3      +2.455       +2.933
+==========  ===========  ===============
 
 The two agree within 0.5 mV, not within the printed resolution, so the
 short method is good to about 0.5 mV a comparator: enough to tell the
@@ -129,7 +130,9 @@ bench_cpu_s            83.0      83.3      86.3
 
 Every threshold but k = 0 moves outward, so the slice's span widens in
 traffic, by up to 13.6 mV at ss (105 C). The row's 1 mV is missed at every
-corner, and the row stays on the pending list.
+corner on that cell. Section 6 gives the cell that meets it, and section 7
+shows that these figures, and those of section 5, carry a large error of
+the transient's Newton tolerance.
 
 5. Kick and net charge
 ----------------------
@@ -163,7 +166,150 @@ the net current dominates: the n gate of k = +3, which rests at r_p3 and
 swings highest, reaches a steady cycle mean of +17.6 mV against +5.5 mV on
 the p gate, and 12.2 of the 13.4 mV difference comes from it.
 
-The model should carry the drift as a widening of the outer and decision
-thresholds in traffic, per corner as in section 4, and not as negligible:
-every corner is far above 0.3 mV. The figures are uncertain to the extent
-that section 3 states.
+On the merged cell the model would have had to carry the drift as a
+widening of the outer and decision thresholds in traffic. On the cell of
+section 6 every figure is under 1 mV, and at most 0.34 mV at the tighter
+tolerance of section 7, and the model does not carry it.
+
+6. Changes of the cell
+----------------------
+
+Three changes of the cell were tried. Each ran first on the drift bench at
+ss, the corner of the largest figure, in a copy of the worktree at commit
+fc3aa3f that held the change (schematic), with the ladder's ``coupling`` set
+to the change's a at tt. The table gives each comparator's shift at ss in mV
+as the bench prints it.
+
+======  ================================================  ======  ======  ======  ======  =======  ======
+change  cell                                              k = -3  k = -2  k = 0   k = +2  k = +3   row
+======  ================================================  ======  ======  ======  ======  =======  ======
+none    as merged, Cc 215 and 110 fF, Rb 6.5 and 13 Mohm  -7.805  -5.276  +0.007  +5.128  +8.019   8.019
+1a      Cc 860 and 440 fF, Rb 1.625 and 3.25 Mohm         -1.946  -1.240  -0.039  +1.301  +2.047   2.047
+1b      Cc 2.15 and 1.1 pF, Rb 650 kohm and 1.3 Mohm      -0.767  -0.493  -0.014  +0.521  +0.821   0.821
+2a      neutraliser a capacitor of 0.035 fF a fin         -5.571  -2.899  +0.155  +3.384  +5.928   5.928
+2b      dummies of 4 fins a finger                        -8.959  -5.064  +0.364  +7.017  +10.359  10.359
+2c      no neutraliser                                    -1.297  -0.819  +0.502  +1.868  +1.850   1.868
+3       1a with no neutraliser                            -0.641  -0.498  +0.051  +0.597  +0.706   0.706
+======  ================================================  ======  ======  ======  ======  =======  ======
+
+Change 1 raises Cc and lowers Rb by one factor on all seven comparators, so
+the high-pass corner stays where it was. The kick that reaches a gate is its
+charge over Cc + Cgate, and Rb times any net current falls with Rb, so each
+gate's move falls by the factor. The figure follows it, 3.9 times lower for
+a factor of 4 and 9.8 times lower for 10. Change 1b meets the row at every
+corner, as the table below gives, and is the cell (commit e63e013).
+
+Change 2 aimed at the unequal moves of the two gates. On the merged cell at
+ss the kick starts both gates of k = +3 at nearly one cycle mean (-5.95 and
+-6.12 mV), and their moves differ because the gate on the higher tap settles
+7.5 to 7.7 mV above the other. A capacitor in place of each dummy (2a, 4.48
+fF on a 128-fin pair, the mean of the gate and neutraliser a fin) carries no
+gate current, yet left a gap of 6.1 to 6.5 mV. Dummies of half the fins (2b)
+widened it to 7.9 to 9.3 mV. With no neutraliser (2c) the two gates settle
+within 0.6 mV of each other and the figure falls to 1.868 mV, but the
+drains' differential kick then reaches the input. No form of change 2 meets
+the row, and section 7 shows that at ss the gap it aimed at is mostly a
+numerical error of the traffic run.
+
+Change 3 combines 1a with no neutraliser, for a quarter of the capacitance
+of 1b. It gives 0.706 mV at ss (slice load computed without the dummies),
+but the comparator bench at ss puts the outer thresholds 5.4 mV from their
+places (threshold_error_max_mv, against 1.14 mV on the merged cell and 0.6
+mV on 1b), which misses adc_thresholds, so it was not run at tt and ff.
+
+The cell of change 1b was run at every corner, and on the rows that its load
+and its coupling touch, at commit e63e013 (schematic) unless noted.
+
+==================  ======  ======  ======
+figure              tt      ss      ff
+==================  ======  ======  ======
+drift_km3_mv        -0.288  -0.767  -0.450
+drift_km2_mv        -0.208  -0.493  -0.315
+drift_k0_mv         -0.110  -0.014  +0.039
+drift_kp2_mv        +0.235  +0.521  +0.242
+drift_kp3_mv        +0.270  +0.821  +0.439
+threshold_drift_mv  0.288   0.821   0.450
+tau of a gate (ns)  1401    2016    897
+op_fallbacks        0       0       0
+bench_cpu_s         86.8    82.2    87.2
+==================  ======  ======  ======
+
+At ss the ADC bench gives comparator_offset_mv 4.82 (at most 5.5) and
+adc_enob 2.925 bits (at least 2.5), and vga_ac gives bw_min_ghz 5.24 and a
+group delay of 7.906 ps (at most 8), against 5.27 GHz and 7.516 ps on the
+merged cell (vga_ac at ss, commit fc3aa3f). The group delay rises at code 4
+in the evaluating state, with the ADC's load on each VGA output up from
+220.3 to 228.3 fF as the benches compute it from the slice, and its margin
+to the row is 0.09 ps. The comparator bench gives a of 0.99725 at tt and
+threshold_error_max_mv of 1.09, 0.6 and 1.34 at tt, ss and ff, with
+high-pass corners of 113.7 kHz at tt and 177.4 kHz at ff, and one of its
+operating points fell back to gmin stepping at tt and one at ff. The
+vga_ac_wire2 and vga_ac_load2 benches, afe_offset, ladder_share and the lane
+were not rerun on this cell.
+
+The capacitors are ideal in the schematic. A slice holds 25.9 pF of them and
+an ADC 104 pF, and no layout is drawn. The bottom plate of each should face
+the gate, where its parasitic only lowers a, which the ladder's ``coupling``
+follows, rather than the ADC input, where it would load the VGA.
+
+7. Newton tolerance of the traffic run
+--------------------------------------
+
+The bench scales the difference of two window means by about tau over the
+window (31 at ss), so 0.01 mV of error in a window mean is 0.3 mV of move.
+At ngspice's default reltol of 1e-3 the gate's charge does not balance. On
+the merged cell at ss the window means of the k = +3 gate on r_p3 rise by
+0.505 mV in 64 ns, which needs 2.1 nA into its 262 fF, while Rb carries 0.70
+nA, and 0 V sources in series with the gates of its input device and dummy
+read 0.007 and 0.040 nA over the first window (0.093 nA at most on any
+device of k = -3, 0 and +3).
+
+The bench's traffic decks were rerun by ngspice with only reltol or the
+largest step changed, and the figures were computed by the bench's own
+functions with the a and tau of the same bench run. The table gives each
+comparator's shift in mV on the merged cell at ss (commit fc3aa3f,
+schematic).
+
+======  ========  ======  ======  ======  ======  ======
+reltol  max step  k = -3  k = -2  k = 0   k = +2  k = +3
+======  ========  ======  ======  ======  ======  ======
+1e-3    5 ps      -7.805  -5.276  +0.007  +5.128  +8.019
+1e-3    2 ps      -0.218  -0.137  +0.021  +0.133  +0.201
+1e-3    1 ps      -0.955  -0.622  -0.028  +0.655  +0.948
+1e-4    5 ps      -0.081  -0.047  +0.001  +0.045  +0.076
+1e-5    5 ps      -0.043  -0.027  +0.000  +0.026  +0.041
+1e-5    2 ps      -0.040  -0.030  +0.000  +0.029  +0.040
+======  ========  ======  ======  ======  ======  ======
+
+At the default reltol no step gives a settled figure, and at 1e-4 and 1e-5
+the figure agrees within 0.04 mV. At 1e-5 the kick starts the gates of k =
++3 at -0.84 and -0.70 mV, and both settle within 0.2 mV of their taps, so
+the kick means and the net currents that the default tolerance gives at ss
+(about -6 mV, and 0.4 to 1.4 nA) are its errors. The table below gives the
+worst shift at every corner, in mV, from the same decks with 5 ps steps.
+
+===================  ======  =======  =======  =======
+cell                 reltol  tt       ss       ff
+===================  ======  =======  =======  =======
+merged (fc3aa3f)     1e-3    3.018    8.019    4.341
+merged (fc3aa3f)     1e-4    1.487    0.081    2.020
+merged (fc3aa3f)     2e-4    not run  not run  2.588
+change 1b (e63e013)  1e-3    0.288    0.821    0.450
+change 1b (e63e013)  1e-4    0.168    0.083    not run
+change 1b (e63e013)  2e-4    not run  not run  0.337
+===================  ======  =======  =======  =======
+
+At tt and ff the kick is real at the tighter tolerance. On the merged cell
+the gates of k = -3 start 0.86 mV apart at tt and 2.37 mV at ff, and the
+figure misses the row there by 1.5 to 2.6 times. The cell of change 1b meets
+it at every corner at either tolerance. On the merged cell the default
+tolerance was also run with largest steps of 2 and 1 ps at tt (3.239 and
+5.834 mV) and at ff (11.246 and 2.550 mV), and it settles no better there.
+
+At reltol 1e-5 the operating point fails at tt and ff on the merged cell,
+and at 1e-4 it fails on the cell of change 1b at ff, which is why those runs
+use 2e-4. A deck at 1e-4 took 90 to 125 s of wall time against 81 s at 1e-3,
+with two other decks on the machine. The long run of section 3 used the
+default tolerance as well, so its agreement with the two windows proves the
+fit and not the solution. The bench itself still runs at the default
+tolerance.
