@@ -243,9 +243,13 @@ in the evaluating state, with the ADC's load on each VGA output up from
 to the row is 0.09 ps. The comparator bench gives a of 0.99725 at tt and
 threshold_error_max_mv of 1.09, 0.6 and 1.34 at tt, ss and ff, with
 high-pass corners of 113.7 kHz at tt and 177.4 kHz at ff, and one of its
-operating points fell back to gmin stepping at tt and one at ff. The
-vga_ac_wire2 and vga_ac_load2 benches, afe_offset, ladder_share and the lane
-were not rerun on this cell.
+operating points fell back to gmin stepping at tt and one at ff. The rows
+that are already missed with a heavier VGA load move the same way at ss:
+vga2_group_delay from 10.325 to 10.716 ps (vga_ac_wire2),
+vga_bandwidth_load2 from 4.574 to 4.517 GHz and vga_group_delay_load2 from
+17.088 to 17.443 ps (vga_ac_load2), the first figure of each on commit
+fc3aa3f. The afe_offset, ladder_share and lane benches were not rerun on
+this cell.
 
 The capacitors are ideal in the schematic. A slice holds 25.9 pF of them and
 an ADC 104 pF, and no layout is drawn. The bottom plate of each should face
