@@ -19,7 +19,7 @@ CTLE_OUT    = 0.500
 VGA_OUT     = 0.465    # the ladder's vref, half a step above the centre
 BIAS_GATE   = 0.400    # vbn_ctle and vbn_vga
 LADDER_MID  = 0.450
-LADDER_STEP = 0.030 * 0.9973  # the coupling gain of the comparators' inputs
+LADDER_STEP = 0.030 * 0.9932  # the coupling gain of the comparators' inputs
 CTLE_NODES  = {"sp": 0.212, "sn": 0.212, "tp": 0.080, "tn": 0.080, "tp2": 0.035, "tn2": 0.035}
 VGA_CORE    = {"xp": 0.455, "xn": 0.455, "yp": 0.480, "yn": 0.480,
                "c1": 0.190, "c2": 0.210, "c3": 0.190, "fp": 0.210, "fn": 0.210,

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt comparator inp inn refp refn clk outp outn vdd vss
-+ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=1.1p rb=1.3meg
++ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=440f rb=3.25meg
 
 * junction area and perimeter of one fin (27 nm by 50 nm), m multiplies
 .param aj=1.35e-15 pj=100e-9
@@ -20,12 +20,12 @@
 * the sign of a (inp - inn) - (refp - refn) with a = cc / (cc + Cgate) and
 * trips at (refp - refn) / a. At that threshold both gates sit at one voltage
 * for every k, and the ladder feeds only the two bias resistors.
-* Cc is ten times what the division needs and Rb a tenth, with the same
+* Cc is four times what the division needs and Rb a quarter, with the same
 * corner, because of the slow charge in traffic. The decisions' kick holds
 * each gate's mean below its reset level, and Rb pulls that mean to the tap
 * plus Rb times the devices' net gate current, unequally on the two gates.
 * Both moves fall as 1 / Cc.
-Ccp    inp  gp   {cc*cscale}                                                                 $ 360 x the gate and neutraliser in reset: a = 0.997, a tenth of the drift at 36 x
+Ccp    inp  gp   {cc*cscale}                                                                 $ 145 x the gate and neutraliser in reset: a = 0.993, drift under 1 mV at every corner
 Ccn    inn  gn   {cc*cscale}                                                                 $ matches Ccp
 Rbp    gp   refn {rb*rscale}                                                                 $ rb (cc + Cgate) near 1.40 us, corner under 0.2 MHz at R and C of 0.8
 Rbn    gn   refp {rb*rscale}                                                                 $ matches Rbp

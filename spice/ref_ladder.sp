@@ -10,9 +10,9 @@
 * coupling gain
 * The comparators see the ADC input through Cc against their gates, so the
 * taps step 30 mV times that division to hold the thresholds at k x 60 mV at
-* the input. 0.9973 is the tt value of a, measured on the input network with
+* the input. 0.9932 is the tt value of a, measured on the input network with
 * the comparator in reset, and is kept fixed over the corners.
-.param coupling=0.9973
+.param coupling=0.9932
 
 * divider
 Rtop    vdd   r_p3  {(625-225*coupling)*rscale}  $ fills the 1750 ohm string, r_p3 at 0.45 V + 3 steps

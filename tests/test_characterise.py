@@ -158,8 +158,8 @@ def test_comparator_copies_carry_their_instance_sizes():
         assert latch[copy].sigma == pytest.approx(30e-3 / np.sqrt(72 if big else 48))
         assert tail[copy].nfin == (10 if big else 6)
     header = [line for line in drawn.splitlines() if line.startswith("+ params")]
-    assert header[0] == "+ params: cw=0.15f mi=16 ml=9 mt=10 mp=6 cc=2.15e-12 rb=650000"
-    assert header[2] == "+ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=1.1e-12 rb=1.3e+06"
+    assert header[0] == "+ params: cw=0.15f mi=16 ml=9 mt=10 mp=6 cc=8.6e-13 rb=1.625e+06"
+    assert header[2] == "+ params: cw=0.15f mi=8 ml=6 mt=6 mp=4 cc=4.4e-13 rb=3.25e+06"
 
 
 def test_cell_copy_sets_defaults():
@@ -177,12 +177,12 @@ def test_draw_deck_places_each_comparator_at_its_size():
     plans = [{name: [0.0, -0.03, 0.03] for name in char.COMPARATORS}]
     deck, _ = char.draw_deck(wire_env(), "/run/copies.net", groups, plans, 0.4, 300.0, 0.057)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("Xc", "Cp"))}
-    assert lines["Xc0_k0"].endswith(" comparator mi=16 ml=9 mt=10 mp=6 cc=2.15e-12 rb=650000")
-    assert lines["Xc0_kp1"].endswith(" comparator mi=8 ml=6 mt=6 mp=4 cc=1.1e-12 rb=1.3e+06")
-    # 3 x 54.58 fF of other slices, 10 fF of input wire and the own slice less
+    assert lines["Xc0_k0"].endswith(" comparator mi=16 ml=9 mt=10 mp=6 cc=8.6e-13 rb=1.625e+06")
+    assert lines["Xc0_kp1"].endswith(" comparator mi=8 ml=6 mt=6 mp=4 cc=4.4e-13 rb=3.25e+06")
+    # 3 x 54.24 fF of other slices, 10 fF of input wire and the own slice less
     # the comparator itself
-    assert float(lines["Cp0_k0"].split()[-1][:-1]) == pytest.approx(219.24, abs=0.01)
-    assert float(lines["Cp0_kp1"].split()[-1][:-1]) == pytest.approx(223.71, abs=0.01)
+    assert float(lines["Cp0_k0"].split()[-1][:-1]) == pytest.approx(217.93, abs=0.01)
+    assert float(lines["Cp0_kp1"].split()[-1][:-1]) == pytest.approx(222.36, abs=0.01)
 
 
 def test_draw_deck_starts_in_reset():
@@ -191,7 +191,7 @@ def test_draw_deck_starts_in_reset():
     deck, _ = char.draw_deck(wire_env(), "/run/copies.net", groups, plans, 0.4, 300.0, 0.057)
     starts = dict(item.split("=") for line in deck.splitlines() if line.startswith(".nodeset")
                   for item in line.split()[1:])
-    assert float(starts["v(r_p3)"]) == pytest.approx((0.450 + 3 * 0.029919) * 0.95, abs=1e-4)
+    assert float(starts["v(r_p3)"]) == pytest.approx((0.450 + 3 * 0.029796) * 0.95, abs=1e-4)
     assert float(starts["v(clk1)"]) == 0.0
     assert float(starts["v(xclk1.mid)"]) == pytest.approx(0.665)
     assert float(starts["v(xc1_km3.dr)"]) == pytest.approx(0.665)
@@ -554,7 +554,7 @@ def test_coupling_deck_drives_both_inputs_in_reset():
     assert "Vsp inp 0 dc 0.450000 ac 0.5" in deck
     assert "Vsn inn 0 dc 0.450000 ac 0.5 180" in deck
     assert "alter vck dc = 0.0000" in deck and "coupling_reset.dat" in deck
-    assert " comparator mi=16 " in deck and " cc=2.15e-12 " in deck
+    assert " comparator mi=16 " in deck and " cc=8.6e-13 " in deck
     assert "v(xc.dl)=0.665" in deck
 
 

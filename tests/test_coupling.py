@@ -138,7 +138,7 @@ def test_node_sets_start_each_lane_at_its_own_code():
     deck = lane2.build_deck(ENV, (symbols, 0.2, 9, 100e-12),
                             (symbols, 0.8, 0, 200e-12), 2e-9)
     assert "v(xpair.xa.xvga.tb1)=0.0000" in deck and "v(xpair.xb.xvga.tb1)=0.7000" in deck
-    assert "v(xpair.r_p3)=0.5398" in deck and "v(xpair.xb.xadc.xs3.xkp3.dl)=0.7000" in deck
+    assert "v(xpair.r_p3)=0.5394" in deck and "v(xpair.xb.xadc.xs3.xkp3.dl)=0.7000" in deck
 
 
 def test_threshold_ripple_is_of_the_tap_pair():

@@ -30,8 +30,8 @@ def test_adc_clock_states():
     assert high["xadc_2.xadc.xs0.xclk.mid"] == 0.0
     assert high["xadc_2.xadc.xs2.xk0.dl"] == pytest.approx(0.070 * 1.05)
     assert high["vref_2"] == pytest.approx(0.465 * 1.05)
-    assert low["xadc.r_m3"] == pytest.approx(0.450 - 3 * 0.029919)
-    assert low["xadc.r_p3"] == pytest.approx(0.450 + 3 * 0.029919)
+    assert low["xadc.r_m3"] == pytest.approx(0.450 - 3 * 0.029796)
+    assert low["xadc.r_p3"] == pytest.approx(0.450 + 3 * 0.029796)
     assert len([net for net in low if net.endswith(".latr")]) == 28
 
 
@@ -60,8 +60,8 @@ def test_bad_vdd_fails(vdd):
 
 def test_ladder_and_slice_alone():
     taps = nodesets.ladder(0.70, "ref_%s")
-    assert taps["ref_p2"] == pytest.approx(0.450 + 2 * 0.029919)
-    assert nodesets.ladder(0.70)["r_m1"] == pytest.approx(0.450 - 0.029919)
+    assert taps["ref_p2"] == pytest.approx(0.450 + 2 * 0.029796)
+    assert nodesets.ladder(0.70)["r_m1"] == pytest.approx(0.450 - 0.029796)
     assert taps["vref"] == pytest.approx(0.465)
     one = nodesets.adc_slice(0.665, clock_high=False, instance="xdut")
     assert one["xdut.clk"] == 0.0

@@ -28,11 +28,11 @@ def sized(name, line):
 def test_the_slice_sizes_its_decision_and_full_scale_comparators():
     sizes = slice_sizes.comparator_sizes()
     for name in ("km3", "km2", "k0", "kp2", "kp3"):
-        assert femto(sizes[name].pop("cc")) == pytest.approx(2150)
-        assert sizes[name] == pytest.approx({"mi": 16, "ml": 9, "mt": 10, "mp": 6, "rb": 0.65e6})
+        assert femto(sizes[name].pop("cc")) == pytest.approx(860)
+        assert sizes[name] == pytest.approx({"mi": 16, "ml": 9, "mt": 10, "mp": 6, "rb": 1.625e6})
     for name in ("km1", "kp1"):
-        assert femto(sizes[name].pop("cc")) == pytest.approx(1100)
-        assert sizes[name] == pytest.approx({"mi": 8, "ml": 6, "mt": 6, "mp": 4, "rb": 1.3e6})
+        assert femto(sizes[name].pop("cc")) == pytest.approx(440)
+        assert sizes[name] == pytest.approx({"mi": 8, "ml": 6, "mt": 6, "mp": 4, "rb": 3.25e6})
 
 
 def test_continuation_and_comment_are_read():
@@ -89,7 +89,7 @@ def test_load_follows_the_fingers_and_the_series_capacitor():
 def test_the_adc_load_on_each_vga_output():
     sizes = slice_sizes.comparator_sizes()
     total = slice_sizes.other_slices(sizes) + slice_sizes.slice_input(sizes)
-    assert femto(total) == pytest.approx(228.3, abs=0.1)
+    assert femto(total) == pytest.approx(226.9, abs=0.1)
 
 
 def test_the_adc_input_wire_matches_the_netlist():
