@@ -710,8 +710,10 @@ closing CI run repeats every row of CI at its corners.
      - The four-device comparator gave 10.37 mV against the 5.5 mV row.
      - the offset row could not be met
      - 128-fin pairs for k = -3, -2, 0, +2 and +3 and 64-fin pairs for
-       k = +-1, Cc of 215 and 110 fF and Rb of 6.5 and 13 Mohm. adc_enob gave
-       4.77, 4.52 and 5.00 mV at tt, ss and ff (worktree runs). The ADC now
+       k = +-1, Cc of 215 and 110 fF and Rb of 6.5 and 13 Mohm at first,
+       860 and 440 fF on 1.625 and 3.25 Mohm since (M9). adc_enob gave
+       4.77, 4.52 and 5.00 mV at tt, ss and ff on the first cell and 4.84 mV
+       at ss on the cell as built (worktree runs). The ADC now
        loads each VGA output with about 141 fF in reset and 277 fF in
        evaluation at ss, so the VGA's output stage went to 90 ohm with
        2.1 mA more at tt (0.092 pJ/bit); vga_bandwidth and vga_group_delay
@@ -736,9 +738,11 @@ closing CI run repeats every row of CI at its corners.
    * - M7
      - At a = 0.88 the capacitor spread alone breaks adc_thresholds.
      - a met row broken by the spread
-     - Cc is 36 times the gate and neutraliser, a = 0.9732 at tt, and the
-       ladder's span is scaled by that a. The comparator bench gave a of
-       0.9732, 0.9789 and 0.9647 at tt, ss and ff (ff with R and C at 0.8).
+     - Cc was 36 times the gate and neutraliser at first, a = 0.9732 at tt,
+       and the ladder's span is scaled by the tt value of a. The comparator
+       bench gave a of 0.9732, 0.9789 and 0.9647 at tt, ss and ff (ff with R
+       and C at 0.8). Cc is now 145 times, with a = 0.9932 at tt, so a moves
+       less over the corners (0.99465 at ss, worktree run).
      - adc_thresholds at every corner
    * - M8
      - Benches that start at a held level store it on the coupled gates.
@@ -755,9 +759,13 @@ closing CI run repeats every row of CI at its corners.
      - The design aims at a true sigma of about 3.9 mV. The BER estimate
        adds the wander sigma_s x sqrt(pi fc / 8 GHz), about 0.9 mV at the
        corner's 111 kHz at tt, and prints the rate at both ends of the
-       sigma's 90 % interval. The drift bench shows the gates' net charge:
-       the decision and full-scale thresholds move by 2.5 to 13.6 mV
-       (``doc/notes/threshold_drift.rst``), against 1 mV, so the row
-       threshold_drift is pending.
+       sigma's 90 % interval. The drift bench shows the gates' net charge
+       in traffic. On the first cell the decision and full-scale thresholds
+       moved by 1.5 to 2.6 mV at tt and ff once the traffic run was solved
+       at reltol 1e-4 (the default tolerance had shown up to 13.6 mV). Cc
+       four times larger and Rb four times smaller at the same corner give
+       0.404, 0.201 and 0.709 mV at tt, ss and ff, against 1 mV, and the
+       model's thresholds carry the measured drift
+       (``doc/notes/threshold_drift.rst``, sections 6 to 8).
      - ber_estimate; comparator_offset; threshold_drift
 

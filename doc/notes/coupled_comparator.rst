@@ -40,12 +40,12 @@ in the slice.
      - 64 fins
      - as large as the input device, which holds the kickback widening of the outer thresholds to 2.4 mV at ff, where three quarters left 4.3 mV (section 4)
    * - coupling capacitors Ccp, Ccn
-     - 2.15 pF
-     - 1.1 pF
-     - 360 times the gate and neutraliser in reset (5.9 and 3.0 fF at tt), so that a is 0.997 for both sizes; ten times what the division needs, because the slow charge that traffic leaves on a gate falls as 1 / cc at one corner (threshold drift note, section 6)
+     - 860 fF
+     - 440 fF
+     - 145 times the gate and neutraliser in reset (5.9 and 3.0 fF at tt), so that a is 0.993 for both sizes; four times what the division needs, because the slow charge that traffic leaves on a gate falls as 1 / cc at one corner (threshold drift note, section 6)
    * - bias resistors Rbp, Rbn
-     - 650 kohm
-     - 1.3 Mohm
+     - 1.625 Mohm
+     - 3.25 Mohm
      - rb (cc + Cgate) near 1.40 us, so the high-pass corner stays under 0.2 MHz at R and C of 0.8
    * - tail Ntl
      - 10 fins
@@ -112,8 +112,11 @@ The table holds the cell with 215 and 110 fF couplers. On the cell with
 2.15 and 1.1 pF couplers (commit e63e013) the comparator bench gives a of
 0.99725, 0.99785 and 0.99636 (128 fins) and 0.99725, 0.99784 and 0.99635
 (64 fins) at tt, ss and ff, with corners of 113.7, 78.9 and 177.4 kHz (128
-fins) and 111.1, 77.2 and 173.5 kHz (64 fins). The crossed corners were
-not rerun on it.
+fins) and 111.1, 77.2 and 173.5 kHz (64 fins). On the cell as built, with
+860 and 440 fF couplers (commit 7e1ed51), it gives a of 0.99465 and
+0.99463 at ss with corners of 78.8 and 77.0 kHz (worktree run of commit
+a0769bf, schematic), and the closing CI run gives every corner. The crossed
+corners were not rerun on either.
 
 In evaluation the input devices and neutralisers conduct and the gate
 capacitance roughly doubles (a of 0.947 at tt with the clock held high, an
@@ -126,9 +129,11 @@ the clock, as it did with the four-device comparators.
 The signal reaches the gates divided by a, so the taps step 30 mV x a around
 the same 0.45 V centre at the same 0.4 mA, and the thresholds referred to the
 ADC input stay at k x 60 mV x vdd / 0.7. The ladder takes a as a fixed
-design value, 0.9973, the tt figure of the cell with 2.15 pF couplers
-(0.99725 measured). Over the corners a moves by +0.06 % at ss and -0.09 %
-at ff, so the k = +-3 thresholds move by under 0.2 mV. On the cell with
+design value, 0.9932, the tt figure of the cell with 860 fF couplers
+computed from the 5.93 fF of gate and neutraliser that the 2.15 pF cell's
+a of 0.99725 gives. Over the corners a moves by about +0.15 % at ss and
+-0.23 % at ff, two and a half times the 2.15 pF cell's +0.06 % and
+-0.09 %, so the k = +-3 thresholds move by under 0.5 mV. On the cell with
 215 fF couplers, whose figures section 2 gives, a moved by +0.59 % and
 -0.87 %, which narrowed the k = +-3 thresholds by about 1.1 mV at ss and
 widened them by about 1.6 mV at ff (section 4 gives the thresholds as

@@ -166,10 +166,8 @@ the net current dominates: the n gate of k = +3, which rests at r_p3 and
 swings highest, reaches a steady cycle mean of +17.6 mV against +5.5 mV on
 the p gate, and 12.2 of the 13.4 mV difference comes from it.
 
-On the merged cell the model would have had to carry the drift as a
-widening of the outer and decision thresholds in traffic. On the cell of
-section 6 every figure is under 1 mV, and at most 0.34 mV at the tighter
-tolerance of section 7, and the model does not carry it.
+At ss most of this breakdown is an error of ngspice's default Newton
+tolerance, as section 7 shows. At tt and ff the kick is real.
 
 6. Changes of the cell
 ----------------------
@@ -196,8 +194,9 @@ Change 1 raises Cc and lowers Rb by one factor on all seven comparators, so
 the high-pass corner stays where it was. The kick that reaches a gate is its
 charge over Cc + Cgate, and Rb times any net current falls with Rb, so each
 gate's move falls by the factor. The figure follows it, 3.9 times lower for
-a factor of 4 and 9.8 times lower for 10. Change 1b meets the row at every
-corner, as the table below gives, and is the cell (commit e63e013).
+a factor of 4 and 9.8 times lower for 10. At the default tolerance change
+1b meets the row at every corner, as the table below gives (commit
+e63e013), and change 1a misses it at ss.
 
 Change 2 aimed at the unequal moves of the two gates. On the merged cell at
 ss the kick starts both gates of k = +3 at nearly one cycle mean (-5.95 and
@@ -251,10 +250,39 @@ vga_bandwidth_load2 from 4.574 to 4.517 GHz and vga_group_delay_load2 from
 fc3aa3f. The afe_offset, ladder_share and lane benches were not rerun on
 this cell.
 
-The capacitors are ideal in the schematic. A slice holds 25.9 pF of them and
-an ADC 104 pF, and no layout is drawn. The bottom plate of each should face
-the gate, where its parasitic only lowers a, which the ladder's ``coupling``
-follows, rather than the ADC input, where it would load the VGA.
+Once the bench ran its traffic at the tighter tolerance of section 7,
+change 1a met the row at every corner as well, with 2.5 times less
+capacitance than 1b, so change 1a is the cell (commit 7e1ed51, ladder
+``coupling`` 0.9932). The table below gives it at every corner, in mV at
+the ADC input, from worktree runs of commit a0769bf, whose cell and drift
+bench are those of commit 7e1ed51 (schematic).
+
+==================  ======  ======  ======
+figure              tt      ss      ff
+==================  ======  ======  ======
+drift_km3_mv        -0.386  -0.201  -0.709
+drift_km2_mv        -0.244  -0.121  -0.534
+drift_k0_mv         -0.007  -0.008  -0.012
+drift_kp2_mv        +0.256  +0.108  +0.534
+drift_kp3_mv        +0.404  +0.182  +0.709
+threshold_drift_mv  0.404   0.201   0.709
+tau of a gate (ns)  1406    2021    902
+op_fallbacks        0       0       0
+bench_cpu_s         106.9   101.6   118.6
+==================  ======  ======  ======
+
+On the same commit at ss the ADC bench gives comparator_offset_mv 4.84 and
+adc_enob's worst draw above 2.5 bits, the comparator bench gives
+threshold_error_max_mv 0.6 with a of 0.99465 and a corner of 78.8 kHz on
+k = +3, and vga_ac gives 5.247 GHz and 7.866 ps (schematic). The ADC's
+load on each VGA output is 226.9 fF as the benches compute it from the
+slice.
+
+The capacitors are ideal in the schematic, because the kit has no
+capacitor device. A slice holds 10.4 pF of them and an ADC 41.6 pF, and no
+layout is drawn. The bottom plate of each should face the gate, where its
+parasitic only lowers a, which the ladder's ``coupling`` follows, rather
+than the ADC input, where it would load the VGA.
 
 7. Newton tolerance of the traffic run
 --------------------------------------
@@ -315,15 +343,17 @@ and at 1e-4 it fails on the cell of change 1b at ff, which is why those runs
 use 2e-4. A deck at 1e-4 took 90 to 125 s of wall time against 81 s at 1e-3,
 with two other decks on the machine. The long run of section 3 used the
 default tolerance as well, so its agreement with the two windows proves the
-fit and not the solution. The bench itself still runs at the default
-tolerance.
+fit and not the solution.
 
-The model should carry the drift as a widening of the outer and decision
-thresholds in traffic, per corner as in section 4, and not as negligible:
-every corner is far above 0.3 mV. The figures are uncertain to the extent
-that section 3 states.
+The bench now runs its traffic deck at reltol 1e-4. The deck starts from
+node sets of the coupling deck's operating point, which the default
+tolerance solves, and from there the tighter tolerance converged at every
+corner on the cell of change 1a. Its steps then fall below 1e-16 s at
+times, so the traffic data are written to 14 digits, because wrdata's nine
+repeat a time and the bench refuses a time axis that does not rise. A run
+at 1e-4 took 102 to 119 CPU s a corner against 82 to 87 s at 1e-3.
 
-6. Drift in the model
+8. Drift in the model
 ---------------------
 
 The model's slice thresholds carry the drift. The characteriser takes each
@@ -340,27 +370,29 @@ regenerated and carries no drift.
 The table is generated by ``make drift-table`` from one drift bench run a
 corner (``signoff sim signoff/lane.toml drift --corner X``), reading the
 five figures ``drift_km3_mv`` to ``drift_kp3_mv`` from each run's
-``command.log``. Its source runs are worktree runs of commit fc3aa3f
-(schematic), whose largest shifts equal those of the CI run of commit
-4111fa3. The shifts are given below in mV at the ADC input, positive upward.
+``command.log``. Its source runs are the worktree runs of commit a0769bf
+in section 6, on the cell of change 1a with the traffic at reltol 1e-4
+(schematic). The shifts are given below in mV at the ADC input, positive
+upward.
 
 ==========  ========  ========  ========
 comparator  tt        ss        ff
 ==========  ========  ========  ========
-k = -3      -3.018    -7.805    -3.407
-k = -2      -1.376    -5.276    -2.403
-k = -1      -1.049    -2.635    -0.907
-k = 0       -0.722    +0.007    +0.590
-k = +1      +0.478    +2.567    +1.024
-k = +2      +1.678    +5.128    +1.459
-k = +3      +1.808    +8.019    +4.341
+k = -3      -0.386    -0.201    -0.709
+k = -2      -0.244    -0.121    -0.534
+k = -1      -0.126    -0.065    -0.273
+k = 0       -0.007    -0.008    -0.012
+k = +1      +0.124    +0.050    +0.261
+k = +2      +0.256    +0.108    +0.534
+k = +3      +0.404    +0.182    +0.709
 ==========  ========  ========  ========
 
 The bench does not measure k = -1 and +1, so each takes the mean of its two
 neighbours. Their gates rest on the taps between those of k = 0 and k = +-2,
 and the measured shifts grow smoothly from the centre outward at every
-corner. The gates' time constants in these runs are 1.43 us at tt, 2.05 to
-2.06 us at ss and 0.93 us at ff, and each bench run cost 81.6 to 83.4 CPU s.
+corner. On this cell every shift is under 1 mV, so the model's figures
+barely move with it, but the table keeps the model on what the bench
+measures.
 
 The model applies the steady-state shift from the first symbol. The gates
 reach it over a few time constants from the start of traffic, so only the
@@ -370,8 +402,13 @@ gates are slowest, every acquisition of the model bench raised
 constants), and the held code is set by the last linear steps. The shift was measured with the outer levels on the outer
 threshold, and its dependence on the input level is not measured.
 
-The model bench ran at each corner on commit 0a4795c with the drift and on
-commit fc3aa3f without it (``signoff sim signoff/lane.toml model --corner
+The runs below were made before the cell changed, on the merged cell and
+a table from its drift runs at the default tolerance (commit fc3aa3f, up to
+8.019 mV at ss), which section 7 shows to be mostly a numerical error at
+ss. They show how the model answers a drift of several millivolts. The
+closing CI run gives the model's rows on the cell and table of this
+revision. The model bench ran at each corner on commit 0a4795c with the
+drift and on commit fc3aa3f without it (``signoff sim signoff/lane.toml model --corner
 X``, model, parameters characterised from the schematic). Its rows are
 given below, without the drift (taps) and with it (drift). Every row of the
 locked limits is met in every run, row ``agc_centring`` is missed in every
