@@ -232,16 +232,17 @@ LOGIC_BENCHES = {"logic", "reset"}
 # The plan's shares, moved by the CPU that each group took in the closing run
 # before the two-lane benches, so that ladder_share and lane2 fit inside the
 # same total. gain_room keeps the plan's share. The drift run of the coupled
-# comparator gates takes its share from ladder_share's.
+# comparator gates takes its share from ladder_share's, and the 100 s more
+# that its traffic costs at reltol 1e-4 from the VGA benches'.
 BUDGET = [
     ("lane at three corners, with the 800 mVppd deck", ["lane", "lane_800"], 2000),
     ("lane_wire2 and lane_vga2 at ss",                  ["lane_wire2", "lane_vga2"], 1200),
     ("ladder_share at three corners",                   ["ladder_share"], 3700),
-    ("drift at three corners",                          ["drift"], 300),
+    ("drift at three corners",                          ["drift"], 400),
     ("lane2 at ss",                                     ["lane2"], 1600),
     ("model at three corners",                          ["model"], 2000),
     ("adc_enob",                                        ["adc_enob"], 2300),
-    ("vga_ac, vga_ac_wire2 and vga_ac_load2",           ["vga_ac", "vga_ac_wire2", "vga_ac_load2"], 500),
+    ("vga_ac, vga_ac_wire2 and vga_ac_load2",           ["vga_ac", "vga_ac_wire2", "vga_ac_load2"], 400),
     ("gain_room, with the level spacing",               ["gain_room", "levels"], 2500),
     ("comparator, afe_offset, ctle_ac, rx_term and channel",
                                                         ["comparator", "afe_offset", "ctle_ac", "rx_term", "channel"], 500),
