@@ -307,3 +307,37 @@ The largest tap ripple fell from 2.767 to 1.034 mV at tt and from 3.765 to
 The victim's eyes, at the best phase and where the slices sample, and its error counts did not move beyond 0.1 mV. vdd_fe keeps
 50 pF with 0.5 ohm a lane, under which two whole lanes ripple it by under
 0.7 mV. The datasheet's coupling table takes these two runs.
+
+9. Runs on the coupled comparators
+----------------------------------
+
+The comparators then became coupled two-device StrongARMs, with 860 and
+440 fF couplers on 1.625 and 3.25 Mohm, and ``make lane2`` ran again at tt
+and ff on commit 1385467 (schematic), one beside the other. ss runs in CI on
+the same tree.
+
+=================================  =========  =========
+figure                             tt         ff
+=================================  =========  =========
+``lane2_victim_errors``            0          0
+``lane2_victim_symbols``           128        128
+``lane2_eye_mv``                   91.81      107.34
+``lane2_eye_quiet_mv``             91.81      107.35
+``lane2_eye_loss_best_mv``         -0.00      0.01
+``lane2_eye_sampling_mv``          75.63      107.25
+``lane2_eye_sampling_quiet_mv``    75.63      107.27
+``lane2_eye_loss_mv``              0.01       0.02
+``lane2_ripple_taps_mv``           0.163      0.235
+``lane2_ripple_vdd_fe_mv``         0.524      0.850
+``lane2_ripple_vdd_adc_mv``        2.585      2.662
+``op_fallbacks``                   0          0
+``bench_cpu_s``                    1197.1     1269.9
+=================================  =========  =========
+
+The taps ripple by a sixth to an eighth of what they did on the four-device
+comparators (1.034 and 1.783 mV), because the ladder now feeds only the
+gates' bias resistors and no reference device. The victim decodes every
+symbol at both corners, and the aggressor costs it at most 0.02 mV of eye.
+At tt the victim's clock phase came out at 18.75 ps with an early margin of
+24.02 ps where its slices sample, and the aggressor ran on the same phase
+(clock offset 0 ps). The datasheet's coupling table takes these two runs.
