@@ -235,7 +235,7 @@ at most 0.19 % of the peak, and their peaks lie 0.0 ps apart. The main cursor
 is 0.636 of the incident pulse.
 
 The table gives the BER estimate of each corner at 200 mVppd. The eyes, margins,
-levels and offsets are transistor figures (schematic) of the closing CI run of commit c17cbb7, and the noise
+levels and offsets are transistor figures (schematic) of the closing CI run of commit 7bf4173, and the noise
 and jitter are those that the model assumes. Three figures separated by a slash
 belong to the lower, middle and upper eye.
 
@@ -247,72 +247,76 @@ belong to the lower, middle and upper eye.
      - ss
      - ff
    * - eye at the sampling instants (mV)
-     - 78.7
-     - 84.3
-     - 108.6
+     - 75.1
+     - 82.1
+     - 107.4
    * - three eyes at the sampling instants (mV)
-     - 86.1 / 78.7 / 83.0
-     - 87.7 / 85.1 / 84.3
-     - 108.6 / 108.7 / 110.0
+     - 78.9 / 75.1 / 76.7
+     - 86.1 / 82.5 / 82.1
+     - 114.5 / 107.4 / 117.7
    * - eye centre less threshold (mV)
-     - +4.0 / +0.5 / -3.7
-     - -7.4 / -0.2 / +7.5
-     - -19.4 / +1.0 / +19.3
+     - +1.4 / +0.5 / -1.1
+     - -7.2 / -0.2 / +7.3
+     - -24.4 / +1.0 / +24.1
    * - largest threshold error (mV)
-     - 3.06
-     - 2.70
-     - 3.95
+     - 1.10
+     - 0.60
+     - 1.65
    * - front-end offset sigma (mV)
-     - 1.73
-     - 2.50
-     - 1.57
+     - 1.74
+     - 2.53
+     - 1.58
    * - comparator offset sigmas (mV)
-     - 7.12 / 5.36 / 3.97
-     - 7.25 / 5.36 / 3.99
-     - 7.09 / 5.29 / 3.93
+     - 3.05 / 3.74 / 4.39
+     - 3.05 / 3.22 / 4.10
+     - 2.67 / 3.92 / 4.53
+   * - baseline wander (mV rms)
+     - 0.89
+     - 0.75
+     - 1.42
    * - gain, pads to ADC input
-     - 2.76
-     - 2.85
-     - 3.49
+     - 2.80
+     - 2.84
+     - 3.64
    * - noise at the slice (mV rms)
-     - 5.51
-     - 5.70
-     - 6.97
+     - 5.61
+     - 5.69
+     - 7.28
    * - jitter term (mV rms)
-     - 1.41
-     - 1.68
-     - 1.43
+     - 1.63
+     - 1.59
+     - 1.75
    * - total sigma (mV)
-     - 9.28
-     - 9.70
-     - 10.17
+     - 7.55
+     - 7.64
+     - 9.01
    * - Q, nearer edge of the worst eye
-     - 3.88
-     - 3.48
-     - 3.04
+     - 4.79
+     - 4.33
+     - 3.68
    * - log10 BER estimate
-     - -5.2
-     - -4.5
-     - -3.8
+     - -6.8
+     - -6.0
+     - -4.6
    * - log10 BER estimate, comparator sigmas x 0.73
-     - -6.5
-     - -5.5
-     - -4.4
+     - -7.7
+     - -6.7
+     - -4.9
    * - log10 BER estimate, comparator sigmas x 1.65
-     - -3.4
-     - -3.1
-     - -2.8
+     - -4.9
+     - -4.6
+     - -3.8
    * - Q, noise and jitter alone
-     - 6.11
-     - 5.41
-     - 4.35
+     - 6.18
+     - 5.63
+     - 4.18
    * - log10 BER estimate, noise and jitter alone
      - -10.0
-     - -8.3
-     - -5.9
+     - -8.9
+     - -5.6
 
-The highest estimate is -3.8 (log10 BER) at ff, where the largest term of the
-total sigma is the comparator offset. A sigma from 10 draws bounds the true sigma only within
+The highest estimate is -4.6 (log10 BER) at ff, where the largest term of the
+total sigma is the noise. A sigma from 10 draws bounds the true sigma only within
 0.73 to 1.65 times its value (90 %), so the two rows after the estimate give the
 rate with every comparator sigma at either end. The row ber_estimate of the model
 bench judges the point estimate, computed by the same function on the model's eye.
@@ -333,67 +337,67 @@ belong to the km2, k0 and kp2 thresholds.
      - ss
      - ff
    * - log10 BER estimate, draw 1
-     - -8.6
-     - -7.9
-     - -6.1
-   * - log10 BER estimate, draw 2
-     - -9.7
      - -8.9
-     - -7.1
-   * - log10 BER estimate, draw 3
-     - -7.1
-     - -7.0
      - -6.4
+     - -5.3
+   * - log10 BER estimate, draw 2
+     - -7.6
+     - -5.7
+     - -4.9
+   * - log10 BER estimate, draw 3
+     - -9.2
+     - -8.0
+     - -6.0
    * - log10 BER estimate, draw 4
-     - -6.1
-     - -8.6
-     - -7.5
+     - -7.9
+     - -7.3
+     - -6.2
    * - log10 BER estimate, draw 5
-     - -9.1
-     - -5.8
+     - -8.0
+     - -6.0
      - -4.9
    * - log10 BER estimate, draw 6
-     - -9.4
-     - -6.3
-     - -5.0
+     - -8.6
+     - -8.0
+     - -6.4
    * - log10 BER estimate, draw 7
-     - -9.0
-     - -8.5
+     - -8.4
      - -7.5
-   * - log10 BER estimate, draw 8
-     - -10.1
-     - -6.6
-     - -5.2
-   * - log10 BER estimate, draw 9
-     - -8.0
-     - -9.3
-     - -8.0
-   * - log10 BER estimate, draw 10
-     - -7.9
-     - -7.0
-     - -5.4
-   * - log10 BER estimate, mean over the draws
-     - -7.1
-     - -6.6
-     - -5.5
-   * - worst draw
-     - 4
-     - 5
-     - 5
-   * - threshold errors of the worst draw (mV)
-     - -12.98 / -0.14 / +0.80
-     - +6.24 / -5.21 / -7.67
-     - +6.71 / -5.25 / -6.94
-   * - Q, nearer edge, worst draw
-     - 4.39
-     - 4.21
-     - 3.87
-   * - log10 BER estimate, worst draw
      - -6.1
+   * - log10 BER estimate, draw 8
+     - -8.1
+     - -5.9
+     - -4.8
+   * - log10 BER estimate, draw 9
+     - -7.0
+     - -7.3
      - -5.8
+   * - log10 BER estimate, draw 10
+     - -8.3
+     - -6.5
      - -4.9
+   * - log10 BER estimate, mean over the draws
+     - -7.8
+     - -6.3
+     - -5.2
+   * - worst draw
+     - 9
+     - 2
+     - 8
+   * - threshold errors of the worst draw (mV)
+     - +2.75 / +2.10 / +7.65
+     - +0.57 / +6.58 / -6.84
+     - +0.45 / -4.25 / -5.84
+   * - Q, nearer edge, worst draw
+     - 4.81
+     - 4.17
+     - 3.72
+   * - log10 BER estimate, worst draw
+     - -7.0
+     - -5.7
+     - -4.8
 
-The worst draw of all is seed 5 at ff, with an estimate of -4.9 (log10 BER).
+The worst draw of all is seed 8 at ff, with an estimate of -4.8 (log10 BER).
 Like the average above, every per-draw figure is an estimate under 2 mV rms of
 noise at the pads and 1 ps rms of jitter, not a measured rate.
 
@@ -416,6 +420,14 @@ The estimate rests on these assumptions:
   Each decision comparator (k = -2, 0, +2) takes its own sigma over the ENOB
   bench's draws at the corner, about its own mean. The last two rows of the first
   table leave the offsets out.
+- The comparators' gates are coupled through Cc and biased through Rb, so random
+  (scrambled) symbols of rms sigma_s leave their content under the coupling corner
+  fc as a baseline wander on every threshold, sigma_s x sqrt(pi x fc / 8 GHz) rms:
+  the symbols' power spreads evenly to 4 GHz, and a first-order high-pass removes
+  the part within its noise bandwidth of pi x fc / 2. sigma_s is the rms of the
+  lane's four level means, and fc the corner that the model bench's characteriser
+  measures at the corner. The wander joins the Gaussian terms, and PRBS7, whose
+  lowest line lies at 63 MHz, cannot show it in the lane.
 - Per draw, the three decision thresholds take the errors that the ENOB bench
   prints for that draw at the corner, and only the front-end offset is a Gaussian
   term. An error is the threshold's place at the ADC input less k LSB.
@@ -510,7 +522,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_gain_range
      - at least 14 dB
      - 17.4
-     - 16.24
+     - 16.23
      - 17.47
      - schematic
      - vga_ac
@@ -531,22 +543,22 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_bandwidth
      - at least 5 GHz
      -  
-     - 5.349
+     - 5.247
      -  
      - schematic
      - vga_ac
    * - vga_group_delay
      - at most 8 ps
      -  
-     - 5.453
+     - 7.866
      -  
      - schematic
      - vga_ac
    * - adc_enob
      - at least 2.5 bits
-     - 2.818
-     - 2.697
-     - 2.818
+     - 2.938
+     - 2.925
+     - 2.935
      - schematic
      - adc_enob
    * - adc_enob_draws
@@ -607,14 +619,14 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - model_eye
      - at most 20 %
-     - 2.44
-     - 0.56
-     - 3.66
+     - 2.68
+     - 2.25
+     - 0.78
      - model and schematic
      - lane
    * - energy
      - at most 0.8 pJ/bit
-     - 0.4551
+     - 0.5617
      -  
      -  
      - schematic
@@ -622,7 +634,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_ss
      - at least 45 mV (stretch)
      -  
-     - 85.31
+     - 83.78
      -  
      - schematic
      - lane
@@ -664,14 +676,14 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga2_bandwidth
      - at least 5 GHz (stretch)
      -  
-     - 5.32
+     - 5.333
      -  
      - schematic
      - vga_ac_wire2
    * - vga2_group_delay
      - at most 8 ps (stretch)
      -  
-     - 9.733 (unmet)
+     - 10.68 (unmet)
      -  
      - schematic
      - vga_ac_wire2
@@ -685,7 +697,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_vga2_ss
      - at least 45 mV (stretch)
      -  
-     - 84.95
+     - 83.64
      -  
      - schematic
      - lane_vga2
@@ -754,9 +766,9 @@ The model's rows are estimates under the noise and jitter of section 3.
      - flow
    * - afe_offset
      - at most 6 mV
-     - 1.733
-     - 2.502
-     - 1.574
+     - 1.742
+     - 2.526
+     - 1.581
      - schematic
      - afe_offset
    * - vcm_settle
@@ -768,72 +780,79 @@ The model's rows are estimates under the noise and jitter of section 3.
      - rx_term
    * - comparator_offset
      - at most 5.5 mV
-     - 10.37 (unmet)
-     - 10.44 (unmet)
-     - 10.41 (unmet)
+     - 4.76
+     - 4.84
+     - 4.54
      - schematic
      - adc_enob
    * - adc_thresholds
      - at most 5 mV
-     - 3.06
-     - 2.7
-     - 3.95
+     - 1.1
+     - 0.6
+     - 1.65
      - schematic
      - comparator
    * - eye_sampling
      - at least 45 mV (stretch)
-     - 78.71
-     - 84.34
-     - 108.6
+     - 75.11
+     - 82.08
+     - 107.4
      - schematic
      - lane
    * - margin_early
      - at least 25 ps (stretch)
-     - 30.52
-     - 26.16
-     - 58.71
+     - 24.25 (unmet)
+     - 27.01
+     - 64.21
      - schematic
      - lane
    * - margin_late
      - at least 25 ps (stretch)
-     - 55.67
-     - 34.27
-     - 38.4
+     - 61.56
+     - 32.17
+     - 33.6
      - schematic
      - lane
    * - ladder_threshold_shift
      - at most 2 mV
-     - 0.963
-     - 1.326
-     - 1.464
+     - 0.006
+     - 0.434
+     - 0.006
      - schematic
      - ladder_share
    * - ladder_tap_ripple
      - at most 2 mV
-     - 1.037
-     - 0.592
-     - 1.815
+     - 0.334
+     - 0.198
+     - 0.576
      - schematic
      - ladder_share
+   * - threshold_drift
+     - at most 1 mV
+     - 0.404
+     - 0.201
+     - 0.709
+     - schematic
+     - drift
    * - agc_centring
      - at most 8 %
-     - 11.34 (unmet)
-     - 10.53 (unmet)
-     - 12.2 (unmet)
+     - 10.74 (unmet)
+     - 10.1 (unmet)
+     - 12.4 (unmet)
      - model
      - model
    * - hold_bit_errors
      - at most 0 bits (stretch)
      - 0
-     - 0
-     - 12 (unmet)
+     - 1 (unmet)
+     - 3 (unmet)
      - model
      - model
    * - ber_estimate
      - at most -5 log10 (stretch)
-     - -5.462
-     - -6.282
-     - -5.636
+     - -6.625
+     - -5.841
+     - -6.457
      - model
      - model
    * - agc_hold_changes
@@ -845,7 +864,7 @@ The model's rows are estimates under the noise and jitter of section 3.
      - model
    * - tt_par_vga_gain
      - at most 0.1 dB
-     - 0.00038
+     - 0.00042
      -  
      -  
      - model
@@ -860,49 +879,49 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_sampling_vga2
      - at least 45 mV (stretch)
      -  
-     - 83.88
+     - 83.16
      -  
      - schematic
      - lane_vga2
    * - margin_early_vga2
      - at least 25 ps (stretch)
      -  
-     - 25.65
+     - 26.49
      -  
      - schematic
      - lane_vga2
    * - margin_late_vga2
      - at least 25 ps (stretch)
      -  
-     - 34.61
+     - 32.54
      -  
      - schematic
      - lane_vga2
    * - eye_wire2_ss
      - at least 45 mV (stretch)
      -  
-     - 84.88
+     - 83.13
      -  
      - schematic
      - lane_wire2
    * - eye_sampling_wire2
      - at least 45 mV (stretch)
      -  
-     - 84.07
+     - 81.01
      -  
      - schematic
      - lane_wire2
    * - margin_early_wire2
      - at least 25 ps (stretch)
      -  
-     - 26.45
+     - 27.43
      -  
      - schematic
      - lane_wire2
    * - margin_late_wire2
      - at least 25 ps (stretch)
      -  
-     - 33.84
+     - 31.3
      -  
      - schematic
      - lane_wire2
@@ -923,21 +942,21 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - eye_sampling_800
      - at least 45 mV (stretch)
      -  
-     - 39.01 (unmet)
+     - 38.94 (unmet)
      -  
      - schematic
      - lane
    * - margin_early_800
      - at least 25 ps (stretch)
      -  
-     - 12.51 (unmet)
+     - 11.83 (unmet)
      -  
      - schematic
      - lane
    * - margin_late_800
      - at least 25 ps (stretch)
      -  
-     - 42.7
+     - 42.68
      -  
      - schematic
      - lane
@@ -965,7 +984,7 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - lane2_eye_loss
      - at least -5 and at most 5 mV
      -  
-     - 0.02
+     - 0
      -  
      - schematic
      - lane2
@@ -993,14 +1012,14 @@ The model's rows are estimates under the noise and jitter of section 3.
    * - vga_bandwidth_load2
      - at least 5 GHz
      -  
-     - 4.713 (unmet)
+     - 4.528 (unmet)
      -  
      - schematic
      - vga_ac_load2
    * - vga_group_delay_load2
      - at most 8 ps
      -  
-     - 11.14 (unmet)
+     - 17.45 (unmet)
      -  
      - schematic
      - vga_ac_load2
@@ -1013,51 +1032,51 @@ The model's rows are estimates under the noise and jitter of section 3.
      - vga_ac_load2
    * - gain_room_200
      - at least 1 dB
-     - -0.009 (unmet)
-     - -4.719 (unmet)
-     - -1.412 (unmet)
+     - -0.117 (unmet)
+     - -4.61 (unmet)
+     - -1.418 (unmet)
      - schematic
      - gain_room
    * - gain_room_800
      - at least 1 dB
-     - 0.729 (unmet)
-     - 1.233
-     - -0.134 (unmet)
+     - 0.985 (unmet)
+     - 1.529
+     - 0.111 (unmet)
      - schematic
      - gain_room
    * - gain_room_120
      - at least 0.5 dB
-     - 1.437
-     - 2.181
-     - 3.209
+     - 1.458
+     - 2.1
+     - 3.231
      - schematic
      - gain_room
    * - gain_room_120_crossed
      - at least 0.5 dB (stretch)
-     - -1.344 (unmet)
-     - -1.101 (unmet)
-     - -2.563 (unmet)
+     - -1.317 (unmet)
+     - -1.066 (unmet)
+     - -2.643 (unmet)
      - schematic
      - gain_room
    * - rlm_800
      - at least 0.95 ratio
      - 1.035
-     - 0.7971 (unmet)
+     - 0.7967 (unmet)
      - 1.103
      - schematic
      - gain_room
    * - ctle_dc_gain
      - at least -4 and at most -2 dB
      - -3.01
-     - -3.154
+     - -3.155
      - -3.016
      - schematic
      - ctle_ac
    * - ctle_peaking_4ghz
      - at least 4.5 and at most 7.5 dB
-     - 5.94
-     - 5.489
-     - 4.808
+     - 5.939
+     - 5.488
+     - 4.807
      - schematic
      - ctle_ac
 .. results-end
@@ -1168,6 +1187,140 @@ baseline wander that the corner makes of scrambled symbols (section 5). The
 tables are generated by ``doc/results.py`` from the runs that they name.
 
 .. adc-begin
+
+Offsets over the ten fixed-seed draws, adc_enob, the closing CI run of commit 7bf4173 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - unit
+     - tt
+     - ss
+     - ff
+   * - offset sigma, k = -3
+     - mV
+     - 3.84
+     - 4.49
+     - 4.01
+   * - offset sigma, k = -2
+     - mV
+     - 3.04
+     - 3.05
+     - 2.67
+   * - offset sigma, k = -1
+     - mV
+     - 3.95
+     - 4.07
+     - 4.04
+   * - offset sigma, k = 0
+     - mV
+     - 3.74
+     - 3.21
+     - 3.92
+   * - offset sigma, k = +1
+     - mV
+     - 4.1
+     - 3.96
+     - 4.16
+   * - offset sigma, k = +2
+     - mV
+     - 4.39
+     - 4.1
+     - 4.53
+   * - offset sigma, k = +3
+     - mV
+     - 4.76
+     - 4.84
+     - 4.54
+   * - largest sigma of k = -3, -2, 0, +2, +3
+     - mV
+     - 4.76
+     - 4.84
+     - 4.54
+   * - largest threshold error of the draws
+     - mV
+     - 9.161
+     - 9.086
+     - 9.327
+   * - ENOB, worst draw
+     - bits
+     - 2.938
+     - 2.925
+     - 2.935
+   * - draws
+     -  
+     - 10
+     - 10
+     - 10
+
+Steady threshold moves in random PAM4 traffic, drift, the closing CI run of commit 7bf4173 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - unit
+     - tt
+     - ss
+     - ff
+   * - drift, k = -3
+     - mV
+     - -0.386
+     - -0.201
+     - -0.709
+   * - drift, k = -2
+     - mV
+     - -0.244
+     - -0.121
+     - -0.534
+   * - drift, k = 0
+     - mV
+     - -0.007
+     - -0.008
+     - -0.012
+   * - drift, k = +2
+     - mV
+     - 0.256
+     - 0.108
+     - 0.534
+   * - drift, k = +3
+     - mV
+     - 0.404
+     - 0.182
+     - 0.709
+   * - largest drift
+     - mV
+     - 0.404
+     - 0.201
+     - 0.709
+
+Input coupling from the characteriser and the wander that the BER estimate carries, model, the closing CI run of commit 7bf4173 (model on characterised schematic blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - unit
+     - tt
+     - ss
+     - ff
+   * - coupling gain a, in reset
+     -  
+     - 0.9932
+     - 0.9946
+     - 0.9909
+   * - coupling high-pass corner
+     - Hz
+     - 113149
+     - 78702
+     - 176385
+   * - baseline wander of scrambled symbols
+     - mV rms
+     - 0.914
+     - 0.741
+     - 1.254
+
 .. adc-end
 
 7. Doubled wire loads
@@ -1197,13 +1350,13 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 17.4
      - 17.4
      - n/a
-     - 0
+     - -0.001
    * - gain range, dB
      - ss
-     - 16.24
+     - 16.23
      - 16.23
      - n/a
-     - -0.001
+     - 0
    * - gain range, dB
      - ff
      - 17.47
@@ -1248,40 +1401,40 @@ document (``doc/wire_loads.rst``) names the bench behind each column.
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.349
-     - 5.32
+     - 5.247
+     - 5.333
      - n/a
-     - -0.029
+     - +0.086
    * - group-delay variation, ps
      - ss
-     - 5.453
-     - 9.733 (unmet)
+     - 7.866
+     - 10.68 (unmet)
      - n/a
-     - +4.28
+     - +2.81
    * - eye at the best phase, mV
      - ss
-     - 85.31
-     - 84.95
-     - 84.88
-     - -0.36 / -0.43
+     - 83.78
+     - 83.64
+     - 83.13
+     - -0.14 / -0.65
    * - eye at the sampling instants, mV
      - ss
-     - 84.34
-     - 83.88
-     - 84.07
-     - -0.46 / -0.27
+     - 82.08
+     - 83.16
+     - 81.01
+     - +1.08 / -1.07
    * - early timing margin, ps
      - ss
-     - 26.16
-     - 25.65
-     - 26.45
-     - -0.51 / +0.29
+     - 27.01
+     - 26.49
+     - 27.43
+     - -0.52 / +0.42
    * - late timing margin, ps
      - ss
-     - 34.27
-     - 34.61
-     - 33.84
-     - +0.34 / -0.43
+     - 32.17
+     - 32.54
+     - 31.3
+     - +0.37 / -0.87
    * - symbol errors, symbols
      - ss
      - 0
@@ -2165,7 +2318,7 @@ mean over the measured window. The tables are generated by
 
 .. coupling-begin
 
-ladder_share, the closing CI run of commit c17cbb7 (schematic):
+ladder_share, the closing CI run of commit 7bf4173 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -2177,51 +2330,51 @@ ladder_share, the closing CI run of commit c17cbb7 (schematic):
      - ff
    * - largest victim threshold shift
      - mV
-     - 0.963
-     - 1.326
-     - 1.464
+     - 0.006
+     - 0.434
+     - 0.006
    * - largest tap ripple
      - mV
-     - 1.037
-     - 0.592
-     - 1.815
+     - 0.334
+     - 0.198
+     - 0.576
    * - vref ripple
      - mV
-     - 0.588
-     - 0.283
-     - 1.24
+     - 0.204
+     - 0.125
+     - 0.321
    * - vdd_adc ripple
      - mV
-     - 3.632
-     - 2.625
-     - 4.865
+     - 3.771
+     - 2.746
+     - 5.129
    * - vdd_clk ripple
      - mV
-     - 1.403
-     - 1.104
-     - 1.706
+     - 1.462
+     - 1.173
+     - 1.764
    * - widest final bracket of the search
      - mV
-     - 0.354
-     - 0.264
-     - 0.323
+     - 0.332
+     - 0.293
+     - 0.356
    * - victim threshold error, aggressor stopped
      - mV
-     - 15.258
-     - 12.569
-     - 15.632
+     - 4.415
+     - 4.548
+     - 4.504
    * - source resistance a leg
      - ohm
-     - 39
-     - 71.37
-     - 24.46
+     - 23.7
+     - 43.95
+     - 14.73
    * - CPU
      - s
-     - 1190.6
-     - 1167.6
-     - 1239.2
+     - 981
+     - 946.4
+     - 1020.8
 
-lane2 at ss in the closing CI run of commit c17cbb7, and the recorded make lane2 runs (schematic):
+lane2 at ss in the closing CI run of commit 7bf4173, and the recorded make lane2 runs (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -2239,7 +2392,7 @@ lane2 at ss in the closing CI run of commit c17cbb7, and the recorded make lane2
    * - aggressor code
      -  
      - 3
-     - 2
+     - 1
      - 3
    * - victim symbol errors, aggressor active
      - symbols
@@ -2258,49 +2411,49 @@ lane2 at ss in the closing CI run of commit c17cbb7, and the recorded make lane2
      - 128
    * - eye at the best phase, active
      - mV
-     - 84.96
-     - 87.7
-     - 112.43
+     - 83.4
+     - 91.81
+     - 107.34
    * - eye at the best phase, quiet
      - mV
-     - 84.99
-     - 87.73
-     - 112.44
+     - 83.41
+     - 91.81
+     - 107.35
    * - eye at the sampling instants, active
      - mV
-     - 83.97
-     - 78.91
-     - 108.47
+     - 82.5
+     - 75.63
+     - 107.25
    * - eye at the sampling instants, quiet
      - mV
-     - 84
-     - 79
-     - 108.52
+     - 82.5
+     - 75.63
+     - 107.27
    * - eye loss at the sampling instants
      - mV
+     - 0
+     - 0.01
      - 0.02
-     - 0.09
-     - 0.05
    * - largest tap ripple
      - mV
-     - 0.593
-     - 1.034
-     - 1.783
+     - 0.078
+     - 0.163
+     - 0.235
    * - vdd_fe ripple
      - mV
-     - 0.412
-     - 0.486
-     - 0.645
+     - 0.491
+     - 0.524
+     - 0.85
    * - vdd_adc ripple
      - mV
-     - 1.803
-     - 2.239
-     - 2.906
+     - 1.691
+     - 2.585
+     - 2.662
    * - vdd_clk ripple
      - mV
-     - 0.66
-     - 0.678
-     - 1.338
+     - 0.689
+     - 1.061
+     - 1.116
    * - aggressor symbol errors
      - symbols
      - 0
@@ -2308,9 +2461,9 @@ lane2 at ss in the closing CI run of commit c17cbb7, and the recorded make lane2
      - 0
    * - CPU
      - s
-     - 1436.6
-     - 1472.5
-     - 1435.6
+     - 1229.8
+     - 1197.1
+     - 1269.9
 
 .. coupling-end
 
@@ -2347,46 +2500,46 @@ after three recorded attempts is listed with its best figure.
      - -4.72 dB at ss (worst condition ss_low_rc), -0.01 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run, schematic): the VGA's gm times R falls with R and temperature on the resistor-referenced bias, as R^0.65 or about 2.3 dB a gain stage from R at 1.2 to 0.8, because its input devices run in moderate inversion, and the termination against the fixed source moves 1.8 dB more; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
    * - lane:spec:gain_room_800
      - 0.73 dB at tt, -0.13 dB at ff, against 1 dB (1.23 dB at ss; gain_room, closing CI run, schematic): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
-   * - lane:spec:comparator_offset
-     - 10.44 mV at ss, 10.37 mV at tt and 10.41 mV at ff against 5.5 mV (adc_enob, worst of k = -3, -2, 0, +2 and +3 over ten fixed-seed draws, closing CI run of commit c17cbb7, schematic, with the ladder's taps at 5 pF; 10.37, 10.25 and 10.33 mV on 1 pF taps; the first cut gave 12.42 mV at ss): the five comparators were enlarged to 96-fin pairs, and larger pairs widened the outer thresholds past adc_thresholds by kickback through the VGA's output resistance, or slowed the decision by up to 70 ps with weaker tails; five attempts in doc/notes/adc_comparator.rst section 4; k = -3 alone would need about 340 fins a device on these seeds, so the row needs a low-offset structure that adds no input capacitance
    * - lane:spec:agc_centring
-     - 12.2 % at ff, 11.34 % at tt and 10.53 % at ss against 8 % (model bench, closing CI run of commit c17cbb7, on the weighted choice and the enlarged comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 12 in the closing CI run of commit c17cbb7 (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
+     - 12.03 % at ff, 10.68 % at tt and 9.47 % at ss against 8 % (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, on the coupled two-device comparators, whose own offset sigmas the model now draws from; 12.2 % at ff, 11.34 % at tt and 10.53 % at ss in the closing CI run of commit c17cbb7 on the weighted choice and the enlarged comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 12 in the closing CI run of commit c17cbb7 (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
    * - lane:spec:vga_bandwidth_load2
-     - 4.713 GHz at ss against 5 GHz (vga_ac_load2, closing CI run of commit e96e1bc, schematic, on the enlarged comparators and with the CTLE biased through rx_term; 4.714 GHz from an ideal 0.45 V source in the closing CI run of commit f4d7a0a; 5.09 GHz with two first-cut ADCs): the bench's second load is a second ADC as built, 197.6 fF a side with the enlarged comparators, above the 145.6 fF of two first-cut ADCs that the VGA is designed to drive; with one enlarged ADC, 98.8 fF, vga_ac gives 5.349 GHz (doc/notes/adc_comparator.rst section 4)
+     - 4.574 GHz at ss against 5 GHz (vga_ac_load2, evaluating state, code 0, worktree run of commit cba1e59, schematic, 90 ohm output stage and the coupled comparators of commit d208594; 4.275 GHz on commit e62e21e with the 150 ohm stage and first-cut coupled comparators; 4.713 GHz in the closing CI run of commit c17cbb7 with four-device comparators): two coupled ADCs in evaluation load each output with about 550 fF at ss (277 fF each, 141 fF each in reset); on the first cut a 75 ohm output stage reached 5.058 GHz but 12.010 ps, and an outer-loop pole large enough to damp it took the bandwidth below 5 GHz; attempts in doc/notes/vga_output_stage.rst section 6
    * - lane:spec:vga_group_delay_load2
-     - 11.138 ps at ss against 8 ps (vga_ac_load2 at ss, evaluating state, closing CI run of commit e96e1bc, schematic, enlarged comparators, CTLE through rx_term; 11.083 ps from the ideal source before; 6.73 ps with two first-cut ADCs): same load as vga_bandwidth_load2; vga_ac with one enlarged ADC gives 5.453 ps
+     - 17.088 ps at ss against 8 ps (vga_ac_load2, evaluating state, code 4, worktree run of commit cba1e59, schematic; 15.234 ps on commit e62e21e; 11.138 ps in the closing CI run of commit c17cbb7 with four-device comparators): same load as vga_bandwidth_load2; the gain stays flat to about 3 GHz while the group delay rises towards 4 GHz at every code (12.8 to 17.1 ps), so the loop's poles are underdamped; vga_ac with one ADC gives 7.516 ps
    * - constant_gm_bias
      - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run in moderate inversion (gm/Id of 11 to 13 per volt at 3.7 to 5 uA a fin at ss, gm growing as the 0.32 to 0.40 power of the current), so gm times R goes as R^0.65, 2.3 dB a stage from R at 1.2 to 0.8, and constant gm times R would need 3.2 times the current; code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst section 4); ratio gains close each stage to 0.35 to 0.5 dB, but the termination's 1.8 dB remains, so the gain rooms need the front-end revision
    * - vga_code15_gain
      - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
    * - hold_bit_errors
-     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.05 Mbit checked each after lock): 0 at tt, 0 at ss and 12 at ff (6, 3 and 3) on the weighted choice and the enlarged comparators (model bench, closing CI run of commit c17cbb7, each draw with one lock rise and the checker's word count agreeing); 214 at ss and 922 at ff on the nearer-centre rule with first-cut comparators; stretch row hold_bit_errors, zero is wanted
+     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.05 Mbit checked each after lock): 0 at tt, 0 at ss and 3 at ff (1, 0 and 2) on the coupled two-device comparators with each comparator's own offset sigma (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, each draw with one lock rise and the checker's word count agreeing); 0, 0 and 12 on the enlarged four-device comparators and one pooled sigma in the closing CI run of commit c17cbb7; stretch row hold_bit_errors, zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
-     - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings
+     - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings; since the model's thresholds carry the drift table (model/params/drift.csv), which holds tt, ss and ff alone, make crossed stops at the characteriser for every crossing until each has a drift run of its own
    * - link_budget_noise
      - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
    * - phase_800
      - the lane's 800 mVppd deck decodes 128 symbols clean at ss in CI (closing CI run of commit e96e1bc) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.49 ps after the early edge and the eye where they sample is 38.96 mV (stretch rows eye_sampling_800 and margin_early_800, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
    * - ber_estimate
-     - stretch row ber_estimate is met at every corner as a point estimate: -5.462 at tt, -6.282 at ss and -5.636 at ff against -5 (model bench, closing CI run of commit c17cbb7; an estimate on the model's noise-free eye at the sampling instants with 2 mV rms pad noise and 1 ps rms jitter, each decision comparator's own sigma over ten transistor draws, 7.18, 5.25 and 3.85 mV at k = -2, 0 and +2 at tt, averaged analytically); but a sigma from ten draws is known only to within 0.73 to 1.65 times, and at 1.65 times the rate is -3.653 at tt, -3.858 at ss and -4.100 at ff, so the lane cannot yet be shown to reach 1e-5 (doc/notes/ber_estimate.rst); the closing CI run of commit f4d7a0a gave -5.99, -9.03 and -6.06 from three draws of one pooled sigma; baseline wander is not in the estimate, since the comparators are still dc-coupled
+     - on the cell with full neutralisers and 215 fF couplers (commit 361fbcb, worktree run at tt only, model) the estimate is -5.923 at tt and -4.628 at the high end of the sigmas' interval, which misses -5 (wander 0.92 mV at 111 kHz, sigmas 2.97, 3.90 and 4.28 mV, eye 76.6 mV at the instants); ss and ff were not rerun on that cell. On the previous cell the stretch row was met at every corner: -6.876 at tt, -7.242 at ss and -6.695 at ff against -5, and also with every comparator sigma at 1.65 times its value, the high end of the 90 % interval of a sigma from ten draws (-5.318, -5.174 and -5.571) (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, on the coupled two-device comparators: each decision comparator's own sigma over ten transistor draws, 2.87 to 4.50 mV, averaged analytically, with 2 mV rms pad noise, 1 ps rms jitter and the baseline wander of scrambled symbols through the coupling corner, 0.93, 0.75 and 1.28 mV rms at corners of 118, 82 and 182 kHz; doc/notes/ber_estimate.rst); it is an estimate, the wander is computed from the held levels and the corner because PRBS7 cannot show it, and no CI run has given these figures yet
    * - vga2_group_delay
-     - stretch row vga2_group_delay: 9.733 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, closing CI run of commit e96e1bc, schematic, CTLE biased through rx_term), up from 9.038 ps from the ideal 0.45 V source in the closing CI run of commit f4d7a0a and 7.025 ps in that of commit cb81303; it rose with the enlarged comparators' input capacitance (98.8 fF against 72.8 fF a side), while vga_group_delay with single wire loads is 5.453 ps; no attempt on it yet
+     - stretch row vga2_group_delay: 10.325 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, evaluating state, code 0, worktree run of commit cba1e59, schematic, 90 ohm output stage, coupled comparators of commit d208594; 13.012 ps on commit e62e21e; 9.733 ps in the closing CI run of commit e96e1bc with four-device comparators): doubled wire loads lower code 0's zero; gate poles 15 % up held it at 7.581 ps on the first-cut coupled comparator with a 110 ohm stage (commit c26bbd9), but the heavier evaluation load of commit d208594 raised every code (doc/notes/vga_output_stage.rst)
    * - gain_room_120_crossed
      - stretch row gain_room_120_crossed: -1.344 dB at tt, -1.101 dB at ss and -2.563 dB at ff against 0.5 dB (gain_room, worst of the crossings that share each corner's device models and of R and C at 0.8 and 1.2, closing CI run, schematic; -1.397, -1.186 and -2.746 dB in the closing run of commit cb81303): where R is high and the devices cold, code 15 lifts 120 mVppd to within the outer threshold's reach, so it may train without a flag; same cause as gain_room_200, the chain's gain following R (doc/notes/constant_gm_bias.rst section 5)
-   * - neutraliser_wire_loads
-     - the comparators' neutralising capacitors are ideal, so they follow the capacitor spread while the Cgd they cancel does not (adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc in make crossed, commit cb81303; this cause not isolated), and the ADC's input nets across four slices and each slice's clock net carry the local 0.15 fF where their route lengths give about 10 fF and 3 fF; dummy-device neutralisers and route-length wire loads come with the coupled comparators and are not built
    * - op_fallbacks
-     - three benches still have operating points that leave plain Newton for gmin stepping, as their printed op_fallbacks give in the closing CI runs of commits e96e1bc and c17cbb7 alike (ladder_share and lane2 give 0): afe_offset 17 at every corner (the 16 ac analyses of its gain table, and one more), ctle_ac 3, and the lane's transistor deck once a deck (lane 1 at tt and ff, 2 at ss with the 800 mVppd deck; lane_vga2 and lane_wire2 1); every other bench gives 0; they cost about 16 CPU s a corner in afe_offset and under 3 s a run elsewhere; in the lane, with the clocks low the 28 SR latches have no preferred state and the comparator tails float, node sets from the bias design converged at tt alone, and a start that resolves the latches changes the transient's first symbols and needs its own proof run (doc/notes/lane_operating_point.rst); the node sets of rxlane/nodesets.py were not yet applied to afe_offset's and ctle_ac's decks
+     - two benches still have operating points that leave plain Newton for gmin stepping, as their printed op_fallbacks give in the closing CI runs of commits e96e1bc and c17cbb7 (ladder_share and lane2 give 0): ctle_ac 3, and the lane's transistor deck once a deck (lane 1 at tt and ff, 2 at ss with the 800 mVppd deck, as again in a worktree run of commit fc3aa3f at ss; lane_vga2 and lane_wire2 1); every other bench gives 0, afe_offset too since its gain table became one deck a code with the bias design's starts (0 at tt, ss and ff, worktree runs of commit fc3aa3f, schematic; doc/notes/coupled_comparator_failures.rst section 6); they cost under 3 s a run; in the lane, with the clocks low the 28 SR latches have no preferred state and the comparator tails float, node sets from the bias design converged at tt alone, and a start that resolves the latches changes the transient's first symbols and needs its own proof run (doc/notes/lane_operating_point.rst); the node sets of rxlane/nodesets.py were not yet applied to ctle_ac's decks
    * - lane_input_drift
      - after the chain's 23 UI of memory the ADC input still drifts by 0.1 to 0.7 mV a PRBS period, so the lane's settling could be cut only from 40 to 36 symbols (doc/notes/lane_transient.rst); the cause is not isolated
+   * - pwl_time_digits
+     - rxlane/pam4.pwl_text writes breakpoint times to five significant digits, which rounds edges to 10 ps past 100 ns and to 100 ps past 1 us; the drift bench writes its own times to 0.1 fs, the lane decks (about 21 ns) round to 1 ps, and no other bench was checked for decks past 100 ns
    * - model_params_tt
-     - model/params/tt.par, on which the logic bench runs, matches a fresh tt characterisation in its VGA gains (row tt_par_vga_gain) but not in the rest: its outer thresholds lie 1.8 and 2.2 mV nearer zero, it has 21 VGA taps against 25, and its sampling time is 1.8 ps off (model bench at tt, worktree run); it was not regenerated in this revision, because the logic bench's cases are set on the codes and counts that it gives
-   * - model_offsets_pooled
-     - the model's own comparator offsets, which the hold runs and the centring draw, still come from one sigma pooled over the seven comparators of seeds 1 and 2 (6.04 mV at tt), while ber_estimate takes each decision comparator's own sigma over ten seeds (doc/notes/ber_estimate.rst)
+     - model/params/tt.par, on which the logic bench runs, matches a fresh tt characterisation in its VGA gains (row tt_par_vga_gain, 0.00237 dB) but not in the rest: its outer thresholds lie 2.7 and 2.6 mV nearer zero, it has 21 VGA taps against 28, and its sampling time is 0.64 ps early (model bench at tt, worktree run of commit 731f8fb, on the coupled comparators); its offset sigmas are seven copies of its earlier pooled 6.48 mV, where a fresh characterisation gives each comparator its own (2.87 to 4.86 mV at tt); it was not regenerated in this revision, because the logic bench's cases are set on the codes and counts that it gives
    * - cpu_table
      - the closing CI run of commit c17cbb7 took 19,401 CPU s for the spec benches and faults, within the plan's budget of 20,500 but not its aim of 14,000, and make test took 2,996 s of wall time on 8 cores (README.md section 3); the two-lane benches cost 5,034 CPU s of it (ladder_share 3,597 at three corners, lane2 1,437 at ss); three groups are over their shares: gain_room, with the level spacing, 3,534 CPU s against 2,500, because its settling could be cut only from 40 to 28 symbols and its 12 UI hold not at all (doc/notes/gain_room_transients.rst), the logic and reset group 1,039 against 1,000 and the circuit and layout faults 1,769 against 1,600; the benches that did not change took 13 to 35 % more CPU than in the closing CI run of commit e96e1bc (gain_room 3,534 against 2,861, adc_enob 1,907 against 1,603, the logic faults about 100 s each against 70 to 106), because CPU seconds grow with the machine's load, and in this run the two-lane benches kept all 8 cores busy for longer, and a ladder_share run at ff, started while the faults ran, shared the machine for their last 10 minutes; the aim needs the larger proved time step of the plan
    * - ladder_share_thresholds
-     - the ladder_share bench's victim, driven by ideal legs through the VGA's output resistance, finds its thresholds with the aggressor stopped 12 to 16 mV nearer zero than k LSB (victim_threshold_error_max_mv 15.258 at tt, 12.569 at ss and 15.632 at ff, closing CI run of commit c17cbb7, schematic), where the comparator bench behind the real VGA finds at most 2.7 mV; nearly all of it is common to the four slices and grows with k, as a common-mode narrowing would, and what the resistive source leaves out was not isolated. The rows read shifts, differences of two searches on the same victim, not these thresholds
+     - the ladder_share bench's victim, driven by ideal legs through the VGA's output resistance, finds its thresholds with the aggressor stopped nearer zero than k LSB, by about 3.5 % of k LSB at ss and 1.5 % at ff on the coupled comparators (victim_threshold_error_max_mv 5.505 at tt, 7.647 at ss and 3.329 at ff, worktree runs of commits 657aa13 and 235e64a, schematic; 12 to 16 mV on the four-device comparators before), nearly the same for the four slices and for k and -k, more than the corners' spread of the coupling ratio a explains; the cause was not isolated. The rows read shifts, differences of two searches on the same victim, not these thresholds
+   * - newton_tolerance
+     - the drift bench's traffic run did not settle at ngspice's default reltol of 1e-3 (8.019 mV at ss with 5 ps steps against 0.081 and 0.043 mV at 1e-4 and 1e-5 on the cell of commit fc3aa3f, doc/notes/threshold_drift.rst section 7), so it now runs at 1e-4; ladder_share, gain_room, lane2 and the lanes also run the coupled gates at the default tolerance with 5 ps or 2 ps steps, and their figures were not checked at a tighter one; their rows read short-window differences or eyes rather than a slow charge scaled by tau, so the error is expected to be smaller, but that is not shown
+   * - coupled_merge_ss
+     - the CI run of commit 4111fa3 ended SIGNOFF FAIL (31 of 58 spec items; faults 13 of 13): the lane, lane2, lane_vga2 and model benches stopped at ss in the characteriser's sampling-instant fit and afe_offset at tt and ff at the neutraliser dummies' singular matrix (each row under its own name above); ladder_share's 0.044 mV shift was read as not in mV, for which the bench now gives as_printed; none was rerun before the stop
 .. pending-end

@@ -46,13 +46,13 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 17.4
      - 17.4
      - n/a
-     - 0
+     - -0.001
    * - gain range, dB
      - ss
-     - 16.24
+     - 16.23
      - 16.23
      - n/a
-     - -0.001
+     - 0
    * - gain range, dB
      - ff
      - 17.47
@@ -97,40 +97,40 @@ doubled, and "(unmet)" marks a figure outside the limit of its row.
      - 0
    * - bandwidth, GHz
      - ss
-     - 5.349
-     - 5.32
+     - 5.247
+     - 5.333
      - n/a
-     - -0.029
+     - +0.086
    * - group-delay variation, ps
      - ss
-     - 5.453
-     - 9.733 (unmet)
+     - 7.866
+     - 10.68 (unmet)
      - n/a
-     - +4.28
+     - +2.81
    * - eye at the best phase, mV
      - ss
-     - 85.31
-     - 84.95
-     - 84.88
-     - -0.36 / -0.43
+     - 83.78
+     - 83.64
+     - 83.13
+     - -0.14 / -0.65
    * - eye at the sampling instants, mV
      - ss
-     - 84.34
-     - 83.88
-     - 84.07
-     - -0.46 / -0.27
+     - 82.08
+     - 83.16
+     - 81.01
+     - +1.08 / -1.07
    * - early timing margin, ps
      - ss
-     - 26.16
-     - 25.65
-     - 26.45
-     - -0.51 / +0.29
+     - 27.01
+     - 26.49
+     - 27.43
+     - -0.52 / +0.42
    * - late timing margin, ps
      - ss
-     - 34.27
-     - 34.61
-     - 33.84
-     - +0.34 / -0.43
+     - 32.17
+     - 32.54
+     - 31.3
+     - +0.37 / -0.87
    * - symbol errors, symbols
      - ss
      - 0

@@ -97,12 +97,12 @@ is an estimate under those assumptions.
 | prbs_tt_count | at least 127 symbols | 128 |  |  | schematic | lane |
 | prbs | at most 0 symbols | 0 | 0 | 0 | schematic | lane |
 | prbs_count | at least 127 symbols | 128 | 128 | 128 | schematic | lane |
-| vga_gain_range | at least 14 dB | 17.4 | 16.24 | 17.47 | schematic | vga_ac |
+| vga_gain_range | at least 14 dB | 17.4 | 16.23 | 17.47 | schematic | vga_ac |
 | vga_step_min | at least 0.5 dB | 1.132 | 1.039 | 1.14 | schematic | vga_ac |
 | vga_step_max | at most 1.3 dB | 1.204 | 1.138 | 1.193 | schematic | vga_ac |
-| vga_bandwidth | at least 5 GHz |  | 5.349 |  | schematic | vga_ac |
-| vga_group_delay | at most 8 ps |  | 5.453 |  | schematic | vga_ac |
-| adc_enob | at least 2.5 bits | 2.818 | 2.697 | 2.818 | schematic | adc_enob |
+| vga_bandwidth | at least 5 GHz |  | 5.247 |  | schematic | vga_ac |
+| vga_group_delay | at most 8 ps |  | 7.866 |  | schematic | vga_ac |
+| adc_enob | at least 2.5 bits | 2.938 | 2.925 | 2.935 | schematic | adc_enob |
 | adc_enob_draws | at least 10 draws | 10 | 10 | 10 | schematic | adc_enob |
 | agc_binary_min | at least 4 steps | 4 | 4 | 4 | model | model |
 | agc_binary_max | at most 4 steps | 4 | 4 | 4 | model | model |
@@ -111,18 +111,18 @@ is an estimate under those assumptions.
 | agc_hold_words | at least 100000 words | 100030 | 100032 | 100030 | model | model |
 | agc_in_range | at most 0 runs | 0 | 0 | 0 | model | model |
 | agc_fail | at least 1 flag | 1 | 1 | 1 | model | model |
-| model_eye | at most 20 % | 2.44 | 0.56 | 3.66 | model and schematic | lane |
-| energy | at most 0.8 pJ/bit | 0.4551 |  |  | schematic | lane |
-| eye_ss | at least 45 mV (stretch) |  | 85.31 |  | schematic | lane |
+| model_eye | at most 20 % | 2.68 | 2.25 | 0.78 | model and schematic | lane |
+| energy | at most 0.8 pJ/bit | 0.5617 |  |  | schematic | lane |
+| eye_ss | at least 45 mV (stretch) |  | 83.78 |  | schematic | lane |
 | prbs_wire2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_wire2 |
 | prbs_wire2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_wire2 |
 | vga2_gain_range | at least 14 dB (stretch) | 17.4 | 16.23 | 17.47 | schematic | vga_ac_wire2 |
 | vga2_step_min | at least 0.5 dB (stretch) | 1.132 | 1.039 | 1.14 | schematic | vga_ac_wire2 |
 | vga2_step_max | at most 1.3 dB (stretch) | 1.204 | 1.138 | 1.193 | schematic | vga_ac_wire2 |
-| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.32 |  | schematic | vga_ac_wire2 |
-| vga2_group_delay | at most 8 ps (stretch) |  | 9.733 (unmet) |  | schematic | vga_ac_wire2 |
+| vga2_bandwidth | at least 5 GHz (stretch) |  | 5.333 |  | schematic | vga_ac_wire2 |
+| vga2_group_delay | at most 8 ps (stretch) |  | 10.68 (unmet) |  | schematic | vga_ac_wire2 |
 | prbs_vga2 | at most 0 symbols (stretch) |  | 0 |  | schematic | lane_vga2 |
-| eye_vga2_ss | at least 45 mV (stretch) |  | 84.95 |  | schematic | lane_vga2 |
+| eye_vga2_ss | at least 45 mV (stretch) |  | 83.64 |  | schematic | lane_vga2 |
 | logic_bench | at most 0 checks | 0 |  |  | RTL on the model | logic |
 | logic_cases | at least 6 cases | 14 |  |  | RTL on the model | logic |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL | reset |
@@ -132,50 +132,51 @@ is an estimate under those assumptions.
 | flow_setup_fast | at least 0 ns | 0.05848 |  |  | routed layout | flow |
 | flow_hold_fast | at least 0 ns | 0.02153 |  |  | routed layout | flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout | flow |
-| afe_offset | at most 6 mV | 1.733 | 2.502 | 1.574 | schematic | afe_offset |
+| afe_offset | at most 6 mV | 1.742 | 2.526 | 1.581 | schematic | afe_offset |
 | vcm_settle | at most 1000 us | 760.5 | 898.1 | 619 | schematic | rx_term |
-| comparator_offset | at most 5.5 mV | 10.37 (unmet) | 10.44 (unmet) | 10.41 (unmet) | schematic | adc_enob |
-| adc_thresholds | at most 5 mV | 3.06 | 2.7 | 3.95 | schematic | comparator |
-| eye_sampling | at least 45 mV (stretch) | 78.71 | 84.34 | 108.6 | schematic | lane |
-| margin_early | at least 25 ps (stretch) | 30.52 | 26.16 | 58.71 | schematic | lane |
-| margin_late | at least 25 ps (stretch) | 55.67 | 34.27 | 38.4 | schematic | lane |
-| ladder_threshold_shift | at most 2 mV | 0.963 | 1.326 | 1.464 | schematic | ladder_share |
-| ladder_tap_ripple | at most 2 mV | 1.037 | 0.592 | 1.815 | schematic | ladder_share |
-| agc_centring | at most 8 % | 11.34 (unmet) | 10.53 (unmet) | 12.2 (unmet) | model | model |
-| hold_bit_errors | at most 0 bits (stretch) | 0 | 0 | 12 (unmet) | model | model |
-| ber_estimate | at most -5 log10 (stretch) | -5.462 | -6.282 | -5.636 | model | model |
+| comparator_offset | at most 5.5 mV | 4.76 | 4.84 | 4.54 | schematic | adc_enob |
+| adc_thresholds | at most 5 mV | 1.1 | 0.6 | 1.65 | schematic | comparator |
+| eye_sampling | at least 45 mV (stretch) | 75.11 | 82.08 | 107.4 | schematic | lane |
+| margin_early | at least 25 ps (stretch) | 24.25 (unmet) | 27.01 | 64.21 | schematic | lane |
+| margin_late | at least 25 ps (stretch) | 61.56 | 32.17 | 33.6 | schematic | lane |
+| ladder_threshold_shift | at most 2 mV | 0.006 | 0.434 | 0.006 | schematic | ladder_share |
+| ladder_tap_ripple | at most 2 mV | 0.334 | 0.198 | 0.576 | schematic | ladder_share |
+| threshold_drift | at most 1 mV | 0.404 | 0.201 | 0.709 | schematic | drift |
+| agc_centring | at most 8 % | 10.74 (unmet) | 10.1 (unmet) | 12.4 (unmet) | model | model |
+| hold_bit_errors | at most 0 bits (stretch) | 0 | 1 (unmet) | 3 (unmet) | model | model |
+| ber_estimate | at most -5 log10 (stretch) | -6.625 | -5.841 | -6.457 | model | model |
 | agc_hold_changes | at most 0 changes | 0 | 0 | 0 | model | model |
-| tt_par_vga_gain | at most 0.1 dB | 0.00038 |  |  | model | model |
+| tt_par_vga_gain | at most 0.1 dB | 0.00042 |  |  | model | model |
 | prbs_vga2_count | at least 127 symbols (stretch) |  | 128 |  | schematic | lane_vga2 |
-| eye_sampling_vga2 | at least 45 mV (stretch) |  | 83.88 |  | schematic | lane_vga2 |
-| margin_early_vga2 | at least 25 ps (stretch) |  | 25.65 |  | schematic | lane_vga2 |
-| margin_late_vga2 | at least 25 ps (stretch) |  | 34.61 |  | schematic | lane_vga2 |
-| eye_wire2_ss | at least 45 mV (stretch) |  | 84.88 |  | schematic | lane_wire2 |
-| eye_sampling_wire2 | at least 45 mV (stretch) |  | 84.07 |  | schematic | lane_wire2 |
-| margin_early_wire2 | at least 25 ps (stretch) |  | 26.45 |  | schematic | lane_wire2 |
-| margin_late_wire2 | at least 25 ps (stretch) |  | 33.84 |  | schematic | lane_wire2 |
+| eye_sampling_vga2 | at least 45 mV (stretch) |  | 83.16 |  | schematic | lane_vga2 |
+| margin_early_vga2 | at least 25 ps (stretch) |  | 26.49 |  | schematic | lane_vga2 |
+| margin_late_vga2 | at least 25 ps (stretch) |  | 32.54 |  | schematic | lane_vga2 |
+| eye_wire2_ss | at least 45 mV (stretch) |  | 83.13 |  | schematic | lane_wire2 |
+| eye_sampling_wire2 | at least 45 mV (stretch) |  | 81.01 |  | schematic | lane_wire2 |
+| margin_early_wire2 | at least 25 ps (stretch) |  | 27.43 |  | schematic | lane_wire2 |
+| margin_late_wire2 | at least 25 ps (stretch) |  | 31.3 |  | schematic | lane_wire2 |
 | prbs_800 | at most 0 symbols |  | 0 |  | schematic | lane |
 | prbs_800_count | at least 127 symbols |  | 128 |  | schematic | lane |
-| eye_sampling_800 | at least 45 mV (stretch) |  | 39.01 (unmet) |  | schematic | lane |
-| margin_early_800 | at least 25 ps (stretch) |  | 12.51 (unmet) |  | schematic | lane |
-| margin_late_800 | at least 25 ps (stretch) |  | 42.7 |  | schematic | lane |
+| eye_sampling_800 | at least 45 mV (stretch) |  | 38.94 (unmet) |  | schematic | lane |
+| margin_early_800 | at least 25 ps (stretch) |  | 11.83 (unmet) |  | schematic | lane |
+| margin_late_800 | at least 25 ps (stretch) |  | 42.68 |  | schematic | lane |
 | lane_800_vppd | at least 800 and at most 800 mV |  | 800 |  | schematic | lane |
 | lane2_victim_errors | at most 0 symbols |  | 0 |  | schematic | lane2 |
 | lane2_victim_symbols | at least 127 symbols |  | 128 |  | schematic | lane2 |
-| lane2_eye_loss | at least -5 and at most 5 mV |  | 0.02 |  | schematic | lane2 |
+| lane2_eye_loss | at least -5 and at most 5 mV |  | 0 |  | schematic | lane2 |
 | vga2_wire_scale | at least 2 and at most 2 times | 2 | 2 | 2 | schematic | vga_ac_wire2 |
 | lane_vga2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_vga2 |
 | lane_wire2_wire_scale | at least 2 and at most 2 times |  | 2 |  | schematic | lane_wire2 |
-| vga_bandwidth_load2 | at least 5 GHz |  | 4.713 (unmet) |  | schematic | vga_ac_load2 |
-| vga_group_delay_load2 | at most 8 ps |  | 11.14 (unmet) |  | schematic | vga_ac_load2 |
+| vga_bandwidth_load2 | at least 5 GHz |  | 4.528 (unmet) |  | schematic | vga_ac_load2 |
+| vga_group_delay_load2 | at most 8 ps |  | 17.45 (unmet) |  | schematic | vga_ac_load2 |
 | vga_load2_adc_load | at least 2 and at most 2 ADCs |  | 2 |  | schematic | vga_ac_load2 |
-| gain_room_200 | at least 1 dB | -0.009 (unmet) | -4.719 (unmet) | -1.412 (unmet) | schematic | gain_room |
-| gain_room_800 | at least 1 dB | 0.729 (unmet) | 1.233 | -0.134 (unmet) | schematic | gain_room |
-| gain_room_120 | at least 0.5 dB | 1.437 | 2.181 | 3.209 | schematic | gain_room |
-| gain_room_120_crossed | at least 0.5 dB (stretch) | -1.344 (unmet) | -1.101 (unmet) | -2.563 (unmet) | schematic | gain_room |
-| rlm_800 | at least 0.95 ratio | 1.035 | 0.7971 (unmet) | 1.103 | schematic | gain_room |
-| ctle_dc_gain | at least -4 and at most -2 dB | -3.01 | -3.154 | -3.016 | schematic | ctle_ac |
-| ctle_peaking_4ghz | at least 4.5 and at most 7.5 dB | 5.94 | 5.489 | 4.808 | schematic | ctle_ac |
+| gain_room_200 | at least 1 dB | -0.117 (unmet) | -4.61 (unmet) | -1.418 (unmet) | schematic | gain_room |
+| gain_room_800 | at least 1 dB | 0.985 (unmet) | 1.529 | 0.111 (unmet) | schematic | gain_room |
+| gain_room_120 | at least 0.5 dB | 1.458 | 2.1 | 3.231 | schematic | gain_room |
+| gain_room_120_crossed | at least 0.5 dB (stretch) | -1.317 (unmet) | -1.066 (unmet) | -2.643 (unmet) | schematic | gain_room |
+| rlm_800 | at least 0.95 ratio | 1.035 | 0.7967 (unmet) | 1.103 | schematic | gain_room |
+| ctle_dc_gain | at least -4 and at most -2 dB | -3.01 | -3.155 | -3.016 | schematic | ctle_ac |
+| ctle_peaking_4ghz | at least 4.5 and at most 7.5 dB | 5.939 | 5.488 | 4.807 | schematic | ctle_ac |
 <!-- results-end -->
 
 The eye rows of the specification are taken at the best phase. The rows
@@ -190,15 +191,14 @@ made by `make plots` from the lane run).
 
 Two lanes share the ladder and the supplies. In the same run the victim
 lane at ss decodes its 128 symbols with no error beside an aggressor lane at
-800 mVppd and loses 0.02 mV of eye where its slices sample and 0.02 mV at
+800 mVppd and loses 0.00 mV of eye where its slices sample and 0.01 mV at
 its best phase (rows lane2_victim_errors and lane2_eye_loss; schematic), and
-`make lane2` gives no error and 0.09 and 0.05 mV of loss where the slices
-sample, 0.04 and 0.01 mV at the best phase, at tt and ff (`doc/notes/lane2.rst`,
-section 8, worktree runs of commit 460f85a, schematic). The
-two-ADC bench finds every victim threshold within 1.464 mV of its place with
-the aggressor stopped and every ladder tap within 1.815 mV of its mean, both
-at ff (rows ladder_threshold_shift and ladder_tap_ripple, at most 2 mV;
-schematic, same run). The
+`make lane2` gives no error and 0.01 and 0.02 mV of loss where the slices
+sample at tt and ff (`doc/notes/lane2.rst`, section 9, worktree runs of
+commit 1385467, schematic). The two-ADC bench finds every victim threshold
+within 0.434 mV of its place with the aggressor stopped (at ss) and every
+ladder tap within 0.576 mV of its mean (at ff), against 2 mV for both (rows
+ladder_threshold_shift and ladder_tap_ripple; schematic, same run). The
 datasheet, section 9, gives the decoupling and the tables of both benches.
 
 ![victim eyes at ss, aggressor quiet and active](doc/plots/lane2_eye_ss.png)
@@ -216,8 +216,8 @@ names the bench behind each column.
 <!-- wire-loads-begin -->
 | quantity | corner | single wire | VGA wires doubled | every wire doubled | change |
 |---|---|---|---|---|---|
-| gain range, dB | tt | 17.4 | 17.4 | n/a | 0 |
-| gain range, dB | ss | 16.24 | 16.23 | n/a | -0.001 |
+| gain range, dB | tt | 17.4 | 17.4 | n/a | -0.001 |
+| gain range, dB | ss | 16.23 | 16.23 | n/a | 0 |
 | gain range, dB | ff | 17.47 | 17.47 | n/a | -0.001 |
 | smallest step, dB | tt | 1.132 | 1.132 | n/a | 0 |
 | smallest step, dB | ss | 1.039 | 1.039 | n/a | 0 |
@@ -225,12 +225,12 @@ names the bench behind each column.
 | largest step, dB | tt | 1.204 | 1.204 | n/a | 0 |
 | largest step, dB | ss | 1.138 | 1.138 | n/a | 0 |
 | largest step, dB | ff | 1.193 | 1.193 | n/a | 0 |
-| bandwidth, GHz | ss | 5.349 | 5.32 | n/a | -0.029 |
-| group-delay variation, ps | ss | 5.453 | 9.733 (unmet) | n/a | +4.28 |
-| eye at the best phase, mV | ss | 85.31 | 84.95 | 84.88 | -0.36 / -0.43 |
-| eye at the sampling instants, mV | ss | 84.34 | 83.88 | 84.07 | -0.46 / -0.27 |
-| early timing margin, ps | ss | 26.16 | 25.65 | 26.45 | -0.51 / +0.29 |
-| late timing margin, ps | ss | 34.27 | 34.61 | 33.84 | +0.34 / -0.43 |
+| bandwidth, GHz | ss | 5.247 | 5.333 | n/a | +0.086 |
+| group-delay variation, ps | ss | 7.866 | 10.68 (unmet) | n/a | +2.81 |
+| eye at the best phase, mV | ss | 83.78 | 83.64 | 83.13 | -0.14 / -0.65 |
+| eye at the sampling instants, mV | ss | 82.08 | 83.16 | 81.01 | +1.08 / -1.07 |
+| early timing margin, ps | ss | 27.01 | 26.49 | 27.43 | -0.52 / +0.42 |
+| late timing margin, ps | ss | 32.17 | 32.54 | 31.3 | +0.37 / -0.87 |
 | symbol errors, symbols | ss | 0 | 0 | 0 | 0 / 0 |
 | symbols checked, symbols | ss | 128 | 128 | 128 | 0 / 0 |
 <!-- wire-loads-end -->
@@ -315,42 +315,41 @@ list):
 bash .ci/run
 ```
 
-The test command itself is `make test`. The last CI run (`.ci/run` in a
-fresh clone of commit 4111fa3 with an empty HOME, on 8 cores) failed: its
-last line was `SIGNOFF FAIL lane (not signed off)`. `make test` took 1976 s
-of wall time and 11,866 s of user CPU, its spec check met 31 of 58 items in
-1331 s, and its faults check caught 13 of 13 planted bugs in 596 s. That
-commit carries the coupled two-device comparators. On them the
-characteriser's sampling-instant fit stopped the lane, lane2, lane_vga2 and
-model benches at ss, and afe_offset's ac analyses met a singular matrix at
-tt and ff at the neutraliser dummies. Each row that gave no value stands in
-the pending list under its own name. The same run met comparator_offset
-(4.83, 4.82 and 5.08 mV at tt, ss and ff), adc_thresholds (at most
-2.89 mV), adc_enob, the VGA's locked rows at ss (5.27 GHz and 7.516 ps) and
-energy at tt (0.5606 pJ/bit), all schematic. The tables above, the link
-budget and the plots still come from the closing CI run of commit c17cbb7,
-on the four-device comparators, which ended `SIGNOFF OPEN`. Commits after
-4111fa3 add the baseline wander to the datasheet's link budget, give
-ladder_share's shift as printed in mV, join netlist continuation lines in
-one place and rewrite the pending list. No CI run was made after them.
+The test command itself is `make test`. The closing CI run of this
+revision (`.ci/run` in a fresh clone of commit 7bf4173 with an empty HOME,
+on 8 cores) ended with `SIGNOFF OPEN lane (not signed off)`: every item that
+failed stands on the pending list. `make test` took 2833 s of wall time and
+17,268 s of user CPU, its spec check met 52 of 58 items in 1972 s, and its
+faults check caught 13 of 13 planted bugs in 804 s. The six open items are
+agc_centring, gain_room_200, gain_room_800, rlm_800 and the two doubled-load
+VGA rows. The tables above, the link budget and the plots come from that
+run. Commits after it change documents and the pending list alone.
 
-This revision adds the second lane. The ladder left `adc` for parents that
-lanes share (`rx_lane`, `rx_pair`, `adc_pair`), the one-lane benches keep
-their own (`adc_single`, `rx_afe`), and the shared supplies reach the die
-through a package model (section 2 and the datasheet, section 9). Two new
-benches run in CI: `ladder_share` at every corner, with rows
-ladder_threshold_shift and ladder_tap_ripple, and `lane2` at ss, with rows
-for the victim lane's errors, count and eye loss. Both are met. The first-cut
-decoupling missed both ladder_share rows at tt, and the ladder's taps went
-from 1 pF to 5 pF (`doc/notes/ladder_share.rst`). The taps are in every
-one-lane bench too, so against the closing CI run of commit e96e1bc
-comparator_offset moved from 10.25, 10.37 and 10.33 mV to 10.37, 10.44 and
-10.41 mV at tt, ss and ff (still unmet), adc_thresholds at tt and ff by
-0.05 mV, the lanes' margins by up to 0.02 ps and eyes by up to 0.05 mV,
-agc_centring at tt and ff by up to 0.12 %, hold_bit_errors at ff from 11 to
-12 bits and ber_estimate by up to 0.017. Every row kept its verdict. Before
-the taps changed, vga_ac and afe_offset at tt gave every figure of that run
-unchanged on the new parents.
+This revision adds the second lane and replaces the comparators. The ladder
+left `adc` for parents that lanes share (`rx_lane`, `rx_pair`, `adc_pair`),
+the one-lane benches keep their own (`adc_single`, `rx_afe`), and the shared
+supplies reach the die through a package model (section 2 and the datasheet,
+section 9). Two benches run in CI for it: `ladder_share` at every corner,
+with rows ladder_threshold_shift and ladder_tap_ripple, and `lane2` at ss,
+with rows for the victim lane's errors, count and eye loss. All are met.
+The first-cut decoupling missed both ladder_share rows at tt, and the
+ladder's taps went from 1 pF to 5 pF (`doc/notes/ladder_share.rst`).
+
+The comparators are now coupled two-device StrongARMs (datasheet, section
+6.4). Their offset needs no trim: comparator_offset is 4.76, 4.84 and
+4.54 mV at tt, ss and ff against 5.5 mV, where the four-device comparators
+gave 10.37, 10.44 and 10.41 mV, and adc_thresholds is at most 1.65 mV. The
+couplers are 860 and 440 fF on 1.625 and 3.25 Mohm, four times what the
+division needs, so that the charge that decisions leave on the gates moves
+the thresholds by 0.404, 0.201 and 0.709 mV in traffic (row
+threshold_drift, at most 1 mV, `doc/notes/threshold_drift.rst`). The
+model's thresholds carry that drift, and the BER estimate carries the
+baseline wander of scrambled symbols through the coupling corner (79 to
+176 kHz over the corners).
+The VGA's output stage was strengthened for the heavier load, and
+vga_bandwidth and vga_group_delay give 5.247 GHz and 7.866 ps at ss, and
+energy 0.5617 pJ/bit at tt. Every figure in this paragraph is from the
+closing CI run (schematic, the drift from the drift bench at reltol 1e-4).
 
 The revision before this one, closed by the CI run of commit e96e1bc, cut
 CI from 6953 s of `make test` and 41,839 CPU s as follows, each cut proved by
@@ -390,72 +389,74 @@ budget, 20,500 CPU s for the spec benches and faults of one run with an aim
 of 14,000. They are generated by `doc/results.py` from that run's folder.
 A CPU second depends on the machine and on how busy it is, so the budget is
 judged on the closing run and gates nothing in CI. The two-lane benches are
-paid for inside the same 20,500 CPU s: their shares (4,000 for ladder_share,
+paid for inside the same 20,500 CPU s: their shares (3,700 for ladder_share,
 1,600 for lane2) come from groups that used less in the closing CI run of
-commit e96e1bc, and gain_room keeps the plan's 2,500. In this run the total
-held its budget but not the aim, and three groups ran over their shares. The
-benches that did not change took 13 to 35 % more CPU than in that run,
-because a CPU second grows with the machine's load, and this run kept all
-8 cores busy for longer (`signoff/pending`, cpu_table). The costliest bench,
-lane2 at ss with 1437 CPU s, stays under the plan's 1,500 s for one bench.
+commit e96e1bc, and gain_room keeps the plan's 2,500. The drift bench takes
+400 CPU s, 300 from ladder_share's share and 100 from the VGA benches'. In
+this run the total held its budget but not the aim, and two groups ran over
+their shares, gain_room and the planted faults in circuits and layout
+(`signoff/pending`, cpu_table). The costliest bench, lane2 at ss with
+1230 CPU s, stays under the plan's 1,500 s for one bench.
 
 <!-- cpu-begin -->
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| adc_enob | 642 | 638 | 628 | 1907 |
-| afe_offset | 35 | 21 | 43 | 99 |
+| adc_enob | 553 | 584 | 556 | 1694 |
+| afe_offset | 11 | 11 | 9 | 32 |
 | channel | deck | deck | deck | 0 |
-| comparator | 75 | 79 | 70 | 224 |
+| comparator | 107 | 111 | 106 | 324 |
 | ctle_ac | 1 | 1 | 1 | 3 |
-| flow | 1289 |  |  | 1289 |
-| gain_room | 1052 | 1380 | 1102 | 3534 |
-| ladder_share | 1191 | 1168 | 1239 | 3597 |
-| lane | 505 | 744 | 520 | 1769 |
-| lane2 |  | 1437 |  | 1437 |
-| lane_vga2 |  | 468 |  | 468 |
-| lane_wire2 |  | 476 |  | 476 |
-| logic | 95 |  |  | 95 |
-| model | 550 | 535 | 520 | 1604 |
+| drift | 106 | 99 | 122 | 326 |
+| flow | 1181 |  |  | 1181 |
+| gain_room | 908 | 1175 | 920 | 3004 |
+| ladder_share | 981 | 946 | 1021 | 2948 |
+| lane | 413 | 609 | 414 | 1435 |
+| lane2 |  | 1230 |  | 1230 |
+| lane_vga2 |  | 389 |  | 389 |
+| lane_wire2 |  | 404 |  | 404 |
+| logic | 74 |  |  | 74 |
+| model | 483 | 479 | 476 | 1438 |
 | reset | 0 |  |  | 0 |
-| rx_term | 2 | 1 | 1 | 4 |
-| vga_ac | 20 | 20 | 20 | 60 |
-| vga_ac_load2 |  | 51 |  | 51 |
-| vga_ac_wire2 | 20 | 29 | 23 | 72 |
-| **spec benches** |  |  |  | **16689** |
-| fault centring_nearer_centre (logic at tt) |  |  |  | 98 |
-| fault centring_upper_code (logic at tt) |  |  |  | 100 |
-| fault hold_reverse_live (logic at tt) |  |  |  | 97 |
-| fault linear_done_below_fail (logic at tt) |  |  |  | 101 |
-| fault prbs_never_drops (logic at tt) |  |  |  | 104 |
-| fault prbs_seed_tap (logic at tt) |  |  |  | 142 |
-| fault prbs_zero_lock (logic at tt) |  |  |  | 103 |
-| fault probe_cut_keeps_code (logic at tt) |  |  |  | 98 |
-| fault slice3_rising_edge (flow at tt) |  |  |  | 1175 |
+| rx_term | 1 | 1 | 1 | 4 |
+| vga_ac | 18 | 18 | 17 | 53 |
+| vga_ac_load2 |  | 44 |  | 44 |
+| vga_ac_wire2 | 20 | 27 | 21 | 67 |
+| **spec benches** |  |  |  | **14650** |
+| fault centring_nearer_centre (logic at tt) |  |  |  | 91 |
+| fault centring_upper_code (logic at tt) |  |  |  | 97 |
+| fault hold_reverse_live (logic at tt) |  |  |  | 85 |
+| fault linear_done_below_fail (logic at tt) |  |  |  | 91 |
+| fault prbs_never_drops (logic at tt) |  |  |  | 86 |
+| fault prbs_seed_tap (logic at tt) |  |  |  | 129 |
+| fault prbs_zero_lock (logic at tt) |  |  |  | 88 |
+| fault probe_cut_keeps_code (logic at tt) |  |  |  | 97 |
+| fault slice3_rising_edge (flow at tt) |  |  |  | 1272 |
 | fault threshold_order_ignored (logic at tt) |  |  |  | 100 |
-| fault vga_branch_decimal (vga_ac at ff, vga_ac at ss, vga_ac at tt) |  |  |  | 79 |
-| fault vga_feedback_decimal (model at tt) |  |  |  | 515 |
+| fault vga_branch_decimal (vga_ac at ff, vga_ac at ss, vga_ac at tt) |  |  |  | 65 |
+| fault vga_feedback_decimal (model at tt) |  |  |  | 601 |
 | fault word_reset_removed (reset at tt) |  |  |  | 1 |
-| **spec and faults** |  |  |  | **19401** |
+| **spec and faults** |  |  |  | **17453** |
 
 The same run by the groups of the CPU budget:
 
 | bench group | CPU s | budget |
 |---|---|---|
-| lane at three corners, with the 800 mVppd deck | 1769 | 2000 |
-| lane_wire2 and lane_vga2 at ss | 943 | 1200 |
-| ladder_share at three corners | 3597 | 4000 |
-| lane2 at ss | 1437 | 1600 |
-| model at three corners | 1604 | 2000 |
-| adc_enob | 1907 | 2300 |
-| vga_ac, vga_ac_wire2 and vga_ac_load2 | 183 | 500 |
-| gain_room, with the level spacing | 3534 | 2500 |
-| comparator, afe_offset, ctle_ac, rx_term and channel | 330 | 500 |
-| flow | 1289 | 1300 |
-| logic and reset, with their planted faults | 1039 | 1000 |
-| planted faults in circuits and layout | 1769 | 1600 |
-| **total** | **19401** | **20500** |
+| lane at three corners, with the 800 mVppd deck | 1435 | 2000 |
+| lane_wire2 and lane_vga2 at ss | 793 | 1200 |
+| ladder_share at three corners | 2948 | 3700 |
+| drift at three corners | 326 | 400 |
+| lane2 at ss | 1230 | 1600 |
+| model at three corners | 1438 | 2000 |
+| adc_enob | 1694 | 2300 |
+| vga_ac, vga_ac_wire2 and vga_ac_load2 | 164 | 400 |
+| gain_room, with the level spacing | 3004 | 2500 |
+| comparator, afe_offset, ctle_ac, rx_term and channel | 362 | 500 |
+| flow | 1181 | 1300 |
+| logic and reset, with their planted faults | 938 | 1000 |
+| planted faults in circuits and layout | 1939 | 1600 |
+| **total** | **17453** | **20500** |
 
-The spec benches and planted faults took 19401 CPU s against a budget of 20500 (met) and an aim of 14000 (unmet). The costliest run was lane2 at ss, with 1437 CPU s.
+The spec benches and planted faults took 17453 CPU s against a budget of 20500 (met) and an aim of 14000 (unmet). The costliest run was lane2 at ss, with 1230 CPU s.
 <!-- cpu-end -->
 
 Other targets are listed in the table below.
@@ -473,6 +474,7 @@ Other targets are listed in the table below.
 | `make crossed` | each block's shortest bench and the model's training cases at the crossed corners of `crossed/crossed.toml`, outside CI, into `crossed/results.md` (`CROSSED_ARGS="--benches model --crossings ss_cold"` runs a part) |
 | `make model-powerup` | the model trained once with the real 1 ms start delay (`doc/notes/model_powerup.rst`) |
 | `make smoke` | `rx_logic` on ideal slices in Icarus |
+| `make drift-table RUNS="tt ss ff run folders" COMMIT=hash` | `model/params/drift.csv` from one drift bench run a corner |
 | `make results RUN=path/to/run` | the tables of this file and of the datasheet, with the link budget, from a whole `signoff run` |
 | `make plots RUN=path/to/run` | channel loss, eyes, bathtub, training trace and layout plots |
 
