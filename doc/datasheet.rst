@@ -2495,51 +2495,51 @@ after three recorded attempts is listed with its best figure.
    * - item
      - state
    * - lane:spec:rlm_800
-     - 0.797 at ss against 0.95 (gain_room, worst of codes 0 to 3, at code 3, closing CI run of commit e96e1bc, schematic; the levels bench gave the same figure in the closing CI run of commit f4d7a0a): the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
+     - 0.7967 at ss against 0.95 (gain_room, worst of codes 0 to 3, closing CI run of commit 7bf4173, schematic; 0.797 in the closing CI run of commit e96e1bc; the levels bench gave the same figure in the closing CI run of commit f4d7a0a): the CTLE's 0.18 V load drop limits it, attempts in doc/notes/tail_headroom.rst
    * - lane:spec:gain_room_200
-     - -4.72 dB at ss (worst condition ss_low_rc), -0.01 dB at tt, -1.41 dB at ff, against 1 dB (gain_room, closing CI run, schematic): the VGA's gm times R falls with R and temperature on the resistor-referenced bias, as R^0.65 or about 2.3 dB a gain stage from R at 1.2 to 0.8, because its input devices run in moderate inversion, and the termination against the fixed source moves 1.8 dB more; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
+     - -4.61 dB at ss (worst condition ss_low_rc), -0.117 dB at tt, -1.418 dB at ff, against 1 dB (gain_room, closing CI run of commit 7bf4173, schematic; -4.72, -0.01 and -1.41 dB in the closing CI run of commit c17cbb7): the VGA's gm times R falls with R and temperature on the resistor-referenced bias, as R^0.65 or about 2.3 dB a gain stage from R at 1.2 to 0.8, because its input devices run in moderate inversion, and the termination against the fixed source moves 1.8 dB more; five constant-gm attempts in doc/notes/constant_gm_bias.rst held no locked VGA row
    * - lane:spec:gain_room_800
-     - 0.73 dB at tt, -0.13 dB at ff, against 1 dB (1.23 dB at ss; gain_room, closing CI run, schematic): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
+     - 0.985 dB at tt, 0.111 dB at ff, against 1 dB (1.529 dB at ss; gain_room, closing CI run of commit 7bf4173, schematic; 0.73 and -0.13 dB in the closing CI run of commit c17cbb7): code 0 lets 800 mVppd too near the outer threshold where R and gm are high; same cause and attempts as gain_room_200
    * - lane:spec:agc_centring
-     - 12.03 % at ff, 10.68 % at tt and 9.47 % at ss against 8 % (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, on the coupled two-device comparators, whose own offset sigmas the model now draws from; 12.2 % at ff, 11.34 % at tt and 10.53 % at ss in the closing CI run of commit c17cbb7 on the weighted choice and the enlarged comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 12 in the closing CI run of commit c17cbb7 (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
+     - 12.40 % at ff, 10.74 % at tt and 10.10 % at ss against 8 % (model bench, closing CI run of commit 7bf4173, model, on the coupled comparators with 860 fF couplers, each comparator's own offset sigma and the drift table; 12.2 % at ff, 11.34 % at tt and 10.53 % at ss in the closing CI run of commit c17cbb7 on the weighted choice and the four-device comparators; 8.89 % at tt, 8.94 % at ss and 9.69 % at ff on the rule that holds the code nearer the count centre, first-cut comparators): the row weighs both sides of the outer threshold alike, but below it the outer eye's far edge closes three times as fast, so the linear phase holds the lower code only within a third of the upper code's distance; on the nearer-centre rule the hold made 922 bit errors at ff in three draws, on the weighted one 12 in the closing CI run of commit c17cbb7 (doc/notes/agc_centring.rst sections 4 and 5); steps of 1.03 to 1.23 dB and the full-scale comparators' offset (1.7 to 2.7 % of the level) leave more than 8 % either way
    * - lane:spec:vga_bandwidth_load2
-     - 4.574 GHz at ss against 5 GHz (vga_ac_load2, evaluating state, code 0, worktree run of commit cba1e59, schematic, 90 ohm output stage and the coupled comparators of commit d208594; 4.275 GHz on commit e62e21e with the 150 ohm stage and first-cut coupled comparators; 4.713 GHz in the closing CI run of commit c17cbb7 with four-device comparators): two coupled ADCs in evaluation load each output with about 550 fF at ss (277 fF each, 141 fF each in reset); on the first cut a 75 ohm output stage reached 5.058 GHz but 12.010 ps, and an outer-loop pole large enough to damp it took the bandwidth below 5 GHz; attempts in doc/notes/vga_output_stage.rst section 6
+     - 4.528 GHz at ss against 5 GHz (vga_ac_load2, closing CI run of commit 7bf4173, schematic, on the 860 fF couplers; 4.574 GHz in a worktree run of commit cba1e59, schematic, 90 ohm output stage and the coupled comparators of commit d208594; 4.275 GHz on commit e62e21e with the 150 ohm stage and first-cut coupled comparators; 4.713 GHz in the closing CI run of commit c17cbb7 with four-device comparators): two coupled ADCs in evaluation load each output with about 550 fF at ss (277 fF each, 141 fF each in reset); on the first cut a 75 ohm output stage reached 5.058 GHz but 12.010 ps, and an outer-loop pole large enough to damp it took the bandwidth below 5 GHz; attempts in doc/notes/vga_output_stage.rst section 6
    * - lane:spec:vga_group_delay_load2
-     - 17.088 ps at ss against 8 ps (vga_ac_load2, evaluating state, code 4, worktree run of commit cba1e59, schematic; 15.234 ps on commit e62e21e; 11.138 ps in the closing CI run of commit c17cbb7 with four-device comparators): same load as vga_bandwidth_load2; the gain stays flat to about 3 GHz while the group delay rises towards 4 GHz at every code (12.8 to 17.1 ps), so the loop's poles are underdamped; vga_ac with one ADC gives 7.516 ps
+     - 17.451 ps at ss against 8 ps (vga_ac_load2, closing CI run of commit 7bf4173, schematic, on the 860 fF couplers; 17.088 ps in a worktree run of commit cba1e59; 15.234 ps on commit e62e21e; 11.138 ps in the closing CI run of commit c17cbb7 with four-device comparators): same load as vga_bandwidth_load2; the gain stays flat to about 3 GHz while the group delay rises towards 4 GHz at every code (12.8 to 17.1 ps), so the loop's poles are underdamped; vga_ac with one ADC gives 7.866 ps in the same run
    * - constant_gm_bias
      - the tails stay on the resistor-referenced bias: a constant-gm reference held no locked VGA row in five attempts, because the VGA's devices run in moderate inversion (gm/Id of 11 to 13 per volt at 3.7 to 5 uA a fin at ss, gm growing as the 0.32 to 0.40 power of the current), so gm times R goes as R^0.65, 2.3 dB a stage from R at 1.2 to 0.8, and constant gm times R would need 3.2 times the current; code 0 is set by the tails' output resistance (doc/notes/constant_gm_bias.rst section 4); ratio gains close each stage to 0.35 to 0.5 dB, but the termination's 1.8 dB remains, so the gain rooms need the front-end revision
    * - vga_code15_gain
      - code 15 gives 12.59 dB at tt and 13.06 dB at ff (vga_ac), above the plan's 11.8 dB, to meet the model's 11.66 dB need for 200 mVppd at ff
    * - hold_bit_errors
-     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.05 Mbit checked each after lock): 0 at tt, 0 at ss and 3 at ff (1, 0 and 2) on the coupled two-device comparators with each comparator's own offset sigma (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, each draw with one lock rise and the checker's word count agreeing); 0, 0 and 12 on the enlarged four-device comparators and one pooled sigma in the closing CI run of commit c17cbb7; stretch row hold_bit_errors, zero is wanted
+     - the model's 100,000-word hold at 200 mVppd with 0.5 dB of drift, noise and jitter on, for three offset draws (3.05 Mbit checked each after lock): 0 at tt, 1 at ss and 3 at ff in the closing CI run of commit 7bf4173 (model, on the 860 fF couplers, each comparator's own offset sigma and the drift table); 0 at tt, 0 at ss and 3 at ff (1, 0 and 2) on the first coupled comparators (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, each draw with one lock rise and the checker's word count agreeing); 0, 0 and 12 on the enlarged four-device comparators and one pooled sigma in the closing CI run of commit c17cbb7; stretch row hold_bit_errors, zero is wanted
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
      - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings; since the model's thresholds carry the drift table (model/params/drift.csv), which holds tt, ss and ff alone, make crossed stops at the characteriser for every crossing until each has a drift run of its own
    * - link_budget_noise
      - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
+   * - margin_early_tt
+     - stretch row margin_early: 24.25 ps at tt against 25 ps (closing CI run of commit 7bf4173, lane, schematic; 27.01 ps at ss and 64.21 ps at ff): on the coupled comparators the tt lane samples 24.25 ps after the early edge of the transistors' eye and 61.56 ps before its late edge, so the instant sits off the eye's centre by more than the 6.25 ps phase step; lane2 at tt gave 24.02 ps on its own code and phase (make lane2, commit 1385467); the model's choice of phase was not changed
    * - phase_800
      - the lane's 800 mVppd deck decodes 128 symbols clean at ss in CI (closing CI run of commit e96e1bc) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.49 ps after the early edge and the eye where they sample is 38.96 mV (stretch rows eye_sampling_800 and margin_early_800, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
    * - ber_estimate
-     - on the cell with full neutralisers and 215 fF couplers (commit 361fbcb, worktree run at tt only, model) the estimate is -5.923 at tt and -4.628 at the high end of the sigmas' interval, which misses -5 (wander 0.92 mV at 111 kHz, sigmas 2.97, 3.90 and 4.28 mV, eye 76.6 mV at the instants); ss and ff were not rerun on that cell. On the previous cell the stretch row was met at every corner: -6.876 at tt, -7.242 at ss and -6.695 at ff against -5, and also with every comparator sigma at 1.65 times its value, the high end of the 90 % interval of a sigma from ten draws (-5.318, -5.174 and -5.571) (model bench, worktree runs of commits 731f8fb at tt and 5e63ba3 at ss and ff, model, on the coupled two-device comparators: each decision comparator's own sigma over ten transistor draws, 2.87 to 4.50 mV, averaged analytically, with 2 mV rms pad noise, 1 ps rms jitter and the baseline wander of scrambled symbols through the coupling corner, 0.93, 0.75 and 1.28 mV rms at corners of 118, 82 and 182 kHz; doc/notes/ber_estimate.rst); it is an estimate, the wander is computed from the held levels and the corner because PRBS7 cannot show it, and no CI run has given these figures yet
+     - the stretch row is met as a point estimate at every corner, -6.625 at tt, -5.841 at ss and -6.457 at ff against -5 (model bench, closing CI run of commit 7bf4173, model, on the 860 fF couplers: each decision comparator's own sigma over ten transistor draws, averaged analytically, with 2 mV rms pad noise, 1 ps rms jitter, the baseline wander of scrambled symbols through the coupling corner, 0.914, 0.741 and 1.254 mV rms at 113, 79 and 176 kHz, and the drifted thresholds of model/params/drift.csv; -6.621, -5.814 and -6.393 with the gates at their taps), but with every comparator sigma at 1.65 times its value, the high end of the 90 % interval of a sigma from ten draws, it is -5.214 at tt, -4.355 at ss and -5.497 at ff, so at ss the lane cannot yet be shown to reach 1e-5; the nearest edge at ss lies 32.04 mV from its threshold; it is an estimate, and the wander is computed from the held levels and the corner because PRBS7 cannot show it (doc/notes/ber_estimate.rst)
    * - vga2_group_delay
-     - stretch row vga2_group_delay: 10.325 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, evaluating state, code 0, worktree run of commit cba1e59, schematic, 90 ohm output stage, coupled comparators of commit d208594; 13.012 ps on commit e62e21e; 9.733 ps in the closing CI run of commit e96e1bc with four-device comparators): doubled wire loads lower code 0's zero; gate poles 15 % up held it at 7.581 ps on the first-cut coupled comparator with a 110 ohm stage (commit c26bbd9), but the heavier evaluation load of commit d208594 raised every code (doc/notes/vga_output_stage.rst)
+     - stretch row vga2_group_delay: 10.675 ps at ss against 8 ps with the VGA's own wire loads doubled (vga_ac_wire2, closing CI run of commit 7bf4173, schematic, on the 860 fF couplers; 10.325 ps in a worktree run of commit cba1e59, 90 ohm output stage, coupled comparators of commit d208594; 13.012 ps on commit e62e21e; 9.733 ps in the closing CI run of commit e96e1bc with four-device comparators): doubled wire loads lower code 0's zero; gate poles 15 % up held it at 7.581 ps on the first-cut coupled comparator with a 110 ohm stage (commit c26bbd9), but the heavier evaluation load of commit d208594 raised every code (doc/notes/vga_output_stage.rst)
    * - gain_room_120_crossed
-     - stretch row gain_room_120_crossed: -1.344 dB at tt, -1.101 dB at ss and -2.563 dB at ff against 0.5 dB (gain_room, worst of the crossings that share each corner's device models and of R and C at 0.8 and 1.2, closing CI run, schematic; -1.397, -1.186 and -2.746 dB in the closing run of commit cb81303): where R is high and the devices cold, code 15 lifts 120 mVppd to within the outer threshold's reach, so it may train without a flag; same cause as gain_room_200, the chain's gain following R (doc/notes/constant_gm_bias.rst section 5)
+     - stretch row gain_room_120_crossed: -1.317 dB at tt, -1.066 dB at ss and -2.643 dB at ff against 0.5 dB (gain_room, worst of the crossings that share each corner's device models and of R and C at 0.8 and 1.2, closing CI run of commit 7bf4173, schematic; -1.344, -1.101 and -2.563 dB in the closing CI run of commit c17cbb7): where R is high and the devices cold, code 15 lifts 120 mVppd to within the outer threshold's reach, so it may train without a flag; same cause as gain_room_200, the chain's gain following R (doc/notes/constant_gm_bias.rst section 5)
    * - op_fallbacks
-     - two benches still have operating points that leave plain Newton for gmin stepping, as their printed op_fallbacks give in the closing CI runs of commits e96e1bc and c17cbb7 (ladder_share and lane2 give 0): ctle_ac 3, and the lane's transistor deck once a deck (lane 1 at tt and ff, 2 at ss with the 800 mVppd deck, as again in a worktree run of commit fc3aa3f at ss; lane_vga2 and lane_wire2 1); every other bench gives 0, afe_offset too since its gain table became one deck a code with the bias design's starts (0 at tt, ss and ff, worktree runs of commit fc3aa3f, schematic; doc/notes/coupled_comparator_failures.rst section 6); they cost under 3 s a run; in the lane, with the clocks low the 28 SR latches have no preferred state and the comparator tails float, node sets from the bias design converged at tt alone, and a start that resolves the latches changes the transient's first symbols and needs its own proof run (doc/notes/lane_operating_point.rst); the node sets of rxlane/nodesets.py were not yet applied to ctle_ac's decks
+     - three benches still have operating points that leave plain Newton for gmin stepping, as their printed op_fallbacks give in the closing CI run of commit 7bf4173: ctle_ac 3 at every corner, the comparator bench 1 at tt and ff (on the 860 fF couplers), and the lane's transistor deck once a deck (lane 1 at tt and ff, 2 at ss with the 800 mVppd deck; lane_vga2 and lane_wire2 1); every other bench gives 0, afe_offset too since its gain table became one deck a code with the bias design's starts (doc/notes/coupled_comparator_failures.rst section 6); they cost under 3 s a run; in the lane, with the clocks low the 28 SR latches have no preferred state and the comparator tails float, node sets from the bias design converged at tt alone, and a start that resolves the latches changes the transient's first symbols and needs its own proof run (doc/notes/lane_operating_point.rst); the node sets of rxlane/nodesets.py were not yet applied to ctle_ac's decks
    * - lane_input_drift
      - after the chain's 23 UI of memory the ADC input still drifts by 0.1 to 0.7 mV a PRBS period, so the lane's settling could be cut only from 40 to 36 symbols (doc/notes/lane_transient.rst); the cause is not isolated
    * - pwl_time_digits
      - rxlane/pam4.pwl_text writes breakpoint times to five significant digits, which rounds edges to 10 ps past 100 ns and to 100 ps past 1 us; the drift bench writes its own times to 0.1 fs, the lane decks (about 21 ns) round to 1 ps, and no other bench was checked for decks past 100 ns
    * - model_params_tt
-     - model/params/tt.par, on which the logic bench runs, matches a fresh tt characterisation in its VGA gains (row tt_par_vga_gain, 0.00237 dB) but not in the rest: its outer thresholds lie 2.7 and 2.6 mV nearer zero, it has 21 VGA taps against 28, and its sampling time is 0.64 ps early (model bench at tt, worktree run of commit 731f8fb, on the coupled comparators); its offset sigmas are seven copies of its earlier pooled 6.48 mV, where a fresh characterisation gives each comparator its own (2.87 to 4.86 mV at tt); it was not regenerated in this revision, because the logic bench's cases are set on the codes and counts that it gives
+     - model/params/tt.par, on which the logic bench runs, matches a fresh tt characterisation in its VGA gains (row tt_par_vga_gain, 0.00042 dB in the closing CI run of commit 7bf4173) but not in the rest: its outer thresholds lie 2.7 and 2.6 mV nearer zero, it has 21 VGA taps against 28, and its sampling time is 0.64 ps early (model bench at tt, worktree run of commit 731f8fb, on the coupled comparators); its offset sigmas are seven copies of its earlier pooled 6.48 mV, where a fresh characterisation gives each comparator its own (2.87 to 4.86 mV at tt); it carries no threshold drift and predates the 860 fF couplers; it was not regenerated in this revision, because the logic bench's cases are set on the codes and counts that it gives
    * - cpu_table
-     - the closing CI run of commit c17cbb7 took 19,401 CPU s for the spec benches and faults, within the plan's budget of 20,500 but not its aim of 14,000, and make test took 2,996 s of wall time on 8 cores (README.md section 3); the two-lane benches cost 5,034 CPU s of it (ladder_share 3,597 at three corners, lane2 1,437 at ss); three groups are over their shares: gain_room, with the level spacing, 3,534 CPU s against 2,500, because its settling could be cut only from 40 to 28 symbols and its 12 UI hold not at all (doc/notes/gain_room_transients.rst), the logic and reset group 1,039 against 1,000 and the circuit and layout faults 1,769 against 1,600; the benches that did not change took 13 to 35 % more CPU than in the closing CI run of commit e96e1bc (gain_room 3,534 against 2,861, adc_enob 1,907 against 1,603, the logic faults about 100 s each against 70 to 106), because CPU seconds grow with the machine's load, and in this run the two-lane benches kept all 8 cores busy for longer, and a ladder_share run at ff, started while the faults ran, shared the machine for their last 10 minutes; the aim needs the larger proved time step of the plan
+     - the closing CI run of commit 7bf4173 took 17,453 CPU s for the spec benches and faults, within the plan's budget of 20,500 but not its aim of 14,000, and make test took 2,833 s of wall time on 8 cores (README.md section 3); two groups are over their shares: gain_room, with the level spacing, 3,004 CPU s against 2,500, because its settling could be cut only from 40 to 28 symbols and its 12 UI hold not at all (doc/notes/gain_room_transients.rst), and the circuit and layout faults 1,939 against 1,600; the aim needs the larger proved time step of the plan
    * - ladder_share_thresholds
-     - the ladder_share bench's victim, driven by ideal legs through the VGA's output resistance, finds its thresholds with the aggressor stopped nearer zero than k LSB, by about 3.5 % of k LSB at ss and 1.5 % at ff on the coupled comparators (victim_threshold_error_max_mv 5.505 at tt, 7.647 at ss and 3.329 at ff, worktree runs of commits 657aa13 and 235e64a, schematic; 12 to 16 mV on the four-device comparators before), nearly the same for the four slices and for k and -k, more than the corners' spread of the coupling ratio a explains; the cause was not isolated. The rows read shifts, differences of two searches on the same victim, not these thresholds
+     - the ladder_share bench's victim, driven by ideal legs through the VGA's output resistance, finds its thresholds with the aggressor stopped nearer zero than k LSB, (victim_threshold_error_max_mv 4.415 at tt, 4.548 at ss and 4.504 at ff on the 860 fF couplers, closing CI run of commit 7bf4173, schematic; 5.505, 7.647 and 3.329 mV on the 215 fF couplers, worktree runs of commits 657aa13 and 235e64a; 12 to 16 mV on the four-device comparators before), nearly the same for the four slices and for k and -k, more than the corners' spread of the coupling ratio a explains; the cause was not isolated. The rows read shifts, differences of two searches on the same victim, not these thresholds
    * - newton_tolerance
      - the drift bench's traffic run did not settle at ngspice's default reltol of 1e-3 (8.019 mV at ss with 5 ps steps against 0.081 and 0.043 mV at 1e-4 and 1e-5 on the cell of commit fc3aa3f, doc/notes/threshold_drift.rst section 7), so it now runs at 1e-4; ladder_share, gain_room, lane2 and the lanes also run the coupled gates at the default tolerance with 5 ps or 2 ps steps, and their figures were not checked at a tighter one; their rows read short-window differences or eyes rather than a slow charge scaled by tau, so the error is expected to be smaller, but that is not shown
-   * - coupled_merge_ss
-     - the CI run of commit 4111fa3 ended SIGNOFF FAIL (31 of 58 spec items; faults 13 of 13): the lane, lane2, lane_vga2 and model benches stopped at ss in the characteriser's sampling-instant fit and afe_offset at tt and ff at the neutraliser dummies' singular matrix (each row under its own name above); ladder_share's 0.044 mV shift was read as not in mV, for which the bench now gives as_printed; none was rerun before the stop
 .. pending-end
