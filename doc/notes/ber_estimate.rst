@@ -263,3 +263,34 @@ At ss the drift moves the k = -2 and +2 thresholds outward by 5.28 and
 decades. At tt
 the k = 0 threshold drifts 0.72 mV down toward the nearest edge, which costs
 0.14 decade.
+
+7. Closing run on the 860 fF couplers
+-------------------------------------
+
+The runs of section 6 used the merged cell and a drift table from its traffic
+runs at the default tolerance, whose 5 mV moves at ss were mostly a numerical
+error (``doc/notes/threshold_drift.rst``, section 7). On the cell as built,
+with 860 fF couplers and the table from its runs at reltol 1e-4, the
+closing CI run of commit 7bf4173 gives the figures below (model bench, model,
+parameters characterised from the schematic).
+
+======================================  ==========  ==========  ==========
+figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+held code of the estimate               12          13          14
+coupling gain a, in reset               0.9932      0.9946      0.9909
+coupling corner (kHz)                   113.1       78.7        176.4
+wander (mV rms)                         0.914       0.741       1.254
+log10 BER estimate (row ber_estimate)   -6.625      -5.841      -6.457
+with the gates at their taps            -6.621      -5.814      -6.393
+without the wander                      -6.688      -5.881      -6.535
+sigmas at 0.73 times                    -7.190      -6.579      -6.774
+sigmas at 1.65 times                    -5.214      -4.355      -5.497
+nearest edge to its threshold (mV)      38.49       32.04       48.12
+======================================  ==========  ==========  ==========
+
+The row is met at every corner as a point estimate. At the high end of the
+sigmas' 90 % interval it is met at tt and ff and missed at ss, where the
+nearest edge lies 32.04 mV from its threshold, so the lane cannot yet be
+shown to reach 1e-5 at ss (``signoff/pending``, ber_estimate). The drift now
+moves the estimate by under 0.07 decade.
