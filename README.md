@@ -366,18 +366,18 @@ a run against the long one and recorded in a note.
 | the flow runs on two threads with passive waits and stops before the GDS merge | `doc/notes/openroad_flow.rst` |
 | the model's planted fault is aimed at row tt_par_vga_gain at tt alone | `doc/notes/model_live_hold.rst` |
 
-`make setup lane` was run on a fresh clone of commit a276734 with an empty
-HOME, after the closing CI run had ended: it ended with exit 0 after 368 s
-(688 CPU s for the bench). Its first progress line came within a second of
-the bench's start, after the package installation, and 141 lines followed
+`make setup lane` was run on a fresh clone of commit 0cdc9bd with an empty
+HOME, after the closing CI run had ended: it ended with exit 0 after 330 s
+(632 CPU s for the bench). Its first progress line came within a second of
+the bench's start, after the package installation, and 137 lines followed
 until the transistor runs were done. At 200 mVppd it gave 0 symbol errors in
-128, an eye of 87.77 mV at the best phase and 78.71 mV at the sampling
-instants, with 30.52 ps and 55.67 ps of early and late margin, and
-0.4551 pJ/bit. At 800 mVppd, the second deck of the same run, it gave 0
-errors in 128, an eye of 103.76 mV at the best phase and 81.88 mV at the
-sampling instants, with 15.99 ps and 67.43 ps of margin (schematic; the
-early margin misses its stretch row at tt, as the pending list's phase_800
-says).
+128, an eye of 91.80 mV at the best phase and 75.11 mV at the sampling
+instants, with 24.25 ps and 61.56 ps of early and late margin, and
+0.5617 pJ/bit. At 800 mVppd, the second deck of the same run, it gave 0
+errors in 128, an eye of 86.39 mV at the best phase and 74.35 mV at the
+sampling instants, with 18.52 ps and 63.01 ps of margin (schematic; both
+early margins miss their stretch rows at tt, as the pending list's
+margin_early_tt and phase_800 say).
 
 Every bench prints its own CPU seconds (`bench_cpu_s`, user and system time
 of the bench and of every process it waited for) and the number of its
