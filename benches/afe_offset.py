@@ -73,9 +73,7 @@ def start_lines(vdd, code, pads):
     0 V plain Newton fails on these decks and gmin stepping passes the
     neutraliser dummies' internal nodes, whose source and drain are one
     net, through singular matrices."""
-    return starts.lines(starts.front_end(vdd, code, pads=pads, ctle_out=("ctlep", "ctlen"),
-                                         vga_out=("adcp", "adcn")),
-                        starts.vga_loops(vdd),
+    return starts.lines(starts.lane_front(vdd, code, pads),
                         starts.adc(vdd, clock_high=False, latch_inputs=True))
 
 

@@ -78,9 +78,7 @@ OUTPUTS     = {"ctle": ["v(xafe.ctlep)", "v(xafe.ctlen)"],
 
 def node_sets(vdd, code):
     """Node set lines of the chain at supply VDD and VGA code CODE."""
-    return nodesets.lines(nodesets.front_end(vdd, code, pads=("vcm",), ctle_out=("ctlep", "ctlen"),
-                                             vga_out=("adcp", "adcn")),
-                          nodesets.vga_loops(vdd),
+    return nodesets.lines(nodesets.lane_front(vdd, code),
                           nodesets.adc(vdd, clock_high=False, latch_inputs=True),
                           prefix="xafe.")
 

@@ -82,9 +82,7 @@ def lane_ports(suffix):
 def node_sets(vdd, victim_code, aggressor_code):
     groups = [nodesets.ladder(vdd)]
     for suffix, code in zip(LANES, (victim_code, aggressor_code)):
-        starts = nodesets.front_end(vdd, code, pads=("vcm",), ctle_out=("ctlep", "ctlen"),
-                                    vga_out=("adcp", "adcn"))
-        starts.update(nodesets.vga_loops(vdd))
+        starts = nodesets.lane_front(vdd, code)
         starts.update(nodesets.converter(vdd, clock_high=False, instance="xadc",
                                          latch_inputs=True))
         groups.append({"x%s.%s" % (suffix, net): volts for net, volts in starts.items()})

@@ -109,6 +109,16 @@ def vga_loops(vdd, vga="xvga"):
     return values
 
 
+def lane_front(vdd, code, pads=("vcm",)):
+    """Starts of one lane's front end as its parents wire it (CTLE outputs
+    ctlep and ctlen, VGA outputs adcp and adcn) at VGA CODE, with the VGA's
+    loops."""
+    values = front_end(vdd, code, pads=pads, ctle_out=("ctlep", "ctlen"),
+                       vga_out=("adcp", "adcn"))
+    values.update(vga_loops(vdd))
+    return values
+
+
 def ladder(vdd, taps="r_%s", vref="vref"):
     """Starts of the ladder's seven taps (TAPS % m3 ... p3) and its vref."""
     scale = _scale(vdd)

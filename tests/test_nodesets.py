@@ -135,3 +135,13 @@ def test_converter_on_shared_ladder():
     assert slices["xpair.xadc_b.xs3.clk"] == 0.0
     assert len([net for net in slices if net.endswith(".latr")]) == 28
     assert not any(".r_" in net or "vref" in net for net in slices)
+
+
+def test_lane_front_holds_the_parents_nets_and_the_vga_loops():
+    values = nodesets.lane_front(0.7, 3)
+    assert values["ctlep"] == pytest.approx(nodesets.CTLE_OUT)
+    assert values["adcn"] == pytest.approx(nodesets.VGA_OUT)
+    assert values["vcm"] == pytest.approx(nodesets.TERMINATION) and "padp" not in values
+    assert values["xvga.tb3"] == 0.0 and values["xvga.tb4"] == 0.7
+    assert all(key in values for key in nodesets.vga_loops(0.7))
+    assert "pad" in nodesets.lane_front(0.7, 0, pads=("pad", "vcm"))
