@@ -1129,7 +1129,13 @@ The lanes of the closing CI run of commit e96e1bc, on steps of at most
 and close it at 563.8 ps at the earliest (ff), inside the constraints. The
 constraints' window also holds the 1 ps lanes of commit f4d7a0a (206.2 ps
 and 563.7 ps), and the 2 ps step is not used to move it
-(``doc/notes/lane_time_step.rst``). The constraints time every word-clock port against
+(``doc/notes/lane_time_step.rst``). Those lanes ran on the four-device
+comparators. On the coupled comparators the lane at ss opens the window at
+290.4 ps, and the capture flop of its latest slice sees -0.4 ps of setup
+margin in the bench's capture model (closing CI run of commit 7bf4173,
+schematic), so at ss the routed timing does not bound the transistor lane.
+The receive logic document, section 4, gives every lane, and the open items
+carry it (capture_timing_ss). The constraints time every word-clock port against
 ``clk_word_o`` at its pin. The flow's rows are in section 6.1, and the
 OpenROAD flow note (``doc/notes/openroad_flow.rst``) records what failed on
 the way. The routed block is shown below (``doc/plots/layout.py``, drawn from
@@ -2467,17 +2473,19 @@ lane2 at ss in the closing CI run of commit 7bf4173, and the recorded make lane2
 
 .. coupling-end
 
-Both ``ladder_share`` rows hold at every corner in the closing CI run. The
-largest shift, 1.464 mV at ff, is a difference of two searches whose final
-brackets are at most 0.354 mV wide, and the largest tap ripple is 1.815 mV at
-ff on r_p3, the tap nearest ``vdd_adc``. With the aggressor stopped, the
-bench's victim thresholds sit 12.6 to 15.6 mV nearer zero than k LSB, where
-the comparator bench behind the real VGA finds at most 2.7 mV. The cause was
-not isolated, and the pending list carries it (ladder_share_thresholds).
-The victim lane decodes its 128 symbols with no error beside the active
-aggressor at ss, tt and ff, and the aggressor's clocks run within 12.5 ps
-of the victim's at every corner, as the model places both. The plot shows
-the victim's eyes at ss from the closing CI run.
+Both ``ladder_share`` rows hold at every corner in the closing CI run of
+commit 7bf4173 (schematic). The largest shift, 0.434 mV at ss, is a
+difference of two searches whose final brackets are at most 0.356 mV wide,
+and the largest tap ripple is 0.576 mV at ff on r_p3, the tap nearest
+``vdd_adc``. With the aggressor stopped, the bench's victim thresholds sit
+up to 4.42 to 4.55 mV from k LSB, where the comparator bench behind the
+real VGA finds at most 1.65 mV. The cause was not isolated, and the pending
+list carries it (ladder_share_thresholds). The victim lane decodes its 128
+symbols with no error beside the active aggressor at ss in that run and at
+tt and ff in the recorded ``make lane2`` runs of commit 1385467, and the
+aggressor's clocks run within 6.25 ps of the victim's at every corner, as
+the model places both (schematic). The plot shows the victim's eyes at ss
+from the closing CI run.
 
 .. image:: plots/lane2_eye_ss.png
 
@@ -2520,6 +2528,8 @@ after three recorded attempts is listed with its best figure.
      - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
    * - margin_early_tt
      - stretch row margin_early: 24.25 ps at tt against 25 ps (closing CI run of commit 7bf4173, lane, schematic; 27.01 ps at ss and 64.21 ps at ff): on the coupled comparators the tt lane samples 24.25 ps after the early edge of the transistors' eye and 61.56 ps before its late edge, so the instant sits off the eye's centre by more than the 6.25 ps phase step; lane2 at tt gave 24.02 ps on its own code and phase (make lane2, commit 1385467); the model's choice of phase was not changed
+   * - capture_timing_ss
+     - the coupled comparators decide later at ss than the four-device ones did: in the closing CI run of commit 7bf4173 (schematic) the lane at ss opens its latch-valid window at 290.4 ps after the slice's edge (251.9 ps at 800 mVppd, 270.5 ps in lane_wire2, 239.4 ps in lane_vga2; 178.0 and 224.2 ps at tt and ff), where the flow's constraints (flow/rx_logic.sdc) and doc/logic.rst section 4 assume 206.7 ps, and its capture_setup_ps is -0.4 ps against the falling edge at 250 ps plus 40 ps of insertion; the lane still decoded 128 of 128 symbols, and the window is set by the slowest decisions, those with the least overdrive, in 128 symbols; on the 215 fF couplers the lane at ss opened at 272.6 ps (worktree run of commit fc3aa3f); the routed rows flow_setup_slow and flow_hold_slow are met on the 206.7 ps constraint, which does not bound the ss lanes; the cause (the full-size dummy neutralisers on each drain, the larger couplers, or both) was not isolated, and neither a faster comparator nor a later capture edge was tried
    * - phase_800
      - the lane's 800 mVppd deck decodes 128 symbols clean at ss in CI (closing CI run of commit e96e1bc) and at tt and ff by make lane800, on the model's code and instant, but the model's eye leads the transistors' at the low codes that 800 mVppd trains to, so at ss the slices sample 12.49 ps after the early edge and the eye where they sample is 38.96 mV (stretch rows eye_sampling_800 and margin_early_800, schematic; tt and ff in doc/notes/lane_800.rst); at tt the instant falls on 3 steps, where free-running PRBS on the model decoded with errors
    * - ber_estimate

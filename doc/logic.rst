@@ -256,11 +256,16 @@ T_SETTLE, because the hold phase of training lasts at least 2M windows.
 
 Slice s decides at bench phase s (125 s ps after the rising edge of
 ``clk_2g_i``), and its latch outputs are valid from 206.7 ps to 563.7 ps
-after that point (schematic): the lanes of the closing CI run
-open the window at 206.2 ps at the latest (lane_800, ss) and close it
-at 563.7 ps at the earliest (lane, ff), and the start keeps an earlier
-revision's 206.7 ps, which is later and so safe. The timing
-constraints of ``rx_logic`` give the slice inputs the same window. Slices 0
+after that point on the four-device comparators (schematic): their lanes
+opened the window at 206.2 ps at the latest (lane_800, ss, closing CI run of
+commit f4d7a0a) and closed it at 563.7 ps at the earliest (lane, ff), and
+the start keeps an earlier revision's 206.7 ps. The timing constraints of
+``rx_logic`` give the slice inputs the same window. On the coupled
+comparators the lanes of the closing CI run of commit 7bf4173 open it later at ss: 290.4 ps in the lane
+at 200 mVppd, 251.9 ps at 800 mVppd, 270.5 and 239.4 ps in the doubled-wire
+lanes, against 178.0 and 224.2 ps at tt and ff, and they close it at
+568.9 ps at the earliest (ff). The window is therefore no longer bounded by
+the constraints at ss, and the pending list carries it (capture_timing_ss). Slices 0
 and 3 are therefore taken on the falling edge of ``clk_2g_i`` and slices 1 and 2 on the rising edge. Slice 0
 is retimed on the next rising edge, and a beat register on the rising edge
 after it then holds the four symbols of one 500 ps period in sampling order.

@@ -99,9 +99,9 @@ set_load 5 [all_outputs]
 # ----------------------------------------------------------------------------
 # Slice inputs
 # ----------------------------------------------------------------------------
-# Latch outputs valid from 206.7 ps to 563.7 ps after the slice's own
-# sampling edge, bounding every lane of the schematic (doc/logic.rst,
-# section 4, gives the runs).
+# Latch outputs valid from 206.7 ps to 563.7 ps after the slice's own edge,
+# which bounded the four-device comparators' lanes but not the coupled ones'
+# at ss (doc/logic.rst, section 4, gives the runs).
 set latch_valid_from  206.7
 set latch_valid_until 563.7
 

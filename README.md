@@ -262,7 +262,9 @@ and held none of the VGA's locked rows (`doc/notes/constant_gm_bias.rst`).
 The same note (section 5) works out why no fixed bias can hold both
 gain_room_200 at `ss_low_rc` and gain_room_120 at ss: the two allow the
 chain's gain to fall by 2.94 dB from R at 1.2 to R at 0.8, and it falls by
-6.98 dB (`gain_room` at ss in the closing CI run, schematic).
+6.95 dB (`gain_room` at ss in the closing CI run of commit 7bf4173,
+schematic, from gain_room_120 of 2.10 dB at ss and -4.61 dB at `ss_low_rc`;
+6.98 dB in that of commit cb81303).
 
 The datasheet's link budget (section 5) estimates the bit error rate at each
 corner from the eyes and offsets of the same run and the noise and jitter that
@@ -348,8 +350,12 @@ baseline wander of scrambled symbols through the coupling corner (79 to
 176 kHz over the corners).
 The VGA's output stage was strengthened for the heavier load, and
 vga_bandwidth and vga_group_delay give 5.247 GHz and 7.866 ps at ss, and
-energy 0.5617 pJ/bit at tt. Every figure in this paragraph is from the
-closing CI run (schematic, the drift from the drift bench at reltol 1e-4).
+energy 0.5617 pJ/bit at tt. At ss the coupled comparators decide later,
+so the lane's latch outputs become valid 290.4 ps after the slice's edge,
+past the 206.7 ps that the logic's timing constraints assume, and the
+capture flop's setup margin in the lane bench is -0.4 ps (pending list,
+capture_timing_ss). Every figure in this paragraph is from the closing CI
+run (schematic, the drift from the drift bench at reltol 1e-4).
 
 The revision before this one, closed by the CI run of commit e96e1bc, cut
 CI from 6953 s of `make test` and 41,839 CPU s as follows, each cut proved by
