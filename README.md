@@ -325,7 +325,11 @@ failed stands on the pending list. `make test` took 2833 s of wall time and
 faults check caught 13 of 13 planted bugs in 804 s. The six open items are
 agc_centring, gain_room_200, gain_room_800, rlm_800 and the two doubled-load
 VGA rows. The tables above, the link budget and the plots come from that
-run. Commits after it change documents and the pending list alone.
+run. Commits after it change documents, the pending list and a comment in
+the logic's constraints, and gather the node sets that three benches wrote
+out into one function whose deck lines are byte for byte the same (checked
+at codes 0, 3, 5, 12 and 15 and three supplies). No CI run was made after
+them.
 
 This revision adds the second lane and replaces the comparators. The ladder
 left `adc` for parents that lanes share (`rx_lane`, `rx_pair`, `adc_pair`),
