@@ -328,7 +328,7 @@ VGA rows. The tables above, the link budget and the plots come from that
 run. Commits after it change documents, the pending list and a comment in
 the logic's constraints, and gather the node sets that three benches wrote
 out into one function whose deck lines are byte for byte the same (checked
-at codes 0, 3, 5, 12 and 15 and three supplies). No CI run was made after
+at codes 0, 1, 3, 5, 12 and 15 and supplies of 0.665, 0.7 and 0.735 V). No CI run was made after
 them.
 
 This revision adds the second lane and replaces the comparators. The ladder
