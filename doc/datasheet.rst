@@ -24,8 +24,8 @@ loop that holds its output to the reference ladder. Its degeneration switches
 are sized for an on-resistance of up to a third of their branch, and gate
 poles switched by the complement of the thermometer sit above the
 degeneration zeros of codes 0 to 5, so that the group delay stays flat at
-every code with the comparators in reset or in evaluation and with one or
-two ADCs as load. A four-way
+every code with the comparators in reset or in evaluation and with one ADC
+as load. A four-way
 time-interleaved 3-bit flash ADC samples at 2 GS/s a slice on four bench
 phases 125 ps apart. Each slice has seven StrongARM comparators with SR
 latches, and one resistor ladder serves all four slices. No offset trim is
@@ -80,9 +80,17 @@ in the receive logic document, section 2.
    * - ``padp``, ``padn``
      - in
      - ``vdd_fe``
-     - 200 to 800 mVppd differential in the trained range, AC-coupled off
-       chip, common mode set on chip to 0.45 V. At 120 mVppd the AGC flags
-       a failure (model).
+     - 200 to 800 mVppd differential, the far-end source's swing into a
+       matched 100 ohm load ahead of the channel (its open-circuit swing is
+       twice that), AC-coupled off chip, common mode set on chip to 0.45 V.
+       The AGC trains over that range at the locked corners (model, row
+       agc_in_range), and not at 200 mVppd with slow devices wherever R is
+       at 0.8, with typical devices at 25 C when R and C are at 0.8, or
+       with fast devices at 105 C and R and C at 0.8 at either end of the
+       supply (section 10, gain_room_200). At 120 mVppd the AGC flags a
+       failure at the locked corners (model, row agc_fail); with R and C at
+       1.2 it can train without a flag at 0 C, and at tt at 25 C (section
+       10, crossed_corners and gain_room_120_crossed).
    * - ``ck0`` to ``ck3``
      - in
      - ``vdd_clk``
@@ -180,10 +188,12 @@ Unless a row says otherwise, the conditions are those of the table below.
      - condition
    * - source
      - PAM4 PRBS7 at 8 GBd, 50 ohm a leg, 25 ps edges, 150 fF, coupled by
-       100 nF a leg
+       100 nF a leg; its swing is given into a matched 100 ohm differential
+       load, so its open-circuit swing is twice the input swing
    * - input swing
      - 200 mVppd for the transistor lanes, 120 to 800 mVppd for the model's
-       AGC cases
+       AGC cases, each the far-end source's swing into a matched 100 ohm
+       load ahead of the channel (400 mVppd open circuit at 200 mVppd)
    * - channel
      - package substrate and flex as a 2 x 40-section RLGC ladder with skin
        and dielectric loss, 7.0 dB at 4 GHz
@@ -1090,10 +1100,12 @@ symbols after 36 symbols of settling, so it shows the eye and proves no low
 error rate. The eye rows of the specification are taken at the best phase,
 and the rows ``eye_sampling``, ``margin_early`` and ``margin_late`` give the
 eye and the timing margins where the slices sample. The model's eye differs
-from the transistors' by 2.44 % (tt), 0.56 % (ss) and 3.68 % (ff) at the best
-phase (row ``model_eye``) and by 0.84 %, 1.65 % and 3.75 % where the slices
-sample (``eye_model_sampling_error_pct`` of the same lane runs; model against
-schematic).
+from the transistors' by 2.68 % (tt), 2.25 % (ss) and 0.78 % (ff) at the best
+phase (row ``model_eye``, the table of section 6.1; model against
+schematic). The lane prints the difference where the slices sample as
+``eye_model_sampling_error_pct``, which is not a row and was not kept from
+that run; the closing CI run of commit e96e1bc, on the four-device
+comparators, gave 0.84 %, 1.65 % and 3.75 %.
 
 .. image:: plots/lane_eye_tt.png
    :width: 500
@@ -2263,6 +2275,12 @@ miss.
      - met
 .. crossed-end
 
+At 200 mVppd the AGC fails to train, ending on code 15 with ``agc_fail``,
+with slow devices wherever R is at 0.8, with typical devices at 25 C when R
+and C are at 0.8, and with fast devices at 105 C and R and C at 0.8 at
+either end of the supply, conditions beyond the crossings of the table
+(section 10, gain_room_200 and crossed_corners).
+
 9. Lane-to-lane coupling
 ========================
 
@@ -2523,7 +2541,7 @@ after three recorded attempts is listed with its best figure.
    * - vga_loop_peaking
      - the offset loop peaks by 0.23 dB at ss and 0.65 dB at ff near 0.5 MHz since its gate low-pass; the model keeps one time constant
    * - crossed_corners
-     - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train where R is low (ss_low_rc, ff_hot_low, ss_cold_low_rc; gain_room_200) and 120 mVppd trains unflagged where R is high and cold (ss_cold, ff_high_rc); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings; since the model's thresholds carry the drift table (model/params/drift.csv), which holds tt, ss and ff alone, make crossed stops at the characteriser for every crossing until each has a drift run of its own
+     - make crossed (outside CI), whole rerun before the enlarged comparators, the weighted centring and the new sampling instant, and not rerun after them, 35 runs, 19 rows missed (crossed/results.md, doc/notes/crossed_corners.rst section 6): every VGA row holds at the five crossings; 200 mVppd fails to train, the AGC ending on code 15 with agc_fail, with slow devices wherever R is at 0.8, with typical devices at 25 C when R and C are at 0.8, and with fast devices at 105 C and R and C at 0.8 at either end of the supply: at the crossings ss_low_rc, ff_hot_low and ss_cold_low_rc, and, with rx_logic on the model characterised on the schematic at each condition outside make crossed, at ss at 105 C with R at 0.8 and C at 1.2, at tt with R and C at 0.8 and at ff at 105 C and 0.735 V with R and C at 0.8 (gain_room_200); 120 mVppd trains unflagged where R and C are at 1.2 with the devices at 0 C (ss_cold, ff_high_rc) and with typical devices at 25 C (gain_room_120_crossed); ctle_peaking_4ghz 3.41 to 4.24 dB at the three crossings with R and C at 0.8; adc_thresholds 9.17 mV at ff_high_rc and 5.42 mV at ss_cold_low_rc; rlm_800 0.830 to 0.916 at the three low-R crossings; since the model's thresholds carry the drift table (model/params/drift.csv), which holds tt, ss and ff alone, make crossed stops at the characteriser for every crossing until each has a drift run of its own
    * - link_budget_noise
      - the datasheet's link budget refers the pad noise to the slice through the main cursor's gain, which leaves out the CTLE's peaking above the symbol rate; the model shows 4.4 to 9.0 mV rms at the slice against the plan's 5.3 mV, so the budget's noise term is low at some corners
    * - margin_early_tt

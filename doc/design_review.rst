@@ -625,6 +625,12 @@ rows give each case with its fix in this revision or the reason for none.
        without its GDS merge, and the faults aim at shorter runs.
      - the README's CPU table from the closing run, by the groups of the
        plan's budget
+   * - C2
+     - The input swing named no load, and the trained and flagged ranges
+       no condition.
+     - a source written from the datasheet may not train
+     - Swing defined into matched 100 ohm; ranges qualified.
+     - datasheet sections 2, 3 and 8; pending crossed_corners
 
 9. The second lane
 ==================

@@ -240,13 +240,21 @@ run outside CI at five crossings of process, supply, temperature and R and C
 (`make crossed`, all 35 runs of it on commit cb81303, schematic, before the
 enlarged comparators, the weighted centring and the new sampling instant,
 and not rerun after them). Every VGA
-row holds at every crossing. The model's training cases fail to train
-200 mVppd at the three crossings with low R, and train 120 mVppd without a
-flag at the two with high R and cold devices. The CTLE's gain at 4 GHz
-falls below its window where R and C are at 0.8, the outer ADC thresholds
-miss at two crossings, and rlm_800 misses at three, as at ss.
+row holds at every crossing. 200 mVppd fails to train (the AGC ends on
+code 15 with `agc_fail`) with slow devices wherever R is at 0.8, with
+typical devices at 25 C when R and C are at 0.8, and with fast devices at
+105 C and R and C at 0.8 at either end of the supply: the model's training
+cases fail at the three crossings with low R, and `rx_logic` on the model
+characterised on the schematic at each condition fails too at ss at 105 C
+with R at 0.8 and C at 1.2, at tt with R and C at 0.8, and at ff at 105 C
+and 0.735 V with R and C at 0.8 (`gain_room_200`). 120 mVppd trains
+without a flag where R and C are at 1.2 with the devices at 0 C (the two
+crossings with high R) and with typical devices at 25 C
+(`gain_room_120_crossed`). The CTLE's gain at 4 GHz falls below its
+window where R and C are at 0.8, the outer ADC thresholds miss at two
+crossings, and rlm_800 misses at three, as at ss.
 `crossed/results.md` and `doc/notes/crossed_corners.rst` (section 6) give
-every run and the cause of each miss.
+every run of `make crossed` and the cause of each miss.
 
 The gain rooms are measured through the whole chain on transistors by the
 `gain_room` bench. It drives PAM4 PRBS7 through the channel, termination,
