@@ -188,12 +188,11 @@ Unless a row says otherwise, the conditions are those of the table below.
      - condition
    * - source
      - PAM4 PRBS7 at 8 GBd, 50 ohm a leg, 25 ps edges, 150 fF, coupled by
-       100 nF a leg; its swing is given into a matched 100 ohm differential
-       load, so its open-circuit swing is twice the input swing
+       100 nF a leg; its open-circuit swing is twice the input swing
    * - input swing
      - 200 mVppd for the transistor lanes, 120 to 800 mVppd for the model's
        AGC cases, each the far-end source's swing into a matched 100 ohm
-       load ahead of the channel (400 mVppd open circuit at 200 mVppd)
+       load ahead of the channel
    * - channel
      - package substrate and flex as a 2 x 40-section RLGC ladder with skin
        and dielectric loss, 7.0 dB at 4 GHz
@@ -2278,8 +2277,9 @@ miss.
 At 200 mVppd the AGC fails to train, ending on code 15 with ``agc_fail``,
 with slow devices wherever R is at 0.8, with typical devices at 25 C when R
 and C are at 0.8, and with fast devices at 105 C and R and C at 0.8 at
-either end of the supply, conditions beyond the crossings of the table
-(section 10, gain_room_200 and crossed_corners).
+either end of the supply: at the three crossings of the table with low R
+and at conditions beyond them (section 10, gain_room_200 and
+crossed_corners).
 
 9. Lane-to-lane coupling
 ========================
