@@ -1101,10 +1101,10 @@ and the rows ``eye_sampling``, ``margin_early`` and ``margin_late`` give the
 eye and the timing margins where the slices sample. The model's eye differs
 from the transistors' by 2.68 % (tt), 2.25 % (ss) and 0.78 % (ff) at the best
 phase (row ``model_eye``, the table of section 6.1; model against
-schematic). The lane prints the difference where the slices sample as
-``eye_model_sampling_error_pct``, which is not a row and was not kept from
-that run; the closing CI run of commit e96e1bc, on the four-device
-comparators, gave 0.84 %, 1.65 % and 3.75 %.
+schematic). Where the slices sample it differs by 8.35 % (tt), 1.42 % (ss)
+and 3.48 % (ff) (``eye_model_sampling_error_pct``, printed by the lane
+bench but not a row, in the CI run of commit bf904b3, whose values.csv is
+the same as that of section 6.1; model against schematic).
 
 .. image:: plots/lane_eye_tt.png
    :width: 500
